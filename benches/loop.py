@@ -1,0 +1,148 @@
+# ==============================================================================
+# loop.py  --  closed transistor loop at 640 MHz, 80 MHz reference
+# ==============================================================================
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure                                    # noqa: E402
+from mdllbench import band_bits, clock_pwl, control_lines, preset_voltage, pwl, search_band, top, trim_bits, voltage_for  # noqa: E402
+from spicerun import BenchError, corner, report, simulate, table   # noqa: E402
+
+RATIO      = 8
+START_FAST = 1.03                     # ring starts 3% fast
+CYCLES     = 104
+HANDOVER   = (2, 3)                   # inject_en, pump_en on these cycles' falling edges
+STEP_CYCLE = 56
+LAST       = 16
+FIRST      = 4                        # first cycle whose comparison drives the pump
+T0         = 2e-9                     # first reference rising edge
+PROBE      = 10                       # cycles timed before the whole run
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+def reference_edges(cycles=CYCLES + 1):
+    rising = np.array([T0 + k * T_REF - (STEP if k >= STEP_CYCLE else 0.0) for k in range(cycles)])
+    return rising, rising + T_REF / 2
+
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+def closed_loop(where, code, vstart):
+    vdd = where["vdd"]
+    rising, falling = reference_edges()
+    inject = T0 + HANDOVER[0] * T_REF + T_REF / 2
+    pump = T0 + HANDOVER[1] * T_REF + T_REF / 2
+    stop = rising[-1] + 0.3 * T_REF
+    probe = T0 + PROBE * T_REF
+    bits = band_bits(code) | trim_bits(0) | {"en": 1, "preset": 0}
+    body = "\n".join([
+        top(vdd, control_lines(vdd, bits) + [
+            f"vref_source ref_source 0 pwl({clock_pwl(rising, falling, vdd)})",
+            f"vinject_source inject_en_source 0 pwl({pwl([(inject, 1)], vdd)})",
+            "xinject_driver inject_en_source inject_en vdrive 0 bench_driver",
+            f"vpump_source pump_en_source 0 pwl({pwl([(pump, 1)], vdd)})",
+            "xpump_driver pump_en_source pump_en vdrive 0 bench_driver",
+        ]),
+        f".ic v(vctl)={vstart:.4f}",
+        ".save v(ref_in) v(xdut.refb) v(xdut.fb) v(clk_out) v(vctl) i(vdd_ip)",
+        ".control",
+        "set noaskquit",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"stop when time > {probe:.4e}",
+        f"tran 5p {stop:.4e} 0 5p",
+        "rusage time",
+        "delete all",
+        "resume",
+        "rusage time",
+        "wrdata loop_wave.txt v(ref_in) v(xdut.refb) v(xdut.fb) v(clk_out) v(vctl) i(vdd_ip)",
+        ".endc",
+    ])
+    log = simulate("loop_closed", body, where, timeout=3 * 3600)
+    times = cpu_times(log)
+    return table(where["dir"] / "loop_wave.txt"), times, rising
+
+
+def cpu_times(log):
+    """Analysis seconds that ngspice reported at the probe and at the end."""
+    return [float(value) for value in re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)]
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def figures(where, wave, rising):
+    vdd = where["vdd"]
+    time = wave["time"]
+    level = vdd / 2
+    ref = measure.crossings(time, wave["v(ref_in)"], level)
+    refb = measure.crossings(time, wave["v(xdut.refb)"], level)
+    fb = measure.crossings(time, wave["v(xdut.fb)"], level)
+    out = measure.crossings(time, wave["v(clk_out)"], level)
+    if ref.size < CYCLES + 1:
+        raise BenchError(f"{ref.size} reference edges, {CYCLES + 1} expected")
+
+    compared = refb[(refb > ref[FIRST] - T_REF / 4) & (refb < ref[CYCLES - 1] + T_REF / 2)]
+    errors = measure.compared_errors(compared, fb)
+    cycles = np.arange(FIRST, FIRST + errors.size)
+    vctl = np.interp(compared, time, wave["v(vctl)"])
+
+    with open(where["dir"] / "loop_cycles.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "time_ns", "error_ps", "vctl_v"])
+        for cycle, at, error, volts in zip(cycles, compared, errors, vctl):
+            writer.writerow([int(cycle), f"{at * 1e9:.4f}", f"{error * 1e12:.3f}", f"{volts:.5f}"])
+
+    report("lock_error_ps", measure.lock_error_ps(errors, last=LAST))
+    for count in measure.edges_per_ref(ref[:CYCLES + 1], out, last=LAST):
+        report("edges_per_ref", count)
+    locked = out[(out >= ref[CYCLES - LAST]) & (out < ref[CYCLES])]
+    report("spur_dbc", measure.spur_dbc(locked, F_REF, ratio=RATIO, last=LAST))
+    start, stop = ref[CYCLES - LAST], ref[CYCLES]
+    report("power_mw", measure.power_mw(time, -wave["i(vdd_ip)"], vdd, start, stop))
+    report("vctl_locked_v", float(np.mean(vctl[-LAST:])))
+    report("first_error_ps", errors[0] * 1e12)
+
+
+def main():
+    global F_REF, T_REF, F_TARGET, STEP
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--ref-mhz", type=float, default=80.0)
+    F_REF = parser.parse_args().ref_mhz * 1e6
+    T_REF = 1 / F_REF
+    F_TARGET = RATIO * F_REF
+    STEP = T_REF / RATIO / 4           # quarter output cycle, reference early
+    where = corner()
+    preset = preset_voltage(where)
+    report("preset_v", preset)
+    code, seen = search_band(where, preset, F_TARGET)
+    report("band", code)
+    for trial, frequency in sorted(seen.items()):
+        report(f"band{trial}_preset_mhz", frequency / 1e6)
+    vstart, fstart = voltage_for(where, code, preset, START_FAST * F_TARGET, "start")
+    report("vctl_start_v", vstart)
+    report("start_mhz", fstart / 1e6)
+    wave, times, rising = closed_loop(where, code, vstart)
+    if len(times) < 2:
+        raise BenchError("ngspice reported no CPU time for the closed loop")
+    report("cpu_first_10_cycles_s", times[0])
+    report("cpu_run_s", times[-1])
+    figures(where, wave, rising)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"bench error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,259 @@
+* ==============================================================================
+* charge_pump.spice  --  replica-mirrored cascode pump, vbuf and trim
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Control inverter
+* ------------------------------------------------------------------------------
+.subckt charge_pump_inv in out vdd vss
+xn          out      in       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum inverter
+xp          out      in       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ 2x for equal edges
+.ends charge_pump_inv
+
+.subckt charge_pump vctl band0 band1 band2 trim0 trim1 trim2 trim3 trim4 trim5 ibias isrc isnk vbuf vdd vss
+
+* ------------------------------------------------------------------------------
+* Control inverters
+* ------------------------------------------------------------------------------
+xinv_band0  band0    band0_b  vdd      vss      charge_pump_inv
+xinv_band1  band1    band1_b  vdd      vss      charge_pump_inv
+xinv_band2  band2    band2_b  vdd      vss      charge_pump_inv
+xinv_trim0  trim0    trim0_b  vdd      vss      charge_pump_inv
+xinv_trim1  trim1    trim1_b  vdd      vss      charge_pump_inv
+xinv_trim2  trim2    trim2_b  vdd      vss      charge_pump_inv
+xinv_trim3  trim3    trim3_b  vdd      vss      charge_pump_inv
+xinv_trim4  trim4    trim4_b  vdd      vss      charge_pump_inv
+
+* ------------------------------------------------------------------------------
+* V-to-I replica
+* ------------------------------------------------------------------------------
+* A quarter of the ring's converter, both legs. Each resistor is four of the
+* ring's resistors in series, so the legs run at the ring's current density
+* and the diode, at the ring's width per leg current, sees less of it.
+xrep_nat    vgp      vctl     rep_src  vss      sky130_fd_pr__nfet_03v3_nvt  w=2.5 l=0.6 ad=0.725 as=0.725 pd=5.58 ps=5.58            $ ring's native / 4
+xrep_res1   rep_src  rep_r1   vss               sky130_fd_pr__res_high_po    w=1 l=60                                                 $ ring's 20 kohm, four in series
+xrep_res2   rep_r1   rep_r2   vss               sky130_fd_pr__res_high_po    w=1 l=60                                                 $ ring's 20 kohm
+xrep_res3   rep_r2   rep_r3   vss               sky130_fd_pr__res_high_po    w=1 l=60                                                 $ ring's 20 kohm
+xrep_res4   rep_r3   vss      vss               sky130_fd_pr__res_high_po    w=1 l=60                                                 $ ring's 20 kohm
+xrep_lvt    vgp      vctl     rep_lsrc vss      sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ ring's offset leg / 4
+xrep_lres1  rep_lsrc rep_l1   vss               sky130_fd_pr__res_high_po    w=1 l=30                                                 $ ring's 10 kohm, four in series
+xrep_lres2  rep_l1   rep_l2   vss               sky130_fd_pr__res_high_po    w=1 l=30                                                 $ ring's 10 kohm
+xrep_lres3  rep_l2   rep_l3   vss               sky130_fd_pr__res_high_po    w=1 l=30                                                 $ ring's 10 kohm
+xrep_lres4  rep_l3   vss      vss               sky130_fd_pr__res_high_po    w=1 l=30                                                 $ ring's 10 kohm
+
+* ------------------------------------------------------------------------------
+* Band-coded mirror input
+* ------------------------------------------------------------------------------
+* The replica current flows into a diode that widens with the ring's stage
+* capacitance, so Icp = I_rep * 80 / width follows the ring frequency. Each
+* leg is 42 um times its band capacitor over the 54 fF stage load (ring_band
+* in the ring). Edit this table and the legs together.
+*
+*   leg     capacitor   weight   width
+*   base    54 fF       1        42
+*   band0   11 fF       0.204    8.6
+*   band1   24 fF       0.444    18.7
+*   band2   52 fF       0.963    40.4
+xdiode_base vgp      vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58          $ low density for headroom
+xdiode_b0   leg0     vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8.6 l=0.35 ad=2.494 as=2.494 pd=17.78 ps=17.78         $ band0 weight
+xdiode_b1   leg1     vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=18.7 l=0.35 ad=5.423 as=5.423 pd=37.98 ps=37.98        $ band1 weight
+xdiode_b2   leg2     vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=40.4 l=0.35 ad=11.716 as=11.716 pd=81.38 ps=81.38      $ band2 weight
+xswitch_b0  vgp      band0_b  leg0     vdd      sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ drop under 20 mV
+xswitch_b1  vgp      band1_b  leg1     vdd      sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ scaled with its leg
+xswitch_b2  vgp      band2_b  leg2     vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58             $ scaled with its leg
+
+* ------------------------------------------------------------------------------
+* Cascode bias
+* ------------------------------------------------------------------------------
+* Each cascode gate comes from a diode run at several times the output
+* density, which leaves about 0.25 V across the bottom device. The bias
+* branches take no current from the cascoded branches, so nothing can latch
+* at zero current.
+xvcn_src    vcn      vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58             $ Icp / 10
+xvcn_diode  vcn      vcn      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ dense, Vgs plus Vdsat
+xnref_src   nref     vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58             $ Icp / 10
+xnref_diode nref     nref     vss      vss      sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ sink density
+xvcp_sink   vcp      nref     vss      vss      sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ Icp / 10
+xvcp_diode  vcp      vcp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ dense, Vsg plus Vdsat
+
+* ------------------------------------------------------------------------------
+* Up source
+* ------------------------------------------------------------------------------
+xsrc_out    src_mid  vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58          $ 20 uA at 640 MHz
+xsrc_cas    isrc     vcp      src_mid  vdd      sky130_fd_pr__pfet_01v8_lvt  w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58            $ long against DIBL, wide for 1.71 V
+
+* ------------------------------------------------------------------------------
+* Down sink
+* ------------------------------------------------------------------------------
+* The copy branch repeats the up source device for device, so the sink
+* matches it. Its NMOS diode is cascoded exactly like the output.
+xcopy_out   copy_mid vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58          $ as xsrc_out
+xcopy_cas   ngate    vcp      copy_mid vdd      sky130_fd_pr__pfet_01v8_lvt  w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58            $ as xsrc_cas
+xnd_cas     ngate    vcn      nd_mid   vss      sky130_fd_pr__nfet_01v8      w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ as xsnk_cas
+xnd_diode   nd_mid   ngate    vss      vss      sky130_fd_pr__nfet_01v8      w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ as xsnk_out
+xsnk_cas    isnk     vcn      snk_mid  vss      sky130_fd_pr__nfet_01v8      w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ Vdsat about 0.15 V
+xsnk_out    snk_mid  ngate    vss      vss      sky130_fd_pr__nfet_01v8      w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ Vdsat about 0.15 V
+
+* ------------------------------------------------------------------------------
+* vbuf follower
+* ------------------------------------------------------------------------------
+* Two-stage OTA in unity gain. The output stage is class A, so its sink
+* current must stay above the largest Icp (45 uA at ff, band 0, 1.25 V).
+xbuf_tail   tail     ibias    vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ 10 uA, copy of the bias diode
+xbuf_inp    stage1   vctl     tail     vss      sky130_fd_pr__nfet_01v8_lvt  w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ lvt for tail headroom at 0.7 V
+xbuf_inn    load     vbuf     tail     vss      sky130_fd_pr__nfet_01v8_lvt  w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ as xbuf_inp
+xbuf_ld     load     load     vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                  $ sets the output stage density
+xbuf_lp     stage1   load     vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                  $ as xbuf_ld
+xbuf_pull   vbuf     stage1   vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58             $ 60 uA at the load density
+xbuf_sink   vbuf     ibias    vss      vss      sky130_fd_pr__nfet_01v8      w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58               $ 60 uA
+xbuf_rz     stage1   comp     vss               sky130_fd_pr__res_high_po    w=1 l=6                                                  $ 2 kohm nulling resistor
+xbuf_cc     comp     vbuf                       sky130_fd_pr__cap_mim_m3_1   w=15 l=15                                                $ 0.45 pF Miller
+
+* ------------------------------------------------------------------------------
+* Trim reference
+* ------------------------------------------------------------------------------
+* Mirrors of 1/20, 1/20 and 1/11 give a unit of about Icp / 3300, since the
+* weak-inversion stages do not divide exactly by width. The first mirror is
+* cascoded like the up source so that the ratio holds over vctl. From here
+* on every device is a repeated w=2 l=4 unit, because widened devices in
+* weak inversion differ by up to 2x in current per width.
+xtrim_p1    trim_c1  vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ Icp / 20
+xtrim_c1    trim_n1  vcp      trim_c1  vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ as xsrc_cas
+xtrim_n1_1  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ 20 units
+xtrim_n1_2  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_3  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_4  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_5  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_6  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_7  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_8  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_9  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_10 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_11 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_12 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_13 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_14 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_15 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_16 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_17 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_18 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_19 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n1_20 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n2    trim_p2  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ Icp / 400
+xtrim_p2_1  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ 11 units
+xtrim_p2_2  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_3  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_4  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_5  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_6  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_7  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_8  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_9  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_10 trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_11 trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p3_1  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ 8 units, copy for the sinks
+xtrim_p3_2  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p3_3  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p3_4  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p3_5  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p3_6  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p3_7  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p3_8  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n3_1  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ 8 units
+xtrim_n3_2  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n3_3  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n3_4  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n3_5  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n3_6  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n3_7  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n3_8  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Trim sources, positive codes
+* ------------------------------------------------------------------------------
+* The sign bit opens the common source switch, so positive codes use the
+* sources only and negative codes the sinks only. No large currents cancel
+* around code 0. Switches are long to keep code 0 under 0.01 unit at 125 C.
+xtsrc0      tsrc0    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ 1 unit
+xtsrc1_1    tsrc1    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ 2 units
+xtsrc1_2    tsrc1    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc2_1    tsrc2    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ 4 units
+xtsrc2_2    tsrc2    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc2_3    tsrc2    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc2_4    tsrc2    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc3_1    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ 8 units
+xtsrc3_2    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc3_3    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc3_4    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc3_5    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc3_6    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc3_7    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc3_8    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc4_1    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ 16 units
+xtsrc4_2    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc4_3    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc4_4    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc4_5    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc4_6    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc4_7    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc4_8    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc4_9    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc4_10   tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc4_11   tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc4_12   tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc4_13   tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc4_14   tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc4_15   tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc4_16   tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsw_src0   tsrc_com trim0_b  tsrc0    vdd      sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ on for trim0
+xtsw_src1   tsrc_com trim1_b  tsrc1    vdd      sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ on for trim1
+xtsw_src2   tsrc_com trim2_b  tsrc2    vdd      sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ on for trim2
+xtsw_src3   tsrc_com trim3_b  tsrc3    vdd      sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ on for trim3
+xtsw_src4   tsrc_com trim4_b  tsrc4    vdd      sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ on for trim4
+xtsw_pos    vctl     trim5    tsrc_com vdd      sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ off for negative codes
+
+* ------------------------------------------------------------------------------
+* Trim sinks, negative codes
+* ------------------------------------------------------------------------------
+* A negative code sinks its inverted low bits plus one unit, which is the
+* magnitude of the two's complement value.
+xtsw_neg    vctl     trim5    tsnk_com vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ on for negative codes
+xtsw_snk0   tsnk_com trim0_b  tsnk0    vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ on while trim0 is low
+xtsw_snk1   tsnk_com trim1_b  tsnk1    vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ on while trim1 is low
+xtsw_snk2   tsnk_com trim2_b  tsnk2    vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ on while trim2 is low
+xtsw_snk3   tsnk_com trim3_b  tsnk3    vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ on while trim3 is low
+xtsw_snk4   tsnk_com trim4_b  tsnk4    vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ on while trim4 is low
+xtsnk0      tsnk0    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ 1 unit
+xtsnk1_1    tsnk1    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ 2 units
+xtsnk1_2    tsnk1    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk2_1    tsnk2    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ 4 units
+xtsnk2_2    tsnk2    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk2_3    tsnk2    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk2_4    tsnk2    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk3_1    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ 8 units
+xtsnk3_2    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk3_3    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk3_4    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk3_5    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk3_6    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk3_7    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk3_8    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk4_1    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ 16 units
+xtsnk4_2    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk4_3    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk4_4    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk4_5    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk4_6    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk4_7    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk4_8    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk4_9    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk4_10   tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk4_11   tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk4_12   tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk4_13   tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk4_14   tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk4_15   tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk4_16   tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsnk_one   tsnk_com trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ the added unit of the magnitude
+
+.ends charge_pump

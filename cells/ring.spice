@@ -1,0 +1,133 @@
+* ==============================================================================
+* ring.spice  --  current-starved injection ring with band capacitors
+* ==============================================================================
+
+.subckt ring vctl band0 band1 band2 ref_in sel refb fb out vdd vss
+
+* ------------------------------------------------------------------------------
+* V-to-I
+* ------------------------------------------------------------------------------
+* Two degenerated legs share the diode. The native leg alone gives a current
+* ratio of only 1.7 over the window, which the ring compresses to 1.3 in
+* frequency at ss. The lvt leg starts later and raises the ratio to about 2.4.
+xvi_nat    vi_gate vctl vi_src vss  sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6 ad=2.9  as=2.9  pd=20.58  ps=20.58  $ native, low Vgs
+xvi_res    vi_src vss vss           sky130_fd_pr__res_high_po   w=1  l=60                                  $ 20 kohm
+xvi_lvt    vi_gate vctl vi_lsrc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ offset leg, steepens the gain
+xvi_lres   vi_lsrc vss vss          sky130_fd_pr__res_high_po   w=1  l=30                                  $ 10 kohm
+xvi_diode  vi_gate vi_gate vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=80 l=1   ad=23.2 as=23.2 pd=160.58 ps=160.58 $ low Vsg, native headroom at 1.71 V
+
+* nmos bias
+xvi_copy   nbias vi_gate vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=80 l=1   ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 1:1 copy, long for low CLM
+xvi_ndiode nbias nbias vss vss      sky130_fd_pr__nfet_01v8     w=2  l=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58   $ high Vov keeps starving devices small
+
+* pmos bias
+xvi_ncopy  pbias nbias vss vss      sky130_fd_pr__nfet_01v8     w=2  l=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58   $ 1:1 copy
+xvi_pdiode pbias pbias vdd vdd      sky130_fd_pr__pfet_01v8     w=6  l=0.5 ad=1.74 as=1.74 pd=12.58  ps=12.58  $ 3x nmos for equal Vov
+
+* ------------------------------------------------------------------------------
+* Select
+* ------------------------------------------------------------------------------
+xsel_p     selb sel vdd vdd         sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ static select, minimum
+xsel_n     selb sel vss vss         sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static select, minimum
+
+* ------------------------------------------------------------------------------
+* Ring
+* ------------------------------------------------------------------------------
+xstage1    refb fb sel selb n1 pbias nbias band0 band1 band2 vdd vss ring_mux
+xstage2    n1 n2  pbias nbias band0 band1 band2 vdd vss ring_stage
+xstage3    n2 out pbias nbias band0 band1 band2 vdd vss ring_stage
+xstage4    out n4 pbias nbias band0 band1 band2 vdd vss ring_stage
+xstage5    n4 fb  pbias nbias band0 band1 band2 vdd vss ring_stage
+
+* ------------------------------------------------------------------------------
+* Reference replica
+* ------------------------------------------------------------------------------
+xreplica4  ref_in r4 pbias nbias band0 band1 band2 vdd vss ring_stage
+xreplica5  r4 refb   pbias nbias band0 band1 band2 vdd vss ring_stage
+
+* ------------------------------------------------------------------------------
+* Load balance
+* ------------------------------------------------------------------------------
+* Every stage output carries a detector NAND input, the divider inverter and
+* the clock buffer inverter, real or dummy, so that all edges match fb.
+xdet_n1    n1   vdd vss ring_gate wn=1    wp=1
+xdiv_n1    n1   vdd vss ring_gate wn=0.65 wp=1
+xbuf_n1    n1   vdd vss ring_gate wn=0.5  wp=1
+xdet_n2    n2   vdd vss ring_gate wn=1    wp=1
+xdiv_n2    n2   vdd vss ring_gate wn=0.65 wp=1
+xbuf_n2    n2   vdd vss ring_gate wn=0.5  wp=1
+xdet_out   out  vdd vss ring_gate wn=1    wp=1
+xdiv_out   out  vdd vss ring_gate wn=0.65 wp=1
+xdet_n4    n4   vdd vss ring_gate wn=1    wp=1
+xdiv_n4    n4   vdd vss ring_gate wn=0.65 wp=1
+xbuf_n4    n4   vdd vss ring_gate wn=0.5  wp=1
+xbuf_fb    fb   vdd vss ring_gate wn=0.5  wp=1
+xdet_r4    r4   vdd vss ring_gate wn=1    wp=1
+xdiv_r4    r4   vdd vss ring_gate wn=0.65 wp=1
+xbuf_r4    r4   vdd vss ring_gate wn=0.5  wp=1
+xdiv_refb  refb vdd vss ring_gate wn=0.65 wp=1
+xbuf_refb  refb vdd vss ring_gate wn=0.5  wp=1
+
+.ends ring
+
+* ==============================================================================
+* Private cells
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Starved inverter
+* ------------------------------------------------------------------------------
+* Minimum length throughout, because band 0 must reach 680 MHz at ss.
+.subckt ring_stage in out pbias nbias band0 band1 band2 vdd vss
+xstarve_p  vp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5  ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 6x pbias diode
+xinv_p     out in vp vdd    sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ strong, so the starving current sets the edge
+xinv_n     out in vn vss    sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ strong, so the starving current sets the edge
+xstarve_n  vn nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58 $ 6x nbias diode
+xband      out band0 band1 band2 vss ring_band
+.ends ring_stage
+
+* ------------------------------------------------------------------------------
+* Starved inverting mux
+* ------------------------------------------------------------------------------
+* Both branches share one starving pair, so the refb and fb edges see the same
+* current. Select gates sit next to the output and are static during an edge.
+.subckt ring_mux refb fb sel selb out pbias nbias band0 band1 band2 vdd vss
+xstarve_p  vp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5  ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as ring_stage
+xstarve_n  vn nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as ring_stage
+
+* reference branch
+xref_p     pr refb vp vdd   sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ input load equal to ring_stage
+xrefsel_p  out selb pr vdd  sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as data device
+xrefsel_n  out sel nr vss   sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as data device
+xref_n     nr refb vn vss   sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ input load equal to ring_stage
+
+* ring branch
+xfb_p      pf fb vp vdd     sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ matches reference branch
+xfbsel_p   out sel pf vdd   sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ matches reference branch
+xfbsel_n   out selb nf vss  sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ matches reference branch
+xfb_n      nf fb vn vss     sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ matches reference branch
+
+xband      out band0 band1 band2 vss ring_band
+.ends ring_mux
+
+* ------------------------------------------------------------------------------
+* Band capacitors
+* ------------------------------------------------------------------------------
+* Weights 11, 24 and 52 fF instead of 1:2:4 keep every step between adjacent
+* codes near 20% against a stage capacitance of about 54 fF.
+.subckt ring_band node band0 band1 band2 vss
+xcap0      node bot0 sky130_fd_pr__cap_mim_m3_1 w=2.195 l=2.195                                        $ 11 fF
+xcap1      node bot1 sky130_fd_pr__cap_mim_m3_1 w=3.314 l=3.314                                        $ 24 fF
+xcap2      node bot2 sky130_fd_pr__cap_mim_m3_1 w=4.949 l=4.949                                        $ 52 fF
+xsw0       bot0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4 as=0.4 pd=3.34  ps=3.34  $ Ron*C near 5 ps
+xsw1       bot1 band1 vss vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ Ron*C near 5 ps
+xsw2       bot2 band2 vss vss sky130_fd_pr__nfet_01v8 w=6.5  l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ Ron*C near 5 ps
+.ends ring_band
+
+* ------------------------------------------------------------------------------
+* Load gate
+* ------------------------------------------------------------------------------
+.subckt ring_gate in vdd vss wn=1 wp=1
+xp         dummy in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xn         dummy in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends ring_gate

@@ -1,0 +1,127 @@
+.. ==============================================================================
+.. design_review.rst  --  plan review findings and their coverage
+.. ==============================================================================
+
+=================================
+presample-clock plan review table
+=================================
+
+1. Findings
+===========
+
+The plan was reviewed twice before design by reviewers who read only the
+specification, the locked limits and the plan. Each finding below was worked as a
+concrete failing case. The table gives the case, its severity, the fix that the
+design carries and the test or run that covers it. A run marked pending stands in
+signoff/pending until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A ring whose bare starving device sets its current has a relative gain of
+       3.5 to 5 /V, which gives alpha near 1 and an error that changes sign every
+       cycle.
+     - high
+     - Degenerated V-to-I on a native NMOS and a kit poly resistor, so the current
+       is nearly proportional to vctl. C is sized from the gain that the ring bench
+       measures.
+     - Ring bench prints K at every band and control voltage. bandwidth_320 and
+       bandwidth_640 are pending on the model.
+   * - DR-2
+     - With sel low during the band search the detector holds a stale UP, and
+       every later reference is paired with the wrong ring edge.
+     - high
+     - Flip-flops held in reset while inject_en is low, inject_en raised on a
+       falling reference edge, sel raised by the divider at the next falling fb
+       edge, the count restarted by the injection, pump_en one cycle later.
+     - The loop bench starts in the band state and passes the hand-over on the
+       falling edges of cycles 2 and 3. The logic bench with 16 entry phases is
+       pending.
+   * - DR-3
+     - A fast refb against the starved fb skews the mux branches by 36 to 80 ps,
+       which the arbiter cannot see, and the spur reaches -28.7 dBc.
+     - high
+     - refb is made by replicas of stages 4 and 5 on the same vctl, band and load,
+       and the error is measured at the mux output.
+     - static_phase_error on the detector bench, reference_spur on the loop bench.
+   * - DR-4
+     - A band 0 that is fast only at the top of the window, and binary band steps
+       wider than a band's reach below the preset, leave references that no band
+       can acquire.
+     - high
+     - Preset at the top of the window, band 0 at the preset at least 680 MHz at
+       the slow corner, band steps at most 0.8 of the reach below the preset.
+     - Ring bench prints every band's frequency at the simulated preset and every
+       step-to-reach ratio. The band search over 40 to 80 MHz is pending on the
+       model.
+   * - DR-5
+     - A sel cleared from a ring tap needs a logic delay that no corner spread can
+       hold, and DN is lost for an early reference.
+     - medium
+     - sel is cleared by the detector's reset pulse, after both edges.
+     - Quarter-cycle early reference step at cycle 56 of the loop bench.
+   * - DR-6
+     - A pump fed from the beta multiplier multiplies the loop-gain spread to about
+       2.4.
+     - medium
+     - Icp is mirrored from a replica of the ring's V-to-I at vctl, with a
+       band-coded ratio inverse to the band's stage capacitance.
+     - bandwidth_320 and bandwidth_640, pending on the model.
+   * - DR-7
+     - The phase-step comparison cannot tell a model without a loop from a good
+       one.
+     - high
+     - Step at cycle 56 of 104, response taken after the step less the mean of 8
+       cycles before it, normalised to the transistors' own tail.
+     - Unit test of the comparison (two responses whose alpha differs by 30% must
+       fail). model_agreement is pending on the model.
+   * - DR-8
+     - About 1,900 separate ngspice runs and a 10 to 26 minute loop exceed the CI
+       budget.
+     - medium
+     - One ngspice process a bench, corner and sample. The loop bench times its
+       first 10 cycles and prints the analysis seconds of the whole run.
+     - cpu_first_10_cycles_s and cpu_run_s of the loop bench, in the datasheet.
+   * - DR-9
+     - The blind zone at the slow corner is about 400 ps, so 3.95 pi at 80 MHz is
+       out of reach.
+     - medium
+     - None. The reset path is kept short and the best figure will be reported.
+     - detection_range (stretch), pending.
+   * - DR-10
+     - A three-step search never counts band 0, and half a trim step was miscounted.
+     - low
+     - Fourth count of band 0, and half a step is 1 ps at 80 MHz.
+     - cold_start (stretch, pending on the model). The detector bench prints the
+       trim step and range.
+   * - DR-11
+     - The search leaves the loop locked up to 6% fast near the top of the window,
+       so a drift of 5% with temperature or supply after lock needs a control
+       voltage above the window.
+     - medium
+     - Still open. The ring bench prints each band's frequency at the preset, and
+       the drift margin will set the count threshold once the model runs a drift
+       case.
+     - Listed in signoff/pending as drift_margin.
+   * - DR-12
+     - A raw arbiter output flips back when sel clears and is read by the logic on
+       a later reference edge, so every trim decision agrees and the code runs to
+       its end.
+     - high
+     - The detector captures the arbiter's decision when its reset pulse fires and
+       holds it until the next comparison.
+     - The detector bench reads early at the logic's clock edge.
+   * - DR-13
+     - The preset divider follows the supply, so at 1.71 V band 0 can count below
+       the search threshold for an 80 MHz reference.
+     - medium
+     - The ring and loop benches take the preset voltage from the loop filter
+       simulated at each corner and sweep the window up to it.
+     - preset_v and the preset frequencies of the ring bench at every corner.

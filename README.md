@@ -1,0 +1,65 @@
+# presample-clock
+
+presample-clock is a multiplying delay-locked loop (MDLL) on SKY130 that makes the sampling clock of a
+time-interleaved SAR converter. It multiplies a 40 to 80 MHz reference by 8 and drives 320 to 640 MHz
+into the converter's clock tree, modelled as 0.5 pF, from 1.8 V (±5%) between −40 and 125 °C.
+
+A five-stage current-starved ring runs at eight times the reference. Once every reference cycle its
+first stage, a 2:1 multiplexer, passes the reference edge in place of the ring's own eighth edge, so the
+ring's jitter is cleared every cycle. The detector is a two-flip-flop phase-frequency detector with two
+XOR gates, two matched delay cells D and two AND gates, so the charge pump sees the true phase difference
+with no dead zone and no blind zone. A cascoded pump integrates the difference on a MIM capacitor that
+sets the ring's starving current.
+
+```
+ ref_in ─► ring: stages 4,5 replica ─ refb ─┬─────────────► stage 1 = mux(refb, fb, sel)
+                                            │                 4 starved inverters, band[2:0]
+                                            ▼                  │ fb            │ out
+             detector: gating, 2 DFF PFD, 2 XOR, 2 delay D,  ◄─┘               ▼
+             2 AND, arbiter, window flag, pump switches         clock_buffer ─► clk_out (0.5 pF)
+               │ isrc/isnk        │ both  ▲ sel
+               ▼                  ▼       │
+ charge_pump (replica of the ring's      divider ÷8 ─► div
+   V-to-I, band-scaled mirror, cascodes,
+   trim DAC, unity-gain buffer) ─► vctl ─► ring; loop_filter (MIM, preset)
+ bias (beta multiplier with start-up) ─► charge_pump
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+On a fresh machine of this kind (SKY130 in `$PDK_ROOT`, ngspice 45 and `signoff` on the path), the
+transistor loop at the typical corner, with its lock-transient plot in doc/plots/lock_transient.png:
+
+    python3 -m pip install -r requirements.txt && make loop
+
+The tests of the project's measurement code:
+
+    make test
+
+`make loop-320` runs the loop at 320 MHz (40 MHz reference), `make ring` draws the tuning curves, and
+`make behavioural` closes the loop with behavioural stand-ins (a design aid, never a sign-off row).
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool that the project needs and does not contain. CI runs
+`signoff run signoff/presample_clock.toml` after the tests, and its last line is the verdict. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending,
+which lists every row not yet met and every part of the specification not yet built, each with its
+reason. CI prints that list.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and mdll.spice, the top level |
+| benches/ | the sign-off benches (ring, clock_out, detector, loop) and the behavioural stand-ins |
+| scripts/ | deck runner, measurement code, band figures, plots |
+| signoff/ | configuration, locked limits (an exact copy), open items |
+| doc/ | datasheet, design review table, design failure notes, plots |
+| tests/ | tests of the measurement code |
+
+Python packages used by the benches and tests are in requirements.txt (numpy, pytest, matplotlib).
