@@ -11,12 +11,11 @@ import measure                                                        # noqa: E4
 from spicerun import ROOT, BenchError, corner, fail, report, simulate, table  # noqa: E402
 
 TARGETS     = (320e6, 640e6)
-BANDS       = 8
 V_SEARCH    = (0.95, 1.15)           # band choice at the first, secant to the second
 V_WINDOW    = (0.7, 1.25)
 SETTLE      = 4e-9
-PERIODS     = 5
-SEARCH_STEP = 10e-12
+SEARCH_CYCLES = 3
+SEARCH_SLOW = 0.5                    # slowest frequency measured, as a share of the target
 DUTY_STEPS  = 200                    # time steps in one output period
 DUTY_CYCLES = 8                      # cycles averaged at the end of the run
 START       = 6                      # cycles left for the buffer and load to settle
@@ -25,57 +24,72 @@ START       = 6                      # cycles left for the buffer and load to se
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def frequency(label, half, stop):
-    """Lines that measure fb over PERIODS periods into vector LABEL, or -1."""
+def frequency(label, half, target):
+    """Lines that measure fb over SEARCH_CYCLES periods into vector LABEL, or -1."""
+    step = 1 / (100 * target)
+    stop = SETTLE + (SEARCH_CYCLES + 2) / (SEARCH_SLOW * target)
     return [
-        f"tran {SEARCH_STEP} {stop} 0 {SEARCH_STEP}",
+        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
         "let first = -1",
         "let last = -1",
         f"meas tran first when v(fb)={half} td={SETTLE} rise=1",
-        f"meas tran last when v(fb)={half} td={SETTLE} rise={PERIODS + 1}",
+        f"meas tran last when v(fb)={half} td={SETTLE} rise={SEARCH_CYCLES + 1}",
         f"let {label} = -1",
-        f"if last gt first",
-        f"  let {label} = {PERIODS} / (last - first)",
+        "if last gt first",
+        f"  let {label} = {SEARCH_CYCLES} / (last - first)",
         "end",
+    ]
+
+
+def set_band(variable):
+    """alterparam lines that put the band code held in vector VARIABLE on b0..b2."""
+    return [
+        f"let bit = {variable} - 2 * floor({variable} / 2)",
+        "alterparam b0 = $&bit",
+        f"let bit = floor({variable} / 2) - 2 * floor({variable} / 4)",
+        "alterparam b1 = $&bit",
+        f"let bit = floor({variable} / 4)",
+        "alterparam b2 = $&bit",
     ]
 
 
 def target_lines(index, target, half, vdd):
     """Band search, secant on vctl and the duty run for one target frequency."""
-    stop = SETTLE + (PERIODS + 2) / (0.5 * target)
-    lines = [f'set best_error = "1e9"', 'set best_code = "-1"']
-    for code in range(BANDS):
-        lines += [f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(3)]
-        lines += [f"alterparam vc = {V_SEARCH[0]}", "reset"]
-        lines += frequency("f", half, stop)
+    # binary search for the slowest band still at or above the target at V_SEARCH[0]
+    lines = ['set best_code = "0"', 'set best_f = "-1"']
+    for bit in (2, 1, 0):
+        lines += [f"let trial = $best_code + {1 << bit}", *set_band("trial"), f"alterparam vc = {V_SEARCH[0]}", "reset"]
+        lines += frequency("f", half, target)
         lines += [
-            "if f gt 0",
-            f"  let error = abs(ln(f / {target}))",
-            "  if error lt $best_error",
-            '    set best_error = "$&error"',
-            f'    set best_code = "{code}"',
-            '    set best_f = "$&f"',
-            "  end",
+            f"if f ge {target}",
+            '  set best_code = "$&trial"',
+            '  set best_f = "$&f"',
             "end",
             "destroy all",
         ]
+    lines += [
+        "if $best_f lt 0",
+        "  let trial = $best_code",
+        *["  " + line for line in set_band("trial")],
+        f"  alterparam vc = {V_SEARCH[0]}",
+        "  reset",
+        *["  " + line for line in frequency("f", half, target)],
+        '  set best_f = "$&f"',
+        "  destroy all",
+        "end",
+    ]
 
     # secant on vctl inside the chosen band
     lines += [
         "let code = $best_code",
-        "if code lt 0",
+        "if $best_f le 0",
         f"  echo no band runs near {target:.0f} Hz",
         "  quit 1",
         "end",
-        "let bit = code - 2 * floor(code / 2)",
-        "alterparam b0 = $&bit",
-        "let bit = floor(code / 2) - 2 * floor(code / 4)",
-        "alterparam b1 = $&bit",
-        "let bit = floor(code / 4)",
-        "alterparam b2 = $&bit",
+        *set_band("code"),
         f"alterparam vc = {V_SEARCH[1]}",
         "reset",
-        *frequency("f", half, stop),
+        *frequency("f", half, target),
         f"let vc = {V_SEARCH[0]} + ({target} - $best_f) * {V_SEARCH[1] - V_SEARCH[0]} / (f - $best_f)",
         f"let vc = vc + ({V_WINDOW[0]} - vc) * (vc lt {V_WINDOW[0]}) + ({V_WINDOW[1]} - vc) * (vc gt {V_WINDOW[1]})",
         "alterparam vc = $&vc",

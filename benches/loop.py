@@ -28,8 +28,8 @@ PROBE      = 10                       # cycles timed before the whole run
 # ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
-def reference_edges(cycles=CYCLES + 1):
-    rising = np.array([T0 + k * T_REF - (STEP if k >= STEP_CYCLE else 0.0) for k in range(cycles)])
+def reference_edges():
+    rising = np.array([T0 + k * T_REF - (STEP if k >= STEP_CYCLE else 0.0) for k in range(CYCLES + 1)])
     return rising, rising + T_REF / 2
 
 
@@ -93,16 +93,23 @@ def figures(where, wave, rising):
         raise BenchError(f"{ref.size} reference edges, {CYCLES + 1} expected")
 
     compared = refb[(refb > ref[FIRST] - T_REF / 4) & (refb < ref[CYCLES - 1] + T_REF / 2)]
-    errors = measure.compared_errors(compared, fb)
-    cycles = np.arange(FIRST, FIRST + errors.size)
+    if compared.size != CYCLES - FIRST:
+        raise BenchError(f"{compared.size} compared reference edges, {CYCLES - FIRST} expected")
+    cycles = np.arange(FIRST, CYCLES)
     vctl = np.interp(compared, time, wave["v(vctl)"])
 
+    # the whole trajectory is for the plot; acquisition can put the nearest edge far away
+    nearest = fb[np.clip(np.searchsorted(fb, compared), 1, fb.size - 1)[:, None] + np.array([-1, 0])]
+    trajectory = np.take_along_axis(nearest, np.argmin(abs(nearest - compared[:, None]), axis=1)[:, None], 1)[:, 0] - compared
     with open(where["dir"] / "loop_cycles.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cycle", "time_ns", "error_ps", "vctl_v"])
-        for cycle, at, error, volts in zip(cycles, compared, errors, vctl):
+        for cycle, at, error, volts in zip(cycles, compared, trajectory, vctl):
             writer.writerow([int(cycle), f"{at * 1e9:.4f}", f"{error * 1e12:.3f}", f"{volts:.5f}"])
 
+    # locked cycles, with the strict pairing of the measurement code
+    window = ref[CYCLES - LAST] - T_REF / 4
+    errors = measure.compared_errors(compared[compared > window], fb[fb > window - T_REF / 2])
     report("lock_error_ps", measure.lock_error_ps(errors, last=LAST))
     for count in measure.edges_per_ref(ref[:CYCLES + 1], out, last=LAST):
         report("edges_per_ref", count)
@@ -111,7 +118,7 @@ def figures(where, wave, rising):
     start, stop = ref[CYCLES - LAST], ref[CYCLES]
     report("power_mw", measure.power_mw(time, -wave["i(vdd_ip)"], vdd, start, stop))
     report("vctl_locked_v", float(np.mean(vctl[-LAST:])))
-    report("first_error_ps", errors[0] * 1e12)
+    report("first_error_ps", trajectory[0] * 1e12)
 
 
 def main():

@@ -73,19 +73,16 @@ xfb fb fbn vdd vss divider_inv wn=0.65 wp=1
 xenb inject_en enb vdd vss divider_inv
 
 * Count clear pulse
-* The count is cleared only by the first both after inject_en rises, and only
-* for about five gates. Later clears would be redundant, and at the slow corner
-* they would still be active when an early reference brings fb down.
+* Every both clears the count for about five gates, so that a miscounted edge
+* costs one reference cycle and never shifts sel for good. The ring's guard
+* holds off an early reference's edge long enough that the first falling fb
+* edge after the injection comes after the clear at every corner.
 xbd1 both bd1 vdd vss divider_inv
 xbd2 bd1 bd2 vdd vss divider_inv
 xbd3 bd2 bd3 vdd vss divider_inv
 xbd4 bd3 bd4 vdd vss divider_inv
 xbd5 bd4 bd5 vdd vss divider_inv
-xfd1 flag fd1 vdd vss divider_inv
-xfd2 fd1 fd2 vdd vss divider_inv
-xfd3 fd2 fd3 vdd vss divider_inv
-xfd4 fd3 flagd vdd vss divider_inv
-xclrn both bd5 flagd clearn vdd vss divider_nand3
+xclrn both bd5 vdd clearn vdd vss divider_nand3
 xclr clearn clear vdd vss divider_inv wn=0.84 wp=1.68
 
 * Ripple counter on falling edges of fb

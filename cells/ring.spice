@@ -27,13 +27,23 @@ xvi_pdiode pbias pbias vdd vdd      sky130_fd_pr__pfet_01v8     w=6  l=0.5 ad=1.
 * ------------------------------------------------------------------------------
 * Select
 * ------------------------------------------------------------------------------
-xsel_p     selb sel vdd vdd         sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ static select, minimum
-xsel_n     selb sel vss vss         sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static select, minimum
+* selb_i is made first and sel_i from it, so the branch being enabled turns on
+* before the other turns off. With equal data on both inputs the mux output is
+* then driven through every change of sel, where a slow select had left it
+* floating in mid-edge for 250 ps and cut the ring's own edge to a runt.
+xselb_p    selb_i sel vdd vdd       sky130_fd_pr__pfet_01v8     w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ small load on the divider
+xselb_n    selb_i sel vss vss       sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ small load on the divider
+xseli_p    sel_i selb_i vdd vdd     sky130_fd_pr__pfet_01v8     w=12  l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ drives 18 um of mux gates
+xseli_n    sel_i selb_i vss vss     sky130_fd_pr__nfet_01v8     w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ drives 18 um of mux gates
+
+* mux guard, n4 inverted
+xgrdinv_p  guard n4 vdd vdd         sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ light load on n4
+xgrdinv_n  guard n4 vss vss         sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ light load on n4
 
 * ------------------------------------------------------------------------------
 * Ring
 * ------------------------------------------------------------------------------
-xstage1    refb fb sel selb n1 pbias nbias band0 band1 band2 vdd vss ring_mux
+xstage1    refb fb sel_i selb_i guard n1 pbias nbias band0 band1 band2 vdd vss ring_mux
 xstage2    n1 n2  pbias nbias band0 band1 band2 vdd vss ring_stage
 xstage3    n2 out pbias nbias band0 band1 band2 vdd vss ring_stage
 xstage4    out n4 pbias nbias band0 band1 band2 vdd vss ring_stage
@@ -68,6 +78,14 @@ xbuf_r4    r4   vdd vss ring_gate wn=0.5  wp=1
 xdiv_refb  refb vdd vss ring_gate wn=0.65 wp=1
 xbuf_refb  refb vdd vss ring_gate wn=0.5  wp=1
 
+* The guard inverter loads n4, so every other stage output carries the same.
+xgrd_n1    n1   vdd vss ring_gate wn=0.5 wp=1
+xgrd_n2    n2   vdd vss ring_gate wn=0.5 wp=1
+xgrd_out   out  vdd vss ring_gate wn=0.5 wp=1
+xgrd_fb    fb   vdd vss ring_gate wn=0.5 wp=1
+xgrd_r4    r4   vdd vss ring_gate wn=0.5 wp=1
+xgrd_refb  refb vdd vss ring_gate wn=0.5 wp=1
+
 .ends ring
 
 * ==============================================================================
@@ -91,21 +109,31 @@ xband      out band0 band1 band2 vss ring_band
 * ------------------------------------------------------------------------------
 * Both branches share one starving pair, so the refb and fb edges see the same
 * current. Select gates sit next to the output and are static during an edge.
-.subckt ring_mux refb fb sel selb out pbias nbias band0 band1 band2 vdd vss
+.subckt ring_mux refb fb sel selb guard out pbias nbias band0 band1 band2 vdd vss
 xstarve_p  vp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5  ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as ring_stage
 xstarve_n  vn nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as ring_stage
 
+* Pulse-width guard. guard is n4 inverted, high once the mux output has been
+* high for three stages, and the output may only fall while it is high. A
+* reference that arrives a quarter output cycle early otherwise cuts the ring's
+* own pulse to a runt that dies before fb, so the detector never sees the
+* ring's edge. In steady running guard rises long before the compared edge.
+* The pull-up carries an always-on device of the same size to keep the rising
+* and falling stacks alike.
+xguard_p   vpg vss vp vdd    sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ always on, matches xguard_n
+xguard_n   vng guard vn vss  sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ 2x, keeps the stack's drive
+
 * reference branch
-xref_p     pr refb vp vdd   sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ input load equal to ring_stage
+xref_p     pr refb vpg vdd  sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ input load equal to ring_stage
 xrefsel_p  out selb pr vdd  sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as data device
 xrefsel_n  out sel nr vss   sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as data device
-xref_n     nr refb vn vss   sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ input load equal to ring_stage
+xref_n     nr refb vng vss  sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ input load equal to ring_stage
 
 * ring branch
-xfb_p      pf fb vp vdd     sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ matches reference branch
+xfb_p      pf fb vpg vdd    sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ matches reference branch
 xfbsel_p   out sel pf vdd   sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ matches reference branch
 xfbsel_n   out selb nf vss  sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ matches reference branch
-xfb_n      nf fb vn vss     sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ matches reference branch
+xfb_n      nf fb vng vss    sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ matches reference branch
 
 xband      out band0 band1 band2 vss ring_band
 .ends ring_mux

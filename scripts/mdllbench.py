@@ -78,7 +78,7 @@ def free_running(where, code, vctl_values, label, f_expect):
     """Free-running fb frequency of band CODE at each control voltage, with pump and injection off."""
     vdd = where["vdd"]
     bits = band_bits(code) | trim_bits(0) | {"en": 1, "inject_en": 0, "pump_en": 0, "preset": 0}
-    stop = 3e-9 + 18 / f_expect
+    stop = 2.5e-9 + 12 / f_expect
     step = 1 / (50 * f_expect)
     runs = []
     for vctl in vctl_values:
@@ -86,8 +86,8 @@ def free_running(where, code, vctl_values, label, f_expect):
             f"alterparam vstart={vctl:.4f}",
             "reset",
             f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
-            f"meas tran rise_a when v(xdut.fb)={vdd / 2} rise=3",
-            f"meas tran rise_b when v(xdut.fb)={vdd / 2} rise=9",
+            f"meas tran rise_a when v(xdut.fb)={vdd / 2} rise=2",
+            f"meas tran rise_b when v(xdut.fb)={vdd / 2} rise=7",
             "destroy all",
         ]
     body = "\n".join([
@@ -105,7 +105,7 @@ def free_running(where, code, vctl_values, label, f_expect):
     last = np.array(printed(log, "rise_b"))
     if first.size != len(vctl_values) or last.size != len(vctl_values):
         raise BenchError(f"{label}: {min(first.size, last.size)} frequencies for {len(vctl_values)} points; see {label}.log")
-    return 6 / (last - first)
+    return 5 / (last - first)
 
 
 def preset_voltage(where):
