@@ -86,6 +86,19 @@ xgrd_fb    fb   vdd vss ring_gate wn=0.5 wp=1
 xgrd_r4    r4   vdd vss ring_gate wn=0.5 wp=1
 xgrd_refb  refb vdd vss ring_gate wn=0.5 wp=1
 
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+* Estimates for about 15 um of metal 1 on every stage output, equal by design.
+cw_n1      n1   vss 2f
+cw_n2      n2   vss 2f
+cw_out     out  vss 2f
+cw_n4      n4   vss 2f
+cw_fb      fb   vss 2f
+cw_r4      r4   vss 2f
+cw_refb    refb vss 2f
+
 .ends ring
 
 * ==============================================================================

@@ -11,3 +11,7 @@ Only the first both after inject_en rises clears the count, qualified by the sta
 ## 3. Run
 
 Detector and divider deck at ss 125 C 1.71 V, fb at 700 MHz and refb a quarter cycle early (schematic). The clear pulse and the both timing are measured there, and the 390 ps comes from the ring's five stage delays at 640 MHz less a quarter cycle.
+
+## 4. Later change
+
+Clearing on the first both alone left a miscount in force for good, so every both clears the count again (see the note on count resynchronisation). The overlap found here is avoided by the ring's guard instead, which holds an early reference's injection until the ring's own pulse is 3.3 stage delays wide, so the next falling fb edge comes about 515 ps after the later compared edge rather than 390 ps. Note that the slow corner's margin (clear over by about 600 ps) is not yet shown by a run.
