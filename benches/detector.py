@@ -122,7 +122,8 @@ def cycle_figures(wave, falling, index, vdd):
     own = mux[mux > before[-1]]
     delay_fb = own[0] - before[-1]
 
-    sample = falling[index + 1] - 0.2e-9
+    # the logic reads early on its clock, the next rising reference edge
+    sample = falling[index + 1] + 0.5 * (falling[1] - falling[0])
     early = np.interp(sample, time, wave["v(early)"]) > level
     return {
         "charge": charge,
@@ -143,9 +144,9 @@ def arbiter_balance(where, volts):
     """
     vdd, period = where["vdd"], 1 / 80e6
     count = len(SKEWS_PS)
-    rising = T0 + period * np.arange(count + 2)
+    rising = T0 + period * np.arange(count + 3)
     falling = rising + period / 2
-    skew = np.array([0.0, 0.0] + [value * 1e-12 for value in SKEWS_PS])
+    skew = np.array([0.0, 0.0] + [value * 1e-12 for value in SKEWS_PS] + [0.0])
     fb_rising = rising + skew
     fb_falling = rising + period / 8
     lines = [
@@ -165,6 +166,8 @@ def arbiter_balance(where, volts):
         "xpreset_driver preset_source preset vdrive 0 bench_driver",
         "* measurement fixture on vctl",
         f"vhold vctl 0 {volts:.4f}",
+        "* gear, because trap stops with too small a time step at a sharp refb edge at ss",
+        ".options method=gear",
         ".save v(refb) v(fb) v(early)",
         ".control",
         "set noaskquit",
@@ -185,7 +188,7 @@ def arbiter_balance(where, volts):
         t_refb = refb[np.argmin(abs(refb - rising[index]))]
         t_fb = fb[np.argmin(abs(fb - rising[index]))]
         errors.append(t_fb - t_refb)
-        decisions.append(np.interp(falling[index], time, wave["v(early)"]) > vdd / 2)
+        decisions.append(np.interp(rising[index + 1], time, wave["v(early)"]) > vdd / 2)
     order = np.argsort(errors)
     errors, decisions = np.array(errors)[order], np.array(decisions)[order]
     flips = [index for index in range(len(errors) - 1) if decisions[index] != decisions[index + 1]]

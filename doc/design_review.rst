@@ -65,7 +65,10 @@ signoff/pending until it exists.
      - A sel cleared from a ring tap needs a logic delay that no corner spread can
        hold, and DN is lost for an early reference.
      - medium
-     - sel is cleared by the detector's reset pulse, after both edges.
+     - sel is cleared by the detector's reset pulse, after both edges. The first
+       transistor loop showed that an early reference also cuts the ring's own
+       pulse at the mux to a runt, so the mux output may only fall three stages
+       after it rose, and the divider's count is cleared by every comparison.
      - Quarter-cycle early reference step at cycle 56 of the loop bench.
    * - DR-6
      - A pump fed from the beta multiplier multiplies the loop-gain spread to about
@@ -106,9 +109,11 @@ signoff/pending until it exists.
        so a drift of 5% with temperature or supply after lock needs a control
        voltage above the window.
      - medium
-     - Still open. The ring bench prints each band's frequency at the preset, and
-       the drift margin will set the count threshold once the model runs a drift
-       case.
+     - Still open. In the sign-off run the search left 8 to 19% of range above 640 MHz
+       at the three corners, but a band only just above the search threshold leaves
+       3%, as in an earlier tt run (band 2 at 662 MHz), so the case holds.
+       The count threshold and band 0's 680 MHz limit must grow by the ring's
+       drift over temperature and supply, which the model's drift case will give.
      - Listed in signoff/pending as drift_margin.
    * - DR-12
      - A raw arbiter output flips back when sel clears and is read by the logic on
@@ -117,11 +122,14 @@ signoff/pending until it exists.
      - high
      - The detector captures the arbiter's decision when its reset pulse fires and
        holds it until the next comparison.
-     - The detector bench reads early at the logic's clock edge.
+     - The detector bench reads early at the next rising reference edge, where the
+       logic samples it, both for the arbiter's balance point and at the lock point.
    * - DR-13
      - The preset divider follows the supply, so at 1.71 V band 0 can count below
        the search threshold for an 80 MHz reference.
      - medium
-     - The ring and loop benches take the preset voltage from the loop filter
-       simulated at each corner and sweep the window up to it.
-     - preset_v and the preset frequencies of the ring bench at every corner.
+     - The ring, detector and loop benches take the preset voltage from the loop
+       filter simulated at each corner, and the ring bench sweeps the window up to
+       it. The pump and buffer are not yet characterised above 1.25 V.
+     - preset_v and the preset frequencies of the ring bench at every corner. The
+       pump above 1.25 V is listed in signoff/pending as preset_window.
