@@ -43,13 +43,13 @@ where the row asks for them. Each row names its bench.
 | Highest frequency over the bands | ≥ 640 MHz | 710 to 1236 MHz | ring | met |
 | Least overlap of adjacent bands | ≥ 10% | 50 to 78% | ring | met |
 | Output duty cycle, 30 samples | 45 to 55% | 48.4 to 51.7% | clock_out | met |
-| Static phase error after trim, 30 samples | ≤ 20 ps | 7 to 18 ps at 80 MHz, up to 153 ps at 40 MHz | detector | unmet, pending |
+| Static phase error after trim, 30 samples | ≤ 20 ps | 7.8 to 21.9 ps at 80 MHz, up to 153 ps at 40 MHz | detector | unmet, pending |
 | Model agreement, jitter, bandwidth | see specification | model not built | model | pending |
 | Logic bench, reset test, slack, routing | see specification | logic not built | logic | pending |
 
 The loop locks in band 1 at 0.96 V at tt, band 0 at 1.01 V at ss and band 4 at 1.18 V at
 ff. Its 104 reference cycles took 59 to 75 s of ngspice analysis time for the first 10
-cycles and 650 to 692 s in all, on one core a corner. The whole run took about 52
+cycles and 650 to 692 s in all, on one core a corner. The whole run took about 68
 minutes. signoff/pending lists every open row and part with its reason, and
 doc/datasheet.rst gives the design and the typical figures in more detail.
 
