@@ -80,14 +80,14 @@ def plateau_run(where, f_ref, code, volts, label):
     stop = falling[8] + 0.1e-9
     body = "\n".join([
         top(vdd, extra),
-        ".save v(ref_in) v(xdut.refb) v(xdut.fb) v(xdut.xring.n1) v(early) i(vhold)",
+        ".save v(ref_in) v(xdut.refb) v(xdut.fb) v(xdut.xring.n1) i(vhold)",
         ".control",
         "set noaskquit",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
         f"tran {STEP} {stop:.4e} 0 {STEP}",
-        f"wrdata {label}.txt v(ref_in) v(xdut.refb) v(xdut.fb) v(xdut.xring.n1) v(early) i(vhold)",
+        f"wrdata {label}.txt v(ref_in) v(xdut.refb) v(xdut.fb) v(xdut.xring.n1) i(vhold)",
         ".endc",
     ])
     simulate(label, body, where)
@@ -95,7 +95,7 @@ def plateau_run(where, f_ref, code, volts, label):
 
 
 def cycle_figures(wave, falling, index, vdd):
-    """Net charge, detector error, mux error and early for the comparison inside window index."""
+    """Net charge, detector error and mux error for the comparison inside window index."""
     time = wave["time"]
     start, stop = falling[index], falling[index + 1]
     inside = (time >= start) & (time <= stop)
@@ -122,14 +122,10 @@ def cycle_figures(wave, falling, index, vdd):
     own = mux[mux > before[-1]]
     delay_fb = own[0] - before[-1]
 
-    # the logic reads early on its clock, the next rising reference edge
-    sample = falling[index + 1] + 0.5 * (falling[1] - falling[0])
-    early = np.interp(sample, time, wave["v(early)"]) > level
     return {
         "charge": charge,
         "detector": t_fb - t_refb,
         "mux": (t_refb + delay_refb) - (t_fb + delay_fb),
-        "early": early,
     }
 
 

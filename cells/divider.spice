@@ -75,8 +75,8 @@ xenb inject_en enb vdd vss divider_inv
 * Count clear pulse
 * Every both clears the count for about five gates, so that a miscounted edge
 * costs one reference cycle and never shifts sel for good. The ring's guard
-* holds off an early reference's edge long enough that the first falling fb
-* edge after the injection comes after the clear at every corner.
+* holds off an early reference's edge so that the first falling fb edge after
+* the injection comes later. At ss the clear may still overlap that edge.
 xbd1 both bd1 vdd vss divider_inv
 xbd2 bd1 bd2 vdd vss divider_inv
 xbd3 bd2 bd3 vdd vss divider_inv

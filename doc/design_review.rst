@@ -123,7 +123,8 @@ signoff/pending until it exists.
      - The detector captures the arbiter's decision when its reset pulse fires and
        holds it until the next comparison.
      - The detector bench reads early at the next rising reference edge, where the
-       logic samples it, both for the arbiter's balance point and at the lock point.
+       logic samples it, to find the arbiter's balance point that its trim search
+       uses.
    * - DR-13
      - The preset divider follows the supply, so at 1.71 V band 0 can count below
        the search threshold for an 80 MHz reference.
