@@ -11,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import measure                                    # noqa: E402
-from mdllbench import band_bits, clock_pwl, control_lines, preset_voltage, pwl, search_band, top, trim_bits, voltage_for  # noqa: E402
+from mdllbench import (band_bits, characterise, clock_pwl, control_lines, curve_points, preset_voltage, pwl,  # noqa: E402
+                       ring_free, top, trim_bits, voltage_at)
 from spicerun import BenchError, corner, report, simulate, table   # noqa: E402
 
 RATIO      = 8
@@ -23,6 +24,7 @@ LAST       = 16
 FIRST      = 4                        # first cycle whose comparison drives the pump
 T0         = 2e-9                     # first reference rising edge
 PROBE      = 10                       # cycles timed before the whole run
+STEPS      = 200                      # time steps in one output cycle
 
 
 # ------------------------------------------------------------------------------
@@ -60,7 +62,7 @@ def closed_loop(where, code, vstart):
         "set wr_vecnames",
         "option numdgt=12",
         f"stop when time > {probe:.4e}",
-        f"tran 5p {stop:.4e} 0 5p",
+        f"tran {1 / (STEPS * F_TARGET):.3e} {stop:.4e} 0 {1 / (STEPS * F_TARGET):.3e}",
         "rusage time",
         "delete all",
         "resume",
@@ -132,13 +134,13 @@ def main():
     where = corner()
     preset = preset_voltage(where)
     report("preset_v", preset)
-    code, seen = search_band(where, preset, F_TARGET)
+    volts = curve_points(preset)
+    [(code, seen, curve)] = characterise(where, ring_free, preset, [F_TARGET], volts)
     report("band", code)
     for trial, frequency in sorted(seen.items()):
         report(f"band{trial}_preset_mhz", frequency / 1e6)
-    vstart, fstart = voltage_for(where, code, preset, START_FAST * F_TARGET, "start")
+    vstart = voltage_at(volts, curve, START_FAST * F_TARGET, preset)
     report("vctl_start_v", vstart)
-    report("start_mhz", fstart / 1e6)
     wave, times, rising = closed_loop(where, code, vstart)
     if len(times) < 2:
         raise BenchError("ngspice reported no CPU time for the closed loop")

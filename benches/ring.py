@@ -14,42 +14,91 @@ BANDS       = 8
 POINTS      = 9
 V_LOW       = 0.7
 V_HIGH      = 1.25
-SETTLE      = 4e-9                   # start-up before the first counted edge
+SETTLE      = 2e-9                   # start-up before the first counted edge
 PERIODS     = 5
-STEPS       = 50                     # time steps in one period
-F_FIRST     = (150e6, 1.5e9)         # bounds for band 0 at the bottom of the window
-F_RISE      = 1.6                    # largest rise from one grid point to the next
-F_NEXT_BAND = 0.6                    # lowest ratio from one band to the next
+SPARE       = 0.25                   # periods run beyond the counted ones
+STEPS       = 50                     # least time steps in one period
+F_FIRST     = (400e6, 1.2e9)         # bounds for band 0 at the bottom of the window
+F_RISE      = 1.25                   # largest rise from the first grid point to the second
+F_MARGIN    = 1.05                   # on the rise extrapolated from the last two points
+F_NEXT_BAND = 0.8                    # lowest ratio from one band to the next
+F_RETRY     = 0.5                    # lower bound of a rerun that counted too few edges
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def grid_point(band, point, half):
+def transient(half):
+    """One run between the bounds held in $f_min and $f_max, leaving first, last and step.
+    Periods are counted between crossings of either direction, so the count starts at most half
+    a period after the settling time. A meas that finds no edge prints an error, so the crossings
+    are counted first and meas runs only when there are enough."""
+    return [
+        f"let step = 1 / ({STEPS} * $f_max)",
+        f"let stop = {SETTLE} + {PERIODS + 0.5 + SPARE} / $f_min",
+        "tran $&step $&stop 0 $&step",
+        f"let above = v(fb) gt {half}",
+        "let size = length(above)",
+        f"let edge = abs(above[1,size-1] - above[0,size-2]) * (time[0,size-2] gt {SETTLE})",
+        "let crossings = mean(edge) * length(edge)",
+        "let first = -1",
+        "let last = -1",
+        f"if crossings gt {2 * PERIODS + 0.5}",
+        f"  meas tran first when v(fb)={half} td={SETTLE} cross=1",
+        f"  meas tran last when v(fb)={half} td={SETTLE} cross={2 * PERIODS + 1}",
+        "end",
+    ]
+
+
+def grid_point(band, point, vdd):
     """Control lines for one band and control voltage. Search state lives in shell variables,
     because every tran makes a new plot and destroy all clears the vectors."""
+    half = vdd / 2
     lines = []
     if point == 0:
-        lines += [f"alterparam b{bit} = {(band >> bit) & 1}" for bit in range(3)]
+        lines += [f"alter vband{bit}_source dc = {((band >> bit) & 1) * vdd}" for bit in range(3)]
         if band > 0:
             lines += ['set f_min = "$band_min"', 'set f_max = "$band_max"']
     lines += [
         f"let vc = {V_LOW} + {point} * ($top - {V_LOW}) / {POINTS - 1}",
-        "alterparam vc = $&vc",
-        "reset",
-        f"let step = 1 / ({STEPS} * $f_max)",
-        f"let stop = {SETTLE} + {PERIODS + 2} / $f_min",
-        "tran $&step $&stop 0 $&step",
-        "let first = -1",
-        "let last = -1",
-        f"meas tran first when v(fb)={half} td={SETTLE} rise=1",
-        f"meas tran last when v(fb)={half} td={SETTLE} rise={PERIODS + 1}",
-        f"echo grid {band} $&vc $&first $&last",
+        "alter vvctl dc = vc",
+        *transient(half),
+    ]
+
+    # rerun a point that came out slower or faster than its bounds
+    lines += [
+        "let again = 0",
         "if last gt first",
         f"  let f = {PERIODS} / (last - first)",
-        f"  let rise = {F_RISE} * f",
+        "  if f gt $f_max",
+        f"    let faster = {F_MARGIN} * f",
+        '    set f_max = "$&faster"',
+        "    let again = 1",
+        "  end",
+        "else",
+        f"  let slower = {F_RETRY} * $f_min",
+        '  set f_min = "$&slower"',
+        "  let again = 1",
+        "end",
+        "if again",
+        "  destroy all",
+        *["  " + line for line in transient(half)],
+        "end",
+    ]
+
+    # bounds for the next point
+    if point == 0:
+        rise = f"{F_RISE} * f"
+    else:
+        rise = f"{F_MARGIN} * f * f / $f_last"
+    lines += [
+        f"echo grid {band} $&vc $&first $&last $&step",
+        "if last gt first",
+        f"  let f = {PERIODS} / (last - first)",
+        f"  let rise = {rise}",
         '  set f_min = "$&f"',
         '  set f_max = "$&rise"',
+        '  set f_last = "$&f"',
     ]
     if point == 0:
         lines += [
@@ -62,15 +111,13 @@ def grid_point(band, point, half):
 
 def deck(vdd):
     """Ring with detector, divider, clock buffer and loop filter, one process for the whole grid."""
-    half = vdd / 2
-    bits = [f"vband{bit}_source band{bit}_source 0 {{b{bit}*{vdd}}}" for bit in range(3)]
+    bits = [f"vband{bit}_source band{bit}_source 0 0" for bit in range(3)]
     drivers = [f"xband{bit}_driver band{bit}_source band{bit} vdd 0 bench_driver" for bit in range(3)]
     return "\n".join([
         f".include {ROOT}/benches/driver.spice",
         ".options method=trap",
-        f".param vc={V_LOW} b0=0 b1=0 b2=0",
         f"vdd vdd 0 {vdd}",
-        "vvctl vctl 0 {vc}",
+        f"vvctl vctl 0 {V_LOW}",
         *bits,
         *drivers,
         "",
@@ -95,8 +142,10 @@ def deck(vdd):
         "xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8",
         "xfilter preset_v preset vdd 0 loop_filter",
         "",
-        "* one bubble in the ring, so it starts in its fundamental mode",
-        f".ic v(xring.n1)=0 v(xring.n2)={vdd} v(out)=0 v(xring.n4)={vdd} v(fb)=0",
+        "* One bubble in the ring, so it starts in its fundamental mode. Its place sets the bias",
+        "* of the floating plates of switched-off band capacitors, which moves the frequency by",
+        "* about 0.1%.",
+        f".ic v(xring.xcore.n1)=0 v(xring.xcore.n2)={vdd} v(out)=0 v(xring.xcore.n4)={vdd} v(fb)=0",
         ".save v(fb) v(preset_v)",
         ".control",
         "set noaskquit",
@@ -108,7 +157,7 @@ def deck(vdd):
         f'set f_min = "{F_FIRST[0]}"',
         f'set f_max = "{F_FIRST[1]}"',
         "destroy all",
-        *[line for band in range(BANDS) for point in range(POINTS) for line in grid_point(band, point, half)],
+        *[line for band in range(BANDS) for point in range(POINTS) for line in grid_point(band, point, vdd)],
         ".endc",
     ])
 
@@ -118,6 +167,8 @@ def deck(vdd):
 # ------------------------------------------------------------------------------
 def grid(log):
     """Frequencies in MHz as (bands, points), the control voltages and the preset."""
+    if "non-existent node" in log:
+        raise BenchError("a node of the ring's bubble is missing from the netlist")
     preset = [float(line.split("=")[1]) for line in log.split("\n") if line.strip().startswith("preset_v =")]
     if not preset:
         raise BenchError("the operating point printed no preset voltage")
@@ -127,13 +178,22 @@ def grid(log):
 
     freq = np.zeros((BANDS, POINTS))
     vctl = np.zeros(POINTS)
-    for index, (code, control, first, last) in enumerate(rows):
+    for index, row in enumerate(rows):
         band, point = divmod(index, POINTS)
-        first, last = float(first), float(last)
-        if int(float(code)) != band or not last > first > SETTLE:
-            raise BenchError(f"band {band} at {float(control):.3f} V gave no {PERIODS} clean periods of fb")
-        freq[band, point] = PERIODS / (last - first) / 1e6
-        vctl[point] = float(control)
+        try:
+            code, control, first, last, step = (float(value) for value in row)
+        except ValueError:
+            raise BenchError(f"grid line '{' '.join(row)}' does not hold five numbers")
+        if code != band:
+            raise BenchError(f"grid line {index} is for band {code:g}, band {band} expected")
+        if not last > first > SETTLE:
+            raise BenchError(f"band {band} at {control:.3f} V gave no {PERIODS} clean periods of fb")
+        period = (last - first) / PERIODS
+        if period / step < STEPS * (1 - 1e-6):
+            raise BenchError(f"band {band} at {control:.3f} V ran {period / step:.1f} steps a period, "
+                             f"{STEPS} needed")
+        freq[band, point] = 1e-6 / period
+        vctl[point] = control
     return freq, vctl, preset[0]
 
 

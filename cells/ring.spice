@@ -3,6 +3,15 @@
 * ==============================================================================
 
 .subckt ring vctl band0 band1 band2 ref_in sel refb fb out vdd vss
+xcore vctl band0 band1 band2 ref_in sel refb fb out out pbias nbias vdd vss ring_open
+.ends ring
+
+* ------------------------------------------------------------------------------
+* Ring opened after stage 3
+* ------------------------------------------------------------------------------
+* Stage 4 takes its input from drive, which the ring ties to out. The detector
+* bench drives it instead, so that a single ring edge can be placed at will.
+.subckt ring_open vctl band0 band1 band2 ref_in sel refb fb out drive pbias nbias vdd vss
 
 * ------------------------------------------------------------------------------
 * V-to-I
@@ -23,6 +32,12 @@ xvi_ndiode nbias nbias vss vss      sky130_fd_pr__nfet_01v8     w=2  l=0.5 ad=0.
 * pmos bias
 xvi_ncopy  pbias nbias vss vss      sky130_fd_pr__nfet_01v8     w=2  l=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58   $ 1:1 copy
 xvi_pdiode pbias pbias vdd vdd      sky130_fd_pr__pfet_01v8     w=6  l=0.5 ad=1.74 as=1.74 pd=12.58  ps=12.58  $ 3x nmos for equal Vov
+
+* bias decoupling
+* The refb replicas switch at every reference edge and kick both bias lines.
+* 2 pF on each cuts that ripple from about 30 mV to under 10 mV.
+xdecap_p   vdd pbias sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                                 $ 2 pF
+xdecap_n   nbias vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                                 $ 2 pF
 
 * ------------------------------------------------------------------------------
 * Select
@@ -46,7 +61,7 @@ xgrdinv_n  guard n4 vss vss         sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=
 xstage1    refb fb sel_i selb_i guard n1 pbias nbias band0 band1 band2 vdd vss ring_mux
 xstage2    n1 n2  pbias nbias band0 band1 band2 vdd vss ring_stage
 xstage3    n2 out pbias nbias band0 band1 band2 vdd vss ring_stage
-xstage4    out n4 pbias nbias band0 band1 band2 vdd vss ring_stage
+xstage4    drive n4 pbias nbias band0 band1 band2 vdd vss ring_stage
 xstage5    n4 fb  pbias nbias band0 band1 band2 vdd vss ring_stage
 
 * ------------------------------------------------------------------------------
@@ -99,7 +114,7 @@ cw_fb      fb   vss 2f
 cw_r4      r4   vss 2f
 cw_refb    refb vss 2f
 
-.ends ring
+.ends ring_open
 
 * ==============================================================================
 * Private cells
@@ -120,36 +135,37 @@ xband      out band0 band1 band2 vss ring_band
 * ------------------------------------------------------------------------------
 * Starved inverting mux
 * ------------------------------------------------------------------------------
-* Both branches share one starving pair, so the refb and fb edges see the same
-* current. Select gates sit next to the output and are static during an edge.
+* Each branch has its own starving pair of the same size. With one shared
+* pair, refb switching in the deselected branch kicked the shared nodes and
+* moved the ring's own edges by up to 45 ps at every reference edge. A branch
+* on its own rail is slower than the shared stage was, so its starving pair is
+* 10x the bias diodes where ring_stage has 6x. That keeps band 0 above the band
+* search's threshold at ss.
 .subckt ring_mux refb fb sel selb guard out pbias nbias band0 band1 band2 vdd vss
-xstarve_p  vp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5  ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as ring_stage
-xstarve_n  vn nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as ring_stage
+xref       refb sel selb guard out pbias nbias vdd vss ring_mux_branch
+xfb        fb selb sel guard out pbias nbias vdd vss ring_mux_branch
+xband      out band0 band1 band2 vss ring_band
+.ends ring_mux
 
+* One branch, selected while on is high and off is low
 * Pulse-width guard. guard is n4 inverted, high once the mux output has been
 * high for three stages, and the output may only fall while it is high. A
 * reference that arrives a quarter output cycle early otherwise cuts the ring's
 * own pulse to a runt that dies before fb, so the detector never sees the
 * ring's edge. In steady running guard rises long before the compared edge.
 * The pull-up carries an always-on device of the same size to keep the rising
-* and falling stacks alike.
+* and falling stacks alike. Select gates sit next to the output and are static
+* during an edge.
+.subckt ring_mux_branch in on off guard out pbias nbias vdd vss
+xstarve_p  vp pbias vdd vdd  sky130_fd_pr__pfet_01v8 w=60 l=0.5  ad=17.4  as=17.4  pd=120.58 ps=120.58 $ 10x pbias diode, own rail
+xstarve_n  vn nbias vss vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 10x nbias diode, own rail
 xguard_p   vpg vss vp vdd    sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ always on, matches xguard_n
 xguard_n   vng guard vn vss  sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ 2x, keeps the stack's drive
-
-* reference branch
-xref_p     pr refb vpg vdd  sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ input load equal to ring_stage
-xrefsel_p  out selb pr vdd  sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as data device
-xrefsel_n  out sel nr vss   sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as data device
-xref_n     nr refb vng vss  sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ input load equal to ring_stage
-
-* ring branch
-xfb_p      pf fb vpg vdd    sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ matches reference branch
-xfbsel_p   out sel pf vdd   sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ matches reference branch
-xfbsel_n   out selb nf vss  sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ matches reference branch
-xfb_n      nf fb vng vss    sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ matches reference branch
-
-xband      out band0 band1 band2 vss ring_band
-.ends ring_mux
+xin_p      p in vpg vdd      sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ input load equal to ring_stage
+xsel_p     out off p vdd     sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as data device
+xsel_n     out on n vss      sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as data device
+xin_n      n in vng vss      sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ input load equal to ring_stage
+.ends ring_mux_branch
 
 * ------------------------------------------------------------------------------
 * Band capacitors

@@ -89,8 +89,11 @@ signoff/pending until it exists.
      - About 1,900 separate ngspice runs and a 10 to 26 minute loop exceed the CI
        budget.
      - medium
-     - One ngspice process a bench, corner and sample. The loop bench times its
-       first 10 cycles and prints the analysis seconds of the whole run.
+     - Few ngspice processes a bench, corner and sample, with points changed by
+       alter rather than a new netlist. The detector bench places single ring
+       edges against the reference on the ring opened after stage 3 instead of
+       running the whole ring. The loop bench times its first 10 cycles and prints
+       the analysis seconds of the whole run.
      - cpu_first_10_cycles_s and cpu_run_s of the loop bench, in the datasheet.
    * - DR-9
      - The blind zone at the slow corner is about 400 ps, so 3.95 pi at 80 MHz is
@@ -123,8 +126,8 @@ signoff/pending until it exists.
      - The detector captures the arbiter's decision when its reset pulse fires and
        holds it until the next comparison.
      - The detector bench reads early at the next rising reference edge, where the
-       logic samples it, to find the arbiter's balance point that its trim search
-       uses.
+       logic samples it, after every comparison, and takes the arbiter's balance
+       point for its trim search from those readings.
    * - DR-13
      - The preset divider follows the supply, so at 1.71 V band 0 can count below
        the search threshold for an 80 MHz reference.

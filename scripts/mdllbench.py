@@ -74,38 +74,136 @@ def printed(log, name):
 # ------------------------------------------------------------------------------
 # Band characterisation
 # ------------------------------------------------------------------------------
-def free_running(where, code, vctl_values, label, f_expect):
-    """Free-running fb frequency of band CODE at each control voltage, with pump and injection off."""
-    vdd = where["vdd"]
-    bits = band_bits(code) | trim_bits(0) | {"en": 1, "inject_en": 0, "pump_en": 0, "preset": 0}
-    stop = 2.5e-9 + 12 / f_expect
-    step = 1 / (50 * f_expect)
-    runs = []
-    for vctl in vctl_values:
-        runs += [
-            f"alterparam vstart={vctl:.4f}",
-            "reset",
-            f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
-            f"meas tran rise_a when v(xdut.fb)={vdd / 2} rise=2",
-            f"meas tran rise_b when v(xdut.fb)={vdd / 2} rise=7",
-            "destroy all",
+SETTLE     = 2e-9                  # ring start from its bubble
+PERIODS    = 2                     # fb periods counted in one run
+F_SLOWEST  = 0.6                   # slowest band tried, as a share of the target
+F_CURVE    = 0.4                   # slowest curve point, as a share of the target
+CURVE_LOW  = 0.85                  # lowest curve point; the others halfway and at the preset
+THRESHOLD  = 33 / 32               # the band search's count in 32 reference cycles
+
+
+def ring_free(vdd):
+    """The ring loaded by the input gates of its next stages, for fast characterisation.
+
+    The detector, divider and pump are left out, because their size makes a run
+    four times slower while only their input gates load the ring. Those gates
+    are the load-balance cells that the ring uses. The clock buffer and the
+    clock-tree load are real.
+    """
+    return "fb", [
+        f".include {ROOT}/benches/driver.spice",
+        f"vdd vdd 0 {vdd}",
+        f"vdrive vdrive 0 {vdd}",
+        *control_lines(vdd, band_bits(0)),
+        "vlow_source low_source 0 0",
+        "xref_driver low_source ref_in vdrive 0 bench_driver",
+        "xsel_driver low_source sel vdrive 0 bench_driver",
+        "xring vctl band0 band1 band2 ref_in sel refb fb out vdd 0 ring",
+        "xbuffer out clk_out vdd 0 clock_buffer",
+        "xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8",
+        "* detector and divider inputs",
+        "xfb_detector fb vdd 0 ring_gate wn=1 wp=1",
+        "xfb_divider fb vdd 0 ring_gate wn=0.65 wp=1",
+        "xrefb_detector refb vdd 0 ring_gate wn=1 wp=1",
+        "* measurement fixture on vctl",
+        "vhold vctl 0 1.0",
+        "* one bubble in the ring, so it starts in its fundamental mode",
+        f".ic v(out)=0 v(fb)=0 v(xring.xcore.n4)={vdd}",
+    ]
+
+
+def _run_lines(probe, vdd, f_slowest, label, decide=(), f_fastest=None):
+    """One free-running run at the present band and vctl. It echoes LABEL and the fb
+    frequency (or -1), and DECIDE may use the vector f before the plot is destroyed."""
+    step = 1 / (50 * (f_fastest or 2 * f_slowest))
+    stop = SETTLE + (PERIODS + 2) / f_slowest
+    return [
+        f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
+        "let first = -1",
+        "let last = -1",
+        f"meas tran first when v({probe})={vdd / 2} td={SETTLE:.3e} rise=1",
+        f"meas tran last when v({probe})={vdd / 2} td={SETTLE:.3e} rise={PERIODS + 1}",
+        "let f = -1",
+        "if last gt first",
+        f"  let f = {PERIODS} / (last - first)",
+        "end",
+        f"echo {label} $&f",
+        *decide,
+        "destroy all",
+    ]
+
+
+def _band_lines(vdd):
+    """alter lines that put the band code held in the shell variable trial on band0..band2."""
+    lines = []
+    for bit in range(3):
+        lines += [
+            f"let level = {vdd} * (floor($trial / {1 << bit}) - 2 * floor($trial / {2 << bit}))",
+            f"alter vband{bit}_source dc = $&level",
         ]
-    body = "\n".join([
-        ".param vstart=1.0",
-        top(vdd, control_lines(vdd, bits) + ["vref_source ref_source 0 0"]),
-        ".ic v(vctl)={vstart}",
-        ".save v(xdut.fb)",
-        ".control",
-        "set noaskquit",
-        *runs,
-        ".endc",
-    ])
-    log = simulate(label, body, where)
-    first = np.array(printed(log, "rise_a"))
-    last = np.array(printed(log, "rise_b"))
-    if first.size != len(vctl_values) or last.size != len(vctl_values):
-        raise BenchError(f"{label}: {min(first.size, last.size)} frequencies for {len(vctl_values)} points; see {label}.log")
-    return 5 / (last - first)
+    return lines
+
+
+def characterise(where, circuit, preset, targets, curve_volts):
+    """Band search at the preset for each target, then the chosen band's frequency at CURVE_VOLTS.
+
+    The search is the logic's: bits from the top, a trial band kept while it runs
+    at THRESHOLD times the target or faster. Everything runs in one ngspice
+    process, and band and vctl change by alter, which needs no new netlist.
+    Returns, for each target, the chosen code, the frequencies seen at the preset
+    by code, and the curve's frequencies.
+    """
+    vdd = where["vdd"]
+    probe, body = circuit(vdd)
+    lines = [*body, f".save v({probe})", ".control", "set noaskquit"]
+    for index, target in enumerate(targets):
+        slowest, fastest = F_SLOWEST * target, 1.5 * target
+        lines += [f"alter vhold dc = {preset:.4f}", 'set code = "0"']
+        for bit in (4, 2, 1):
+            lines += [f"let sum = $code + {bit}", 'set trial = "$&sum"', *_band_lines(vdd)]
+            lines += _run_lines(probe, vdd, slowest, f"band {index} $trial",
+                                [f"if f ge {THRESHOLD * target:.6e}", '  set code = "$trial"', "end"], fastest)
+        lines += ['set trial = "$code"', *_band_lines(vdd), *_run_lines(probe, vdd, slowest, f"band {index} $trial", (), fastest)]
+        lines += [f"echo chosen {index} $code"]
+        for volts in curve_volts:
+            lines += [f"alter vhold dc = {volts:.4f}", *_run_lines(probe, vdd, F_CURVE * target, f"curve {index} {volts:.4f}", (), fastest)]
+    lines += [".endc"]
+    log = simulate(f"characterise_{circuit.__name__}", "\n".join(lines), where)
+    return [_characterised(log, index, target, len(curve_volts)) for index, target in enumerate(targets)]
+
+
+def _characterised(log, index, target, points):
+    seen, curve, chosen = {}, [], None
+    for line in log.split("\n"):
+        words = line.split()
+        if len(words) == 4 and words[0] == "band" and words[1] == str(index):
+            seen[int(float(words[2]))] = float(words[3])
+        elif len(words) == 3 and words[0] == "chosen" and words[1] == str(index):
+            chosen = int(float(words[2]))
+        elif len(words) == 4 and words[0] == "curve" and words[1] == str(index):
+            curve.append(float(words[3]))
+    if chosen is None or len(curve) != points:
+        raise BenchError(f"the characterisation for {target / 1e6:.0f} MHz did not finish; see its log")
+    if seen.get(chosen, -1) < THRESHOLD * target:
+        raise BenchError(f"no band counts 33 at the preset for {target / 1e6:.0f} MHz: "
+                         f"band {chosen} runs at {seen.get(chosen, -1) / 1e6:.1f} MHz")
+    if min(curve) <= 0:
+        raise BenchError(f"band {chosen} gave no {target / 1e6:.0f} MHz curve point at one control voltage")
+    return chosen, seen, np.array(curve)
+
+
+def curve_points(preset):
+    return [CURVE_LOW, 0.5 * (CURVE_LOW + preset), preset]
+
+
+def voltage_at(volts, freqs, goal, preset):
+    """Control voltage at which the fitted curve meets GOAL, between 0.5 V and the preset."""
+    volts, freqs = np.asarray(volts, float), np.asarray(freqs, float)
+    fit = np.polyfit(volts, freqs - goal, min(2, volts.size - 1))
+    roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9 and 0.5 <= root.real <= preset + 0.02]
+    if not roots:
+        raise BenchError(f"the band does not reach {goal / 1e6:.1f} MHz between 0.5 V and the preset")
+    return float(min(roots, key=lambda root: abs(root - volts.mean())))
 
 
 def preset_voltage(where):
@@ -124,36 +222,3 @@ def preset_voltage(where):
     if not found:
         raise BenchError("the operating point printed no vctl; see preset.log")
     return found[0]
-
-
-def search_band(where, preset, f_target):
-    """Binary search for the slowest band whose count is at least 33 in 32 cycles at the preset."""
-    threshold = 33 / 32 * f_target
-    code, seen = 0, {}
-    for bit in (2, 1, 0):
-        trial = code | (1 << bit)
-        seen[trial] = free_running(where, trial, [preset], f"band{trial}", f_target)[0]
-        if seen[trial] >= threshold:
-            code = trial
-    if code not in seen:
-        seen[code] = free_running(where, code, [preset], f"band{code}", f_target)[0]
-    if seen[code] < threshold:
-        raise BenchError(f"no band counts 33 at the preset: band {code} runs at {seen[code] / 1e6:.1f} MHz")
-    return code, seen
-
-
-def voltage_for(where, code, preset, goal, label):
-    """Control voltage at which band CODE runs at GOAL, by secant steps from the window's ends."""
-    low, high = 0.7, preset
-    f_low, f_high = free_running(where, code, [low, high], f"{label}0", goal)
-    guess, f_guess = high, f_high
-    for step in range(4):
-        guess = float(np.clip(low + (goal - f_low) * (high - low) / (f_high - f_low), 0.5, preset))
-        f_guess = free_running(where, code, [guess], f"{label}{step + 1}", goal)[0]
-        if abs(f_guess / goal - 1) < 0.002:
-            break
-        if f_guess < goal:
-            low, f_low = guess, f_guess
-        else:
-            high, f_high = guess, f_guess
-    return guess, f_guess
