@@ -18,6 +18,7 @@ T0        = 2e-9                                # first reference rising edge
 IDLE      = 1                                   # reference cycles ahead of the first comparison
 HISTORY   = 2                                   # ring cycles ahead of the first comparison
 SKEWS_PS  = (0, -6, 3, 9)                       # ring edge against the reference, first one long
+EXTRA_PS  = (5, 12, 20, 30)                     # further skews where early does not flip
 TRIM_TEST = 16
 MAX_STEP  = "500p"
 
@@ -25,7 +26,7 @@ MAX_STEP  = "500p"
 # ------------------------------------------------------------------------------
 # Fixture
 # ------------------------------------------------------------------------------
-def fixture(where, f_ref, code, vctl, label):
+def fixture(where, f_ref, code, vctl, label, skews=SKEWS_PS):
     """Detector, pump, divider and the ring's first stage, with single ring edges placed at will.
 
     The ring is opened after stage 3, and a bench driver drives stage 4, so that fb
@@ -40,10 +41,10 @@ def fixture(where, f_ref, code, vctl, label):
     """
     vdd, period = where["vdd"], 1 / f_ref
     out_period = period / RATIO
-    reference = T0 + period * np.arange(IDLE + len(SKEWS_PS) + 1)
+    reference = T0 + period * np.arange(IDLE + len(skews) + 1)
     rising = reference[IDLE:-1]
     edges, inject = [], []
-    for index, (edge, skew) in enumerate(zip(rising, SKEWS_PS)):
+    for index, (edge, skew) in enumerate(zip(rising, skews)):
         ring = edge + skew * 1e-12
         for cycle in range(HISTORY if index == 0 else 1, 0, -1):
             edges += [(ring - cycle * out_period, 1), (ring - (cycle - 0.5) * out_period, 0)]
@@ -168,8 +169,10 @@ def balance_point(skews, decisions):
     return 0.5 * (skews[flips[0]] + skews[flips[0] + 1])
 
 
-def figures(wave, rising, period, vdd, trim_current):
-    skews, charges, delay_ref, delay_own, early = comparisons(wave, rising, period, vdd)
+def figures(runs, period, vdd, trim_current):
+    """Figures from the comparisons of one or more fixture runs, given as (wave, rising) pairs."""
+    columns = [comparisons(wave, rising, period, vdd) for wave, rising in runs]
+    skews, charges, delay_ref, delay_own, early = (np.concatenate(column) for column in zip(*columns))
     balance = balance_point(skews, early)
 
     slope, intercept = np.polyfit(skews, charges, 1)
@@ -215,7 +218,17 @@ def main():
         report("vctl_lock_v", vctl, 4)
         label = f"ref{f_ref / 1e6:.0f}"
         wave, rising, trim_current = fixture(where, f_ref, code, vctl, label)
-        figures(wave, rising, 1 / f_ref, vdd, trim_current)
+        runs = [(wave, rising)]
+
+        # a second run beyond the skews when mismatch puts the arbiter's balance outside them
+        skews, _, _, _, early = comparisons(wave, rising, 1 / f_ref, vdd)
+        if early.all() or not early.any():
+            side = -1 if early.all() else 1
+            start = skews.min() if early.all() else skews.max()
+            extra = tuple(start * 1e12 + side * step for step in EXTRA_PS)
+            wave, rising, _ = fixture(where, f_ref, code, vctl, f"{label}_extra", extra)
+            runs.append((wave, rising))
+        figures(runs, 1 / f_ref, vdd, trim_current)
 
 
 if __name__ == "__main__":

@@ -81,7 +81,7 @@ def test_figures_lock_and_trim(capsys):
     skews = np.array([0.0, -9e-12, -3e-12, 3e-12, 9e-12])
     charges = 0.05e-15 * (skews / 1e-12 - 4.0)
     wave, rising = fixture_wave(skews, charges)
-    figures(wave, rising, PERIOD, VDD, trim_current=0.05e-15 * 1.2 / PERIOD)
+    figures([(wave, rising)], PERIOD, VDD, trim_current=0.05e-15 * 1.2 / PERIOD)
     printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.split("\n") if " = " in line}
     assert printed["detector_error_ps"] == pytest.approx(4.0, abs=0.1)
     # early flips between the 0 and 3 ps comparisons, and two codes bring the lock to 1.6 ps
