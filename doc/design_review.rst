@@ -112,9 +112,9 @@ signoff/pending until it exists.
        so a drift of 5% with temperature or supply after lock needs a control
        voltage above the window.
      - medium
-     - Still open. In the sign-off run the search left 8 to 19% of range above 640 MHz
-       at the three corners, but a band only just above the search threshold leaves
-       3%, as in an earlier tt run (band 2 at 662 MHz), so the case holds.
+     - Still open. In the sign-off run at this revision the search took band 5 at
+       662.5 MHz at ff, 0.5% above its threshold, and the loop locked at 1.254 V under
+       a 1.319 V preset, so the case holds.
        The count threshold and band 0's 680 MHz limit must grow by the ring's
        drift over temperature and supply, which the model's drift case will give.
      - Listed in signoff/pending as drift_margin.

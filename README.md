@@ -28,29 +28,31 @@ sets the ring's starving current.
 ## Results
 
 The figures below are schematic figures (junction areas and estimated wire loads, no
-layout yet) from one whole `signoff run signoff/presample_clock.toml` on 8 cores, at the
-corners tt 27 °C 1.8 V, ss 125 °C 1.71 V and ff −40 °C 1.89 V, with 10 mismatch samples
-where the row asks for them. Each row names its bench.
+layout yet) from one whole run of `.ci/run`, and so of `signoff run signoff/presample_clock.toml`,
+on a clean clone limited to two cores of the design machine, at the corners tt 27 °C 1.8 V,
+ss 125 °C 1.71 V and ff −40 °C 1.89 V, with 10 mismatch samples where the row asks for them.
+Each row names its bench.
 
 | Figure | Limit | Result | Bench | Status |
 |---|---|---|---|---|
-| Lock error, last 16 cycles, tt | ≤ 50 ps | 2.0 ps | loop | met |
-| Lock error, last 16 cycles, every corner | ≤ 50 ps | 2.0 to 7.5 ps | loop | met |
+| Lock error, last 16 cycles, tt | ≤ 50 ps | 6.4 ps | loop | met |
+| Lock error, last 16 cycles, every corner | ≤ 50 ps | 6.4 to 10.5 ps | loop | met |
 | Output edges per reference cycle | 8 | 8 in every cycle | loop | met |
-| Reference spur at 640 MHz | ≤ −32 dBc | −31.7 to −29.3 dBc | loop | unmet, pending |
-| Power at 640 MHz, tt | ≤ 12 mW | 3.50 mW | loop | met |
-| Lowest frequency over the bands | ≤ 320 MHz | 174 to 280 MHz | ring | met |
-| Highest frequency over the bands | ≥ 640 MHz | 710 to 1236 MHz | ring | met |
-| Least overlap of adjacent bands | ≥ 10% | 50 to 78% | ring | met |
-| Output duty cycle, 30 samples | 45 to 55% | 48.4 to 51.7% | clock_out | met |
-| Static phase error after trim, 30 samples | ≤ 20 ps | 7.8 to 21.9 ps at 80 MHz, up to 153 ps at 40 MHz | detector | unmet, pending |
+| Reference spur at 640 MHz | ≤ −32 dBc | −54.0 to −39.4 dBc | loop | met |
+| Power at 640 MHz, tt | ≤ 12 mW | 3.51 mW | loop | met |
+| Lowest frequency over the bands | ≤ 320 MHz | 185 to 297 MHz | ring | met |
+| Highest frequency over the bands | ≥ 640 MHz | 701 to 1197 MHz | ring | met |
+| Least overlap of adjacent bands | ≥ 10% | 48.5 to 77.2% | ring | met |
+| Output duty cycle, 30 samples, 320 and 640 MHz | 45 to 55% | 47.5 to 52.2% | clock_out | met |
+| Static phase error after trim, 30 samples, 40 and 80 MHz | ≤ 20 ps | 0.0 to 18.5 ps | detector | met |
+| Static phase error before trim, same runs | reported | 0.1 to 88.6 ps | detector | reported |
 | Model agreement, jitter, bandwidth | see specification | model not built | model | pending |
 | Logic bench, reset test, slack, routing | see specification | logic not built | logic | pending |
 
-The loop locks in band 1 at 0.96 V at tt, band 0 at 1.01 V at ss and band 4 at 1.18 V at
-ff. Its 104 reference cycles took 59 to 75 s of ngspice analysis time for the first 10
-cycles and 650 to 692 s in all, on one core a corner. The whole run took about 68
-minutes. signoff/pending lists every open row and part with its reason, and
+The loop locks in band 1 at 0.93 V at tt, band 0 at 1.00 V at ss and band 5 at 1.25 V at
+ff. Its 104 reference cycles took 115 to 318 s of ngspice analysis time for the first 10
+cycles and 1107 to 1893 s in all, with the three loop runs sharing the two cores. The
+whole run took 90 minutes. signoff/pending lists every open row and part with its reason, and
 doc/datasheet.rst gives the design and the typical figures in more detail.
 
 ## Commands
