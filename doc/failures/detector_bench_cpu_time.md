@@ -15,3 +15,7 @@ Net charge, detector error and mux error are linear in vctl over a few millivolt
 ## 4. Runs
 
 The 184 s figure comes from `benches/detector.py --ref-mhz 38` at tt, 27 C, schematic, on an early netlist with stand-ins for the divider and the charge pump.
+
+## 5. Later
+
+The plateau form still needed about 10 reference cycles of the whole MDLL a frequency and sample, which CI on two cores could not afford. It was replaced by single ring edges placed on the ring opened after stage 3, described in ci_time_two_cores.md.
