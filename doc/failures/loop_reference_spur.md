@@ -23,8 +23,8 @@ Each branch of the mux has its own starving pair and guard devices (ring_mux_bra
 |---|---|---|
 | 1 | first locked loop, guard and select fixes in the ring | -30.2 dBc (`make loop`, band 2) |
 | 1 | the same design with ring wire loads, whole sign-off run | -30.2 dBc at tt, -29.3 at ss, -31.7 at ff |
-| 2 | split mux branches with their own starving pairs, 2 pF on each bias line | -48.5 dBc at tt (loop bench run on the design machine, band 2, schematic) |
+| 2 | split mux branches with their own starving pairs, 2 pF on each bias line | -44.4 dBc at tt, -39.4 at ss, -54.0 at ff (two-core `.ci/run` at commit e533793, schematic) |
 
 The 2 pF on each bias line puts a pole of a few nanoseconds into the ring's control path. After the quarter-cycle step at cycle 56 the error now stays positive for four cycles and swings to about -160 ps before it settles by cycle 75, where the shared-rail design crossed zero after two cycles and swung to about -90 ps (tt, doc/plots/lock_transient.png against its earlier version). The model's bandwidth rows must carry this pole.
 
-The free-running spreads come from a deck of the ring with its next stages' input gates, band 1, vctl 0.95 V, tt, 27 C, schematic. The attempt 2 figure comes from a loop run with the branch starving pairs at w=60 and w=20, as committed.
+The free-running spreads come from a deck of the ring with its next stages' input gates, band 1, vctl 0.95 V, tt, 27 C, schematic. A loop run at tt made outside signoff, without its ngspice settings, gave -48.5 dBc in band 2 with the same circuit; the table holds the sign-off run's figures.
