@@ -1,0 +1,79 @@
+// ==============================================================================
+// analog_pkg.sv  --  model parameters and table interpolation
+// ==============================================================================
+`timescale 1fs/1fs
+
+package analog_pkg;
+
+`include "model_params.svh"
+
+    localparam real FS         = 1e-15;     // simulator time unit, s
+    localparam real TEMP_COLD  = -40.0;
+    localparam real TEMP_HOT   = 125.0;
+    localparam real VCTL_LOW   = 0.7;
+
+    // ------------------------------------------------------------------------------
+    // Interpolation
+    // ------------------------------------------------------------------------------
+    // Outside the characterised window every table holds its end value, so the
+    // model says nothing about a loop that runs below 0.7 V or above the preset.
+    function automatic real clamp(input real x, input real low, input real high);
+        clamp = x < low ? low : x > high ? high : x;
+    endfunction
+
+    function automatic integer lower_point(input real vctl);
+        lower_point = 0;
+        for (int point = 1; point < NV - 1; point++)
+            if (vctl >= vpoint(point))
+                lower_point = point;
+    endfunction
+
+    function automatic real weight(input real vctl, input integer point);
+        weight = clamp((vctl - vpoint(point)) / (vpoint(point + 1) - vpoint(point)), 0.0, 1.0);
+    endfunction
+
+    function automatic real ring_table(input integer tsel, input integer band, input real vctl);
+        integer point;
+        real    w;
+        point      = lower_point(vctl);
+        w          = weight(vctl, point);
+        ring_table = (1.0 - w) * ring_hz(tsel, band, point) + w * ring_hz(tsel, band, point + 1);
+    endfunction
+
+    // ------------------------------------------------------------------------------
+    // Block figures
+    // ------------------------------------------------------------------------------
+    function automatic real ring_frequency(input integer band, input real vctl, input real temp_c);
+        real nominal;
+        real w;
+        nominal = ring_table(0, band, vctl);
+        if (temp_c <= TEMP_C) begin
+            w = clamp((TEMP_C - temp_c) / (TEMP_C - TEMP_COLD), 0.0, 1.0);
+            ring_frequency = nominal + w * (ring_table(1, band, vctl) - nominal);
+        end else begin
+            w = clamp((temp_c - TEMP_C) / (TEMP_HOT - TEMP_C), 0.0, 1.0);
+            ring_frequency = nominal + w * (ring_table(2, band, vctl) - nominal);
+        end
+    endfunction
+
+    function automatic real source_current(input integer band, input real vctl);
+        integer point;
+        real    w;
+        point          = lower_point(vctl);
+        w              = weight(vctl, point);
+        source_current = (1.0 - w) * isrc_a(band, point) + w * isrc_a(band, point + 1);
+    endfunction
+
+    function automatic real sink_current(input integer band, input real vctl);
+        integer point;
+        real    w;
+        point        = lower_point(vctl);
+        w            = weight(vctl, point);
+        sink_current = (1.0 - w) * isnk_a(band, point) + w * isnk_a(band, point + 1);
+    endfunction
+
+    function automatic real injection_share(input real f_out);
+        injection_share = BETA_320 + (BETA_640 - BETA_320) * clamp((f_out - 320e6) / 320e6, 0.0, 1.0);
+    endfunction
+
+endpackage

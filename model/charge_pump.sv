@@ -1,0 +1,51 @@
+// ==============================================================================
+// charge_pump.sv  --  cascoded charge pump and trim DAC model
+// ==============================================================================
+`timescale 1fs/1fs
+
+module mdll_charge_pump_model (
+    input  logic [2:0] band,
+    input  logic [5:0] trim,
+    input  real        vctl,
+    input  logic       ready,
+    input  logic       pump_en,
+    input  real        up_s,
+    input  real        down_s,
+    input  logic       strobe,
+    output real        charge,
+    output logic       charge_strobe,
+    output real        trim_current
+);
+    import analog_pkg::*;
+
+    integer failures;
+
+    initial begin
+        failures      = 0;
+        charge        = 0.0;
+        charge_strobe = 1'b0;
+        trim_current  = 0.0;
+    end
+
+    always @(trim or ready)
+        trim_current = ready ? TRIM_A * $signed(trim) : 0.0;
+
+    always @(posedge strobe) begin
+        charge = ready ? source_current(band, vctl) * up_s - sink_current(band, vctl) * down_s : 0.0;
+        charge_strobe = 1'b1;
+        #1 charge_strobe = 1'b0;
+    end
+
+    // ------------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------------
+    always @(posedge strobe)
+        if (!pump_en)
+            assert (up_s == 0.0 && down_s == 0.0)
+            else begin
+                failures++;
+                if (failures <= 10)
+                    $error("pump switches on while pump_en is low");
+            end
+
+endmodule

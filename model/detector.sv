@@ -1,0 +1,122 @@
+// ==============================================================================
+// detector.sv  --  XOR-augmented phase detector model
+// ==============================================================================
+`timescale 1fs/1fs
+
+module mdll_detector_model (
+    input  logic       refb,
+    input  logic       fb,
+    input  logic       sel,
+    input  logic       inject_en,
+    input  logic       pump_en,
+    input  logic [2:0] band,
+    input  real        vctl,
+    input  real        extra_offset,
+    input  integer     seed,
+    output logic       both,
+    output logic       early,
+    output logic       wide,
+    output real        error_s,
+    output real        up_s,
+    output real        down_s,
+    output logic       strobe
+);
+    import analog_pkg::*;
+
+    function automatic real now_s();
+        now_s = $realtime * FS;
+    endfunction
+
+    localparam real APERTURE = 0.1e-12;     // arbiter decides at random inside this
+
+    logic   up;
+    logic   down;
+    real    t_ref;
+    real    t_fb;
+    real    blind_until;
+    real    shift;
+    real    mismatch;
+    integer state;
+
+    initial begin
+        up          = 1'b0;
+        down        = 1'b0;
+        both        = 1'b0;
+        early       = 1'b0;
+        wide        = 1'b0;
+        strobe      = 1'b0;
+        error_s     = 0.0;
+        up_s        = 0.0;
+        down_s      = 0.0;
+        blind_until = 0.0;
+        #1 state    = seed;
+    end
+
+    // ------------------------------------------------------------------------------
+    // Transfer
+    // ------------------------------------------------------------------------------
+    // Both switches conduct for D +- e inside +-D, and only the leading one for
+    // |e| + D beyond, so the net pump time is 2e inside and sign(e)(|e| + D) beyond.
+    function automatic real up_time(input real e);
+        up_time = e > -D_S ? D_S + e : 0.0;
+    endfunction
+
+    function automatic real down_time(input real e);
+        down_time = e < D_S ? D_S - e : 0.0;
+    endfunction
+
+    // ------------------------------------------------------------------------------
+    // Flip-flops
+    // ------------------------------------------------------------------------------
+    always @(negedge inject_en) begin
+        up    = 1'b0;
+        down  = 1'b0;
+        early = 1'b0;
+        wide  = 1'b0;
+    end
+
+    always @(posedge refb)
+        if (inject_en && !up && now_s() >= blind_until) begin
+            up    = 1'b1;
+            t_ref = now_s();
+        end
+
+    always @(posedge fb)
+        if (inject_en && sel && !down && now_s() >= blind_until) begin
+            down = 1'b1;
+            t_fb = now_s();
+        end
+
+    // ------------------------------------------------------------------------------
+    // Reset, arbiter, window flag and pump switches
+    // ------------------------------------------------------------------------------
+    // The pump's own current mismatch moves the lock point by D (isnk - isrc) /
+    // (isrc + isnk), so the switch timing is shifted by the rest of OFFSET_S.
+    always begin
+        wait (up && down);
+        error_s     = t_fb - t_ref;
+        blind_until = now_s() + T_BZ_S;
+        #(T_RST_S / FS);
+        if (up && down) begin
+            both  = 1'b1;
+            up    = 1'b0;
+            down  = 1'b0;
+            if (error_s - ARB_OFFSET_S > APERTURE || error_s - ARB_OFFSET_S < -APERTURE)
+                early = error_s > ARB_OFFSET_S;
+            else
+                early = $random(state) & 1;
+            wide = error_s > W_S || error_s < -W_S;
+
+            mismatch = D_S * (sink_current(band, vctl) - source_current(band, vctl))
+                           / (sink_current(band, vctl) + source_current(band, vctl));
+            shift    = OFFSET_S + extra_offset - mismatch;
+            up_s     = pump_en ? up_time(error_s - shift) : 0.0;
+            down_s   = pump_en ? down_time(error_s - shift) : 0.0;
+            strobe   = 1'b1;
+            #1 strobe = 1'b0;
+            #((T_BZ_S - T_RST_S) / FS - 1);
+            both = 1'b0;
+        end
+    end
+
+endmodule
