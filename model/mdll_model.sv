@@ -22,7 +22,7 @@ module mdll_model (
     logic       refb;
     logic       fb;
     logic       sel;
-    logic       div;
+    wire        div;
     logic       both;
     logic       early;
     logic       wide;

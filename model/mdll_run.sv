@@ -12,7 +12,7 @@ module mdll_run;
 
     localparam real    FIRST_EDGE_S = 10e-9;
     localparam integer RESET_CYCLES = 4;
-    localparam integer ENABLE_CYCLE = 11;
+    localparam integer ENABLE_CYCLE = 16;
     localparam real    REPORT_AT    = 0.5625;   // half an output cycle after the falling edge
 
     // ------------------------------------------------------------------------------

@@ -28,6 +28,7 @@ module mdll_ring_model (
     real    own;
     real    fall;
     real    half;
+    real    frequency;
     real    t_in;
     logic   armed;
 
@@ -38,18 +39,84 @@ module mdll_ring_model (
     logic   lock_before;
 
     // ------------------------------------------------------------------------------
+    // Frequency table
+    // ------------------------------------------------------------------------------
+    // The tables are copied once into arrays, because the case functions are slow
+    // to call twice every half period.
+    real table_hz [0:24*NV-1];          // [(tsel * 8 + band) * NV + point]
+    real points   [0:NV-1];
+
+    initial
+        for (int point = 0; point < NV; point++) begin
+            points[point] = vpoint(point);
+            for (int tsel = 0; tsel < 3; tsel++)
+                for (int code = 0; code < 8; code++)
+                    table_hz[(tsel * 8 + code) * NV + point] = ring_hz(tsel, code, point);
+        end
+
+    function real table_at(input integer tsel, input real v);
+        integer low;
+        real    w;
+        low = 0;
+        for (int point = 1; point < NV - 1; point++)
+            if (v >= points[point])
+                low = point;
+        w        = (v - points[low]) / (points[low + 1] - points[low]);
+        w        = w < 0.0 ? 0.0 : w > 1.0 ? 1.0 : w;
+        low      = (tsel * 8 + band) * NV + low;
+        table_at = (1.0 - w) * table_hz[low] + w * table_hz[low + 1];
+    endfunction
+
+    function real frequency_at(input real v);
+        real nominal;
+        nominal = table_at(0, v);
+        if (temp_c == TEMP_C)
+            frequency_at = nominal;
+        else if (temp_c < TEMP_C)
+            frequency_at = nominal + clamp((TEMP_C - temp_c) / (TEMP_C - TEMP_COLD), 0.0, 1.0)
+                                     * (table_at(1, v) - nominal);
+        else
+            frequency_at = nominal + clamp((temp_c - TEMP_C) / (TEMP_HOT - TEMP_C), 0.0, 1.0)
+                                     * (table_at(2, v) - nominal);
+    endfunction
+
+    // ------------------------------------------------------------------------------
     // Period
     // ------------------------------------------------------------------------------
     // The bias lines are updated lazily, once a half period, as a single pole.
-    function automatic real half_period();
+    function real half_period();
         v_bias      = vctl + (v_bias - vctl) * $exp(-(now_s() - t_bias) / TAU_BIAS);
         t_bias      = now_s();
-        half_period = 0.5 / ring_frequency(band, v_bias, temp_c);
+        frequency   = frequency_at(v_bias);
+        half_period = 0.5 / frequency;
     endfunction
 
-    task automatic wait_until(input real t);
-        if (t > now_s())
-            #((t - now_s()) / FS);
+    // A band switch scales what is left of the running half period.
+    task automatic wait_edge(input real t);
+        real  target;
+        real  previous;
+        logic reached;
+        target  = t;
+        reached = 1'b0;
+        while (!reached) begin
+            if (target <= now_s()) begin
+                reached = 1'b1;
+            end else begin
+                fork
+                    begin
+                        #((target - now_s()) / FS);
+                        reached = 1'b1;
+                    end
+                    @(band);
+                join_any
+                disable fork;
+            end
+            if (!reached) begin
+                previous = frequency;
+                void'(half_period());
+                target = now_s() + (target - now_s()) * previous / frequency;
+            end
+        end
     endtask
 
     // ------------------------------------------------------------------------------
@@ -93,13 +160,13 @@ module mdll_ring_model (
         forever begin
             half = half_period();
             fall = start + half > own + GUARD * half ? start + half : own + GUARD * half;
-            wait_until(fall);
+            wait_edge(fall);
             fb  = 1'b0;
             out = 1'b0;
 
-            own = now_s() + half_period();
-            wait_until(own);
-            fb = 1'b1;
+            wait_edge(now_s() + half_period());
+            own = now_s();
+            fb  = 1'b1;
 
             if (!sel) begin
                 start = own;

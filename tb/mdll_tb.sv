@@ -1,0 +1,346 @@
+// ==============================================================================
+// mdll_tb.sv  --  self-checking logic bench around the model
+// ==============================================================================
+`timescale 1fs/1fs
+
+module mdll_tb;
+    import analog_pkg::*;
+
+    // ------------------------------------------------------------------------------
+    // Bench constants
+    // ------------------------------------------------------------------------------
+    // The band search settings of mdll_ctrl, checked against the instance at time 0.
+    localparam integer COUNT_CYCLES = 64;
+    localparam integer THRESHOLD    = 69;
+
+    localparam integer TOTAL_CASES  = 30;
+    localparam integer LOCK_LIMIT   = 720;      // cold start with a 64-cycle count
+    localparam real    TIMEOUT_S    = 80e-6;
+
+    // no-band references 5% beyond the extremes of the table (DR-21)
+    localparam real FAST_MHZ      = 1.05 * ring_hz(0, 0, NV - 1) / 8.0 / 1e6;
+    localparam real SLOW_MHZ      = 0.95 * ring_hz(0, 7, 0) / 8.0 / 1e6;
+
+    // band 2 counting 0.3 above and 0.5 below the threshold
+    localparam real AT_MHZ        = COUNT_CYCLES * ring_hz(0, 2, NV - 1) / (8.0 * (THRESHOLD + 0.3)) / 1e6;
+    localparam real BELOW_MHZ     = COUNT_CYCLES * ring_hz(0, 2, NV - 1) / (8.0 * (THRESHOLD - 0.5)) / 1e6;
+
+    // a sixteenth of the ring's cycle at reset (band 0 at the preset)
+    localparam real PHASE_STEP_S  = 1.0 / ring_hz(0, 0, NV - 1) / 16.0;
+
+    localparam logic [3:0] IDLE      = 4'd0;
+    localparam logic [3:0] BIAS      = 4'd1;
+    localparam logic [3:0] LOCKED    = 4'd5;
+    localparam logic [3:0] NO_BAND   = 4'd6;
+    localparam logic [3:0] TRIM_FAIL = 4'd7;
+
+    // ------------------------------------------------------------------------------
+    // Results
+    // ------------------------------------------------------------------------------
+    integer failures = 0;
+    integer finished = 0;
+
+    task automatic check(input string name, input bit ok, input string detail);
+        $display("case %-22s %s  %s", name, ok ? "PASS" : "MISS", detail);
+        if (!ok)
+            failures++;
+        finished++;
+    endtask
+
+    function automatic string summary(input integer band, input integer trim, input logic [3:0] state,
+                                      input bit lock, input real error_s, input real vctl);
+        summary = $sformatf("state %0d lock %0d band %0d trim %0d err %.2f ps vctl %.3f V",
+                            state, lock, band, trim, error_s * 1e12, vctl);
+    endfunction
+
+    initial begin
+        #(TIMEOUT_S / FS);
+        $display("case %-22s MISS  %0d of %0d cases did not finish", "timeout", TOTAL_CASES - finished, TOTAL_CASES);
+        $display("failures = %0d", failures + TOTAL_CASES - finished + 1);
+        $finish(0);
+    end
+
+    always @(finished)
+        if (finished == TOTAL_CASES) begin
+            $display("failures = %0d", failures);
+            $finish(0);
+        end
+
+    // ------------------------------------------------------------------------------
+    // Lock at 40, 60 and 80 MHz
+    // ------------------------------------------------------------------------------
+    mdll_tb_case #(.REF_MHZ(40.0)) lock_40 ();
+    mdll_tb_case #(.REF_MHZ(60.0)) lock_60 ();
+    mdll_tb_case #(.REF_MHZ(80.0)) lock_80 ();
+
+    initial begin
+        #1;
+        if (lock_80.dut.u_ctrl.COUNT_CYCLES != COUNT_CYCLES || lock_80.dut.u_ctrl.THRESHOLD != THRESHOLD) begin
+            $display("the bench's band search settings differ from mdll_ctrl's");
+            failures++;
+        end
+    end
+
+    `define LOCK_CASE(NAME, INSTANCE)                                                              \
+    initial begin : run_``INSTANCE                                                                 \
+        integer enabled;                                                                           \
+        INSTANCE.start(0, 1, 3'd0, 6'd0);                                                          \
+        enabled = INSTANCE.cycle;                                                                  \
+        INSTANCE.wait_cycles(900);                                                                 \
+        check(NAME,                                                                                \
+              INSTANCE.dut.u_ctrl.state == LOCKED && INSTANCE.dut.u_ctrl.lock                      \
+              && INSTANCE.dut.u_ctrl.trim_done && !INSTANCE.dut.u_ctrl.loss_of_lock                \
+              && INSTANCE.first_lock - enabled <= LOCK_LIMIT                                       \
+              && INSTANCE.dut.band == INSTANCE.expected_band()                                     \
+              && $abs(INSTANCE.dut.error_s - ARB_OFFSET_S) <= INSTANCE.trim_step()                 \
+              && INSTANCE.dut.assertion_failures() == 0,                                           \
+              $sformatf("%s, expected band %0d, lock after %0d cycles, trim step %.2f ps, %0d assertion failures", \
+                        summary(INSTANCE.dut.band, $signed(INSTANCE.dut.trim), INSTANCE.dut.u_ctrl.state, \
+                                INSTANCE.dut.u_ctrl.lock, INSTANCE.dut.error_s, INSTANCE.dut.vctl),       \
+                        INSTANCE.expected_band(), INSTANCE.first_lock - enabled,                    \
+                        INSTANCE.trim_step() * 1e12, INSTANCE.dut.assertion_failures()));          \
+    end
+
+    `LOCK_CASE("lock_40mhz", lock_40)
+    `LOCK_CASE("lock_60mhz", lock_60)
+    `LOCK_CASE("lock_80mhz", lock_80)
+
+    // ------------------------------------------------------------------------------
+    // No band fits
+    // ------------------------------------------------------------------------------
+    mdll_tb_case #(.REF_MHZ(FAST_MHZ)) no_band_fast ();
+    mdll_tb_case #(.REF_MHZ(SLOW_MHZ)) no_band_slow ();
+
+    `define NO_BAND_CASE(NAME, INSTANCE)                                                           \
+    initial begin : run_``INSTANCE                                                                 \
+        logic [7:0] status;                                                                        \
+        INSTANCE.start(0, 1, 3'd0, 6'd0);                                                          \
+        INSTANCE.wait_cycles(1000);                                                                \
+        INSTANCE.read_register(3'd3, status);                                                      \
+        check(NAME,                                                                                \
+              INSTANCE.dut.u_ctrl.state == NO_BAND && status[2] && !INSTANCE.ever_locked           \
+              && !INSTANCE.dut.inject_en && !INSTANCE.dut.pump_en && INSTANCE.dut.preset           \
+              && INSTANCE.dut.assertion_failures() == 0,                                           \
+              $sformatf("reference %.3f MHz, %s, STATUS %02h, band 0 count %0d, band 7 count %0d",  \
+                        INSTANCE.REF_MHZ,                                                          \
+                        summary(INSTANCE.dut.band, $signed(INSTANCE.dut.trim), INSTANCE.dut.u_ctrl.state, \
+                                INSTANCE.dut.u_ctrl.lock, INSTANCE.dut.error_s, INSTANCE.dut.vctl),       \
+                        status, INSTANCE.counts[0], INSTANCE.counts[7]));                          \
+    end
+
+    `NO_BAND_CASE("no_band_fast", no_band_fast)
+    `NO_BAND_CASE("no_band_slow", no_band_slow)
+
+    // ------------------------------------------------------------------------------
+    // Pump offset beyond the trim range
+    // ------------------------------------------------------------------------------
+    mdll_tb_case #(.REF_MHZ(80.0), .PUMP_OFFSET_S(100e-12)) trim_range ();
+
+    initial begin : run_trim_range
+        trim_range.start(0, 1, 3'd0, 6'd0);
+        trim_range.wait_cycles(900);
+        check("trim_out_of_range",
+              trim_range.dut.u_ctrl.state == TRIM_FAIL && !trim_range.ever_locked
+              && !trim_range.dut.u_ctrl.trim_done
+              && (trim_range.dut.trim == 6'b011111 || trim_range.dut.trim == 6'b100000),
+              summary(trim_range.dut.band, $signed(trim_range.dut.trim), trim_range.dut.u_ctrl.state,
+                      trim_range.dut.u_ctrl.lock, trim_range.dut.error_s, trim_range.dut.vctl));
+    end
+
+    // ------------------------------------------------------------------------------
+    // Loss of lock on a phase jump, relock, sticky flag
+    // ------------------------------------------------------------------------------
+    // A reference 5 ns late kicks vctl by a whole pump pulse, and the ring's
+    // frequency error then keeps wide high for more than 4 cycles.
+    mdll_tb_case #(.REF_MHZ(80.0), .STEP_CYCLE(750), .STEP_PS(-5000.0)) jump ();
+
+    initial begin : run_jump
+        logic [7:0] status;
+        logic [7:0] status_kept;
+        logic [7:0] status_cleared;
+        bit         locked_before;
+        jump.start(0, 1, 3'd0, 6'd0);
+        wait (jump.cycle == 745);
+        locked_before = jump.dut.u_ctrl.lock;
+        jump.wait_cycles(900);
+        check("phase_jump_relock",
+              locked_before && jump.dut.u_ctrl.loss_of_lock && jump.restarts == 2
+              && jump.dut.u_ctrl.state == LOCKED && jump.dut.u_ctrl.lock
+              && jump.dut.assertion_failures() == 0,
+              $sformatf("locked before %0d, restarts %0d, %s", locked_before, jump.restarts,
+                        summary(jump.dut.band, $signed(jump.dut.trim), jump.dut.u_ctrl.state,
+                                jump.dut.u_ctrl.lock, jump.dut.error_s, jump.dut.vctl)));
+
+        jump.read_register(3'd3, status);
+        jump.write_register(3'd3, 8'hfd);
+        jump.read_register(3'd3, status_kept);
+        jump.write_register(3'd3, 8'h02);
+        jump.read_register(3'd3, status_cleared);
+        check("sticky_loss_of_lock",
+              status[1] && status_kept[1] && !status_cleared[1] && status_cleared[0],
+              $sformatf("STATUS %02h, after writing 0 to bit 1 %02h, after writing 1 %02h",
+                        status, status_kept, status_cleared));
+    end
+
+    // ------------------------------------------------------------------------------
+    // ACQUIRE entered at 16 ring phases (DR-2)
+    // ------------------------------------------------------------------------------
+    real    phases [0:15];
+    integer phases_done = 0;
+
+    for (genvar i = 0; i < 16; i++) begin : phase
+        mdll_tb_case #(.REF_MHZ(80.0), .START_S(i * PHASE_STEP_S)) model ();
+
+        initial begin : run
+            integer enabled;
+            model.start(0, 1, 3'd0, 6'd0);
+            enabled = model.cycle;
+            model.wait_cycles(900);
+            phases[i] = model.handover_phase;
+            phases_done++;
+            check($sformatf("acquire_phase_%02d", i),
+                  model.dut.u_ctrl.state == LOCKED && model.dut.u_ctrl.lock
+                  && model.first_lock - enabled <= LOCK_LIMIT && model.dut.assertion_failures() == 0,
+                  $sformatf("ring phase at inject_en %.3f, lock after %0d cycles, %s",
+                            model.handover_phase, model.first_lock - enabled,
+                            summary(model.dut.band, $signed(model.dut.trim), model.dut.u_ctrl.state,
+                                    model.dut.u_ctrl.lock, model.dut.error_s, model.dut.vctl)));
+        end
+    end
+
+    // the sweep must cover the ring's cycle without a gap of more than 2/16
+    initial begin : run_phase_cover
+        real    sorted [0:15];
+        real    gap;
+        real    widest;
+        wait (phases_done == 16);
+        for (int i = 0; i < 16; i++)
+            sorted[i] = phases[i];
+        for (int i = 0; i < 16; i++)
+            for (int j = 0; j < 15 - i; j++)
+                if (sorted[j] > sorted[j + 1]) begin
+                    gap           = sorted[j];
+                    sorted[j]     = sorted[j + 1];
+                    sorted[j + 1] = gap;
+                end
+        widest = sorted[0] + 1.0 - sorted[15];
+        for (int i = 0; i < 15; i++)
+            if (sorted[i + 1] - sorted[i] > widest)
+                widest = sorted[i + 1] - sorted[i];
+        check("acquire_phase_cover", sorted[0] >= 0.0 && widest <= 0.125,
+              $sformatf("widest gap between hand-over phases %.3f ring cycles", widest));
+    end
+
+    // ------------------------------------------------------------------------------
+    // Band count at the threshold and count slips (DR-10)
+    // ------------------------------------------------------------------------------
+    mdll_tb_case #(.REF_MHZ(AT_MHZ))    at_threshold ();
+    mdll_tb_case #(.REF_MHZ(AT_MHZ))    slip_lost ();
+    mdll_tb_case #(.REF_MHZ(BELOW_MHZ)) slip_extra ();
+
+    initial begin : run_at_threshold
+        at_threshold.start(0, 1, 3'd0, 6'd0);
+        at_threshold.wait_cycles(900);
+        check("count_at_threshold",
+              at_threshold.counts[2] == THRESHOLD && at_threshold.dut.band == 2
+              && at_threshold.dut.u_ctrl.state == LOCKED && at_threshold.dut.u_ctrl.lock,
+              $sformatf("reference %.3f MHz, band 2 count %0d, %s", AT_MHZ, at_threshold.counts[2],
+                        summary(at_threshold.dut.band, $signed(at_threshold.dut.trim),
+                                at_threshold.dut.u_ctrl.state, at_threshold.dut.u_ctrl.lock,
+                                at_threshold.dut.error_s, at_threshold.dut.vctl)));
+    end
+
+    `define SLIP_CASE(NAME, INSTANCE, EXTRA)                                                       \
+    initial begin : run_``INSTANCE                                                                 \
+        INSTANCE.start(0, 1, 3'd0, 6'd0);                                                          \
+        wait (INSTANCE.dut.band == 3'd2 && INSTANCE.dut.u_ctrl.counting);                          \
+        INSTANCE.wait_cycles(20);                                                                  \
+        INSTANCE.slip_div(EXTRA);                                                                  \
+        INSTANCE.wait_cycles(900);                                                                 \
+        check(NAME,                                                                                \
+              INSTANCE.dut.u_ctrl.state == LOCKED && INSTANCE.dut.u_ctrl.lock                      \
+              && INSTANCE.dut.assertion_failures() == 0,                                           \
+              $sformatf("reference %.3f MHz, band 2 count %0d, %s", INSTANCE.REF_MHZ,               \
+                        INSTANCE.counts[2],                                                        \
+                        summary(INSTANCE.dut.band, $signed(INSTANCE.dut.trim), INSTANCE.dut.u_ctrl.state, \
+                                INSTANCE.dut.u_ctrl.lock, INSTANCE.dut.error_s, INSTANCE.dut.vctl)));     \
+    end
+
+    `SLIP_CASE("count_slip_lost", slip_lost, 0)
+    `SLIP_CASE("count_slip_extra", slip_extra, 1)
+
+    // ------------------------------------------------------------------------------
+    // Register access
+    // ------------------------------------------------------------------------------
+    mdll_tb_case #(.REF_MHZ(80.0)) registers ();
+
+    initial begin : run_registers
+        logic [7:0] ctrl;
+        logic [7:0] band;
+        logic [7:0] trim;
+        logic [7:0] status;
+        logic [7:0] count;
+        logic [7:0] spare [5:7];
+        logic [7:0] band_auto;
+        bit         spare_zero;
+        registers.wait_cycles(4);
+        @(negedge registers.ref_in);
+        registers.rst_n = 1'b1;
+        registers.wait_cycles(2);
+        registers.write_register(3'd0, 8'h06);
+        registers.write_register(3'd1, 8'h05);
+        registers.write_register(3'd2, 8'h2a);
+        registers.read_register(3'd0, ctrl);
+        registers.read_register(3'd1, band);
+        registers.read_register(3'd2, trim);
+        registers.read_register(3'd3, status);
+        registers.read_register(3'd4, count);
+        spare_zero = 1'b1;
+        for (int address = 5; address <= 7; address++) begin
+            registers.read_register(address[2:0], spare[address]);
+            spare_zero &= spare[address] == 8'h00;
+        end
+        registers.write_register(3'd0, 8'h00);
+        registers.write_register(3'd1, 8'h03);
+        registers.read_register(3'd1, band_auto);
+        check("register_access",
+              ctrl == 8'h06 && band == 8'h05 && trim == 8'h2a && status == 8'h00 && count == 8'h00
+              && spare_zero && band_auto == 8'h05 && !registers.dut.en,
+              $sformatf("CTRL %02h BAND %02h TRIM %02h STATUS %02h COUNT %02h, BAND after an automatic-mode write %02h",
+                        ctrl, band, trim, status, count, band_auto));
+    end
+
+    // ------------------------------------------------------------------------------
+    // Manual mode
+    // ------------------------------------------------------------------------------
+    mdll_tb_case #(.REF_MHZ(80.0)) manual ();
+
+    initial begin : run_manual
+        bit         first_ok;
+        bit         held_ok;
+        string      first_text;
+        logic [7:0] band_read;
+        manual.start(1, 0, 3'd2, 6'd5);
+        manual.wait_cycles(400);
+        first_ok   = manual.dut.u_ctrl.state == LOCKED && manual.dut.u_ctrl.lock && manual.dut.band == 2
+                     && manual.dut.trim == 6'd5 && !manual.dut.u_ctrl.trim_done;
+        first_text = summary(manual.dut.band, $signed(manual.dut.trim), manual.dut.u_ctrl.state,
+                             manual.dut.u_ctrl.lock, manual.dut.error_s, manual.dut.vctl);
+
+        manual.write_register(3'd1, 8'h01);
+        manual.wait_cycles(50);
+        manual.read_register(3'd1, band_read);
+        held_ok = manual.dut.band == 2 && manual.dut.u_ctrl.lock && band_read == 8'h01;
+
+        manual.write_register(3'd0, 8'h04);
+        manual.write_register(3'd0, 8'h05);
+        manual.wait_cycles(400);
+        check("manual_mode",
+              first_ok && held_ok && manual.dut.u_ctrl.state == LOCKED && manual.dut.u_ctrl.lock
+              && manual.dut.band == 1 && manual.dut.assertion_failures() == 0,
+              $sformatf("first %s; band held at 2 until restart %0d; after restart %s", first_text, held_ok,
+                        summary(manual.dut.band, $signed(manual.dut.trim), manual.dut.u_ctrl.state,
+                                manual.dut.u_ctrl.lock, manual.dut.error_s, manual.dut.vctl)));
+    end
+
+endmodule
