@@ -7,7 +7,7 @@ SIM     := signoff sim $(CONFIG)
 RUNS    = build/signoff/presample_clock.sim.$(1)/spec/$(1)
 PLOTS   := doc/plots
 
-.PHONY: test loop loop-320 ring clock-out detector signoff plots behavioural
+.PHONY: test loop loop-320 ring clock-out detector logic signoff plots behavioural
 
 # ------------------------------------------------------------------------------
 # Tests
@@ -38,6 +38,9 @@ clock-out:
 
 detector:
 	$(SIM) detector --corner $(TYPICAL)
+
+logic:
+	$(SIM) logic --corner $(TYPICAL)
 
 # ------------------------------------------------------------------------------
 # Whole sign-off

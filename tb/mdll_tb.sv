@@ -13,7 +13,7 @@ module mdll_tb;
     localparam integer COUNT_CYCLES = 64;
     localparam integer THRESHOLD    = 69;
 
-    localparam integer TOTAL_CASES  = 30;
+    localparam integer TOTAL_CASES  = 31;
     localparam integer LOCK_LIMIT   = 720;      // cold start with a 64-cycle count
     localparam real    TIMEOUT_S    = 80e-6;
 
@@ -235,6 +235,7 @@ module mdll_tb;
     // Band count at the threshold and count slips (DR-10)
     // ------------------------------------------------------------------------------
     mdll_tb_case #(.REF_MHZ(AT_MHZ))    at_threshold ();
+    mdll_tb_case #(.REF_MHZ(BELOW_MHZ)) below_threshold ();
     mdll_tb_case #(.REF_MHZ(AT_MHZ))    slip_lost ();
     mdll_tb_case #(.REF_MHZ(BELOW_MHZ)) slip_extra ();
 
@@ -250,7 +251,20 @@ module mdll_tb;
                                 at_threshold.dut.error_s, at_threshold.dut.vctl)));
     end
 
-    `define SLIP_CASE(NAME, INSTANCE, EXTRA)                                                       \
+    initial begin : run_below_threshold
+        below_threshold.start(0, 1, 3'd0, 6'd0);
+        below_threshold.wait_cycles(900);
+        check("count_below_threshold",
+              below_threshold.counts[2] == THRESHOLD - 1 && below_threshold.dut.band == 1
+              && below_threshold.dut.u_ctrl.state == LOCKED && below_threshold.dut.u_ctrl.lock,
+              $sformatf("reference %.3f MHz, band 2 count %0d, %s", BELOW_MHZ, below_threshold.counts[2],
+                        summary(below_threshold.dut.band, $signed(below_threshold.dut.trim),
+                                below_threshold.dut.u_ctrl.state, below_threshold.dut.u_ctrl.lock,
+                                below_threshold.dut.error_s, below_threshold.dut.vctl)));
+    end
+
+    // Each slip case has a twin above that runs the same reference without the slip.
+    `define SLIP_CASE(NAME, INSTANCE, EXTRA, TWIN)                                                 \
     initial begin : run_``INSTANCE                                                                 \
         INSTANCE.start(0, 1, 3'd0, 6'd0);                                                          \
         wait (INSTANCE.dut.band == 3'd2 && INSTANCE.dut.u_ctrl.counting);                          \
@@ -259,15 +273,16 @@ module mdll_tb;
         INSTANCE.wait_cycles(900);                                                                 \
         check(NAME,                                                                                \
               INSTANCE.dut.u_ctrl.state == LOCKED && INSTANCE.dut.u_ctrl.lock                      \
+              && INSTANCE.counts[2] == TWIN.counts[2] + (EXTRA ? 1 : -1)                           \
               && INSTANCE.dut.assertion_failures() == 0,                                           \
-              $sformatf("reference %.3f MHz, band 2 count %0d, %s", INSTANCE.REF_MHZ,               \
-                        INSTANCE.counts[2],                                                        \
+              $sformatf("reference %.3f MHz, band 2 count %0d against %0d without the slip, %s",    \
+                        INSTANCE.REF_MHZ, INSTANCE.counts[2], TWIN.counts[2],                      \
                         summary(INSTANCE.dut.band, $signed(INSTANCE.dut.trim), INSTANCE.dut.u_ctrl.state, \
                                 INSTANCE.dut.u_ctrl.lock, INSTANCE.dut.error_s, INSTANCE.dut.vctl)));     \
     end
 
-    `SLIP_CASE("count_slip_lost", slip_lost, 0)
-    `SLIP_CASE("count_slip_extra", slip_extra, 1)
+    `SLIP_CASE("count_slip_lost", slip_lost, 0, at_threshold)
+    `SLIP_CASE("count_slip_extra", slip_extra, 1, below_threshold)
 
     // ------------------------------------------------------------------------------
     // Register access

@@ -166,7 +166,7 @@ module mdll_tb_case #(
     endtask
 
     // An extra pulse on div, or one suppressed div pulse. The force reaches the
-    // divider's own output too, so the end of the pulse is taken from its count.
+    // divider's own output too, so the pulse is timed from its count.
     task automatic slip_div(input bit extra);
         if (extra) begin
             wait (!dut.div);
@@ -176,7 +176,7 @@ module mdll_tb_case #(
             #(200e-12 / FS);
             release dut.div;
         end else begin
-            @(posedge dut.div);
+            wait (dut.u_divider.count == 3);
             force dut.div = 1'b0;
             wait (dut.u_divider.count == 0);
             release dut.div;
