@@ -47,7 +47,7 @@ module mdll_ctrl #(
     localparam logic [2:0] ADDR_STATUS = 3'd3;
     localparam logic [2:0] ADDR_COUNT  = 3'd4;
 
-    if (3 * 1 > MARGIN_COUNTS)
+    if (MARGIN_COUNTS < 3)
         $error("one count must be at most a third of the drift margin");
 
     typedef enum logic [3:0] {

@@ -41,6 +41,8 @@ module mdll_tb_case #(
     logic [7:0] reg_rdata;
     logic       out;
 
+    // Set here rather than in the declarations, which stalled Icarus 13 at time
+    // zero with these signals on the model's ports.
     initial begin
         ref_in        = 1'b0;
         rst_n         = 1'b0;
