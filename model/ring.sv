@@ -91,30 +91,38 @@ module mdll_ring_model (
         half_period = 0.5 / frequency;
     endfunction
 
-    // A band switch scales what is left of the running half period.
+    // A band switch scales what is left of the running half period. Each wait
+    // schedules a numbered wake-up, and a stale one is ignored, because fork with
+    // disable fork leaks memory on every call in Icarus 13.
+    integer wake;
+    integer token;
+    logic [2:0] band_seen;
+
+    initial begin
+        wake  = 0;
+        token = 0;
+    end
+
     task automatic wait_edge(input real t);
-        real  target;
-        real  previous;
-        logic reached;
-        target  = t;
-        reached = 1'b0;
-        while (!reached) begin
-            if (target <= now_s()) begin
-                reached = 1'b1;
-            end else begin
-                fork
-                    begin
-                        #((target - now_s()) / FS);
-                        reached = 1'b1;
-                    end
-                    @(band);
-                join_any
-                disable fork;
-            end
-            if (!reached) begin
-                previous = frequency;
-                void'(half_period());
-                target = now_s() + (target - now_s()) * previous / frequency;
+        real target;
+        real previous;
+        target = t;
+        if (target > now_s()) begin
+            token++;
+            band_seen = band;
+            wake <= #((target - now_s()) / FS) token;
+            forever begin
+                @(wake or band);
+                if (wake == token)
+                    break;
+                if (band != band_seen) begin
+                    band_seen = band;
+                    previous  = frequency;
+                    void'(half_period());
+                    target    = now_s() + (target - now_s()) * previous / frequency;
+                    token++;
+                    wake <= #((target - now_s()) / FS) token;
+                end
             end
         end
     endtask
