@@ -17,7 +17,9 @@ a two-flip-flop synchroniser, so a band count is the difference of two Gray samp
 COUNT_CYCLES reference cycles apart. rst_n is asserted asynchronously and released
 through a two-flip-flop synchroniser. inject_en, pump_en and preset are driven from
 flip-flops on the falling reference edge, which gives the hand-over its falling-edge
-timing without a second clock. The code reads cleanly in Yosys
+timing without a second clock. div, early and wide are asynchronous to ref_clk, and the
+div domain holds only the Gray counter, so timing must treat the paths into the first
+synchroniser stages as false paths. The code reads cleanly in Yosys
 (``read_slang rtl/*.sv; synth -top mdll_ctrl; check``, no latch, no problem reported).
 
 The ports are listed below.

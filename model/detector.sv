@@ -65,6 +65,11 @@ module mdll_detector_model (
         down_time = e < D_S ? D_S - e : 0.0;
     endfunction
 
+    // the reset pulse lasts to the end of the blind zone, at least 1 ps
+    function automatic real both_width();
+        both_width = T_BZ_S - T_RST_S > 1e-12 ? T_BZ_S - T_RST_S : 1e-12;
+    endfunction
+
     // ------------------------------------------------------------------------------
     // Flip-flops
     // ------------------------------------------------------------------------------
@@ -114,7 +119,7 @@ module mdll_detector_model (
             down_s   = pump_en ? down_time(error_s - shift) : 0.0;
             strobe   = 1'b1;
             #1 strobe = 1'b0;
-            #((T_BZ_S - T_RST_S) / FS - 1);
+            #(both_width() / FS);
             both = 1'b0;
         end
     end
