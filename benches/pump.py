@@ -1,0 +1,261 @@
+# ==============================================================================
+# pump.py  --  pump currents and buffer offset over vctl
+# ==============================================================================
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from mdllbench import ROOT, band_bits, control_lines, trim_bits  # noqa: E402
+from spicerun import BenchError, corner, fail, printed, report, simulate, table  # noqa: E402
+
+BANDS        = 8
+V_START      = 0.6
+V_BEYOND     = 0.05                  # sweep end above the simulated preset
+V_STEP       = 0.02
+V_ICP        = 0.9                   # second point where Icp is reported
+PRESET_MAX   = 0.70                  # highest preset expected, as a share of vdd
+HOLD         = 2e-6                  # time on each level of the staircase
+RAMP         = 0.2e-6
+EARLY        = 0.5e-6                # settling check, this long before a level's end
+SETTLED_I    = 5e-4                  # largest relative current change over EARLY
+SETTLED_V    = 1e-4                  # largest vbuf change over EARLY, in V
+SETTLED_TRIM = 0.01                  # largest relative trim current change over EARLY
+TRIM_ENDS    = (-32, 31)
+
+# Steering states of the detector's switches. Each pump copy has its isrc and isnk
+# held by zero-volt sources on vctl (switch on) or on its own vbuf (switch off).
+STATES = {
+    "match": ("vctl", "vctl"),
+    "down":  ("vbuf", "vctl"),
+    "up":    ("vctl", "vbuf"),
+    "idle":  ("vbuf", "vbuf"),
+}
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def pump_copy(state):
+    """One pump with its vctl, isrc and isnk through their own ammeters."""
+    up, down = STATES[state]
+    ctl, buf = f"vctl_{state}", f"vbuf_{state}"
+    up_node = ctl if up == "vctl" else buf
+    down_node = ctl if down == "vctl" else buf
+    return [
+        f"vfeed_{state} vctl {ctl} 0",
+        f"vup_{state} isrc_{state} {up_node} 0",
+        f"vdn_{state} {down_node} isnk_{state} 0",
+        f"xpump_{state} {ctl} band0 band1 band2 trim0 trim1 trim2 trim3 trim4 trim5 ibias "
+        f"isrc_{state} isnk_{state} {buf} vdd 0 charge_pump",
+    ]
+
+
+def trim_file(band, code):
+    return f"pump_trim_b{band}_{'neg' if code < 0 else 'pos'}.txt"
+
+
+def staircase(vdd):
+    """vctl levels from V_START past the highest expected preset, and their PWL text."""
+    count = int(np.ceil((PRESET_MAX * vdd + V_BEYOND - V_START) / V_STEP - 1e-9)) + 1
+    volts = V_START + V_STEP * np.arange(count)
+    points = []
+    for index, level in enumerate(volts):
+        if index:
+            points.append(f"{index * HOLD + RAMP:.4e} {level:.4f}")
+        points.append(f"{(index + 1) * HOLD:.4e} {level:.4f}")
+    return volts, "0 " + f"{V_START:.4f} " + " ".join(points)
+
+
+def deck(vdd):
+    """Every band swept at trim 0, then both trim ends at the preset, in one process.
+
+    vctl steps through a staircase in a transient run, because a dc sweep needs a
+    few hundred Newton iterations a point in the sink's cascoded diode loop and
+    then falls back on gmin stepping, several times slower. An operating point can
+    also stop early in the trim DAC's nanoampere mirrors, so the trim currents come
+    from a transient too. The figures check that every level has settled.
+    """
+    volts, steps = staircase(vdd)
+    bits = band_bits(0) | trim_bits(0) | {"en": 1, "preset": 1}
+    vectors = ["v(vctl)"] + [f"i(vup_{state}) i(vdn_{state}) i(vfeed_{state}) v(vbuf_{state})" for state in STATES]
+    lines = [
+        f".include {ROOT}/benches/driver.spice",
+        f"vdd_ip vdd 0 {vdd}",
+        f"vdrive vdrive 0 {vdd}",
+        *control_lines(vdd, bits),
+        "",
+        "xbias en ibias vdd 0 bias",
+        "xfilter preset_v preset vdd 0 loop_filter",
+        "",
+        "* measurement fixture on vctl",
+        f"vhold stair 0 pwl({steps})",
+        "vshift vctl stair 0",
+    ]
+    for state in STATES:
+        lines += pump_copy(state)
+    lines += [
+        ".control",
+        "set noaskquit",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "op",
+        "let preset_v = v(preset_v)",
+        "print preset_v",
+        f"let shift = preset_v - {V_START}",
+        'set shift = "$&shift"',
+        "destroy all",
+    ]
+    for band in range(BANDS):
+        lines += [f"alter v{name}_source dc = {value * vdd}" for name, value in band_bits(band).items()]
+        lines += [
+            f"tran {RAMP / 10:.3e} {len(volts) * HOLD:.4e} 0 {RAMP / 2:.3e}",
+            f"wrdata pump_b{band}.txt {' '.join(vectors)}",
+            "destroy all",
+            "alter vshift dc = $shift",
+        ]
+        for code in TRIM_ENDS:
+            lines += [f"alter v{name}_source dc = {value * vdd}" for name, value in trim_bits(code).items()]
+            lines += [
+                f"tran {RAMP / 10:.3e} {HOLD:.4e} 0 {RAMP / 2:.3e}",
+                f"wrdata {trim_file(band, code)} i(vup_match) i(vdn_match) i(vfeed_match)",
+                "destroy all",
+            ]
+        lines += [f"alter v{name}_source dc = 0" for name in trim_bits(0)]
+        lines += ["alter vshift dc = 0"]
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def mismatch_pct(up, down):
+    """Largest |Iup - Idn| over their mean, in percent."""
+    up, down = np.asarray(up, float), np.asarray(down, float)
+    if up.size == 0 or up.shape != down.shape:
+        raise BenchError(f"{up.size} up and {down.size} down currents")
+    mean = (up + down) / 2
+    if not np.all(mean > 0) or not np.all(np.isfinite(mean)):
+        raise BenchError("an up or down current is not positive")
+    return float(np.max(100 * np.abs(up - down) / mean))
+
+
+def offset_mv(vctl, vbuf):
+    """Largest |vbuf - vctl| in mV."""
+    vctl, vbuf = np.asarray(vctl, float), np.asarray(vbuf, float)
+    if vctl.size == 0 or vctl.shape != vbuf.shape or not np.all(np.isfinite(vbuf - vctl)):
+        raise BenchError(f"{vctl.size} control and {vbuf.size} buffer voltages")
+    return float(np.max(np.abs(vbuf - vctl)) * 1e3)
+
+
+def trim_current(up, down, feed):
+    """Current that the trim DAC drives into vctl, from the ammeters around the pump.
+
+    The feed source carries the pump's net current out of vctl, so the DAC gives
+    whatever the up and down currents leave of it."""
+    return -feed - up + down
+
+
+def levels(wave, band):
+    """The staircase's settled values, read at the end of every level."""
+    time = wave.get("time")
+    if time is None or "v(vctl)" not in wave:
+        raise BenchError(f"band {band}: the staircase file holds no time or v(vctl)")
+    count = int(round(time[-1] / HOLD))
+    ends = HOLD * np.arange(1, count + 1) - 1e-9
+    if count < 2 or ends[-1] > time[-1]:
+        raise BenchError(f"band {band}: the staircase ended at {time[-1] * 1e6:.2f} us")
+    found = {}
+    for name, values in wave.items():
+        if name == "time":
+            continue
+        found[name] = np.interp(ends, time, values)
+        before = np.interp(ends - EARLY, time, values)
+        if name.startswith("v(vbuf"):
+            drift = np.max(np.abs(found[name] - before))
+            unsettled = drift > SETTLED_V
+        elif name.startswith("i(vup") or name.startswith("i(vdn"):
+            drift = np.max(np.abs(found[name] - before) / np.maximum(np.abs(found[name]), 1e-12))
+            unsettled = drift > SETTLED_I
+        else:
+            unsettled = False
+        if unsettled:
+            raise BenchError(f"band {band}: {name} had not settled at the end of a level ({drift:.3g})")
+    return found
+
+
+def sweep(wave, preset, band):
+    """The band's points from V_START to the sweep end, checked to span it."""
+    vctl = wave.get("v(vctl)")
+    if vctl is None:
+        raise BenchError(f"band {band}: the sweep holds no v(vctl)")
+    if vctl[0] > V_START + 1e-6 or vctl[-1] < preset + V_BEYOND - V_STEP:
+        raise BenchError(f"band {band}: the sweep ran from {vctl[0]:.3f} to {vctl[-1]:.3f} V")
+    missing = [name for state in STATES for name in (f"i(vup_{state})", f"i(vdn_{state})", f"v(vbuf_{state})")
+               if name not in wave]
+    if missing:
+        raise BenchError(f"band {band}: the sweep lacks {', '.join(missing)}")
+    inside = vctl <= preset + V_BEYOND + 1e-6
+    return {name: np.asarray(values)[inside] for name, values in wave.items()}
+
+
+def trim_settled(wave, band, code):
+    """Trim current at the end of its run, checked to have settled within SETTLED_TRIM."""
+    names = ("i(vup_match)", "i(vdn_match)", "i(vfeed_match)")
+    time = wave.get("time")
+    if time is None or any(name not in wave for name in names):
+        raise BenchError(f"band {band}, trim {code}: the trim file lacks time or a current")
+    if time[-1] < HOLD * (1 - 1e-6):
+        raise BenchError(f"band {band}, trim {code}: the trim run ended at {time[-1] * 1e6:.2f} us")
+    end, before = (trim_current(*(np.interp(at, time, wave[name]) for name in names))
+                   for at in (HOLD - 1e-9, HOLD - EARLY))
+    if abs(end - before) > SETTLED_TRIM * abs(end):
+        raise BenchError(f"band {band}, trim {code}: the trim current moved from {before * 1e9:.2f} to "
+                         f"{end * 1e9:.2f} nA near the end of its run")
+    return end
+
+
+def figures(waves, preset, trims):
+    """Printed figures as (name, value, digits), from each band's sweep and trim currents."""
+    if len(waves) != BANDS:
+        raise BenchError(f"{len(waves)} band sweeps, {BANDS} expected")
+    rows, worst_match, worst_offset = [("preset_v", preset, 4)], [], []
+    for band, wave in enumerate(waves):
+        points = sweep(wave, preset, band)
+        vctl, up, down = points["v(vctl)"], points["i(vup_match)"], points["i(vdn_match)"]
+        worst_match.append(mismatch_pct(up, down))
+        worst_offset.append(max(offset_mv(vctl, points[f"v(vbuf_{state})"]) for state in STATES))
+
+        icp = (up + down) / 2
+        rows += [
+            (f"icp_preset_ua_b{band}", 1e6 * np.interp(preset, vctl, icp), 4),
+            (f"icp_0v9_ua_b{band}", 1e6 * np.interp(V_ICP, vctl, icp), 4),
+            (f"match_pct_b{band}", worst_match[-1], 3),
+            (f"offset_mv_b{band}", worst_offset[-1], 3),
+        ]
+        for code in TRIM_ENDS:
+            rows.append((f"trim_{'neg' if code < 0 else 'pos'}_na_b{band}", 1e9 * trims[band, code], 4))
+    return rows + [("pump_match_pct", max(worst_match), 3), ("buffer_offset_mv", max(worst_offset), 3)]
+
+
+def main():
+    where = corner()
+    log = simulate("pump", deck(where["vdd"]), where, title="pump currents and buffer offset")
+    preset = printed(log, "preset_v")[0]
+    waves = [levels(table(where["dir"] / f"pump_b{band}.txt"), band) for band in range(BANDS)]
+    trims = {(band, code): trim_settled(table(where["dir"] / trim_file(band, code)), band, code)
+             for band in range(BANDS) for code in TRIM_ENDS}
+    for name, value, digits in figures(waves, preset, trims):
+        report(name, value, digits)
+    report("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime, 3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, KeyError) as error:
+        fail(str(error))
