@@ -93,7 +93,7 @@ xsnk_out    snk_mid  ngate    vss      vss      sky130_fd_pr__nfet_01v8      w=8
 * vbuf follower
 * ------------------------------------------------------------------------------
 * Two-stage amplifier in unity gain. The output stage is class A, so its sink
-* current must stay above the largest Icp (45 uA at ff, band 0, 1.25 V).
+* current must stay above the largest Icp (49 uA at ff, band 0, 1.32 V).
 xbuf_tail   tail     ibias    vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 10 uA, copy of the bias diode
 xbuf_inp    stage1   vctl     tail     vss      sky130_fd_pr__nfet_01v8_lvt  w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ lvt for tail headroom at 0.7 V
 xbuf_inn    load     vbuf     tail     vss      sky130_fd_pr__nfet_01v8_lvt  w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ as xbuf_inp

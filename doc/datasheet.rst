@@ -153,6 +153,45 @@ two cores, most of it in the three loop runs and the detector bench's 30 samples
 The tuning curves are in plots/tuning_curves.png and the lock transient in
 plots/lock_transient.png, both drawn by scripts/plots.py from the runs named above.
 
+The charge pump was characterised on its own by the pump bench, in one run of
+``signoff sim signoff/presample_clock.toml pump`` at the three corners on the
+schematic, outside the CI run above. The table below gives its worst figures over
+every band from 0.6 V to 50 mV above the simulated preset, with band 0's pump current
+and trim current at the preset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - Corner
+     - Preset
+     - Up and down mismatch (≤ 5%)
+     - vbuf − vctl (≤ 10 mV)
+     - Icp, band 0
+     - Trim at −32 and +31, band 0
+   * - tt, 27 °C, 1.8 V
+     - 1.255 V
+     - 2.33%
+     - 2.20 mV
+     - 41.9 µA
+     - −412 and +370 nA
+   * - ss, 125 °C, 1.71 V
+     - 1.193 V
+     - 1.97%
+     - 2.79 mV
+     - 39.3 µA
+     - −361 and +328 nA
+   * - ff, −40 °C, 1.89 V
+     - 1.319 V
+     - 2.59%
+     - 1.99 mV
+     - 48.9 µA
+     - −512 and +452 nA
+
+The mismatch is largest in band 7 and the buffer offset in band 0 at every corner. The
+sinks' unit is 7 to 12% larger than the sources' unit over the bands and corners, so
+code −32 draws 10 to 15% more current than code +31 supplies.
+
 5. Verification
 ===============
 
@@ -191,6 +230,13 @@ scripts/tuning.py has its own tests in tests/.
        80 MHz from the band state with the ring 3% fast, hand-over on the falling edges
        of cycles 2 and 3, a quarter-output-cycle early reference step at cycle 56,
        figures over cycles 88 to 103.
+   * - pump
+     - Four copies of the pump on one vctl, one for each state of the detector's
+       switches, with isrc and isnk held on vctl or on the copy's own vbuf by
+       zero-volt sources, bias cell and loop filter preset. vctl steps from 0.6 V to
+       50 mV above the simulated preset in 20 mV levels of 2 µs in a transient run,
+       for every band, and the trim current at codes −32 and +31 is read at the
+       preset.
 
 The vctl fixture of the detector bench is a measurement source that takes the place of
 the loop capacitor's voltage so that the pump's charge can be integrated. It holds no
@@ -212,6 +258,6 @@ drawn detector and the four planted faults are not built, so the rows that depen
 them are open. A band that passes the band search's threshold by a small margin leaves
 the loop locked near the top of the control window. At ff the search took band 5 at
 662.5 MHz against a threshold of 659.2 MHz, and the loop locked at 1.254 V under a
-1.319 V preset, above the 1.25 V to which the pump and buffer are characterised. Both
-cases are listed. CI takes 90 minutes on two cores, over the 30 minute aim and the
+1.319 V preset. The pump and buffer are characterised to 50 mV above the preset at
+every corner, and the drift case is listed. CI takes 90 minutes on two cores, over the 30 minute aim and the
 plan's 60, and is listed as ci_time.

@@ -134,6 +134,7 @@ signoff/pending until it exists.
      - medium
      - The ring, detector and loop benches take the preset voltage from the loop
        filter simulated at each corner, and the ring bench sweeps the window up to
-       it. The pump and buffer are not yet characterised above 1.25 V.
-     - preset_v and the preset frequencies of the ring bench at every corner. The
-       pump above 1.25 V is listed in signoff/pending as preset_window.
+       it. The pump bench sweeps the pump and buffer from 0.6 V to 50 mV above the
+       same preset.
+     - preset_v and the preset frequencies of the ring bench at every corner, and
+       the own rows pump_match and buffer_offset on the pump bench.
