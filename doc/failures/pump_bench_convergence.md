@@ -16,4 +16,4 @@ The circuit was not changed. vctl steps through a staircase in one transient run
 
 ## 4. Runs
 
-All runs are on the schematic at tt 27 C 1.8 V, with scratch decks written from the bench's own deck. In band 0 the staircase gave 25.1441 uA up, 25.2821 uA down and vbuf 0.899453 V at vctl = 0.9 V, against 25.1436 uA, 25.2816 uA and 0.899453 V from a loop of operating points with gmin stepping. In band 7 the transient trim currents are −164.8 nA and +145.7 nA. One band now takes about 30 s for the staircase and 25 s for each trim run.
+All runs are on the schematic at tt 27 C 1.8 V, with scratch decks written from the bench's own deck. In band 0 the staircase gave 25.1441 uA up, 25.2821 uA down and vbuf 0.899453 V at vctl = 0.9 V, against 25.1436 uA, 25.2816 uA and 0.899453 V from a loop of operating points with gmin stepping. In band 7 the transient trim currents are −164.8 nA and +145.7 nA, the same as the bench's run below. The whole bench now takes 212 s of CPU at tt, 84 s at ss 125 C 1.71 V and 187 s at ff −40 C 1.89 V (cpu_s of one `signoff sim signoff/presample_clock.toml pump` run at the three corners).
