@@ -22,7 +22,7 @@ def band_wave(icp=20e-6, mismatch=0.0, offset=0.0, worst_at=None):
     if worst_at is not None:
         share = np.where(np.arange(VCTL.size) == worst_at, mismatch, 0.0)
         shift = np.where(np.arange(VCTL.size) == worst_at, offset, 0.0)
-    wave = {"v-sweep": VCTL, "v(vctl)": VCTL}
+    wave = {"v(vctl)": VCTL}
     for state in STATES:
         wave[f"i(vup_{state})"] = current * (1 + share / 2)
         wave[f"i(vdn_{state})"] = current * (1 - share / 2)
