@@ -39,6 +39,11 @@ clock-out:
 detector:
 	$(SIM) detector --corner $(TYPICAL)
 
+.PHONY: noise
+noise:
+	$(SIM) noise_budget --corner $(TYPICAL)
+	cp $(call RUNS,noise_budget)/$(TYPICAL)/phase_noise.png $(PLOTS)/phase_noise.png
+
 # ------------------------------------------------------------------------------
 # Whole sign-off
 # ------------------------------------------------------------------------------
