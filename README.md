@@ -68,6 +68,8 @@ The tests of the project's measurement code:
 
 `make loop-320` runs the loop at 320 MHz (40 MHz reference), `make ring` draws the tuning curves, and
 `make behavioural` closes the loop with behavioural stand-ins (a design aid, never a sign-off row).
+`make noise` runs the random jitter estimate at the typical corner and copies its phase noise plot to
+doc/plots/phase_noise.png.
 
 ## Sign-off
 
