@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-from noise_budget import (RATIO, harmonic_transfers, loop_responses, output_psd, phase_noise_dbc,  # noqa: E402
-                          rms_jitter, window_charge)
+from noise_budget import (RATIO, crossings, harmonic_transfers, loop_responses, output_psd,  # noqa: E402
+                          phase_noise_dbc, rms_jitter, window_charge)
 from spicerun import BenchError  # noqa: E402
 
 F_OUT = 640e6
@@ -153,3 +153,15 @@ def test_window_charge_slow_excess():
     charge = window_charge(frequency, density, 200e-12, F_OUT)
     white = 4e-24 * (1 + 1e6 / 640e6)
     assert charge[0] == pytest.approx(200e-12 * white / F_OUT + (200e-12) ** 2 * (density[0] - white), rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Edge times
+# ------------------------------------------------------------------------------
+def test_crossings_of_a_sine():
+    time = np.linspace(0.1e-9, 3.1e-9, 3001)
+    wave = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * time)
+    rising = crossings(time, wave, 0.9)
+    falling = crossings(time, wave, 0.9, rising=False)
+    assert rising == pytest.approx([1e-9, 2e-9, 3e-9], abs=1e-15)
+    assert falling == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9], abs=1e-15)
