@@ -192,6 +192,53 @@ The mismatch is largest in band 7 and the buffer offset in band 0 at every corne
 sinks' unit is 7 to 12% larger than the sources' unit over the bands and corners, so
 code −32 draws 10 to 15% more current than code +31 supplies.
 
+4.1 Random jitter estimate
+--------------------------
+
+ngspice has no periodic noise analysis, so the random jitter is an estimate from simulated
+sensitivities and device noise, not a measured jitter. model/noise_budget.py takes the
+ring's impulse sensitivity function (ISF) at the mux output n1 and at n2 from 50 charge
+kicks of 2 fC in one transient of the free-running ring, compared with the same run
+unkicked. It holds every ring node at 24 points of one period and runs .noise of the
+current into n1 and n2, device by device. Thermal noise is weighted by the square of the
+ISF, and flicker and bias-line noise by the ISF itself, summed along the cycle and, for
+the bias lines, over the five stages. The injection restores the reference phase every
+reference cycle and the loop corrects the ring's frequency with α = 0.18, and both are
+applied to every source through the loop's periodic response. The pump's net noise acts
+for D (200 ps) each cycle, the trim current for the whole cycle, and vbuf is sampled onto
+the pump outputs' 82 fF at every turn-on.
+
+The parts below come from one run of the noise_budget bench (``make noise``) at tt, on
+the schematic, with the ring in band 1 at 0.931 V (639.2 MHz). Parts add in power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Source
+     - Jitter, 10 kHz to 40 MHz
+   * - Ring stages
+     - 0.54 ps
+   * - Ring V-to-I and bias lines
+     - 2.23 ps
+   * - Reference path (refb replicas and mux)
+     - 0.19 ps
+   * - Pump and trim into vctl
+     - 0.28 ps
+   * - vbuf sampled by the pump outputs
+     - 0.25 ps
+   * - Total, estimate (limit 8 ps, budget 5 ps)
+     - 2.33 ps
+
+The bias lines dominate because their flicker noise reaches every stage at once. The
+loop removes it below its bandwidth, and the reset of the phase every reference cycle
+limits what accumulates above it, which leaves the peak near 3 MHz in
+plots/phase_noise.png. That plot is drawn by the script itself. In two further runs at
+tt, kicks of 1 fC moved the total by 1% and 50 kicks on each node by 3%. The same bench
+gives 1.66 ps at ss 125 °C 1.71 V (band 0, 1.002 V) and 1.67 ps at ff −40 °C 1.89 V
+(band 5, 1.251 V). The reference source, the detector's gates and the clock buffer are
+not in the estimate, and every plain stage is taken to carry the noise found at n2.
+
 5. Verification
 ===============
 
@@ -237,6 +284,11 @@ scripts/tuning.py has its own tests in tests/.
        50 mV above the simulated preset in 20 mV levels of 2 µs in a transient run,
        for every band, and the trim current at codes −32 and +31 is read at the
        preset.
+
+   * - noise_budget
+     - Band and vctl for 640 MHz on the ring with its next stages' input gates, then
+       the random jitter estimate of section 4.1. It has no row of its own, because
+       the specification's row is the model bench's figure.
 
 The vctl fixture of the detector bench is a measurement source that takes the place of
 the loop capacitor's voltage so that the pump's charge can be integrated. It holds no
