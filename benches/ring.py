@@ -1,6 +1,8 @@
 # ==============================================================================
 # ring.py  --  band tuning grid of the ring with its real loads
 # ==============================================================================
+import re
+import resource
 import sys
 from pathlib import Path
 
@@ -23,19 +25,28 @@ F_RISE      = 1.25                   # largest rise from the first grid point to
 F_MARGIN    = 1.05                   # on the rise extrapolated from the last two points
 F_NEXT_BAND = 0.8                    # lowest ratio from one band to the next
 F_RETRY     = 0.5                    # lower bound of a rerun that counted too few edges
+DRIFT_TEMPS = (-40, 27, 125)         # the corner's own comes from the grid
+DRIFT_AT    = (0, POINTS // 2, POINTS - 1)
+DRIFT_RUNS  = 3                      # periods counted in one drift run
+DRIFT_SLOW  = 0.8                    # drift run bounds around the grid's frequency
+DRIFT_FAST  = 1.25
+SEARCH_STEP = 1 / 64                 # one count of the band search
+STAGES      = 10                     # stage delays in one output period
+GUARD       = "xring.xcore.guard"
+MUX         = "xring.xcore.n1"
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def transient(half):
+def transient(half, periods=PERIODS):
     """One run between the bounds held in $f_min and $f_max, leaving first, last and step.
     Periods are counted between crossings of either direction, so the count starts at most half
     a period after the settling time. A meas that finds no edge prints an error, so the crossings
     are counted first and meas runs only when there are enough."""
     return [
         f"let step = 1 / ({STEPS} * $f_max)",
-        f"let stop = {SETTLE} + {PERIODS + 0.5 + SPARE} / $f_min",
+        f"let stop = {SETTLE} + {periods + 0.5 + SPARE} / $f_min",
         "tran $&step $&stop 0 $&step",
         f"let above = v(fb) gt {half}",
         "let size = length(above)",
@@ -43,9 +54,45 @@ def transient(half):
         "let crossings = mean(edge) * length(edge)",
         "let first = -1",
         "let last = -1",
-        f"if crossings gt {2 * PERIODS + 0.5}",
+        f"if crossings gt {2 * periods + 0.5}",
         f"  meas tran first when v(fb)={half} td={SETTLE} cross=1",
-        f"  meas tran last when v(fb)={half} td={SETTLE} cross={2 * PERIODS + 1}",
+        f"  meas tran last when v(fb)={half} td={SETTLE} cross={2 * periods + 1}",
+        "end",
+    ]
+
+
+def settled(half, periods=PERIODS):
+    """transient, rerun once where the point came out slower or faster than its bounds."""
+    return [
+        *transient(half, periods),
+        "let again = 0",
+        "if last gt first",
+        f"  let f = {periods} / (last - first)",
+        "  if f gt $f_max",
+        f"    let faster = {F_MARGIN} * f",
+        '    set f_max = "$&faster"',
+        "    let again = 1",
+        "  end",
+        "else",
+        f"  let slower = {F_RETRY} * $f_min",
+        '  set f_min = "$&slower"',
+        "  let again = 1",
+        "end",
+        "if again",
+        "  destroy all",
+        *["  " + line for line in transient(half, periods)],
+        "end",
+    ]
+
+
+def guard_edges(half):
+    """Times of a rising guard and of the next falling mux output, in steady running."""
+    return [
+        "let guard_rise = -1",
+        "let mux_fall = -1",
+        "if last gt first",
+        f"  meas tran guard_rise when v({GUARD})={half} td=$&first rise=2",
+        f"  meas tran mux_fall when v({MUX})={half} td=$&guard_rise fall=1",
         "end",
     ]
 
@@ -62,28 +109,8 @@ def grid_point(band, point, vdd):
     lines += [
         f"let vc = {V_LOW} + {point} * ($top - {V_LOW}) / {POINTS - 1}",
         "alter vvctl dc = vc",
-        *transient(half),
-    ]
-
-    # rerun a point that came out slower or faster than its bounds
-    lines += [
-        "let again = 0",
-        "if last gt first",
-        f"  let f = {PERIODS} / (last - first)",
-        "  if f gt $f_max",
-        f"    let faster = {F_MARGIN} * f",
-        '    set f_max = "$&faster"',
-        "    let again = 1",
-        "  end",
-        "else",
-        f"  let slower = {F_RETRY} * $f_min",
-        '  set f_min = "$&slower"',
-        "  let again = 1",
-        "end",
-        "if again",
-        "  destroy all",
-        *["  " + line for line in transient(half)],
-        "end",
+        *settled(half),
+        *guard_edges(half),
     ]
 
     # bounds for the next point
@@ -93,6 +120,7 @@ def grid_point(band, point, vdd):
         rise = f"{F_MARGIN} * f * f / $f_last"
     lines += [
         f"echo grid {band} $&vc $&first $&last $&step",
+        f"echo guard {band} $&vc $&guard_rise $&mux_fall",
         "if last gt first",
         f"  let f = {PERIODS} / (last - first)",
         f"  let rise = {rise}",
@@ -100,6 +128,8 @@ def grid_point(band, point, vdd):
         '  set f_max = "$&rise"',
         '  set f_last = "$&f"',
     ]
+    if point in DRIFT_AT:
+        lines += [f'  set f_grid_{band}_{point} = "$&f"']
     if point == 0:
         lines += [
             f"  let next = {F_NEXT_BAND} * f",
@@ -109,10 +139,39 @@ def grid_point(band, point, vdd):
     return lines + ["end", "destroy all"]
 
 
-def deck(vdd):
+def drift_temps(temp):
+    return [other for other in DRIFT_TEMPS if other != temp]
+
+
+def drift_point(temp, band, point, vdd):
+    """One control voltage of one band at TEMP, between bounds around the grid's frequency there."""
+    lines = []
+    if point == DRIFT_AT[0]:
+        lines += [f"alter vband{bit}_source dc = {((band >> bit) & 1) * vdd}" for bit in range(3)]
+    return lines + [
+        f"let vc = {V_LOW} + {point} * ($top - {V_LOW}) / {POINTS - 1}",
+        "alter vvctl dc = vc",
+        f"let slow = {DRIFT_SLOW} * $f_grid_{band}_{point}",
+        f"let fast = {DRIFT_FAST} * $f_grid_{band}_{point}",
+        'set f_min = "$&slow"',
+        'set f_max = "$&fast"',
+        *settled(vdd / 2, DRIFT_RUNS),
+        f"echo drift {temp} {band} $&vc $&first $&last $&step",
+        "destroy all",
+    ]
+
+
+def deck(vdd, temp):
     """Ring with detector, divider, clock buffer and loop filter, one process for the whole grid."""
     bits = [f"vband{bit}_source band{bit}_source 0 0" for bit in range(3)]
     drivers = [f"xband{bit}_driver band{bit}_source band{bit} vdd 0 bench_driver" for bit in range(3)]
+
+    # option temp retunes every device in this process, and a deck started at that temperature
+    # gave the same frequency to six digits, so the drift needs no second process
+    drift = []
+    for other in drift_temps(temp):
+        drift.append(f"option temp={other}")
+        drift += [line for band in range(BANDS) for point in DRIFT_AT for line in drift_point(other, band, point, vdd)]
     return "\n".join([
         f".include {ROOT}/benches/driver.spice",
         ".options method=trap",
@@ -146,7 +205,7 @@ def deck(vdd):
         "* of the floating plates of switched-off band capacitors, which moves the frequency by",
         "* about 0.1%.",
         f".ic v(xring.xcore.n1)=0 v(xring.xcore.n2)={vdd} v(out)=0 v(xring.xcore.n4)={vdd} v(fb)=0",
-        ".save v(fb) v(preset_v)",
+        f".save v(fb) v(preset_v) v({GUARD}) v({MUX})",
         ".control",
         "set noaskquit",
         "op",
@@ -158,6 +217,9 @@ def deck(vdd):
         f'set f_max = "{F_FIRST[1]}"',
         "destroy all",
         *[line for band in range(BANDS) for point in range(POINTS) for line in grid_point(band, point, vdd)],
+        "rusage time",
+        *drift,
+        "rusage time",
         ".endc",
     ])
 
@@ -197,10 +259,91 @@ def grid(log):
     return freq, vctl, preset[0]
 
 
+def guard(log):
+    """Times of the guard's rise and of the mux output's fall at every grid point, as (bands, points)."""
+    rows = [line.split()[1:] for line in log.split("\n") if line.startswith("guard ")]
+    if len(rows) != BANDS * POINTS:
+        raise BenchError(f"{len(rows)} guard lines printed, {BANDS * POINTS} expected")
+
+    rise = np.zeros((BANDS, POINTS))
+    fall = np.zeros((BANDS, POINTS))
+    for index, row in enumerate(rows):
+        band, point = divmod(index, POINTS)
+        try:
+            code, control, rise[band, point], fall[band, point] = (float(value) for value in row)
+        except ValueError:
+            raise BenchError(f"guard line '{' '.join(row)}' does not hold four numbers")
+        if code != band:
+            raise BenchError(f"guard line {index} is for band {code:g}, band {band} expected")
+        if not fall[band, point] > rise[band, point] > SETTLE:
+            raise BenchError(f"band {band} at {control:.3f} V gave no guard edge ahead of a mux edge")
+    return rise, fall
+
+
+def drift(log, temps):
+    """Frequencies in MHz as (temperatures, bands, DRIFT_AT points) at each of TEMPS."""
+    rows = [line.split()[1:] for line in log.split("\n") if line.startswith("drift ")]
+    expected = len(temps) * BANDS * len(DRIFT_AT)
+    if len(rows) != expected:
+        raise BenchError(f"{len(rows)} drift points printed, {expected} expected")
+
+    freq = np.zeros((len(temps), BANDS, len(DRIFT_AT)))
+    for index, row in enumerate(rows):
+        which, rest = divmod(index, BANDS * len(DRIFT_AT))
+        band, point = divmod(rest, len(DRIFT_AT))
+        try:
+            temp, code, control, first, last, step = (float(value) for value in row)
+        except ValueError:
+            raise BenchError(f"drift line '{' '.join(row)}' does not hold six numbers")
+        if temp != temps[which] or code != band:
+            raise BenchError(f"drift line {index} is for band {code:g} at {temp:g} C, "
+                             f"band {band} at {temps[which]:g} C expected")
+        if not last > first > SETTLE:
+            raise BenchError(f"band {band} at {control:.3f} V and {temp:g} C gave no {DRIFT_RUNS} clean periods of fb")
+        period = (last - first) / DRIFT_RUNS
+        if period / step < STEPS * (1 - 1e-6):
+            raise BenchError(f"band {band} at {control:.3f} V and {temp:g} C ran {period / step:.1f} steps a period, "
+                             f"{STEPS} needed")
+        freq[which, band, point] = 1e-6 / period
+    return freq
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def guard_margin(rise, fall, freq):
+    """Least time from the guard's rise to the mux output's fall, in ps and in stage delays.
+    freq is the output frequency in MHz at the same points."""
+    rise, fall, freq = (np.asarray(values, dtype=float) for values in (rise, fall, freq))
+    if rise.size == 0 or not rise.shape == fall.shape == freq.shape:
+        raise ValueError(f"rise {rise.shape}, fall {fall.shape} and freq {freq.shape} must match")
+    if not all(np.all(np.isfinite(values)) for values in (rise, fall, freq)):
+        raise ValueError("a guard time or frequency is not finite")
+    if np.any(freq <= 0):
+        raise ValueError("freq holds a frequency that is not positive")
+    if np.any(fall < rise):
+        raise ValueError("the mux output falls before the guard rises")
+    margin = fall - rise
+    stage = 1e-6 / freq / STAGES
+    return float(1e12 * np.min(margin)), float(np.min(margin / stage))
+
+
+def cpu_times(log):
+    """Analysis seconds that ngspice reported after the grid and at the end."""
+    times = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)]
+    if len(times) != 2:
+        raise BenchError(f"{len(times)} analysis times printed, 2 expected")
+    return times
+
+
 def main():
     where = corner()
-    log = simulate("ring", deck(where["vdd"]), where, title="ring tuning grid")
+    log = simulate("ring", deck(where["vdd"], where["temp"]), where, title="ring tuning grid")
     freq, vctl, preset = grid(log)
+    rise, fall = guard(log)
+    temps = drift_temps(where["temp"])
+    heated = drift(log, temps)
+    grid_s, total_s = cpu_times(log)
 
     with open(where["dir"] / "ring_tuning.csv", "w") as table:
         table.write("band,vctl_v,freq_mhz\n")
@@ -219,10 +362,31 @@ def main():
     for band, ratio in enumerate(tuning.step_reach(at_preset, freq[:, 0])):
         report(f"step_reach_{band}", ratio, 3)
 
+    # drift margin and band steps
+    own = freq[np.newaxis, :, list(DRIFT_AT)]
+    if np.max(np.abs(heated / own - 1)) < 1e-3:
+        raise BenchError(f"the ring ran at the same frequency at {temps} C as at the corner's own temperature")
+    margin = tuning.drift_pct(np.concatenate([own, heated])) / 100 + SEARCH_STEP
+    report("drift_margin_pct", 100 * margin, 4)
+    steps, bounds = tuning.band_steps(at_preset, freq[:, 0], margin)
+    for band in range(BANDS - 1):
+        report(f"band_step_mhz_{band}", steps[band])
+        report(f"band_step_bound_mhz_{band}", bounds[band])
+    report("band_step_margin_min_pct", tuning.band_step_margin_min_pct(at_preset, freq[:, 0], margin), 4)
+
+    # pulse-width guard
+    guard_ps, guard_stages = guard_margin(rise, fall, freq)
+    report("guard_margin_ps", guard_ps, 4)
+    report("guard_margin_stages", guard_stages, 3)
+
     gain = tuning.relative_gain(vctl, freq)
     for band in range(BANDS):
         for point in range(POINTS):
             report(f"k_b{band}_{point}", gain[band, point], 3)
+
+    report("drift_cpu_s", total_s - grid_s, 4)
+    report("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+           + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime, 4)
 
 
 if __name__ == "__main__":

@@ -114,15 +114,24 @@ def ring_free(vdd):
 
 def _run_lines(probe, vdd, f_slowest, label, decide=(), f_fastest=None):
     """One free-running run at the present band and vctl. It echoes LABEL and the fb
-    frequency (or -1), and DECIDE may use the vector f before the plot is destroyed."""
+    frequency (or -1), and DECIDE may use the vector f before the plot is destroyed.
+    A run slower than F_SLOWEST gives too few rising edges, and a meas that finds none
+    prints an error, so the edges are counted first and meas runs only when there are enough."""
     step = 1 / (50 * (f_fastest or 2 * f_slowest))
     stop = SETTLE + (PERIODS + 2) / f_slowest
+    half = vdd / 2
     return [
         f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
+        f"let above = v({probe}) gt {half}",
+        "let size = length(above)",
+        f"let rising = above[1,size-1] * (1 - above[0,size-2]) * (time[0,size-2] gt {SETTLE:.3e})",
+        "let rises = mean(rising) * length(rising)",
         "let first = -1",
         "let last = -1",
-        f"meas tran first when v({probe})={vdd / 2} td={SETTLE:.3e} rise=1",
-        f"meas tran last when v({probe})={vdd / 2} td={SETTLE:.3e} rise={PERIODS + 1}",
+        f"if rises gt {PERIODS + 0.5}",
+        f"  meas tran first when v({probe})={half} td={SETTLE:.3e} rise=1",
+        f"  meas tran last when v({probe})={half} td={SETTLE:.3e} rise={PERIODS + 1}",
+        "end",
         "let f = -1",
         "if last gt first",
         f"  let f = {PERIODS} / (last - first)",

@@ -85,3 +85,38 @@ def step_reach(freq_preset, freq_low):
     if np.any(reach <= 0):
         raise ValueError("a band is no faster at the preset than at the bottom of the window")
     return (preset[:-1] - preset[1:]) / reach[:-1]
+
+
+def band_steps(freq_preset, freq_low, margin):
+    """Step to the next band at the preset and its bound R - 2*m*f, for every band but the last.
+    R is the band's reach below the preset, f its frequency there and m the drift margin as a share."""
+    preset = _per_band("freq_preset", freq_preset)
+    low = _per_band("freq_low", freq_low)
+    if preset.shape != low.shape:
+        raise ValueError(f"freq_preset holds {preset.size} bands and freq_low {low.size}")
+    if not np.isfinite(margin) or not 0 <= margin < 1:
+        raise ValueError(f"drift margin {margin} is not a share between 0 and 1")
+    reach = preset - low
+    if np.any(reach <= 0):
+        raise ValueError("a band is no faster at the preset than at the bottom of the window")
+    return preset[:-1] - preset[1:], reach[:-1] - 2 * margin * preset[:-1]
+
+
+def band_step_margin_min_pct(freq_preset, freq_low, margin):
+    """Least bound less step over all adjacent pairs, in % of the faster band's frequency at the preset."""
+    steps, bounds = band_steps(freq_preset, freq_low, margin)
+    return float(np.min(100 * (bounds - steps) / np.asarray(freq_preset, dtype=float)[:-1]))
+
+
+# ------------------------------------------------------------------------------
+# Drift
+# ------------------------------------------------------------------------------
+def drift_pct(freq):
+    """Largest rise from the slowest to the fastest temperature at any band and control voltage, in %.
+    freq is (temperatures, bands, points)."""
+    freq = np.asarray(freq, dtype=float)
+    if freq.ndim != 3 or freq.shape[0] < 2 or freq.size == 0:
+        raise ValueError(f"freq must be (temperatures, bands, points) with two temperatures or more, not {freq.shape}")
+    if not np.all(np.isfinite(freq)) or np.any(freq <= 0):
+        raise ValueError("freq holds a frequency that is not positive and finite")
+    return float(100 * np.max(np.max(freq, axis=0) / np.min(freq, axis=0) - 1))

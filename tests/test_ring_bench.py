@@ -24,15 +24,39 @@ def known_grid():
     return np.outer(top, np.linspace(1 / 1.4, 1, ring.POINTS))
 
 
-def log_of(freq, steps=60, start=2.6e-9):
+def log_of(freq, steps=60, start=2.6e-9, guard_ps=None):
     """Log lines as the deck prints them for the grid FREQ in MHz."""
     lines = ["Circuit: * ring tuning grid", f"preset_v = {PRESET:.6e}"]
     for band in range(ring.BANDS):
         for point in range(ring.POINTS):
             period = 1e-6 / freq[band, point]
             last = start + ring.PERIODS * period
+            margin = 1e-12 * (guard_ps[band, point] if guard_ps is not None else 200)
             lines.append(f"grid {band} {VCTL[point]:.6f} {start:.6e} {last:.6e} {period / steps:.6e}")
+            lines.append(f"guard {band} {VCTL[point]:.6f} {start + period:.6e} {start + period + margin:.6e}")
+    lines.append("Total analysis time (seconds) = 4.1e+02")
     return "\n".join(lines) + "\n"
+
+
+def drift_log(freq, temps, steps=60, start=2.6e-9):
+    """drift lines for FREQ in MHz as (temperatures, bands, DRIFT_AT points)."""
+    lines = []
+    for which, temp in enumerate(temps):
+        for band in range(ring.BANDS):
+            for index, point in enumerate(ring.DRIFT_AT):
+                period = 1e-6 / freq[which, band, index]
+                last = start + ring.DRIFT_RUNS * period
+                lines.append(f"drift {temp} {band} {VCTL[point]:.6f} {start:.6e} {last:.6e} {period / steps:.6e}")
+    lines.append("Total analysis time (seconds) = 6.5e+02")
+    return "\n".join(lines) + "\n"
+
+
+def known_drift():
+    """Two temperatures, the second 3% faster everywhere and 12% faster for band 5 at 0.7 V."""
+    base = known_grid()[:, list(ring.DRIFT_AT)]
+    hot = 1.03 * base
+    hot[5, 0] = 1.12 * base[5, 0]
+    return np.stack([0.9 * base, hot])
 
 
 # ------------------------------------------------------------------------------
@@ -105,3 +129,152 @@ def test_grid_refuses_lost_bubble():
     text = "Warning : IC on non-existent node - xring.xcore.n1, ignored\n" + log_of(known_grid())
     with pytest.raises(BenchError, match="bubble"):
         ring.grid(text)
+
+
+# ------------------------------------------------------------------------------
+# Guard edges
+# ------------------------------------------------------------------------------
+def test_guard_known_times():
+    freq = known_grid()
+    rise, fall = ring.guard(log_of(freq))
+    period = 1e-6 / freq
+    assert rise == pytest.approx(2.6e-9 + period, rel=1e-5)
+    assert fall - rise == pytest.approx(np.full(freq.shape, 200e-12), rel=1e-3)
+
+
+def test_guard_margin_known_answer():
+    # 640 MHz gives a stage delay of 156.25 ps
+    freq = np.full((2, 3), 640.0)
+    rise = np.full((2, 3), 5e-9)
+    fall = rise + 312.5e-12
+    ps, stages = ring.guard_margin(rise, fall, freq)
+    assert ps == pytest.approx(312.5, rel=1e-6)
+    assert stages == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("where", [(0, 0), (ring.BANDS - 1, ring.POINTS - 1)])
+def test_guard_margin_worst_first_and_last(where):
+    freq = known_grid()
+    period_ps = 1e6 / freq
+    guard_ps = 0.3 * period_ps
+    guard_ps[where] = 0.05 * period_ps[where]
+    rise, fall = ring.guard(log_of(freq, guard_ps=guard_ps))
+    ps, stages = ring.guard_margin(rise, fall, freq)
+    assert ps == pytest.approx(guard_ps[where], rel=1e-3)
+    assert stages == pytest.approx(0.5, rel=1e-3)
+
+
+def test_guard_margin_stages_worst_at_another_point():
+    # the least time is at the fastest point, the least share of a stage at the slowest
+    freq = np.array([[300.0, 900.0]])
+    rise = np.zeros((1, 2)) + 5e-9
+    fall = rise + np.array([[200e-12, 150e-12]])
+    ps, stages = ring.guard_margin(rise, fall, freq)
+    assert ps == pytest.approx(150, rel=1e-6)
+    assert stages == pytest.approx(0.6, rel=1e-6)
+    ps, stages = ring.guard_margin(rise[:, ::-1], fall[:, ::-1], freq[:, ::-1])
+    assert (ps, stages) == pytest.approx((150, 0.6), rel=1e-6)
+
+
+@pytest.mark.parametrize("rise, fall, freq", [
+    ([5e-9, 6e-9], [5.2e-9, 5.9e-9], [640, 640]),
+    ([5e-9, np.nan], [5.2e-9, 6.2e-9], [640, 640]),
+    ([5e-9, 6e-9], [5.2e-9, 6.2e-9], [640, 0]),
+    ([5e-9, 6e-9], [5.2e-9], [640, 640]),
+    ([], [], []),
+])
+def test_guard_margin_garbled(rise, fall, freq):
+    with pytest.raises(ValueError):
+        ring.guard_margin(rise, fall, freq)
+
+
+def test_guard_refuses_missing_line():
+    lines = [line for line in log_of(known_grid()).split("\n") if not line.startswith("guard 3 ")]
+    with pytest.raises(BenchError, match="guard lines"):
+        ring.guard("\n".join(lines))
+
+
+def test_guard_refuses_failed_measurement():
+    text = log_of(known_grid())
+    line = next(line for line in text.split("\n") if line.startswith("guard 2 "))
+    words = line.split()
+    text = text.replace(line, " ".join(words[:3] + ["-1", "-1"]))
+    with pytest.raises(BenchError, match="no guard edge"):
+        ring.guard(text)
+
+
+def test_guard_refuses_garbled_line():
+    text = log_of(known_grid())
+    line = next(line for line in text.split("\n") if line.startswith("guard 4 "))
+    with pytest.raises(BenchError, match="four numbers"):
+        ring.guard(text.replace(line, line + " 7e-9"))
+
+
+# ------------------------------------------------------------------------------
+# Drift
+# ------------------------------------------------------------------------------
+def test_drift_known_frequencies():
+    freq = ring.drift(drift_log(known_drift(), [-40, 125]), [-40, 125])
+    assert freq.shape == (2, ring.BANDS, len(ring.DRIFT_AT))
+    assert freq == pytest.approx(known_drift(), rel=1e-5)
+    assert freq[1, 5, 0] / freq[0, 5, 0] == pytest.approx(1.12 / 0.9, rel=1e-5)
+
+
+def test_drift_refuses_wrong_temperature():
+    with pytest.raises(BenchError, match="125 C expected"):
+        ring.drift(drift_log(known_drift(), [-40, 27]), [-40, 125])
+
+
+def test_drift_refuses_missing_point():
+    lines = drift_log(known_drift(), [-40, 125]).split("\n")
+    del lines[7]
+    with pytest.raises(BenchError, match="drift points"):
+        ring.drift("\n".join(lines), [-40, 125])
+
+
+def test_drift_refuses_failed_measurement():
+    lines = drift_log(known_drift(), [-40, 125]).split("\n")
+    words = lines[4].split()
+    words[4:6] = ["-1", "-1"]
+    lines[4] = " ".join(words)
+    with pytest.raises(BenchError, match="clean periods"):
+        ring.drift("\n".join(lines), [-40, 125])
+
+
+def test_drift_refuses_coarse_step():
+    with pytest.raises(BenchError, match="steps a period"):
+        ring.drift(drift_log(known_drift(), [-40, 125], steps=30), [-40, 125])
+
+
+def test_drift_refuses_garbled_line():
+    lines = drift_log(known_drift(), [-40, 125]).split("\n")
+    lines[3] = lines[3].rsplit(" ", 1)[0]
+    with pytest.raises(BenchError, match="six numbers"):
+        ring.drift("\n".join(lines), [-40, 125])
+
+
+def test_drift_temperatures_leave_out_the_corner():
+    assert ring.drift_temps(27) == [-40, 125]
+    assert ring.drift_temps(125) == [-40, 27]
+    assert ring.drift_temps(-40) == [27, 125]
+    assert ring.drift_temps(60) == [-40, 27, 125]
+
+
+def test_deck_runs_every_drift_point():
+    text = ring.deck(1.71, 125)
+    assert text.count("option temp=") == 2
+    assert "option temp=125" not in text
+    assert text.count("echo drift ") == 2 * ring.BANDS * len(ring.DRIFT_AT)
+
+
+# ------------------------------------------------------------------------------
+# CPU time
+# ------------------------------------------------------------------------------
+def test_cpu_times_known():
+    text = log_of(known_grid()) + drift_log(known_drift(), [-40, 125])
+    assert ring.cpu_times(text) == pytest.approx([410, 650])
+
+
+def test_cpu_times_refuses_missing_time():
+    with pytest.raises(BenchError, match="analysis times"):
+        ring.cpu_times(log_of(known_grid()))

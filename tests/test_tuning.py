@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from tuning import cover_high, cover_low, overlap_min_pct, relative_gain, step_reach
+from tuning import (band_step_margin_min_pct, band_steps, cover_high, cover_low, drift_pct, overlap_min_pct,
+                    relative_gain, step_reach)
 
 VCTL = np.linspace(0.7, 1.25, 9)
 
@@ -91,6 +92,65 @@ def test_step_reach_known_ratios():
     assert ratios[6] == pytest.approx(30 / 190)
 
 
+PRESET = np.array([900, 760, 650, 560, 500, 455, 415, 385])
+LOW = np.array([590, 495, 420, 360, 320, 290, 265, 245])
+
+
+def test_band_steps_known_bounds():
+    steps, bounds = band_steps(PRESET, LOW, 0.05)
+    assert steps == pytest.approx(PRESET[:-1] - PRESET[1:])
+    assert bounds == pytest.approx(PRESET[:-1] - LOW[:-1] - 0.1 * PRESET[:-1])
+    assert steps[0] == pytest.approx(140)
+    assert bounds[0] == pytest.approx(310 - 90)
+
+
+def test_band_steps_without_margin_are_the_reach():
+    steps, bounds = band_steps(PRESET, LOW, 0)
+    assert steps / bounds == pytest.approx(step_reach(PRESET, LOW))
+
+
+def test_step_margin_known_share():
+    # pair 0 to 1: bound 310 - 0.3 * 900 = 40, step 140, so (40 - 140) / 900
+    margin = band_step_margin_min_pct(PRESET, LOW, 0.15)
+    assert margin == pytest.approx(100 * (310 - 0.3 * 900 - 140) / 900)
+    assert band_step_margin_min_pct(PRESET, LOW, 0.15) < band_step_margin_min_pct(PRESET, LOW, 0.10)
+
+
+@pytest.mark.parametrize("worst", [0, 6])
+def test_step_margin_worst_pair_first_and_last(worst):
+    preset = 700 * 0.9 ** np.arange(8)
+    low = 0.6 * preset
+    expected = 100 * (0.4 * preset[:-1] - 0.1 * preset[:-1] - (preset[:-1] - preset[1:])) / preset[:-1]
+    preset_worst = preset.copy()
+    low_worst = low.copy()
+    low_worst[worst] = 0.75 * preset[worst]
+    value = band_step_margin_min_pct(preset_worst, low_worst, 0.05)
+    assert value == pytest.approx(100 * (0.25 - 0.1 - 0.1))
+    assert value < np.min(expected)
+
+
+def test_drift_known_share():
+    freq = np.full((3, 2, 3), 500.0)
+    freq[0, 1, 0] = 400
+    freq[2, 1, 0] = 460
+    assert drift_pct(freq) == pytest.approx(25)
+    assert drift_pct(freq[::-1]) == pytest.approx(25)
+
+
+@pytest.mark.parametrize("where", [(0, 0), (-1, -1)])
+def test_drift_worst_first_and_last(where):
+    freq = np.full((2, 8, 3), 600.0)
+    freq[1] *= 1.02
+    freq[1][where] = 660
+    assert drift_pct(freq) == pytest.approx(10)
+
+
+def test_drift_peak_inside_the_range():
+    # the fastest temperature lies between the others
+    freq = np.array([[[500.0]], [[530.0]], [[510.0]]])
+    assert drift_pct(freq) == pytest.approx(6)
+
+
 # ------------------------------------------------------------------------------
 # Garbled inputs
 # ------------------------------------------------------------------------------
@@ -131,3 +191,30 @@ def test_step_reach_garbled():
         step_reach(preset, [400, np.nan, 340])
     with pytest.raises(ValueError):
         step_reach([700], [400])
+
+
+@pytest.mark.parametrize("margin", [-0.01, np.nan, 1.0])
+def test_band_steps_garbled_margin(margin):
+    with pytest.raises(ValueError):
+        band_steps(PRESET, LOW, margin)
+
+
+def test_band_steps_garbled_frequencies():
+    with pytest.raises(ValueError):
+        band_steps(PRESET, LOW[:-1], 0.05)
+    with pytest.raises(ValueError):
+        band_step_margin_min_pct(PRESET, np.where(LOW == 420, 700, LOW), 0.05)
+    with pytest.raises(ValueError):
+        band_step_margin_min_pct(np.where(PRESET == 650, np.nan, PRESET), LOW, 0.05)
+
+
+@pytest.mark.parametrize("freq", [
+    np.full((2, 3), 500.0),
+    np.full((1, 2, 3), 500.0),
+    np.full((2, 0, 3), 500.0),
+    np.where(np.arange(12).reshape(2, 2, 3) == 5, np.nan, 500.0),
+    np.where(np.arange(12).reshape(2, 2, 3) == 5, 0.0, 500.0),
+])
+def test_drift_garbled(freq):
+    with pytest.raises(ValueError):
+        drift_pct(freq)
