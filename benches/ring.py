@@ -86,13 +86,16 @@ def settled(half, periods=PERIODS):
 
 
 def guard_edges(half):
-    """Times of a rising guard and of the next falling mux output, in steady running."""
+    """Times of a rising guard, of the next falling mux output and of the fb rise that it follows."""
     return [
         "let guard_rise = -1",
         "let mux_fall = -1",
+        "let data_rise = -1",
         "if last gt first",
         f"  meas tran guard_rise when v({GUARD})={half} td=$&first rise=2",
         f"  meas tran mux_fall when v({MUX})={half} td=$&guard_rise fall=1",
+        f"  let window = mux_fall - {0.5 / PERIODS} * (last - first)",
+        f"  meas tran data_rise when v(fb)={half} td=$&window rise=1",
         "end",
     ]
 
@@ -120,7 +123,7 @@ def grid_point(band, point, vdd):
         rise = f"{F_MARGIN} * f * f / $f_last"
     lines += [
         f"echo grid {band} $&vc $&first $&last $&step",
-        f"echo guard {band} $&vc $&guard_rise $&mux_fall",
+        f"echo guard {band} $&vc $&guard_rise $&mux_fall $&data_rise",
         "if last gt first",
         f"  let f = {PERIODS} / (last - first)",
         f"  let rise = {rise}",
@@ -259,25 +262,29 @@ def grid(log):
     return freq, vctl, preset[0]
 
 
-def guard(log):
-    """Times of the guard's rise and of the mux output's fall at every grid point, as (bands, points)."""
+def guard(log, freq):
+    """Times of the guard's rise, the mux output's fall and the fb rise ahead of it at every grid point,
+    as (bands, points). freq in MHz places the fb rise in the half period before the mux edge."""
     rows = [line.split()[1:] for line in log.split("\n") if line.startswith("guard ")]
     if len(rows) != BANDS * POINTS:
         raise BenchError(f"{len(rows)} guard lines printed, {BANDS * POINTS} expected")
 
     rise = np.zeros((BANDS, POINTS))
     fall = np.zeros((BANDS, POINTS))
+    data = np.zeros((BANDS, POINTS))
     for index, row in enumerate(rows):
         band, point = divmod(index, POINTS)
         try:
-            code, control, rise[band, point], fall[band, point] = (float(value) for value in row)
+            code, control, rise[band, point], fall[band, point], data[band, point] = (float(value) for value in row)
         except ValueError:
-            raise BenchError(f"guard line '{' '.join(row)}' does not hold four numbers")
+            raise BenchError(f"guard line '{' '.join(row)}' does not hold five numbers")
         if code != band:
             raise BenchError(f"guard line {index} is for band {code:g}, band {band} expected")
         if not fall[band, point] > rise[band, point] > SETTLE:
             raise BenchError(f"band {band} at {control:.3f} V gave no guard edge ahead of a mux edge")
-    return rise, fall
+        if not fall[band, point] - 0.5e-6 / freq[band, point] < data[band, point] < fall[band, point]:
+            raise BenchError(f"band {band} at {control:.3f} V gave no fb edge in the half period before the mux edge")
+    return rise, fall, data
 
 
 def drift(log, temps):
@@ -311,21 +318,31 @@ def drift(log, temps):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-def guard_margin(rise, fall, freq):
-    """Least time from the guard's rise to the mux output's fall, in ps and in stage delays.
-    freq is the output frequency in MHz at the same points."""
-    rise, fall, freq = (np.asarray(values, dtype=float) for values in (rise, fall, freq))
-    if rise.size == 0 or not rise.shape == fall.shape == freq.shape:
-        raise ValueError(f"rise {rise.shape}, fall {fall.shape} and freq {freq.shape} must match")
-    if not all(np.all(np.isfinite(values)) for values in (rise, fall, freq)):
+def _least_delay(start, end, freq):
+    """Least END - START in ps and in stage delays, with freq the output frequency in MHz."""
+    start, end, freq = (np.asarray(values, dtype=float) for values in (start, end, freq))
+    if start.size == 0 or not start.shape == end.shape == freq.shape:
+        raise ValueError(f"times {start.shape} and {end.shape} and freq {freq.shape} must match")
+    if not all(np.all(np.isfinite(values)) for values in (start, end, freq)):
         raise ValueError("a guard time or frequency is not finite")
     if np.any(freq <= 0):
         raise ValueError("freq holds a frequency that is not positive")
-    if np.any(fall < rise):
-        raise ValueError("the mux output falls before the guard rises")
-    margin = fall - rise
+    delay = end - start
     stage = 1e-6 / freq / STAGES
-    return float(1e12 * np.min(margin)), float(np.min(margin / stage))
+    return float(1e12 * np.min(delay)), float(np.min(delay / stage))
+
+
+def guard_margin(rise, fall, freq):
+    """Least time from the guard's rise to the mux output's fall, in ps and in stage delays."""
+    if np.any(np.asarray(fall, dtype=float) < np.asarray(rise, dtype=float)):
+        raise ValueError("the mux output falls before the guard rises")
+    return _least_delay(rise, fall, freq)
+
+
+def guard_lead(rise, data, freq):
+    """Least time by which the guard rises ahead of the fb edge that the mux passes, negative
+    where it rises later and so times the mux output itself."""
+    return _least_delay(rise, data, freq)
 
 
 def cpu_times(log):
@@ -340,7 +357,7 @@ def main():
     where = corner()
     log = simulate("ring", deck(where["vdd"], where["temp"]), where, title="ring tuning grid")
     freq, vctl, preset = grid(log)
-    rise, fall = guard(log)
+    rise, fall, data = guard(log, freq)
     temps = drift_temps(where["temp"])
     heated = drift(log, temps)
     grid_s, total_s = cpu_times(log)
@@ -366,7 +383,10 @@ def main():
     own = freq[np.newaxis, :, list(DRIFT_AT)]
     if np.max(np.abs(heated / own - 1)) < 1e-3:
         raise BenchError(f"the ring ran at the same frequency at {temps} C as at the corner's own temperature")
-    margin = tuning.drift_pct(np.concatenate([own, heated])) / 100 + SEARCH_STEP
+    over = np.concatenate([own, heated])
+    for index, point in enumerate(DRIFT_AT):
+        report(f"drift_pct_v{point}", tuning.drift_pct(over[:, :, index:index + 1]), 4)
+    margin = tuning.drift_pct(over) / 100 + SEARCH_STEP
     report("drift_margin_pct", 100 * margin, 4)
     steps, bounds = tuning.band_steps(at_preset, freq[:, 0], margin)
     for band in range(BANDS - 1):
@@ -378,6 +398,9 @@ def main():
     guard_ps, guard_stages = guard_margin(rise, fall, freq)
     report("guard_margin_ps", guard_ps, 4)
     report("guard_margin_stages", guard_stages, 3)
+    lead_ps, lead_stages = guard_lead(rise, data, freq)
+    report("guard_lead_ps", lead_ps, 4)
+    report("guard_lead_stages", lead_stages, 3)
 
     gain = tuning.relative_gain(vctl, freq)
     for band in range(BANDS):

@@ -32,8 +32,10 @@ def log_of(freq, steps=60, start=2.6e-9, guard_ps=None):
             period = 1e-6 / freq[band, point]
             last = start + ring.PERIODS * period
             margin = 1e-12 * (guard_ps[band, point] if guard_ps is not None else 200)
+            rise = start + period
+            data = rise + margin - period / 10
             lines.append(f"grid {band} {VCTL[point]:.6f} {start:.6e} {last:.6e} {period / steps:.6e}")
-            lines.append(f"guard {band} {VCTL[point]:.6f} {start + period:.6e} {start + period + margin:.6e}")
+            lines.append(f"guard {band} {VCTL[point]:.6f} {rise:.6e} {rise + margin:.6e} {data:.6e}")
     lines.append("Total analysis time (seconds) = 4.1e+02")
     return "\n".join(lines) + "\n"
 
@@ -136,10 +138,11 @@ def test_grid_refuses_lost_bubble():
 # ------------------------------------------------------------------------------
 def test_guard_known_times():
     freq = known_grid()
-    rise, fall = ring.guard(log_of(freq))
+    rise, fall, data = ring.guard(log_of(freq), freq)
     period = 1e-6 / freq
     assert rise == pytest.approx(2.6e-9 + period, rel=1e-5)
     assert fall - rise == pytest.approx(np.full(freq.shape, 200e-12), rel=1e-3)
+    assert fall - data == pytest.approx(period / 10, rel=1e-3)
 
 
 def test_guard_margin_known_answer():
@@ -158,10 +161,13 @@ def test_guard_margin_worst_first_and_last(where):
     period_ps = 1e6 / freq
     guard_ps = 0.3 * period_ps
     guard_ps[where] = 0.05 * period_ps[where]
-    rise, fall = ring.guard(log_of(freq, guard_ps=guard_ps))
+    rise, fall, data = ring.guard(log_of(freq, guard_ps=guard_ps), freq)
     ps, stages = ring.guard_margin(rise, fall, freq)
     assert ps == pytest.approx(guard_ps[where], rel=1e-3)
     assert stages == pytest.approx(0.5, rel=1e-3)
+    ps, stages = ring.guard_lead(rise, data, freq)
+    assert ps == pytest.approx(guard_ps[where] - 0.1 * period_ps[where], rel=1e-3)
+    assert stages == pytest.approx(-0.5, rel=1e-3)
 
 
 def test_guard_margin_stages_worst_at_another_point():
@@ -191,23 +197,46 @@ def test_guard_margin_garbled(rise, fall, freq):
 def test_guard_refuses_missing_line():
     lines = [line for line in log_of(known_grid()).split("\n") if not line.startswith("guard 3 ")]
     with pytest.raises(BenchError, match="guard lines"):
-        ring.guard("\n".join(lines))
+        ring.guard("\n".join(lines), known_grid())
 
 
 def test_guard_refuses_failed_measurement():
     text = log_of(known_grid())
     line = next(line for line in text.split("\n") if line.startswith("guard 2 "))
     words = line.split()
-    text = text.replace(line, " ".join(words[:3] + ["-1", "-1"]))
+    text = text.replace(line, " ".join(words[:3] + ["-1", "-1", "-1"]))
     with pytest.raises(BenchError, match="no guard edge"):
-        ring.guard(text)
+        ring.guard(text, known_grid())
+
+
+def test_guard_refuses_fb_edge_outside_the_half_period():
+    text = log_of(known_grid())
+    line = next(line for line in text.split("\n") if line.startswith("guard 1 "))
+    words = line.split()
+    early = float(words[4]) - 0.6e-6 / known_grid()[1, 0]
+    with pytest.raises(BenchError, match="no fb edge"):
+        ring.guard(text.replace(line, " ".join(words[:5] + [f"{early:.6e}"])), known_grid())
+
+
+def test_guard_lead_known_answer_and_sign():
+    # guard 100 ps ahead of fb at one point and 50 ps behind it at the other, 640 MHz
+    freq = np.full((1, 2), 640.0)
+    rise = np.array([[5e-9, 8e-9]])
+    data = rise + np.array([[100e-12, -50e-12]])
+    ps, stages = ring.guard_lead(rise, data, freq)
+    assert ps == pytest.approx(-50, rel=1e-6)
+    assert stages == pytest.approx(-0.32, rel=1e-6)
+    ps, _ = ring.guard_lead(rise[:, ::-1], data[:, ::-1], freq)
+    assert ps == pytest.approx(-50, rel=1e-6)
+    with pytest.raises(ValueError):
+        ring.guard_lead(rise, data[:, :1], freq)
 
 
 def test_guard_refuses_garbled_line():
     text = log_of(known_grid())
     line = next(line for line in text.split("\n") if line.startswith("guard 4 "))
-    with pytest.raises(BenchError, match="four numbers"):
-        ring.guard(text.replace(line, line + " 7e-9"))
+    with pytest.raises(BenchError, match="five numbers"):
+        ring.guard(text.replace(line, line + " 7e-9"), known_grid())
 
 
 # ------------------------------------------------------------------------------
