@@ -239,6 +239,49 @@ gives 1.66 ps at ss 125 °C 1.71 V (band 0, 1.002 V) and 1.67 ps at ff −40 °C
 (band 5, 1.251 V). The reference source, the detector's gates and the clock buffer are
 not in the estimate, and every plain stage is taken to carry the noise found at n2.
 
+The ring bench also gives the drift margin m, the band steps against their bound
+R − 2·m·f and the timing of the mux's pulse-width guard. The table below holds these
+figures from one ``signoff sim`` run of the ring bench at each corner (schematic, no
+mismatch). m is the largest frequency change over −40 to 125 °C at fixed vctl and band,
+plus one count of the band search. The guard figures are the worst over the bench's 8
+bands and 9 control voltages in free running, in ps and in stage delays (a tenth of
+the output period). The release margin runs from the guard's rise to the mux output's
+fall, and the lead from the guard's rise to the fb rise that the mux passes, negative
+where the guard rises later and so times the mux output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Drift margin m
+     - 22.43%
+     - 31.98%
+     - 12.82%
+   * - Least bound less step, share of f
+     - −24.72%
+     - −53.08%
+     - 3.366%
+   * - Guard release margin
+     - 124.3 ps, 1.01
+     - 173.3 ps, 1.12
+     - 80.38 ps, 0.884
+   * - Guard lead over fb
+     - −81.9 ps, −0.728
+     - −93.49 ps, −0.655
+     - −82.07 ps, −0.982
+   * - CPU time of the bench, of it the drift runs
+     - 672 s, 225 s
+     - 610 s, 296 s
+     - 724 s, 298 s
+
+The step rule is not met at tt and ss, as the failure note "Ring: band steps larger
+than their drift bound" explains. The guard rises after the fb edge at every corner, so the release margin
+holds little more than the mux's own fall delay.
+
 5. Verification
 ===============
 
@@ -257,6 +300,13 @@ scripts/tuning.py has its own tests in tests/.
      - The ring with the real detector, divider, clock buffer and 0.5 pF, 8 bands by 9
        control voltages from 0.7 V to the loop filter's simulated preset, relative
        gain K at every point, each band's frequency at the preset, step-to-reach ratios.
+       The same process reruns every band at 0.7 V, mid-window and the top of the
+       window at the two of −40, 27 and 125 °C that the corner does not hold, for the
+       drift margin m and each band step against R − 2·m·f. Every grid point also
+       gives the guard's rise, the mux output's fall and the fb rise ahead of it.
+       Moving the temperature by option temp in the running process gave the same
+       frequency to six digits as a deck started at that temperature (the ring with
+       its next stages' input gates, band 0 at 1.0 V, tt, −40 and 125 °C).
    * - clock_out
      - Ring, buffer and 0.5 pF free running near 320 and 640 MHz, duty at the load,
        10 mismatch samples a corner.
