@@ -1,0 +1,34 @@
+# Ring: the pulse-width guard timed the injected edge
+
+## 1. Failure
+
+At 640 MHz only a share β of 0.21 to 0.50 of a shift of refb reached the mux output n1 over the detector bench's samples, and 0.80 to 0.94 at 320 MHz. The loop's step response rang, and a trim at the detector reached the injected edge reduced by β (0.45 ps a code at 80 MHz against 2.94 ps at 40 MHz, detector bench, tt, no mismatch, schematic).
+
+## 2. Cause
+
+guard was n4 inverted by a 1 µm / 0.5 µm inverter that drove the two 12 µm guard gates of the mux branches, about 45 fF. It rose about 200 ps after n4 fell, while n4 falls only one stage before fb and refb. At lock the mux output therefore fell when guard rose, which the ring times, and not when refb rose.
+
+## 3. Fix
+
+guard is now n2 inverted through three skewed inverters (3/0.42, 1/4 and 16/2 µm of pfet and nfet), each of which favours the edge that raises guard. It rises about 120 ps after n2 falls and is high 254 to 318 ps before the compared edge at 640 MHz. The dummy loads that balance the first inverter's input moved from n2 to n4 and grew to 3/0.42 µm on every other stage output, replicas included. Both mux branches are unchanged.
+
+The ring runs faster at a given control voltage than before, because the guard no longer delays every falling edge of the mux output.
+
+## 4. Runs
+
+All runs are schematic runs without mismatch. The fixture runs use the detector bench's opened ring at its lock point and skews of 0 and ±20 ps. The closed runs use the free-running ring of the band characterisation, held at one control voltage.
+
+The results are listed below.
+
+| Run | Corner | Before | After |
+|---|---|---|---|
+| Fixture, 80 MHz, band 1, 0.931 V, β | tt | 0.29 | 1.03 |
+| Fixture, 80 MHz, band 5, 1.251 V, β | ff | | 1.03 |
+| Fixture, 40 MHz, band 5, 1.100 V, β | ss | | 1.02 |
+| Fixture, 80 MHz, guard high before refb | tt | | 305 ps |
+| Fixture, 80 MHz, guard high before refb | ff | | 318 ps |
+| Closed, band 0, 1.002 V, guard high before fb | ss | | 290 ps |
+| Closed, band 0, preset 1.193 V, frequency | ss | 689.5 MHz | 711.5 MHz |
+| Closed, band 7, 0.7 V, frequency | ff | 296.8 MHz | 291.5 MHz |
+
+The guard is high earlier than before, so it holds an early reference for a shorter time. With the reference a quarter output cycle early in the fixture (skew +390 ps at 80 MHz, tt and ss, and +781 ps at 40 MHz, ss) the ring's own pulse still reached stage 3 at 0.91 of the supply or more, 313 to 591 ps wide, with the three-inverter guard of the same taper and lighter first stage (2/0.42 µm). The closed loop's quarter-cycle step has not been rerun with this guard.
