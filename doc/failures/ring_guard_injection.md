@@ -31,4 +31,12 @@ The results are listed below.
 | Closed, band 0, preset 1.193 V, frequency | ss | 689.5 MHz | 711.5 MHz |
 | Closed, band 7, 0.7 V, frequency | ff | 296.8 MHz | 291.5 MHz |
 
-The guard is high earlier than before, so it holds an early reference for a shorter time. With the reference a quarter output cycle early in the fixture (skew +390 ps at 80 MHz, tt and ss, and +781 ps at 40 MHz, ss) the ring's own pulse still reached stage 3 at 0.91 of the supply or more, 313 to 591 ps wide, with the three-inverter guard of the same taper and lighter first stage (2/0.42 µm). The closed loop's quarter-cycle step has not been rerun with this guard.
+The guard is high earlier than before, so it holds an early reference for a shorter time. With the reference a quarter output cycle early in the fixture, the ring's own pulse still reached stage 3 (out) at full swing or close to it. The pulses are listed below, as width at half the supply and peak as a share of the supply.
+
+| Run | Corner | Mux output n1 | Stage 3 output out |
+|---|---|---|---|
+| 80 MHz, skew +390 ps | tt | 345 ps, 0.86 | 308 ps, 0.96 |
+| 80 MHz, skew +390 ps | ss | 382 ps, 0.91 | 357 ps, 1.00 |
+| 40 MHz, skew +781 ps | ss | 639 ps, 0.84 | 557 ps, 0.89 |
+
+At 40 MHz and ss the pulse narrows by about 40 ps a stage, so it is expected to reach fb about 480 ps wide. The closed loop's quarter-cycle step has not been rerun with this guard, and the margin at ss stays about 20 ps short of one starved edge (310 ps).
