@@ -2,6 +2,7 @@
 # detector.py  --  static phase error of the injected edge, with trim
 # ==============================================================================
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -17,10 +18,18 @@ RATIO     = 8
 T0        = 2e-9                                # first reference rising edge
 IDLE      = 1                                   # reference cycles ahead of the first comparison
 HISTORY   = 2                                   # ring cycles ahead of the first comparison
-SKEWS_PS  = (0, -6, 3, 9)                       # ring edge against the reference, first one long
+SKEWS_PS  = (0, -20, -6, 3, 9, 20)             # ring edge against the reference, first one long
 EXTRA_PS  = (5, 12, 20, 30)                     # further skews where early does not flip
+GAP_PS    = 7                                   # widest gap between skews that bracket the balance
+SPAN_PS   = 20                                  # skews either side of lock for the injection share
+SLACK_PS  = 10                                  # how far those skews may miss lock +-SPAN_PS
+RESET_GAP = 30e-12                              # least t_rst - D
+ON_LEVEL  = 0.1                                 # share of the supply from the rail that counts as on
 TRIM_TEST = 16
+TRIM_REACH = 31                                 # codes either side of zero
 MAX_STEP  = "500p"
+PROBES    = ("up", "dn", "upd", "dnd", "gup_vctl", "gdn_vctl")
+SAVED     = " ".join(["v(refb) v(fb) v(xring.n1) v(early) i(vhold)", *[f"v(xdetector.{net})" for net in PROBES]])
 
 
 # ------------------------------------------------------------------------------
@@ -75,7 +84,7 @@ def fixture(where, f_ref, code, vctl, label, skews=SKEWS_PS):
         "xbias en ibias vdd 0 bias",
         "* measurement fixture on vctl",
         f"vhold vctl 0 {vctl:.5f}",
-        ".save v(refb) v(fb) v(xring.n1) v(early) i(vhold)",
+        f".save {SAVED}",
         ".control",
         "set noaskquit",
         "set wr_singlescale",
@@ -88,7 +97,7 @@ def fixture(where, f_ref, code, vctl, label, skews=SKEWS_PS):
         "print i(vhold)",
         *[f"alter v{bit}_source dc = 0" for bit, value in trim_bits(TRIM_TEST).items() if value],
         f"tran 5p {stop:.4e} 0 {MAX_STEP}",
-        f"wrdata {label}.txt v(refb) v(fb) v(xring.n1) v(early) i(vhold)",
+        f"wrdata {label}.txt {SAVED}",
         ".endc",
     ])
     log = simulate(label, body, where, title=f"detector fixture at {f_ref / 1e6:.0f} MHz")
@@ -169,8 +178,76 @@ def balance_point(skews, decisions):
     return 0.5 * (skews[flips[0]] + skews[flips[0] + 1])
 
 
+def injection_share(skews, delay_ref, lock):
+    """Share of a refb shift that reaches the mux output, fitted over lock +-SPAN_PS.
+
+    The ring edge is fixed and refb moves by minus the skew, so the mux output
+    follows refb in full where its delay after refb does not change with skew.
+    """
+    span, slack = SPAN_PS * 1e-12, SLACK_PS * 1e-12
+    near = abs(skews - lock) <= span + slack
+    if not (np.any(near & (skews <= lock - span + slack)) and np.any(near & (skews >= lock + span - slack))):
+        raise BenchError(f"no skews near {(lock - span) * 1e12:.1f} and {(lock + span) * 1e12:.1f} ps for the injection share")
+    return 1 - np.polyfit(skews[near], delay_ref[near], 1)[0]
+
+
+def span_skews(skews, lock):
+    """Skews still needed at lock +-SPAN_PS, in ps."""
+    wanted = [lock * 1e12 - SPAN_PS, lock * 1e12 + SPAN_PS]
+    return [value for value in wanted if not np.any(abs(skews * 1e12 - value) <= SLACK_PS)]
+
+
+def balance_skews(skews, early):
+    """Further skews in ps where early does not flip inside them, or flips across a gap over GAP_PS."""
+    order = np.argsort(skews)
+    skews, early = skews[order] * 1e12, early[order]
+    if early.all():
+        return [skews[0] - step for step in EXTRA_PS]
+    if not early.any():
+        return [skews[-1] + step for step in EXTRA_PS]
+    flips = [index for index in range(len(skews) - 1) if early[index] != early[index + 1]]
+    if len(flips) != 1:
+        return []
+    low, high = skews[flips[0]], skews[flips[0] + 1]
+    if high - low <= GAP_PS:
+        return []
+    count = int(np.ceil((high - low) / GAP_PS))
+    return list(low + (high - low) * np.arange(1, count) / count)
+
+
+def detector_timing(wave, rising, period, vdd, skew):
+    """D of both channels, t_rst and t_on at the comparison whose skew is nearest SKEW.
+
+    Every time runs from the flip-flop output that starts it: D from up (dn) to
+    its delayed copy, t_rst from the later of up and dn to the first of them
+    falling, and t_on from up (dn) until the switch's gate is within ON_LEVEL of
+    its rail.
+    """
+    time = wave["time"]
+    skews = comparisons(wave, rising, period, vdd)[0]
+    start = rising[int(np.argmin(abs(skews - skew)))]
+    stop = start + period / 2
+
+    def edge(net, upward, after, level=vdd / 2):
+        found = measure.crossings(time, wave[f"v(xdetector.{net})"], level, rising=upward)
+        found = found[(found > after) & (found < stop)]
+        if found.size == 0:
+            raise BenchError(f"no {'rising' if upward else 'falling'} edge of {net} at the comparison near {skew * 1e12:.1f} ps")
+        return found[0]
+
+    t_up, t_dn = edge("up", True, start), edge("dn", True, start)
+    second = max(t_up, t_dn)
+    delays = (edge("upd", True, t_up) - t_up, edge("dnd", True, t_dn) - t_dn)
+    reset = min(edge("up", False, second), edge("dn", False, second)) - second
+    on = max(edge("gup_vctl", False, t_up, ON_LEVEL * vdd) - t_up, edge("gdn_vctl", True, t_dn, (1 - ON_LEVEL) * vdd) - t_dn)
+    return delays, reset, on
+
+
 def figures(runs, period, vdd, trim_current):
-    """Figures from the comparisons of one or more fixture runs, given as (wave, rising) pairs."""
+    """Figures from the comparisons of one or more fixture runs, given as (wave, rising) pairs.
+
+    Prints them and returns the injection share.
+    """
     columns = [comparisons(wave, rising, period, vdd) for wave, rising in runs]
     skews, charges, delay_ref, delay_own, early = (np.concatenate(column) for column in zip(*columns))
     balance = balance_point(skews, early)
@@ -187,16 +264,29 @@ def figures(runs, period, vdd, trim_current):
     chosen = trim_search(lock, step, balance)
     trimmed = lock + chosen * step
     residual = charges - (slope * skews + intercept)
+    untrimmed = abs(error_slope * lock + error_intercept)
+    reach = abs(error_slope * step) * TRIM_REACH
+    share = injection_share(skews, delay_ref, lock)
+    delays, reset, on = detector_timing(*runs[0], period, vdd, lock)
 
     report("arbiter_balance_ps", balance * 1e12)
     report("detector_error_ps", lock * 1e12)
     report("mux_skew_ps", (error_slope * lock + error_intercept - lock) * 1e12)
-    report("untrimmed_error_ps", abs(error_slope * lock + error_intercept) * 1e12)
+    report("untrimmed_error_ps", untrimmed * 1e12)
     report("trim_code", chosen)
     report("trim_step_ps", abs(error_slope * step) * 1e12)
-    report("trim_range_ps", abs(error_slope * step) * 63 * 1e12)
+    report("trim_range_ps", reach * 1e12)
+    report("trim_cover_ps", (reach - untrimmed) * 1e12)
     report("charge_fit_ps", np.sqrt(np.mean(residual ** 2)) / slope * 1e12, 3)
     report("trimmed_error_ps", abs(error_slope * trimmed + error_intercept) * 1e12)
+    report("beta", share, 4)
+    report("delay_up_ps", delays[0] * 1e12)
+    report("delay_dn_ps", delays[1] * 1e12)
+    report("reset_ps", reset * 1e12)
+    report("switch_on_ps", on * 1e12)
+    report("on_margin_ps", (min(delays) - on) * 1e12)
+    report("reset_margin_ps", (reset - RESET_GAP - max(delays)) * 1e12)
+    return share
 
 
 # ------------------------------------------------------------------------------
@@ -212,6 +302,7 @@ def main():
     report("preset_v", preset)
     volts = curve_points(preset)
     found = characterise(where, ring_free, preset, [RATIO * f_ref for f_ref in references], volts)
+    shares = []
     for f_ref, (code, seen, curve) in zip(references, found):
         vctl = voltage_at(volts, curve, RATIO * f_ref, preset)
         report("band", code)
@@ -220,16 +311,18 @@ def main():
         wave, rising, trim_current = fixture(where, f_ref, code, vctl, label)
         runs = [(wave, rising)]
 
-        # a second run beyond the skews when mismatch puts the arbiter's balance outside them
-        skews, _, _, _, early = comparisons(wave, rising, 1 / f_ref, vdd)
-        if early.all() or not early.any():
-            side = -1 if early.all() else 1
-            start = skews.min() if early.all() else skews.max()
-            extra = tuple(start * 1e12 + side * step for step in EXTRA_PS)
-            wave, rising, _ = fixture(where, f_ref, code, vctl, f"{label}_extra", extra)
+        # one further run where early does not flip finely inside the skews, or lock +-SPAN_PS is missing
+        skews, charges, _, _, early = comparisons(wave, rising, 1 / f_ref, vdd)
+        slope, intercept = np.polyfit(skews, charges, 1)
+        extra = balance_skews(skews, early) + span_skews(skews, -intercept / slope)
+        if extra:
+            wave, rising, _ = fixture(where, f_ref, code, vctl, f"{label}_extra", tuple(extra))
             runs.append((wave, rising))
-        figures(runs, 1 / f_ref, vdd, trim_current)
+        shares.append(figures(runs, 1 / f_ref, vdd, trim_current))
 
+    report("injection_pct", 100 * min(shares), 4)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    report("cpu_s", sum(item.ru_utime + item.ru_stime for item in usage), 4)
 
 if __name__ == "__main__":
     try:

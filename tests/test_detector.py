@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from detector import balance_point, comparisons, figures, trim_search
+from detector import (balance_point, balance_skews, comparisons, detector_timing, figures, injection_share,
+                      span_skews, trim_search)
 from spicerun import BenchError
 
 VDD     = 1.8
@@ -25,32 +26,54 @@ def ramps(events, stop):
     return grid, np.interp(grid, times + [stop], levels + [level])
 
 
-def fixture_wave(skews, charges, delay_ref=220e-12, delay_own=205e-12, balance=1e-12):
-    """Comparisons at 80 MHz with known skews, net charges and mux delays."""
+def fixture_wave(skews, charges, delay_ref=220e-12, delay_own=205e-12, balance=1e-12, beta=1.0,
+                 delays=(200e-12, 190e-12), reset=260e-12, switch=(30e-12, 40e-12)):
+    """Comparisons at 80 MHz with known skews, net charges, mux delays and detector timing.
+
+    The mux output follows refb by the share beta and the ring edge by the rest.
+    up and dn rise 50 ps after refb and fb, their delayed copies DELAYS later,
+    both fall RESET after the later of them, and the switch gates cross half the
+    supply SWITCH after up and dn.
+    """
     rising = 2e-9 + PERIOD * (1 + np.arange(len(skews)))
     stop = rising[-1] + PERIOD
-    refb, fb, mux, early, pulses = [], [], [], [], []
+    nets = {name: [] for name in ("refb", "fb", "mux", "early", "up", "dn", "upd", "dnd", "gup", "gdn")}
+    pulses = []
     for edge, skew, charge in zip(rising, skews, charges):
         t_refb = edge + 300e-12
         t_fb = t_refb + skew
-        refb += [(t_refb, VDD), (edge + PERIOD / 2 + 300e-12, 0.0)]
-        fb += [(t_fb - OUT, VDD), (t_fb - OUT / 2, 0.0), (t_fb, VDD), (t_fb + OUT / 2, 0.0)]
-        mux += [(t_fb - OUT + delay_own, 0.0), (t_fb - OUT / 2 + delay_own, VDD),
-                (t_refb + delay_ref, 0.0), (t_fb + OUT / 2 + delay_own, VDD)]
-        early += [(edge + 1e-9, VDD if skew > balance else 0.0)]
+        t_mux = t_refb + delay_ref + (1 - beta) * skew
+        nets["refb"] += [(t_refb, VDD), (edge + PERIOD / 2 + 300e-12, 0.0)]
+        nets["fb"] += [(t_fb - OUT, VDD), (t_fb - OUT / 2, 0.0), (t_fb, VDD), (t_fb + OUT / 2, 0.0)]
+        nets["mux"] += [(t_fb - OUT + delay_own, 0.0), (t_fb - OUT / 2 + delay_own, VDD),
+                        (t_mux, 0.0), (t_fb + OUT / 2 + delay_own, VDD)]
+        nets["early"] += [(edge + 1e-9, VDD if skew > balance else 0.0)]
+        t_up, t_dn = t_refb + 50e-12, t_fb + 50e-12
+        t_reset = max(t_up, t_dn) + reset
+        nets["up"] += [(t_up, VDD), (t_reset, 0.0)]
+        nets["dn"] += [(t_dn, VDD), (t_reset, 0.0)]
+        nets["upd"] += [(t_up + delays[0], VDD), (t_reset + delays[0], 0.0)]
+        nets["dnd"] += [(t_dn + delays[1], VDD), (t_reset + delays[1], 0.0)]
+        nets["gup"] += [(t_up + switch[0], 0.0), (t_reset + switch[0], VDD)]
+        nets["gdn"] += [(t_dn + switch[1], VDD), (t_reset + switch[1], 0.0)]
         pulses.append((t_refb + 500e-12, charge / 100e-12))
-    time, refb_v = ramps(refb, stop)
+    time, refb_v = ramps(nets["refb"], stop)
     current = np.zeros_like(time)
     for start, amps in pulses:
         current[(time >= start) & (time < start + 100e-12)] = amps
-    return {
+    wave = {
         "time": time,
         "v(refb)": refb_v,
-        "v(fb)": ramps(fb, stop)[1],
-        "v(xring.n1)": ramps([(0.0, VDD)] + mux, stop)[1],
-        "v(early)": ramps(early, stop)[1],
+        "v(fb)": ramps(nets["fb"], stop)[1],
+        "v(xring.n1)": ramps([(0.0, VDD)] + nets["mux"], stop)[1],
+        "v(early)": ramps(nets["early"], stop)[1],
         "i(vhold)": current,
-    }, rising
+        "v(xdetector.gup_vctl)": ramps([(0.0, VDD)] + nets["gup"], stop)[1],
+        "v(xdetector.gdn_vctl)": ramps(nets["gdn"], stop)[1],
+    }
+    for name in ("up", "dn", "upd", "dnd"):
+        wave[f"v(xdetector.{name})"] = ramps(nets[name], stop)[1]
+    return wave, rising
 
 
 # ------------------------------------------------------------------------------
@@ -76,13 +99,22 @@ def test_comparisons_missing_ring_edge():
         comparisons(wave, rising, PERIOD, VDD)
 
 
+def printed_figures(text):
+    found = {}
+    for line in text.split("\n"):
+        if " = " in line:
+            name, value = line.split(" = ")
+            found.setdefault(name, []).append(float(value))
+    return {name: values[0] if len(values) == 1 else values for name, values in found.items()}
+
+
 def test_figures_lock_and_trim(capsys):
     # charge 0.05 fC a ps of lag, zero at +4 ps; trim moves the lock by -1.2 ps a code
-    skews = np.array([0.0, -9e-12, -3e-12, 3e-12, 9e-12])
+    skews = np.array([0.0, -20e-12, -6e-12, 3e-12, 9e-12, 20e-12])
     charges = 0.05e-15 * (skews / 1e-12 - 4.0)
     wave, rising = fixture_wave(skews, charges)
-    figures([(wave, rising)], PERIOD, VDD, trim_current=0.05e-15 * 1.2 / PERIOD)
-    printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.split("\n") if " = " in line}
+    share = figures([(wave, rising)], PERIOD, VDD, trim_current=0.05e-15 * 1.2 / PERIOD)
+    printed = printed_figures(capsys.readouterr().out)
     assert printed["detector_error_ps"] == pytest.approx(4.0, abs=0.1)
     # early flips between the 0 and 3 ps comparisons, and two codes bring the lock to 1.6 ps
     assert printed["arbiter_balance_ps"] == pytest.approx(1.5, abs=0.01)
@@ -90,6 +122,85 @@ def test_figures_lock_and_trim(capsys):
     # the mux passes the injected edge 15 ps late against the ring's own edge
     assert printed["untrimmed_error_ps"] == pytest.approx(15.0 - 4.0, abs=0.2)
     assert printed["trimmed_error_ps"] == pytest.approx(15.0 - 1.6, abs=0.2)
+    # full injection, so a code moves the mux output by the whole 1.2 ps
+    assert share == pytest.approx(1.0, abs=0.01)
+    assert printed["trim_step_ps"] == pytest.approx(1.2, abs=0.02)
+    assert printed["trim_range_ps"] == pytest.approx(31 * 1.2, abs=0.5)
+    assert printed["trim_cover_ps"] == pytest.approx(31 * 1.2 - 11.0, abs=0.5)
+    assert printed["reset_margin_ps"] == pytest.approx(260 - 30 - 200, abs=0.5)
+
+
+def test_figures_weak_injection(capsys):
+    # a quarter of a refb shift reaches the mux output, so a code moves it by 0.3 ps
+    skews = np.array([0.0, -20e-12, -6e-12, 3e-12, 9e-12, 20e-12])
+    charges = 0.05e-15 * (skews / 1e-12 - 4.0)
+    wave, rising = fixture_wave(skews, charges, beta=0.25)
+    share = figures([(wave, rising)], PERIOD, VDD, trim_current=0.05e-15 * 1.2 / PERIOD)
+    printed = printed_figures(capsys.readouterr().out)
+    assert share == pytest.approx(0.25, abs=0.01)
+    assert printed["beta"] == pytest.approx(0.25, abs=0.01)
+    assert printed["trim_step_ps"] == pytest.approx(0.3, abs=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Injection share
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("beta", [1.0, 0.25, 0.9])
+def test_injection_share_known(beta):
+    skews = np.array([-20e-12, -6e-12, 0.0, 3e-12, 20e-12])
+    delay_ref = 180e-12 + (1 - beta) * skews
+    assert injection_share(skews, delay_ref, 0.0) == pytest.approx(beta, abs=1e-6)
+
+
+def test_injection_share_sign():
+    # a mux delay that falls with the ring's lag is a share above 1, never a weak one
+    skews = np.array([-20e-12, 0.0, 20e-12])
+    assert injection_share(skews, 180e-12 - 0.75 * skews, 0.0) == pytest.approx(1.75, abs=1e-6)
+
+
+def test_injection_share_only_near_lock():
+    # a skew far from lock is left out of the fit
+    skews = np.array([-20e-12, 0.0, 20e-12, 100e-12])
+    delay_ref = np.where(skews > 50e-12, 300e-12, 180e-12)
+    assert injection_share(skews, delay_ref, 0.0) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_injection_share_missing_side():
+    skews = np.array([-6e-12, 0.0, 3e-12, 20e-12])
+    with pytest.raises(BenchError):
+        injection_share(skews, np.full(4, 180e-12), 0.0)
+
+
+def test_span_skews():
+    assert span_skews(np.array([-20e-12, 0.0, 20e-12]), 8e-12) == []
+    assert span_skews(np.array([-20e-12, 0.0, 20e-12]), 45e-12) == pytest.approx([65.0])
+    assert span_skews(np.array([-20e-12, 0.0, 20e-12]), -15e-12) == pytest.approx([-35.0])
+
+
+# ------------------------------------------------------------------------------
+# Detector timing
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("delays", [(200e-12, 190e-12), (190e-12, 200e-12)])
+def test_detector_timing_known(delays):
+    skews = np.array([0.0, -20e-12, 20e-12])
+    wave, rising = fixture_wave(skews, np.zeros(3), delays=delays, switch=(30e-12, 40e-12))
+    found, reset, on = detector_timing(wave, rising, PERIOD, VDD, 20e-12)
+    assert found == pytest.approx(delays, abs=0.2e-12)
+    assert reset == pytest.approx(260e-12, abs=0.2e-12)
+    # the gate of a 20 ps ramp is within a tenth of its rail 8 ps after it crosses half way
+    assert on == pytest.approx(48e-12, abs=0.2e-12)
+
+
+def test_detector_timing_slow_switch_wins():
+    wave, rising = fixture_wave(np.array([0.0]), np.zeros(1), switch=(90e-12, 40e-12))
+    assert detector_timing(wave, rising, PERIOD, VDD, 0.0)[2] == pytest.approx(98e-12, abs=0.2e-12)
+
+
+def test_detector_timing_missing_net():
+    wave, rising = fixture_wave(np.array([0.0, 3e-12]), np.zeros(2))
+    wave["v(xdetector.dnd)"] = np.zeros_like(wave["time"])
+    with pytest.raises(BenchError):
+        detector_timing(wave, rising, PERIOD, VDD, 0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -125,3 +236,23 @@ def test_trim_search_sign_of_code():
 def test_trim_search_end_of_range():
     assert trim_search(100.0, -1.0, 0.0) == 31
     assert trim_search(-100.0, -1.0, 0.0) == -32
+
+
+# ------------------------------------------------------------------------------
+# Further skews for the balance
+# ------------------------------------------------------------------------------
+def test_balance_skews_fill_wide_gap():
+    skews = np.array([0.0, -20e-12, -6e-12, 3e-12])
+    extra = balance_skews(skews, skews > -10e-12)
+    assert extra == pytest.approx([-13.0], abs=0.01)
+
+
+def test_balance_skews_fine_gap():
+    skews = np.array([0.0, -6e-12, 3e-12, 9e-12])
+    assert balance_skews(skews, skews > 1e-12) == []
+
+
+@pytest.mark.parametrize("value, expected", [(True, [-25.0, -32.0, -40.0, -50.0]), (False, [25.0, 32.0, 40.0, 50.0])])
+def test_balance_skews_beyond(value, expected):
+    skews = np.array([0.0, -20e-12, 20e-12])
+    assert balance_skews(skews, np.full(3, value)) == pytest.approx(expected)
