@@ -137,3 +137,29 @@ signoff/pending until it exists.
        it. The pump and buffer are not yet characterised above 1.25 V.
      - preset_v and the preset frequencies of the ring bench at every corner. The
        pump above 1.25 V is listed in signoff/pending as preset_window.
+   * - DR-14
+     - The guard, n4 through one small inverter into 45 fF, rose after the compared
+       edge, so the mux output followed the ring and only 0.21 to 0.50 of a refb
+       shift reached it at 640 MHz. The loop rang.
+     - high
+     - The guard is n2 through three skewed inverters, with equal dummy loads on
+       every other stage output. Both mux branches are unchanged.
+     - Own row injection (β at least 0.9 at 320 and 640 MHz) on the detector bench
+       at every corner with mismatch. The loop's step response is still to be rerun.
+   * - DR-15
+     - A trim that reaches the mux output reduced by β made the trimmed error worse
+       than the untrimmed one at ss.
+     - medium
+     - Full injection (DR-14). The bench checks that the trim reaches the untrimmed
+       error at the mux output.
+     - The detector bench prints the untrimmed and trimmed error of both references
+       in every run, the trim step and range at the mux output, and trim_cover_ps,
+       the range less the untrimmed error.
+   * - DR-20
+     - Where D exceeds t_rst both pump pulses end at the reset and the detector's
+       gain of 2 is lost.
+     - high
+     - D and the reset path are built from the same gates, and the reset waits one
+       more delay cell D.
+     - The detector bench prints D of both channels, t_rst and t_on at every corner
+       and sample, with the margins D − t_on and t_rst − 30 ps − D.
