@@ -67,8 +67,9 @@ signoff/pending until it exists.
      - medium
      - sel is cleared by the detector's reset pulse, after both edges. The first
        transistor loop showed that an early reference also cuts the ring's own
-       pulse at the mux to a runt, so the mux output may only fall three stages
-       after it rose, and the divider's count is cleared by every comparison.
+       pulse at the mux to a runt, so the mux output may only fall while a
+       pulse-width guard taken from stage 2 is high, and the divider's count is
+       cleared by every comparison.
      - Quarter-cycle early reference step at cycle 56 of the loop bench.
    * - DR-6
      - A pump fed from the beta multiplier multiplies the loop-gain spread to about

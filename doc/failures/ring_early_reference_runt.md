@@ -15,3 +15,7 @@ The mux output may now only fall while guard is high. guard is stage 4's output 
 ## 4. Runs
 
 An 18-cycle loop at tt that started with the ring late by 170 to 370 ps and took the quarter-cycle step at cycle 10 gave 8 output edges in every cycle and errors of +554, +399, +182, +19, -85 and -94 ps after the step, converging from there.
+
+## 5. Later
+
+This guard rose after fb at 640 MHz and timed the injected edge. It is now taken from stage 2, as described in the note "Ring: the pulse-width guard timed the injected edge".
