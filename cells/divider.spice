@@ -74,9 +74,9 @@ xenb inject_en enb vdd vss divider_inv
 
 * Count clear pulse
 * Every both clears the count for about five gates, so that a miscounted edge
-* costs one reference cycle and never shifts sel for good. The ring's guard
-* holds off an early reference's edge so that the first falling fb edge after
-* the injection comes later. At ss the clear may still overlap that edge.
+* costs one reference cycle and never shifts sel for good. A reference a
+* quarter output cycle early brings the first falling fb edge after the
+* injection in before this clear ends, so that edge is lost.
 xbd1 both bd1 vdd vss divider_inv
 xbd2 bd1 bd2 vdd vss divider_inv
 xbd3 bd2 bd3 vdd vss divider_inv
