@@ -163,4 +163,7 @@ signoff/pending until it exists.
      - D and the reset path are built from the same gates, and the reset waits one
        more delay cell D.
      - The detector bench prints D of both channels, t_rst and t_on at every corner
-       and sample, with the margins D − t_on and t_rst − 30 ps − D.
+       and sample, with the margins D − t_on and t_rst − 30 ps − D. The
+       divider_clear bench prints the time from the end of the count clear to the
+       next falling fb edge with a quarter-cycle early reference. It is negative at
+       tt and ss, and listed in signoff/pending as divider_clear_ss.

@@ -82,7 +82,7 @@ reason. CI prints that list.
 | Folder | Content |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and mdll.spice, the top level |
-| benches/ | the sign-off benches (ring, clock_out, detector, loop) and the behavioural stand-ins |
+| benches/ | the sign-off benches (ring, clock_out, detector, loop, divider_clear) and the behavioural stand-ins |
 | scripts/ | deck runner, measurement code, band figures, plots |
 | signoff/ | configuration, locked limits (an exact copy), open items |
 | doc/ | datasheet, design review table, design failure notes, plots |
