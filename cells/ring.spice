@@ -52,7 +52,7 @@ xseli_p    sel_i selb_i vdd vdd     sky130_fd_pr__pfet_01v8     w=12  l=0.15 ad=
 xseli_n    sel_i selb_i vss vss     sky130_fd_pr__nfet_01v8     w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ drives 18 um of mux gates
 
 * mux guard, n2 inverted through a skewed taper
-* The guard is taken from n2 so that it is high about 290 ps (ss) before the
+* The guard is taken from n2 so that it is high about 280 ps (ss) before the
 * compared edge. Taken from n4 it rose after fb and timed the injected edge.
 * Each inverter favours the edge that raises guard, because its fall has most
 * of a cycle to finish.

@@ -10,7 +10,7 @@ guard was n4 inverted by a 1 µm / 0.5 µm inverter that drove the two 12 µm gu
 
 ## 3. Fix
 
-guard is now n2 inverted through three skewed inverters (3/0.42, 1/4 and 16/2 µm of pfet and nfet), each of which favours the edge that raises guard. It rises about 120 ps after n2 falls and is high 254 to 318 ps before the compared edge at 640 MHz. The dummy loads that balance the first inverter's input moved from n2 to n4 and grew to 3/0.42 µm on every other stage output, replicas included. Both mux branches are unchanged.
+guard is now n2 inverted through three skewed inverters (3/0.42, 1/4 and 16/2 µm of pfet and nfet), each of which favours the edge that raises guard. It rises about 120 ps after n2 falls and is high 281 to 326 ps before refb at lock at 640 MHz. The dummy loads that balance the first inverter's input moved from n2 to n4 and grew to 3/0.42 µm on every other stage output, replicas included. Both mux branches are unchanged.
 
 The ring runs faster at a given control voltage than before, because the guard no longer delays every falling edge of the mux output.
 
@@ -31,6 +31,16 @@ The results are listed below.
 | Closed, band 0, preset 1.193 V, frequency | ss | 689.5 MHz | 711.5 MHz |
 | Closed, band 7, 0.7 V, frequency | ff | 296.8 MHz | 291.5 MHz |
 
+The detector bench after the change gave the figures below at 80 and 40 MHz (no mismatch, one run a corner). Two mismatch samples a corner gave β of 1.00 to 1.07.
+
+| Corner | β | Guard high before refb | Trim step at the mux output |
+|---|---|---|---|
+| tt | 1.034, 1.007 | 301, 753 ps | 1.75, 3.31 ps |
+| ss | 1.056, 1.015 | 281, 712 ps | 1.87, 3.66 ps |
+| ff | 1.022, 1.019 | 326, 820 ps | 1.70, 3.95 ps |
+
+The ring bench at ss still meets tuning_low (181.7 MHz), tuning_high (725.7 MHz) and band_overlap (50.3%), with band 0 at 712.4 MHz at the preset and every step at most 0.58 of its band's reach.
+
 The guard is high earlier than before, so it holds an early reference for a shorter time. With the reference a quarter output cycle early in the fixture, the ring's own pulse still reached stage 3 (out) at full swing or close to it. The pulses are listed below, as width at half the supply and peak as a share of the supply.
 
 | Run | Corner | Mux output n1 | Stage 3 output out |
@@ -39,4 +49,4 @@ The guard is high earlier than before, so it holds an early reference for a shor
 | 80 MHz, skew +390 ps | ss | 382 ps, 0.91 | 357 ps, 1.00 |
 | 40 MHz, skew +781 ps | ss | 639 ps, 0.84 | 557 ps, 0.89 |
 
-At 40 MHz and ss the pulse narrows by about 40 ps a stage, so it is expected to reach fb about 480 ps wide. The closed loop's quarter-cycle step has not been rerun with this guard, and the margin at ss stays about 20 ps short of one starved edge (310 ps).
+At 40 MHz and ss the pulse narrows by about 40 ps a stage, so it is expected to reach fb about 480 ps wide. The margin at ss stays about 30 ps short of one starved edge (310 ps). With the early edge now injected in full, the divider's count clear erases the first edge after it, which the note on the divider clear describes.
