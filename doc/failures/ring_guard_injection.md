@@ -39,7 +39,15 @@ The detector bench after the change gave the figures below at 80 and 40 MHz (no 
 | ss | 1.056, 1.015 | 281, 712 ps | 1.87, 3.66 ps |
 | ff | 1.022, 1.019 | 326, 820 ps | 1.70, 3.95 ps |
 
-The ring bench at ss still meets tuning_low (181.7 MHz), tuning_high (725.7 MHz) and band_overlap (50.3%), with band 0 at 712.4 MHz at the preset and every step at most 0.58 of its band's reach.
+The ring bench still meets its rows at every corner, as listed below (no mismatch).
+
+| Corner | tuning_low | tuning_high | band_overlap | Largest step over reach |
+|---|---|---|---|---|
+| tt | 223.5 MHz | 929.0 MHz | 67.5% | 0.41 |
+| ss | 181.7 MHz | 725.7 MHz | 50.3% | 0.58 |
+| ff | 291.6 MHz | 1284.4 MHz | 78.6% | 0.34 |
+
+Band 0 runs at 712.4 MHz at the preset at ss.
 
 The guard is high earlier than before, so it holds an early reference for a shorter time. With the reference a quarter output cycle early in the fixture, the ring's own pulse still reached stage 3 (out) at full swing or close to it. The pulses are listed below, as width at half the supply and peak as a share of the supply.
 
