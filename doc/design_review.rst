@@ -146,7 +146,9 @@ signoff/pending until it exists.
      - The guard is n2 through three skewed inverters, with equal dummy loads on
        every other stage output. Both mux branches are unchanged.
      - Own row injection (β at least 0.9 at 320 and 640 MHz) on the detector bench
-       at every corner with mismatch. The loop's step response is still to be rerun.
+       at every corner with mismatch. The loop at tt now acquires without
+       overshoot, but loses lock after its quarter-cycle step through the divider's
+       count clear (DR-20).
    * - DR-15
      - A trim that reaches the mux output reduced by β made the trimmed error worse
        than the untrimmed one at ss.

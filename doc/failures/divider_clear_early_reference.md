@@ -24,3 +24,5 @@ The results are listed below.
 | n4 inverted, before the change | ss | 8 ps | 27 ps |
 | n2 through the skewed taper | tt | 179 ps | −331 ps |
 | n2 through the skewed taper | ss | 27 ps | −403 ps |
+
+The transistor loop at tt with the new guard (loop bench, schematic) acquired from −335 ps without overshoot, by about 0.88 a cycle, and held −10 ps from cycle 49. After the quarter-cycle early step at cycle 56 the errors were +377, −64, −488 and −609 ps, vctl ran to 1.777 V, and the loop ended 191 ps off with 9 output edges a reference cycle. The bench stopped on the output period, so it printed no lock, spur or power figure.

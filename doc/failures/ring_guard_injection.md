@@ -58,3 +58,5 @@ The guard is high earlier than before, so it holds an early reference for a shor
 | 40 MHz, skew +781 ps | ss | 639 ps, 0.84 | 557 ps, 0.89 |
 
 At 40 MHz and ss the pulse narrows by about 40 ps a stage, so it is expected to reach fb about 480 ps wide. The margin at ss stays about 30 ps short of one starved edge (310 ps). With the early edge now injected in full, the divider's count clear erases the first edge after it, which the note on the divider clear describes.
+
+In the transistor loop at tt the acquisition is now monotone, from −335 ps to −10 ps by cycle 49 at about 0.88 a cycle, where the first-order loop with weak injection rang. The quarter-cycle early step that follows loses lock through the divider's count clear.
