@@ -55,6 +55,12 @@ cycles and 1107 to 1893 s in all, with the three loop runs sharing the two cores
 whole run took 90 minutes. signoff/pending lists every open row and part with its reason, and
 doc/datasheet.rst gives the design and the typical figures in more detail.
 
+Since that run the ring's pulse-width guard has been taken from stage 2, so the injected
+edge follows the reference in full (β of 1.00 to 1.07 on the detector bench at every
+corner). With that guard the loop at tt loses lock after its quarter-cycle early step,
+because the divider's count clear erases the first edge after the injection. The loop
+rows stand in signoff/pending until the clear is fixed.
+
 ## Commands
 
 On a fresh machine of this kind (SKY130 in `$PDK_ROOT`, ngspice 45 and `signoff` on the path), the
