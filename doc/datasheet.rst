@@ -81,9 +81,13 @@ sel and the count once both compared edges have arrived. The sequencer hands ove
 the detector held in reset, raises inject_en on a falling reference edge and pump_en on
 the next one, with the ring preset fast, so the loop acquires from the fast side.
 
-The mux output may only fall once it has been high for three stages. A reference that
-arrives early therefore cannot cut the ring's own pulse to a runt, and the injection
-restores at most 0.17 of an output cycle of an early error in one cycle.
+The mux output may only fall while the pulse-width guard is high. The guard is stage 2's
+output inverted through three skewed inverters, so it is high about two stage delays
+after the mux output rose. A reference that arrives a quarter output cycle early is held
+long enough for the ring's own pulse to reach stage 3 at full swing, and in steady
+running the guard is high 254 to 318 ps before the compared edge at 640 MHz, so the
+injected edge follows refb alone. The share β of a refb shift that reaches the mux
+output must be at least 0.9 at 320 and 640 MHz (own row injection).
 
 4. Results
 ==========
@@ -282,6 +286,87 @@ The step rule is not met at tt and ss, as the failure note "Ring: band steps lar
 than their drift bound" explains. The guard rises after the fb edge at every corner, so the release margin
 holds little more than the mux's own fall delay.
 
+The detector bench was rerun after the pulse-width guard moved to stage 2, once at each
+corner without mismatch (``signoff sim signoff/presample_clock.toml detector --samples 0``,
+schematic). These runs are not part of the CI run above. The injection share β is
+one less the slope of the mux output's delay after refb against the skew, the guard's
+lead is the time by which the guard rises ahead of refb at lock, and the margins are
+D − t_on and t_rst − 30 ps − D. The figures are listed below for the 80 MHz and 40 MHz
+references in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt 27 °C 1.8 V
+     - ss 125 °C 1.71 V
+     - ff −40 °C 1.89 V
+   * - Band
+     - 2, 7
+     - 0, 4
+     - 4, 7
+   * - Injection share β
+     - 1.034, 1.007
+     - 1.056, 1.015
+     - 1.022, 1.019
+   * - Guard's lead on refb
+     - 301, 753 ps
+     - 281, 712 ps
+     - 326, 820 ps
+   * - Error before trim
+     - 6.8, 9.6 ps
+     - 0.0, 2.2 ps
+     - 0.2, 56.3 ps
+   * - Error after trim
+     - 0.2, 2.9 ps
+     - 3.7, 2.2 ps
+     - 0.2, 1.0 ps
+   * - Trim step at the mux output
+     - 1.75, 3.31 ps
+     - 1.87, 3.66 ps
+     - 1.70, 3.95 ps
+   * - Trim range less error before trim
+     - 47.4, 92.9 ps
+     - 57.8, 111.2 ps
+     - 52.4, 66.2 ps
+   * - D, both channels
+     - 208 ps
+     - 290 to 291 ps
+     - 159 to 160 ps
+   * - t_rst
+     - 408 to 411 ps
+     - 552 to 555 ps
+     - 319 to 328 ps
+   * - t_on
+     - 145 to 149 ps
+     - 197 to 200 ps
+     - 105 to 110 ps
+   * - D − t_on, least
+     - 58 ps
+     - 90 ps
+     - 49 ps
+   * - t_rst − 30 ps − D, least
+     - 170 ps
+     - 231 ps
+     - 129 ps
+   * - CPU time of the run
+     - 118 s
+     - 101 s
+     - 177 s
+
+Two mismatch samples at each corner (``--samples 2``, of which five ran the earlier set of
+six skews) gave an injection share of 100.0 to 101.9%, errors after trim of 0.1 to 10.4 ps,
+errors before trim of 0.1 to 42.9 ps, a trim range at least 29.1 ps beyond the error
+before trim, D − t_on of at least 36.4 ps and t_rst − 30 ps − D of at least 134 ps. At
+ff the 40 MHz reference locks with 55 ps of detector error, so that run needs a further
+fixture run for skews around lock, and mismatch runs need one where the arbiter's balance
+falls outside the skews. The CPU times were taken with up to eight workers sharing the
+machine.
+
+Before the change, the same bench at tt gave trim steps of 0.45 ps at 80 MHz and 2.94 ps
+at 40 MHz, because only part of a refb shift reached the mux output.
+
 5. Verification
 ===============
 
@@ -314,12 +399,17 @@ scripts/tuning.py has its own tests in tests/.
      - Detector, pump, divider, loop filter, bias, clock buffer and the ring opened
        after stage 3, at 80 and 40 MHz. A bench driver places single ring edges
        through stages 4 and 5 against the reference, one burst of ring cycles for
-       each comparison, at four skews, and at four more where mismatch puts the
-       arbiter's balance beyond them. The lock point comes from the net charge per
-       reference period, the trim step from the trim current at two operating
-       points, the arbiter's balance point from early read at the next reference
-       edge, and the error from the mux output. The trim search runs bit by bit on
-       those figures. Band and vctl come from the ring with its next stages' input
+       each comparison, at seven skews from −20 to 20 ps. One further run adds skews
+       where mismatch puts the arbiter's balance beyond them or between two skews
+       more than 7 ps apart, or where lock lies so far off that no skew is within
+       10 ps of lock ± 20 ps. The lock point comes from a straight line fitted to
+       the net charge per reference period, the trim step from the trim current at
+       two operating points, the arbiter's balance point from early read at the
+       next reference edge, and the error from the mux output. The trim search runs
+       bit by bit on those figures. The injection share β is one less the slope of
+       the mux output's delay after refb against the skew, over lock ± 20 ps. D,
+       t_rst and t_on are read from the detector's own nets at the comparison
+       nearest lock. Band and vctl come from the ring with its next stages' input
        gates.
    * - loop
      - Band search and start voltage on the ring with its next stages' input gates,
@@ -363,3 +453,14 @@ the loop locked near the top of the control window. At ff the search took band 5
 1.319 V preset. The pump and buffer are characterised to 50 mV above the preset at
 every corner, and the drift case is listed. CI takes 90 minutes on two cores, over the 30 minute aim and the
 plan's 60, and is listed as ci_time.
+
+With the guard taken from stage 2, a reference a quarter output cycle early is injected
+in full, and the first falling fb edge after the injection then comes before the
+divider's count clear has ended (by 331 ps at tt and 403 ps at ss, divider_clear bench,
+no mismatch). The clear erases that count, so sel rises one edge late in the next cycle.
+The path from the later compared edge to the end of the clear must fall under 340 ps at
+640 MHz, and the case is listed as divider_clear_ss. The transistor loop at tt shows it.
+The loop acquired without overshoot and held −10 ps, but after the quarter-cycle step
+at cycle 56 vctl ran to 1.777 V and the loop ended with 9 output edges a reference
+cycle (loop bench, schematic). The loop rows are listed as open for this reason, and the
+results table above gives the run before the guard change.

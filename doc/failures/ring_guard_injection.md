@@ -1,0 +1,62 @@
+# Ring: the pulse-width guard timed the injected edge
+
+## 1. Failure
+
+At 640 MHz only a share β of 0.21 to 0.50 of a shift of refb reached the mux output n1 over the detector bench's samples, and 0.80 to 0.94 at 320 MHz. The loop's step response rang, and a trim at the detector reached the injected edge reduced by β (0.45 ps a code at 80 MHz against 2.94 ps at 40 MHz, detector bench, tt, no mismatch, schematic).
+
+## 2. Cause
+
+guard was n4 inverted by a 1 µm / 0.5 µm inverter that drove the two 12 µm guard gates of the mux branches, about 45 fF. It rose about 200 ps after n4 fell, while n4 falls only one stage before fb and refb. At lock the mux output therefore fell when guard rose, which the ring times, and not when refb rose.
+
+## 3. Fix
+
+guard is now n2 inverted through three skewed inverters (3/0.42, 1/4 and 16/2 µm of pfet and nfet), each of which favours the edge that raises guard. It rises about 120 ps after n2 falls and is high 281 to 326 ps before refb at lock at 640 MHz. The dummy loads that balance the first inverter's input moved from n2 to n4 and grew to 3/0.42 µm on every other stage output, replicas included. Both mux branches are unchanged.
+
+The ring runs faster at a given control voltage than before, because the guard no longer delays every falling edge of the mux output.
+
+## 4. Runs
+
+All runs are schematic runs without mismatch. The fixture runs use the detector bench's opened ring at its lock point and skews of 0 and ±20 ps. The closed runs use the free-running ring of the band characterisation, held at one control voltage.
+
+The results are listed below.
+
+| Run | Corner | Before | After |
+|---|---|---|---|
+| Fixture, 80 MHz, band 1, 0.931 V, β | tt | 0.29 | 1.03 |
+| Fixture, 80 MHz, band 5, 1.251 V, β | ff | | 1.03 |
+| Fixture, 40 MHz, band 5, 1.100 V, β | ss | | 1.02 |
+| Fixture, 80 MHz, guard high before refb | tt | | 305 ps |
+| Fixture, 80 MHz, guard high before refb | ff | | 318 ps |
+| Closed, band 0, 1.002 V, guard high before fb | ss | | 290 ps |
+| Closed, band 0, preset 1.193 V, frequency | ss | 689.5 MHz | 711.5 MHz |
+| Closed, band 7, 0.7 V, frequency | ff | 296.8 MHz | 291.5 MHz |
+
+The detector bench after the change gave the figures below at 80 and 40 MHz (no mismatch, one run a corner). Two mismatch samples a corner gave β of 1.00 to 1.07.
+
+| Corner | β | Guard high before refb | Trim step at the mux output |
+|---|---|---|---|
+| tt | 1.034, 1.007 | 301, 753 ps | 1.75, 3.31 ps |
+| ss | 1.056, 1.015 | 281, 712 ps | 1.87, 3.66 ps |
+| ff | 1.022, 1.019 | 326, 820 ps | 1.70, 3.95 ps |
+
+The ring bench still meets its rows at every corner, as listed below (no mismatch).
+
+| Corner | tuning_low | tuning_high | band_overlap | Largest step over reach |
+|---|---|---|---|---|
+| tt | 223.5 MHz | 929.0 MHz | 67.5% | 0.41 |
+| ss | 181.7 MHz | 725.7 MHz | 50.3% | 0.58 |
+| ff | 291.6 MHz | 1284.4 MHz | 78.6% | 0.34 |
+
+Band 0 runs at 712.4 MHz at the preset at ss.
+
+The guard is high earlier than before, so it holds an early reference for a shorter time. With the reference a quarter output cycle early in the fixture, the ring's own pulse still reached stage 3 (out) at full swing or close to it. The pulses are listed below, as width at half the supply and peak as a share of the supply.
+
+| Run | Corner | Mux output n1 | Stage 3 output out |
+|---|---|---|---|
+| 80 MHz, skew +390 ps | tt | 345 ps, 0.86 | 308 ps, 0.96 |
+| 80 MHz, skew +390 ps | ss | 382 ps, 0.91 | 357 ps, 1.00 |
+| 40 MHz, skew +781 ps | ss | 639 ps, 0.84 | 557 ps, 0.89 |
+
+At 40 MHz and ss the pulse narrows by about 40 ps a stage, so it is expected to reach fb about 480 ps wide. The margin at ss stays about 30 ps short of one starved edge (310 ps). With the early edge now injected in full, the divider's count clear erases the first edge after it, which the note on the divider clear describes.
+
+In the transistor loop at tt the acquisition is now monotone, from −335 ps to −10 ps by cycle 49 at about 0.88 a cycle, where the first-order loop with weak injection rang. The quarter-cycle early step that follows loses lock through the divider's count clear.
