@@ -1,0 +1,242 @@
+# ==============================================================================
+# model.py  --  block characterisation and real-number model runs
+# ==============================================================================
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import characterise                                   # noqa: E402
+import loopfit                                        # noqa: E402
+import measure                                        # noqa: E402
+import modelrun                                       # noqa: E402
+from mdllbench import preset_voltage                  # noqa: E402
+from spicerun import ROOT, BenchError, corner, report  # noqa: E402
+
+RATIO        = 8
+REFERENCES   = (40e6, 80e6)
+SEARCH_MHZ   = range(40, 81)
+NO_BAND_SIDE = 0.05                   # no-band references beyond the extreme bands
+STEP_CYCLE   = 900                    # after the slowest cold start of 720 cycles
+STEP_PS      = 10.0                   # inside the detector's linear range
+STEP_AFTER   = 150
+SEARCH_CYCLES = 800
+RAMP_START   = 850
+RAMP_CYCLES  = 2000
+RAMP_AFTER   = 100
+
+
+# ------------------------------------------------------------------------------
+# Logic constants
+# ------------------------------------------------------------------------------
+def logic_parameter(name):
+    """A default parameter of mdll_ctrl, from the logic's source."""
+    path = ROOT / "rtl" / "mdll_ctrl.sv"
+    if not path.is_file():
+        raise BenchError("rtl/mdll_ctrl.sv is missing")
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", path.read_text())
+    if len(found) != 1:
+        raise BenchError(f"rtl/mdll_ctrl.sv does not declare {name} exactly once")
+    return int(found[0])
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# ------------------------------------------------------------------------------
+# Characterisation
+# ------------------------------------------------------------------------------
+def characterisation(where):
+    counts = logic_parameter("COUNT_CYCLES")
+    search_margin = logic_parameter("MARGIN_COUNTS") / counts
+    preset = preset_voltage(where)
+    freq, volts, tau = characterise.ring_tables(where, preset)
+    drift = loopfit.drift_pct(freq)
+    drift_preset = loopfit.drift_pct(freq[:, :, -1:])
+
+    # operating points of the two ends, with the search's own margin
+    points = {f_ref: loopfit.operating_point(freq[0], volts, RATIO * f_ref, search_margin) for f_ref in REFERENCES}
+    band_640, vctl_640 = points[80e6]
+    source, sink, trim = characterise.pump_tables(where, volts, band_640, vctl_640)
+    capacitance = characterise.loop_capacitance(where, volts)
+    t_bias = characterise.bias_startup(where, vctl_640)
+    timing = characterise.detector_timing(where, vctl_640, band_640)
+    injection = {f_ref: characterise.injection(where, f_ref, *points[f_ref]) for f_ref in REFERENCES}
+
+    notes = {}
+    window = timing["window"]
+    if window is None:
+        notes["W_S"] = "the wide flag did not flip once over the timing skews; design value"
+        window = 150e-12
+    arbiter = injection[80e6]["arbiter"]
+    if arbiter is None:
+        notes["ARB_OFFSET_S"] = "early did not flip once over the fixture's skews; zero"
+        arbiter = 0.0
+    values = {
+        "VDD": where["vdd"], "TEMP_C": where["temp"], "VPRESET": preset, "NV": characterise.POINTS,
+        "TAU_BIAS": tau, "BETA_320": injection[40e6]["beta"], "BETA_640": injection[80e6]["beta"],
+        "C_LOOP": float(np.mean(capacitance)), "TRIM_A": trim, "D_S": timing["d"], "T_RST_S": timing["t_rst"],
+        "T_BZ_S": timing["blind"], "OFFSET_S": injection[80e6]["offset"], "ARB_OFFSET_S": arbiter,
+        "W_S": window, "T_BIAS_S": t_bias, "volts": volts, "ring": freq, "source": source, "sink": sink,
+    }
+    text = characterise.params_text(where["name"], values, notes)
+    (where["dir"] / "model_params.svh").write_text(text)
+
+    report("preset_v", preset, 4)
+    for band in range(characterise.BANDS):
+        report(f"preset_mhz_b{band}", freq[0, band, -1] / 1e6)
+    report("tau_bias_ns", tau * 1e9, 3)
+    report("c_loop_pf", values["C_LOOP"] * 1e12, 4)
+    report("trim_na", trim * 1e9, 3)
+    report("pump_mismatch_pct", 100 * float(np.max(np.abs(source - sink) / (0.5 * (source + sink)))), 3)
+    report("d_ps", timing["d"] * 1e12, 4)
+    report("t_rst_ps", timing["t_rst"] * 1e12, 4)
+    report("blind_zone_ps", timing["blind"] * 1e12, 4)
+    if "W_S" not in notes:
+        report("window_ps", window * 1e12, 4)
+    report("offset_ps", injection[80e6]["offset"] * 1e12, 3)
+    report("offset_320_ps", injection[40e6]["offset"] * 1e12, 3)
+    if "ARB_OFFSET_S" not in notes:
+        report("arbiter_ps", arbiter * 1e12, 3)
+    report("beta_320", injection[40e6]["beta"], 3)
+    report("beta_640", injection[80e6]["beta"], 3)
+    report("t_bias_ns", t_bias * 1e9, 4)
+    report("drift_pct", drift, 3)
+    report("drift_preset_pct", drift_preset, 3)
+    report("drift_margin_pct", drift + 100 / counts, 3)
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+def alpha(values, band, vctl, f_ref):
+    """The loop equation's alpha at a lock point, from the model's tables."""
+    volts = values["volts"]
+    freq = values["ring"][0, band]
+    slope = np.gradient(freq, volts)
+    gain = np.interp(vctl, volts, slope) / np.interp(vctl, volts, freq)
+    current = 0.5 * (np.interp(vctl, volts, values["source"][band]) + np.interp(vctl, volts, values["sink"][band]))
+    return 2 * gain * current / (f_ref * values["C_LOOP"])
+
+
+def lock_and_step(program, values, f_ref):
+    """Cold start and a reference phase step after lock at one reference."""
+    label = f"step_{f_ref / 1e6:.0f}"
+    columns, final = modelrun.run_model(program, label, ref_mhz=f"{f_ref / 1e6:.6f}",
+                                        cycles=STEP_CYCLE + STEP_AFTER, step_cycle=STEP_CYCLE, step_ps=STEP_PS)
+    if final["lock_cycle"] < 0 or final["lock_cycle"] > STEP_CYCLE - 50:
+        raise BenchError(f"{label}: the model locked at cycle {final['lock_cycle']}, before {STEP_CYCLE - 50} needed")
+    if final["assertion_failures"]:
+        raise BenchError(f"{label}: {final['assertion_failures']} assertions of the model failed")
+    errors = columns["err_ps"]
+    index = int(np.nonzero(columns["cycle"] == STEP_CYCLE)[0][0])
+    window = errors[index - 2:index + 3] - np.nanmean(errors[index - 10:index - 2])
+    seen = index - 2 + int(np.nanargmin(np.abs(window - STEP_PS)))
+    beta = values["BETA_320"] if f_ref < 60e6 else values["BETA_640"]
+    ratio = loopfit.ref_per_bw(errors, seen, STEP_PS, beta)
+    cold = (final["lock_cycle"] + 1) / f_ref
+    band = int(columns["band"][index - 1])
+    return ratio, cold, alpha(values, band, float(columns["vctl"][index - 1]), f_ref), band
+
+
+def band_search(program, values):
+    """Every reference from 40 to 80 MHz and the corner's two no-band references."""
+    misses, results = 0, {}
+    for mhz in SEARCH_MHZ:
+        f_ref = mhz * 1e6
+        columns, final = modelrun.run_model(program, f"search_{mhz}", ref_mhz=f"{mhz:.6f}", cycles=SEARCH_CYCLES)
+        band, vctl = final["band"], float(columns["vctl"][-1])
+        held = final["lock"] and final["state"] == "LOCKED" and loopfit.band_holds(
+            values["ring"][:, band, :], values["volts"], RATIO * f_ref)
+        if not held:
+            misses += 1
+            print(f"band search miss at {mhz} MHz: state {final['state']}, band {band}, vctl {vctl:.3f} V", flush=True)
+        results[f_ref] = (band, vctl)
+
+    # the preset of band 0 and the bottom of band 7, 5% beyond
+    fastest = values["ring"][0, 0, -1] * (1 + NO_BAND_SIDE) / RATIO
+    slowest = values["ring"][0, -1, 0] * (1 - NO_BAND_SIDE) / RATIO
+    for name, f_ref in (("fast", fastest), ("slow", slowest)):
+        report(f"no_band_{name}_mhz", f_ref / 1e6)
+        _, final = modelrun.run_model(program, f"no_band_{name}", ref_mhz=f"{f_ref / 1e6:.6f}", cycles=SEARCH_CYCLES)
+        if not (final["state"] == "NO_BAND" and final["no_band"]):
+            misses += 1
+            print(f"band search miss at {f_ref / 1e6:.2f} MHz: state {final['state']}, NO_BAND expected", flush=True)
+    return misses, results
+
+
+def drift_ramps(program, results):
+    """Temperature ramps both ways after lock at the ends and at the references that sit worst in their band."""
+    locked = {f_ref: vctl for f_ref, (_, vctl) in results.items()}
+    highest = max(locked, key=locked.get)
+    lowest = min(locked, key=locked.get)
+    losses = 0
+    for f_ref in sorted({*REFERENCES, highest, lowest}):
+        for start, stop in ((-40.0, 125.0), (125.0, -40.0)):
+            label = f"ramp_{f_ref / 1e6:.0f}_{start:.0f}"
+            columns, final = modelrun.run_model(
+                program, label, ref_mhz=f"{f_ref / 1e6:.6f}", cycles=RAMP_START + RAMP_CYCLES + RAMP_AFTER,
+                temp_start=start, temp_stop=stop, ramp_start=RAMP_START, ramp_cycles=RAMP_CYCLES)
+            if final["lock_cycle"] < 0 or final["lock_cycle"] >= RAMP_START:
+                lost = True
+            else:
+                lost = modelrun.lock_lost(columns, final, RAMP_START)
+            if lost:
+                losses += 1
+                print(f"lock lost at {f_ref / 1e6:.0f} MHz, {start:.0f} to {stop:.0f} C: state {final['state']}, "
+                      f"vctl {columns['vctl'][-1]:.3f} V", flush=True)
+    return losses
+
+
+def noise_budget(where):
+    script = ROOT / "model" / "noise_budget.py"
+    if not script.is_file():
+        return
+    done = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, cwd=ROOT)
+    (where["dir"] / "noise_budget.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"the noise budget failed; see {where['dir'] / 'noise_budget.log'}")
+    print(done.stdout, end="", flush=True)
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+def main():
+    where = corner()
+    values = characterisation(where)
+    program = modelrun.compile_model(where["dir"])
+
+    for f_ref in REFERENCES:
+        ratio, cold, gain, band = lock_and_step(program, values, f_ref)
+        out = RATIO * f_ref / 1e6
+        report(f"ref_per_bw_{out:.0f}", ratio, 4)
+        report(f"alpha_{out:.0f}", gain, 3)
+        report(f"band_{out:.0f}", band)
+        report(f"cold_start_{out:.0f}_us", cold * 1e6, 4)
+        values[f"cold_{f_ref}"] = cold
+    report("cold_start_us", max(values[f"cold_{f_ref}"] for f_ref in REFERENCES) * 1e6, 4)
+
+    misses, results = band_search(program, values)
+    report("band_search_misses", misses)
+    report("drift_losses", drift_ramps(program, results))
+
+    if where["name"].startswith("tt"):
+        noise_budget(where)
+    report("cpu_s", cpu_seconds(), 4)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, loopfit.FitError) as error:
+        print(f"bench error: {error}", file=sys.stderr)
+        sys.exit(1)

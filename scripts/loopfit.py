@@ -1,0 +1,282 @@
+# ==============================================================================
+# loopfit.py  --  loop and block figures from model and ring runs
+# ==============================================================================
+import math
+
+import numpy as np
+
+
+class FitError(ValueError):
+    pass
+
+
+def _series(name, values, least):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least:
+        raise FitError(f"{name} must be one-dimensional with {least} values or more")
+    if not np.all(np.isfinite(values)):
+        raise FitError(f"{name} holds a value that is not finite")
+    return values
+
+
+def _edges_in(time, value, level, start, stop, rising=True):
+    above = value > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    t0, t1 = time[index], time[index + 1]
+    edges = t0 + (level - value[index]) * (t1 - t0) / (value[index + 1] - value[index])
+    return edges[(edges >= start) & (edges < stop)]
+
+
+def _first(name, edges, where):
+    if edges.size == 0:
+        raise FitError(f"no {name} edge in comparison {where}")
+    return edges[0]
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+def settling_time(time, waves, bands, start, finals):
+    """Time from start until every wave stays within its band of its final value (its last sample where None)."""
+    time = _series("time", time, 3)
+    if np.any(np.diff(time) <= 0):
+        raise FitError("time must rise strictly")
+    if not time[0] <= start < time[-1]:
+        raise FitError(f"start {start:.3e} s is outside the run")
+    if not len(waves) == len(bands) == len(finals) or not waves:
+        raise FitError("waves, bands and finals must be of equal length, one or more")
+    settled = start
+    for wave, band, final in zip(waves, bands, finals):
+        wave = _series("wave", wave, time.size)
+        if wave.size != time.size:
+            raise FitError("a wave and time differ in length")
+        final = wave[-1] if final is None else float(final)
+        outside = np.nonzero(np.abs(wave - final) > band)[0]
+        if outside.size and outside[-1] >= time.size - 2:
+            raise FitError("a wave has not settled by the end of the run")
+        if outside.size:
+            settled = max(settled, time[outside[-1] + 1])
+    return settled - start
+
+
+# ------------------------------------------------------------------------------
+# Detector timing and injection
+# ------------------------------------------------------------------------------
+def detector_figures(wave, starts, period, skews, level):
+    """D, t_rst and blind zone (means over the comparisons) and the wide window (None if it never flips once).
+
+    D runs from a flip-flop output to its delayed copy. t_rst runs from the later
+    detector input to the fall of both flip-flop outputs, and the blind zone from
+    the later flip-flop clock to the release of the reset. The wide flag of each
+    comparison is read just ahead of the next one.
+    """
+    time = wave["time"]
+    delays, resets, blinds, wide = [], [], [], []
+    for index, (start, skew) in enumerate(zip(starts, skews)):
+        stop = start + period
+        edge = {name: _first(f"{name} rising", _edges_in(time, wave[f"v({name})"], level, start, stop), index)
+                for name in ("refb", "fb", "xdetector.up", "xdetector.upd", "xdetector.dn", "xdetector.dnd",
+                             "xdetector.a", "xdetector.b", "xdetector.rstn")}
+        fall = {name: _first(f"{name} falling", _edges_in(time, wave[f"v({name})"], level, start, stop, False), index)
+                for name in ("xdetector.up", "xdetector.dn", "xdetector.rstn")}
+        seen = edge["fb"] - edge["refb"]
+        if abs(seen - skew) > 30e-12:
+            raise FitError(f"comparison {index} shows a skew of {seen * 1e12:.0f} ps, {skew * 1e12:.0f} ps placed")
+        later = max(edge["refb"], edge["fb"])
+        delays += [edge["xdetector.upd"] - edge["xdetector.up"], edge["xdetector.dnd"] - edge["xdetector.dn"]]
+        resets += [fall["xdetector.up"] - later, fall["xdetector.dn"] - later]
+        if not fall["xdetector.rstn"] < edge["xdetector.rstn"]:
+            raise FitError(f"the reset of comparison {index} is not released after it falls")
+        blinds.append(edge["xdetector.rstn"] - max(edge["xdetector.a"], edge["xdetector.b"]))
+        read = min(stop - 1e-9, time[-1])
+        wide.append(bool(np.interp(read, time, wave["v(wide)"]) > level))
+    figures = {"d": float(np.mean(delays)), "t_rst": float(np.mean(resets)), "blind": float(np.mean(blinds))}
+    if min(delays) <= 0 or min(resets) <= 0 or min(blinds) <= 0:
+        raise FitError("a detector delay came out negative, so an edge is paired wrongly")
+
+    order = np.argsort(np.abs(skews))
+    flags = np.array(wide)[order]
+    sizes = np.abs(np.asarray(skews))[order]
+    flips = [index for index in range(flags.size - 1) if flags[index] != flags[index + 1]]
+    figures["window"] = None
+    if len(flips) == 1 and flags[-1]:
+        figures["window"] = float(0.5 * (sizes[flips[0]] + sizes[flips[0] + 1]))
+    return figures
+
+
+def injection_figures(skews, charges, delay_ref, delay_own, early):
+    """Injection share beta, detector lock point and the offsets, from detector fixture comparisons.
+
+    skews are fb - refb at the detector, delay_ref the mux output's delay after
+    refb and delay_own[0] the mux delay of the ring's own edge after steady
+    running. The mux output moves by 1 - beta of a skew, so the error of the
+    injected edge against the ring's own edge falls with slope -beta.
+    """
+    skews = _series("skews", skews, 3)
+    charges, delay_ref, delay_own = (_series(name, values, skews.size) for name, values in
+                                     (("charges", charges), ("delay_ref", delay_ref), ("delay_own", delay_own)))
+    if not charges.size == delay_ref.size == skews.size or np.ptp(skews) == 0:
+        raise FitError("skews, charges and delays must match in length, with two skews or more")
+    slope, intercept = np.polyfit(skews, charges, 1)
+    if slope <= 0:
+        raise FitError("the net charge does not rise with the ring's lag")
+    lock = -intercept / slope
+    error_slope, error_intercept = np.polyfit(skews, delay_ref - delay_own[0] - skews, 1)
+    figures = {"beta": float(-error_slope), "lock": float(lock),
+               "offset": float(-(error_slope * lock + error_intercept)), "arbiter": None}
+
+    decisions = np.asarray(early, dtype=bool)[np.argsort(skews)]
+    ordered = np.sort(skews)
+    flips = [index for index in range(ordered.size - 1) if decisions[index] != decisions[index + 1]]
+    if len(flips) == 1 and decisions[-1]:
+        figures["arbiter"] = float(0.5 * (ordered[flips[0]] + ordered[flips[0] + 1]))
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Temperature drift
+# ------------------------------------------------------------------------------
+def _tables(freq):
+    freq = np.asarray(freq, dtype=float)
+    if freq.ndim != 3 or freq.shape[0] < 2 or freq.size == 0:
+        raise FitError("freq must be (temperatures, bands, points) with two temperatures or more")
+    if not np.all(np.isfinite(freq)) or np.any(freq <= 0):
+        raise FitError("freq holds a frequency that is not positive and finite")
+    return freq
+
+
+def drift_pct(freq):
+    """Largest change of frequency over temperature at fixed band and vctl, in % of the slower."""
+    freq = _tables(freq)
+    return float(100 * np.max(freq.max(axis=0) / freq.min(axis=0) - 1))
+
+
+def band_holds(freq, volts, target):
+    """True when the band reaches target at every temperature, from (temperatures, points) over volts."""
+    freq = _tables(np.asarray(freq, dtype=float)[:, None, :])[:, 0, :]
+    volts = _series("volts", volts, 2)
+    if freq.shape[1] != volts.size:
+        raise FitError(f"freq has {freq.shape[1]} points, volts {volts.size}")
+    return bool(freq[:, 0].max() <= target <= freq[:, -1].min())
+
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+def operating_point(freq, volts, target, margin):
+    """Slowest band whose frequency at the preset is margin above target, and the vctl where it meets target.
+
+    freq is (bands, points) over volts, which end at the preset.
+    """
+    freq = np.asarray(freq, dtype=float)
+    volts = _series("volts", volts, 2)
+    if freq.ndim != 2 or freq.shape[1] != volts.size or not np.all(np.isfinite(freq)):
+        raise FitError(f"freq must be (bands, {volts.size}) and finite")
+    fits = [band for band in range(freq.shape[0]) if freq[band, -1] >= target * (1 + margin)]
+    if not fits:
+        raise FitError(f"no band reaches {target / 1e6:.1f} MHz with the margin at the preset")
+    band = max(fits)
+    curve = freq[band]
+    if np.any(np.diff(curve) <= 0):
+        raise FitError(f"band {band} does not rise with vctl")
+    if target < curve[0]:
+        return band, float(volts[0])
+    return band, float(np.interp(target, curve, volts))
+
+
+# ------------------------------------------------------------------------------
+# Bias pole
+# ------------------------------------------------------------------------------
+def pole_fit(rises, t_step, before=4, after=12):
+    """Time constant of the ring frequency's response to a control step at t_step.
+
+    The frequency of every period is placed at the period's middle and fitted
+    by f0 + df * (1 - exp(-(t - t_step) / tau)) after the step and f0 before it.
+    """
+    rises = _series("rises", rises, before + after + 1)
+    if np.any(np.diff(rises) <= 0):
+        raise FitError("rises must rise strictly")
+    middle = 0.5 * (rises[1:] + rises[:-1])
+    freq = 1 / np.diff(rises)
+    if np.sum(middle < t_step) < before or np.sum(middle > t_step) < after:
+        raise FitError(f"the run needs {before} periods before the step and {after} after it")
+    span = middle[-1] - t_step
+
+    def residual(tau):
+        rise = np.where(middle > t_step, 1 - np.exp(-np.clip(middle - t_step, 0, None) / tau), 0.0)
+        basis = np.column_stack([np.ones_like(middle), rise])
+        coef, _, _, _ = np.linalg.lstsq(basis, freq, rcond=None)
+        return float(np.sum((basis @ coef - freq) ** 2)), coef
+
+    # coarse scan, then golden section around the best
+    taus = np.geomspace(span / 500, span, 121)
+    errors = [residual(tau)[0] for tau in taus]
+    best = int(np.argmin(errors))
+    if best in (0, taus.size - 1):
+        raise FitError(f"the fitted time constant lies at the end of its range ({taus[best]:.3e} s)")
+    low, high = math.log(taus[best - 1]), math.log(taus[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if residual(math.exp(left))[0] < residual(math.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = math.exp(0.5 * (low + high))
+    _, (f0, df) = residual(tau)
+    if abs(df) < 1e-4 * abs(f0):
+        raise FitError("the ring frequency did not move with the step")
+    return tau
+
+
+# ------------------------------------------------------------------------------
+# Loop bandwidth
+# ------------------------------------------------------------------------------
+def ref_per_bw(errors, step_cycle, step, beta=1.0, before=8, least=60):
+    """Reference frequency over the -3 dB bandwidth from the errors around a reference phase step.
+
+    errors holds e = t_fb - t_refb of every cycle and step the phase step
+    (positive: the reference arrives earlier), both in the same unit. The step
+    cycle sees the step in full, because the ring has not yet reacted. An
+    injection leaves 1 - beta of each error on the ring, so the ring's own
+    period deviation of cycle k is e[k] - (1 - beta) * e[k - 1], less the step
+    in the step cycle. Its response to the step, over the step, is the impulse
+    response from reference phase to the ring's frequency, whose transfer,
+    normalised to its DC value, gives the -3 dB point.
+    """
+    errors = _series("errors", errors, before + least + 1)
+    if not isinstance(step_cycle, (int, np.integer)) or not before <= step_cycle <= errors.size - least:
+        raise FitError(f"step cycle {step_cycle!r} leaves no {before} cycles before it and {least} from it")
+    step = float(step)
+    if not np.isfinite(step) or step == 0:
+        raise FitError("the step must be finite and not zero")
+    if not 0 < beta <= 1:
+        raise FitError(f"beta must lie in (0, 1], not {beta}")
+
+    baseline = np.mean(errors[step_cycle - before:step_cycle])
+    response = errors[step_cycle - 1:] - baseline
+    seen = response[1] / step
+    if not 0.7 <= seen <= 1.3:
+        raise FitError(f"the step cycle shows {seen:.2f} of the step, so the step or its sign is not where it was placed")
+    period = response[1:] - (1 - beta) * response[:-1]
+    period[0] -= step
+    impulse = -period / step
+
+    gain = impulse.sum()
+    if not 0.8 <= gain <= 1.2:
+        raise FitError(f"the response settles at {gain:.2f} of the step, so it is garbled or too short")
+    tail = np.abs(impulse[-10:]).max()
+    if tail > 0.02:
+        raise FitError(f"the response has not settled: {tail:.3f} of the step in its last 10 cycles")
+
+    omega = np.linspace(0, np.pi, 20001)
+    transfer = np.abs(np.exp(-1j * np.outer(omega, np.arange(impulse.size))) @ impulse) / abs(gain)
+    below = np.nonzero(transfer < 1 / math.sqrt(2))[0]
+    if below.size == 0:
+        raise FitError("the transfer does not fall 3 dB below Nyquist")
+    index = below[0]
+    w0, w1 = omega[index - 1], omega[index]
+    g0, g1 = transfer[index - 1], transfer[index]
+    corner = w0 + (1 / math.sqrt(2) - g0) * (w1 - w0) / (g1 - g0)
+    return 2 * math.pi / corner
+
