@@ -23,6 +23,7 @@ SEARCH_MHZ   = range(40, 81)
 NO_BAND_SIDE = 0.05                   # no-band references beyond the extreme bands
 STEP_CYCLE   = 900                    # after the slowest cold start of 720 cycles
 STEP_PS      = 10.0                   # inside the detector's linear range
+STEP_BEFORE  = 20
 STEP_AFTER   = 150
 SEARCH_CYCLES = 800
 RAMP_START   = 850
@@ -136,10 +137,10 @@ def lock_and_step(program, values, f_ref):
         raise BenchError(f"{label}: the model locked at cycle {final['lock_cycle']}, before {STEP_CYCLE - 50} needed")
     if final["assertion_failures"]:
         raise BenchError(f"{label}: {final['assertion_failures']} assertions of the model failed")
-    errors = columns["err_ps"]
     index = int(np.nonzero(columns["cycle"] == STEP_CYCLE)[0][0])
-    window = errors[index - 2:index + 3] - np.nanmean(errors[index - 10:index - 2])
-    seen = index - 2 + int(np.nanargmin(np.abs(window - STEP_PS)))
+    errors = columns["err_ps"][index - STEP_BEFORE:]
+    near = errors[STEP_BEFORE - 2:STEP_BEFORE + 3] - np.mean(errors[:STEP_BEFORE - 2])
+    seen = STEP_BEFORE - 2 + int(np.argmin(np.abs(near - STEP_PS)))
     beta = values["BETA_320"] if f_ref < 60e6 else values["BETA_640"]
     ratio = loopfit.ref_per_bw(errors, seen, STEP_PS, beta)
     cold = (final["lock_cycle"] + 1) / f_ref

@@ -2,12 +2,11 @@
 # characterise.py  --  block figures for the real-number model
 # ==============================================================================
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from mdllbench import ROOT, band_bits, clock_pwl, control_lines, pwl, ring_free, top, trim_bits
-from spicerun import BenchError, printed, simulate, table
+from spicerun import BenchError, simulate, table
 import loopfit
 import measure
 

@@ -263,11 +263,11 @@ def ref_per_bw(errors, step_cycle, step, beta=1.0, before=8, least=60):
     impulse = -period / step
 
     gain = impulse.sum()
-    if not 0.8 <= gain <= 1.2:
+    if not 0.95 <= gain <= 1.05:
         raise FitError(f"the response settles at {gain:.2f} of the step, so it is garbled or too short")
-    tail = np.abs(impulse[-10:]).max()
+    tail = np.abs(impulse[-10:]).max() / np.abs(impulse).max()
     if tail > 0.02:
-        raise FitError(f"the response has not settled: {tail:.3f} of the step in its last 10 cycles")
+        raise FitError(f"the response has not settled: {tail:.3f} of its peak in its last 10 cycles")
 
     omega = np.linspace(0, np.pi, 20001)
     transfer = np.abs(np.exp(-1j * np.outer(omega, np.arange(impulse.size))) @ impulse) / abs(gain)

@@ -1,0 +1,245 @@
+# ==============================================================================
+# test_loopfit.py  --  known-answer tests of the model bench's analysis
+# ==============================================================================
+import numpy as np
+import pytest
+
+from loopfit import (FitError, band_holds, detector_figures, drift_pct, injection_figures, operating_point,
+                     pole_fit, ref_per_bw, settling_time)
+
+
+def loop_errors(alpha, beta, step, cycles=300, at=20, offset=0.0):
+    """Detector errors of the loop with injection share beta around a reference phase step at cycle at."""
+    errors = np.zeros(cycles)
+    frequency, previous = 0.0, 0.0
+    for k in range(cycles):
+        errors[k] = (1 - beta) * previous + frequency + (step if k == at else 0.0)
+        frequency -= alpha * errors[k]
+        previous = errors[k]
+    return errors + offset
+
+
+# ------------------------------------------------------------------------------
+# Bandwidth
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("alpha, expected", [(0.18, 31), (0.099, 60), (0.338, 15)])
+def test_bandwidth_first_order(alpha, expected):
+    assert ref_per_bw(loop_errors(alpha, 1.0, 10.0), 20, 10.0) == pytest.approx(expected, abs=1)
+
+
+def test_bandwidth_weak_injection():
+    # the second order loop at beta = 0.25 and alpha = 0.18 has a bandwidth of Tref / 9.3
+    assert ref_per_bw(loop_errors(0.18, 0.25, 10.0), 20, 10.0, beta=0.25) == pytest.approx(9.3, abs=0.2)
+
+
+def test_bandwidth_ignores_static_error_and_step_sign():
+    errors = loop_errors(0.18, 1.0, -10.0, offset=7.0)
+    assert ref_per_bw(errors, 20, -10.0) == pytest.approx(31.6, abs=0.2)
+
+
+def test_bandwidth_refuses_a_swapped_step_sign():
+    with pytest.raises(FitError):
+        ref_per_bw(loop_errors(0.18, 1.0, 10.0), 20, -10.0)
+
+
+def test_bandwidth_refuses_a_wrong_step_cycle():
+    with pytest.raises(FitError):
+        ref_per_bw(loop_errors(0.18, 1.0, 10.0), 22, 10.0)
+
+
+def test_bandwidth_refuses_a_short_response():
+    with pytest.raises(FitError):
+        ref_per_bw(loop_errors(0.18, 1.0, 10.0)[:50], 20, 10.0)
+
+
+def test_bandwidth_refuses_an_unsettled_response():
+    with pytest.raises(FitError):
+        ref_per_bw(loop_errors(0.02, 1.0, 10.0, cycles=120), 20, 10.0)
+
+
+def test_bandwidth_refuses_garbled_errors():
+    errors = loop_errors(0.18, 1.0, 10.0)
+    errors[40] = np.nan
+    with pytest.raises(FitError):
+        ref_per_bw(errors, 20, 10.0)
+    errors = loop_errors(0.18, 1.0, 10.0)
+    errors[25:] = 0.0
+    with pytest.raises(FitError):
+        ref_per_bw(errors, 20, 10.0)
+
+
+# ------------------------------------------------------------------------------
+# Bias pole
+# ------------------------------------------------------------------------------
+def ring_rises(tau, t_step=10e-9, f0=600e6, df=6e6, stop=90e-9):
+    time = np.arange(0, stop, 1e-12)
+    freq = f0 + df * (1 - np.exp(-np.clip(time - t_step, 0, None) / tau))
+    phase = np.cumsum(freq) * 1e-12
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+
+@pytest.mark.parametrize("tau", [3e-9, 6e-9, 12e-9])
+def test_pole_fit_known_answer(tau):
+    assert pole_fit(ring_rises(tau), 10e-9) == pytest.approx(tau, rel=0.05)
+
+
+def test_pole_fit_refuses_a_flat_ring():
+    with pytest.raises(FitError):
+        pole_fit(ring_rises(5e-9, df=0.0), 10e-9)
+
+
+def test_pole_fit_refuses_too_few_periods():
+    with pytest.raises(FitError):
+        pole_fit(ring_rises(5e-9)[:10], 10e-9)
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+def test_settling_time_takes_the_slower_wave_in_both_orders():
+    time = np.linspace(0, 1e-6, 1001)
+    fast = 1 - np.exp(-time / 20e-9)
+    slow = 1 - np.exp(-time / 60e-9)
+    expected = 60e-9 * np.log(100)
+    assert settling_time(time, [fast, slow], [0.01, 0.01], 0.0, [1.0, 1.0]) == pytest.approx(expected, rel=0.01)
+    assert settling_time(time, [slow, fast], [0.01, 0.01], 0.0, [1.0, 1.0]) == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_time_refuses_an_unsettled_wave():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(FitError):
+        settling_time(time, [time * 1e6], [0.01], 0.0, [2.0])
+
+
+# ------------------------------------------------------------------------------
+# Detector and injection
+# ------------------------------------------------------------------------------
+EDGE = 20e-12
+
+
+def steps(time, rises, falls, level=1.8):
+    """A wave that rises and falls with 20 ps edges at the given times."""
+    corners_t, corners_v = [0.0], [0.0]
+    for when, value in sorted([(t, 1) for t in rises] + [(t, 0) for t in falls]):
+        corners_t += [when - EDGE / 2, when + EDGE / 2]
+        corners_v += [level * (1 - value), level * value]
+    return np.interp(time, corners_t, corners_v)
+
+
+def detector_waves(skews, d=150e-12, t_rst=300e-12, blind=500e-12, gate=40e-12, window=140e-12, spacing=6e-9):
+    time = np.arange(0, spacing * (len(skews) + 1), 2e-12)
+    starts = 1e-9 + spacing * np.arange(len(skews))
+    refb = starts + 2e-9
+    fb = refb + np.array(skews)
+    later = np.maximum(refb, fb)
+    release = later + gate + blind
+    wave = {"time": time, "v(refb)": steps(time, refb, refb + 2e-9), "v(fb)": steps(time, fb, fb + 2e-9)}
+    wave["v(xdetector.a)"] = steps(time, refb + gate, refb + 2e-9)
+    wave["v(xdetector.b)"] = steps(time, fb + gate, fb + 2e-9)
+    wave["v(xdetector.up)"] = steps(time, refb + gate, later + t_rst)
+    wave["v(xdetector.dn)"] = steps(time, fb + gate, later + t_rst)
+    wave["v(xdetector.upd)"] = steps(time, refb + gate + d, later + t_rst + d)
+    wave["v(xdetector.dnd)"] = steps(time, fb + gate + d, later + t_rst + d)
+    wave["v(xdetector.rstn)"] = 1.8 - steps(time, later + t_rst - 50e-12, release)
+    flags = np.concatenate([[False], np.abs(skews) > window])
+    captured = refb + 1e-9
+    wave["v(wide)"] = steps(time, captured[flags[1:] & ~flags[:-1]], captured[~flags[1:] & flags[:-1]])
+    return wave, starts, spacing
+
+
+def test_detector_figures_known_answer():
+    skews = np.array([60, -60, 100, 130, 160, 190]) * 1e-12
+    wave, starts, spacing = detector_waves(skews)
+    figures = detector_figures(wave, starts, spacing, skews, 0.9)
+    assert figures["d"] == pytest.approx(150e-12, abs=2e-12)
+    assert figures["t_rst"] == pytest.approx(300e-12, abs=2e-12)
+    assert figures["blind"] == pytest.approx(500e-12, abs=2e-12)
+    assert figures["window"] == pytest.approx(145e-12, abs=1e-12)
+
+
+def test_detector_figures_refuse_a_missing_edge():
+    skews = np.array([60, -60, 100]) * 1e-12
+    wave, starts, spacing = detector_waves(skews)
+    wave["v(xdetector.upd)"] = np.zeros_like(wave["time"])
+    with pytest.raises(FitError):
+        detector_figures(wave, starts, spacing, skews, 0.9)
+
+
+def test_detector_figures_refuse_a_wrong_skew():
+    skews = np.array([60, -60, 100]) * 1e-12
+    wave, starts, spacing = detector_waves(skews)
+    with pytest.raises(FitError):
+        detector_figures(wave, starts, spacing, -skews, 0.9)
+
+
+def fixture_columns(beta, lock, arbiter, order):
+    skews = np.array([0, -20, 20, -10, 10])[order] * 1e-12
+    charges = 3e-9 * (skews - lock)
+    delay_own = np.full(skews.size, 250e-12)
+    error = 8e-12 - beta * skews                       # injected edge against the ring's own edge
+    delay_ref = error + delay_own[0] + skews
+    return skews, charges, delay_ref, delay_own, skews > arbiter
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4], [4, 3, 2, 1, 0]])
+def test_injection_figures_known_answer(order):
+    figures = injection_figures(*fixture_columns(0.9, 4e-12, -5e-12, order))
+    assert figures["beta"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["lock"] == pytest.approx(4e-12, abs=1e-15)
+    assert figures["offset"] == pytest.approx(-(8e-12 - 0.9 * 4e-12), abs=1e-15)
+    assert figures["arbiter"] == pytest.approx(-5e-12, abs=1e-15)
+
+
+def test_injection_figures_weak_share_and_no_flip():
+    figures = injection_figures(*fixture_columns(0.25, 0.0, 30e-12, [0, 1, 2, 3, 4]))
+    assert figures["beta"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["arbiter"] is None
+
+
+def test_injection_figures_refuse_falling_charge():
+    skews, charges, delay_ref, delay_own, early = fixture_columns(0.9, 0.0, 0.0, [0, 1, 2, 3, 4])
+    with pytest.raises(FitError):
+        injection_figures(skews, -charges, delay_ref, delay_own, early)
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+VOLTS = np.array([0.7, 0.8, 0.9, 1.0, 1.1])
+BANDS = np.array([[600, 700, 780, 840, 890],
+                  [500, 590, 660, 720, 770],
+                  [410, 500, 560, 620, 660]]) * 1e6
+
+
+def test_operating_point_picks_the_slowest_band_with_margin():
+    band, vctl = operating_point(BANDS, VOLTS, 640e6, 0.05)
+    assert band == 1
+    assert vctl == pytest.approx(0.8 + 0.1 * 50 / 70, abs=1e-9)
+    assert operating_point(BANDS, VOLTS, 640e6, 0.02)[0] == 2
+
+
+def test_operating_point_refuses_an_unreachable_target():
+    with pytest.raises(FitError):
+        operating_point(BANDS, VOLTS, 880e6, 0.05)
+
+
+def test_drift_in_both_orders():
+    cold = BANDS
+    hot = BANDS * np.array([1.1, 1.0, 1.0, 1.0, 1.0])
+    assert drift_pct(np.stack([cold, hot])) == pytest.approx(10.0)
+    assert drift_pct(np.stack([hot, cold])) == pytest.approx(10.0)
+    assert drift_pct(np.stack([cold, cold * 0.8, cold])) == pytest.approx(25.0)
+
+
+def test_drift_refuses_garbled_tables():
+    with pytest.raises(FitError):
+        drift_pct(BANDS)
+    with pytest.raises(FitError):
+        drift_pct(np.stack([BANDS, BANDS * np.nan]))
+
+
+def test_band_holds_at_every_temperature():
+    band = np.stack([BANDS[1], BANDS[1] * 0.95, BANDS[1] * 1.1])
+    assert band_holds(band, VOLTS, 640e6)
+    assert not band_holds(band, VOLTS, 740e6)          # 770 MHz at the preset falls to 731 MHz
+    assert not band_holds(band, VOLTS, 540e6)          # 500 MHz at 0.7 V rises to 550 MHz

@@ -1,0 +1,46 @@
+# ==============================================================================
+# test_params.py  --  the model parameter file in Icarus
+# ==============================================================================
+import subprocess
+
+import numpy as np
+import pytest
+
+from characterise import params_text
+
+TOP = """\
+module params_probe;
+`include "model_params.svh"
+    initial begin
+        $display("ring %e %e", ring_hz(0, 0, 0), ring_hz(2, 7, 4));
+        $display("pump %e %e", isrc_a(3, 2), isnk_a(7, 4));
+        $display("scalars %e %0d %e %e", vpoint(4), NV, BETA_640, ARB_OFFSET_S);
+    end
+endmodule
+"""
+
+
+def values():
+    ring = np.arange(3 * 8 * 5, dtype=float).reshape(3, 8, 5) * 1e6 + 2e8
+    source = np.arange(40, dtype=float).reshape(8, 5) * 1e-6 + 1e-6
+    scalars = dict(VDD=1.8, TEMP_C=27.0, VPRESET=1.25, NV=5, TAU_BIAS=5e-9, BETA_320=0.95, BETA_640=0.9,
+                   C_LOOP=2.9e-12, TRIM_A=6.6e-9, D_S=2e-10, T_RST_S=6e-10, T_BZ_S=8e-10, OFFSET_S=7e-12,
+                   ARB_OFFSET_S=-5.5e-12, W_S=1.45e-10, T_BIAS_S=7e-8)
+    return scalars | {"volts": np.linspace(0.7, 1.25, 5), "ring": ring, "source": source, "sink": source * 1.01}
+
+
+def test_params_compile_and_read_back(tmp_path):
+    (tmp_path / "model_params.svh").write_text(params_text("tt_027C_1v80", values(), {"W_S": "no flip"}))
+    (tmp_path / "probe.sv").write_text(TOP)
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(tmp_path / "probe.vvp"),
+                    str(tmp_path / "probe.sv")], check=True)
+    shown = subprocess.run(["vvp", "-n", str(tmp_path / "probe.vvp")], check=True, capture_output=True,
+                           text=True).stdout.split()
+    ring = [float(word) for word in shown[shown.index("ring") + 1:][:2]]
+    pump = [float(word) for word in shown[shown.index("pump") + 1:][:2]]
+    scalars = shown[shown.index("scalars") + 1:][:4]
+    assert ring == pytest.approx([2e8, 2e8 + 119e6], rel=1e-6)
+    assert pump == pytest.approx([1e-6 + 17e-6, (1e-6 + 39e-6) * 1.01], rel=1e-6)
+    assert float(scalars[0]) == 1.25 and scalars[1] == "5"
+    assert float(scalars[2]) == 0.9 and float(scalars[3]) == -5.5e-12
+    assert "not measured: no flip" in (tmp_path / "model_params.svh").read_text()
