@@ -155,7 +155,7 @@ def band_search(program, values):
         f_ref = mhz * 1e6
         columns, final = modelrun.run_model(program, f"search_{mhz}", ref_mhz=f"{mhz:.6f}", cycles=SEARCH_CYCLES)
         band, vctl = final["band"], float(columns["vctl"][-1])
-        held = final["lock"] and final["state"] == "LOCKED" and loopfit.band_holds(
+        held = final["lock"] and final["state"] == "LOCKED" and not final["assertion_failures"] and loopfit.band_holds(
             values["ring"][:, band, :], values["volts"], RATIO * f_ref)
         if not held:
             misses += 1
@@ -186,10 +186,8 @@ def drift_ramps(program, results):
             columns, final = modelrun.run_model(
                 program, label, ref_mhz=f"{f_ref / 1e6:.6f}", cycles=RAMP_START + RAMP_CYCLES + RAMP_AFTER,
                 temp_start=start, temp_stop=stop, ramp_start=RAMP_START, ramp_cycles=RAMP_CYCLES)
-            if final["lock_cycle"] < 0 or final["lock_cycle"] >= RAMP_START:
-                lost = True
-            else:
-                lost = modelrun.lock_lost(columns, final, RAMP_START)
+            lost = final["lock_cycle"] < 0 or final["lock_cycle"] >= RAMP_START or final["assertion_failures"] > 0
+            lost = lost or modelrun.lock_lost(columns, final, RAMP_START)
             if lost:
                 losses += 1
                 print(f"lock lost at {f_ref / 1e6:.0f} MHz, {start:.0f} to {stop:.0f} C: state {final['state']}, "

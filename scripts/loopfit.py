@@ -250,8 +250,8 @@ def ref_per_bw(errors, step_cycle, step, beta=1.0, before=8, least=60):
     step = float(step)
     if not np.isfinite(step) or step == 0:
         raise FitError("the step must be finite and not zero")
-    if not 0 < beta <= 1:
-        raise FitError(f"beta must lie in (0, 1], not {beta}")
+    if not 0 < beta < 1.5:
+        raise FitError(f"beta must lie between 0 and 1.5, not {beta}")
 
     baseline = np.mean(errors[step_cycle - before:step_cycle])
     response = errors[step_cycle - 1:] - baseline

@@ -23,7 +23,7 @@ def compile_model(folder):
     sources = sorted((ROOT / "model").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv"))
     if not any(path.name == "mdll_run.sv" for path in sources) or not any(path.parent.name == "rtl" for path in sources):
         raise BenchError("model/mdll_run.sv or the logic in rtl/ is missing")
-    program = folder / "mdll_run.vvp"
+    program = folder.resolve() / "mdll_run.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(program), *map(str, sources)],
                           capture_output=True, text=True)
     (folder / "mdll_run.build.log").write_text(done.stdout + done.stderr)
@@ -76,14 +76,15 @@ def _number(text, line, whole=False):
 
 
 def parse_run(text):
-    """Per-cycle arrays and the final line of a model run. Other lines are ignored, except errors."""
+    """Per-cycle arrays and the final line of a model run. Other lines are ignored, among them the
+    model's assertion messages, which the final line counts."""
     cycles, final = [], None
     for line in text.split("\n"):
         line = line.strip()
         words = line.split()
         if not words:
             continue
-        if re.match(r"(?i)^(error|fatal)\b", line) or "ERROR:" in line:
+        if re.match(r"(?i)^fatal\b", line):
             raise BenchError(f"the model reported '{line}'")
         if words[0] == "cycle":
             if final is not None:

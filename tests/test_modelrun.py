@@ -37,11 +37,17 @@ def test_parse_known_run():
     CYCLES.replace("vctl 1.2000", "vctl x") + FINAL,            # not a number
     CYCLES.replace(" edges 8\ncycle 1", "\ncycle 1") + FINAL,   # a field missing
     CYCLES.replace("ACQUIRE", "WAIT") + FINAL,                  # unknown state
-    CYCLES + "ERROR: model.sv:12: assertion failed\n" + FINAL,  # an error
+    CYCLES + "FATAL: model.sv:12: no reference\n" + FINAL,      # a fatal error
 ])
 def test_parse_refuses_garbled_runs(text):
     with pytest.raises(BenchError):
         parse_run(text)
+
+
+def test_parse_leaves_assertions_to_the_final_line():
+    _, final = parse_run(CYCLES + "ERROR: loop_filter.sv:75: vctl outside\n" +
+                         FINAL.replace("assertion_failures 0", "assertion_failures 1"))
+    assert final["assertion_failures"] == 1
 
 
 def test_lock_lost():
