@@ -39,6 +39,10 @@ clock-out:
 detector:
 	$(SIM) detector --corner $(TYPICAL)
 
+.PHONY: model
+model:
+	$(SIM) model --corner $(TYPICAL)
+
 # ------------------------------------------------------------------------------
 # Whole sign-off
 # ------------------------------------------------------------------------------

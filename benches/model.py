@@ -3,7 +3,6 @@
 # ==============================================================================
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,18 +16,18 @@ import modelrun                                       # noqa: E402
 from mdllbench import preset_voltage                  # noqa: E402
 from spicerun import ROOT, BenchError, corner, report  # noqa: E402
 
-RATIO        = 8
-REFERENCES   = (40e6, 80e6)
-SEARCH_MHZ   = range(40, 81)
-NO_BAND_SIDE = 0.05                   # no-band references beyond the extreme bands
-STEP_CYCLE   = 900                    # after the slowest cold start of 720 cycles
-STEP_PS      = 10.0                   # inside the detector's linear range
-STEP_BEFORE  = 20
-STEP_AFTER   = 150
+RATIO         = 8
+REFERENCES    = (40e6, 80e6)
+SEARCH_MHZ    = range(40, 81)
 SEARCH_CYCLES = 800
-RAMP_START   = 850
-RAMP_CYCLES  = 2000
-RAMP_AFTER   = 100
+NO_BAND_SIDE  = 0.05                  # no-band references beyond the extreme bands
+STEP_CYCLE    = 900                   # after the slowest cold start of 720 cycles
+STEP_PS       = 10.0                  # inside the detector's linear range
+STEP_BEFORE   = 20
+STEP_AFTER    = 150
+RAMP_START    = 850
+RAMP_CYCLES   = 2000
+RAMP_AFTER    = 100
 
 
 # ------------------------------------------------------------------------------
@@ -144,8 +143,8 @@ def lock_and_step(program, values, f_ref):
     beta = values["BETA_320"] if f_ref < 60e6 else values["BETA_640"]
     ratio = loopfit.ref_per_bw(errors, seen, STEP_PS, beta)
     cold = (final["lock_cycle"] + 1) / f_ref
-    band = int(columns["band"][index - 1])
-    return ratio, cold, alpha(values, band, float(columns["vctl"][index - 1]), f_ref), band
+    band, vctl = int(columns["band"][index - 1]), float(columns["vctl"][index - 1])
+    return ratio, cold, alpha(values, band, vctl, f_ref), band, vctl
 
 
 def band_search(program, values):
@@ -195,15 +194,13 @@ def drift_ramps(program, results):
     return losses
 
 
-def noise_budget(where):
-    script = ROOT / "model" / "noise_budget.py"
-    if not script.is_file():
+def noise_budget(where, values, band, vctl, gain):
+    """The noise budget's jitter estimate at the 640 MHz lock point, where the budget exists."""
+    if not (ROOT / "model" / "noise_budget.py").is_file():
         return
-    done = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, cwd=ROOT)
-    (where["dir"] / "noise_budget.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"the noise budget failed; see {where['dir'] / 'noise_budget.log'}")
-    print(done.stdout, end="", flush=True)
+    sys.path.insert(0, str(ROOT / "model"))
+    import noise_budget
+    noise_budget.random_jitter(where, band, vctl, gain, where["dir"] / "phase_noise.png", values["D_S"])
 
 
 # ------------------------------------------------------------------------------
@@ -215,13 +212,14 @@ def main():
     program = modelrun.compile_model(where["dir"])
 
     for f_ref in REFERENCES:
-        ratio, cold, gain, band = lock_and_step(program, values, f_ref)
+        ratio, cold, gain, band, vctl = lock_and_step(program, values, f_ref)
         out = RATIO * f_ref / 1e6
         report(f"ref_per_bw_{out:.0f}", ratio, 4)
         report(f"alpha_{out:.0f}", gain, 3)
         report(f"band_{out:.0f}", band)
         report(f"cold_start_{out:.0f}_us", cold * 1e6, 4)
         values[f"cold_{f_ref}"] = cold
+        values[f"lock_{f_ref}"] = (band, vctl, gain)
     report("cold_start_us", max(values[f"cold_{f_ref}"] for f_ref in REFERENCES) * 1e6, 4)
 
     misses, results = band_search(program, values)
@@ -229,7 +227,7 @@ def main():
     report("drift_losses", drift_ramps(program, results))
 
     if where["name"].startswith("tt"):
-        noise_budget(where)
+        noise_budget(where, values, *values[f"lock_{REFERENCES[-1]}"])
     report("cpu_s", cpu_seconds(), 4)
 
 
