@@ -32,7 +32,7 @@ def compile_model(folder):
     return program
 
 
-def run_model(program, label, timeout=300, **plusargs):
+def run_model(program, label, timeout=120, **plusargs):
     """Run the compiled model with plusargs and return its cycles and final line."""
     arguments = [f"+{name}={value}" for name, value in plusargs.items()]
     try:
