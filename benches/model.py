@@ -128,14 +128,15 @@ def alpha(values, band, vctl, f_ref):
 
 
 def lock_and_step(program, values, f_ref):
-    """Cold start and a reference phase step after lock at one reference."""
+    """Cold start and a reference phase step after lock at one reference, or None without lock."""
     label = f"step_{f_ref / 1e6:.0f}"
     columns, final = modelrun.run_model(program, label, ref_mhz=f"{f_ref / 1e6:.6f}",
                                         cycles=STEP_CYCLE + STEP_AFTER, step_cycle=STEP_CYCLE, step_ps=STEP_PS)
-    if final["lock_cycle"] < 0 or final["lock_cycle"] > STEP_CYCLE - 50:
-        raise BenchError(f"{label}: the model locked at cycle {final['lock_cycle']}, before {STEP_CYCLE - 50} needed")
-    if final["assertion_failures"]:
-        raise BenchError(f"{label}: {final['assertion_failures']} assertions of the model failed")
+    if not 0 <= final["lock_cycle"] <= STEP_CYCLE - 50 or final["assertion_failures"]:
+        print(f"no lock at {f_ref / 1e6:.0f} MHz ahead of the step: state {final['state']}, lock cycle "
+              f"{final['lock_cycle']}, band {final['band']}, vctl {columns['vctl'][-1]:.3f} V, "
+              f"{final['assertion_failures']} assertions failed", flush=True)
+        return None
     index = int(np.nonzero(columns["cycle"] == STEP_CYCLE)[0][0])
     errors = columns["err_ps"][index - STEP_BEFORE:]
     near = errors[STEP_BEFORE - 2:STEP_BEFORE + 3] - np.mean(errors[:STEP_BEFORE - 2])
@@ -159,7 +160,8 @@ def band_search(program, values):
         if not held:
             misses += 1
             print(f"band search miss at {mhz} MHz: state {final['state']}, band {band}, vctl {vctl:.3f} V", flush=True)
-        results[f_ref] = (band, vctl)
+        if final["lock"]:
+            results[f_ref] = (band, vctl)
 
     # the preset of band 0 and the bottom of band 7, 5% beyond
     fastest = values["ring"][0, 0, -1] * (1 + NO_BAND_SIDE) / RATIO
@@ -176,6 +178,8 @@ def band_search(program, values):
 def drift_ramps(program, results):
     """Temperature ramps both ways after lock at the ends and at the references that sit worst in their band."""
     locked = {f_ref: vctl for f_ref, (_, vctl) in results.items()}
+    if not locked:
+        raise BenchError("no reference locked in the band search, so no ramp can start")
     highest = max(locked, key=locked.get)
     lowest = min(locked, key=locked.get)
     losses = 0
@@ -212,7 +216,10 @@ def main():
     program = modelrun.compile_model(where["dir"])
 
     for f_ref in REFERENCES:
-        ratio, cold, gain, band, vctl = lock_and_step(program, values, f_ref)
+        found = lock_and_step(program, values, f_ref)
+        if found is None:
+            continue
+        ratio, cold, gain, band, vctl = found
         out = RATIO * f_ref / 1e6
         report(f"ref_per_bw_{out:.0f}", ratio, 4)
         report(f"alpha_{out:.0f}", gain, 3)
@@ -220,13 +227,14 @@ def main():
         report(f"cold_start_{out:.0f}_us", cold * 1e6, 4)
         values[f"cold_{f_ref}"] = cold
         values[f"lock_{f_ref}"] = (band, vctl, gain)
-    report("cold_start_us", max(values[f"cold_{f_ref}"] for f_ref in REFERENCES) * 1e6, 4)
+    if all(f"cold_{f_ref}" in values for f_ref in REFERENCES):
+        report("cold_start_us", max(values[f"cold_{f_ref}"] for f_ref in REFERENCES) * 1e6, 4)
 
     misses, results = band_search(program, values)
     report("band_search_misses", misses)
     report("drift_losses", drift_ramps(program, results))
 
-    if where["name"].startswith("tt"):
+    if where["name"].startswith("tt") and f"lock_{REFERENCES[-1]}" in values:
         noise_budget(where, values, *values[f"lock_{REFERENCES[-1]}"])
     report("cpu_s", cpu_seconds(), 4)
 

@@ -9,7 +9,7 @@ import numpy as np
 
 from spicerun import ROOT, BenchError
 
-STATES = ("BIAS", "BAND", "ACQUIRE", "TRIM", "LOCKED", "NO_BAND")
+STATES = ("IDLE", "BIAS", "BAND", "ACQUIRE", "TRIM", "LOCKED", "NO_BAND", "TRIM_FAIL")
 CYCLE_WORDS = ("cycle", "t_ns", "err_ps", "vctl", "band", "trim", "state", "lock", "edges")
 FINAL_WORDS = ("final", "state", "lock", "no_band", "loss_of_lock", "band", "trim", "count", "lock_cycle",
                "assertion_failures")
