@@ -20,6 +20,7 @@ RATIO         = 8
 REFERENCES    = (40e6, 80e6)
 SEARCH_MHZ    = range(40, 81)
 SEARCH_CYCLES = 800
+LAST_CYCLES   = 16                    # cycles that must hold 8 output edges at lock
 NO_BAND_SIDE  = 0.05                  # no-band references beyond the extreme bands
 STEP_CYCLE    = 900                   # after the slowest cold start of 720 cycles
 STEP_PS       = 10.0                  # inside the detector's linear range
@@ -132,12 +133,13 @@ def lock_and_step(program, values, f_ref):
     label = f"step_{f_ref / 1e6:.0f}"
     columns, final = modelrun.run_model(program, label, ref_mhz=f"{f_ref / 1e6:.6f}",
                                         cycles=STEP_CYCLE + STEP_AFTER, step_cycle=STEP_CYCLE, step_ps=STEP_PS)
-    if not 0 <= final["lock_cycle"] <= STEP_CYCLE - 50 or final["assertion_failures"]:
+    index = int(np.nonzero(columns["cycle"] == STEP_CYCLE)[0][0])
+    edges = set(columns["edges"][index - LAST_CYCLES:index].tolist())
+    if not 0 <= final["lock_cycle"] <= STEP_CYCLE - 50 or final["assertion_failures"] or edges != {RATIO}:
         print(f"no lock at {f_ref / 1e6:.0f} MHz ahead of the step: state {final['state']}, lock cycle "
               f"{final['lock_cycle']}, band {final['band']}, vctl {columns['vctl'][-1]:.3f} V, "
-              f"{final['assertion_failures']} assertions failed", flush=True)
+              f"edges {sorted(edges)}, {final['assertion_failures']} assertions failed", flush=True)
         return None
-    index = int(np.nonzero(columns["cycle"] == STEP_CYCLE)[0][0])
     errors = columns["err_ps"][index - STEP_BEFORE:]
     near = errors[STEP_BEFORE - 2:STEP_BEFORE + 3] - np.mean(errors[:STEP_BEFORE - 2])
     seen = STEP_BEFORE - 2 + int(np.argmin(np.abs(near - STEP_PS)))
@@ -155,12 +157,14 @@ def band_search(program, values):
         f_ref = mhz * 1e6
         columns, final = modelrun.run_model(program, f"search_{mhz}", ref_mhz=f"{mhz:.6f}", cycles=SEARCH_CYCLES)
         band, vctl = final["band"], float(columns["vctl"][-1])
-        held = final["lock"] and final["state"] == "LOCKED" and not final["assertion_failures"] and loopfit.band_holds(
-            values["ring"][:, band, :], values["volts"], RATIO * f_ref)
+        edges = set(columns["edges"][-LAST_CYCLES:].tolist())
+        held = final["lock"] and final["state"] == "LOCKED" and not final["assertion_failures"] and edges == {RATIO}
+        held = held and loopfit.band_holds(values["ring"][:, band, :], values["volts"], RATIO * f_ref)
         if not held:
             misses += 1
-            print(f"band search miss at {mhz} MHz: state {final['state']}, band {band}, vctl {vctl:.3f} V", flush=True)
-        if final["lock"]:
+            print(f"band search miss at {mhz} MHz: state {final['state']}, band {band}, vctl {vctl:.3f} V, "
+                  f"edges {sorted(edges)}", flush=True)
+        if final["lock"] and edges == {RATIO}:
             results[f_ref] = (band, vctl)
 
     # the preset of band 0 and the bottom of band 7, 5% beyond
@@ -191,6 +195,7 @@ def drift_ramps(program, results):
                 temp_start=start, temp_stop=stop, ramp_start=RAMP_START, ramp_cycles=RAMP_CYCLES)
             lost = final["lock_cycle"] < 0 or final["lock_cycle"] >= RAMP_START or final["assertion_failures"] > 0
             lost = lost or modelrun.lock_lost(columns, final, RAMP_START)
+            lost = lost or set(columns["edges"][columns["cycle"] >= RAMP_START].tolist()) != {RATIO}
             if lost:
                 losses += 1
                 print(f"lock lost at {f_ref / 1e6:.0f} MHz, {start:.0f} to {stop:.0f} C: state {final['state']}, "
