@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-At the slow corner the model bench missed its own rows band_search (6 misses) and drift_hold (4 losses of lock). The band search locked 50 MHz in band 3 and 76 to 79 MHz in band 0, and in each case the band cannot reach the reference at every temperature from −40 to 125 °C inside the control window. The ramps lost lock at 79 and 80 MHz. The typical corner met both rows.
+At the slow and fast corners the model bench missed its own rows band_search and drift_hold. At ss the band search locked 50 MHz in band 3, which cannot reach the reference inside the control window at every temperature from −40 to 125 °C, and the ramp from 125 to −40 °C at that reference lost lock with vctl above the preset. At ff the search locked 40 MHz in band 7, whose bottom runs too fast at 125 °C, and 65, 76 and 77 MHz near the top of their bands, and three ramps lost lock. The typical corner met both rows. The other misses at ss (76 to 80 MHz, where the model locks with nine output edges a reference cycle or runs vctl to the supply) have a different cause and are listed in signoff/pending.
 
 ## 2. Cause
 
@@ -22,4 +22,4 @@ Not fixed. Either the ring's temperature coefficient must come down where the lo
 
 ## 4. Runs
 
-Both runs are model bench runs (`signoff sim signoff/presample_clock.toml model --corner NAME --samples 0`) on the schematic. The drift figures come from the characterisation's ring tables, which are transistor runs. The model's ff runs stopped on a division by zero in the model's temperature interpolation (corner temperature equal to −40 °C), so no ff row of the model was measured.
+The runs are model bench runs (`signoff sim signoff/presample_clock.toml model --corner NAME --samples 0`) at the three corners, on the schematic. The drift figures come from the characterisation's ring tables, which are transistor runs, and the misses and losses from the real-number model that the same runs parameterise.
