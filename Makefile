@@ -39,12 +39,16 @@ clock-out:
 detector:
 	$(SIM) detector --corner $(TYPICAL)
 
-logic:
-	$(SIM) logic --corner $(TYPICAL)
-
 .PHONY: pump
 pump:
 	$(SIM) pump --corner $(TYPICAL)
+
+.PHONY: model
+model:
+	$(SIM) model --corner $(TYPICAL)
+
+logic:
+	$(SIM) logic --corner $(TYPICAL)
 
 .PHONY: noise
 noise:

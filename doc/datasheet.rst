@@ -367,6 +367,180 @@ machine.
 Before the change, the same bench at tt gave trim steps of 0.45 ps at 80 MHz and 2.94 ps
 at 40 MHz, because only part of a refb shift reached the mux output.
 
+4.1 Random jitter estimate
+--------------------------
+
+ngspice has no periodic noise analysis, so the random jitter is an estimate from simulated
+sensitivities and device noise, not a measured jitter. model/noise_budget.py takes the
+ring's impulse sensitivity function (ISF) at the mux output n1 and at n2 from 50 charge
+kicks of 2 fC in one transient of the free-running ring, compared with the same run
+unkicked. It holds every ring node at 24 points of one period and runs .noise of the
+current into n1 and n2, device by device. Thermal noise is weighted by the square of the
+ISF, and flicker and bias-line noise by the ISF itself, summed along the cycle and, for
+the bias lines, over the five stages. The injection restores the reference phase every
+reference cycle and the loop corrects the ring's frequency with α = 0.18, and both are
+applied to every source through the loop's periodic response. The pump's net noise acts
+for D (200 ps) each cycle, the trim current for the whole cycle, and vbuf is sampled onto
+the pump outputs' 82 fF at every turn-on.
+
+The parts below come from one run of the noise_budget bench (``make noise``) at tt, on
+the schematic, with the ring in band 1 at 0.931 V (639.2 MHz). Parts add in power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Source
+     - Jitter, 10 kHz to 40 MHz
+   * - Ring stages
+     - 0.54 ps
+   * - Ring V-to-I and bias lines
+     - 2.23 ps
+   * - Reference path (refb replicas and mux)
+     - 0.19 ps
+   * - Pump and trim into vctl
+     - 0.28 ps
+   * - vbuf sampled by the pump outputs
+     - 0.25 ps
+   * - Total, estimate (limit 8 ps, budget 5 ps)
+     - 2.33 ps
+
+The bias lines dominate because their flicker noise reaches every stage at once. The
+loop removes it below its bandwidth, and the reset of the phase every reference cycle
+limits what accumulates above it, which leaves the peak near 3 MHz in
+plots/phase_noise.png. That plot is drawn by the script itself. In two further runs at
+tt, kicks of 1 fC moved the total by 1% and 50 kicks on each node by 3%. The same bench
+gives 1.66 ps at ss 125 °C 1.71 V (band 0, 1.002 V) and 1.67 ps at ff −40 °C 1.89 V
+(band 5, 1.251 V). The reference source, the detector's gates and the clock buffer are
+not in the estimate, and every plain stage is taken to carry the noise found at n2.
+
+4.2 Real-number model
+---------------------
+
+The model bench characterises every block at its corner and writes the figures into
+model_params.svh in its own run folder, which the model in model/ includes. The ring
+runs free with its next stages' input gates at 5 control voltages from 0.7 V to the
+simulated preset in every band, at the corner's temperature and at −40 and 125 °C with
+the same process and supply. The bias pole is fitted to the ring's frequency after a
+20 mV step of vctl. The pump's up and down currents are read at the same points in every
+band, the trim current at the 640 MHz operating point, and the capacitance on vctl from
+an AC run of the whole MDLL at 1 MHz. D, t_rst, the blind zone and the wide flag's
+window come from edges placed at skews of −60 to 500 ps on the detector with its pump.
+The injection share β and the untrimmed error at the mux output come from the detector
+bench's fixture at skews of 0, ±10 and ±20 ps.
+
+The bandwidth is found from a 10 ps reference phase step at cycle 900, after lock and
+trim. An injection leaves 1 − β of each error on the ring, so the ring's own period
+deviation in cycle k is e[k] − (1 − β)·e[k − 1], less the step in the step cycle. Its
+response over the step is the impulse response from reference phase to ring frequency,
+and the −3 dB point of its transfer, normalised at DC, gives Tref/bw. A lock counts only
+with 8 output edges in each of the last 16 cycles. A reference of the band search passes
+when the band it locks in reaches it at every temperature from −40 to 125 °C inside the
+control window. The temperature ramps run over 2000 reference cycles each way, at 40 and
+80 MHz and at the references that locked highest and lowest in their bands.
+
+The figures below come from one model bench run at each corner
+(``signoff sim signoff/presample_clock.toml model --corner NAME --samples 0``). The block
+figures are schematic transistor runs and the loop figures come from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt 27 °C 1.8 V
+     - ss 125 °C 1.71 V
+     - ff −40 °C 1.89 V
+   * - Preset
+     - 1.255 V
+     - 1.193 V
+     - 1.319 V
+   * - Capacitance on vctl
+     - 2.89 pF
+     - 3.24 pF
+     - 2.56 pF
+   * - Bias pole TAU_BIAS
+     - 7.74 ns
+     - 9.50 ns
+     - 5.73 ns
+   * - Trim current per code
+     - 6.61 nA
+     - 8.09 nA
+     - 6.08 nA
+   * - Pump mismatch, largest over bands and window
+     - 2.2%
+     - 1.8%
+     - 2.5%
+   * - D, t_rst, blind zone
+     - 198, 543, 736 ps
+     - 278, 737, 977 ps
+     - 152, 425, 577 ps
+   * - Wide flag window
+     - 175 ps
+     - 290 ps
+     - 115 ps
+   * - Injection share β, 320 and 640 MHz
+     - 1.01, 1.03
+     - 1.02, 1.06
+     - 1.01, 1.02
+   * - Untrimmed error at the mux, 320 and 640 MHz
+     - 9.5, 4.3 ps
+     - 2.3, 0.1 ps
+     - 52.6, −0.3 ps
+   * - Bias start-up
+     - 70 ns
+     - 86 ns
+     - 30 ns
+   * - Drift over temperature, window and preset
+     - 21.2%, 3.5%
+     - 30.6%, 9.3%
+     - 14.7%, 14.7%
+   * - Drift margin (drift_margin_pct)
+     - 22.7%
+     - 32.2%
+     - 16.2%
+   * - Tref/bw at 320 MHz (15 to 60)
+     - 37.0
+     - 35.2
+     - 24.3
+   * - Tref/bw at 640 MHz (15 to 60)
+     - 28.2
+     - no lock
+     - 39.0
+   * - α at 320 and 640 MHz
+     - 0.159, 0.173
+     - 0.169, none
+     - 0.211, 0.133
+   * - Cold start, slower of 40 and 80 MHz (≤ 20 µs)
+     - 14.75 µs
+     - no lock at 80 MHz
+     - 14.85 µs
+   * - Band search misses (0)
+     - 0
+     - 6
+     - 4
+   * - Losses of lock in the ramps (0)
+     - 0
+     - 3
+     - 3
+   * - Random jitter estimate (≤ 8 ps)
+     - 2.28 ps
+     - not run
+     - not run
+   * - CPU time of the bench
+     - 325 s
+     - 240 s
+     - 275 s
+
+At ss the 80 MHz reference takes band 0, which runs 11% fast at the preset, and the
+model's acquisition then sees the ring late by 132 ps with nine output edges a cycle and
+drives vctl to the supply. References of 76 to 79 MHz there lock with nine edges a cycle,
+so bandwidth_640 and the cold start have no figure at ss. The other misses and losses
+come from the ring's temperature drift, which exceeds the band search's margin of 5
+counts in 64, as the failure note on the ring's temperature drift describes. The drift margin is the largest
+change of frequency over temperature at fixed band and vctl plus one count, and the
+preset column gives the same change at the preset alone.
+
 5. Verification
 ===============
 
@@ -429,6 +603,13 @@ scripts/tuning.py has its own tests in tests/.
      - Band and vctl for 640 MHz on the ring with its next stages' input gates, then
        the random jitter estimate of section 4.1. It has no row of its own, because
        the specification's row is the model bench's figure.
+   * - model
+     - Characterisation of every block at the corner into model_params.svh in the
+       run folder, then the real-number model around mdll_ctrl in Icarus: cold start
+       and a 10 ps reference phase step at 40 and 80 MHz, the band search from 40 to
+       80 MHz in 1 MHz steps and at the corner's two no-band references, and
+       temperature ramps after lock (section 4.2). At tt it also runs the noise
+       budget at the model's 640 MHz lock point.
 
 The vctl fixture of the detector bench is a measurement source that takes the place of
 the loop capacitor's voltage so that the pump's charge can be integrated. It holds no
@@ -445,9 +626,10 @@ With the earlier shared-rail mux at tt, the change moved the lock error from 2.0
 =============
 
 signoff/pending lists every row that is not met and every part not built, with its
-reason. At this revision the real-number model, the control logic and its flow, the
-drawn detector and the four planted faults are not built, so the rows that depend on
-them are open. A band that passes the band search's threshold by a small margin leaves
+reason. At this revision the logic's flow, the drawn detector and three of the four
+planted faults are not built, so the rows that depend on them are open. The model's own
+rows band_search and drift_hold are missed at ss and ff (section 4.2), and at ss the
+model does not lock at 80 MHz. A band that passes the band search's threshold by a small margin leaves
 the loop locked near the top of the control window. At ff the search took band 5 at
 662.5 MHz against a threshold of 659.2 MHz, and the loop locked at 1.254 V under a
 1.319 V preset. The pump and buffer are characterised to 50 mV above the preset at
