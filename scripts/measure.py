@@ -156,6 +156,41 @@ def edges_per_ref(ref_edges, out_edges, last=16):
     return [int(count) for count in np.diff(marks)]
 
 
+def output_delay(ref_edges, out_edges, period):
+    """Delay from the reference edges to the next output edges, modulo the output period, in s."""
+    ref = _edges("ref_edges", ref_edges, 1)
+    out = _edges("out_edges", out_edges, 2)
+    period = _finite("period", period)
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    after = np.searchsorted(out, ref)
+    if after[-1] >= out.size:
+        raise MeasureError("a reference edge has no output edge after it")
+
+    # Circular mean, so that delays either side of a whole period agree
+    angle = 2 * np.pi * (out[after] - ref) / period
+    mean = np.angle(np.mean(np.exp(1j * angle)))
+    spread = np.abs(np.angle(np.exp(1j * (angle - mean))))
+    if np.any(spread > np.pi / 2):
+        raise MeasureError("the output edges keep no steady phase to the reference edges")
+    return float(period * (mean % (2 * np.pi)) / (2 * np.pi))
+
+
+def cycle_edges(ref_edges, out_edges, delay, period):
+    """Output edges in each reference cycle, the cycle starting half an output period before its first output edge."""
+    ref = _edges("ref_edges", ref_edges, 2)
+    out = _edges("out_edges", out_edges, 1)
+    delay = _finite("delay", delay)
+    period = _finite("period", period)
+    if period <= 0:
+        raise MeasureError("period must be positive")
+
+    # A count between the reference edges themselves would move an output edge into the next cycle
+    # whenever a reference step lands near it, so the boundaries follow the output's own phase.
+    marks = ref + delay - period / 2
+    return [int(count) for count in np.diff(np.searchsorted(out, marks))]
+
+
 def spur_dbc(out_edges, f_ref, ratio=8, last=16, harmonics=4):
     """Reference spur in dBc, the worst of the first reference harmonics of the output's edge phase."""
     ratio = _count("ratio", ratio)

@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from measure import (MeasureError, agreement_pct, compared_errors, crossings, duty_pct, edges_per_ref,
-                     frequency, lock_error_ps, power_mw, spur_dbc, step_response)
+from measure import (MeasureError, agreement_pct, compared_errors, crossings, cycle_edges, duty_pct,
+                     edges_per_ref, frequency, lock_error_ps, output_delay, power_mw, spur_dbc, step_response)
 
 F_OUT  = 640e6
 T_OUT  = 1 / F_OUT
@@ -194,6 +194,76 @@ def test_edges_per_ref_garbled():
         edges_per_ref(T_REF * np.arange(20)[::-1], np.arange(100) * T_OUT)
 
 
+def stepped_clock(delay, cycles=20, step_cycle=10, step=T_OUT / 4):
+    """Reference edges stepped early at step_cycle, and the 8 output edges that follow each at delay."""
+    k = np.arange(-1, cycles + 1)
+    ref = T_REF * k - np.where(k >= step_cycle, step, 0.0)
+    out = (ref[:-1, None] + delay + T_OUT * np.arange(8)).ravel()
+    return ref[1:], out
+
+
+@pytest.mark.parametrize("delay", [0.1 * T_OUT, 0.5 * T_OUT, 0.9 * T_OUT, 2.9 * T_OUT])
+def test_output_delay_known(delay):
+    ref, out = stepped_clock(delay)
+    assert output_delay(ref[2:9], out, T_OUT) == pytest.approx(delay % T_OUT, abs=1e-15)
+
+
+def test_output_delay_across_whole_period():
+    ref, out = stepped_clock(0.0)
+    out = out + np.where(np.arange(out.size) % 16 < 8, 0.02, -0.02) * T_OUT
+    delay = output_delay(ref[2:9], out, T_OUT)
+    assert min(delay, T_OUT - delay) == pytest.approx(0, abs=0.021 * T_OUT)
+
+
+def test_output_delay_garbled():
+    ref, out = stepped_clock(0.3 * T_OUT)
+    wandering = out + (np.arange(out.size) // 8 % 2) * 0.5 * T_OUT
+    with pytest.raises(MeasureError):
+        output_delay(ref[2:9], np.sort(wandering), T_OUT)
+    with pytest.raises(MeasureError):
+        output_delay(ref[2:9], out[:10], T_OUT)
+    with pytest.raises(MeasureError):
+        output_delay([], out, T_OUT)
+    with pytest.raises(MeasureError):
+        output_delay(ref[2:9], out[::-1], T_OUT)
+    with pytest.raises(MeasureError):
+        output_delay(ref[2:9], out, -T_OUT)
+
+
+@pytest.mark.parametrize("delay", [0.1 * T_OUT, 0.8 * T_OUT, 0.9 * T_OUT, 1.6 * T_OUT])
+def test_cycle_edges_through_early_step(delay):
+    ref, out = stepped_clock(delay)
+    assert cycle_edges(ref, out, output_delay(ref[2:9], out, T_OUT), T_OUT) == [8] * 20
+
+
+@pytest.mark.parametrize("lost, extra", [(10, 14), (14, 10)])
+def test_cycle_edges_lost_and_extra(lost, extra):
+    ref, out = stepped_clock(0.85 * T_OUT)
+    out = np.delete(out, 8 * (lost + 1) + 7)
+    out = np.sort(np.append(out, ref[extra] + 0.85 * T_OUT + 3.5 * T_OUT))
+    counts = cycle_edges(ref, out, output_delay(ref[2:9], out, T_OUT), T_OUT)
+    expected = [8] * 20
+    expected[lost], expected[extra] = 7, 9
+    assert counts == expected
+
+
+def test_cycle_edges_half_rate():
+    ref, out = stepped_clock(0.4 * T_OUT)
+    assert cycle_edges(ref, out[::2], output_delay(ref[2:9], out[::2], T_OUT), T_OUT) == [4] * 20
+
+
+def test_cycle_edges_garbled():
+    ref, out = stepped_clock(0.3 * T_OUT)
+    with pytest.raises(MeasureError):
+        cycle_edges(ref[:1], out, 0.3 * T_OUT, T_OUT)
+    with pytest.raises(MeasureError):
+        cycle_edges(ref, [], 0.3 * T_OUT, T_OUT)
+    with pytest.raises(MeasureError):
+        cycle_edges(ref, out, np.nan, T_OUT)
+    with pytest.raises(MeasureError):
+        cycle_edges(ref, out, 0.3 * T_OUT, 0)
+
+
 # ------------------------------------------------------------------------------
 # Reference spur
 # ------------------------------------------------------------------------------
@@ -330,6 +400,11 @@ def test_agreement_catches_alpha_off_by_30_pct(model_alpha, transistor_alpha):
     model = step_response(loop_errors(model_alpha), 56)
     transistors = step_response(loop_errors(transistor_alpha), 56)
     assert agreement_pct(model, transistors) > 20
+
+
+def test_agreement_swapped_sign():
+    transistors = step_response(loop_errors(0.2), 56)
+    assert agreement_pct(-transistors, transistors) == pytest.approx(200, abs=1e-9)
 
 
 def test_agreement_garbled():
