@@ -3,10 +3,9 @@
 # ==============================================================================
 import argparse
 import csv
+import importlib.util
 import re
 import resource
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,9 +13,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import measure                                    # noqa: E402
+import modelrun                                   # noqa: E402
 from mdllbench import (band_bits, characterise, clock_pwl, control_lines, curve_points, preset_voltage, pwl,  # noqa: E402
                        ring_free, top, trim_bits, voltage_at)
 from spicerun import ROOT, BenchError, corner, report, simulate, table   # noqa: E402
+
+MODEL_BENCH = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(MODEL_BENCH)
+MODEL_BENCH.loader.exec_module(model_bench)
 
 RATIO      = 8
 START_FAST = 1.03                     # ring starts 3% fast
@@ -30,7 +34,7 @@ FIRST      = 4                        # first cycle whose comparison drives the 
 T0         = 2e-9                     # first reference rising edge
 PROBE      = 10                       # cycles timed before the whole run
 STEPS      = 200                      # time steps in one output cycle
-MODEL_TIME = 600                      # s, one model run
+MODEL_LEAD = 60                       # model cycles that must hold its first comparison
 
 
 # ------------------------------------------------------------------------------
@@ -148,94 +152,50 @@ def figures(where, wave, rising):
             writer.writerow([cycle, f"{value * 1e12:.3f}"])
     report("step_error_ps", errors[BEFORE] * 1e12)
     report("step_response_peak_ps", response[np.argmax(abs(response))] * 1e12)
+    return response
 
 
 # ------------------------------------------------------------------------------
 # Model on the same stimulus
 # ------------------------------------------------------------------------------
-MODEL_CYCLE = re.compile(r"cycle (\d+) t_ns (\S+) err_ps (\S+) vctl (\S+) band (\d+) trim (-?\d+) "
-                         r"state (\w+) lock ([01]) edges (\d+)")
-MODEL_FINAL = re.compile(r"final state (\w+) lock ([01]) no_band ([01]) loss_of_lock ([01]) band (\d+) "
-                         r"trim (-?\d+) count (\d+) lock_cycle (-?\d+) assertion_failures (\d+)")
-MODEL_FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
-FINAL_NAMES = ("state", "lock", "no_band", "loss_of_lock", "band", "trim", "count", "lock_cycle", "assertion_failures")
+def model_stimulus(code, vstart):
+    """Plusargs that give the model the transistor loop's reference, band, trim and start voltage."""
+    return {"ref_mhz": f"{F_REF / 1e6:.6f}", "manual_band": code, "trim": 0, "vctl_start": f"{vstart:.5f}"}
 
 
-def model_trajectory(text):
-    """Cycle numbers, errors in s (nan where no comparison was made) and the final fields of a model run."""
-    errors, final = {}, None
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or MODEL_FINISH.fullmatch(line):
-            continue
-        if final is not None:
-            raise BenchError(f"the model printed after its final line: {line}")
-        found = MODEL_CYCLE.fullmatch(line)
-        if found:
-            cycle = int(found[1])
-            if cycle in errors:
-                raise BenchError(f"the model printed cycle {cycle} twice")
-            errors[cycle] = float(found[3]) * 1e-12
-            continue
-        found = MODEL_FINAL.fullmatch(line)
-        if not found:
-            raise BenchError(f"unread line in the model output: {line}")
-        final = {name: (value if name == "state" else int(value)) for name, value in zip(FINAL_NAMES, found.groups())}
+def model_step_cycle(columns):
+    """The model's cycle that matches the transistor loop's step cycle, counted from its first comparison."""
+    compared = np.nonzero(np.isfinite(columns["err_ps"]))[0]
+    if compared.size == 0:
+        raise BenchError(f"the model made no comparison in {columns['cycle'].size} cycles")
+    return int(columns["cycle"][compared[0]]) + STEP_CYCLE - (HANDOVER[0] + 1)
 
-    if final is None:
-        raise BenchError("the model printed no final line")
+
+def model_window(columns, step):
+    """The model's errors in s from BEFORE cycles ahead of its step cycle to AFTER cycles past it."""
+    index = np.nonzero(columns["cycle"] == step)[0]
+    if index.size != 1 or index[0] < BEFORE or index[0] + AFTER >= columns["cycle"].size:
+        raise BenchError(f"the model's run does not hold cycles {step - BEFORE} to {step + AFTER}")
+    return 1e-12 * columns["err_ps"][index[0] - BEFORE:index[0] + AFTER + 1]
+
+
+def model_response(where, params, stimulus):
+    """The model's step response on the loop's stimulus, with the parameter file in folder params."""
+    program = modelrun.compile_model(Path(params))
+
+    # The model's bias state runs ahead of its hand-over, so a first run finds its first comparison.
+    probe, _ = modelrun.run_model(program, "loop_probe", cycles=MODEL_LEAD, **stimulus)
+    step = model_step_cycle(probe)
+    columns, final = modelrun.run_model(program, "loop_step", cycles=step + AFTER + 1, step_cycle=step,
+                                        step_ps=f"{STEP * 1e12:.4f}", **stimulus)
     if final["assertion_failures"]:
-        raise BenchError(f"the model reported {final['assertion_failures']} assertion failures")
-    cycles = sorted(errors)
-    if not cycles or cycles != list(range(cycles[0], cycles[0] + len(cycles))):
-        raise BenchError("the model's cycle lines are missing or not consecutive")
-    return np.array(cycles), np.array([errors[cycle] for cycle in cycles]), final
-
-
-def model_stimulus(code, vstart, seed=1):
-    """Plusargs that give the model the transistor loop's reference, band, start voltage and step."""
-    return {
-        "ref_mhz":     F_REF / 1e6,
-        "cycles":      CYCLES,
-        "seed":        seed,
-        "step_cycle":  STEP_CYCLE,
-        "step_ps":     STEP * 1e12,
-        "manual_band": code,
-        "trim":        0,
-        "vctl_start":  vstart,
-    }
-
-
-def model_response(where, params, stimulus, root=ROOT):
-    """Compile the model with the parameter folder params, run it on stimulus and read its trajectory."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not installed")
-    params = Path(params)
-    if not (params / "model_params.svh").is_file():
-        raise BenchError(f"no model_params.svh in {params}")
-    sources = sorted((root / "model").glob("*.sv")) + sorted((root / "rtl").glob("*.sv"))
-    if root / "model" / "mdll_run.sv" not in sources:
-        raise BenchError(f"no model/mdll_run.sv under {root}")
-
-    binary = where["dir"] / "mdll_run.vvp"
-    log = where["dir"] / "model_run.log"
-    build = ["iverilog", "-g2012", "-s", "mdll_run", "-I", str(params), "-o", str(binary), *map(str, sources)]
-    done = subprocess.run(build, capture_output=True, text=True, timeout=MODEL_TIME)
-    if done.returncode != 0:
-        log.write_text(done.stdout + done.stderr)
-        raise BenchError(f"iverilog failed on the model; see {log}")
-
-    plusargs = [f"+{name}={value}" for name, value in stimulus.items()]
-    try:
-        done = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=where["dir"], capture_output=True, text=True,
-                              timeout=MODEL_TIME)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"the model ran past {MODEL_TIME} s")
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or done.stderr.strip():
-        raise BenchError(f"vvp failed on the model; see {log}")
-    return model_trajectory(done.stdout)
+        raise BenchError(f"{final['assertion_failures']} assertions of the model failed on the loop's stimulus")
+    with open(where["dir"] / "model_step.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "error_ps"])
+        for cycle, error in zip(columns["cycle"], columns["err_ps"]):
+            writer.writerow([int(cycle) - step + STEP_CYCLE, f"{error:.3f}"])
+    return measure.step_response(model_window(columns, step), BEFORE, after=AFTER, before=BEFORE)
 
 
 # ------------------------------------------------------------------------------
@@ -268,16 +228,21 @@ def main():
         raise BenchError("ngspice reported no CPU time for the closed loop")
     report("cpu_first_10_cycles_s", times[0])
     report("cpu_run_s", times[-1])
-    figures(where, wave, rising)
+    transistors = figures(where, wave, rising)
 
-    # whole bench, the characterisation runs included
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    report("cpu_s", sum(usage.ru_utime + usage.ru_stime for usage in used))
+    # model on the same stimulus, with parameters characterised at this corner
+    try:
+        model_bench.characterisation(where)
+        model = model_response(where, where["dir"], model_stimulus(code, vstart))
+        report("step_agreement_pct", measure.agreement_pct(model, transistors))
+    finally:
+        used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+        report("cpu_s", sum(usage.ru_utime + usage.ru_stime for usage in used))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, model_bench.loopfit.FitError) as error:
         print(f"bench error: {error}", file=sys.stderr)
         sys.exit(1)
