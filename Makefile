@@ -39,8 +39,17 @@ clock-out:
 detector:
 	$(SIM) detector --corner $(TYPICAL)
 
+.PHONY: model
+model:
+	$(SIM) model --corner $(TYPICAL)
+
 logic:
 	$(SIM) logic --corner $(TYPICAL)
+
+.PHONY: noise
+noise:
+	$(SIM) noise_budget --corner $(TYPICAL)
+	cp $(call RUNS,noise_budget)/$(TYPICAL)/phase_noise.png $(PLOTS)/phase_noise.png
 
 # ------------------------------------------------------------------------------
 # Whole sign-off

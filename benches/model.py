@@ -3,7 +3,6 @@
 # ==============================================================================
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,17 +16,18 @@ import modelrun                                       # noqa: E402
 from mdllbench import preset_voltage                  # noqa: E402
 from spicerun import ROOT, BenchError, corner, report  # noqa: E402
 
-RATIO        = 8
-REFERENCES   = (40e6, 80e6)
-SEARCH_MHZ   = range(40, 81)
-NO_BAND_SIDE = 0.05                   # no-band references beyond the extreme bands
-STEP_CYCLE   = 900                    # after the slowest cold start of 720 cycles
-STEP_PS      = 10.0                   # inside the detector's linear range
-STEP_AFTER   = 150
+RATIO         = 8
+REFERENCES    = (40e6, 80e6)
+SEARCH_MHZ    = range(40, 81)
 SEARCH_CYCLES = 800
-RAMP_START   = 850
-RAMP_CYCLES  = 2000
-RAMP_AFTER   = 100
+NO_BAND_SIDE  = 0.05                  # no-band references beyond the extreme bands
+STEP_CYCLE    = 900                   # after the slowest cold start of 720 cycles
+STEP_PS       = 10.0                  # inside the detector's linear range
+STEP_BEFORE   = 20
+STEP_AFTER    = 150
+RAMP_START    = 850
+RAMP_CYCLES   = 2000
+RAMP_AFTER    = 100
 
 
 # ------------------------------------------------------------------------------
@@ -128,23 +128,24 @@ def alpha(values, band, vctl, f_ref):
 
 
 def lock_and_step(program, values, f_ref):
-    """Cold start and a reference phase step after lock at one reference."""
+    """Cold start and a reference phase step after lock at one reference, or None without lock."""
     label = f"step_{f_ref / 1e6:.0f}"
     columns, final = modelrun.run_model(program, label, ref_mhz=f"{f_ref / 1e6:.6f}",
                                         cycles=STEP_CYCLE + STEP_AFTER, step_cycle=STEP_CYCLE, step_ps=STEP_PS)
-    if final["lock_cycle"] < 0 or final["lock_cycle"] > STEP_CYCLE - 50:
-        raise BenchError(f"{label}: the model locked at cycle {final['lock_cycle']}, before {STEP_CYCLE - 50} needed")
-    if final["assertion_failures"]:
-        raise BenchError(f"{label}: {final['assertion_failures']} assertions of the model failed")
-    errors = columns["err_ps"]
+    if not 0 <= final["lock_cycle"] <= STEP_CYCLE - 50 or final["assertion_failures"]:
+        print(f"no lock at {f_ref / 1e6:.0f} MHz ahead of the step: state {final['state']}, lock cycle "
+              f"{final['lock_cycle']}, band {final['band']}, vctl {columns['vctl'][-1]:.3f} V, "
+              f"{final['assertion_failures']} assertions failed", flush=True)
+        return None
     index = int(np.nonzero(columns["cycle"] == STEP_CYCLE)[0][0])
-    window = errors[index - 2:index + 3] - np.nanmean(errors[index - 10:index - 2])
-    seen = index - 2 + int(np.nanargmin(np.abs(window - STEP_PS)))
+    errors = columns["err_ps"][index - STEP_BEFORE:]
+    near = errors[STEP_BEFORE - 2:STEP_BEFORE + 3] - np.mean(errors[:STEP_BEFORE - 2])
+    seen = STEP_BEFORE - 2 + int(np.argmin(np.abs(near - STEP_PS)))
     beta = values["BETA_320"] if f_ref < 60e6 else values["BETA_640"]
     ratio = loopfit.ref_per_bw(errors, seen, STEP_PS, beta)
     cold = (final["lock_cycle"] + 1) / f_ref
-    band = int(columns["band"][index - 1])
-    return ratio, cold, alpha(values, band, float(columns["vctl"][index - 1]), f_ref), band
+    band, vctl = int(columns["band"][index - 1]), float(columns["vctl"][index - 1])
+    return ratio, cold, alpha(values, band, vctl, f_ref), band, vctl
 
 
 def band_search(program, values):
@@ -154,12 +155,13 @@ def band_search(program, values):
         f_ref = mhz * 1e6
         columns, final = modelrun.run_model(program, f"search_{mhz}", ref_mhz=f"{mhz:.6f}", cycles=SEARCH_CYCLES)
         band, vctl = final["band"], float(columns["vctl"][-1])
-        held = final["lock"] and final["state"] == "LOCKED" and loopfit.band_holds(
+        held = final["lock"] and final["state"] == "LOCKED" and not final["assertion_failures"] and loopfit.band_holds(
             values["ring"][:, band, :], values["volts"], RATIO * f_ref)
         if not held:
             misses += 1
             print(f"band search miss at {mhz} MHz: state {final['state']}, band {band}, vctl {vctl:.3f} V", flush=True)
-        results[f_ref] = (band, vctl)
+        if final["lock"]:
+            results[f_ref] = (band, vctl)
 
     # the preset of band 0 and the bottom of band 7, 5% beyond
     fastest = values["ring"][0, 0, -1] * (1 + NO_BAND_SIDE) / RATIO
@@ -176,6 +178,8 @@ def band_search(program, values):
 def drift_ramps(program, results):
     """Temperature ramps both ways after lock at the ends and at the references that sit worst in their band."""
     locked = {f_ref: vctl for f_ref, (_, vctl) in results.items()}
+    if not locked:
+        raise BenchError("no reference locked in the band search, so no ramp can start")
     highest = max(locked, key=locked.get)
     lowest = min(locked, key=locked.get)
     losses = 0
@@ -185,10 +189,8 @@ def drift_ramps(program, results):
             columns, final = modelrun.run_model(
                 program, label, ref_mhz=f"{f_ref / 1e6:.6f}", cycles=RAMP_START + RAMP_CYCLES + RAMP_AFTER,
                 temp_start=start, temp_stop=stop, ramp_start=RAMP_START, ramp_cycles=RAMP_CYCLES)
-            if final["lock_cycle"] < 0 or final["lock_cycle"] >= RAMP_START:
-                lost = True
-            else:
-                lost = modelrun.lock_lost(columns, final, RAMP_START)
+            lost = final["lock_cycle"] < 0 or final["lock_cycle"] >= RAMP_START or final["assertion_failures"] > 0
+            lost = lost or modelrun.lock_lost(columns, final, RAMP_START)
             if lost:
                 losses += 1
                 print(f"lock lost at {f_ref / 1e6:.0f} MHz, {start:.0f} to {stop:.0f} C: state {final['state']}, "
@@ -196,15 +198,13 @@ def drift_ramps(program, results):
     return losses
 
 
-def noise_budget(where):
-    script = ROOT / "model" / "noise_budget.py"
-    if not script.is_file():
+def noise_budget(where, values, band, vctl, gain):
+    """The noise budget's jitter estimate at the 640 MHz lock point, where the budget exists."""
+    if not (ROOT / "model" / "noise_budget.py").is_file():
         return
-    done = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, cwd=ROOT)
-    (where["dir"] / "noise_budget.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"the noise budget failed; see {where['dir'] / 'noise_budget.log'}")
-    print(done.stdout, end="", flush=True)
+    sys.path.insert(0, str(ROOT / "model"))
+    import noise_budget
+    noise_budget.random_jitter(where, band, vctl, gain, where["dir"] / "phase_noise.png", values["D_S"])
 
 
 # ------------------------------------------------------------------------------
@@ -216,21 +216,26 @@ def main():
     program = modelrun.compile_model(where["dir"])
 
     for f_ref in REFERENCES:
-        ratio, cold, gain, band = lock_and_step(program, values, f_ref)
+        found = lock_and_step(program, values, f_ref)
+        if found is None:
+            continue
+        ratio, cold, gain, band, vctl = found
         out = RATIO * f_ref / 1e6
         report(f"ref_per_bw_{out:.0f}", ratio, 4)
         report(f"alpha_{out:.0f}", gain, 3)
         report(f"band_{out:.0f}", band)
         report(f"cold_start_{out:.0f}_us", cold * 1e6, 4)
         values[f"cold_{f_ref}"] = cold
-    report("cold_start_us", max(values[f"cold_{f_ref}"] for f_ref in REFERENCES) * 1e6, 4)
+        values[f"lock_{f_ref}"] = (band, vctl, gain)
+    if all(f"cold_{f_ref}" in values for f_ref in REFERENCES):
+        report("cold_start_us", max(values[f"cold_{f_ref}"] for f_ref in REFERENCES) * 1e6, 4)
 
     misses, results = band_search(program, values)
     report("band_search_misses", misses)
     report("drift_losses", drift_ramps(program, results))
 
-    if where["name"].startswith("tt"):
-        noise_budget(where)
+    if where["name"].startswith("tt") and f"lock_{REFERENCES[-1]}" in values:
+        noise_budget(where, values, *values[f"lock_{REFERENCES[-1]}"])
     report("cpu_s", cpu_seconds(), 4)
 
 

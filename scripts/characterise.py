@@ -2,12 +2,11 @@
 # characterise.py  --  block figures for the real-number model
 # ==============================================================================
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from mdllbench import ROOT, band_bits, clock_pwl, control_lines, pwl, ring_free, top, trim_bits
-from spicerun import BenchError, printed, simulate, table
+from spicerun import BenchError, simulate, table
 import loopfit
 import measure
 
@@ -18,8 +17,8 @@ BANDS       = 8
 POINTS      = 5                      # control voltages from V_LOW to the preset
 V_LOW       = 0.7
 TEMPS       = (None, -40.0, 125.0)   # None is the corner's own temperature
-SETTLE      = 2e-9                   # ring start from its bubble
-PERIODS     = 3
+SETTLE      = 1.5e-9                 # ring start from its bubble
+PERIODS     = 2
 STEPS       = 50                     # least time steps in one period
 F_FIRST     = (350e6, 1.3e9)         # bounds of the first run
 STEP_BAND   = 0                      # band of the vctl step

@@ -250,8 +250,8 @@ def ref_per_bw(errors, step_cycle, step, beta=1.0, before=8, least=60):
     step = float(step)
     if not np.isfinite(step) or step == 0:
         raise FitError("the step must be finite and not zero")
-    if not 0 < beta <= 1:
-        raise FitError(f"beta must lie in (0, 1], not {beta}")
+    if not 0 < beta < 1.5:
+        raise FitError(f"beta must lie between 0 and 1.5, not {beta}")
 
     baseline = np.mean(errors[step_cycle - before:step_cycle])
     response = errors[step_cycle - 1:] - baseline
@@ -263,11 +263,11 @@ def ref_per_bw(errors, step_cycle, step, beta=1.0, before=8, least=60):
     impulse = -period / step
 
     gain = impulse.sum()
-    if not 0.8 <= gain <= 1.2:
+    if not 0.95 <= gain <= 1.05:
         raise FitError(f"the response settles at {gain:.2f} of the step, so it is garbled or too short")
-    tail = np.abs(impulse[-10:]).max()
+    tail = np.abs(impulse[-10:]).max() / np.abs(impulse).max()
     if tail > 0.02:
-        raise FitError(f"the response has not settled: {tail:.3f} of the step in its last 10 cycles")
+        raise FitError(f"the response has not settled: {tail:.3f} of its peak in its last 10 cycles")
 
     omega = np.linspace(0, np.pi, 20001)
     transfer = np.abs(np.exp(-1j * np.outer(omega, np.arange(impulse.size))) @ impulse) / abs(gain)

@@ -9,7 +9,7 @@ import numpy as np
 
 from spicerun import ROOT, BenchError
 
-STATES = ("BIAS", "BAND", "ACQUIRE", "TRIM", "LOCKED", "NO_BAND")
+STATES = ("IDLE", "BIAS", "BAND", "ACQUIRE", "TRIM", "LOCKED", "NO_BAND", "TRIM_FAIL")
 CYCLE_WORDS = ("cycle", "t_ns", "err_ps", "vctl", "band", "trim", "state", "lock", "edges")
 FINAL_WORDS = ("final", "state", "lock", "no_band", "loss_of_lock", "band", "trim", "count", "lock_cycle",
                "assertion_failures")
@@ -23,7 +23,7 @@ def compile_model(folder):
     sources = sorted((ROOT / "model").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv"))
     if not any(path.name == "mdll_run.sv" for path in sources) or not any(path.parent.name == "rtl" for path in sources):
         raise BenchError("model/mdll_run.sv or the logic in rtl/ is missing")
-    program = folder / "mdll_run.vvp"
+    program = folder.resolve() / "mdll_run.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(program), *map(str, sources)],
                           capture_output=True, text=True)
     (folder / "mdll_run.build.log").write_text(done.stdout + done.stderr)
@@ -32,7 +32,7 @@ def compile_model(folder):
     return program
 
 
-def run_model(program, label, timeout=1800, **plusargs):
+def run_model(program, label, timeout=120, **plusargs):
     """Run the compiled model with plusargs and return its cycles and final line."""
     arguments = [f"+{name}={value}" for name, value in plusargs.items()]
     try:
@@ -76,14 +76,15 @@ def _number(text, line, whole=False):
 
 
 def parse_run(text):
-    """Per-cycle arrays and the final line of a model run. Other lines are ignored, except errors."""
+    """Per-cycle arrays and the final line of a model run. Other lines are ignored, among them the
+    model's assertion messages, which the final line counts."""
     cycles, final = [], None
     for line in text.split("\n"):
         line = line.strip()
         words = line.split()
         if not words:
             continue
-        if re.match(r"(?i)^(error|fatal)\b", line) or "ERROR:" in line:
+        if re.match(r"(?i)^fatal\b", line):
             raise BenchError(f"the model reported '{line}'")
         if words[0] == "cycle":
             if final is not None:
