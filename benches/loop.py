@@ -119,6 +119,15 @@ def figures(where, wave, rising):
         writer.writerow(["cycle", "time_ns", "error_ps", "vctl_v"])
         for cycle, at, error, volts in zip(cycles, compared, trajectory, vctl):
             writer.writerow([int(cycle), f"{at * 1e9:.4f}", f"{error * 1e12:.3f}", f"{volts:.5f}"])
+    report("first_error_ps", trajectory[0] * 1e12)
+
+    # edges in every cycle after the hand-over, ahead of the figures that need lock
+    period = T_REF / RATIO
+    delay = measure.output_delay(ref[STEP_CYCLE - BEFORE:STEP_CYCLE], out, period)
+    counts = measure.cycle_edges(ref[FIRST:CYCLES + 1], out, delay, period)
+    report("step_edges_min", min(counts))
+    report("step_edges_max", max(counts))
+    report("step_cycle_edges", counts[STEP_CYCLE - FIRST])
 
     # locked cycles, with the strict pairing of the measurement code
     window = ref[CYCLES - LAST] - T_REF / 4
@@ -131,15 +140,6 @@ def figures(where, wave, rising):
     start, stop = ref[CYCLES - LAST], ref[CYCLES]
     report("power_mw", measure.power_mw(time, -wave["i(vdd_ip)"], vdd, start, stop))
     report("vctl_locked_v", float(np.mean(vctl[-LAST:])))
-    report("first_error_ps", trajectory[0] * 1e12)
-
-    # edges in every cycle after the hand-over
-    period = T_REF / RATIO
-    delay = measure.output_delay(ref[STEP_CYCLE - BEFORE:STEP_CYCLE], out, period)
-    counts = measure.cycle_edges(ref[FIRST:CYCLES + 1], out, delay, period)
-    report("step_edges_min", min(counts))
-    report("step_edges_max", max(counts))
-    report("step_cycle_edges", counts[STEP_CYCLE - FIRST])
 
     # step response
     around = compared[STEP_CYCLE - BEFORE - FIRST:STEP_CYCLE + AFTER + 1 - FIRST]
