@@ -69,7 +69,9 @@ signoff/pending until it exists.
        transistor loop showed that an early reference also cuts the ring's own
        pulse at the mux to a runt, so the mux output may only fall three stages
        after it rose, and the divider's count is cleared by every comparison.
-     - Quarter-cycle early reference step at cycle 56 of the loop bench.
+     - Quarter-cycle early reference step at cycle 56 of the loop bench, and its
+       own rows step_edges_min and step_edges_max, which fail since the guard
+       change (doc/failures/loop_step_after_guard.md).
    * - DR-6
      - A pump fed from the beta multiplier multiplies the loop-gain spread to about
        2.4.
@@ -84,7 +86,9 @@ signoff/pending until it exists.
      - Step at cycle 56 of 104, response taken after the step less the mean of 8
        cycles before it, normalised to the transistors' own tail.
      - Unit test of the comparison (two responses whose alpha differs by 30% must
-       fail). model_agreement is pending on the model.
+       fail). The loop bench runs the model on its own stimulus, and
+       model_agreement is pending while the transistor loop loses lock after the
+       step.
    * - DR-8
      - About 1,900 separate ngspice runs and a 10 to 26 minute loop exceed the CI
        budget.
@@ -94,7 +98,8 @@ signoff/pending until it exists.
        edges against the reference on the ring opened after stage 3 instead of
        running the whole ring. The loop bench times its first 10 cycles and prints
        the analysis seconds of the whole run.
-     - cpu_first_10_cycles_s and cpu_run_s of the loop bench, in the datasheet.
+     - cpu_first_10_cycles_s, cpu_run_s and the whole bench's cpu_s of the loop
+       bench, in the datasheet.
    * - DR-9
      - The blind zone at the slow corner is about 400 ps, so 3.95 pi at 80 MHz is
        out of reach.
