@@ -71,7 +71,8 @@ signoff/pending until it exists.
        after it rose, and the divider's count is cleared by every comparison.
      - Quarter-cycle early reference step at cycle 56 of the loop bench, and its
        own rows step_edges_min and step_edges_max, which fail since the guard
-       change (doc/failures/loop_step_after_guard.md).
+       change (failure note "Loop: lock lost after the early reference step with
+       the new guard").
    * - DR-6
      - A pump fed from the beta multiplier multiplies the loop-gain spread to about
        2.4.
