@@ -10,7 +10,7 @@ The injection itself now works. In the step cycle the error was +377 ps at tt, a
 
 The output edges per reference cycle show a lost count right after the step. At tt the cycle after the step held 4 output edges, because fb stayed low for 7.1 ns until refb fell. At ff the step cycle itself held 4. At ss the count wandered between 7 and 10 for twenty cycles after the step.
 
-This matches the failure note "Divider: the count clear erases the first edge after an early injection". The first falling fb edge after an early injection now comes before the divider's count clear has ended, the clear erases it, and sel rises one fb edge late in the next cycle. The detector then pairs the wrong edges and the pump drives vctl to the rail. In the step cycle at tt, fb rose 815 ps after its previous falling edge and fell again 207 ps later, which is the edge that the clear overlaps.
+This matches the failure note "Divider: the count clear erases the first edge after an early injection". The first falling fb edge after an early injection now comes before the divider's count clear has ended, the clear erases it, and sel rises one fb edge late in the next cycle. The detector then pairs the wrong edges and the pump drives vctl to the rail. In the step cycle at tt, fb rose 815 ps after its previous falling edge, as in steady running, and fell again only 207 ps later, against 750 ps in steady running. That early falling edge is the first one after the injection.
 
 ## 3. Fix
 
