@@ -28,6 +28,6 @@ The results are listed below.
 | ss | 0 | 1.014 V | −9.8 ps | +372 ps | 7 to 10 | 0.997 V | 1509 s |
 | ff | 4 | 1.180 V | −1.9 ps | +421 ps | 4 to 9 | 1.869 V | 1805 s |
 
-The 320 MHz loop (`signoff sim signoff/presample_clock.toml loop_320 --corner tt_027C_1v80 --samples 0` at commit 4fc7ede, with the guard, band 7, start at 1.034 V) fails the same way. Its error was 7.8 ps before the step and +805 ps in the step cycle, the cycles after the hand-over held 5 to 9 output edges, and vctl ended at 1.783 V with an error of 695 ps over the last 16 cycles. Its ngspice CPU time was 1370 s.
+The 320 MHz loop (`signoff sim signoff/presample_clock.toml loop_320 --corner tt_027C_1v80 --samples 0` at commit e840293, with the guard, band 7, start at 1.034 V) fails the same way. Its error was 7.8 ps before the step and +805 ps in the step cycle, the cycles after the hand-over held 5 to 9 output edges, and vctl ended at 1.783 V with an error of 695 ps over the last 16 cycles. Its ngspice CPU time was 1370 s.
 
 Before the guard change the same bench at tt gave 8 edges in every cycle from cycle 4 on, a lock error of 6.4 ps, a spur of −44.4 dBc and 3.51 mW, with the ringing step response that the guard note describes.
