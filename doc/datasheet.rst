@@ -541,6 +541,7 @@ counts in 64, as the failure note on the ring's temperature drift describes. The
 change of frequency over temperature at fixed band and vctl plus one count, and the
 preset column gives the same change at the preset alone.
 
+
 5. Verification
 ===============
 
@@ -599,6 +600,10 @@ scripts/tuning.py has its own tests in tests/.
        for every band, and the trim current at codes −32 and +31 is read at the
        preset.
 
+       figures over cycles 88 to 103. Output edges are counted in every cycle from
+       cycle 4 on. The model then runs on the same reference, band, start voltage and
+       step, with parameters characterised by the same run, and the two step
+       responses are compared.
    * - noise_budget
      - Band and vctl for 640 MHz on the ring with its next stages' input gates, then
        the random jitter estimate of section 4.1. It has no row of its own, because
@@ -611,6 +616,17 @@ scripts/tuning.py has its own tests in tests/.
        temperature ramps after lock (section 4.2). At tt it also runs the noise
        budget at the model's 640 MHz lock point.
 
+The loop bench counts output edges from half an output period before the output
+edge of each reference edge, with that delay taken from the 8 settled cycles before
+the step. A count between the reference edges themselves would move an edge into the
+next cycle whenever the early step lands near an output edge. The step response is
+the error of the 32 cycles after the step cycle less the mean error of the 8 cycles
+before it. Agreement is the largest difference between the model's response and the
+transistors' response as a share of the largest transistor response. The model's
+step cycle is counted from its own first comparison, because its bias state runs
+ahead of its hand-over. The bench prints its whole CPU time as cpu_s, the
+characterisation runs included.
+
 The vctl fixture of the detector bench is a measurement source that takes the place of
 the loop capacitor's voltage so that the pump's charge can be integrated. It holds no
 other analog node. Every clock and control input reaches the IP through a two-inverter
@@ -620,7 +636,11 @@ divider raises sel on that edge as it does on the eighth, without the seven idle
 cycles in between. The transistor loop uses trap with a maximum step of 1/200 of the
 output period (7.8 ps at 640 MHz), where the plan named 5 ps, to keep CI on two cores.
 With the earlier shared-rail mux at tt, the change moved the lock error from 2.0 to
-1.8 ps and left the spur at −30.2 dBc.
+1.8 ps and left the spur at −30.2 dBc. A maximum step of 1/100 of the output period,
+run at tt with the guard taken from n4, moved the lock error from 6.36 to 6.45 ps, the
+spur from −44.44 to −44.27 dBc and the power from 3.515 to 3.516 mW. It wrote a third
+fewer time points, but its analysis time did not fall (930 s against 893 s on the
+shared machine), so 1/200 is kept.
 
 6. Open items
 =============
@@ -646,3 +666,10 @@ The loop acquired without overshoot and held −10 ps, but after the quarter-cyc
 at cycle 56 vctl ran to 1.777 V and the loop ended with 9 output edges a reference
 cycle (loop bench, schematic). The loop rows are listed as open for this reason, and the
 results table above gives the run before the guard change.
+
+640 MHz, and the case is listed as divider_clear_ss.
+
+In the transistor loop with this guard the lost count makes the loop lose lock after
+the quarter-cycle early step at every corner, although it acquires at every corner. The
+loop's rows and step_edges are open until the clear path is fixed, and the step cycle
+and run length stay at 56 and 104 cycles until a run shows the settling after the step.
