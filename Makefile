@@ -56,6 +56,21 @@ noise:
 	cp $(call RUNS,noise_budget)/$(TYPICAL)/phase_noise.png $(PLOTS)/phase_noise.png
 
 # ------------------------------------------------------------------------------
+# Crossings of the specification's ranges, outside CI
+# ------------------------------------------------------------------------------
+CROSSINGS        := ss_n40C_1v71 ff_125C_1v71 ss_125C_1v71_rclow ff_n40C_1v89_rchigh
+CROSSING_BENCHES := ring clock_out detector divider_clear pump
+JOBS             ?= 4
+
+.PHONY: crossings
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 \
+	        --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	grep -H "^row\|error" build/crossings/*.log
+
+# ------------------------------------------------------------------------------
 # Whole sign-off
 # ------------------------------------------------------------------------------
 signoff:
