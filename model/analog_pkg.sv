@@ -32,6 +32,12 @@ package analog_pkg;
         weight = clamp((vctl - vpoint(point)) / (vpoint(point + 1) - vpoint(point)), 0.0, 1.0);
     endfunction
 
+    // The share is held at 0 where the corner itself sits at -40 C or 125 C, to
+    // avoid 0/0 at ff and ss.
+    function automatic real temperature_share(input real temp_c, input real end_c);
+        temperature_share = end_c == TEMP_C ? 0.0 : clamp((temp_c - TEMP_C) / (end_c - TEMP_C), 0.0, 1.0);
+    endfunction
+
     function automatic real ring_table(input integer tsel, input integer band, input real vctl);
         integer point;
         real    w;
@@ -45,15 +51,11 @@ package analog_pkg;
     // ------------------------------------------------------------------------------
     function automatic real ring_frequency(input integer band, input real vctl, input real temp_c);
         real nominal;
-        real w;
         nominal = ring_table(0, band, vctl);
-        if (temp_c <= TEMP_C) begin
-            w = clamp((TEMP_C - temp_c) / (TEMP_C - TEMP_COLD), 0.0, 1.0);
-            ring_frequency = nominal + w * (ring_table(1, band, vctl) - nominal);
-        end else begin
-            w = clamp((temp_c - TEMP_C) / (TEMP_HOT - TEMP_C), 0.0, 1.0);
-            ring_frequency = nominal + w * (ring_table(2, band, vctl) - nominal);
-        end
+        if (temp_c <= TEMP_C)
+            ring_frequency = nominal + temperature_share(temp_c, TEMP_COLD) * (ring_table(1, band, vctl) - nominal);
+        else
+            ring_frequency = nominal + temperature_share(temp_c, TEMP_HOT) * (ring_table(2, band, vctl) - nominal);
     endfunction
 
     function automatic real source_current(input integer band, input real vctl);

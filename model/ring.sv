@@ -73,11 +73,9 @@ module mdll_ring_model (
         if (temp_c == TEMP_C)
             frequency_at = nominal;
         else if (temp_c < TEMP_C)
-            frequency_at = nominal + clamp((TEMP_C - temp_c) / (TEMP_C - TEMP_COLD), 0.0, 1.0)
-                                     * (table_at(1, v) - nominal);
+            frequency_at = nominal + temperature_share(temp_c, TEMP_COLD) * (table_at(1, v) - nominal);
         else
-            frequency_at = nominal + clamp((temp_c - TEMP_C) / (TEMP_HOT - TEMP_C), 0.0, 1.0)
-                                     * (table_at(2, v) - nominal);
+            frequency_at = nominal + temperature_share(temp_c, TEMP_HOT) * (table_at(2, v) - nominal);
     endfunction
 
     // ------------------------------------------------------------------------------

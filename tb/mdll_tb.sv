@@ -21,9 +21,11 @@ module mdll_tb;
     localparam real FAST_MHZ      = 1.05 * ring_hz(0, 0, NV - 1) / 8.0 / 1e6;
     localparam real SLOW_MHZ      = 0.95 * ring_hz(0, 7, 0) / 8.0 / 1e6;
 
-    // band 2 counting 0.3 above and 0.5 below the threshold
-    localparam real AT_MHZ        = COUNT_CYCLES * ring_hz(0, 2, NV - 1) / (8.0 * (THRESHOLD + 0.3)) / 1e6;
-    localparam real BELOW_MHZ     = COUNT_CYCLES * ring_hz(0, 2, NV - 1) / (8.0 * (THRESHOLD - 0.5)) / 1e6;
+    // Band 2 counting exactly the threshold and one below it. Each reference fits
+    // a whole number of div periods into the count window, because a fraction
+    // leaves the count to the ring's phase at the window's start.
+    localparam real AT_MHZ        = COUNT_CYCLES * ring_frequency(2, VPRESET, TEMP_C) / (8.0 * THRESHOLD) / 1e6;
+    localparam real BELOW_MHZ     = COUNT_CYCLES * ring_frequency(2, VPRESET, TEMP_C) / (8.0 * (THRESHOLD - 1)) / 1e6;
 
     // a sixteenth of the ring's cycle at reset (band 0 at the preset)
     localparam real PHASE_STEP_S  = 1.0 / ring_hz(0, 0, NV - 1) / 16.0;
@@ -167,9 +169,10 @@ module mdll_tb;
               locked_before && jump.dut.u_ctrl.loss_of_lock && jump.restarts == 2
               && jump.dut.u_ctrl.state == LOCKED && jump.dut.u_ctrl.lock
               && jump.dut.assertion_failures() == 0,
-              $sformatf("locked before %0d, restarts %0d, %s", locked_before, jump.restarts,
+              $sformatf("locked before %0d, restarts %0d, %s, %0d assertion failures", locked_before, jump.restarts,
                         summary(jump.dut.band, $signed(jump.dut.trim), jump.dut.u_ctrl.state,
-                                jump.dut.u_ctrl.lock, jump.dut.error_s, jump.dut.vctl)));
+                                jump.dut.u_ctrl.lock, jump.dut.error_s, jump.dut.vctl),
+                        jump.dut.assertion_failures()));
 
         jump.read_register(3'd3, status);
         jump.write_register(3'd3, 8'hfd);
