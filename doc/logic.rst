@@ -179,7 +179,9 @@ The model in model/ is a set of event-driven SystemVerilog blocks around the rea
 mdll_ctrl, at a time unit of 1 fs. Its parameters come from model_params.svh, which the
 characterisation writes for each corner, and the tables are interpolated linearly in vctl
 and temperature. Outside the characterised window from 0.7 V to the preset every table
-holds its end value. The blocks and their equations are listed below.
+holds its end value. At a corner that itself lies at −40 °C (ff) or 125 °C (ss) the
+share of that end table is held at 0, which keeps the interpolation from dividing by
+zero. The blocks and their equations are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -231,13 +233,14 @@ The logic bench (``make logic``, bench logic) runs benches/logic.py, which compi
 runs the self-checking bench tb/mdll_tb.sv around the model and the reset test
 tb/mdll_reset_tb.sv in Icarus. It prints every case with PASS or MISS, then
 ``failures = N`` and ``unknown_outputs = N``, and exits non-zero on a compile error, a
-time-out or a missing figure. Until the model bench's characterisation writes the typical
-parameter file, the bench uses tests/cases/model_params_tt.svh, written by hand from the
-ring bench's typical tuning curves, with the temperature tables, pump currents, β, the
-bias-line pole and the detector's times as estimates.
+time-out or a missing figure. The bench reads tests/cases/model_params_tt.svh, a
+generated copy of the parameter file that the model bench's characterisation writes at
+tt_027C_1v80 from schematic block simulations. ``make logic-params`` reruns the model
+bench at that corner and writes the copy again, with a first line that names the target
+and the run.
 
 The results below come from ``signoff sim signoff/presample_clock.toml logic --corner
-tt_027C_1v80``, that is from the model with the hand-written typical parameters.
+tt_027C_1v80``, that is from the model with the characterised typical parameters.
 
 .. list-table::
    :header-rows: 1
@@ -249,25 +252,27 @@ tt_027C_1v80``, that is from the model with the hand-written typical parameters.
    * - lock_40mhz, lock_60mhz, lock_80mhz
      - LOCKED with trim_done, expected band, lock within 720 cycles, error within one
        trim step of the arbiter's balance
-     - bands 7, 3, 1 at 0.977, 0.932, 0.932 V, lock after 598, 593, 593 cycles, error
-       2.4, 3.3, 2.4 ps against a 2 ps balance
+     - bands 7, 3, 1 at 0.999, 0.952, 0.934 V, lock after 589, 585, 581 cycles, error
+       −3.25, −2.41, −5.04 ps against a −5.24 ps balance
    * - no_band_fast, no_band_slow
      - NO_BAND, never locked, pump and injection off, for references 5% above band 0 at
-       the preset (116.681 MHz) and 5% below band 7 at 0.7 V (27.075 MHz)
+       the preset (121.821 MHz) and 5% below band 7 at 0.7 V (26.589 MHz)
      - NO_BAND after band 0 counted 61, and after the ACQUIRE time-out in band 7
    * - trim_out_of_range
      - pump offset of 100 ps, beyond the trim's reach, ends in TRIM_FAIL, never locked
-     - TRIM_FAIL at code 31, 51 ps left
+     - TRIM_FAIL at code 31, 46 ps left
    * - phase_jump_relock, sticky_loss_of_lock
      - a 5 ns late reference step sets loss_of_lock and restarts, the loop locks again,
-       the flag clears only on a written 1
-     - met
+       the flag clears only on a written 1, no assertion failure
+     - missed, 3 assertion failures (9 output edges while locked, cycles 753 to 755);
+       the flag is sticky as required
    * - acquire_phase_00 to 15, acquire_phase_cover
      - ACQUIRE entered at 16 ring phases a sixteenth apart, each locks
-     - all lock after 593 cycles, widest gap 0.063 ring cycles
+     - all lock after 581 cycles, widest gap 0.063 ring cycles
    * - count_at_threshold, count_below_threshold
-     - a count equal to the threshold takes the band, one below rejects it
-     - band 2 at 69, band 1 after 68
+     - a count equal to the threshold takes the band, one below rejects it, with each
+       reference set for exactly 69 or 68 div periods of band 2 in the window
+     - band 2 at 69 (76.961 MHz), band 1 after 68 (78.093 MHz)
    * - count_slip_lost, count_slip_extra
      - one lost or extra div edge during a band count, still locks
      - band 1 after 68, band 2 after 69, both locked
@@ -277,12 +282,16 @@ tt_027C_1v80``, that is from the model with the hand-written typical parameters.
      - met
    * - Logic bench
      - failures
-     - 0
+     - 1
    * - Reset test
      - unknown_outputs, every input unknown or random until release, 600 cycles after
      - 0
 
 The planted fault tests/faults/logic_band_compare.patch turns the band search's
 comparison from ≥ into >. Applied by hand to a copy, it made count_at_threshold a miss
-and the bench print failures = 1, while the clean copy printed failures = 0. The
-OpenROAD flow of the logic was not run here.
+and the bench print failures = 2, against 1 for the clean copy, so logic_bench fails
+with and without it. phase_jump_relock misses because the divider's count clear erases
+the first falling fb edge after a late ring's injection, as in the transistor divider.
+In a scratch copy whose model divider could not erase that edge, the clean bench printed
+failures = 0 and the patched one failures = 1. The OpenROAD flow of the logic was not
+run here.
