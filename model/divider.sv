@@ -12,39 +12,52 @@ module mdll_divider_model (
 );
 
     integer count;
-    logic   first;
+    logic   flag;
+    logic   pending;
 
     initial begin
-        count = 0;
-        first = 1'b0;
-        sel   = 1'b0;
-        div   = 1'b0;
+        count   = 0;
+        flag    = 1'b1;
+        pending = 1'b0;
+        sel     = 1'b0;
+        div     = 1'b0;
     end
 
-    always @(posedge inject_en)
-        first = 1'b1;
-
+    // ------------------------------------------------------------------------------
+    // Start flag and select reset
+    // ------------------------------------------------------------------------------
     always @(negedge inject_en) begin
-        first = 1'b0;
-        sel   = 1'b0;
+        flag = 1'b1;
+        sel  = 1'b0;
     end
 
-    // sel rises on the eighth falling edge after the clear, so the ring's own
-    // eighth rising edge is the compared one.
-    always @(negedge fb) begin
-        count = (count + 1) % 8;
-        div   = count >= 4;
-        if (inject_en && (first || count == 0)) begin
-            sel   = 1'b1;
-            first = 1'b0;
-        end
-    end
-
-    // count restart at the injected edge
     always @(posedge both) begin
-        count = 0;
-        div   = 1'b0;
-        sel   = 1'b0;
+        sel     = 1'b0;
+        pending = 1'b1;
+        if (inject_en)
+            flag = 1'b0;
+    end
+
+    // ------------------------------------------------------------------------------
+    // Down counter on falling fb
+    // ------------------------------------------------------------------------------
+    // The select flip-flop samples the decode of the count before the edge,
+    // count 2, so sel rises on the seventh falling edge after the clear.
+    always @(negedge fb) begin
+        if (inject_en && !both && (flag || count == 2))
+            sel = 1'b1;
+        count = (count + 7) % 8;
+        div   = count >= 4;
+    end
+
+    // Count clear on the first rising fb edge after both. It lies half an
+    // output period from any counting edge.
+    always @(posedge fb) begin
+        if (pending) begin
+            count   = 0;
+            div     = 1'b0;
+            pending = 1'b0;
+        end
     end
 
 endmodule

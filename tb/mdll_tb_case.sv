@@ -178,9 +178,9 @@ module mdll_tb_case #(
             #(200e-12 / FS);
             release dut.div;
         end else begin
-            wait (dut.u_divider.count == 3);
-            force dut.div = 1'b0;
             wait (dut.u_divider.count == 0);
+            force dut.div = 1'b0;
+            wait (dut.u_divider.count == 3);
             release dut.div;
         end
     endtask
