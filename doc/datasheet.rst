@@ -20,11 +20,14 @@ The detector is the two-flip-flop phase-frequency detector with two XOR gates, t
 matched delay cells D and two AND gates (XOR1 = UP ⊕ DN(D), XOR2 = UP(D) ⊕ DN,
 AND1 = XOR1·UP, AND2 = XOR2·DN). At zero error both pump switches conduct for D, so
 there is no dead zone. For an error e smaller than D the net pump time is 2e, and beyond
-D the lagging switch stays off and the leading one conducts for |e| + D. The loop is
-first order, e[k+1] = (1 − α)·e[k] with α = 2·K·Tref·Icp/C.
+D the lagging switch stays off and the leading one conducts for \|e\| + D. A cascoded pump
+integrates the difference on a MIM capacitor that sets the ring's starving current. The
+synthesisable control logic mdll_ctrl, clocked by the reference, sequences the start,
+searches the band, trims the pump and watches the lock.
 
-Every figure in this document comes from the schematic with junction areas and
-estimated wire loads. No block has been drawn yet.
+Every transistor figure in this document comes from the schematic with junction areas
+and estimated wire loads. No block has been drawn yet, so no figure comes from an
+extracted layout. Figures of the real-number model are marked as such.
 
 2. Blocks
 =========
@@ -44,9 +47,9 @@ cells/mdll.spice.
      - V-to-I of a native NMOS on 20 kΩ and an lvt NMOS on 10 kΩ into one diode,
        2 pF of decoupling on each bias line. Stage 1 is a starved inverting mux whose
        two branches have their own starving pairs, with a make-before-break select
-       and a pulse-width guard. Stages 2 to 5 are starved inverters. refb is ref_in
-       through replicas of stages 4 and 5. Band capacitors of 11, 24 and 52 fF on
-       every stage.
+       and a pulse-width guard taken from n2 through three skewed inverters. Stages 2
+       to 5 are starved inverters. refb is ref_in through replicas of stages 4 and 5.
+       Band capacitors of 11, 24 and 52 fF on every stage.
    * - detector
      - refb fb sel inject_en pump_en isrc isnk vctl vbuf both early wide vdd vss
      - Equal gating of both inputs, two resettable flip-flops, two delay cells D, two
@@ -74,28 +77,431 @@ cells/mdll.spice.
 3. Operation
 ============
 
+3.1 Locked operation
+--------------------
+
 The rising edge of the reference is the timing edge. At lock the ring's fb rises every
 output period T0 = Tref/8. The divider raises sel on the falling fb edge just before the
-eighth rising edge, the mux then passes refb, and the detector's reset pulse both clears
-sel and the count once both compared edges have arrived. The sequencer hands over with
-the detector held in reset, raises inject_en on a falling reference edge and pump_en on
-the next one, with the ring preset fast, so the loop acquires from the fast side.
+eighth rising edge, the mux then passes refb, and the detector compares refb with the
+ring's own eighth edge. Its reset pulse both clears sel and the divider's count once
+both compared edges have arrived.
 
-The mux output may only fall while the pulse-width guard is high. The guard is stage 2's
+The injection restores the reference phase every cycle, so the detector error is a
+frequency error and the loop is first order, e[k+1] = (1 − α)·e[k] with
+α = 2·K·Tref·Icp/C, where K is the ring's relative gain. The pump current is mirrored
+from a replica of the ring's V-to-I with a band-coded ratio, so Tref·Icp stays nearly
+constant over the range. The loop capacitor is sized for α = 0.18 from the gain that
+the ring bench measures.
+
+This holds only while the injected edge follows refb. The share β of a refb shift that
+reaches the mux output must be at least 0.9 at 320 and 640 MHz (own row injection). The
+mux output may only fall while the pulse-width guard is high. The guard is stage 2's
 output inverted through three skewed inverters, so it is high about two stage delays
-after the mux output rose. A reference that arrives a quarter output cycle early is held
-long enough for the ring's own pulse to reach stage 3 at full swing, and in steady
-running the guard is high 254 to 318 ps before the compared edge at 640 MHz, so the
-injected edge follows refb alone. The share β of a refb shift that reaches the mux
-output must be at least 0.9 at 320 and 640 MHz (own row injection).
+after the mux output rose. In locked running at 640 MHz it is high 281 to 326 ps before
+refb (detector bench, section 6.4), so the injected edge follows refb alone.
 
-4. Results
+3.2 Acquisition and hand-over
+-----------------------------
+
+A late reference is always safe, because the mux waits for it while sel is high, so the
+loop acquires from the fast side. vctl is preset to the top of the control window
+(0.697·vdd), and the band search takes the slowest band whose ring is still fast there
+by the search's margin. The first-order loop then pulls the ring down without
+overshoot. The control window runs from 0.7 V to the preset as simulated at each
+corner.
+
+The hand-over follows a fixed order, because a detector that has seen only reference
+edges would pair every later reference with the wrong ring edge. While inject_en is low
+the detector's flip-flops are held in reset and sel is held low. inject_en rises on a
+falling reference edge, the divider raises sel on the next falling fb edge, and the
+first comparison sets only the flip-flops. pump_en rises and preset is released on the
+next falling reference edge.
+
+3.3 Special cases
+-----------------
+
+A reference that arrives a quarter output cycle early is held by the guard long enough
+for the ring's own pulse to reach stage 3 at full swing or close to it. The injected
+edge then follows the early reference in full, and the first falling fb edge after it
+comes before the divider's count clear has ended. The clear erases that count, so sel
+rises one edge late in the next cycle and the loop loses lock (section 8).
+
+The ring's frequency at fixed band and vctl moves with temperature by more than the band
+search's margin at the slow and fast corners, so a band chosen at one temperature may
+not reach the reference inside the window at another (section 6.5).
+
+Loss of lock is detected by the logic from the window flag wide, and a restart is
+taken when auto_relock is set (section 4).
+
+4. Control logic
+================
+
+mdll_ctrl is synthesisable SystemVerilog clocked by the rising edge of the reference
+(ref_clk). The arbiter behind early is metastable at the lock point by design, so early
+and wide each pass through a two-flip-flop synchroniser. div is counted by a Gray
+counter in its own clock domain, and the count crosses into the reference domain through
+a two-flip-flop synchroniser, so a band count is the difference of two Gray samples taken
+COUNT_CYCLES reference cycles apart. rst_n is asserted asynchronously and released
+through a two-flip-flop synchroniser. inject_en, pump_en and preset are driven from
+flip-flops on the falling reference edge, which gives the hand-over its falling-edge
+timing without a second clock.
+
+div, early and wide are asynchronous to ref_clk, and the div domain holds only the Gray
+counter, so the paths into the first synchroniser stages must be treated as false paths
+in timing. The code reads cleanly in Yosys (``read_slang rtl/*.sv; synth -top mdll_ctrl;
+check``, no latch, no problem reported). The OpenROAD flow of the logic has not been run.
+
+4.1 Ports
+---------
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_clk
+     - in
+     - Reference, 40 to 80 MHz, duty 40 to 60%
+   * - rst_n
+     - in
+     - Reset, asserted low
+   * - div
+     - in
+     - Divider output, the count's top bit, asynchronous
+   * - early
+     - in
+     - Arbiter decision (reference first), asynchronous
+   * - wide
+     - in
+     - Last error beyond the lock window W, asynchronous
+   * - reg_addr[2:0], reg_wdata[7:0], reg_we
+     - in
+     - Register write port, sampled on the rising reference edge
+   * - reg_rdata[7:0]
+     - out
+     - Register read data, combinational from reg_addr
+   * - en
+     - out
+     - Bias enable
+   * - band[2:0]
+     - out
+     - Ring and pump band, 0 is the fastest
+   * - trim[5:0]
+     - out
+     - Pump trim, two's complement
+   * - inject_en
+     - out
+     - Injection enable, changes on a falling reference edge
+   * - pump_en
+     - out
+     - Pump enable, changes on a falling reference edge
+   * - preset
+     - out
+     - Loop filter preset, the inverse of pump_en
+
+The module parameters COUNT_CYCLES (64) and MARGIN_COUNTS (5) set the band search. A band
+is taken when its count reaches COUNT_CYCLES + MARGIN_COUNTS, that is 69 of 64, with the
+ring at least 7.8% fast at the preset. One count is 1.6%, and elaboration fails where
+MARGIN_COUNTS is below 3, so one count is never more than a third of the margin. Both
+values must be set again from the ring's simulated drift over temperature (section 8).
+
+4.2 Registers
+-------------
+
+The registers below are written on the rising reference edge while reg_we is high. BAND
+and TRIM accept writes in manual mode only, and a written band or trim reaches the
+outputs only at the next restart, never in closed loop. Every register resets to 0, and
+addresses 5 to 7 read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Register
+     - Address
+     - Bits
+   * - CTRL
+     - 0
+     - 0 enable (0 to 1 restarts at BIAS, 0 stops at IDLE), 1 auto_relock, 2 manual
+   * - BAND
+     - 1
+     - 2:0 band, written in manual mode, reads the search result in automatic mode
+   * - TRIM
+     - 2
+     - 5:0 trim code, signed, as BAND
+   * - STATUS
+     - 3
+     - 0 lock, 1 loss_of_lock (sticky, write 1 to clear), 2 no_band, 3 trim_done,
+       7:4 state
+   * - COUNT
+     - 4
+     - Last band-search count, held at 255 where it is larger
+
+4.3 States
+----------
+
+The sequencer starts at BIAS when CTRL.enable is written from 0 to 1. The states and
+their codes in STATUS are listed below, with their length in reference cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 60 18
+
+   * - State
+     - Code
+     - Action
+     - Cycles
+   * - IDLE
+     - 0
+     - Everything off, preset on
+     - 
+   * - BIAS
+     - 1
+     - Bias on, pump and injection off, preset on
+     - 32
+   * - BAND
+     - 2
+     - Binary search from band 4 for the slowest band whose count reaches the
+       threshold, 8 settling cycles and one count each step, a fourth count of band 0
+       where the search ends there
+     - 3 or 4 × 72
+   * - ACQUIRE
+     - 3
+     - inject_en rises on the first falling edge, pump_en rises and preset falls on the
+       next one, lock after 64 consecutive cycles with wide low, counted from the
+       fourth cycle
+     - At most 512
+   * - TRIM
+     - 4
+     - Successive approximation of trim from offset binary 100000, 24 settling and 16
+       voting cycles a bit, a bit kept when early wins more than 8 of 16 votes
+     - 240
+   * - LOCKED
+     - 5
+     - Lock asserted. 4 consecutive cycles with wide high set loss_of_lock and drop
+       lock, then restart at BIAS with auto_relock, or qualify lock again as in ACQUIRE
+       without it
+     - 
+   * - NO_BAND
+     - 6
+     - Band 0 fails the search's own threshold, or ACQUIRE times out. Pump and
+       injection off, preset on
+     - 
+   * - TRIM_FAIL
+     - 7
+     - The trim search ends at either end of the code range, where balance may lie
+       beyond it. The loop stays closed at that code with lock and trim_done low
+     - 
+
+A higher trim code bleeds more current into vctl, which moves the lock point earlier,
+so a bit is kept while early reports a late ring. This follows the sign of the trim DAC
+in the charge pump cell, where a positive code sources into vctl. A slowest band that is
+still too fast at the bottom of the control window shows as an ACQUIRE time-out, because
+the logic has no other view of the control voltage. In manual mode BAND and TRIM are
+applied at the end of BIAS, the search and the trim are skipped, and LOCKED follows
+ACQUIRE with trim_done low.
+
+5. Real-number model
+====================
+
+The model in model/ is a set of event-driven SystemVerilog blocks around the real
+mdll_ctrl, at a time unit of 1 fs. Its parameters come from model_params.svh, which the
+model bench's characterisation writes for each corner into its own run folder. The
+tables are interpolated linearly in vctl and temperature, and outside the characterised
+window from 0.7 V to the preset every table holds its end value.
+
+5.1 Equations
+-------------
+
+The blocks and their equations are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Block
+     - Equation
+   * - ring
+     - Half period 1 / (2·f(band, v_bias, T)), with v_bias following vctl through one
+       pole of TAU_BIAS. A band switch scales the rest of the running half period.
+       With sel high the ring's own eighth edge t_own is replaced by
+       t_inj = t_ref + (1 − β)·clamp(t_own − t_ref, ±20 ps), β interpolated between
+       BETA_320 and BETA_640, and the output stays high for at least three of five
+       stages.
+   * - detector
+     - e = t_fb − t_refb of the gated edges, flip-flops held in reset while inject_en
+       is low, reset T_RST_S after the later edge, edges ignored for T_BZ_S. Up time
+       max(0, D + e'), down time max(0, D − e'), so the net time is 2e' inside ±D and
+       sign(e')·(\|e'\| + D) beyond. e' = e − OFFSET_S − extra + D·(isnk − isrc)/(isrc + isnk),
+       so the untrimmed lock point is OFFSET_S. early = e > ARB_OFFSET_S, random within
+       0.1 ps of it, wide = \|e\| > W_S, both captured on the reset.
+   * - charge_pump
+     - Q = isrc(band, vctl)·t_up − isnk(band, vctl)·t_down a comparison, trim current
+       TRIM_A·code, both only with the bias ready.
+   * - loop_filter
+     - Δvctl = Q / C_LOOP at each comparison, trim current integrated every 1 ns, vctl
+       held at VPRESET while preset is high and clamped to 0 to VDD.
+   * - divider
+     - Counts falling fb edges. sel rises on the eighth after the count's clear or on
+       the first after inject_en rises, and falls on both, which clears the count. div
+       is the count's top bit.
+   * - bias
+     - ready T_BIAS_S after en rises.
+
+The blocks check themselves with immediate assertions: vctl inside 0.7 V to VPRESET at
+every comparison while locked, 8 output edges between injections while locked, exactly
+one injection a reference cycle while locked and never two, and no pump current while
+pump_en is low.
+
+model/mdll_run.sv is the run harness. It is compiled with
+``iverilog -g2012 -I <parameter folder> -o <out> model/*.sv rtl/*.sv`` and takes the
+reference and its options as plusargs. It prints one line a reference cycle after enable
+and a final line.
+
+5.2 Parameters
+--------------
+
+The parameters of model_params.svh and the characterisation runs that measure them are
+listed below. Every characterisation run is a transistor run of the schematic at the
+model bench's corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 36 42
+
+   * - Parameter
+     - Meaning
+     - Measured by
+   * - VPRESET
+     - Preset of the loop filter
+     - Loop filter simulated at the corner
+   * - ring_hz
+     - Ring frequency by temperature, band and control voltage
+     - Free-running ring with its next stages' input gates, 5 control voltages from
+       0.7 V to the preset in every band, at the corner's temperature and at −40 and
+       125 °C with the same process and supply
+   * - TAU_BIAS
+     - Pole from vctl to the starving current
+     - Ring frequency after a 20 mV step of vctl, band 0
+   * - isrc_a, isnk_a
+     - Pump up and down currents
+     - Pump at the same control voltages in every band
+   * - TRIM_A
+     - Current into vctl per trim code
+     - Pump at the 640 MHz operating point
+   * - C_LOOP
+     - Capacitance on vctl
+     - AC run of the whole MDLL at 1 MHz, idle with the preset off, mean over the
+       control voltages
+   * - D_S, T_RST_S, T_BZ_S
+     - Delay cell D, reset delay, blind zone
+     - Detector with its pump and bias, edges placed at skews of −60 to 500 ps
+   * - W_S
+     - Lock window of the wide flag
+     - Same run. Where wide never flips, the design value of 150 ps is written and
+       marked as not measured
+   * - BETA_320, BETA_640
+     - Share of a refb shift at the mux output
+     - Detector bench fixture at skews of 0, ±10 and ±20 ps, 40 and 80 MHz
+   * - OFFSET_S
+     - Untrimmed error at the mux output (fb − refb)
+     - Same fixture, 80 MHz
+   * - ARB_OFFSET_S
+     - Arbiter balance point (fb − refb)
+     - Same fixture, 80 MHz. Where early never flips, zero is written and marked as
+       not measured
+   * - T_BIAS_S
+     - Bias start-up time
+     - Bias and pump from en until ibias and vbuf have settled to 1% and 10 mV
+
+The characterised figures from one model bench run at each corner
+(``signoff sim signoff/presample_clock.toml model --corner NAME --samples 0``,
+schematic) are listed below. The drift is the largest change of ring frequency over
+−40 to 125 °C at fixed band and vctl, over the whole window and at the preset alone, and
+the drift margin adds one count of the band search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt 27 °C 1.8 V
+     - ss 125 °C 1.71 V
+     - ff −40 °C 1.89 V
+   * - Preset
+     - 1.255 V
+     - 1.193 V
+     - 1.319 V
+   * - Capacitance on vctl
+     - 2.89 pF
+     - 3.24 pF
+     - 2.56 pF
+   * - Bias pole TAU_BIAS
+     - 7.74 ns
+     - 9.50 ns
+     - 5.73 ns
+   * - Trim current per code
+     - 6.61 nA
+     - 8.09 nA
+     - 6.08 nA
+   * - Pump mismatch, largest over bands and window
+     - 2.2%
+     - 1.8%
+     - 2.5%
+   * - D, t_rst, blind zone
+     - 198, 543, 736 ps
+     - 278, 737, 977 ps
+     - 152, 425, 577 ps
+   * - Wide flag window
+     - 175 ps
+     - 290 ps
+     - 115 ps
+   * - Injection share β, 320 and 640 MHz
+     - 1.01, 1.03
+     - 1.02, 1.06
+     - 1.01, 1.02
+   * - Untrimmed error at the mux, 320 and 640 MHz
+     - 9.5, 4.3 ps
+     - 2.3, 0.1 ps
+     - 52.6, −0.3 ps
+   * - Bias start-up
+     - 70 ns
+     - 86 ns
+     - 30 ns
+   * - Drift over temperature, window and preset
+     - 21.2%, 3.5%
+     - 30.6%, 9.3%
+     - 14.7%, 14.7%
+   * - Drift margin (drift_margin_pct)
+     - 22.7%
+     - 32.2%
+     - 16.2%
+
+Note that these detector times differ from the detector bench's (section 6.4), which
+reads D, t_rst and t_on on the detector's own nets at the comparison nearest lock inside
+the closed fixture. The model bench times isolated edge pairs on the detector and pump
+alone.
+
+6. Results
 ==========
 
-The results below are schematic figures at the typical corner (tt, 27 °C, 1.8 V)
-from one whole ``signoff run signoff/presample_clock.toml`` by ``.ci/run`` on a clean
-clone limited to two cores, each from the bench named in its row. The README gives the same run's figures over all three corners, and
-signoff/pending lists the rows that are still open.
+6.1 Sign-off run
+----------------
+
+The figures of the sign-off run are given in the README.
+
+6.2 Closed loop before the guard change
+---------------------------------------
+
+The figures below are schematic figures at tt (27 °C, 1.8 V) from one whole
+``signoff run signoff/presample_clock.toml`` by ``.ci/run`` on a clean clone limited to
+two cores, each from the bench named in its row. That run used the earlier guard, taken
+from n4, so every figure below precedes the guard change. No later loop run has given a
+lock error, spur or power (section 6.3).
 
 .. list-table::
    :header-rows: 1
@@ -148,151 +554,38 @@ signoff/pending lists the rows that are still open.
 
 The loop's 104 reference cycles at tt took 115 s of ngspice analysis time for the first
 10 cycles and 1868 s for the whole run (ngspice ``rusage``), with the three loop runs
-sharing two cores. With a core to itself on the design machine, a loop took 1252 s at ss and 1473 s
-at ff. Two of the three runs in the CI run passed the 30 minutes at which the
-specification's two-run form would replace the whole transistor run, and that form needs
-the model, so the case is listed with the CI time. The whole CI run took 90 minutes on
-two cores, most of it in the three loop runs and the detector bench's 30 samples.
+sharing two cores. With a core to itself on the design machine, a loop took 1252 s at ss
+and 1473 s at ff. Two of the three loop runs in the CI run passed the 30 minutes at which
+the specification's two-run form would replace the whole transistor run, and that form
+needs the model, so the case is listed with the CI time. The whole CI run took
+90 minutes on two cores, most of it in the three loop runs and the detector bench's
+30 samples.
 
 The tuning curves are in plots/tuning_curves.png and the lock transient in
 plots/lock_transient.png, both drawn by scripts/plots.py from the runs named above.
 
-The charge pump was characterised on its own by the pump bench, in one run of
-``signoff sim signoff/presample_clock.toml pump`` at the three corners on the
-schematic, outside the CI run above. The table below gives its worst figures over
-every band from 0.6 V to 50 mV above the simulated preset, with band 0's pump current
-and trim current at the preset.
+6.3 Closed loop with the guard from stage 2
+-------------------------------------------
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 13 13 13 13 26
+With the guard taken from n2, the transistor loop at tt acquired from −335 ps without
+overshoot and held −10 ps from cycle 49. After the quarter-cycle step at cycle 56 vctl
+ran to 1.777 V and the loop ended with 9 output edges a reference cycle (loop bench,
+schematic, no mismatch). The loop acquired at every corner and lost lock after the step
+at every corner. The bench stopped on the output period, so these runs give no lock
+error, spur or power. The cause is described in the failure note "Divider: the count
+clear erases the first edge after an early injection", and the runs at the three
+corners and at 320 MHz in the note "Loop: lock lost after the early reference step with
+the new guard".
 
-   * - Corner
-     - Preset
-     - Up and down mismatch (≤ 5%)
-     - vbuf − vctl (≤ 10 mV)
-     - Icp, band 0
-     - Trim at −32 and +31, band 0
-   * - tt, 27 °C, 1.8 V
-     - 1.255 V
-     - 2.33%
-     - 2.20 mV
-     - 41.9 µA
-     - −412 and +370 nA
-   * - ss, 125 °C, 1.71 V
-     - 1.193 V
-     - 1.97%
-     - 2.79 mV
-     - 39.3 µA
-     - −361 and +328 nA
-   * - ff, −40 °C, 1.89 V
-     - 1.319 V
-     - 2.59%
-     - 1.99 mV
-     - 48.9 µA
-     - −512 and +452 nA
+6.4 Detector
+------------
 
-The mismatch is largest in band 7 and the buffer offset in band 0 at every corner. The
-sinks' unit is 7 to 12% larger than the sources' unit over the bands and corners, so
-code −32 draws 10 to 15% more current than code +31 supplies.
-
-4.1 Random jitter estimate
---------------------------
-
-ngspice has no periodic noise analysis, so the random jitter is an estimate from simulated
-sensitivities and device noise, not a measured jitter. model/noise_budget.py takes the
-ring's impulse sensitivity function (ISF) at the mux output n1 and at n2 from 50 charge
-kicks of 2 fC in one transient of the free-running ring, compared with the same run
-unkicked. It holds every ring node at 24 points of one period and runs .noise of the
-current into n1 and n2, device by device. Thermal noise is weighted by the square of the
-ISF, and flicker and bias-line noise by the ISF itself, summed along the cycle and, for
-the bias lines, over the five stages. The injection restores the reference phase every
-reference cycle and the loop corrects the ring's frequency with α = 0.18, and both are
-applied to every source through the loop's periodic response. The pump's net noise acts
-for D (200 ps) each cycle, the trim current for the whole cycle, and vbuf is sampled onto
-the pump outputs' 82 fF at every turn-on.
-
-The parts below come from one run of the noise_budget bench (``make noise``) at tt, on
-the schematic, with the ring in band 1 at 0.931 V (639.2 MHz). Parts add in power.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 60 40
-
-   * - Source
-     - Jitter, 10 kHz to 40 MHz
-   * - Ring stages
-     - 0.54 ps
-   * - Ring V-to-I and bias lines
-     - 2.23 ps
-   * - Reference path (refb replicas and mux)
-     - 0.19 ps
-   * - Pump and trim into vctl
-     - 0.28 ps
-   * - vbuf sampled by the pump outputs
-     - 0.25 ps
-   * - Total, estimate (limit 8 ps, budget 5 ps)
-     - 2.33 ps
-
-The bias lines dominate because their flicker noise reaches every stage at once. The
-loop removes it below its bandwidth, and the reset of the phase every reference cycle
-limits what accumulates above it, which leaves the peak near 3 MHz in
-plots/phase_noise.png. That plot is drawn by the script itself. In two further runs at
-tt, kicks of 1 fC moved the total by 1% and 50 kicks on each node by 3%. The same bench
-gives 1.66 ps at ss 125 °C 1.71 V (band 0, 1.002 V) and 1.67 ps at ff −40 °C 1.89 V
-(band 5, 1.251 V). The reference source, the detector's gates and the clock buffer are
-not in the estimate, and every plain stage is taken to carry the noise found at n2.
-
-The ring bench also gives the drift margin m, the band steps against their bound
-R − 2·m·f and the timing of the mux's pulse-width guard. The table below holds these
-figures from one ``signoff sim`` run of the ring bench at each corner (schematic, no
-mismatch). m is the largest frequency change over −40 to 125 °C at fixed vctl and band,
-plus one count of the band search. The guard figures are the worst over the bench's 8
-bands and 9 control voltages in free running, in ps and in stage delays (a tenth of
-the output period). The release margin runs from the guard's rise to the mux output's
-fall, and the lead from the guard's rise to the fb rise that the mux passes, negative
-where the guard rises later and so times the mux output.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - tt_027C_1v80
-     - ss_125C_1v71
-     - ff_n40C_1v89
-   * - Drift margin m
-     - 22.43%
-     - 31.98%
-     - 12.82%
-   * - Least bound less step, share of f
-     - −24.72%
-     - −53.08%
-     - 3.366%
-   * - Guard release margin
-     - 124.3 ps, 1.01
-     - 173.3 ps, 1.12
-     - 80.38 ps, 0.884
-   * - Guard lead over fb
-     - −81.9 ps, −0.728
-     - −93.49 ps, −0.655
-     - −82.07 ps, −0.982
-   * - CPU time of the bench, of it the drift runs
-     - 672 s, 225 s
-     - 610 s, 296 s
-     - 724 s, 298 s
-
-The step rule is not met at tt and ss, as the failure note "Ring: band steps larger
-than their drift bound" explains. The guard rises after the fb edge at every corner, so the release margin
-holds little more than the mux's own fall delay.
-
-The detector bench was rerun after the pulse-width guard moved to stage 2, once at each
-corner without mismatch (``signoff sim signoff/presample_clock.toml detector --samples 0``,
-schematic). These runs are not part of the CI run above. The injection share β is
-one less the slope of the mux output's delay after refb against the skew, the guard's
-lead is the time by which the guard rises ahead of refb at lock, and the margins are
-D − t_on and t_rst − 30 ps − D. The figures are listed below for the 80 MHz and 40 MHz
-references in that order.
+The detector bench was rerun after the guard moved to stage 2, once at each corner
+without mismatch (``signoff sim signoff/presample_clock.toml detector --samples 0``,
+schematic), outside the CI run. The injection share β is one less the slope of the mux
+output's delay after refb against the skew, the guard's lead is the time by which the
+guard rises ahead of refb at lock, and the margins are D − t_on and t_rst − 30 ps − D.
+The figures are listed below for the 80 MHz and 40 MHz references in that order.
 
 .. list-table::
    :header-rows: 1
@@ -355,93 +648,121 @@ references in that order.
      - 101 s
      - 177 s
 
-Two mismatch samples at each corner (``--samples 2``, of which five ran the earlier set of
-six skews) gave an injection share of 100.0 to 101.9%, errors after trim of 0.1 to 10.4 ps,
-errors before trim of 0.1 to 42.9 ps, a trim range at least 29.1 ps beyond the error
-before trim, D − t_on of at least 36.4 ps and t_rst − 30 ps − D of at least 134 ps. At
-ff the 40 MHz reference locks with 55 ps of detector error, so that run needs a further
-fixture run for skews around lock, and mismatch runs need one where the arbiter's balance
-falls outside the skews. The CPU times were taken with up to eight workers sharing the
-machine.
+Two mismatch samples at each corner (``--samples 2``, of which five ran the earlier set
+of six skews) gave an injection share of 100.0 to 101.9%, errors after trim of 0.1 to
+10.4 ps, errors before trim of 0.1 to 42.9 ps, a trim range at least 29.1 ps beyond the
+error before trim, D − t_on of at least 36.4 ps and t_rst − 30 ps − D of at least
+134 ps. At ff the 40 MHz reference locks with 55 ps of detector error, so that run needs
+a further fixture run for skews around lock, and mismatch runs need one where the
+arbiter's balance falls outside the skews. The CPU times were taken with up to eight
+workers sharing the machine. Before the change, the same bench at tt gave trim steps of
+0.45 ps at 80 MHz and 2.94 ps at 40 MHz, because only part of a refb shift reached the
+mux output.
 
-Before the change, the same bench at tt gave trim steps of 0.45 ps at 80 MHz and 2.94 ps
-at 40 MHz, because only part of a refb shift reached the mux output.
+6.5 Ring
+--------
 
-4.1 Random jitter estimate
---------------------------
-
-ngspice has no periodic noise analysis, so the random jitter is an estimate from simulated
-sensitivities and device noise, not a measured jitter. model/noise_budget.py takes the
-ring's impulse sensitivity function (ISF) at the mux output n1 and at n2 from 50 charge
-kicks of 2 fC in one transient of the free-running ring, compared with the same run
-unkicked. It holds every ring node at 24 points of one period and runs .noise of the
-current into n1 and n2, device by device. Thermal noise is weighted by the square of the
-ISF, and flicker and bias-line noise by the ISF itself, summed along the cycle and, for
-the bias lines, over the five stages. The injection restores the reference phase every
-reference cycle and the loop corrects the ring's frequency with α = 0.18, and both are
-applied to every source through the loop's periodic response. The pump's net noise acts
-for D (200 ps) each cycle, the trim current for the whole cycle, and vbuf is sampled onto
-the pump outputs' 82 fF at every turn-on.
-
-The parts below come from one run of the noise_budget bench (``make noise``) at tt, on
-the schematic, with the ring in band 1 at 0.931 V (639.2 MHz). Parts add in power.
+The ring bench gives the drift margin m, the band steps against their bound R − 2·m·f
+and the timing of the mux's pulse-width guard. The figures below come from one
+``signoff sim`` run of the ring bench at each corner (schematic, no mismatch). m is the
+largest frequency change over −40 to 125 °C at fixed vctl and band, at 0.7 V, mid-window
+and the top of the window, plus one count of the band search. The guard figures are the
+worst over the bench's 8 bands and 9 control voltages in free running, in ps and in
+stage delays (a tenth of the output period). The release margin runs from the guard's
+rise to the mux output's fall, and the lead from the guard's rise to the fb rise that
+the mux passes, negative where the guard rises later and so times the mux output.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 40 20 20 20
 
-   * - Source
-     - Jitter, 10 kHz to 40 MHz
-   * - Ring stages
-     - 0.54 ps
-   * - Ring V-to-I and bias lines
-     - 2.23 ps
-   * - Reference path (refb replicas and mux)
-     - 0.19 ps
-   * - Pump and trim into vctl
-     - 0.28 ps
-   * - vbuf sampled by the pump outputs
-     - 0.25 ps
-   * - Total, estimate (limit 8 ps, budget 5 ps)
-     - 2.33 ps
+   * - Figure
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Drift margin m
+     - 22.43%
+     - 31.98%
+     - 12.82%
+   * - Least bound less step, share of f
+     - −24.72%
+     - −53.08%
+     - 3.366%
+   * - Guard release margin
+     - 124.3 ps, 1.01
+     - 173.3 ps, 1.12
+     - 80.38 ps, 0.884
+   * - Guard lead over fb
+     - −81.9 ps, −0.728
+     - −93.49 ps, −0.655
+     - −82.07 ps, −0.982
+   * - CPU time of the bench, of it the drift runs
+     - 672 s, 225 s
+     - 610 s, 296 s
+     - 724 s, 298 s
 
-The bias lines dominate because their flicker noise reaches every stage at once. The
-loop removes it below its bandwidth, and the reset of the phase every reference cycle
-limits what accumulates above it, which leaves the peak near 3 MHz in
-plots/phase_noise.png. That plot is drawn by the script itself. In two further runs at
-tt, kicks of 1 fC moved the total by 1% and 50 kicks on each node by 3%. The same bench
-gives 1.66 ps at ss 125 °C 1.71 V (band 0, 1.002 V) and 1.67 ps at ff −40 °C 1.89 V
-(band 5, 1.251 V). The reference source, the detector's gates and the clock buffer are
-not in the estimate, and every plain stage is taken to carry the noise found at n2.
+The step rule is not met at tt and ss, as the failure note "Ring: band steps larger than
+their drift bound" explains. The guard rises after the fb edge at every corner in free
+running, so the release margin holds little more than the mux's own fall delay. The
+model bench's drift margin (section 5.2) is taken over all five of its control voltages
+and differs from m above, most at ff (16.2% against 12.82%).
 
-4.2 Real-number model
+6.6 Charge pump
+---------------
+
+The charge pump was characterised on its own by the pump bench, in one run of
+``signoff sim signoff/presample_clock.toml pump`` at each corner on the schematic,
+outside the CI run. The table below gives its worst figures over every band from 0.6 V
+to 50 mV above the simulated preset, with band 0's pump current and trim current at the
+preset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - Corner
+     - Preset
+     - Up and down mismatch (≤ 5%)
+     - vbuf − vctl (≤ 10 mV)
+     - Icp, band 0
+     - Trim at −32 and +31, band 0
+   * - tt, 27 °C, 1.8 V
+     - 1.255 V
+     - 2.33%
+     - 2.20 mV
+     - 41.9 µA
+     - −412 and +370 nA
+   * - ss, 125 °C, 1.71 V
+     - 1.193 V
+     - 1.97%
+     - 2.79 mV
+     - 39.3 µA
+     - −361 and +328 nA
+   * - ff, −40 °C, 1.89 V
+     - 1.319 V
+     - 2.59%
+     - 1.99 mV
+     - 48.9 µA
+     - −512 and +452 nA
+
+The mismatch is largest in band 7 and the buffer offset in band 0 at every corner. The
+sinks' unit is 7 to 12% larger than the sources' unit over the bands and corners, so
+code −32 draws 10 to 15% more current than code +31 supplies.
+
+6.7 Loop on the model
 ---------------------
 
-The model bench characterises every block at its corner and writes the figures into
-model_params.svh in its own run folder, which the model in model/ includes. The ring
-runs free with its next stages' input gates at 5 control voltages from 0.7 V to the
-simulated preset in every band, at the corner's temperature and at −40 and 125 °C with
-the same process and supply. The bias pole is fitted to the ring's frequency after a
-20 mV step of vctl. The pump's up and down currents are read at the same points in every
-band, the trim current at the 640 MHz operating point, and the capacitance on vctl from
-an AC run of the whole MDLL at 1 MHz. D, t_rst, the blind zone and the wide flag's
-window come from edges placed at skews of −60 to 500 ps on the detector with its pump.
-The injection share β and the untrimmed error at the mux output come from the detector
-bench's fixture at skews of 0, ±10 and ±20 ps.
+The model bench locks the model at 40 and 80 MHz and steps the reference phase by 10 ps
+at cycle 900. The bandwidth is the −3 dB point of the response from reference phase to
+ring frequency, normalised at DC. A lock counts only with 8 output edges in each of the
+last 16 cycles. The band search runs from 40 to 80 MHz in 1 MHz steps and at the
+corner's two no-band references, and a reference passes when the band it locks in
+reaches it at every temperature from −40 to 125 °C inside the control window. The
+temperature ramps run over 2000 reference cycles each way, at 40 and 80 MHz and at the
+references that locked highest and lowest in their bands.
 
-The bandwidth is found from a 10 ps reference phase step at cycle 900, after lock and
-trim. An injection leaves 1 − β of each error on the ring, so the ring's own period
-deviation in cycle k is e[k] − (1 − β)·e[k − 1], less the step in the step cycle. Its
-response over the step is the impulse response from reference phase to ring frequency,
-and the −3 dB point of its transfer, normalised at DC, gives Tref/bw. A lock counts only
-with 8 output edges in each of the last 16 cycles. A reference of the band search passes
-when the band it locks in reaches it at every temperature from −40 to 125 °C inside the
-control window. The temperature ramps run over 2000 reference cycles each way, at 40 and
-80 MHz and at the references that locked highest and lowest in their bands.
-
-The figures below come from one model bench run at each corner
-(``signoff sim signoff/presample_clock.toml model --corner NAME --samples 0``). The block
-figures are schematic transistor runs and the loop figures come from the model.
+The figures below come from the same model bench runs as section 5.2, and are figures
+of the model on parameters characterised from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -451,54 +772,6 @@ figures are schematic transistor runs and the loop figures come from the model.
      - tt 27 °C 1.8 V
      - ss 125 °C 1.71 V
      - ff −40 °C 1.89 V
-   * - Preset
-     - 1.255 V
-     - 1.193 V
-     - 1.319 V
-   * - Capacitance on vctl
-     - 2.89 pF
-     - 3.24 pF
-     - 2.56 pF
-   * - Bias pole TAU_BIAS
-     - 7.74 ns
-     - 9.50 ns
-     - 5.73 ns
-   * - Trim current per code
-     - 6.61 nA
-     - 8.09 nA
-     - 6.08 nA
-   * - Pump mismatch, largest over bands and window
-     - 2.2%
-     - 1.8%
-     - 2.5%
-   * - D, t_rst, blind zone
-     - 198, 543, 736 ps
-     - 278, 737, 977 ps
-     - 152, 425, 577 ps
-   * - Wide flag window
-     - 175 ps
-     - 290 ps
-     - 115 ps
-   * - Injection share β, 320 and 640 MHz
-     - 1.01, 1.03
-     - 1.02, 1.06
-     - 1.01, 1.02
-   * - Untrimmed error at the mux, 320 and 640 MHz
-     - 9.5, 4.3 ps
-     - 2.3, 0.1 ps
-     - 52.6, −0.3 ps
-   * - Bias start-up
-     - 70 ns
-     - 86 ns
-     - 30 ns
-   * - Drift over temperature, window and preset
-     - 21.2%, 3.5%
-     - 30.6%, 9.3%
-     - 14.7%, 14.7%
-   * - Drift margin (drift_margin_pct)
-     - 22.7%
-     - 32.2%
-     - 16.2%
    * - Tref/bw at 320 MHz (15 to 60)
      - 37.0
      - 35.2
@@ -534,142 +807,272 @@ figures are schematic transistor runs and the loop figures come from the model.
 
 At ss the 80 MHz reference takes band 0, which runs 11% fast at the preset, and the
 model's acquisition then sees the ring late by 132 ps with nine output edges a cycle and
-drives vctl to the supply. References of 76 to 79 MHz there lock with nine edges a cycle,
-so bandwidth_640 and the cold start have no figure at ss. The other misses and losses
-come from the ring's temperature drift, which exceeds the band search's margin of 5
-counts in 64, as the failure note on the ring's temperature drift describes. The drift margin is the largest
-change of frequency over temperature at fixed band and vctl plus one count, and the
-preset column gives the same change at the preset alone.
+drives vctl to the supply. References of 76 to 79 MHz there lock with nine edges a
+cycle, so bandwidth_640 and the cold start have no figure at ss. The other misses and
+losses come from the ring's temperature drift, which exceeds the band search's margin of
+5 counts in 64, as the failure note "Ring: temperature drift beyond the band search's
+margin" describes.
 
+6.8 Random jitter estimate
+--------------------------
 
-5. Verification
-===============
+ngspice has no periodic noise analysis, so the random jitter is an estimate from
+simulated sensitivities and device noise, not a measured jitter. model/noise_budget.py
+takes the ring's impulse sensitivity function (ISF) at the mux output n1 and at n2 from
+50 charge kicks of 2 fC in one transient of the free-running ring, compared with the
+same run unkicked. It holds every ring node at 24 points of one period and runs .noise
+of the current into n1 and n2, device by device. Thermal noise is weighted by the
+square of the ISF, and flicker and bias-line noise by the ISF itself, summed along the
+cycle and, for the bias lines, over the five stages. The injection restores the
+reference phase every reference cycle and the loop corrects the ring's frequency with
+α = 0.18, and both are applied to every source through the loop's periodic response. The
+pump's net noise acts for D (200 ps) each cycle, the trim current for the whole cycle,
+and vbuf is sampled onto the pump outputs' 82 fF at every turn-on.
 
-The benches are command benches of the sign-off configuration. Each writes plain
-ngspice decks around the corner's header and netlist, runs few ngspice processes and
-changes points by alter, and prints its figures as name = number. The measurement code in scripts/measure.py and
-scripts/tuning.py has its own tests in tests/.
+The parts below come from one run of the noise_budget bench (``make noise``) at tt, on
+the schematic, with the ring in band 1 at 0.931 V (639.2 MHz). Parts add in power.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 84
+   :widths: 60 40
+
+   * - Source
+     - Jitter, 10 kHz to 40 MHz
+   * - Ring stages
+     - 0.54 ps
+   * - Ring V-to-I and bias lines
+     - 2.23 ps
+   * - Reference path (refb replicas and mux)
+     - 0.19 ps
+   * - Pump and trim into vctl
+     - 0.28 ps
+   * - vbuf sampled by the pump outputs
+     - 0.25 ps
+   * - Total, estimate (limit 8 ps, budget 5 ps)
+     - 2.33 ps
+
+The bias lines dominate because their flicker noise reaches every stage at once. The
+loop removes it below its bandwidth, and the reset of the phase every reference cycle
+limits what accumulates above it, which leaves the peak near 3 MHz in
+plots/phase_noise.png. That plot is drawn by the script itself. In two further runs at
+tt, kicks of 1 fC moved the total by 1% and 50 kicks on each node by 3%. The same bench
+gives 1.66 ps at ss 125 °C 1.71 V (band 0, 1.002 V) and 1.67 ps at ff −40 °C 1.89 V
+(band 5, 1.251 V). The reference source, the detector's gates and the clock buffer are
+not in the estimate, and every plain stage is taken to carry the noise found at n2. The
+model bench runs the same estimate at the model's own 640 MHz lock point and gave
+2.28 ps at tt (section 6.7).
+
+6.9 Logic bench
+---------------
+
+The results below come from ``signoff sim signoff/presample_clock.toml logic --corner
+tt_027C_1v80``, that is from the model with the hand-written typical parameters of
+tests/cases/model_params_tt.svh (section 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Case
+     - Check
+     - Result
+   * - lock_40mhz, lock_60mhz, lock_80mhz
+     - LOCKED with trim_done, expected band, lock within 720 cycles, error within one
+       trim step of the arbiter's balance
+     - Bands 7, 3, 1 at 0.977, 0.932, 0.932 V, lock after 598, 593, 593 cycles, error
+       2.4, 3.3, 2.4 ps against a 2 ps balance
+   * - no_band_fast, no_band_slow
+     - NO_BAND, never locked, pump and injection off, for references 5% above band 0 at
+       the preset (116.681 MHz) and 5% below band 7 at 0.7 V (27.075 MHz)
+     - NO_BAND after band 0 counted 61, and after the ACQUIRE time-out in band 7
+   * - trim_out_of_range
+     - Pump offset of 100 ps, beyond the trim's reach, ends in TRIM_FAIL, never locked
+     - TRIM_FAIL at code 31, 51 ps left
+   * - phase_jump_relock, sticky_loss_of_lock
+     - A 5 ns late reference step sets loss_of_lock and restarts, the loop locks again,
+       the flag clears only on a written 1
+     - Met
+   * - acquire_phase_00 to 15, acquire_phase_cover
+     - ACQUIRE entered at 16 ring phases a sixteenth apart, each locks
+     - All lock after 593 cycles, widest gap 0.063 ring cycles
+   * - count_at_threshold, count_below_threshold
+     - A count equal to the threshold takes the band, one below rejects it
+     - Band 2 at 69, band 1 after 68
+   * - count_slip_lost, count_slip_extra
+     - One lost or extra div edge during a band count, still locks
+     - Band 1 after 68, band 2 after 69, both locked
+   * - register_access, manual_mode
+     - Read-back of every register, writes ignored outside manual mode, a written band
+       applied only at a restart
+     - Met
+   * - Logic bench
+     - failures
+     - 0
+   * - Reset test
+     - unknown_outputs, every input unknown or random until release, 600 cycles after
+     - 0
+
+The planted fault tests/faults/logic_band_compare.patch turns the band search's
+comparison from ≥ into >. Applied to a copy, it made count_at_threshold a miss and the
+bench print failures = 1, while the clean copy printed failures = 0.
+
+7. Verification
+===============
+
+The benches are command benches of the sign-off configuration. Each transistor bench
+writes plain ngspice decks around the corner's header and netlist, runs few ngspice
+processes and changes points by alter, and prints its figures as name = number. The
+ring, detector, pump, model and loop benches also print their CPU time as cpu_s. The
+measurement code in scripts/ has its own tests in tests/. The
+benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 30
 
    * - Bench
      - Content
+     - Prints
    * - ring
      - The ring with the real detector, divider, clock buffer and 0.5 pF, 8 bands by 9
-       control voltages from 0.7 V to the loop filter's simulated preset, relative
-       gain K at every point, each band's frequency at the preset, step-to-reach ratios.
-       The same process reruns every band at 0.7 V, mid-window and the top of the
-       window at the two of −40, 27 and 125 °C that the corner does not hold, for the
-       drift margin m and each band step against R − 2·m·f. Every grid point also
+       control voltages from 0.7 V to the loop filter's simulated preset. The same
+       process reruns every band at 0.7 V, mid-window and the top of the window at the
+       two of −40, 27 and 125 °C that the corner does not hold. Every grid point also
        gives the guard's rise, the mux output's fall and the fb rise ahead of it.
-       Moving the temperature by option temp in the running process gave the same
-       frequency to six digits as a deck started at that temperature (the ring with
-       its next stages' input gates, band 0 at 1.0 V, tt, −40 and 125 °C).
+     - cover_low_mhz, cover_high_mhz, overlap_min_pct, preset_v, each band's frequency
+       at the preset, step_reach, drift_margin_pct, band steps and bounds,
+       band_step_margin_min_pct, guard_margin, guard_lead, K at every point
    * - clock_out
-     - Ring, buffer and 0.5 pF free running near 320 and 640 MHz, duty at the load,
-       10 mismatch samples a corner.
+     - Ring, buffer and 0.5 pF free running near 320 and 640 MHz, 10 mismatch samples
+       a corner
+     - duty_pct, frequency, band, vctl, ring and buffer power
    * - detector
      - Detector, pump, divider, loop filter, bias, clock buffer and the ring opened
-       after stage 3, at 80 and 40 MHz. A bench driver places single ring edges
-       through stages 4 and 5 against the reference, one burst of ring cycles for
-       each comparison, at seven skews from −20 to 20 ps. One further run adds skews
-       where mismatch puts the arbiter's balance beyond them or between two skews
-       more than 7 ps apart, or where lock lies so far off that no skew is within
-       10 ps of lock ± 20 ps. The lock point comes from a straight line fitted to
-       the net charge per reference period, the trim step from the trim current at
-       two operating points, the arbiter's balance point from early read at the
-       next reference edge, and the error from the mux output. The trim search runs
-       bit by bit on those figures. The injection share β is one less the slope of
-       the mux output's delay after refb against the skew, over lock ± 20 ps. D,
-       t_rst and t_on are read from the detector's own nets at the comparison
-       nearest lock. Band and vctl come from the ring with its next stages' input
-       gates.
-   * - loop
-     - Band search and start voltage on the ring with its next stages' input gates,
-       then the whole MDLL for 104 reference cycles at
-       80 MHz from the band state with the ring 3% fast, hand-over on the falling edges
-       of cycles 2 and 3, a quarter-output-cycle early reference step at cycle 56,
-       figures over cycles 88 to 103.
+       after stage 3, at 80 and 40 MHz, single ring edges placed against the reference
+       (section 7.1)
+     - static and untrimmed error, trim code, step, range and cover, beta,
+       injection_pct, guard_margin_ps, D, t_rst, t_on and their margins
+   * - divider_clear
+     - The whole MDLL with vctl held at the 640 MHz lock point, the pump off and the
+       reference at an eighth of the free ring's frequency, stepped a quarter output
+       cycle early in its fifth cycle
+     - clear_margin_steady_ps, clear_margin_ps (end of the count clear to the next
+       falling fb edge)
    * - pump
      - Four copies of the pump on one vctl, one for each state of the detector's
-       switches, with isrc and isnk held on vctl or on the copy's own vbuf by
-       zero-volt sources, bias cell and loop filter preset. vctl steps from 0.6 V to
-       50 mV above the simulated preset in 20 mV levels of 2 µs in a transient run,
-       for every band, and the trim current at codes −32 and +31 is read at the
-       preset.
-
-       figures over cycles 88 to 103. Output edges are counted in every cycle from
-       cycle 4 on. The model then runs on the same reference, band, start voltage and
-       step, with parameters characterised by the same run, and the two step
-       responses are compared.
+       switches, with bias cell and loop filter preset. vctl steps from 0.6 V to 50 mV
+       above the simulated preset in 20 mV levels of 2 µs for every band, and the trim
+       current at codes −32 and +31 is read at the preset
+     - pump_match_pct, buffer_offset_mv, Icp, mismatch, offset and trim current of
+       every band
+   * - model
+     - Characterisation of every block into model_params.svh (section 5.2), then the
+       model around mdll_ctrl in Icarus: cold start and a 10 ps reference phase step at
+       40 and 80 MHz, the band search and temperature ramps (section 6.7). At tt it also
+       runs the noise budget at the model's 640 MHz lock point
+     - The characterised figures, ref_per_bw, alpha, cold_start_us,
+       band_search_misses, drift_losses, rj_ps at tt
    * - noise_budget
      - Band and vctl for 640 MHz on the ring with its next stages' input gates, then
-       the random jitter estimate of section 4.1. It has no row of its own, because
-       the specification's row is the model bench's figure.
-   * - model
-     - Characterisation of every block at the corner into model_params.svh in the
-       run folder, then the real-number model around mdll_ctrl in Icarus: cold start
-       and a 10 ps reference phase step at 40 and 80 MHz, the band search from 40 to
-       80 MHz in 1 MHz steps and at the corner's two no-band references, and
-       temperature ramps after lock (section 4.2). At tt it also runs the noise
-       budget at the model's 640 MHz lock point.
+       the random jitter estimate of section 6.8. It has no row of its own, because the
+       specification's row is the model bench's figure
+     - rj_ps and its parts
+   * - loop
+     - Band search and start voltage on the ring with its next stages' input gates,
+       then the whole MDLL for 104 reference cycles at 80 MHz from the band state with
+       the ring 3% fast, hand-over on the falling edges of cycles 2 and 3, a
+       quarter-output-cycle early reference step at cycle 56, figures over cycles 88 to
+       103. The model then runs on the same reference, band, start voltage and step,
+       with parameters characterised by the same run
+     - Edges per cycle from cycle 4 on, step_edges_min, step_edges_max, lock_error_ps,
+       spur_dbc, power_mw, step_agreement_pct, CPU times
+   * - loop_320
+     - The loop bench at 40 MHz (320 MHz), ``make loop-320``, with no row of its own
+     - As loop
+   * - logic
+     - The self-checking bench tb/mdll_tb.sv around the model and the reset test
+       tb/mdll_reset_tb.sv in Icarus, with no corner of the PDK
+     - Every case with PASS or MISS, failures, unknown_outputs
 
-The loop bench counts output edges from half an output period before the output
-edge of each reference edge, with that delay taken from the 8 settled cycles before
-the step. A count between the reference edges themselves would move an edge into the
-next cycle whenever the early step lands near an output edge. The step response is
-the error of the 32 cycles after the step cycle less the mean error of the 8 cycles
-before it. Agreement is the largest difference between the model's response and the
-transistors' response as a share of the largest transistor response. The model's
-step cycle is counted from its own first comparison, because its bias state runs
-ahead of its hand-over. The bench prints its whole CPU time as cpu_s, the
-characterisation runs included.
+7.1 Bench notes
+---------------
 
-The vctl fixture of the detector bench is a measurement source that takes the place of
-the loop capacitor's voltage so that the pump's charge can be integrated. It holds no
-other analog node. Every clock and control input reaches the IP through a two-inverter
-driver of kit devices. In the detector bench, inject_en is raised just before each
-burst's last falling fb edge and dropped a quarter period after the comparison, so the
-divider raises sel on that edge as it does on the eighth, without the seven idle ring
-cycles in between. The transistor loop uses trap with a maximum step of 1/200 of the
-output period (7.8 ps at 640 MHz), where the plan named 5 ps, to keep CI on two cores.
-With the earlier shared-rail mux at tt, the change moved the lock error from 2.0 to
-1.8 ps and left the spur at −30.2 dBc. A maximum step of 1/100 of the output period,
-run at tt with the guard taken from n4, moved the lock error from 6.36 to 6.45 ps, the
-spur from −44.44 to −44.27 dBc and the power from 3.515 to 3.516 mW. It wrote a third
-fewer time points, but its analysis time did not fall (930 s against 893 s on the
-shared machine), so 1/200 is kept.
+Every clock and control input reaches the IP through a two-inverter driver of kit
+devices. The vctl fixture of the detector bench is a measurement source that takes the
+place of the loop capacitor's voltage so that the pump's charge can be integrated, and
+it holds no other analog node. In the detector bench, inject_en is raised just before
+each burst's last falling fb edge and dropped a quarter period after the comparison, so
+the divider raises sel on that edge as it does on the eighth, without the seven idle
+ring cycles in between. Each comparison gets one burst of ring cycles through stages 4
+and 5, at seven skews from −20 to 20 ps. One further run adds skews where mismatch puts
+the arbiter's balance beyond them or between two skews more than 7 ps apart, or where
+lock lies so far off that no skew is within 10 ps of lock ± 20 ps. The lock point comes
+from a straight line fitted to the net charge per reference period, the trim step from
+the trim current at two operating points, the arbiter's balance point from early read
+at the next reference edge, and the error from the mux output. The trim search runs bit
+by bit on those figures. β is fitted over lock ± 20 ps, and D, t_rst and t_on are read
+at the comparison nearest lock.
 
-6. Open items
+In the ring bench, moving the temperature by option temp in the running process gave
+the same frequency to six digits as a deck started at that temperature (the ring with
+its next stages' input gates, band 0 at 1.0 V, tt, −40 and 125 °C).
+
+The loop bench counts output edges from half an output period before the output edge
+of each reference edge, with that delay taken from the 8 settled cycles before the
+step. A count between the reference edges themselves would move an edge into the next
+cycle whenever the early step lands near an output edge. The step response is the error
+of the 32 cycles after the step cycle less the mean error of the 8 cycles before it.
+Agreement is the largest difference between the model's response and the transistors'
+response as a share of the largest transistor response, and a unit test requires two
+responses whose α differs by 30% to fail. The model's step cycle is counted from its own
+first comparison, because its bias state runs ahead of its hand-over. The bench's cpu_s
+includes the characterisation runs.
+
+The transistor loop uses trap with a maximum step of 1/200 of the output period (7.8 ps
+at 640 MHz) where the plan named 5 ps, to keep CI on two cores. With the earlier
+shared-rail mux at tt, the change moved the lock error from 2.0 to 1.8 ps and left the
+spur at −30.2 dBc. A maximum step of 1/100 of the output period, run at tt with the
+guard taken from n4, moved the lock error from 6.36 to 6.45 ps, the spur from −44.44 to
+−44.27 dBc and the power from 3.515 to 3.516 mW. It wrote a third fewer time points, but
+its analysis time did not fall (930 s against 893 s on the shared machine), so 1/200 is
+kept.
+
+Until the model bench's characterisation writes a typical parameter file for it, the
+logic bench uses tests/cases/model_params_tt.svh, written from the ring bench's typical
+tuning curves, with the temperature tables, pump currents, β, the bias-line pole and the
+detector's times as estimates.
+
+8. Open items
 =============
 
 signoff/pending lists every row that is not met and every part not built, with its
 reason. At this revision the logic's flow, the drawn detector and three of the four
-planted faults are not built, so the rows that depend on them are open. The model's own
-rows band_search and drift_hold are missed at ss and ff (section 4.2), and at ss the
-model does not lock at 80 MHz. A band that passes the band search's threshold by a small margin leaves
-the loop locked near the top of the control window. At ff the search took band 5 at
-662.5 MHz against a threshold of 659.2 MHz, and the loop locked at 1.254 V under a
-1.319 V preset. The pump and buffer are characterised to 50 mV above the preset at
-every corner, and the drift case is listed. CI takes 90 minutes on two cores, over the 30 minute aim and the
-plan's 60, and is listed as ci_time.
+planted faults are not built, so the rows that depend on them are open, and the stretch
+rows detection_range and cold_start are listed.
 
 With the guard taken from stage 2, a reference a quarter output cycle early is injected
 in full, and the first falling fb edge after the injection then comes before the
 divider's count clear has ended (by 331 ps at tt and 403 ps at ss, divider_clear bench,
-no mismatch). The clear erases that count, so sel rises one edge late in the next cycle.
-The path from the later compared edge to the end of the clear must fall under 340 ps at
-640 MHz, and the case is listed as divider_clear_ss. The transistor loop at tt shows it.
-The loop acquired without overshoot and held −10 ps, but after the quarter-cycle step
-at cycle 56 vctl ran to 1.777 V and the loop ended with 9 output edges a reference
-cycle (loop bench, schematic). The loop rows are listed as open for this reason, and the
-results table above gives the run before the guard change.
+no mismatch). The clear erases that count, and the transistor loop loses lock after its
+early step at every corner (section 6.3). The path from the later compared edge to the
+end of the clear must fall under 340 ps at 640 MHz, and the case is listed as
+divider_clear_ss. The loop's rows lock_typical, lock_corners, output_count,
+reference_spur, power, step_edges_min, step_edges_max and model_agreement have no
+figure until the clear path is fixed, and the step cycle and run length stay at 56 and
+104 cycles until a run shows the settling after the step.
 
-640 MHz, and the case is listed as divider_clear_ss.
+The model's own rows band_search and drift_hold are missed at ss and ff, because the
+ring's drift over temperature exceeds the search's margin (drift_margin,
+drift_margin_size), and the band steps exceed their drift bound at tt and ss
+(band_step). At ss the model locks 76 to 79 MHz with nine output edges a cycle and does
+not lock at 80 MHz (nine_edge_lock), so bandwidth_640 has no figure there. A band that
+passes the search's threshold by a small margin leaves the loop locked near the top of
+the control window. In the CI run, with the earlier threshold of 33 counts in 32, the
+search took band 5 at 662.5 MHz against a threshold of 659.2 MHz at ff, and the loop
+locked at 1.254 V under a 1.319 V preset.
 
-In the transistor loop with this guard the lost count makes the loop lose lock after
-the quarter-cycle early step at every corner, although it acquires at every corner. The
-loop's rows and step_edges are open until the clear path is fixed, and the step cycle
-and run length stay at 56 and 104 cycles until a run shows the settling after the step.
+The logic bench runs on hand-written typical parameters (logic_params). The guard rises
+281 to 290 ps before the compared edge at ss and 640 MHz, short of one starved edge
+(ring_guard_margin). The detector bench takes more CPU time a sample than its aim
+(detector_cpu), and CI takes 90 minutes on two cores, over the 30 minute aim and the
+plan's 60 (ci_time).

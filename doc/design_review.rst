@@ -1,23 +1,24 @@
 .. ==============================================================================
-.. design_review.rst  --  plan review findings and their coverage
+.. design_review.rst  --  review findings and their coverage
 .. ==============================================================================
 
-=================================
-presample-clock plan review table
-=================================
+================================
+presample-clock design review
+================================
 
-1. Findings
-===========
+1. Plan review
+==============
 
-The plan was reviewed twice before design by reviewers who read only the
-specification, the locked limits and the plan. Each finding below was worked as a
-concrete failing case. The table gives the case, its severity, the fix that the
-design carries and the test or run that covers it. A run marked pending stands in
-signoff/pending until it exists.
+The plan was reviewed before design by reviewers who read only the specification, the
+locked limits and the plan, and again after the first closed loop and after the plan's
+changes. Each finding was worked as a concrete failing case. The table below gives the
+case, its severity, the fix that the design carries or the reason for none, and the test
+or run that covers it. An item named in the last column stands in signoff/pending until
+it is met or built.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 28 24
+   :widths: 6 30 8 28 28
 
    * - Id
      - Failing case
@@ -25,158 +26,250 @@ signoff/pending until it exists.
      - Fix
      - Covered by
    * - DR-1
-     - A ring whose bare starving device sets its current has a relative gain of
-       3.5 to 5 /V, which gives alpha near 1 and an error that changes sign every
-       cycle.
+     - A ring whose bare starving device sets its current has a relative gain of 3.5
+       to 5 /V, which gives α near 1 and an error that changes sign every cycle.
      - high
-     - Degenerated V-to-I on a native NMOS and a kit poly resistor, so the current
-       is nearly proportional to vctl. C is sized from the gain that the ring bench
+     - Degenerated V-to-I on a native NMOS and a kit poly resistor, so the current is
+       nearly proportional to vctl. C is sized from the gain that the ring bench
        measures.
-     - Ring bench prints K at every band and control voltage. bandwidth_320 and
-       bandwidth_640 are pending on the model.
+     - The ring bench prints K at every band and control voltage. On the model,
+       Tref/bw is 24.3 to 37.0 at 320 MHz at every corner, and 28.2 (tt) and 39.0 (ff)
+       at 640 MHz. bandwidth_640 has no figure at ss and is pending.
    * - DR-2
-     - With sel low during the band search the detector holds a stale UP, and
-       every later reference is paired with the wrong ring edge.
+     - With sel low during the band search the detector holds a stale UP, and every
+       later reference is paired with the wrong ring edge.
      - high
-     - Flip-flops held in reset while inject_en is low, inject_en raised on a
-       falling reference edge, sel raised by the divider at the next falling fb
-       edge, the count restarted by the injection, pump_en one cycle later.
-     - The loop bench starts in the band state and passes the hand-over on the
-       falling edges of cycles 2 and 3. The logic bench with 16 entry phases is
-       pending.
+     - Flip-flops held in reset while inject_en is low, inject_en raised on a falling
+       reference edge, sel raised by the divider at the next falling fb edge, the count
+       restarted by the injection, pump_en one cycle later, manual band writes only
+       through a restart.
+     - The loop bench starts in the band state and passes the hand-over on the falling
+       edges of cycles 2 and 3, and acquires at every corner. The logic bench enters
+       ACQUIRE at 16 ring phases, and every case locks (logic_params pending).
    * - DR-3
-     - A fast refb against the starved fb skews the mux branches by 36 to 80 ps,
-       which the arbiter cannot see, and the spur reaches -28.7 dBc.
+     - A fast refb against the starved fb skews the mux branches by 36 to 80 ps, which
+       the arbiter cannot see, and the spur reaches −28.7 dBc.
      - high
-     - refb is made by replicas of stages 4 and 5 on the same vctl, band and load,
-       and the error is measured at the mux output.
-     - static_phase_error on the detector bench, reference_spur on the loop bench.
+     - refb is made by replicas of stages 4 and 5 on the same vctl, band and load, and
+       the error is measured at the mux output.
+     - static_phase_error on the detector bench. reference_spur on the loop bench is
+       pending.
    * - DR-4
-     - A band 0 that is fast only at the top of the window, and binary band steps
-       wider than a band's reach below the preset, leave references that no band
-       can acquire.
+     - A band 0 that is fast only at the top of the window, and binary band steps wider
+       than a band's reach below the preset, leave references that no band can
+       acquire.
      - high
-     - Preset at the top of the window, band 0 at the preset at least 680 MHz at
-       the slow corner, band steps at most 0.8 of the reach below the preset.
-     - Ring bench prints every band's frequency at the simulated preset and every
-       step-to-reach ratio. The band search over 40 to 80 MHz is pending on the
-       model.
+     - Preset at the top of the window, band 0 at the preset at least 680 MHz at the
+       slow corner, band steps at most 0.8 of the reach below the preset.
+     - The ring bench prints every band's frequency at the simulated preset and every
+       step-to-reach ratio. The model bench's band search over 40 to 80 MHz misses none
+       at tt, 6 at ss and 4 at ff (band_search pending).
    * - DR-5
      - A sel cleared from a ring tap needs a logic delay that no corner spread can
        hold, and DN is lost for an early reference.
      - medium
-     - sel is cleared by the detector's reset pulse, after both edges. The first
-       transistor loop showed that an early reference also cuts the ring's own
-       pulse at the mux to a runt, so the mux output may only fall while a
-       pulse-width guard taken from stage 2 is high, and the divider's count is
-       cleared by every comparison.
-     - Quarter-cycle early reference step at cycle 56 of the loop bench, and its
-       own rows step_edges_min and step_edges_max, which fail since the guard
-       change (failure note "Loop: lock lost after the early reference step with
-       the new guard").
+     - sel is cleared by the detector's reset pulse, after both edges. An early
+       reference also cut the ring's own pulse at the mux to a runt, so the mux output
+       may only fall while a pulse-width guard taken from stage 2 is high, and the
+       divider's count is cleared by every comparison.
+     - The quarter-cycle early reference step at cycle 56 of the loop bench and its own
+       rows step_edges_min and step_edges_max, which fail since the guard change
+       through F-1.
    * - DR-6
      - A pump fed from the beta multiplier multiplies the loop-gain spread to about
        2.4.
      - medium
-     - Icp is mirrored from a replica of the ring's V-to-I at vctl, with a
-       band-coded ratio inverse to the band's stage capacitance.
-     - bandwidth_320 and bandwidth_640, pending on the model.
+     - Icp is mirrored from a replica of the ring's V-to-I at vctl, with a band-coded
+       ratio inverse to the band's stage capacitance.
+     - bandwidth_320 and bandwidth_640 on the model. The model bench prints α at its
+       320 and 640 MHz lock points at every corner, 0.133 to 0.211 where it locks.
+       bandwidth_640 is pending.
    * - DR-7
-     - The phase-step comparison cannot tell a model without a loop from a good
-       one.
+     - The phase-step comparison cannot tell a model without a loop from a good one.
      - high
-     - Step at cycle 56 of 104, response taken after the step less the mean of 8
-       cycles before it, normalised to the transistors' own tail.
-     - Unit test of the comparison (two responses whose alpha differs by 30% must
-       fail). The loop bench runs the model on its own stimulus, and
-       model_agreement is pending while the transistor loop loses lock after the
-       step.
+     - Step at cycle 56 of 104, response taken after the step less the mean of the 8
+       cycles before it, normalised to the transistors' largest response.
+     - A unit test of the comparison, in which responses whose α differs by 30% must
+       fail. The loop bench runs the model on its own stimulus and prints
+       step_agreement_pct. model_agreement is pending while the transistor loop loses
+       lock after the step.
    * - DR-8
      - About 1,900 separate ngspice runs and a 10 to 26 minute loop exceed the CI
        budget.
      - medium
-     - Few ngspice processes a bench, corner and sample, with points changed by
-       alter rather than a new netlist. The detector bench places single ring
-       edges against the reference on the ring opened after stage 3 instead of
-       running the whole ring. The loop bench times its first 10 cycles and prints
-       the analysis seconds of the whole run.
-     - cpu_first_10_cycles_s, cpu_run_s and the whole bench's cpu_s of the loop
-       bench, in the datasheet.
+     - Few ngspice processes a bench, corner and sample, with points changed by alter.
+       The detector bench places single ring edges on the ring opened after stage 3.
+       The loop bench times its first 10 cycles.
+     - cpu_first_10_cycles_s, cpu_run_s and cpu_s of the loop bench, given in the
+       datasheet. ci_time is pending.
    * - DR-9
-     - The blind zone at the slow corner is about 400 ps, so 3.95 pi at 80 MHz is
-       out of reach.
+     - The blind zone at the slow corner is about 400 ps, so 3.95π at 80 MHz is out of
+       reach.
      - medium
      - None. The reset path is kept short and the best figure will be reported.
-     - detection_range (stretch), pending.
+     - detection_range (stretch), pending. The model bench measures a blind zone of
+       977 ps at ss.
    * - DR-10
      - A three-step search never counts band 0, and half a trim step was miscounted.
      - low
-     - Fourth count of band 0, and half a step is 1 ps at 80 MHz.
-     - cold_start (stretch, pending on the model). The detector bench prints the
-       trim step and range.
+     - Fourth count of band 0 in the logic, and half a step is 1 ps at 80 MHz.
+     - cold_start (stretch) on the model, 14.75 µs at tt and 14.85 µs at ff, no figure
+       at ss, pending. The detector bench prints the trim step and range.
    * - DR-11
-     - The search leaves the loop locked up to 6% fast near the top of the window,
-       so a drift of 5% with temperature or supply after lock needs a control
-       voltage above the window.
+     - The search leaves the loop locked up to 6% fast near the top of the window, so a
+       drift with temperature or supply after lock needs a control voltage above the
+       window.
      - medium
-     - Still open. In the sign-off run at this revision the search took band 5 at
-       662.5 MHz at ff, 0.5% above its threshold, and the loop locked at 1.254 V under
-       a 1.319 V preset, so the case holds.
-       The count threshold and band 0's 680 MHz limit must grow by the ring's
-       drift over temperature and supply, which the model's drift case will give.
-     - Listed in signoff/pending as drift_margin.
+     - A drift margin in the search, 5 counts in 64 (7.8%). The drift it must cover is
+       larger than that at ss and ff (F-2).
+     - Own rows band_search and drift_hold on the model, met at tt and missed at ss and
+       ff. band_search, drift_hold and drift_margin are pending.
    * - DR-12
-     - A raw arbiter output flips back when sel clears and is read by the logic on
-       a later reference edge, so every trim decision agrees and the code runs to
-       its end.
+     - A raw arbiter output flips back when sel clears and is read by the logic on a
+       later reference edge, so every trim decision agrees and the code runs to its
+       end.
      - high
      - The detector captures the arbiter's decision when its reset pulse fires and
        holds it until the next comparison.
      - The detector bench reads early at the next rising reference edge, where the
-       logic samples it, after every comparison, and takes the arbiter's balance
-       point for its trim search from those readings.
+       logic samples it, and takes the arbiter's balance point for its trim search
+       from those readings.
    * - DR-13
-     - The preset divider follows the supply, so at 1.71 V band 0 can count below
-       the search threshold for an 80 MHz reference.
+     - The preset divider follows the supply, so at 1.71 V band 0 can count below the
+       search threshold for an 80 MHz reference.
      - medium
-     - The ring, detector and loop benches take the preset voltage from the loop
-       filter simulated at each corner, and the ring bench sweeps the window up to
-       it. The pump bench sweeps the pump and buffer from 0.6 V to 50 mV above the
-       same preset.
-     - preset_v and the preset frequencies of the ring bench at every corner, and
-       the own rows pump_match and buffer_offset on the pump bench.
-
-       it. The pump and buffer are not yet characterised above 1.25 V.
-     - preset_v and the preset frequencies of the ring bench at every corner. The
-       pump above 1.25 V is listed in signoff/pending as preset_window.
+     - The benches take the preset from the loop filter simulated at each corner, and
+       the ring bench sweeps the window up to it. The pump bench sweeps the pump and
+       buffer from 0.6 V to 50 mV above the same preset.
+     - preset_v and the preset frequencies of the ring bench at every corner, and the
+       own rows pump_match and buffer_offset on the pump bench, met at every corner.
    * - DR-14
      - The guard, n4 through one small inverter into 45 fF, rose after the compared
-       edge, so the mux output followed the ring and only 0.21 to 0.50 of a refb
-       shift reached it at 640 MHz. The loop rang.
+       edge, so only 0.21 to 0.50 of a refb shift reached the mux output at 640 MHz,
+       and the loop rang.
      - high
-     - The guard is n2 through three skewed inverters, with equal dummy loads on
-       every other stage output. Both mux branches are unchanged.
-     - Own row injection (β at least 0.9 at 320 and 640 MHz) on the detector bench
-       at every corner with mismatch. The loop at tt now acquires without
-       overshoot, but loses lock after its quarter-cycle step through the divider's
-       count clear (DR-20).
+     - The guard is n2 through three skewed inverters, with equal dummy loads on every
+       other stage output. Both mux branches are unchanged.
+     - Own row injection (β at least 0.9 at 320 and 640 MHz) on the detector bench at
+       every corner with mismatch. The loop at tt now acquires without overshoot, but
+       loses lock after its quarter-cycle step (F-1).
    * - DR-15
      - A trim that reaches the mux output reduced by β made the trimmed error worse
        than the untrimmed one at ss.
      - medium
-     - Full injection (DR-14). The bench checks that the trim reaches the untrimmed
-       error at the mux output.
-     - The detector bench prints the untrimmed and trimmed error of both references
-       in every run, the trim step and range at the mux output, and trim_cover_ps,
-       the range less the untrimmed error.
-   * - DR-20
-     - Where D exceeds t_rst both pump pulses end at the reset and the detector's
-       gain of 2 is lost.
+     - Full injection (DR-14), and the trim range checked against the untrimmed error
+       at the mux output.
+     - The detector bench prints the untrimmed and trimmed error of both references in
+       every run, the trim step and range at the mux output, and trim_cover_ps, the
+       range less the untrimmed error.
+   * - DR-16
+     - The sign-off run needs about 90 minutes on a machine of two cores before the
+       model, the logic, its flow, the drawn detector and the faults are added.
+     - medium
+     - KLU and alter in every bench, the detector bench on the opened ring, a loop
+       maximum step of 1/200 of the output period, and the loop's rows first in the
+       locked limits so its runs start first.
+     - .ci/run on a clean clone limited to two cores took 90 minutes. Every bench
+       prints cpu_s. ci_time and detector_cpu are pending.
+   * - DR-17
+     - Nothing checks the dead zone that the detector's technique removes.
+     - low
+     - The drawn detector's own configuration has one row, the dead zone at most
+       1.5 ps at every corner on the extracted cell, probed in 0.5 ps steps up to
+       3 ps.
+     - That row, once the detector is drawn (layout_detector pending).
+   * - DR-18
+     - Complex poles set in below β = 0.67, not 0.5, and a weak injection fails
+       bandwidth_640 on a correct model.
      - high
-     - D and the reset path are built from the same gates, and the reset waits one
-       more delay cell D.
+     - Threshold corrected, β ≥ 0.9 kept, the guard released at least one starved edge
+       (about 310 ps at ss) before the compared edge, with the margin printed.
+     - Own row injection, with β of 1.007 to 1.056 without mismatch and
+       injection_pct of 100.0 to 101.9% over two mismatch samples a corner. The guard
+       leads by 281 to 290 ps at ss (ring_guard_margin). bandwidth_640 and the model
+       fault (fault_circuit_model) are pending.
+   * - DR-19
+     - A drift margin that holds the supply term leaves no band for 77 to 80 MHz at
+       ss.
+     - high
+     - m taken over temperature at the corner's process and supply, with the supply
+       static, because the preset and the count both follow vdd.
+     - band_search and drift_hold on the model at every corner, both pending. With the
+       ring bench's m, band 0 at the ss preset counts as fast only up to 65.3 MHz
+       (drift_margin_size).
+   * - DR-20
+     - Where D exceeds t_rst both pump pulses end at the reset and the detector's gain
+       of 2 is lost.
+     - high
+     - D and the reset path are built from the same gates, and the reset waits one more
+       delay cell D.
      - The detector bench prints D of both channels, t_rst and t_on at every corner
-       and sample, with the margins D − t_on and t_rst − 30 ps − D. The
-       divider_clear bench prints the time from the end of the count clear to the
-       next falling fb edge with a quarter-cycle early reference. It is negative at
-       tt and ss, and listed in signoff/pending as divider_clear_ss.
+       and sample, with the margins D − t_on and t_rst − 30 ps − D. The clear margin is
+       covered under F-1 (divider_clear_ss).
+   * - DR-21
+     - Fixed no-band references of 37 and 83 MHz fall inside a band at some corner, so
+       they cannot end in NO_BAND at every corner.
+     - high
+     - Each corner's no-band references taken from the measured extremes, 5% above the
+       fastest band at the preset and 5% below the slowest at 0.7 V, and NO_BAND
+       entered on the search's own threshold.
+     - band_search on the model at every corner includes the corner's two no-band
+       references (pending). The logic bench's no_band_fast and no_band_slow cases end
+       in NO_BAND (tt, hand-written parameters).
+   * - DR-22
+     - The band-step rule ignores the drift margin, so a reference just below band 1's
+       margin takes band 0 and has no room left when the die cools.
+     - medium
+     - Each step at most R − 2·m·f, printed by the ring bench, and drift_hold run at
+       the references that lock highest and lowest in their bands.
+     - The ring bench's least bound less step is −24.72% at tt, −53.08% at ss and
+       3.366% at ff (band_step pending). drift_hold is pending.
+
+2. Later findings
+=================
+
+The findings below came from the benches of this revision. They are listed in the same
+form as the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F-1
+     - With the guard from stage 2 a reference a quarter output cycle early is injected
+       in full, and the first falling fb edge after it comes before the divider's count
+       clear has ended. The clear erases that edge, sel rises one edge late and the
+       transistor loop loses lock after its early step at every corner.
+     - high
+     - Being changed. The path from the later compared edge to the end of the clear
+       must fall under 340 ps at 640 MHz, or the first count edge after the injection
+       must be kept from the clear.
+     - The divider_clear bench gives the clear's end 331 ps (tt) and 403 ps (ss) after
+       that edge, without mismatch (divider_clear_ss). The loop's rows and
+       step_edges_min and step_edges_max are pending on it.
+   * - F-2
+     - The ring's frequency at fixed band and vctl changes over −40 to 125 °C by up to
+       21.2%, 30.6% and 14.7% at tt, ss and ff, beyond the band search's margin of
+       7.8%. Bands chosen at ss and ff cannot reach the reference inside the window at
+       every temperature.
+     - high
+     - None yet. The ring's temperature coefficient must come down where the loop
+       operates, or the search's margin and the band steps must cover the drift.
+     - The ring bench's drift_margin_pct and band_step_margin_min_pct, and the model
+       bench's band_search and drift_hold (drift_margin, drift_margin_size, band_step,
+       band_search and drift_hold pending).
+   * - F-3
+     - At ss the band search takes band 0 for 76 to 80 MHz, 12 to 17% fast at the
+       preset for 76 to 79 MHz and 11% for 80 MHz. The model then locks 76 to 79 MHz
+       with nine output edges a reference cycle and drives vctl to the supply at
+       80 MHz.
+     - high
+     - None yet. No transistor run has checked a hand-over that fast.
+     - The model bench at ss, which counts a lock only with 8 output edges in each of
+       the last 16 cycles (nine_edge_lock, with bandwidth_640 and cold_start
+       pending).

@@ -63,19 +63,30 @@ rows stand in signoff/pending until the clear is fixed.
 
 ## Commands
 
-On a fresh machine of this kind (SKY130 in `$PDK_ROOT`, ngspice 45 and `signoff` on the path), the
+On a fresh machine of this kind (SKY130 in `$PDK_ROOT`, ngspice 45, Icarus and `signoff` on the path), the
 transistor loop at the typical corner, with its lock-transient plot in doc/plots/lock_transient.png:
 
     python3 -m pip install -r requirements.txt && make loop
 
-The tests of the project's measurement code:
+The make targets below run one bench at the typical corner, or the whole check.
 
-    make test
+| Target | Runs |
+|---|---|
+| `make test` | the tests of the project's measurement code |
+| `make loop` | the transistor loop at 640 MHz, and its lock-transient plot |
+| `make loop-320` | the transistor loop at 320 MHz (40 MHz reference), and its plot |
+| `make ring` | the ring bench, and the tuning curves in doc/plots/tuning_curves.png |
+| `make clock-out` | the duty cycle at the clock-tree load |
+| `make detector` | static phase error, trim and injection share |
+| `make pump` | pump current match and buffer offset |
+| `make model` | the block characterisation and the real-number model runs |
+| `make logic` | the logic's self-checking bench and reset test in Icarus |
+| `make noise` | the random jitter estimate, and doc/plots/phase_noise.png |
+| `make signoff` | the whole check, `signoff run signoff/presample_clock.toml` |
+| `make behavioural` | the loop with behavioural stand-ins (a design aid, never a sign-off row) |
 
-`make loop-320` runs the loop at 320 MHz (40 MHz reference), `make ring` draws the tuning curves, and
-`make behavioural` closes the loop with behavioural stand-ins (a design aid, never a sign-off row).
-`make noise` runs the random jitter estimate at the typical corner and copies its phase noise plot to
-doc/plots/phase_noise.png.
+The divider_clear bench has no make target, and runs with
+`signoff sim signoff/presample_clock.toml divider_clear --corner tt_027C_1v80`.
 
 ## Sign-off
 
@@ -90,10 +101,14 @@ reason. CI prints that list.
 | Folder | Content |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and mdll.spice, the top level |
-| benches/ | the sign-off benches (ring, clock_out, detector, loop, divider_clear) and the behavioural stand-ins |
-| scripts/ | deck runner, measurement code, band figures, plots |
-| signoff/ | configuration, locked limits (an exact copy), open items |
+| benches/ | the sign-off benches (ring, clock_out, detector, divider_clear, pump, model, loop, logic), the clock driver, the crossing corners and the behavioural stand-ins |
+| rtl/ | mdll_ctrl, its Gray counter of div edges and its synchroniser |
+| model/ | the real-number block models, the run harness and the noise budget |
+| tb/ | the logic's self-checking bench and reset test |
+| scripts/ | deck runner, stimulus, characterisation, measurement code, loop and band figures, plots |
+| signoff/ | configuration, locked limits (exact copies), open items |
 | doc/ | datasheet, design review table, design failure notes, plots |
-| tests/ | tests of the measurement code |
+| tests/ | tests of the measurement code, test cases and planted faults |
+| .ci/ | the CI script |
 
 Python packages used by the benches and tests are in requirements.txt (numpy, pytest, matplotlib).
