@@ -494,8 +494,8 @@ alone.
 
 The figures of the sign-off run are given in the README.
 
-6.2 Closed loop before the guard change
----------------------------------------
+6.2 CI run before the guard change
+----------------------------------
 
 The figures below are schematic figures at tt (27 °C, 1.8 V) from one whole
 ``signoff run signoff/presample_clock.toml`` by ``.ci/run`` on a clean clone limited to
@@ -1056,10 +1056,11 @@ divider's count clear has ended (by 331 ps at tt and 403 ps at ss, divider_clear
 no mismatch). The clear erases that count, and the transistor loop loses lock after its
 early step at every corner (section 6.3). The path from the later compared edge to the
 end of the clear must fall under 340 ps at 640 MHz, and the case is listed as
-divider_clear_ss. The loop's rows lock_typical, lock_corners, output_count,
-reference_spur, power, step_edges_min, step_edges_max and model_agreement have no
-figure until the clear path is fixed, and the step cycle and run length stay at 56 and
-104 cycles until a run shows the settling after the step.
+divider_clear_ss. The cycles after the hand-over held 4 to 10 output edges over the
+three corners, so the own rows step_edges_min and step_edges_max fail. The rows
+lock_typical, lock_corners, output_count, reference_spur, power and model_agreement have
+no figure until the clear path is fixed, and the step cycle and run length stay at 56
+and 104 cycles until a run shows the settling after the step.
 
 The model's own rows band_search and drift_hold are missed at ss and ff, because the
 ring's drift over temperature exceeds the search's margin (drift_margin,

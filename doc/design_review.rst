@@ -108,7 +108,7 @@ it is met or built.
      - medium
      - None. The reset path is kept short and the best figure will be reported.
      - detection_range (stretch), pending. The model bench measures a blind zone of
-       977 ps at ss.
+       977 ps at ss on the schematic.
    * - DR-10
      - A three-step search never counts band 0, and half a trim step was miscounted.
      - low
@@ -184,8 +184,8 @@ it is met or built.
      - high
      - Threshold corrected, β ≥ 0.9 kept, the guard released at least one starved edge
        (about 310 ps at ss) before the compared edge, with the margin printed.
-     - Own row injection, with β of 1.007 to 1.056 without mismatch and
-       injection_pct of 100.0 to 101.9% over two mismatch samples a corner. The guard
+     - Own row injection, with β of 1.007 to 1.056 on the schematic without mismatch
+       and injection_pct of 100.0 to 101.9% over two mismatch samples a corner. The guard
        leads by 281 to 290 ps at ss (ring_guard_margin). bandwidth_640 and the model
        fault (fault_circuit_model) are pending.
    * - DR-19
@@ -223,7 +223,7 @@ it is met or built.
      - Each step at most R − 2·m·f, printed by the ring bench, and drift_hold run at
        the references that lock highest and lowest in their bands.
      - The ring bench's least bound less step is −24.72% at tt, −53.08% at ss and
-       3.366% at ff (band_step pending). drift_hold is pending.
+       3.366% at ff on the schematic (band_step pending). drift_hold is pending.
 
 2. Later findings
 =================
@@ -250,13 +250,13 @@ form as the table above.
        must fall under 340 ps at 640 MHz, or the first count edge after the injection
        must be kept from the clear.
      - The divider_clear bench gives the clear's end 331 ps (tt) and 403 ps (ss) after
-       that edge, without mismatch (divider_clear_ss). The loop's rows and
+       that edge, on the schematic without mismatch (divider_clear_ss). The loop's rows and
        step_edges_min and step_edges_max are pending on it.
    * - F-2
      - The ring's frequency at fixed band and vctl changes over −40 to 125 °C by up to
-       21.2%, 30.6% and 14.7% at tt, ss and ff, beyond the band search's margin of
-       7.8%. Bands chosen at ss and ff cannot reach the reference inside the window at
-       every temperature.
+       21.2%, 30.6% and 14.7% at tt, ss and ff (model bench, schematic), beyond the
+       band search's margin of 7.8%. Bands chosen at ss and ff cannot reach the
+       reference inside the window at every temperature.
      - high
      - None yet. The ring's temperature coefficient must come down where the loop
        operates, or the search's margin and the band steps must cover the drift.
