@@ -312,7 +312,9 @@ The model in model/ is a set of event-driven SystemVerilog blocks around the rea
 mdll_ctrl, at a time unit of 1 fs. Its parameters come from model_params.svh, which the
 model bench's characterisation writes for each corner into its own run folder. The
 tables are interpolated linearly in vctl and temperature, and outside the characterised
-window from 0.7 V to the preset every table holds its end value.
+window from 0.7 V to the preset every table holds its end value. At a corner that itself
+lies at −40 °C (ff) or 125 °C (ss) the share of that end table is held at 0, which keeps
+the interpolation from dividing by zero.
 
 5.1 Equations
 -------------
@@ -866,8 +868,8 @@ model bench runs the same estimate at the model's own 640 MHz lock point and gav
 ---------------
 
 The results below come from ``signoff sim signoff/presample_clock.toml logic --corner
-tt_027C_1v80``, that is from the model with the hand-written typical parameters of
-tests/cases/model_params_tt.svh (section 7).
+tt_027C_1v80``, that is from the model with the characterised typical parameters of
+tests/cases/model_params_tt.svh (section 7.1).
 
 .. list-table::
    :header-rows: 1
@@ -879,25 +881,27 @@ tests/cases/model_params_tt.svh (section 7).
    * - lock_40mhz, lock_60mhz, lock_80mhz
      - LOCKED with trim_done, expected band, lock within 720 cycles, error within one
        trim step of the arbiter's balance
-     - Bands 7, 3, 1 at 0.977, 0.932, 0.932 V, lock after 598, 593, 593 cycles, error
-       2.4, 3.3, 2.4 ps against a 2 ps balance
+     - Bands 7, 3, 1 at 0.999, 0.952, 0.934 V, lock after 589, 585, 581 cycles, error
+       −3.25, −2.41, −5.04 ps against a −5.24 ps balance
    * - no_band_fast, no_band_slow
      - NO_BAND, never locked, pump and injection off, for references 5% above band 0 at
-       the preset (116.681 MHz) and 5% below band 7 at 0.7 V (27.075 MHz)
+       the preset (121.821 MHz) and 5% below band 7 at 0.7 V (26.589 MHz)
      - NO_BAND after band 0 counted 61, and after the ACQUIRE time-out in band 7
    * - trim_out_of_range
      - Pump offset of 100 ps, beyond the trim's reach, ends in TRIM_FAIL, never locked
-     - TRIM_FAIL at code 31, 51 ps left
+     - TRIM_FAIL at code 31, 46 ps left
    * - phase_jump_relock, sticky_loss_of_lock
      - A 5 ns late reference step sets loss_of_lock and restarts, the loop locks again,
-       the flag clears only on a written 1
-     - Met
+       the flag clears only on a written 1, no assertion failure
+     - Missed, 3 assertion failures (9 output edges while locked, cycles 753 to 755).
+       The flag is sticky as required
    * - acquire_phase_00 to 15, acquire_phase_cover
      - ACQUIRE entered at 16 ring phases a sixteenth apart, each locks
-     - All lock after 593 cycles, widest gap 0.063 ring cycles
+     - All lock after 581 cycles, widest gap 0.063 ring cycles
    * - count_at_threshold, count_below_threshold
-     - A count equal to the threshold takes the band, one below rejects it
-     - Band 2 at 69, band 1 after 68
+     - A count equal to the threshold takes the band, one below rejects it, with each
+       reference set for exactly 69 or 68 div periods of band 2 in the window
+     - Band 2 at 69 (76.961 MHz), band 1 after 68 (78.093 MHz)
    * - count_slip_lost, count_slip_extra
      - One lost or extra div edge during a band count, still locks
      - Band 1 after 68, band 2 after 69, both locked
@@ -907,14 +911,21 @@ tests/cases/model_params_tt.svh (section 7).
      - Met
    * - Logic bench
      - failures
-     - 0
+     - 1
    * - Reset test
      - unknown_outputs, every input unknown or random until release, 600 cycles after
      - 0
 
+phase_jump_relock misses because the divider's count clear erases the first falling fb
+edge after a late ring's injection, as in the transistor divider (section 8). The
+earlier run of the same bench on hand-written typical parameters, whose T_RST_S of
+200 ps kept the clear ahead of that edge, met every case and printed failures = 0.
+
 The planted fault tests/faults/logic_band_compare.patch turns the band search's
 comparison from ≥ into >. Applied to a copy, it made count_at_threshold a miss and the
-bench print failures = 1, while the clean copy printed failures = 0.
+bench print failures = 2, against 1 for the clean copy, so logic_bench fails with and
+without it. In a scratch copy whose model divider could not erase that edge, the clean
+bench printed failures = 0 and the patched one failures = 1.
 
 7. Verification
 ===============
@@ -1037,10 +1048,13 @@ guard taken from n4, moved the lock error from 6.36 to 6.45 ps, the spur from �
 its analysis time did not fall (930 s against 893 s on the shared machine), so 1/200 is
 kept.
 
-Until the model bench's characterisation writes a typical parameter file for it, the
-logic bench uses tests/cases/model_params_tt.svh, written from the ring bench's typical
-tuning curves, with the temperature tables, pump currents, β, the bias-line pole and the
-detector's times as estimates.
+The logic bench reads tests/cases/model_params_tt.svh, a generated copy of the parameter
+file that the model bench's characterisation writes at tt_027C_1v80 from schematic block
+simulations. ``make logic-params`` reruns the model bench at that corner and writes the
+copy again, with a first line that names the target and the run. The threshold cases set
+each reference for a whole number of div periods in the count window, because a window
+that holds a fraction of a period counts the whole number below or the one above,
+depending on the ring's phase.
 
 8. Open items
 =============
@@ -1072,7 +1086,9 @@ the control window. In the CI run, with the earlier threshold of 33 counts in 32
 search took band 5 at 662.5 MHz against a threshold of 659.2 MHz at ff, and the loop
 locked at 1.254 V under a 1.319 V preset.
 
-The logic bench runs on hand-written typical parameters (logic_params). The guard rises
+The logic bench misses phase_jump_relock through the same count clear (logic_bench),
+so the planted fault logic_band_compare cannot turn the row from met to failing
+until the clear is fixed. The guard rises
 281 to 290 ps before the compared edge at ss and 640 MHz, short of one starved edge
 (ring_guard_margin). The detector bench takes more CPU time a sample than its aim
 (detector_cpu), and CI takes 90 minutes on two cores, over the 30 minute aim and the

@@ -45,7 +45,7 @@ it is met or built.
        through a restart.
      - The loop bench starts in the band state and passes the hand-over on the falling
        edges of cycles 2 and 3, and acquires at every corner. The logic bench enters
-       ACQUIRE at 16 ring phases, and every case locks (logic_params pending).
+       ACQUIRE at 16 ring phases, and every case locks.
    * - DR-3
      - A fast refb against the starved fb skews the mux branches by 36 to 80 ps, which
        the arbiter cannot see, and the spur reaches −28.7 dBc.
@@ -185,8 +185,8 @@ it is met or built.
      - Threshold corrected, β ≥ 0.9 kept, the guard released at least one starved edge
        (about 310 ps at ss) before the compared edge, with the margin printed.
      - Own row injection, with β of 1.007 to 1.056 on the schematic without mismatch
-       and injection_pct of 100.0 to 101.9% over two mismatch samples a corner. The guard
-       leads by 281 to 290 ps at ss (ring_guard_margin). bandwidth_640 and the model
+       and injection_pct of 100.0 to 101.9% over two mismatch samples a corner. The
+       guard leads by 281 to 290 ps at ss (ring_guard_margin). bandwidth_640 and the model
        fault (fault_circuit_model) are pending.
    * - DR-19
      - A drift margin that holds the supply term leaves no band for 77 to 80 MHz at
@@ -215,7 +215,7 @@ it is met or built.
        entered on the search's own threshold.
      - band_search on the model at every corner includes the corner's two no-band
        references (pending). The logic bench's no_band_fast and no_band_slow cases end
-       in NO_BAND (tt, hand-written parameters).
+       in NO_BAND (tt, characterised parameters).
    * - DR-22
      - The band-step rule ignores the drift margin, so a reference just below band 1's
        margin takes band 0 and has no room left when the die cools.
@@ -250,8 +250,9 @@ form as the table above.
        must fall under 340 ps at 640 MHz, or the first count edge after the injection
        must be kept from the clear.
      - The divider_clear bench gives the clear's end 331 ps (tt) and 403 ps (ss) after
-       that edge, on the schematic without mismatch (divider_clear_ss). The loop's rows and
-       step_edges_min and step_edges_max are pending on it.
+       that edge, on the schematic without mismatch (divider_clear_ss). The loop's
+       rows and logic_bench, whose phase_jump_relock case meets the same clear in the
+       model, are pending on it, and step_edges_min and step_edges_max fail.
    * - F-2
      - The ring's frequency at fixed band and vctl changes over −40 to 125 °C by up to
        21.2%, 30.6% and 14.7% at tt, ss and ff (model bench, schematic), beyond the

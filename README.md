@@ -68,7 +68,7 @@ transistor loop at the typical corner, with its lock-transient plot in doc/plots
 
     python3 -m pip install -r requirements.txt && make loop
 
-The make targets below run one bench at the typical corner, or the whole check.
+The make targets are listed below. Those that run one bench run it at the typical corner.
 
 | Target | Runs |
 |---|---|
@@ -81,8 +81,10 @@ The make targets below run one bench at the typical corner, or the whole check.
 | `make pump` | pump current match and buffer offset |
 | `make model` | the block characterisation and the real-number model runs |
 | `make logic` | the logic's self-checking bench and reset test in Icarus |
+| `make logic-params` | the model bench at tt, copied into the logic bench's parameter file |
 | `make noise` | the random jitter estimate, and doc/plots/phase_noise.png |
 | `make signoff` | the whole check, `signoff run signoff/presample_clock.toml` |
+| `make crossings` | each block's short bench at the crossings of the specification's ranges (benches/crossings.toml) |
 | `make behavioural` | the loop with behavioural stand-ins (a design aid, never a sign-off row) |
 
 The divider_clear bench has no make target, and runs with
