@@ -1,5 +1,5 @@
 # ==============================================================================
-# divider_clear.py  --  count clear against an early reference's next fb edge
+# divider_clear.py  --  count clear against the falling fb edges
 # ==============================================================================
 import sys
 from pathlib import Path
@@ -27,10 +27,12 @@ SAVED      = "v(xdut.fb) v(xdut.refb) v(xdut.both) v(xdut.xdivider.clear)"
 # Measurement
 # ------------------------------------------------------------------------------
 def clear_margin(wave, reference_edge, vdd):
-    """Time from the end of the count clear to the first falling fb edge after refb.
+    """Time from the count clear to the nearest falling fb edge.
 
-    The clear is the one that the comparison of REFERENCE_EDGE starts, taken
-    from the first rise of both after the next refb edge.
+    The clear is the one that the comparison of the next refb edge after
+    REFERENCE_EDGE starts. The margin is the smaller of the time from the last
+    falling fb edge to the start of the clear and the time from the end of the
+    clear to the next falling fb edge.
     """
     time, level = wave["time"], vdd / 2
     refb = measure.crossings(time, wave["v(xdut.refb)"], level)
@@ -41,13 +43,19 @@ def clear_margin(wave, reference_edge, vdd):
     both = both[both > refb[0]]
     if both.size == 0:
         raise BenchError(f"the detector did not reset after refb at {refb[0] * 1e9:.3f} ns")
-    ends = measure.crossings(time, wave["v(xdut.xdivider.clear)"], level, rising=False)
-    ends = ends[ends > both[0]]
+
+    clear = wave["v(xdut.xdivider.clear)"]
+    starts = measure.crossings(time, clear, level)
+    starts = starts[starts > both[0]]
+    if starts.size == 0:
+        raise BenchError(f"no count clear after both at {both[0] * 1e9:.3f} ns")
+    ends = measure.crossings(time, clear, level, rising=False)
+    ends = ends[ends > starts[0]]
     falls = measure.crossings(time, wave["v(xdut.fb)"], level, rising=False)
-    falls = falls[falls > refb[0]]
-    if ends.size == 0 or falls.size == 0:
-        raise BenchError(f"no end of the clear or no falling fb edge after refb at {refb[0] * 1e9:.3f} ns")
-    return falls[0] - ends[0]
+    before, after = falls[falls < starts[0]], falls[falls > starts[0]]
+    if ends.size == 0 or before.size == 0 or after.size == 0:
+        raise BenchError(f"no end of the clear or no falling fb edge around the clear at {starts[0] * 1e9:.3f} ns")
+    return min(starts[0] - before[-1], after[0] - ends[0])
 
 
 # ------------------------------------------------------------------------------

@@ -72,18 +72,46 @@ xqb  q qb vdd vss divider_inv
 xfb fb fbn vdd vss divider_inv wn=0.65 wp=1
 xenb inject_en enb vdd vss divider_inv
 
-* Count clear pulse
-* Every both clears the count for about five gates, so that a miscounted edge
-* costs one reference cycle and never shifts sel for good. A reference a
-* quarter output cycle early brings the first falling fb edge after the
-* injection in before this clear ends, so that edge is lost.
+* Start flag clear
+* A one-shot of about five gates on every rising edge of both. It clears
+* the start flag only, never the count.
 xbd1 both bd1 vdd vss divider_inv
 xbd2 bd1 bd2 vdd vss divider_inv
 xbd3 bd2 bd3 vdd vss divider_inv
 xbd4 bd3 bd4 vdd vss divider_inv
 xbd5 bd4 bd5 vdd vss divider_inv
-xclrn both bd5 vdd clearn vdd vss divider_nand3
+xstartn both bd5 vdd startn vdd vss divider_nand3
+
+* Clear pending, set by both
+xpd1 bd1 pendingb pending vdd vss divider_nand2
+xpd2 pending releasen pendingb vdd vss divider_nand2
+
+* Pending latch, transparent while fb is low
+* The count is cleared on the first rising fb edge after both, half an
+* output period from any counting edge. A clear started by both itself
+* erased the first falling edge after a quarter-cycle early injection.
+* fbr is a new clock from fbn, which leaves the load on fb unchanged
+xfr fbn fbr vdd vss divider_inv
+xhp1 pending held fbn fbr vdd vss divider_pass
+xhl1 held heldb vdd vss divider_inv
+xhl2 heldb heldf vdd vss divider_inv wn=0.42 wp=0.42
+xhp2 heldf held fbr fbn vdd vss divider_pass
+
+* Count clear pulse, five gates from rising fb
+* The latch is closed while fb is high, so a both that arrives after a
+* rising edge waits for the next one and never makes a runt clear.
+xfd1 fbr fd1 vdd vss divider_inv
+xfd2 fd1 fd2 vdd vss divider_inv
+xfd3 fd2 fd3 vdd vss divider_inv
+xfd4 fd3 fd4 vdd vss divider_inv
+xfd5 fd4 fd5 vdd vss divider_inv
+xclrn fbr heldf fd5 clearn vdd vss divider_nand3
 xclr clearn clear vdd vss divider_inv wn=0.84 wp=1.68
+
+* Pending release
+* Released two gates after fbr rather than by clearn, because a release on
+* the slow fb edge reached the still open latch and cut the clear to a runt.
+xrel heldf fd2 releasen vdd vss divider_nand2
 
 * Ripple counter on falling edges of fb
 * Each stage is clocked by the rising edge of the previous q, so the counter
@@ -94,10 +122,12 @@ xc2 qb2 q1 clear clearn q2 qb2 vdd vss divider_dff
 
 * Start flag, set while inject_en is low
 xfl1 inject_en flagb flag vdd vss divider_nand2
-xfl2 clearn flag flagb vdd vss divider_nand2
+xfl2 startn flag flagb vdd vss divider_nand2
 
-* Select decode, state 1 is the eighth falling edge after the clear
-xall q0 qb1 qb2 alln vdd vss divider_nand3
+* Select decode
+* State 2, because the first falling edge after the injection is counted
+* before the clear. sel still rises on the seventh falling edge after it.
+xall qb0 q1 qb2 alln vdd vss divider_nand3
 xdsel alln flagb dsel vdd vss divider_nand2
 
 * Select flip-flop
