@@ -61,9 +61,9 @@ cells/mdll.spice.
      - 2.8 pF of cap_mim_m3_1, preset switch to a kit-resistor divider at 0.697·vdd.
    * - divider
      - fb both inject_en sel div vdd vss
-     - Ripple counter of falling fb edges, cleared by every both. sel rises on the
-       eighth falling edge, or on the first one after inject_en rises, and falls on
-       both.
+     - Ripple counter of falling fb edges, cleared on the first rising fb edge after
+       every both. sel rises on the eighth falling edge, or on the first one after
+       inject_en rises, and falls on both.
    * - bias
      - en ibias vdd vss
      - Beta multiplier on a kit poly resistor with start-up, 10 µA reference.
@@ -77,7 +77,9 @@ cells/mdll.spice.
 The rising edge of the reference is the timing edge. At lock the ring's fb rises every
 output period T0 = Tref/8. The divider raises sel on the falling fb edge just before the
 eighth rising edge, the mux then passes refb, and the detector's reset pulse both clears
-sel and the count once both compared edges have arrived. The sequencer hands over with
+sel once both compared edges have arrived. The count is cleared on the next rising fb
+edge, half an output period from the falling edges that it counts, so an early reference
+cannot move a counting edge into the clear. The sequencer hands over with
 the detector held in reset, raises inject_en on a falling reference edge and pump_en on
 the next one, with the ring preset fast, so the loop acquires from the fast side.
 

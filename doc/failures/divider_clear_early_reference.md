@@ -10,19 +10,24 @@ At lock the first falling fb edge after a comparison comes half an output period
 
 ## 3. Fix
 
-None yet. A guard that holds a quarter-cycle early reference long enough would again time the locked edge, so the fix must shorten the path from the later compared edge to the end of the clear to under a quarter output cycle less 50 ps (340 ps at 640 MHz), or keep the first count edge after the injection from being cleared.
+The count is now cleared on the first rising fb edge after both instead of by both itself. both sets a pending latch, a latch transparent while fb is low holds it over the next rising edge, and that edge starts a clear of five gates. The rising edge lies half an output period from either counting edge whatever the reference's skew, as long as both comes more than a setup time before it (t_rst plus a quarter cycle, about 940 ps at ss, against 1562 ps). The first falling edge after the injection is then counted before the clear, so sel is decoded from state 2 instead of state 1 and still rises on the seventh falling edge after the injection. In steady operation the count is already 0 when the clear comes, so the clear changes nothing unless an edge was miscounted. The one-shot on both now clears only the start flag.
+
+Two intermediate versions failed. A flip-flop clocked by fb rising followed by a one-shot put the clear about 590 ps after the rising edge at ss, and it ended 27 ps after the next falling edge. Releasing the pending latch from the clear itself reached the latch before the slow fb edge had closed it, which cut the clear to a runt of a few picoseconds. The latch is therefore released two gates after the rising edge.
 
 ## 4. Runs
 
-The divider_clear bench runs the whole MDLL with vctl held at the 640 MHz lock point, the pump off and the reference at exactly an eighth of the free ring's frequency, and steps the reference a quarter output cycle early in its fifth cycle. It prints the time from the end of the clear to the first falling fb edge after refb, in the cycle before the step (steady) and in the step cycle.
+The divider_clear bench runs the whole MDLL with vctl held at the 640 MHz lock point, the pump off and the reference at exactly an eighth of the free ring's frequency, and steps the reference a quarter output cycle early in its fifth cycle. Before the fix it printed the time from the end of the clear to the first falling fb edge after refb. It now prints the time from the clear to the nearest falling fb edge, the smaller of the gap before its start and the gap after its end, in the cycle before the step (steady) and in the step cycle.
 
-The results are listed below.
+The results are listed below (schematic, no mismatch).
 
-| Guard | Corner | Steady | Step |
+| Guard and clear | Corner | Steady | Step |
 |---|---|---|---|
-| n4 inverted, before the change | tt | 185 ps | 180 ps |
-| n4 inverted, before the change | ss | 8 ps | 27 ps |
-| n2 through the skewed taper | tt | 179 ps | −331 ps |
-| n2 through the skewed taper | ss | 27 ps | −403 ps |
+| n4 inverted, clear on both | tt | 185 ps | 180 ps |
+| n4 inverted, clear on both | ss | 8 ps | 27 ps |
+| n2, clear on both | tt | 179 ps | −331 ps |
+| n2, clear on both | ss | 27 ps | −403 ps |
+| n2, clear on rising fb, flip-flop | ss | −27 ps | −27 ps |
+| n2, clear on rising fb, latch | tt | 239 ps | 240 ps |
+| n2, clear on rising fb, latch | ss | 114 ps | 114 ps |
 
 The transistor loop at tt with the new guard (loop bench, schematic) acquired from −335 ps without overshoot, by about 0.88 a cycle, and held −10 ps from cycle 49. After the quarter-cycle early step at cycle 56 the errors were +377, −64, −488 and −609 ps, vctl ran to 1.777 V, and the loop ended 191 ps off with 9 output edges a reference cycle. The bench stopped on the output period, so it printed no lock, spur or power figure.
