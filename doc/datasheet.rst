@@ -64,9 +64,9 @@ cells/mdll.spice.
      - 2.8 pF of cap_mim_m3_1, preset switch to a kit-resistor divider at 0.697·vdd.
    * - divider
      - fb both inject_en sel div vdd vss
-     - Ripple counter of falling fb edges, cleared by every both. sel rises on the
-       eighth falling edge, or on the first one after inject_en rises, and falls on
-       both.
+     - Ripple counter of falling fb edges, cleared on the first rising fb edge after
+       every both. sel rises on the eighth falling edge, or on the first one after
+       inject_en rises, and falls on both.
    * - bias
      - en ibias vdd vss
      - Beta multiplier on a kit poly resistor with start-up, 10 µA reference.
@@ -83,8 +83,10 @@ cells/mdll.spice.
 The rising edge of the reference is the timing edge. At lock the ring's fb rises every
 output period T0 = Tref/8. The divider raises sel on the falling fb edge just before the
 eighth rising edge, the mux then passes refb, and the detector compares refb with the
-ring's own eighth edge. Its reset pulse both clears sel and the divider's count once
-both compared edges have arrived.
+ring's own eighth edge. Its reset pulse both clears sel once both compared edges have
+arrived. The divider's count is cleared on the next rising fb edge, half an output
+period from the falling edges that it counts, so an early reference cannot move a
+counting edge into the clear.
 
 The injection restores the reference phase every cycle, so the detector error is a
 frequency error and the loop is first order, e[k+1] = (1 − α)·e[k] with
@@ -123,8 +125,10 @@ next falling reference edge.
 A reference that arrives a quarter output cycle early is held by the guard long enough
 for the ring's own pulse to reach stage 3 at full swing or close to it. The injected
 edge then follows the early reference in full, and the first falling fb edge after it
-comes before the divider's count clear has ended. The clear erases that count, so sel
-rises one edge late in the next cycle and the loop loses lock (section 8).
+comes about 390 ps after the ring's own compared edge at 640 MHz, before the detector's
+reset has ended. The count is therefore cleared on the first rising fb edge after the
+reset, with sel decoded one state earlier, so that falling edge is counted and never
+erased.
 
 The ring's frequency at fixed band and vctl moves with temperature by more than the band
 search's margin at the slow and fast corners, so a band chosen at one temperature may
