@@ -31,3 +31,9 @@ The results are listed below (schematic, no mismatch).
 | n2, clear on rising fb, latch | ss | 114 ps | 114 ps |
 
 The transistor loop at tt with the new guard (loop bench, schematic) acquired from −335 ps without overshoot, by about 0.88 a cycle, and held −10 ps from cycle 49. After the quarter-cycle early step at cycle 56 the errors were +377, −64, −488 and −609 ps, vctl ran to 1.777 V, and the loop ended 191 ps off with 9 output edges a reference cycle. The bench stopped on the output period, so it printed no lock, spur or power figure.
+
+With the clear on rising fb, the same loop at tt acquired from −338 ps and held −10 ps before the step. After the step at cycle 56 the errors were +376, −62, −41 and −40 ps, and over cycles 88 to 103 the lock error was 9.6 ps with 8 output edges in each cycle, a spur of −44.1 dBc and 4.01 mW (loop bench, schematic). The step cycle and the cycles around it held 8 output edges. Cycle 5 counted 7 at clk_out because the output edge nearest the reference edge crossed it during acquisition (−13 ps, then +19 ps), with 8 in every other cycle from cycle 3.
+
+At ss the loop acquired from −268 ps and held −10 ps before the step. After the step the errors were +374, +53, −67 and −60 ps, and over cycles 88 to 103 the lock error was 8.2 ps with 8 output edges in each cycle, a spur of −52.2 dBc and 3.48 mW (loop bench, schematic). The cycles around the step held 8 edges, and cycle 3, the first after the hand-over, counted 7 at clk_out for the same reason as cycle 5 at tt.
+
+At ff the loop acquired from −368 ps and held −2 ps before the step, but the step failed. No fb edge followed the early refb edge in the step cycle. fb stayed low from its falling edge 447 ps before refb until refb fell, so the cycle held 4 fb edges, and vctl then ran to 1.869 V with the loop locked 531 ps off (spur +5.4 dBc, loop bench, schematic). sel rose on the right edge, because the ring ran its 8 edges in the cycle before and stopped only on that edge. The loop bench saves no ring or divider node, so the cause is not shown by a run. The divider_clear bench at ff, with the ring 17 ps later at its lock point, injected in the step cycle and gave a clear margin of 330 ps.
