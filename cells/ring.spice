@@ -51,16 +51,18 @@ xselb_n    selb_i sel vss vss       sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=
 xseli_p    sel_i selb_i vdd vdd     sky130_fd_pr__pfet_01v8     w=12  l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ drives 18 um of mux gates
 xseli_n    sel_i selb_i vss vss     sky130_fd_pr__nfet_01v8     w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ drives 18 um of mux gates
 
-* mux guard, n2 inverted through a skewed taper
-* The guard is taken from n2 so that it is high about 280 ps (ss) before the
-* compared edge. Taken from n4 it rose after fb and timed the injected edge.
-* Each inverter favours the edge that raises guard, because its fall has most
-* of a cycle to finish.
-xgrd1_p    guard1 n2 vdd vdd        sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ light load on n2, early switch
-xgrd1_n    guard1 n2 vss vss        sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ light load on n2, early switch
+* mux guard, n4 inverted through a fast skewed taper
+* n4 falls three starved stage delays after the mux output rose, so a quarter
+* cycle early reference is held until the ring's own pulse is three stages
+* wide at every corner. Taken from n2 the guard ran ahead of the stages at ff
+* and let that pulse die with the injected one. The taper adds little delay,
+* so the guard is high about two stage delays before the compared edge. Each
+* inverter favours the edge that raises guard.
+xgrd1_p    guard1 n4 vdd vdd        sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ early switch on falling n4
+xgrd1_n    guard1 n4 vss vss        sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ light load on n4
 xgrd2_p    guard2 guard1 vdd vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xgrd2_n    guard2 guard1 vss vss    sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ fast fall
-xgrd3_p    guard guard2 vdd vdd     sky130_fd_pr__pfet_01v8     w=16   l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ drives 24 um of guard gates
+xgrd2_n    guard2 guard1 vss vss    sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ fast fall
+xgrd3_p    guard guard2 vdd vdd     sky130_fd_pr__pfet_01v8     w=24   l=0.15 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ drives 24 um of guard gates fast
 xgrd3_n    guard guard2 vss vss     sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------------------
@@ -101,13 +103,13 @@ xbuf_r4    r4   vdd vss ring_gate wn=0.5  wp=1
 xdiv_refb  refb vdd vss ring_gate wn=0.65 wp=1
 xbuf_refb  refb vdd vss ring_gate wn=0.5  wp=1
 
-* The guard taper loads n2, so every other stage output carries the same.
-xgrd_n1    n1   vdd vss ring_gate wn=0.42 wp=3
-xgrd_n4    n4   vdd vss ring_gate wn=0.42 wp=3
-xgrd_out   out  vdd vss ring_gate wn=0.42 wp=3
-xgrd_fb    fb   vdd vss ring_gate wn=0.42 wp=3
-xgrd_r4    r4   vdd vss ring_gate wn=0.42 wp=3
-xgrd_refb  refb vdd vss ring_gate wn=0.42 wp=3
+* The guard taper loads n4, so every other stage output carries the same.
+xgrd_n1    n1   vdd vss ring_gate wn=0.42 wp=4
+xgrd_n2    n2   vdd vss ring_gate wn=0.42 wp=4
+xgrd_out   out  vdd vss ring_gate wn=0.42 wp=4
+xgrd_fb    fb   vdd vss ring_gate wn=0.42 wp=4
+xgrd_r4    r4   vdd vss ring_gate wn=0.42 wp=4
+xgrd_refb  refb vdd vss ring_gate wn=0.42 wp=4
 
 
 * ------------------------------------------------------------------------------
@@ -156,12 +158,12 @@ xband      out band0 band1 band2 vss ring_band
 .ends ring_mux
 
 * One branch, selected while on is high and off is low
-* Pulse-width guard. guard is n2 inverted, high once the mux output has been
-* high for about two stages, and the output may only fall while it is high. A
+* Pulse-width guard. guard is n4 inverted, high once the mux output has been
+* high for three stages, and the output may only fall while it is high. A
 * reference that arrives a quarter output cycle early otherwise cuts the ring's
 * own pulse to a runt that dies before fb, so the detector never sees the
-* ring's edge. In steady running guard is high one starved edge before the
-* compared edge, so the injected edge follows refb alone.
+* ring's edge. In steady running guard is high about two stage delays before
+* the compared edge, so the injected edge follows refb alone.
 * The pull-up carries an always-on device of the same size to keep the rising
 * and falling stacks alike. Select gates sit next to the output and are static
 * during an edge.
