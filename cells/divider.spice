@@ -105,8 +105,15 @@ xfd2 fd1 fd2 vdd vss divider_inv
 xfd3 fd2 fd3 vdd vss divider_inv
 xfd4 fd3 fd4 vdd vss divider_inv
 xfd5 fd4 fd5 vdd vss divider_inv
-xclrn fbr heldf fd5 clearn vdd vss divider_nand3
-xclr clearn clear vdd vss divider_inv wn=0.84 wp=1.68
+xclrn fbr heldf fd5 pulsen vdd vss divider_nand3
+
+* Count held at zero from inject_en until the first both
+* Until the first clear the count is the free-running one. Held at zero,
+* it cannot decode state 2 on the falling edge after the first injection,
+* which would raise sel again while refb is still high.
+xhold flag inject_en holdn vdd vss divider_nand2
+xclr pulsen holdn clear vdd vss divider_nand2 wn=1.68 wp=1.68
+xclrb clear clearn vdd vss divider_inv wn=0.84 wp=1.68
 
 * Pending release
 * Released two gates after fbr rather than by clearn, because a release on

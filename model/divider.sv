@@ -43,12 +43,21 @@ module mdll_divider_model (
     // ------------------------------------------------------------------------------
     // The select flip-flop samples the decode of the count before the edge,
     // count 2, so sel rises on the seventh falling edge after the clear.
+    // From inject_en until the first both the count is held at zero, so the
+    // free-running count cannot raise sel a second time after the first
+    // injection.
     always @(negedge fb) begin
         if (inject_en && !both && (flag || count == 2))
             sel = 1'b1;
-        count = (count + 7) % 8;
+        count = inject_en && flag ? 0 : (count + 7) % 8;
         div   = count >= 4;
     end
+
+    always @(posedge inject_en)
+        if (flag) begin
+            count = 0;
+            div   = 1'b0;
+        end
 
     // Count clear on the first rising fb edge after both. It lies half an
     // output period from any counting edge.

@@ -60,3 +60,7 @@ The guard is high earlier than before, so it holds an early reference for a shor
 At 40 MHz and ss the pulse narrows by about 40 ps a stage, so it is expected to reach fb about 480 ps wide. The margin at ss stays about 30 ps short of one starved edge (310 ps). With the early edge now injected in full, the divider's count clear erases the first edge after it, which the note on the divider clear describes.
 
 In the transistor loop at tt the acquisition is now monotone, from −335 ps to −10 ps by cycle 49 at about 0.88 a cycle, where the first-order loop with weak injection rang. The quarter-cycle early step that follows loses lock through the divider's count clear.
+
+## 5. Later change
+
+The guard from n2 let a quarter-cycle early pulse die with the injected one at ff, so the guard is now taken from n4 through a faster taper. β at 640 MHz is then 0.897 at tt, 0.881 at ss and 0.984 at ff. The note on the early pulse at ff gives the runs.

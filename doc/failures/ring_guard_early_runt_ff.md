@@ -1,0 +1,28 @@
+# Ring: the guard from n2 let a quarter-cycle early pulse die at ff
+
+## 1. Failure
+
+With the guard taken from n2 (see the note on the guard that timed the injected edge) and the divider's clear on rising fb, the transistor loop locked at tt and ss but lost lock after its quarter-cycle early step at ff. In the step cycle fb rose for the seventh time at 700.849 ns, fell at 701.571 ns, and then made no edge until 709.088 ns, after refb had fallen. The ring's own eighth pulse and the injected edge had both died, the detector compared refb with the seventh edge (−1169 ps), and vctl ran to 1.869 V with the loop held 531 ps off (loop bench, ff, −40 C, 1.89 V, schematic).
+
+## 2. Cause
+
+The guard's three unstarved inverters are fast at ff against the starved stages, whose delay at lock is always a tenth of the output period. From n2 the guard rose about 2.3 stage delays after the mux output, so a reference 2.5 stage delays early at 640 MHz was passed at once, and the ring's own pulse ahead of it was only 2.5 stage delays wide. Through four starved stages with slow edges that pulse died.
+
+## 3. Fix
+
+The guard is taken from n4, three starved stage delays after the mux output rises, through a faster skewed taper (4/0.42, 1/6 and 24/2 um of pfet and nfet). An early reference is then held until the ring's pulse is three stage delays wide at every corner. The balancing dummies moved from n4 to n2 and grew to 4/0.42 um. The cost is the margin before the compared edge, which the unstarved taper eats at tt and ss. β at 640 MHz fell from 1.02 to 1.06 to 0.897 at tt and 0.881 at ss, short of the 0.9 of the own row injection, which is listed. A guard delay made of starved stages, which would track the ring at every corner, is the next step.
+
+## 4. Runs
+
+All runs are schematic runs without mismatch, at the guard from n4 through the fast taper unless stated.
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| Loop, lock error, last 16 cycles | 1.14 ps | 9.07 ps | 2.47 ps |
+| Loop, spur | −49.2 dBc | −52.5 dBc | −53.4 dBc |
+| Loop, fewest and most edges a cycle from the hand-over | 8, 8 | 8, 8 | 8, 8 |
+| Loop with the guard from n2, lock error | 9.63 ps | 8.23 ps | 531 ps |
+| Detector bench, injection_pct (the smaller of 320 and 640 MHz) | 89.65% | 88.14% | 98.40% |
+| Detector bench, guard high before refb at 640 MHz | 44 ps | 30 ps | 83 ps |
+
+The loop with the earlier guard from n4 through the weak inverter was run at the same revision for comparison and also held lock at every corner (6.26, 10.08 and 8.85 ps), with β of 0.21 to 0.50.
