@@ -23,6 +23,7 @@ EXTRA_PS  = (5, 12, 20, 30)                     # further skews where early does
 GAP_PS    = 7                                   # widest gap between skews that bracket the balance
 SPAN_PS   = 20                                  # skews either side of lock for the injection share
 SLACK_PS  = 10                                  # how far those skews may miss lock +-SPAN_PS
+EXTRA_RUNS = 2                                  # further fixture runs at most
 RESET_GAP = 30e-12                              # least t_rst - D
 ON_LEVEL  = 0.1                                 # share of the supply from the rail that counts as on
 TRIM_TEST = 16
@@ -336,12 +337,17 @@ def main():
         wave, rising, trim_current = fixture(where, f_ref, code, vctl, label)
         runs = [(wave, rising)]
 
-        # one further run where early does not flip finely inside the skews, or lock +-SPAN_PS is missing
-        skews, charges, _, _, early = comparisons(wave, rising, 1 / f_ref, vdd)
-        slope, intercept = np.polyfit(skews, charges, 1)
-        extra = balance_skews(skews, early) + span_skews(skews, -intercept / slope)
-        if extra:
-            wave, rising, _ = fixture(where, f_ref, code, vctl, f"{label}_extra", tuple(extra))
+        # further runs where early does not flip finely inside the skews, or lock +-SPAN_PS is missing
+        # A lock point far outside the first skews is extrapolated, so a second further
+        # run takes lock +-SPAN_PS again from the fit over every skew run so far.
+        for attempt in range(1, EXTRA_RUNS + 1):
+            columns = [comparisons(run_wave, run_rising, 1 / f_ref, vdd) for run_wave, run_rising in runs]
+            skews, charges, _, _, early = (np.concatenate(column) for column in zip(*columns))
+            slope, intercept = np.polyfit(skews, charges, 1)
+            extra = balance_skews(skews, early) + span_skews(skews, -intercept / slope)
+            if not extra:
+                break
+            wave, rising, _ = fixture(where, f_ref, code, vctl, f"{label}_extra{attempt}", tuple(extra))
             runs.append((wave, rising))
         shares.append(figures(runs, 1 / f_ref, vdd, trim_current))
 

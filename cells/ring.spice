@@ -51,19 +51,9 @@ xselb_n    selb_i sel vss vss       sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=
 xseli_p    sel_i selb_i vdd vdd     sky130_fd_pr__pfet_01v8     w=12  l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ drives 18 um of mux gates
 xseli_n    sel_i selb_i vss vss     sky130_fd_pr__nfet_01v8     w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ drives 18 um of mux gates
 
-* mux guard, n4 inverted through a fast skewed taper
-* n4 falls three starved stage delays after the mux output rose, so a quarter
-* cycle early reference is held until the ring's own pulse is three stages
-* wide at every corner. Taken from n2 the guard ran ahead of the stages at ff
-* and let that pulse die with the injected one. The taper adds little delay,
-* so the guard is high about two stage delays before the compared edge. Each
-* inverter favours the edge that raises guard.
-xgrd1_p    guard1 n4 vdd vdd        sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ early switch on falling n4
-xgrd1_n    guard1 n4 vss vss        sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ light load on n4
-xgrd2_p    guard2 guard1 vdd vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xgrd2_n    guard2 guard1 vss vss    sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ fast fall
-xgrd3_p    guard guard2 vdd vdd     sky130_fd_pr__pfet_01v8     w=24   l=0.15 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ drives 24 um of guard gates fast
-xgrd3_n    guard guard2 vss vss     sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* mux guard, n4 inverted
+xgrdinv_p  guard n4 vdd vdd         sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ light load on n4
+xgrdinv_n  guard n4 vss vss         sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ light load on n4
 
 * ------------------------------------------------------------------------------
 * Ring
@@ -103,13 +93,13 @@ xbuf_r4    r4   vdd vss ring_gate wn=0.5  wp=1
 xdiv_refb  refb vdd vss ring_gate wn=0.65 wp=1
 xbuf_refb  refb vdd vss ring_gate wn=0.5  wp=1
 
-* The guard taper loads n4, so every other stage output carries the same.
-xgrd_n1    n1   vdd vss ring_gate wn=0.42 wp=4
-xgrd_n2    n2   vdd vss ring_gate wn=0.42 wp=4
-xgrd_out   out  vdd vss ring_gate wn=0.42 wp=4
-xgrd_fb    fb   vdd vss ring_gate wn=0.42 wp=4
-xgrd_r4    r4   vdd vss ring_gate wn=0.42 wp=4
-xgrd_refb  refb vdd vss ring_gate wn=0.42 wp=4
+* The guard inverter loads n4, so every other stage output carries the same.
+xgrd_n1    n1   vdd vss ring_gate wn=0.5 wp=1
+xgrd_n2    n2   vdd vss ring_gate wn=0.5 wp=1
+xgrd_out   out  vdd vss ring_gate wn=0.5 wp=1
+xgrd_fb    fb   vdd vss ring_gate wn=0.5 wp=1
+xgrd_r4    r4   vdd vss ring_gate wn=0.5 wp=1
+xgrd_refb  refb vdd vss ring_gate wn=0.5 wp=1
 
 
 * ------------------------------------------------------------------------------
@@ -162,8 +152,7 @@ xband      out band0 band1 band2 vss ring_band
 * high for three stages, and the output may only fall while it is high. A
 * reference that arrives a quarter output cycle early otherwise cuts the ring's
 * own pulse to a runt that dies before fb, so the detector never sees the
-* ring's edge. In steady running guard is high about two stage delays before
-* the compared edge, so the injected edge follows refb alone.
+* ring's edge. In steady running guard rises long before the compared edge.
 * The pull-up carries an always-on device of the same size to keep the rising
 * and falling stacks alike. Select gates sit next to the output and are static
 * during an edge.

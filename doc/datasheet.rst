@@ -47,8 +47,8 @@ cells/mdll.spice.
      - V-to-I of a native NMOS on 20 kΩ and an lvt NMOS on 10 kΩ into one diode,
        2 pF of decoupling on each bias line. Stage 1 is a starved inverting mux whose
        two branches have their own starving pairs, with a make-before-break select
-       and a pulse-width guard taken from n2 through three skewed inverters. Stages 2
-       to 5 are starved inverters. refb is ref_in through replicas of stages 4 and 5.
+       and a pulse-width guard taken from n4 through three fast skewed inverters.
+       Stages 2 to 5 are starved inverters. refb is ref_in through replicas of stages 4 and 5.
        Band capacitors of 11, 24 and 52 fF on every stage.
    * - detector
      - refb fb sel inject_en pump_en isrc isnk vctl vbuf both early wide vdd vss
@@ -65,8 +65,9 @@ cells/mdll.spice.
    * - divider
      - fb both inject_en sel div vdd vss
      - Ripple counter of falling fb edges, cleared on the first rising fb edge after
-       every both. sel rises on the eighth falling edge, or on the first one after
-       inject_en rises, and falls on both.
+       every both and held at zero from inject_en to the first both. sel rises on the
+       eighth falling edge after an injection, or on the first one after inject_en
+       rises, and falls on both.
    * - bias
      - en ibias vdd vss
      - Beta multiplier on a kit poly resistor with start-up, 10 µA reference.
@@ -97,10 +98,12 @@ the ring bench measures.
 
 This holds only while the injected edge follows refb. The share β of a refb shift that
 reaches the mux output must be at least 0.9 at 320 and 640 MHz (own row injection). The
-mux output may only fall while the pulse-width guard is high. The guard is stage 2's
-output inverted through three skewed inverters, so it is high about two stage delays
-after the mux output rose. In locked running at 640 MHz it is high 281 to 326 ps before
-refb (detector bench, section 6.4), so the injected edge follows refb alone.
+mux output may only fall while the pulse-width guard is high. The guard is stage 4's
+output inverted through three fast skewed inverters, so it rises a little more than
+three stage delays after the mux output rose. In locked running at 640 MHz it is high
+44 ps (tt), 30 ps (ss) and 83 ps (ff) before refb at the detector bench's lock points,
+which gives β of 0.897, 0.881 and 0.984 (section 6.4). β stays under 0.9 at tt and
+ss, and the own row injection is open (section 8).
 
 3.2 Acquisition and hand-over
 -----------------------------
@@ -116,15 +119,19 @@ The hand-over follows a fixed order, because a detector that has seen only refer
 edges would pair every later reference with the wrong ring edge. While inject_en is low
 the detector's flip-flops are held in reset and sel is held low. inject_en rises on a
 falling reference edge, the divider raises sel on the next falling fb edge, and the
-first comparison sets only the flip-flops. pump_en rises and preset is released on the
+first comparison sets only the flip-flops. From inject_en to that comparison the
+divider holds its count at zero, so the count left by free running cannot raise sel a
+second time after the first injection. pump_en rises and preset is released on the
 next falling reference edge.
 
 3.3 Special cases
 -----------------
 
-A reference that arrives a quarter output cycle early is held by the guard long enough
-for the ring's own pulse to reach stage 3 at full swing or close to it. The injected
-edge then follows the early reference in full, and the first falling fb edge after it
+A reference that arrives a quarter output cycle early is held by the guard until the
+ring's own pulse at the mux output is three stage delays wide, which it needs to
+survive the four starved stages at ff. A guard taken from stage 2 released it after
+about 2.3 stage delays at ff, and both pulses died there. The injected edge then
+follows the early reference, and the first falling fb edge after it
 comes about 390 ps after the ring's own compared edge at 640 MHz, before the detector's
 reset has ended. The count is therefore cleared on the first rising fb edge after the
 reset, with sel decoded one state earlier, so that falling edge is counted and never
@@ -500,8 +507,8 @@ alone.
 
 The figures of the sign-off run are given in the README.
 
-6.2 CI run before the guard change
-----------------------------------
+6.2 Sign-off run of the earlier revision
+----------------------------------------
 
 The figures below are schematic figures at tt (27 °C, 1.8 V) from one whole
 ``signoff run signoff/presample_clock.toml`` by ``.ci/run`` on a clean clone limited to
@@ -570,23 +577,54 @@ needs the model, so the case is listed with the CI time. The whole CI run took
 The tuning curves are in plots/tuning_curves.png and the lock transient in
 plots/lock_transient.png, both drawn by scripts/plots.py from the runs named above.
 
-6.3 Closed loop with the guard from stage 2
--------------------------------------------
+6.3 Closed loop through the guard and divider changes
+-----------------------------------------------------
 
-With the guard taken from n2, the transistor loop at tt acquired from −335 ps without
-overshoot and held −10 ps from cycle 49. After the quarter-cycle step at cycle 56 vctl
-ran to 1.777 V and the loop ended with 9 output edges a reference cycle (loop bench,
-schematic, no mismatch). The loop acquired at every corner and lost lock after the step
-at every corner. The bench stopped on the output period, so these runs give no lock
-error, spur or power. The cause is described in the failure note "Divider: the count
-clear erases the first edge after an early injection", and the runs at the three
-corners and at 320 MHz in the note "Loop: lock lost after the early reference step with
-the new guard".
+The transistor loop was run at each step of this revision's guard and divider changes,
+once at each corner without mismatch (loop bench, schematic, outside the CI run). The
+lock error is the largest over the last 16 cycles. The table below gives the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Guard, divider clear
+     - tt
+     - ss
+     - ff
+   * - n4 through a weak inverter, clear on both (earlier revision)
+     - 6.4 ps
+     - ≤ 10.5 ps
+     - ≤ 10.5 ps
+   * - n2 through a skewed taper, clear on both
+     - lost after the step
+     - lost after the step
+     - lost after the step
+   * - n2 through a skewed taper, clear on rising fb
+     - 9.63 ps
+     - 8.23 ps
+     - 531 ps, lost after the step
+   * - n4 through a weak inverter, clear on rising fb
+     - 6.26 ps
+     - 10.08 ps
+     - 8.85 ps
+   * - n4 through a fast taper, clear on rising fb
+     - 1.14 ps
+     - 9.07 ps
+     - 2.47 ps
+
+With the guard from n4 through the fast taper the spur was −49.2, −52.5 and −53.4 dBc,
+every cycle from the hand-over on held 8 output edges, and the power at tt was 3.77 mW.
+The loop's agreement with the model on the step response was 69% at tt and 21.9% at ss
+(section 8). The count hold of the divider (section 3.2) came after these runs, and the
+sign-off run of section 6.1 holds it. The failure notes "Divider: the count clear erases
+the first edge after an early injection" and "Ring: the guard from n2 let a
+quarter-cycle early pulse die at ff" give the trajectories.
 
 6.4 Detector
 ------------
 
-The detector bench was rerun after the guard moved to stage 2, once at each corner
+The detector bench was first rerun after the guard moved to stage 2, once at each corner
 without mismatch (``signoff sim signoff/presample_clock.toml detector --samples 0``,
 schematic), outside the CI run. The injection share β is one less the slope of the mux
 output's delay after refb against the skew, the guard's lead is the time by which the
@@ -664,6 +702,52 @@ arbiter's balance falls outside the skews. The CPU times were taken with up to e
 workers sharing the machine. Before the change, the same bench at tt gave trim steps of
 0.45 ps at 80 MHz and 2.94 ps at 40 MHz, because only part of a refb shift reached the
 mux output.
+
+The guard was then moved to n4 through the fast taper (section 3.3), and the bench was
+run once more at each corner without mismatch, with the divider's clear on rising fb but
+before its count hold, outside the CI run. The figures below are for the 80 MHz and
+40 MHz references in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt 27 °C 1.8 V
+     - ss 125 °C 1.71 V
+     - ff −40 °C 1.89 V
+   * - Band
+     - 1, 7
+     - 0, 4
+     - 4, 7
+   * - Injection share β
+     - 0.897, 1.004
+     - 0.881, 0.992
+     - 0.984, 1.023
+   * - Guard's lead on refb
+     - 44, 197 ps
+     - 30, 166 ps
+     - 83, 230 ps
+   * - Error before trim
+     - 2.9, 9.3 ps
+     - 0.6, 1.7 ps
+     - 0.7, 56.0 ps
+   * - Error after trim
+     - 0.2, 2.8 ps
+     - 3.7, 1.7 ps
+     - 0.7, 0.8 ps
+   * - Trim step at the mux output
+     - 1.52, 3.25 ps
+     - 1.57, 3.54 ps
+     - 1.65, 3.94 ps
+   * - Trim range less error before trim
+     - 44.2, 91.5 ps
+     - 48.0, 108.1 ps
+     - 50.5, 66.2 ps
+   * - CPU time of the run
+     - 126 s
+     - 113 s
+     - 174 s
 
 6.5 Ring
 --------
@@ -1066,34 +1150,25 @@ depending on the ring's phase.
 signoff/pending lists every row that is not met and every part not built, with its
 reason. At this revision the logic's flow, the drawn detector and three of the four
 planted faults are not built, so the rows that depend on them are open, and the stretch
-rows detection_range and cold_start are listed.
+row detection_range is listed.
 
-With the guard taken from stage 2, a reference a quarter output cycle early is injected
-in full, and the first falling fb edge after the injection then comes before the
-divider's count clear has ended (by 331 ps at tt and 403 ps at ss, divider_clear bench,
-no mismatch). The clear erases that count, and the transistor loop loses lock after its
-early step at every corner (section 6.3). The path from the later compared edge to the
-end of the clear must fall under 340 ps at 640 MHz, and the case is listed as
-divider_clear_ss. The cycles after the hand-over held 4 to 10 output edges over the
-three corners, so the own rows step_edges_min and step_edges_max fail. The rows
-lock_typical, lock_corners, output_count, reference_spur, power and model_agreement have
-no figure until the clear path is fixed, and the step cycle and run length stay at 56
-and 104 cycles until a run shows the settling after the step.
+The guard from n4 through the fast taper holds a quarter-cycle early pulse at every
+corner, but it is high only 30 to 44 ps before refb at the 640 MHz lock points at tt and
+ss, so β is 0.897 and 0.881 there and the own row injection is open. A guard delay made
+of starved stages, which tracks the ring at every corner, is the next step
+(guard_window).
 
-The model's own rows band_search and drift_hold are missed at ss and ff, because the
-ring's drift over temperature exceeds the search's margin (drift_margin,
-drift_margin_size), and the band steps exceed their drift bound at tt and ss
-(band_step). At ss the model locks 76 to 79 MHz with nine output edges a cycle and does
-not lock at 80 MHz (nine_edge_lock), so bandwidth_640 has no figure there. A band that
-passes the search's threshold by a small margin leaves the loop locked near the top of
-the control window. In the CI run, with the earlier threshold of 33 counts in 32, the
-search took band 5 at 662.5 MHz against a threshold of 659.2 MHz at ff, and the loop
-locked at 1.254 V under a 1.319 V preset.
+The model agrees with the transistors' step response within 21.9% at ss and 69% at tt
+(model_agreement). In the first cycle after the quarter-cycle step the model is still
+late where the transistor ring is already early, because the model's guard, its
+injection share fitted within 20 ps of lock and its single bias pole do not reproduce
+the transistors' answer to a large early step.
 
-The logic bench misses phase_jump_relock through the same count clear (logic_bench),
-so the planted fault logic_band_compare cannot turn the row from met to failing
-until the clear is fixed. The guard rises
-281 to 290 ps before the compared edge at ss and 640 MHz, short of one starved edge
-(ring_guard_margin). The detector bench takes more CPU time a sample than its aim
-(detector_cpu), and CI takes 90 minutes on two cores, over the 30 minute aim and the
-plan's 60 (ci_time).
+The model's own rows band_search and drift_hold are missed, because the ring's drift
+over temperature at fixed band and vctl (up to 21, 31 and 15% at tt, ss and ff) exceeds
+the search's margin of 7.8% (drift_margin), and the band steps exceed their drift bound
+at tt and ss (band_step). The V-to-I's temperature coefficient must come down.
+
+At the crossing of ss, −40 °C and 1.71 V the trim DAC nearly stops (trim_cold,
+doc/crossings.rst). The detector bench takes more CPU time a sample than its aim
+(detector_cpu), and CI has not been timed on two cores at this revision (ci_time).

@@ -148,11 +148,13 @@ it is met or built.
        edge, so only 0.21 to 0.50 of a refb shift reached the mux output at 640 MHz,
        and the loop rang.
      - high
-     - The guard is n2 through three skewed inverters, with equal dummy loads on every
-       other stage output. Both mux branches are unchanged.
+     - The guard is n4 through three fast skewed inverters, with equal dummy loads on
+       every other stage output (a guard from n2 reached β of 1.0 but failed F-4). Both
+       mux branches are unchanged. β at 640 MHz rose to 0.897 at tt, 0.881 at ss and
+       0.984 at ff, short of 0.9 at tt and ss.
      - Own row injection (β at least 0.9 at 320 and 640 MHz) on the detector bench at
-       every corner with mismatch. The loop at tt now acquires without overshoot, but
-       loses lock after its quarter-cycle step (F-1).
+       every corner with mismatch, pending. The loop acquires without overshoot and
+       holds its quarter-cycle step at every corner.
    * - DR-15
      - A trim that reaches the mux output reduced by β made the trimmed error worse
        than the untrimmed one at ss.
@@ -246,13 +248,14 @@ form as the table above.
        clear has ended. The clear erases that edge, sel rises one edge late and the
        transistor loop loses lock after its early step at every corner.
      - high
-     - Being changed. The path from the later compared edge to the end of the clear
-       must fall under 340 ps at 640 MHz, or the first count edge after the injection
-       must be kept from the clear.
-     - The divider_clear bench gives the clear's end 331 ps (tt) and 403 ps (ss) after
-       that edge, on the schematic without mismatch (divider_clear_ss). The loop's
-       rows and logic_bench, whose phase_jump_relock case meets the same clear in the
-       model, are pending on it, and step_edges_min and step_edges_max fail.
+     - The count is cleared on the first rising fb edge after both, half an output
+       period from every counting edge, and sel is decoded one state earlier. The
+       model's divider follows the same gates.
+     - The divider_clear bench gives 239, 114 and 329 ps from the clear to the nearest
+       counting edge at tt, ss and ff in the step cycle (schematic, no mismatch). The
+       loop holds its step at every corner with 8 edges in every cycle (own rows
+       step_edges_min and step_edges_max), and the logic bench's phase_jump_relock
+       case passes.
    * - F-2
      - The ring's frequency at fixed band and vctl changes over −40 to 125 °C by up to
        21.2%, 30.6% and 14.7% at tt, ss and ff (model bench, schematic), beyond the
@@ -270,7 +273,33 @@ form as the table above.
        with nine output edges a reference cycle and drives vctl to the supply at
        80 MHz.
      - high
-     - None yet. No transistor run has checked a hand-over that fast.
+     - The nine-edge lock came from the model's old count clear (F-1). With the clear on
+       rising fb the model locks at ss from 40 to 80 MHz with 8 edges a cycle.
      - The model bench at ss, which counts a lock only with 8 output edges in each of
-       the last 16 cycles (nine_edge_lock, with bandwidth_640 and cold_start
-       pending).
+       the last 16 cycles. bandwidth_640 at ss is met (32.5 on the model).
+   * - F-4
+     - With the guard from n2 a quarter-cycle early reference at ff was passed when the
+       ring's own pulse was only about 2.5 stage delays wide, and both pulses died in
+       the starved stages. The transistor loop lost lock after its step at ff (531 ps).
+     - high
+     - The guard is taken from n4 through a fast taper, so the pulse is three stage
+       delays wide at every corner. This costs β at tt and ss (DR-14). A guard delay
+       built from starved stages would serve both and is the next step.
+     - The loop at ff holds its step (2.5 ps lock error). The own row injection and
+       the open item guard_window are pending.
+   * - F-5
+     - With the count cleared only on rising fb, the count left by free running decided
+       the first falling edge after the first injection. Where it held state 2, sel
+       rose again while refb was high and injected twice (logic bench, 60 MHz, model
+       on the characterised tt parameters).
+     - high
+     - The count is held at zero from inject_en until the first both clears the start
+       flag, in the transistor divider and in its model.
+     - The logic bench's lock and hand-over cases on the characterised tt parameters,
+       and the loop bench's hand-over at every corner.
+   * - F-6
+     - At ss, −40 °C and 1.71 V the trim DAC gives −0.19 nA at code −32 in band 0,
+       against −361 nA at ss 125 °C, so the trim cannot act there.
+     - medium
+     - None yet.
+     - The pump bench at that crossing (doc/crossings.rst), open item trim_cold.
