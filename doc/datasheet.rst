@@ -47,8 +47,8 @@ cells/mdll.spice.
      - V-to-I of a native NMOS on 20 kΩ and an lvt NMOS on 10 kΩ into one diode,
        2 pF of decoupling on each bias line. Stage 1 is a starved inverting mux whose
        two branches have their own starving pairs, with a make-before-break select
-       and a pulse-width guard taken from n4 through three fast skewed inverters.
-       Stages 2 to 5 are starved inverters. refb is ref_in through replicas of stages 4 and 5.
+       and a pulse-width guard, n4 through one 1/0.5 µm inverter. Stages 2 to 5 are
+       starved inverters. refb is ref_in through replicas of stages 4 and 5.
        Band capacitors of 11, 24 and 52 fF on every stage.
    * - detector
      - refb fb sel inject_en pump_en isrc isnk vctl vbuf both early wide vdd vss
@@ -99,11 +99,11 @@ the ring bench measures.
 This holds only while the injected edge follows refb. The share β of a refb shift that
 reaches the mux output must be at least 0.9 at 320 and 640 MHz (own row injection). The
 mux output may only fall while the pulse-width guard is high. The guard is stage 4's
-output inverted through three fast skewed inverters, so it rises a little more than
-three stage delays after the mux output rose. In locked running at 640 MHz it is high
-44 ps (tt), 30 ps (ss) and 83 ps (ff) before refb at the detector bench's lock points,
-which gives β of 0.897, 0.881 and 0.984 (section 6.4). β stays under 0.9 at tt and
-ss, and the own row injection is open (section 8).
+output inverted by one small inverter into the guard gates, so it rises about 200 ps
+after n4 falls, close to the compared edge at 640 MHz. The mux output then falls partly
+on the guard, and β at 640 MHz is 0.21 to 0.50 (0.80 to 0.94 at 320 MHz), so the own
+row injection is open (section 8). Two faster guards were tried at this revision and
+withdrawn (section 6.3).
 
 3.2 Acquisition and hand-over
 -----------------------------
@@ -128,10 +128,10 @@ next falling reference edge.
 -----------------
 
 A reference that arrives a quarter output cycle early is held by the guard until the
-ring's own pulse at the mux output is three stage delays wide, which it needs to
-survive the four starved stages at ff. A guard taken from stage 2 released it after
-about 2.3 stage delays at ff, and both pulses died there. The injected edge then
-follows the early reference, and the first falling fb edge after it
+ring's own pulse at the mux output is more than three stage delays wide, which it needs
+to survive the four starved stages at ff. A guard taken from stage 2 released it after
+about 2.3 stage delays at ff, and both pulses died there. With a guard that passes the
+injected edge in full, the first falling fb edge after it
 comes about 390 ps after the ring's own compared edge at 640 MHz, before the detector's
 reset has ended. The count is therefore cleared on the first rising fb edge after the
 reset, with sel decoded one state earlier, so that falling edge is counted and never
@@ -615,9 +615,11 @@ lock error is the largest over the last 16 cycles. The table below gives the run
 
 With the guard from n4 through the fast taper the spur was −49.2, −52.5 and −53.4 dBc,
 every cycle from the hand-over on held 8 output edges, and the power at tt was 3.77 mW.
-The loop's agreement with the model on the step response was 69% at tt and 21.9% at ss
-(section 8). The count hold of the divider (section 3.2) came after these runs, and the
-sign-off run of section 6.1 holds it. The failure notes "Divider: the count clear erases
+A sign-off run of that revision (commit a7be16f, with the divider's count hold) gave the
+same loop figures within 0.1 ps, but its detector bench put the static phase error after
+trim at up to 25.6 ps with mismatch, so that guard was withdrawn. The design of this
+revision and its sign-off run (section 6.1) have the guard from n4 through the weak
+inverter, the divider's clear on rising fb and its count hold. The failure notes "Divider: the count clear erases
 the first edge after an early injection" and "Ring: the guard from n2 let a
 quarter-cycle early pulse die at ff" give the trajectories.
 
@@ -703,8 +705,8 @@ workers sharing the machine. Before the change, the same bench at tt gave trim s
 0.45 ps at 80 MHz and 2.94 ps at 40 MHz, because only part of a refb shift reached the
 mux output.
 
-The guard was then moved to n4 through the fast taper (section 3.3), and the bench was
-run once more at each corner without mismatch, with the divider's clear on rising fb but
+The guard was then moved to n4 through the fast taper, later withdrawn (section 6.3),
+and the bench was run once more at each corner without mismatch, with the divider's clear on rising fb but
 before its count hold, outside the CI run. The figures below are for the 80 MHz and
 40 MHz references in that order.
 
@@ -956,8 +958,10 @@ model bench runs the same estimate at the model's own 640 MHz lock point and gav
 ---------------
 
 The results below come from ``signoff sim signoff/presample_clock.toml logic --corner
-tt_027C_1v80``, that is from the model with the characterised typical parameters of
-tests/cases/model_params_tt.svh (section 7.1).
+tt_027C_1v80`` on commit 61189e1, that is from the model with the characterised typical
+parameters of that revision in tests/cases/model_params_tt.svh (section 7.1), before the
+model's divider took the transistor divider's clear on rising fb. The sign-off run of
+section 6.1 gives the bench's figures at this revision.
 
 .. list-table::
    :header-rows: 1
@@ -1004,16 +1008,17 @@ tests/cases/model_params_tt.svh (section 7.1).
      - unknown_outputs, every input unknown or random until release, 600 cycles after
      - 0
 
-phase_jump_relock misses because the divider's count clear erases the first falling fb
-edge after a late ring's injection, as in the transistor divider (section 8). The
-earlier run of the same bench on hand-written typical parameters, whose T_RST_S of
-200 ps kept the clear ahead of that edge, met every case and printed failures = 0.
+phase_jump_relock missed there because the model's count clear, then started by both,
+erased the first falling fb edge after a late ring's injection, as the transistor
+divider of that revision did. With the clear on rising fb in the transistor divider and
+its model, and the count held at zero from inject_en to the first comparison, the bench
+met every case on the characterised parameters of commit 05acd2f (failures = 0,
+unknown_outputs = 0).
 
 The planted fault tests/faults/logic_band_compare.patch turns the band search's
-comparison from ≥ into >. Applied to a copy, it made count_at_threshold a miss and the
-bench print failures = 2, against 1 for the clean copy, so logic_bench fails with and
-without it. In a scratch copy whose model divider could not erase that edge, the clean
-bench printed failures = 0 and the patched one failures = 1.
+comparison from ≥ into >. Applied to a copy with the clear on rising fb, it made
+count_at_threshold a miss and the bench printed failures = 1 against 0 for the clean
+copy, and the sign-off run of commit a7be16f caught it (faults check passed).
 
 7. Verification
 ===============

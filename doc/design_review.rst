@@ -148,13 +148,12 @@ it is met or built.
        edge, so only 0.21 to 0.50 of a refb shift reached the mux output at 640 MHz,
        and the loop rang.
      - high
-     - The guard is n4 through three fast skewed inverters, with equal dummy loads on
-       every other stage output (a guard from n2 reached β of 1.0 but failed F-4). Both
-       mux branches are unchanged. β at 640 MHz rose to 0.897 at tt, 0.881 at ss and
-       0.984 at ff, short of 0.9 at tt and ss.
+     - Open. A guard from n2 reached β of 1.0 but failed F-4, and n4 through a fast
+       taper reached 0.88 to 1.0 but put the static phase error over 20 ps with
+       mismatch (F-7). The guard is back to n4 through its small inverter. A guard delay
+       built from starved stages is the next step.
      - Own row injection (β at least 0.9 at 320 and 640 MHz) on the detector bench at
-       every corner with mismatch, pending. The loop acquires without overshoot and
-       holds its quarter-cycle step at every corner.
+       every corner with mismatch, pending with guard_window.
    * - DR-15
      - A trim that reaches the mux output reduced by β made the trimmed error worse
        than the untrimmed one at ss.
@@ -282,11 +281,11 @@ form as the table above.
        ring's own pulse was only about 2.5 stage delays wide, and both pulses died in
        the starved stages. The transistor loop lost lock after its step at ff (531 ps).
      - high
-     - The guard is taken from n4 through a fast taper, so the pulse is three stage
-       delays wide at every corner. This costs β at tt and ss (DR-14). A guard delay
-       built from starved stages would serve both and is the next step.
-     - The loop at ff holds its step (2.5 ps lock error). The own row injection and
-       the open item guard_window are pending.
+     - The guard was taken from n4 again, so the pulse is more than three stage delays
+       wide at every corner (first through a fast taper, F-7, now through its small
+       inverter).
+     - The loop holds its step at every corner in the sign-off run. The own row
+       injection and the open item guard_window are pending.
    * - F-5
      - With the count cleared only on rising fb, the count left by free running decided
        the first falling edge after the first injection. Where it held state 2, sel
@@ -303,3 +302,13 @@ form as the table above.
      - medium
      - None yet.
      - The pump bench at that crossing (doc/crossings.rst), open item trim_cold.
+   * - F-7
+     - With the guard from n4 through a fast taper, mismatch put the static phase error
+       after trim at up to 25.6 ps at tt and 23.3 ps at ss (sign-off run at commit
+       a7be16f, 10 samples a corner), over 20 ps. The trim nulls the arbiter, and the
+       worst samples held 18 to 30 ps of arbiter offset and a further 29 to 48 ps
+       between the detector's view and the mux output.
+     - high
+     - The guard went back to n4 through its small inverter, under which the row was met
+       (0.0 to 18.5 ps). β then falls to 0.21 to 0.50 at 640 MHz (DR-14).
+     - static_phase_error on the detector bench, 10 samples at every corner.

@@ -29,37 +29,48 @@ sets the ring's starving current.
 
 The figures below are schematic figures (junction areas and estimated wire loads, no
 layout yet) from one whole run of `.ci/run`, and so of `signoff run signoff/presample_clock.toml`,
-on a clean clone limited to two cores of the design machine, at the corners tt 27 °C 1.8 V,
-ss 125 °C 1.71 V and ff −40 °C 1.89 V, with 10 mismatch samples where the row asks for them.
-Each row names its bench.
+on a clean clone of commit 786d3b4 on the 8 cores of the design machine, at the corners
+tt 27 °C 1.8 V, ss 125 °C 1.71 V and ff −40 °C 1.89 V, with 10 mismatch samples where the
+row asks for them. Each row names its bench, and the model rows come from the
+real-number model on parameters characterised from the schematic at the same corner.
 
 | Figure | Limit | Result | Bench | Status |
 |---|---|---|---|---|
-| Lock error, last 16 cycles, tt | ≤ 50 ps | 6.4 ps | loop | met |
-| Lock error, last 16 cycles, every corner | ≤ 50 ps | 6.4 to 10.5 ps | loop | met |
-| Output edges per reference cycle | 8 | 8 in every cycle | loop | met |
-| Reference spur at 640 MHz | ≤ −32 dBc | −54.0 to −39.4 dBc | loop | met |
-| Power at 640 MHz, tt | ≤ 12 mW | 3.51 mW | loop | met |
-| Lowest frequency over the bands | ≤ 320 MHz | 185 to 297 MHz | ring | met |
-| Highest frequency over the bands | ≥ 640 MHz | 701 to 1197 MHz | ring | met |
-| Least overlap of adjacent bands | ≥ 10% | 48.5 to 77.2% | ring | met |
-| Output duty cycle, 30 samples, 320 and 640 MHz | 45 to 55% | 47.5 to 52.2% | clock_out | met |
-| Static phase error after trim, 30 samples, 40 and 80 MHz | ≤ 20 ps | 0.0 to 18.5 ps | detector | met |
-| Static phase error before trim, same runs | reported | 0.1 to 88.6 ps | detector | reported |
-| Model agreement, jitter, bandwidth | see specification | model not built | model | pending |
-| Logic bench, reset test, slack, routing | see specification | logic not built | logic | pending |
+| Lock error, last 16 cycles, tt | ≤ 50 ps | 6.28 ps | loop | met |
+| Lock error, last 16 cycles, every corner | ≤ 50 ps | 6.28 to 10.08 ps | loop | met |
+| Output edges per reference cycle, last 16 cycles | 8 | 8 in every cycle | loop | met |
+| Output edges in every cycle from the hand-over, step cycle included | 8 | 8 | loop | met |
+| Reference spur at 640 MHz | ≤ −32 dBc | −53.9 to −38.8 dBc | loop | met |
+| Power at 640 MHz, tt | ≤ 12 mW | 3.58 mW | loop | met |
+| Step response, model against transistors | ≤ 20% | 79.7 to 81.0% | loop | open |
+| Lowest frequency over the bands | ≤ 320 MHz | 181.4 to 291.2 MHz | ring | met |
+| Highest frequency over the bands | ≥ 640 MHz | 707.0 to 1249.4 MHz | ring | met |
+| Least overlap of adjacent bands | ≥ 10% | 52.1 to 78.6% | ring | met |
+| Output duty cycle, 30 samples, 320 and 640 MHz | 45 to 55% | 46.6 to 50.7% | clock_out | met |
+| Static phase error after trim, 30 samples, 40 and 80 MHz | ≤ 20 ps | 0.3 to 19.96 ps | detector | met |
+| Injection share, 30 samples | ≥ 90% | 12.1 to 69.3% | detector | open |
+| Pump up and down match over the window | ≤ 5% | 1.97 to 2.59% | pump | met |
+| Buffer offset over the window | ≤ 10 mV | 1.99 to 2.79 mV | pump | met |
+| Random jitter, 10 kHz to 40 MHz, tt, estimate | ≤ 8 ps | 2.34 ps | model | met |
+| Reference over loop bandwidth, 320 MHz | 15 to 60 | 20.7 to 26.0 | model | met |
+| Reference over loop bandwidth, 640 MHz | 15 to 60 | 10.2 to 13.0 | model | open |
+| Cold start, slower of 40 and 80 MHz (stretch) | ≤ 20 µs | 14.58 to 14.88 µs | model | met |
+| Band search misses, 40 to 80 MHz and the no-band references | 0 | 0 to 5 | model | open |
+| Losses of lock in the temperature ramps | 0 | 0 to 3 | model | open |
+| Logic bench failures | 0 | 0 | logic | met |
+| Unknown outputs after reset | 0 | 0 | logic | met |
+| Slack and routing of the logic's flow | see specification | flow not built | logic_flow | open |
 
-The loop locks in band 1 at 0.93 V at tt, band 0 at 1.00 V at ss and band 5 at 1.25 V at
-ff. Its 104 reference cycles took 115 to 318 s of ngspice analysis time for the first 10
-cycles and 1107 to 1893 s in all, with the three loop runs sharing the two cores. The
-whole run took 90 minutes. signoff/pending lists every open row and part with its reason, and
-doc/datasheet.rst gives the design and the typical figures in more detail.
-
-Since that run the ring's pulse-width guard has been taken from stage 2, so the injected
-edge follows the reference in full (β of 1.00 to 1.07 on the detector bench at every
-corner). With that guard the loop at tt loses lock after its quarter-cycle early step,
-because the divider's count clear erases the first edge after the injection. The loop
-rows stand in signoff/pending until the clear is fixed.
+The run took 1815 s. The planted logic fault was caught. The static phase error's worst
+sample (19.96 ps at ss) leaves 0.04 ps, and the injection share and the 640 MHz
+bandwidth stay open because the ring's pulse-width guard, n4 through a small inverter,
+still times the mux output at 640 MHz. Two faster guards were tried at this revision and
+withdrawn: one lost lock at ff after the early step, and the other put the static phase
+error over 20 ps with mismatch (doc/datasheet.rst, section 6.3). The divider now clears
+its count on the first rising fb edge after each comparison and holds it at zero from
+inject_en to the first comparison. CI was not timed on two cores at this revision.
+signoff/pending lists every open row and part with its reason, and doc/datasheet.rst and
+doc/crossings.rst give the design, the runs and the crossings in more detail.
 
 ## Commands
 

@@ -63,4 +63,4 @@ In the transistor loop at tt the acquisition is now monotone, from −335 ps to 
 
 ## 5. Later change
 
-The guard from n2 let a quarter-cycle early pulse die with the injected one at ff, so the guard is now taken from n4 through a faster taper. β at 640 MHz is then 0.897 at tt, 0.881 at ss and 0.984 at ff. The note on the early pulse at ff gives the runs.
+The guard from n2 let a quarter-cycle early pulse die with the injected one at ff, so it was taken from n4 through a faster taper, which gave β at 640 MHz of 0.897 at tt, 0.881 at ss and 0.984 at ff. With mismatch that guard put the static phase error after trim over 20 ps, so the guard is back to n4 through the weak inverter, with β of 0.21 to 0.50 at 640 MHz. The note on the early pulse at ff gives the runs of both.
