@@ -505,7 +505,10 @@ alone.
 6.1 Sign-off run
 ----------------
 
-The figures of the sign-off run are given in the README.
+The figures of the sign-off run of this revision (``.ci/run`` on a clean clone of commit
+786d3b4, schematic) are given in the README. Sections 6.3 to 6.9 give earlier runs of
+this revision, each with its commit or guard, and their figures differ from the
+sign-off run's where the guard or the divider differed.
 
 6.2 Sign-off run of the earlier revision
 ----------------------------------------

@@ -43,11 +43,12 @@ real-number model on parameters characterised from the schematic at the same cor
 | Reference spur at 640 MHz | ≤ −32 dBc | −53.9 to −38.8 dBc | loop | met |
 | Power at 640 MHz, tt | ≤ 12 mW | 3.58 mW | loop | met |
 | Step response, model against transistors | ≤ 20% | 79.7 to 81.0% | loop | open |
-| Lowest frequency over the bands | ≤ 320 MHz | 181.4 to 291.2 MHz | ring | met |
-| Highest frequency over the bands | ≥ 640 MHz | 707.0 to 1249.4 MHz | ring | met |
-| Least overlap of adjacent bands | ≥ 10% | 52.1 to 78.6% | ring | met |
-| Output duty cycle, 30 samples, 320 and 640 MHz | 45 to 55% | 46.6 to 50.7% | clock_out | met |
-| Static phase error after trim, 30 samples, 40 and 80 MHz | ≤ 20 ps | 0.3 to 19.96 ps | detector | met |
+| Lowest frequency over the bands | ≤ 320 MHz | 184.7 to 296.9 MHz | ring | met |
+| Highest frequency over the bands | ≥ 640 MHz | 701 to 1197 MHz | ring | met |
+| Least overlap of adjacent bands | ≥ 10% | 48.5 to 77.2% | ring | met |
+| Output duty cycle, 30 samples, 320 and 640 MHz | 45 to 55% | 47.9 to 51.8% | clock_out | met |
+| Static phase error after trim, 30 samples, 40 and 80 MHz | ≤ 20 ps | 0.30 to 19.96 ps | detector | met |
+| Static phase error before trim, same runs | reported | 0.12 to 51.4 ps | detector | reported |
 | Injection share, 30 samples | ≥ 90% | 12.1 to 69.3% | detector | open |
 | Pump up and down match over the window | ≤ 5% | 1.97 to 2.59% | pump | met |
 | Buffer offset over the window | ≤ 10 mV | 1.99 to 2.79 mV | pump | met |
