@@ -764,7 +764,7 @@ largest frequency change over −40 to 125 °C at fixed vctl and band, at 0.7 V,
 and the top of the window, plus one count of the band search. The guard figures are the
 worst over the bench's 8 bands and 9 control voltages in free running, in ps and in
 stage delays (a tenth of the output period). The release margin runs from the guard's
-rise to the mux output's fall, and the lead from the guard's rise to the fb rise that
+rise to the mux output's fall, and the time by which the guard's rise comes ahead of the fb rise that
 the mux passes, negative where the guard rises later and so times the mux output.
 
 .. list-table::
