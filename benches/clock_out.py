@@ -1,6 +1,7 @@
 # ==============================================================================
 # clock_out.py  --  output duty cycle into the clock-tree load
 # ==============================================================================
+import resource
 import sys
 from pathlib import Path
 
@@ -291,6 +292,9 @@ def main():
         report(f"buffer_power_{label}_mw", figures["buffer_mw"], 3)
         if abs(freq / target - 1) > 0.1:
             raise BenchError(f"the run near {label} MHz settled at {freq / 1e6:.1f} MHz, more than 10% away")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    report("cpu_s", sum(item.ru_utime + item.ru_stime for item in usage), 4)
 
 
 if __name__ == "__main__":

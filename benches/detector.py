@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import measure                                                   # noqa: E402
 from mdllbench import (ROOT, band_bits, characterise, clock_pwl, control_lines, curve_points, preset_voltage,  # noqa: E402
                        pwl, ring_free, trim_bits, voltage_at)
-from spicerun import BenchError, corner, printed, report, simulate, table  # noqa: E402
+from spicerun import BenchError, corner, printed, report, table  # noqa: E402
+from spicesession import Session  # noqa: E402
 
 RATIO     = 8
 T0        = 2e-9                                # first reference rising edge
@@ -36,43 +37,25 @@ SAVED     = " ".join(["v(refb) v(fb) v(xring.n1) v(xring.guard) v(early) i(vhold
 # ------------------------------------------------------------------------------
 # Fixture
 # ------------------------------------------------------------------------------
-def fixture(where, f_ref, code, vctl, label, skews=SKEWS_PS):
+def fixture_circuit(vdd):
     """Detector, pump, divider and the ring's first stage, with single ring edges placed at will.
 
     The ring is opened after stage 3, and a bench driver drives stage 4, so that fb
     comes through stages 4 and 5 exactly as refb comes through their replicas.
-    Each comparison is a short burst of ring cycles around one reference edge.
-    inject_en is raised just ahead of the burst's last falling fb edge, so that
-    the divider raises sel there as it does on the eighth edge, and dropped a
-    quarter period later, which ends the comparison's reset and clears the
-    count. The first burst is HISTORY cycles long and gives the mux delay of a
-    ring edge that follows steady running. vhold holds vctl and its current is
-    the pump's charge. The trim current is read from two operating points.
+    vhold holds vctl and its current is the pump's charge. Band, vctl and the
+    three stimuli are set by alter before every run.
     """
-    vdd, period = where["vdd"], 1 / f_ref
-    out_period = period / RATIO
-    reference = T0 + period * np.arange(IDLE + len(skews) + 1)
-    rising = reference[IDLE:-1]
-    edges, inject = [], []
-    for index, (edge, skew) in enumerate(zip(rising, skews)):
-        ring = edge + skew * 1e-12
-        for cycle in range(HISTORY if index == 0 else 1, 0, -1):
-            edges += [(ring - cycle * out_period, 1), (ring - (cycle - 0.5) * out_period, 0)]
-        edges += [(ring, 1), (ring + out_period / 2, 0)]
-        inject += [(ring - 0.85 * out_period, 1), (edge + period / 4, 0)]
-    stop = rising[-1] + period
-
-    bits = band_bits(code) | trim_bits(0) | {"en": 1, "preset": 0, "pump_en": 1}
-    body = "\n".join([
+    bits = band_bits(0) | trim_bits(0) | {"en": 1, "preset": 0, "pump_en": 1}
+    return "\n".join([
         f".include {ROOT}/benches/driver.spice",
         f"vdd_ip vdd 0 {vdd}",
         f"vdrive vdrive 0 {vdd}",
         *control_lines(vdd, bits),
-        f"vref_source ref_source 0 pwl({clock_pwl(reference, reference + period / 2, vdd)})",
+        "vref_source ref_source 0 pwl(0 0 1e-9 0)",
         "xref_driver ref_source ref_in vdrive 0 bench_driver",
-        f"vring_source ring_source 0 pwl({pwl(edges, vdd)})",
+        "vring_source ring_source 0 pwl(0 0 1e-9 0)",
         "xring_driver ring_source drive vdrive 0 bench_driver",
-        f"vinject_source inject_source 0 pwl({pwl(inject, vdd)})",
+        "vinject_source inject_source 0 pwl(0 0 1e-9 0)",
         "xinject_driver inject_source inject_en vdrive 0 bench_driver",
         "",
         "xring vctl band0 band1 band2 ref_in sel refb fb out drive pbias nbias vdd 0 ring_open",
@@ -84,29 +67,82 @@ def fixture(where, f_ref, code, vctl, label, skews=SKEWS_PS):
         "xfilter vctl preset vdd 0 loop_filter",
         "xbias en ibias vdd 0 bias",
         "* measurement fixture on vctl",
-        f"vhold vctl 0 {vctl:.5f}",
+        "vhold vctl 0 1.0",
         f".save {SAVED}",
-        ".control",
-        "set noaskquit",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        "op",
-        "print i(vhold)",
-        *[f"alter v{bit}_source dc = {value * vdd}" for bit, value in trim_bits(TRIM_TEST).items() if value],
-        "op",
-        "print i(vhold)",
-        *[f"alter v{bit}_source dc = 0" for bit, value in trim_bits(TRIM_TEST).items() if value],
-        f"tran 5p {stop:.4e} 0 {MAX_STEP}",
-        f"wrdata {label}.txt {SAVED}",
-        ".endc",
     ])
-    log = simulate(label, body, where, title=f"detector fixture at {f_ref / 1e6:.0f} MHz")
+
+
+def stimulus(f_ref, skews):
+    """Reference edges, ring edges and inject_en steps of one run, and its compared reference edges.
+
+    Each comparison is a short burst of ring cycles around one reference edge.
+    inject_en is raised just ahead of the burst's last falling fb edge, so that
+    the divider raises sel there as it does on the eighth edge, and dropped a
+    quarter period later, which ends the comparison's reset and clears the
+    count. The first burst is HISTORY cycles long and gives the mux delay of a
+    ring edge that follows steady running.
+    """
+    period = 1 / f_ref
+    out_period = period / RATIO
+    reference = T0 + period * np.arange(IDLE + len(skews) + 1)
+    rising = reference[IDLE:-1]
+    edges, inject = [], []
+    for index, (edge, skew) in enumerate(zip(rising, skews)):
+        ring = edge + skew * 1e-12
+        for cycle in range(HISTORY if index == 0 else 1, 0, -1):
+            edges += [(ring - cycle * out_period, 1), (ring - (cycle - 0.5) * out_period, 0)]
+        edges += [(ring, 1), (ring + out_period / 2, 0)]
+        inject += [(ring - 0.85 * out_period, 1), (edge + period / 4, 0)]
+    return reference, edges, inject, rising
+
+
+class Fixture:
+    """The fixture in one ngspice process, run once for every reference frequency and skew set."""
+
+    def __init__(self, where):
+        self.where = where
+        self.session = Session("fixture", fixture_circuit(where["vdd"]), where, title="detector fixture")
+        self.session.run(["set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+                          "option numdgt=12"])
+
+    def run(self, f_ref, code, vctl, label, skews=SKEWS_PS, trim=True):
+        """Waveforms, compared reference edges and, with TRIM, the trim current a code.
+
+        The trim current is the vctl current at code TRIM_TEST less that at code 0,
+        which the transient's first point holds, because the transient starts from
+        the same operating point.
+        """
+        vdd, period = self.where["vdd"], 1 / f_ref
+        reference, edges, inject, rising = stimulus(f_ref, skews)
+        stop = rising[-1] + period
+        lines = [f"alter v{bit}_source dc = {value * vdd}" for bit, value in band_bits(code).items()]
+        lines += [
+            f"alter vhold dc = {vctl:.5f}",
+            f"alter @vref_source[pwl] = [ {clock_pwl(reference, reference + period / 2, vdd)} ]",
+            f"alter @vring_source[pwl] = [ {pwl(edges, vdd)} ]",
+            f"alter @vinject_source[pwl] = [ {pwl(inject, vdd)} ]",
+        ]
+        raised = [bit for bit, value in trim_bits(TRIM_TEST).items() if value]
+        if trim:
+            lines += [*[f"alter v{bit}_source dc = {vdd}" for bit in raised], "op", "print i(vhold)",
+                      *[f"alter v{bit}_source dc = 0" for bit in raised], "destroy all"]
+        lines += [f"tran 5p {stop:.4e} 0 {MAX_STEP}", f"wrdata {label}.txt {SAVED}", "destroy all"]
+        log = self.session.run(lines)
+        wave = table(self.where["dir"] / f"{label}.txt")
+        return wave, rising, trim_current(log, wave) if trim else None
+
+    def close(self):
+        self.session.close()
+
+
+def trim_current(log, wave):
+    """vctl current a trim code, from the printed operating point at TRIM_TEST and the transient's first point at 0."""
     held = printed(log, "i(vhold)")
-    if len(held) != 2:
-        raise BenchError(f"{label}: {len(held)} operating points printed the vctl current, 2 expected")
-    trim_current = (held[1] - held[0]) / TRIM_TEST
-    return table(where["dir"] / f"{label}.txt"), rising, trim_current
+    if len(held) != 1:
+        raise BenchError(f"{len(held)} operating points printed the vctl current, 1 expected")
+    if wave["time"][0] != 0:
+        raise BenchError("the transient does not start at its operating point")
+    return (held[0] - wave["i(vhold)"][0]) / TRIM_TEST
 
 
 # ------------------------------------------------------------------------------
@@ -329,27 +365,31 @@ def main():
     volts = curve_points(preset)
     found = characterise(where, ring_free, preset, [RATIO * f_ref for f_ref in references], volts)
     shares = []
-    for f_ref, (code, seen, curve) in zip(references, found):
-        vctl = voltage_at(volts, curve, RATIO * f_ref, preset)
-        report("band", code)
-        report("vctl_lock_v", vctl, 4)
-        label = f"ref{f_ref / 1e6:.0f}"
-        wave, rising, trim_current = fixture(where, f_ref, code, vctl, label)
-        runs = [(wave, rising)]
+    fixture = Fixture(where)
+    try:
+        for f_ref, (code, seen, curve) in zip(references, found):
+            vctl = voltage_at(volts, curve, RATIO * f_ref, preset)
+            report("band", code)
+            report("vctl_lock_v", vctl, 4)
+            label = f"ref{f_ref / 1e6:.0f}"
+            wave, rising, trim_current = fixture.run(f_ref, code, vctl, label)
+            runs = [(wave, rising)]
 
-        # further runs where early does not flip finely inside the skews, or lock +-SPAN_PS is missing
-        # A lock point far outside the first skews is extrapolated, so a second further
-        # run takes lock +-SPAN_PS again from the fit over every skew run so far.
-        for attempt in range(1, EXTRA_RUNS + 1):
-            columns = [comparisons(run_wave, run_rising, 1 / f_ref, vdd) for run_wave, run_rising in runs]
-            skews, charges, _, _, early = (np.concatenate(column) for column in zip(*columns))
-            slope, intercept = np.polyfit(skews, charges, 1)
-            extra = balance_skews(skews, early) + span_skews(skews, -intercept / slope)
-            if not extra:
-                break
-            wave, rising, _ = fixture(where, f_ref, code, vctl, f"{label}_extra{attempt}", tuple(extra))
-            runs.append((wave, rising))
-        shares.append(figures(runs, 1 / f_ref, vdd, trim_current))
+            # further runs where early does not flip finely inside the skews, or lock +-SPAN_PS is missing
+            # A lock point far outside the first skews is extrapolated, so a second further
+            # run takes lock +-SPAN_PS again from the fit over every skew run so far.
+            for attempt in range(1, EXTRA_RUNS + 1):
+                columns = [comparisons(run_wave, run_rising, 1 / f_ref, vdd) for run_wave, run_rising in runs]
+                skews, charges, _, _, early = (np.concatenate(column) for column in zip(*columns))
+                slope, intercept = np.polyfit(skews, charges, 1)
+                extra = balance_skews(skews, early) + span_skews(skews, -intercept / slope)
+                if not extra:
+                    break
+                wave, rising, _ = fixture.run(f_ref, code, vctl, f"{label}_extra{attempt}", tuple(extra), trim=False)
+                runs.append((wave, rising))
+            shares.append(figures(runs, 1 / f_ref, vdd, trim_current))
+    finally:
+        fixture.close()
 
     report("injection_pct", 100 * min(shares), 4)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)

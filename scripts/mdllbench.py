@@ -161,6 +161,10 @@ def characterise(where, circuit, preset, targets, curve_volts):
     process, and band and vctl change by alter, which needs no new netlist.
     Returns, for each target, the chosen code, the frequencies seen at the preset
     by code, and the curve's frequencies.
+
+    A kept trial band has already run at the preset, so it is run there again only
+    for code 0, and a curve point at the preset takes that frequency. A run's
+    stop time does not move its time steps, so the figures are the same.
     """
     vdd = where["vdd"]
     probe, body = circuit(vdd)
@@ -172,16 +176,18 @@ def characterise(where, circuit, preset, targets, curve_volts):
             lines += [f"let sum = $code + {bit}", 'set trial = "$&sum"', *_band_lines(vdd)]
             lines += _run_lines(probe, vdd, slowest, f"band {index} $trial",
                                 [f"if f ge {THRESHOLD * target:.6e}", '  set code = "$trial"', "end"], fastest)
-        lines += ['set trial = "$code"', *_band_lines(vdd), *_run_lines(probe, vdd, slowest, f"band {index} $trial", (), fastest)]
+        lines += ['set trial = "$code"', *_band_lines(vdd), "if $code eq 0",
+                  *_run_lines(probe, vdd, slowest, f"band {index} $trial", (), fastest), "end"]
         lines += [f"echo chosen {index} $code"]
         for volts in curve_volts:
-            lines += [f"alter vhold dc = {volts:.4f}", *_run_lines(probe, vdd, F_CURVE * target, f"curve {index} {volts:.4f}", (), fastest)]
+            if f"{volts:.4f}" != f"{preset:.4f}":
+                lines += [f"alter vhold dc = {volts:.4f}", *_run_lines(probe, vdd, F_CURVE * target, f"curve {index} {volts:.4f}", (), fastest)]
     lines += [".endc"]
     log = simulate(f"characterise_{circuit.__name__}", "\n".join(lines), where)
-    return [_characterised(log, index, target, len(curve_volts)) for index, target in enumerate(targets)]
+    return [_characterised(log, index, target, curve_volts, preset) for index, target in enumerate(targets)]
 
 
-def _characterised(log, index, target, points):
+def _characterised(log, index, target, curve_volts, preset):
     seen, curve, chosen = {}, [], None
     for line in log.split("\n"):
         words = line.split()
@@ -191,7 +197,11 @@ def _characterised(log, index, target, points):
             chosen = int(float(words[2]))
         elif len(words) == 4 and words[0] == "curve" and words[1] == str(index):
             curve.append(float(words[3]))
-    if chosen is None or len(curve) != points:
+    at_preset = [position for position, volts in enumerate(curve_volts) if f"{volts:.4f}" == f"{preset:.4f}"]
+    if chosen is not None and chosen in seen:
+        for position in at_preset:
+            curve.insert(position, seen[chosen])
+    if chosen is None or len(curve) != len(curve_volts):
         raise BenchError(f"the characterisation for {target / 1e6:.0f} MHz did not finish; see its log")
     if seen.get(chosen, -1) < THRESHOLD * target:
         raise BenchError(f"no band counts 33 at the preset for {target / 1e6:.0f} MHz: "

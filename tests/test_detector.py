@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from detector import (balance_point, balance_skews, comparisons, detector_timing, figures, guard_margin,
-                      injection_share, span_skews, trim_search)
+from detector import (TRIM_TEST, balance_point, balance_skews, comparisons, detector_timing, figures, guard_margin,
+                      injection_share, span_skews, trim_current, trim_search)
 from spicerun import BenchError
 
 VDD     = 1.8
@@ -282,3 +282,30 @@ def test_balance_skews_fine_gap():
 def test_balance_skews_beyond(value, expected):
     skews = np.array([0.0, -20e-12, 20e-12])
     assert balance_skews(skews, np.full(3, value)) == pytest.approx(expected)
+
+
+# ------------------------------------------------------------------------------
+# Trim current
+# ------------------------------------------------------------------------------
+def held_wave(first):
+    return {"time": np.array([0.0, 1e-12]), "i(vhold)": np.array([first, 5e-6])}
+
+
+@pytest.mark.parametrize("at_code, at_zero", [(1.7e-7, 3e-12), (3e-12, 1.7e-7)])
+def test_trim_current_known(at_code, at_zero):
+    # the code's operating point less the transient's first point, a code at a time, either sign
+    log = f"Doing analysis\ni(vhold) = {at_code:.12e}\n"
+    assert trim_current(log, held_wave(at_zero)) == pytest.approx((at_code - at_zero) / TRIM_TEST, rel=1e-9)
+
+
+@pytest.mark.parametrize("log", ["no value\n", "i(vhold) = 1e-7\ni(vhold) = 2e-7\n", "i(vhold) = garbled\n"])
+def test_trim_current_garbled_log(log):
+    with pytest.raises(BenchError):
+        trim_current(log, held_wave(0.0))
+
+
+def test_trim_current_late_first_point():
+    wave = held_wave(0.0)
+    wave["time"] = wave["time"] + 1e-12
+    with pytest.raises(BenchError):
+        trim_current("i(vhold) = 1e-7\n", wave)

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from mdllbench import PERIODS, SETTLE, _run_lines, voltage_at
+from mdllbench import PERIODS, SETTLE, _characterised, _run_lines, voltage_at
 from spicerun import ERRORS, BenchError
 
 VDD = 1.8
@@ -78,3 +78,56 @@ def test_free_run_too_slow_reads_as_slow(tmp_path):
     f, log = free_run(tmp_path, period, 300e6)
     assert f == -1
     assert "decided -1" in log
+
+
+# ------------------------------------------------------------------------------
+# Characterisation log
+# ------------------------------------------------------------------------------
+SEARCH_LOG = """band 0 4 5.04706E+08
+band 0 2 6.63256E+08
+band 0 3 5.91679E+08
+chosen 0 2
+curve 0 0.8500 5.07308E+08
+curve 0 1.0522 5.99438E+08
+"""
+
+
+def test_characterised_takes_preset_point_from_search():
+    code, seen, curve = _characterised(SEARCH_LOG, 0, 640e6, [0.85, 1.0522, 1.2544], 1.2544)
+    assert code == 2
+    assert seen == {4: 5.04706e8, 2: 6.63256e8, 3: 5.91679e8}
+    assert list(curve) == [5.07308e8, 5.99438e8, 6.63256e8]
+
+
+def test_characterised_preset_point_in_its_place():
+    # the preset point first, then the two runs in their order
+    log = SEARCH_LOG.replace("curve 0 0.8500 5.07308E+08\ncurve 0 1.0522 5.99438E+08",
+                             "curve 0 0.8500 5.07308E+08\ncurve 0 0.9000 5.3E+08")
+    _, _, curve = _characterised(log, 0, 640e6, [1.2544, 0.85, 0.9], 1.2544)
+    assert list(curve) == [6.63256e8, 5.07308e8, 5.3e8]
+
+
+def test_characterised_without_preset_point_runs_every_point():
+    log = SEARCH_LOG + "curve 0 1.1000 6.2E+08\n"
+    _, _, curve = _characterised(log, 0, 640e6, [0.85, 1.0522, 1.1], 1.2544)
+    assert list(curve) == [5.07308e8, 5.99438e8, 6.2e8]
+
+
+def test_characterised_code_zero_needs_its_own_run():
+    # band 0 never ran as a trial, so without its own run the preset point is missing
+    log = "band 0 4 5.0E+08\nband 0 2 5.9E+08\nband 0 1 6.3E+08\nchosen 0 0\ncurve 0 0.8500 5.0E+08\ncurve 0 1.0522 6.0E+08\n"
+    with pytest.raises(BenchError):
+        _characterised(log, 0, 640e6, [0.85, 1.0522, 1.2544], 1.2544)
+    _, seen, curve = _characterised(log + "band 0 0 6.8E+08\n", 0, 640e6, [0.85, 1.0522, 1.2544], 1.2544)
+    assert curve[-1] == 6.8e8 and seen[0] == 6.8e8
+
+
+@pytest.mark.parametrize("cut", ["chosen 0 2\n", "curve 0 1.0522 5.99438E+08\n"])
+def test_characterised_missing_line(cut):
+    with pytest.raises(BenchError):
+        _characterised(SEARCH_LOG.replace(cut, ""), 0, 640e6, [0.85, 1.0522, 1.2544], 1.2544)
+
+
+def test_characterised_slow_chosen_band():
+    with pytest.raises(BenchError):
+        _characterised(SEARCH_LOG, 0, 700e6, [0.85, 1.0522, 1.2544], 1.2544)
