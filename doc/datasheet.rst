@@ -1029,7 +1029,7 @@ copy, and the sign-off run of commit a7be16f caught it (faults check passed).
 The benches are command benches of the sign-off configuration. Each transistor bench
 writes plain ngspice decks around the corner's header and netlist, runs few ngspice
 processes and changes points by alter, and prints its figures as name = number. The
-ring, detector, pump, model and loop benches also print their CPU time as cpu_s. The
+ring, clock_out, detector, pump, model and loop benches also print their CPU time as cpu_s. The
 measurement code in scripts/ has its own tests in tests/. The
 benches are listed below.
 
@@ -1119,6 +1119,10 @@ the trim current at two operating points, the arbiter's balance point from early
 at the next reference edge, and the error from the mux output. The trim search runs bit
 by bit on those figures. β is fitted over lock ± 20 ps, and D, t_rst and t_on are read
 at the comparison nearest lock.
+The fixture is expanded once a sample and kept in one ngspice process in pipe mode,
+where band, vctl and the three stimuli change by alter for each reference and further
+run. The operating point at trim code 0 is the transient's first point, which equals a
+separate operating point to all printed digits.
 
 In the ring bench, moving the temperature by option temp in the running process gave
 the same frequency to six digits as a deck started at that temperature (the ring with

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from mdllbench import PERIODS, SETTLE, _characterised, _run_lines, voltage_at
+from mdllbench import PERIODS, SETTLE, _characterised, _run_lines, characterise, voltage_at
 from spicerun import ERRORS, BenchError
 
 VDD = 1.8
@@ -131,3 +131,43 @@ def test_characterised_missing_line(cut):
 def test_characterised_slow_chosen_band():
     with pytest.raises(BenchError):
         _characterised(SEARCH_LOG, 0, 700e6, [0.85, 1.0522, 1.2544], 1.2544)
+
+
+# ------------------------------------------------------------------------------
+# Band search in ngspice
+# ------------------------------------------------------------------------------
+def steady_ring(vdd):
+    """A 500 MHz pulse on fb whatever the band and vctl, with the sources the search alters."""
+    return "fb", [
+        *[f"vband{bit}_source band{bit} 0 0" for bit in range(3)],
+        "vhold vctl 0 1.0",
+        f"vfb fb 0 pulse(0 {vdd} 0 50p 50p 0.95n 2n)",
+        "rfb fb 0 1k",
+        "rvctl vctl 0 1k",
+    ]
+
+
+def search_where(tmp_path):
+    (tmp_path / "header.spice").write_text("* no models\n")
+    (tmp_path / "netlist.spice").write_text("* no cells\n")
+    return {"name": "test", "vdd": VDD, "dir": tmp_path, "header": tmp_path / "header.spice",
+            "netlist": tmp_path / "netlist.spice"}
+
+
+def test_search_keeps_every_trial_and_reuses_it(tmp_path):
+    # 500 MHz is above 33/32 of 400 MHz, so every trial is kept and band 7 is not run again
+    [(code, seen, curve)] = characterise(search_where(tmp_path), steady_ring, 1.25, [400e6], [0.85, 1.05, 1.25])
+    log = (tmp_path / "characterise_steady_ring.log").read_text()
+    assert code == 7
+    assert sorted(seen) == [4, 6, 7]
+    assert log.count("band 0 7 ") == 1
+    assert list(curve) == pytest.approx([500e6] * 3, rel=1e-3)
+
+
+def test_search_runs_code_zero_again(tmp_path):
+    # no trial reaches 33/32 of 640 MHz, so band 0 runs once at the preset, and is too slow
+    with pytest.raises(BenchError):
+        characterise(search_where(tmp_path), steady_ring, 1.25, [640e6], [0.85, 1.05, 1.25])
+    log = (tmp_path / "characterise_steady_ring.log").read_text()
+    assert "chosen 0 0" in log
+    assert log.count("band 0 0 ") == 1
