@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from detector import (TRIM_TEST, balance_point, balance_skews, comparisons, detector_timing, figures, guard_margin,
-                      injection_share, span_skews, trim_current, trim_search)
+                      injection_share, span_skews, stimulus, trim_current, trim_search)
 from spicerun import BenchError
 
 VDD     = 1.8
@@ -309,3 +309,22 @@ def test_trim_current_late_first_point():
     wave["time"] = wave["time"] + 1e-12
     with pytest.raises(BenchError):
         trim_current("i(vhold) = 1e-7\n", wave)
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("skews", [(0, 5), (5, -12)])
+def test_stimulus_places_ring_edges(skews):
+    reference, edges, inject, rising = stimulus(1 / PERIOD, skews)
+    assert list(rising) == pytest.approx(list(2e-9 + PERIOD * np.arange(1, 3)))
+    assert len(reference) == 4
+    rises = [time for time, level in edges if level == 1]
+    compared = [rises[2], rises[4]]
+    assert compared[0] - rising[0] == pytest.approx(skews[0] * 1e-12, abs=1e-15)
+    assert compared[1] - rising[1] == pytest.approx(skews[1] * 1e-12, abs=1e-15)
+    assert rises[1] == pytest.approx(compared[0] - OUT, abs=1e-15)
+    # two cycles ahead of the first comparison, one ahead of the next, each edge and its fall
+    assert len(edges) == 2 * (3 + 2)
+    assert [level for _, level in inject] == [1, 0, 1, 0]
+    assert inject[1][0] == pytest.approx(rising[0] + PERIOD / 4)
