@@ -17,7 +17,7 @@ POINTS      = 9
 V_LOW       = 0.7
 V_HIGH      = 1.25
 SETTLE      = 2e-9                   # start-up before the first counted edge
-PERIODS     = 5
+PERIODS     = 2
 SPARE       = 0.25                   # periods run beyond the counted ones
 STEPS       = 50                     # least time steps in one period
 F_FIRST     = (400e6, 1.2e9)         # bounds for band 0 at the bottom of the window
@@ -27,9 +27,10 @@ F_NEXT_BAND = 0.8                    # lowest ratio from one band to the next
 F_RETRY     = 0.5                    # lower bound of a rerun that counted too few edges
 DRIFT_TEMPS = (-40, 27, 125)         # the corner's own comes from the grid
 DRIFT_AT    = (0, POINTS // 2, POINTS - 1)
-DRIFT_RUNS  = 3                      # periods counted in one drift run
-DRIFT_SLOW  = 0.8                    # drift run bounds around the grid's frequency
+DRIFT_RUNS  = PERIODS                # periods counted in one drift run
+DRIFT_SLOW  = 0.8                    # band 0 drift run bounds around the grid's frequency
 DRIFT_FAST  = 1.25
+DRIFT_NEAR  = 1.1                    # later bands, around the band before's drift ratio
 SEARCH_STEP = 1 / 64                 # one count of the band search
 STAGES      = 10                     # stage delays in one output period
 GUARD       = "xring.xcore.guard"
@@ -147,25 +148,48 @@ def drift_temps(temp):
 
 
 def drift_point(temp, band, point, vdd):
-    """One control voltage of one band at TEMP, between bounds around the grid's frequency there."""
+    """One control voltage of one band at TEMP. Band 0 runs between wide bounds around the grid's
+    frequency there, and every later band between close bounds around the grid's frequency scaled
+    by the ratio that the band before gave at TEMP."""
     lines = []
     if point == DRIFT_AT[0]:
         lines += [f"alter vband{bit}_source dc = {((band >> bit) & 1) * vdd}" for bit in range(3)]
+    grid_f = f"$f_grid_{band}_{point}"
+    if band == 0:
+        slow, fast = f"{DRIFT_SLOW} * {grid_f}", f"{DRIFT_FAST} * {grid_f}"
+    else:
+        slow = f"$drift_ratio_{point} / {DRIFT_NEAR} * {grid_f}"
+        fast = f"$drift_ratio_{point} * {DRIFT_NEAR} * {grid_f}"
     return lines + [
         f"let vc = {V_LOW} + {point} * ($top - {V_LOW}) / {POINTS - 1}",
         "alter vvctl dc = vc",
-        f"let slow = {DRIFT_SLOW} * $f_grid_{band}_{point}",
-        f"let fast = {DRIFT_FAST} * $f_grid_{band}_{point}",
+        f"let slow = {slow}",
+        f"let fast = {fast}",
         'set f_min = "$&slow"',
         'set f_max = "$&fast"',
         *settled(vdd / 2, DRIFT_RUNS),
         f"echo drift {temp} {band} $&vc $&first $&last $&step",
+        "if last gt first",
+        f"  let ratio = {DRIFT_RUNS} / (last - first) / {grid_f}",
+        f'  set drift_ratio_{point} = "$&ratio"',
+        "end",
         "destroy all",
     ]
 
 
+# With inject_en and sel low the detector holds still, and only its two input gates load
+# refb and fb. They stand in for the whole detector, whose other 190 devices took 44% of
+# the run time, and both is driven low as the idle detector holds it.
+DETECTOR_INPUTS = [
+    "* detector input gates",
+    "xdetector_refb refb vdd refb_gated vdd 0 detector_nand2 wn=1 wp=1",
+    "xdetector_fb fb sel fb_gated vdd 0 detector_nand2 wn=1 wp=1",
+]
+
+
 def deck(vdd, temp):
-    """Ring with detector, divider, clock buffer and loop filter, one process for the whole grid."""
+    """Ring with the detector's input gates, divider, clock buffer and loop filter, one process
+    for the whole grid."""
     bits = [f"vband{bit}_source band{bit}_source 0 0" for bit in range(3)]
     drivers = [f"xband{bit}_driver band{bit}_source band{bit} vdd 0 bench_driver" for bit in range(3)]
 
@@ -174,6 +198,8 @@ def deck(vdd, temp):
     drift = []
     for other in drift_temps(temp):
         drift.append(f"option temp={other}")
+        # a failed band 0 point then leaves the ratio defined, and the bench names the point
+        drift += [f'set drift_ratio_{point} = "1"' for point in DRIFT_AT]
         drift += [line for band in range(BANDS) for point in DRIFT_AT for line in drift_point(other, band, point, vdd)]
     return "\n".join([
         f".include {ROOT}/benches/driver.spice",
@@ -183,21 +209,17 @@ def deck(vdd, temp):
         *bits,
         *drivers,
         "",
-        "* reference held low, injection and pump off",
+        "* reference held low, injection off",
         "vref_source ref_source 0 0",
         "xref_driver ref_source ref_in vdd 0 bench_driver",
         "vlow_source low_source 0 0",
         "xinject_driver low_source inject_en vdd 0 bench_driver",
-        "xpump_driver low_source pump_en vdd 0 bench_driver",
+        "xboth_driver low_source both vdd 0 bench_driver",
         f"vhigh_source high_source 0 {vdd}",
         "xpreset_driver high_source preset vdd 0 bench_driver",
         "",
-        "* pump nodes held at mid-supply",
-        "xmid_top vdd mid 0 sky130_fd_pr__res_high_po w=1 l=30",
-        "xmid_bottom mid 0 0 sky130_fd_pr__res_high_po w=1 l=30",
-        "",
         "xring vctl band0 band1 band2 ref_in sel refb fb out vdd 0 ring",
-        "xdetector refb fb sel inject_en pump_en mid mid vctl mid both early wide vdd 0 detector",
+        *DETECTOR_INPUTS,
         "xdivider fb both inject_en sel div vdd 0 divider",
         "xbuffer out clk_out vdd 0 clock_buffer",
         "* clock-tree load",

@@ -296,6 +296,64 @@ def test_deck_runs_every_drift_point():
     assert text.count("echo drift ") == 2 * ring.BANDS * len(ring.DRIFT_AT)
 
 
+def test_drift_bounds_follow_the_band_before():
+    first = ring.drift_point(125, 0, 4, 1.71)
+    assert "let slow = 0.8 * $f_grid_0_4" in first
+    assert "let fast = 1.25 * $f_grid_0_4" in first
+    later = ring.drift_point(125, 3, 4, 1.71)
+    assert "let slow = $drift_ratio_4 / 1.1 * $f_grid_3_4" in later
+    assert "let fast = $drift_ratio_4 * 1.1 * $f_grid_3_4" in later
+    for band, lines in ((0, first), (3, later)):
+        assert f"  let ratio = {ring.DRIFT_RUNS} / (last - first) / $f_grid_{band}_4" in lines
+        assert '  set drift_ratio_4 = "$&ratio"' in lines
+
+
+# ------------------------------------------------------------------------------
+# Detector input gates
+# ------------------------------------------------------------------------------
+def input_gates(lines, ground):
+    """Instances that take refb or fb, as (inputs, supplies, cell, parameters)."""
+    gates = set()
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        names = [word for word in words[1:] if "=" not in word]
+        nodes, cell = names[:-1], names[-1]
+        if not {"refb", "fb"} & set(nodes):
+            continue
+        supplies = tuple("0" if node == ground else node for node in nodes[3:])
+        gates.add((tuple(nodes[:2]), supplies, cell, tuple(sorted(word for word in words if "=" in word))))
+    return gates
+
+
+def detector_body():
+    text = (Path(__file__).resolve().parents[1] / "cells" / "detector.spice").read_text().split("\n")
+    start = next(index for index, line in enumerate(text) if line.startswith(".subckt detector refb "))
+    end = next(index for index, line in enumerate(text) if index > start and line.startswith(".ends"))
+    return text[start + 1:end]
+
+
+def test_detector_inputs_match_the_detector():
+    own = input_gates(detector_body(), "vss")
+    assert len(own) == 2
+    assert input_gates(ring.DETECTOR_INPUTS, "0") == own
+
+
+def test_detector_input_check_sees_a_changed_gate():
+    body = [line.replace("wn=1 wp=1", "wn=2 wp=1") if line.startswith("xgb ") else line for line in detector_body()]
+    assert input_gates(ring.DETECTOR_INPUTS, "0") != input_gates(body, "vss")
+    body = detector_body() + ["xgc fb vdd extra vdd vss detector_nand2 wn=1 wp=1"]
+    assert input_gates(ring.DETECTOR_INPUTS, "0") != input_gates(body, "vss")
+
+
+def test_deck_holds_no_whole_detector():
+    text = ring.deck(1.8, 27)
+    assert " detector\n" not in text
+    assert all(line in text.split("\n") for line in ring.DETECTOR_INPUTS)
+    assert "xboth_driver low_source both " in text
+
+
 # ------------------------------------------------------------------------------
 # CPU time
 # ------------------------------------------------------------------------------
