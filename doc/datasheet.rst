@@ -802,6 +802,38 @@ running, so the release margin holds little more than the mux's own fall delay. 
 model bench's drift margin (section 5.2) is taken over all five of its control voltages
 and differs from m above, most at ff (16.2% against 12.82%).
 
+The bench now counts two periods a point and loads the ring with the detector's input
+gates (section 7.1). Its CPU time in one ``signoff sim`` run a corner (schematic, no
+mismatch, with other runs sharing the machine) is compared below with the sign-off run
+of commit 786d3b4 and with a run of the earlier bench at tt on the same day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - CPU time, of it the drift runs
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Earlier bench, sign-off run of commit 786d3b4
+     - 706.3 s, 281.4 s
+     - 658.0 s, 270.2 s
+     - 771.1 s, 246.6 s
+   * - Earlier bench, same day as the runs below
+     - 755.6 s, 256.4 s
+     - not run
+     - not run
+   * - This bench
+     - 289.4 s, 120.4 s
+     - 278.7 s, 111.4 s
+     - 330.7 s, 92.5 s
+
+Against that sign-off run, every frequency figure of these runs moved by at most 0.17%
+(a band step at ff) and the guard times by at most 0.1 ps. The drift figures moved by
+at most 0.08 points, the band-step bounds by at most 1.24 MHz (0.10% of the band's
+frequency, ff) and the least bound less step by at most 0.1 points. Each K moved by at
+most one unit in its third digit.
+
 6.6 Charge pump
 ---------------
 
@@ -1041,8 +1073,9 @@ benches are listed below.
      - Content
      - Prints
    * - ring
-     - The ring with the real detector, divider, clock buffer and 0.5 pF, 8 bands by 9
-       control voltages from 0.7 V to the loop filter's simulated preset. The same
+     - The ring with the detector's input gates, the real divider, clock buffer and
+       0.5 pF, 8 bands by 9 control voltages from 0.7 V to the loop filter's simulated
+       preset. The same
        process reruns every band at 0.7 V, mid-window and the top of the window at the
        two of −40, 27 and 125 °C that the corner does not hold. Every grid point also
        gives the guard's rise, the mux output's fall and the fb rise ahead of it.
@@ -1119,6 +1152,17 @@ the trim current at two operating points, the arbiter's balance point from early
 at the next reference edge, and the error from the mux output. The trim search runs bit
 by bit on those figures. β is fitted over lock ± 20 ps, and D, t_rst and t_on are read
 at the comparison nearest lock.
+
+The ring bench starts every point from the same bubble and counts two periods of fb
+from its first crossing after 2 ns. The ring has not settled by then, because its
+frequency falls by about 0.1% a period at first and settles over some 30 ns. Two
+periods therefore read up to 0.15% above five (ff, band 0 at 0.7 V), and the count
+still starts at 2 ns.
+With inject_en and sel low the detector holds still, and its two input gates stand in
+for it. At tt they gave the ring's frequency within 0.003% of the whole detector's, where
+the loads of ring_free gave up to 0.36% less. Every drift run after band 0 is bounded
+around the grid's frequency times the drift ratio of the band before. The runs are
+listed in the failure note "Ring bench: CPU time over its share of CI".
 
 In the ring bench, moving the temperature by option temp in the running process gave
 the same frequency to six digits as a deck started at that temperature (the ring with
