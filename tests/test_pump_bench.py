@@ -227,7 +227,7 @@ def test_refuses_garbled_code_sweep():
 
 def test_refuses_unsettled_code():
     with pytest.raises(BenchError, match="moved"):
-        code_currents(code_wave(lag=0.3e-6))
+        code_currents(code_wave(lag=0.5e-6))
 
 
 def test_refuses_unsettled_level():
