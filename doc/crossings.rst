@@ -56,10 +56,13 @@ is stage 4 through the weak inverter (section 3). The first round ran on commit 
 (guard from stage 2, divider clear on rising fb) and finished every run. The second ran
 on commit a7be16f (guard from stage 4 through the fast taper, divider count hold) and
 was stopped before its last runs, when that guard was withdrawn. The pump bench has no
-ring and its figures hold for this revision.
+ring. It was run again at every crossing on commit 5d168da, after the trim DAC's gate
+lines were given followers (section 3), and its rows in the table below come from
+that run.
 
-The figures of the first round are listed below. Duty cycle and errors are given for the
-320 and 640 MHz (or 40 and 80 MHz reference) runs in the order the bench prints them.
+The figures of the first round are listed below, the pump's from the later run. Duty
+cycle and errors are given for the 320 and 640 MHz (or 40 and 80 MHz reference) runs in
+the order the bench prints them.
 
 .. list-table::
    :header-rows: 1
@@ -111,15 +114,25 @@ The figures of the first round are listed below. Duty cycle and errors are given
      - 109.9 ps
      - 334.1 ps
    * - Pump up and down match (≤ 5%)
-     - stopped
+     - 3.48%
      - 2.50%
      - 1.71%
      - 2.98%
    * - vbuf − vctl (≤ 10 mV)
-     - stopped
+     - 1.61 mV
      - 7.73 mV
      - 2.91 mV
      - 2.08 mV
+   * - Trim unit, band 0 at the preset
+     - 5.92 nA
+     - 22.0 nA
+     - 14.2 nA
+     - 12.1 nA
+   * - Least and largest trim step, codes −32 to 31
+     - 0.980, 1.035
+     - 0.965, 1.055
+     - 0.972, 1.049
+     - 0.960, 1.056
 
 The second round gave the ring's lowest frequency as 139.1 MHz at ss_n40C_1v71 and
 318.2 MHz at ff_125C_1v71, the duty cycle as 46.86 and 45.81% at ss_n40C_1v71, and the
@@ -130,14 +143,18 @@ that the ring runs steadily before the step, which was not analysed further.
 3. Findings
 ===========
 
-Every row that the crossings reach is met except where a run stopped. Three results
+Every row that the crossings reach is met except where a run stopped. Two results
 need attention.
 
-- At ss_n40C_1v71 the pump bench stopped on its settling check, because the trim DAC's
-  current at code −32 in band 0 is −0.19 nA against −361 nA at ss and 125 °C. The trim
-  cannot act at slow devices and cold, and the case is listed as trim_cold.
 - At ff_125C_1v71 the lowest band reaches 319.7 MHz, 0.3 MHz inside the 320 MHz that
   tuning_low asks for, and at ss_n40C_1v71 the duty cycle at 640 MHz is 45.7%, 0.7% inside
   its limit without mismatch. Neither leaves room for mismatch or layout.
 - None of the ring-dependent runs was repeated with this revision's guard, which is the
   guard of the earlier sign-off runs. This is listed as crossings_guard.
+
+In the first round the pump bench stopped at ss_n40C_1v71 on its settling check, with
+the trim DAC's current at code −32 in band 0 at −0.19 nA against −361 nA at ss and
+125 °C. The DAC's unit gate lines came up on their nanoampere reference currents alone,
+in about 30 µs at that corner, and the bench's operating point had left them short.
+Each line is now driven by a follower, and the pump bench completes at every crossing,
+with every step between adjacent trim codes between 0.96 and 1.06 units.

@@ -1177,6 +1177,5 @@ over temperature at fixed band and vctl (up to 21, 31 and 15% at tt, ss and ff) 
 the search's margin of 7.8% (drift_margin), and the band steps exceed their drift bound
 at tt and ss (band_step). The V-to-I's temperature coefficient must come down.
 
-At the crossing of ss, −40 °C and 1.71 V the trim DAC nearly stops (trim_cold,
-doc/crossings.rst). The detector bench takes more CPU time a sample than its aim
-(detector_cpu), and CI has not been timed on two cores at this revision (ci_time).
+The detector bench takes more CPU time a sample than its aim (detector_cpu), and CI
+has not been timed on two cores at this revision (ci_time).

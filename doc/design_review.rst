@@ -297,11 +297,17 @@ form as the table above.
      - The logic bench's lock and hand-over cases on the characterised tt parameters,
        and the loop bench's hand-over at every corner.
    * - F-6
-     - At ss, −40 °C and 1.71 V the trim DAC gives −0.19 nA at code −32 in band 0,
-       against −361 nA at ss 125 °C, so the trim cannot act there.
+     - At ss, −40 °C and 1.71 V the trim DAC gave −0.19 nA at code −32 in band 0,
+       against −361 nA at ss 125 °C, so the trim could not act there. Its two unit
+       gate lines were set by plain diodes on about 50 and 36 nA and took about 30 µs
+       to come up, and the bench's fallback operating point left them short.
      - medium
-     - None yet.
-     - The pump bench at that crossing (doc/crossings.rst), open item trim_cold.
+     - Each gate line is driven by a native follower from its reference drain, damped
+       by a 0.13 pF capacitor, so the DAC comes up within 1 µs (scratch decks at tt,
+       ss 125 °C, ff −40 °C and ss −40 °C).
+     - The pump bench completes at the four crossings and the three sign-off corners
+       (schematic, no mismatch, commit 5d168da), and its sweep of every code in band 0
+       gives steps of 0.960 to 1.056 units.
    * - F-7
      - With the guard from n4 through a fast taper, mismatch put the static phase error
        after trim at up to 25.6 ps at tt and 23.3 ps at ss (sign-off run at commit
