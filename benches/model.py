@@ -69,7 +69,11 @@ def characterisation(where):
     capacitance = characterise.loop_capacitance(where, volts)
     t_bias = characterise.bias_startup(where, vctl_640)
     timing = characterise.detector_timing(where, vctl_640, band_640)
-    injection = {f_ref: characterise.injection(where, f_ref, *points[f_ref]) for f_ref in REFERENCES}
+    injection = {}
+    for f_ref in REFERENCES:
+        band, vctl = points[f_ref]
+        current = 0.5 * (np.interp(vctl, volts, source[band]) + np.interp(vctl, volts, sink[band]))
+        injection[f_ref] = characterise.injection(where, f_ref, band, vctl, current)
 
     notes = {}
     window = timing["window"]
@@ -82,6 +86,8 @@ def characterisation(where):
         arbiter = 0.0
     values = {
         "VDD": where["vdd"], "TEMP_C": where["temp"], "VPRESET": preset, "NV": characterise.POINTS,
+        "NI": injection[80e6]["tables"]["skew"].size,
+        "injection": [injection[f_ref]["tables"] for f_ref in REFERENCES],
         "TAU_BIAS": tau, "BETA_320": injection[40e6]["beta"], "BETA_640": injection[80e6]["beta"],
         "C_LOOP": float(np.mean(capacitance)), "TRIM_A": trim, "D_S": timing["d"], "T_RST_S": timing["t_rst"],
         "T_BZ_S": timing["blind"], "OFFSET_S": injection[80e6]["offset"], "ARB_OFFSET_S": arbiter,

@@ -74,8 +74,30 @@ package analog_pkg;
         sink_current = (1.0 - w) * isnk_a(band, point) + w * isnk_a(band, point + 1);
     endfunction
 
-    function automatic real injection_share(input real f_out);
-        injection_share = BETA_320 + (BETA_640 - BETA_320) * clamp((f_out - 320e6) / 320e6, 0.0, 1.0);
+    // The mux guard holds an early reference until n4 has fallen, so the injected
+    // edge follows refb only in part. Beyond the latest skew it follows refb in
+    // full, and beyond the earliest it holds its last value.
+    function automatic real shift_table(input integer fsel, input real skew);
+        integer low;
+        real    w;
+        if (skew <= inject_skew_s(fsel, 0)) begin
+            shift_table = inject_shift_s(fsel, 0) + inject_skew_s(fsel, 0) - skew;
+        end else if (skew >= inject_skew_s(fsel, NI - 1)) begin
+            shift_table = inject_shift_s(fsel, NI - 1);
+        end else begin
+            low = 0;
+            for (int point = 1; point < NI - 1; point++)
+                if (skew >= inject_skew_s(fsel, point))
+                    low = point;
+            w = (skew - inject_skew_s(fsel, low)) / (inject_skew_s(fsel, low + 1) - inject_skew_s(fsel, low));
+            shift_table = (1.0 - w) * inject_shift_s(fsel, low) + w * inject_shift_s(fsel, low + 1);
+        end
+    endfunction
+
+    function automatic real injection_shift(input real f_out, input real skew);
+        real w;
+        w = clamp((f_out - 320e6) / 320e6, 0.0, 1.0);
+        injection_shift = (1.0 - w) * shift_table(0, skew) + w * shift_table(1, skew);
     endfunction
 
 endpackage

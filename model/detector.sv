@@ -55,14 +55,39 @@ module mdll_detector_model (
     // ------------------------------------------------------------------------------
     // Transfer
     // ------------------------------------------------------------------------------
-    // Both switches conduct for D +- e inside +-D, and only the leading one for
-    // |e| + D beyond, so the net pump time is 2e inside and sign(e)(|e| + D) beyond.
+    // The net pump time against the error comes from the detector fixture at
+    // 640 MHz, as charge over the pump current there, centred on its lock point.
+    // Beyond the fixture's skews it grows as |e| + a constant, the leading switch
+    // alone.
+    function automatic real net_time(input real e);
+        integer low;
+        real    w;
+        if (e <= pump_skew_s(0)) begin
+            net_time = pump_net_s(0) - (pump_skew_s(0) - e);
+        end else if (e >= pump_skew_s(NI - 1)) begin
+            net_time = pump_net_s(NI - 1) + e - pump_skew_s(NI - 1);
+        end else begin
+            low = 0;
+            for (int point = 1; point < NI - 1; point++)
+                if (e >= pump_skew_s(point))
+                    low = point;
+            w        = (e - pump_skew_s(low)) / (pump_skew_s(low + 1) - pump_skew_s(low));
+            net_time = (1.0 - w) * pump_net_s(low) + w * pump_net_s(low + 1);
+        end
+    endfunction
+
+    // Both switches conduct for D +- n/2 while the net time n lies inside +-2D,
+    // and only the leading one beyond.
     function automatic real up_time(input real e);
-        up_time = e > -D_S ? D_S + e : 0.0;
+        real n;
+        n       = net_time(e);
+        up_time = n > 2.0 * D_S ? n : n < -2.0 * D_S ? 0.0 : D_S + 0.5 * n;
     endfunction
 
     function automatic real down_time(input real e);
-        down_time = e < D_S ? D_S - e : 0.0;
+        real n;
+        n         = net_time(e);
+        down_time = n > 2.0 * D_S ? 0.0 : n < -2.0 * D_S ? -n : D_S - 0.5 * n;
     endfunction
 
     // the reset pulse lasts to the end of the blind zone, at least 1 ps

@@ -19,9 +19,6 @@ module mdll_ring_model (
         now_s = $realtime * FS;
     endfunction
 
-    localparam real BETA_SPAN = 20e-12;     // skew range of the fitted share
-    localparam real GUARD     = 0.6;        // three of five stages high
-
     real    v_bias;
     real    t_bias;
     real    start;
@@ -165,7 +162,7 @@ module mdll_ring_model (
 
         forever begin
             half = half_period();
-            fall = start + half > own + GUARD * half ? start + half : own + GUARD * half;
+            fall = start + half;
             wait_edge(fall);
             fb  = 1'b0;
             out = 1'b0;
@@ -180,7 +177,7 @@ module mdll_ring_model (
                 if (!armed)
                     wait (armed || !sel);
                 if (armed) begin
-                    start = t_in + (1.0 - injection_share(0.5 / half)) * clamp(own - t_in, -BETA_SPAN, BETA_SPAN);
+                    start = own + injection_shift(0.5 / half, own - t_in);
                     armed    = 1'b0;
                     injected = 1'b1;
                     injections++;

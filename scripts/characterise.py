@@ -27,6 +27,7 @@ STEP_AT     = 10e-9
 STEP_EDGE   = 20e-12
 STEP_LENGTH = 90e-9
 TRIM_TEST   = 16
+RATIO       = 8
 AC_HZ       = 1e6
 
 
@@ -364,14 +365,21 @@ def detector_timing(where, vctl, code):
 # Injection and static offsets
 # ------------------------------------------------------------------------------
 INJECTION_SKEWS = (0, -20, 20, -10, 10)                  # ps, first one long
+FAR_SKEWS       = (0.23, 0.155, 0.077, 0.038, -0.038, -0.077, -0.13)   # output periods
 
 
-def injection(where, f_ref, code, vctl):
-    """Share beta of a refb shift at the mux output, detector lock point, offsets, from the detector fixture."""
+def injection(where, f_ref, code, vctl, current):
+    """Injection share, detector lock point and offsets from the skews near lock, and the
+    injected edge and net pump time over the far skews as well, from the detector fixture.
+    current is the pump's mean current at code and vctl."""
     label = f"model_fixture_{f_ref / 1e6:.0f}"
-    wave, rising, _ = detector.fixture(where, f_ref, code, vctl, label, INJECTION_SKEWS)
+    far = tuple(round(share * 1e12 / (RATIO * f_ref)) for share in FAR_SKEWS)
+    wave, rising, _ = detector.fixture(where, f_ref, code, vctl, label, INJECTION_SKEWS + far)
     skews, charges, delay_ref, delay_own, early = detector.comparisons(wave, rising, 1 / f_ref, where["vdd"])
-    return loopfit.injection_figures(skews, charges, delay_ref, delay_own, early)
+    near = slice(0, len(INJECTION_SKEWS))
+    figures = loopfit.injection_figures(skews[near], charges[near], delay_ref[near], delay_own[near], early[near])
+    figures["tables"] = loopfit.injection_tables(skews, charges, delay_ref, delay_own[0], current)
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -391,13 +399,18 @@ def _case(name, arguments, rows, unit):
 
 def params_text(corner_name, values, notes):
     """model_params.svh for one corner. values holds the scalars by name and the tables
-    volts (points), ring (temperatures, bands, points), source and sink (bands, points).
+    volts (points), ring (temperatures, bands, points), source and sink (bands, points),
+    and injection, the fixture tables of loopfit.injection_tables at 320 and 640 MHz.
     notes gives, by name, why a scalar was not measured."""
+    fixture = values["injection"]
+    if len(fixture) != 2 or any(table["skew"].size != values["NI"] for table in fixture):
+        raise loopfit.FitError(f"the fixture tables must hold NI = {values['NI']} skews at 320 and 640 MHz")
     scalars = [
         ("VDD", "real", "corner supply, V"),
         ("TEMP_C", "real", "corner temperature, C"),
         ("VPRESET", "real", "simulated preset of the loop filter, V"),
         ("NV", "integer", "control-voltage points of every table"),
+        ("NI", "integer", "skews of the fixture tables"),
         ("TAU_BIAS", "real", "pole from vctl to the starving current, s"),
         ("BETA_320", "real", "share of a refb shift at the mux output, 320 MHz"),
         ("BETA_640", "real", "same at 640 MHz"),
@@ -443,4 +456,15 @@ def params_text(corner_name, values, notes):
     lines += _case("isnk_a", ["band", "point"],
                    [(band * 100 + point, sink[band, point]) for band in range(bands) for point in range(points)],
                    "pump down current, A")
+    count = values["NI"]
+    lines += _case("inject_skew_s", ["fsel", "point"],
+                   [(fsel * 100 + point, fixture[fsel]["skew"][point]) for fsel in range(2) for point in range(count)],
+                   "fixture skew fb - refb, s; fsel 0 is 320 MHz, 1 is 640 MHz")
+    lines += _case("inject_shift_s", ["fsel", "point"],
+                   [(fsel * 100 + point, fixture[fsel]["shift"][point]) for fsel in range(2) for point in range(count)],
+                   "injected edge against the ring's own edge, less its value at zero skew, s")
+    lines += _case("pump_skew_s", ["point"], [(point, fixture[1]["net_skew"][point]) for point in range(count)],
+                   "error from the detector's lock point at 640 MHz, s")
+    lines += _case("pump_net_s", ["point"], [(point, fixture[1]["net"][point]) for point in range(count)],
+                   "net pump time, charge over the pump current, s")
     return "\n".join(lines) + "\n"

@@ -133,6 +133,39 @@ def injection_figures(skews, charges, delay_ref, delay_own, early):
     return figures
 
 
+def injection_tables(skews, charges, delay_ref, delay_own, current):
+    """Injected-edge shift and net pump time against skew, over the whole range of the fixture.
+
+    The shift is the mux output's move against the ring's own edge, less its value
+    at zero skew, so that the lock point stays with the offsets. The net time is
+    the charge over the pump current, and its skews are taken from the charge's
+    zero crossing. Both come back sorted by skew.
+    """
+    skews = _series("skews", skews, 4)
+    charges, delay_ref = (_series(name, values, skews.size) for name, values in
+                          (("charges", charges), ("delay_ref", delay_ref)))
+    delay_own = float(delay_own)
+    if not charges.size == delay_ref.size == skews.size:
+        raise FitError("skews, charges and delays must match in length")
+    if not (np.isfinite(delay_own) and np.isfinite(current) and current > 0):
+        raise FitError("the own-edge delay must be finite and the pump current positive")
+    order = np.argsort(skews)
+    skews, charges, delay_ref = skews[order], charges[order], delay_ref[order]
+    if np.any(np.diff(skews) <= 0) or not skews[0] < 0 < skews[-1]:
+        raise FitError("the skews must differ and lie on both sides of zero")
+
+    shift = delay_ref - delay_own - skews
+    shift -= np.interp(0.0, skews, shift)
+    if not shift[0] > 0 > shift[-1]:
+        raise FitError("the injected edge does not move with the reference, so an edge or a sign is swapped")
+    net = charges / current
+    if not net[0] < 0 < net[-1]:
+        raise FitError("the net charge does not change sign over the skews")
+    crossing = int(np.nonzero(np.diff(np.sign(net)) > 0)[0][-1])
+    lock = skews[crossing] - net[crossing] * (skews[crossing + 1] - skews[crossing]) / (net[crossing + 1] - net[crossing])
+    return {"skew": skews, "shift": shift, "net_skew": skews - lock, "net": net}
+
+
 # ------------------------------------------------------------------------------
 # Temperature drift
 # ------------------------------------------------------------------------------

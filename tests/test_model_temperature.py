@@ -34,7 +34,10 @@ def values(temp_c):
     scalars = dict(VDD=1.8, TEMP_C=temp_c, VPRESET=1.25, NV=5, TAU_BIAS=5e-9, BETA_320=0.95, BETA_640=0.9,
                    C_LOOP=2.9e-12, TRIM_A=6.6e-9, D_S=2e-10, T_RST_S=6e-10, T_BZ_S=8e-10, OFFSET_S=7e-12,
                    ARB_OFFSET_S=-5.5e-12, W_S=1.45e-10, T_BIAS_S=7e-8)
-    return scalars | {"volts": np.linspace(0.7, 1.25, 5), "ring": ring, "source": source, "sink": source}
+    skew = np.array([-200, -60, 0, 60, 360]) * 1e-12
+    fixture = [{"skew": skew, "shift": -share * skew, "net_skew": skew, "net": 2 * skew} for share in (0.8, 0.3)]
+    return scalars | {"volts": np.linspace(0.7, 1.25, 5), "ring": ring, "source": source, "sink": source,
+                      "NI": 5, "injection": fixture}
 
 
 def frequencies(tmp_path, corner, temp_c, temps):

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from characterise import params_text
+from loopfit import FitError
 
 TOP = """\
 module params_probe;
@@ -15,9 +16,16 @@ module params_probe;
         $display("ring %e %e", ring_hz(0, 0, 0), ring_hz(2, 7, 4));
         $display("pump %e %e", isrc_a(3, 2), isnk_a(7, 4));
         $display("scalars %e %0d %e %e", vpoint(4), NV, BETA_640, ARB_OFFSET_S);
+        $display("fixture %0d %e %e %e", NI, inject_skew_s(1, 4), inject_shift_s(0, 0), pump_net_s(1));
     end
 endmodule
 """
+
+
+def fixture_tables():
+    skew = np.array([-200, -60, 0, 60, 360]) * 1e-12
+    return [{"skew": skew, "shift": -share * skew, "net_skew": skew - 1e-12, "net": 2 * skew}
+            for share in (0.8, 0.3)]
 
 
 def values():
@@ -26,7 +34,8 @@ def values():
     scalars = dict(VDD=1.8, TEMP_C=27.0, VPRESET=1.25, NV=5, TAU_BIAS=5e-9, BETA_320=0.95, BETA_640=0.9,
                    C_LOOP=2.9e-12, TRIM_A=6.6e-9, D_S=2e-10, T_RST_S=6e-10, T_BZ_S=8e-10, OFFSET_S=7e-12,
                    ARB_OFFSET_S=-5.5e-12, W_S=1.45e-10, T_BIAS_S=7e-8)
-    return scalars | {"volts": np.linspace(0.7, 1.25, 5), "ring": ring, "source": source, "sink": source * 1.01}
+    return scalars | {"volts": np.linspace(0.7, 1.25, 5), "ring": ring, "source": source, "sink": source * 1.01,
+                      "NI": 5, "injection": fixture_tables()}
 
 
 def test_params_compile_and_read_back(tmp_path):
@@ -43,4 +52,14 @@ def test_params_compile_and_read_back(tmp_path):
     assert pump == pytest.approx([1e-6 + 17e-6, (1e-6 + 39e-6) * 1.01], rel=1e-6)
     assert float(scalars[0]) == 1.25 and scalars[1] == "5"
     assert float(scalars[2]) == 0.9 and float(scalars[3]) == -5.5e-12
+    fixture = shown[shown.index("fixture") + 1:][:4]
+    assert fixture[0] == "5" and float(fixture[1]) == pytest.approx(360e-12)
+    assert float(fixture[2]) == pytest.approx(160e-12) and float(fixture[3]) == pytest.approx(-120e-12)
     assert "not measured: no flip" in (tmp_path / "model_params.svh").read_text()
+
+
+def test_params_refuse_unequal_fixture_tables():
+    broken = values()
+    broken["injection"][0] = {key: column[:4] for key, column in broken["injection"][0].items()}
+    with pytest.raises(FitError):
+        params_text("tt_027C_1v80", broken, {})
