@@ -342,15 +342,19 @@ The blocks and their equations are listed below.
      - Half period 1 / (2·f(band, v_bias, T)), with v_bias following vctl through one
        pole of TAU_BIAS. A band switch scales the rest of the running half period.
        With sel high the ring's own eighth edge t_own is replaced by
-       t_inj = t_ref + (1 − β)·clamp(t_own − t_ref, ±20 ps), β interpolated between
-       BETA_320 and BETA_640, and the output stays high for at least three of five
-       stages.
+       t_inj = t_own + s(t_own − t_ref), where s is the injected edge's shift of the
+       fixture tables inject_skew_s and inject_shift_s, interpolated in skew and
+       between 320 and 640 MHz. s follows a late reference in full beyond the latest
+       skew and holds its value beyond the earliest, because the mux guard holds an
+       early reference until n4 has fallen.
    * - detector
      - e = t_fb − t_refb of the gated edges, flip-flops held in reset while inject_en
-       is low, reset T_RST_S after the later edge, edges ignored for T_BZ_S. Up time
-       max(0, D + e'), down time max(0, D − e'), so the net time is 2e' inside ±D and
-       sign(e')·(\|e'\| + D) beyond. e' = e − OFFSET_S − extra + D·(isnk − isrc)/(isrc + isnk),
-       so the untrimmed lock point is OFFSET_S. early = e > ARB_OFFSET_S, random within
+       is low, reset T_RST_S after the later edge, edges ignored for T_BZ_S. The net
+       pump time n(e') is the fixture table pump_skew_s, pump_net_s at 640 MHz, which
+       grows as \|e'\| plus a constant beyond its ends. Up time D + n/2 and down time
+       D − n/2 while \|n\| < 2D, the leading switch alone for n beyond.
+       e' = e − OFFSET_S − extra + D·(isnk − isrc)/(isrc + isnk), so the untrimmed lock
+       point is OFFSET_S. early = e > ARB_OFFSET_S, random within
        0.1 ps of it, wide = \|e\| > W_S, both captured on the reset.
    * - charge_pump
      - Q = isrc(band, vctl)·t_up − isnk(band, vctl)·t_down a comparison, trim current
@@ -420,6 +424,14 @@ model bench's corner.
    * - BETA_320, BETA_640
      - Share of a refb shift at the mux output
      - Detector bench fixture at skews of 0, ±10 and ±20 ps, 40 and 80 MHz
+   * - inject_skew_s, inject_shift_s
+     - Injected edge against the ring's own edge, less its value at zero skew
+     - Same fixture, with further skews of 0.23, 0.155, 0.077, 0.038, −0.038, −0.077
+       and −0.13 of an output period, 40 and 80 MHz
+   * - pump_skew_s, pump_net_s
+     - Net pump charge over the mean pump current, against the error from the
+       charge's zero crossing
+     - Same fixture at 80 MHz
    * - OFFSET_S
      - Untrimmed error at the mux output (fb − refb)
      - Same fixture, 80 MHz

@@ -156,8 +156,12 @@ def injection_tables(skews, charges, delay_ref, delay_own, current):
 
     shift = delay_ref - delay_own - skews
     shift -= np.interp(0.0, skews, shift)
-    if not shift[0] > 0 > shift[-1]:
-        raise FitError("the injected edge does not move with the reference, so an edge or a sign is swapped")
+    # Between any two skews the edge must follow refb by a share from 0 to 1, with
+    # room for a picosecond of noise on the close skews near lock.
+    share = -np.diff(shift) / np.diff(skews)
+    if not (shift[0] > 0 > shift[-1] and np.all((share > -0.3) & (share < 1.3))):
+        raise FitError("the injected edge does not follow the reference by a share from 0 to 1, "
+                       "so an edge or a sign is swapped")
     net = charges / current
     if not net[0] < 0 < net[-1]:
         raise FitError("the net charge does not change sign over the skews")

@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from loopfit import (FitError, band_holds, detector_figures, drift_pct, injection_figures, operating_point,
-                     pole_fit, ref_per_bw, settling_time)
+from loopfit import (FitError, band_holds, detector_figures, drift_pct, injection_figures, injection_tables,
+                     operating_point, pole_fit, ref_per_bw, settling_time)
 
 
 def loop_errors(alpha, beta, step, cycles=300, at=20, offset=0.0):
@@ -200,6 +200,47 @@ def test_injection_figures_refuse_falling_charge():
     skews, charges, delay_ref, delay_own, early = fixture_columns(0.9, 0.0, 0.0, [0, 1, 2, 3, 4])
     with pytest.raises(FitError):
         injection_figures(skews, -charges, delay_ref, delay_own, early)
+
+
+def far_columns(order):
+    """Fixture columns with a guard that holds early references: the injected edge moves by 0.3 of an
+    early skew and by all of a late one, and the pump nets 2e inside 100 ps, |e| + 300 ps beyond."""
+    skews = np.array([0, -20, 20, 360, 120, -60, -200])[order] * 1e-12
+    lock = 4e-12
+    error = np.where(skews > 0, -0.3 * skews, -skews) - 6e-12
+    delay_ref = error + 250e-12 + skews
+    excess = skews - lock
+    net = np.where(abs(excess) < 100e-12, 2 * excess, np.sign(excess) * (abs(excess) + 100e-12))
+    return skews, 20e-6 * net, delay_ref, 250e-12
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4, 5, 6], [6, 5, 4, 3, 2, 1, 0]])
+def test_injection_tables_known_answer(order):
+    tables = injection_tables(*far_columns(order), 20e-6)
+    assert tables["skew"] == pytest.approx(np.array([-200, -60, -20, 0, 20, 120, 360]) * 1e-12)
+    assert tables["shift"] == pytest.approx(np.array([200, 60, 20, 0, -6, -36, -108]) * 1e-12, abs=1e-15)
+    assert tables["net_skew"] == pytest.approx(tables["skew"] - 4e-12, abs=1e-15)
+    assert tables["net"][-1] == pytest.approx(456e-12) and tables["net"][0] == pytest.approx(-304e-12)
+
+
+def test_injection_tables_refuse_a_swapped_edge():
+    skews, charges, delay_ref, delay_own = far_columns([0, 1, 2, 3, 4, 5, 6])
+    with pytest.raises(FitError):
+        injection_tables(skews, charges, delay_ref - 2 * skews, delay_own, 20e-6)
+    with pytest.raises(FitError):
+        injection_tables(skews, -charges, delay_ref, delay_own, 20e-6)
+
+
+def test_injection_tables_refuse_garbled_columns():
+    skews, charges, delay_ref, delay_own = far_columns([0, 1, 2, 3, 4, 5, 6])
+    with pytest.raises(FitError):
+        injection_tables(skews, charges[:-1], delay_ref, delay_own, 20e-6)
+    with pytest.raises(FitError):
+        injection_tables(skews, np.where(skews > 0, np.nan, charges), delay_ref, delay_own, 20e-6)
+    with pytest.raises(FitError):
+        injection_tables(np.abs(skews), charges, delay_ref, delay_own, 20e-6)
+    with pytest.raises(FitError):
+        injection_tables(skews, charges, delay_ref, delay_own, 0.0)
 
 
 # ------------------------------------------------------------------------------

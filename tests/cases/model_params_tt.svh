@@ -11,18 +11,19 @@
     localparam real    TEMP_C       =  2.700000e+01;  // corner temperature, C
     localparam real    VPRESET      =  1.255312e+00;  // simulated preset of the loop filter, V
     localparam integer NV           =             5;  // control-voltage points of every table
-    localparam real    TAU_BIAS     =  7.742872e-09;  // pole from vctl to the starving current, s
-    localparam real    BETA_320     =  1.004666e+00;  // share of a refb shift at the mux output, 320 MHz
-    localparam real    BETA_640     =  8.971225e-01;  // same at 640 MHz
+    localparam integer NI           =            12;  // skews of the fixture tables
+    localparam real    TAU_BIAS     =  5.381612e-09;  // pole from vctl to the starving current, s
+    localparam real    BETA_320     =  8.882176e-01;  // share of a refb shift at the mux output, 320 MHz
+    localparam real    BETA_640     =  2.906634e-01;  // same at 640 MHz
     localparam real    C_LOOP       =  2.890084e-12;  // capacitance on vctl, F
-    localparam real    TRIM_A       =  6.791450e-09;  // current into vctl per trim code, A
-    localparam real    D_S          =  1.975811e-10;  // detector delay cell D, s
-    localparam real    T_RST_S      =  5.431914e-10;  // detector reset delay, s
-    localparam real    T_BZ_S       =  7.361740e-10;  // blind zone, s
-    localparam real    OFFSET_S     =  2.770702e-12;  // untrimmed error at the mux output, fb - refb, s
-    localparam real    ARB_OFFSET_S = -5.876488e-12;  // arbiter balance point, fb - refb, s
+    localparam real    TRIM_A       =  6.600544e-09;  // current into vctl per trim code, A
+    localparam real    D_S          =  1.975847e-10;  // detector delay cell D, s
+    localparam real    T_RST_S      =  5.431995e-10;  // detector reset delay, s
+    localparam real    T_BZ_S       =  7.360868e-10;  // blind zone, s
+    localparam real    OFFSET_S     =  7.172084e-12;  // untrimmed error at the mux output, fb - refb, s
+    localparam real    ARB_OFFSET_S = -5.511439e-12;  // arbiter balance point, fb - refb, s
     localparam real    W_S          =  1.750000e-10;  // lock window of the wide flag, s
-    localparam real    T_BIAS_S     =  7.070915e-08;  // bias start-up time, s
+    localparam real    T_BIAS_S     =  7.036152e-08;  // bias start-up time, s
 
 // ------------------------------------------------------------------------------
 // Tables
@@ -42,126 +43,126 @@
     // ring frequency, Hz; tsel 0 is the corner temperature, 1 is -40 C, 2 is 125 C
     function automatic real ring_hz(input integer tsel, input integer band, input integer point);
         case (tsel * 10000 + band * 100 + point)
-            0     : ring_hz = 5.745442e+08;
-            1     : ring_hz = 6.837700e+08;
-            2     : ring_hz = 7.746383e+08;
-            3     : ring_hz = 8.469875e+08;
-            4     : ring_hz = 9.031466e+08;
-            100   : ring_hz = 4.801955e+08;
-            101   : ring_hz = 5.753988e+08;
-            102   : ring_hz = 6.553896e+08;
-            103   : ring_hz = 7.198595e+08;
-            104   : ring_hz = 7.701757e+08;
-            200   : ring_hz = 4.015959e+08;
-            201   : ring_hz = 4.841818e+08;
-            202   : ring_hz = 5.533759e+08;
-            203   : ring_hz = 6.101002e+08;
-            204   : ring_hz = 6.546088e+08;
-            300   : ring_hz = 3.528469e+08;
-            301   : ring_hz = 4.266266e+08;
-            302   : ring_hz = 4.892631e+08;
-            303   : ring_hz = 5.403098e+08;
-            304   : ring_hz = 5.808145e+08;
-            400   : ring_hz = 2.966567e+08;
-            401   : ring_hz = 3.598689e+08;
-            402   : ring_hz = 4.139510e+08;
-            403   : ring_hz = 4.586441e+08;
-            404   : ring_hz = 4.940785e+08;
-            500   : ring_hz = 2.690986e+08;
-            501   : ring_hz = 3.269400e+08;
-            502   : ring_hz = 3.766769e+08;
-            503   : ring_hz = 4.178532e+08;
-            504   : ring_hz = 4.506352e+08;
-            600   : ring_hz = 2.423285e+08;
-            601   : ring_hz = 2.949774e+08;
-            602   : ring_hz = 3.402865e+08;
-            603   : ring_hz = 3.779804e+08;
-            604   : ring_hz = 4.080525e+08;
-            700   : ring_hz = 2.235689e+08;
-            701   : ring_hz = 2.724450e+08;
-            702   : ring_hz = 3.146623e+08;
-            703   : ring_hz = 3.498326e+08;
-            704   : ring_hz = 3.779632e+08;
-            10000 : ring_hz = 5.311916e+08;
-            10001 : ring_hz = 6.541271e+08;
-            10002 : ring_hz = 7.589125e+08;
-            10003 : ring_hz = 8.450835e+08;
-            10004 : ring_hz = 9.128044e+08;
-            10100 : ring_hz = 4.408073e+08;
-            10101 : ring_hz = 5.471013e+08;
-            10102 : ring_hz = 6.376331e+08;
-            10103 : ring_hz = 7.133126e+08;
-            10104 : ring_hz = 7.734849e+08;
-            10200 : ring_hz = 3.664279e+08;
-            10201 : ring_hz = 4.569402e+08;
-            10202 : ring_hz = 5.355312e+08;
-            10203 : ring_hz = 6.009146e+08;
-            10204 : ring_hz = 6.538277e+08;
-            10300 : ring_hz = 3.206901e+08;
-            10301 : ring_hz = 4.011280e+08;
-            10302 : ring_hz = 4.713579e+08;
-            10303 : ring_hz = 5.302030e+08;
-            10304 : ring_hz = 5.780430e+08;
-            10400 : ring_hz = 2.683184e+08;
-            10401 : ring_hz = 3.369250e+08;
-            10402 : ring_hz = 3.970476e+08;
-            10403 : ring_hz = 4.481401e+08;
-            10404 : ring_hz = 4.895637e+08;
-            10500 : ring_hz = 2.428216e+08;
-            10501 : ring_hz = 3.054951e+08;
-            10502 : ring_hz = 3.605566e+08;
-            10503 : ring_hz = 4.074863e+08;
-            10504 : ring_hz = 4.456318e+08;
-            10600 : ring_hz = 2.181913e+08;
-            10601 : ring_hz = 2.749319e+08;
-            10602 : ring_hz = 3.251086e+08;
-            10603 : ring_hz = 3.678641e+08;
-            10604 : ring_hz = 4.027930e+08;
-            10700 : ring_hz = 2.011937e+08;
-            10701 : ring_hz = 2.535960e+08;
-            10702 : ring_hz = 3.001516e+08;
-            10703 : ring_hz = 3.400112e+08;
-            10704 : ring_hz = 3.725394e+08;
-            20000 : ring_hz = 6.019509e+08;
-            20001 : ring_hz = 6.960323e+08;
-            20002 : ring_hz = 7.726751e+08;
-            20003 : ring_hz = 8.327608e+08;
-            20004 : ring_hz = 8.794069e+08;
-            20100 : ring_hz = 5.077392e+08;
-            20101 : ring_hz = 5.909275e+08;
-            20102 : ring_hz = 6.592544e+08;
-            20103 : ring_hz = 7.131854e+08;
-            20104 : ring_hz = 7.549734e+08;
-            20200 : ring_hz = 4.279091e+08;
-            20201 : ring_hz = 5.010547e+08;
-            20202 : ring_hz = 5.606811e+08;
-            20203 : ring_hz = 6.084909e+08;
-            20204 : ring_hz = 6.457946e+08;
-            20300 : ring_hz = 3.778640e+08;
-            20301 : ring_hz = 4.436183e+08;
-            20302 : ring_hz = 4.981382e+08;
-            20303 : ring_hz = 5.418189e+08;
-            20304 : ring_hz = 5.754237e+08;
-            20400 : ring_hz = 3.196604e+08;
-            20401 : ring_hz = 3.762758e+08;
-            20402 : ring_hz = 4.235458e+08;
-            20403 : ring_hz = 4.617466e+08;
-            20404 : ring_hz = 4.917485e+08;
-            20500 : ring_hz = 2.909019e+08;
-            20501 : ring_hz = 3.428985e+08;
-            20502 : ring_hz = 3.865242e+08;
-            20503 : ring_hz = 4.218430e+08;
-            20504 : ring_hz = 4.496413e+08;
-            20600 : ring_hz = 2.628083e+08;
-            20601 : ring_hz = 3.102281e+08;
-            20602 : ring_hz = 3.501493e+08;
-            20603 : ring_hz = 3.825906e+08;
-            20604 : ring_hz = 4.081383e+08;
-            20700 : ring_hz = 2.430414e+08;
-            20701 : ring_hz = 2.871162e+08;
-            20702 : ring_hz = 3.243999e+08;
-            20703 : ring_hz = 3.547615e+08;
-            20704 : ring_hz = 3.786997e+08;
+            0     : ring_hz = 5.918946e+08;
+            1     : ring_hz = 6.946808e+08;
+            2     : ring_hz = 7.771850e+08;
+            3     : ring_hz = 8.408555e+08;
+            4     : ring_hz = 8.892841e+08;
+            100   : ring_hz = 4.959850e+08;
+            101   : ring_hz = 5.898104e+08;
+            102   : ring_hz = 6.640459e+08;
+            103   : ring_hz = 7.228985e+08;
+            104   : ring_hz = 7.679961e+08;
+            200   : ring_hz = 4.143772e+08;
+            201   : ring_hz = 4.970611e+08;
+            202   : ring_hz = 5.644010e+08;
+            203   : ring_hz = 6.181922e+08;
+            204   : ring_hz = 6.595610e+08;
+            300   : ring_hz = 3.632883e+08;
+            301   : ring_hz = 4.378897e+08;
+            302   : ring_hz = 5.001513e+08;
+            303   : ring_hz = 5.497224e+08;
+            304   : ring_hz = 5.883720e+08;
+            400   : ring_hz = 3.043140e+08;
+            401   : ring_hz = 3.686724e+08;
+            402   : ring_hz = 4.231291e+08;
+            403   : ring_hz = 4.676120e+08;
+            404   : ring_hz = 5.025012e+08;
+            500   : ring_hz = 2.754005e+08;
+            501   : ring_hz = 3.343990e+08;
+            502   : ring_hz = 3.846598e+08;
+            503   : ring_hz = 4.259506e+08;
+            504   : ring_hz = 4.585673e+08;
+            600   : ring_hz = 2.473726e+08;
+            601   : ring_hz = 3.011332e+08;
+            602   : ring_hz = 3.470939e+08;
+            603   : ring_hz = 3.850367e+08;
+            604   : ring_hz = 4.151815e+08;
+            700   : ring_hz = 2.278818e+08;
+            701   : ring_hz = 2.777045e+08;
+            702   : ring_hz = 3.205621e+08;
+            703   : ring_hz = 3.560829e+08;
+            704   : ring_hz = 3.843655e+08;
+            10000 : ring_hz = 5.478912e+08;
+            10001 : ring_hz = 6.635678e+08;
+            10002 : ring_hz = 7.579634e+08;
+            10003 : ring_hz = 8.326429e+08;
+            10004 : ring_hz = 8.900400e+08;
+            10100 : ring_hz = 4.560837e+08;
+            10101 : ring_hz = 5.601582e+08;
+            10102 : ring_hz = 6.449179e+08;
+            10103 : ring_hz = 7.132032e+08;
+            10104 : ring_hz = 7.662659e+08;
+            10200 : ring_hz = 3.786645e+08;
+            10201 : ring_hz = 4.697570e+08;
+            10202 : ring_hz = 5.464361e+08;
+            10203 : ring_hz = 6.079415e+08;
+            10204 : ring_hz = 6.565924e+08;
+            10300 : ring_hz = 3.305119e+08;
+            10301 : ring_hz = 4.122411e+08;
+            10302 : ring_hz = 4.822449e+08;
+            10303 : ring_hz = 5.393831e+08;
+            10304 : ring_hz = 5.848312e+08;
+            10400 : ring_hz = 2.754343e+08;
+            10401 : ring_hz = 3.453337e+08;
+            10402 : ring_hz = 4.062382e+08;
+            10403 : ring_hz = 4.572087e+08;
+            10404 : ring_hz = 4.980973e+08;
+            10500 : ring_hz = 2.486158e+08;
+            10501 : ring_hz = 3.125396e+08;
+            10502 : ring_hz = 3.684979e+08;
+            10503 : ring_hz = 4.156656e+08;
+            10504 : ring_hz = 4.537051e+08;
+            10600 : ring_hz = 2.228407e+08;
+            10601 : ring_hz = 2.808125e+08;
+            10602 : ring_hz = 3.317283e+08;
+            10603 : ring_hz = 3.749320e+08;
+            10604 : ring_hz = 4.099755e+08;
+            10700 : ring_hz = 2.050599e+08;
+            10701 : ring_hz = 2.586047e+08;
+            10702 : ring_hz = 3.059723e+08;
+            10703 : ring_hz = 3.462334e+08;
+            10704 : ring_hz = 3.790391e+08;
+            20000 : ring_hz = 6.214461e+08;
+            20001 : ring_hz = 7.106487e+08;
+            20002 : ring_hz = 7.813019e+08;
+            20003 : ring_hz = 8.354324e+08;
+            20004 : ring_hz = 8.768161e+08;
+            20100 : ring_hz = 5.246287e+08;
+            20101 : ring_hz = 6.057375e+08;
+            20102 : ring_hz = 6.707021e+08;
+            20103 : ring_hz = 7.207960e+08;
+            20104 : ring_hz = 7.591343e+08;
+            20200 : ring_hz = 4.413842e+08;
+            20201 : ring_hz = 5.144933e+08;
+            20202 : ring_hz = 5.725147e+08;
+            20203 : ring_hz = 6.183279e+08;
+            20204 : ring_hz = 6.536524e+08;
+            20300 : ring_hz = 3.889023e+08;
+            20301 : ring_hz = 4.552086e+08;
+            20302 : ring_hz = 5.092090e+08;
+            20303 : ring_hz = 5.513576e+08;
+            20304 : ring_hz = 5.842555e+08;
+            20400 : ring_hz = 3.277458e+08;
+            20401 : ring_hz = 3.852288e+08;
+            20402 : ring_hz = 4.327721e+08;
+            20403 : ring_hz = 4.707522e+08;
+            20404 : ring_hz = 5.003527e+08;
+            20500 : ring_hz = 2.976297e+08;
+            20501 : ring_hz = 3.504990e+08;
+            20502 : ring_hz = 3.945123e+08;
+            20503 : ring_hz = 4.299023e+08;
+            20504 : ring_hz = 4.575267e+08;
+            20600 : ring_hz = 2.683926e+08;
+            20601 : ring_hz = 3.165454e+08;
+            20602 : ring_hz = 3.569567e+08;
+            20603 : ring_hz = 3.895568e+08;
+            20604 : ring_hz = 4.151359e+08;
+            20700 : ring_hz = 2.478496e+08;
+            20701 : ring_hz = 2.926128e+08;
+            20702 : ring_hz = 3.303639e+08;
+            20703 : ring_hz = 3.609183e+08;
+            20704 : ring_hz = 3.849574e+08;
             default: ring_hz = 0.0;
         endcase
     endfunction
@@ -257,6 +258,106 @@
             703   : isnk_a = 1.300390e-05;
             704   : isnk_a = 1.544820e-05;
             default: isnk_a = 0.0;
+        endcase
+    endfunction
+
+    // fixture skew fb - refb, s; fsel 0 is 320 MHz, 1 is 640 MHz
+    function automatic real inject_skew_s(input integer fsel, input integer point);
+        case (fsel * 100 + point)
+            0     : inject_skew_s = -4.033470e-10;
+            1     : inject_skew_s = -2.377401e-10;
+            2     : inject_skew_s = -1.177776e-10;
+            3     : inject_skew_s = -2.017026e-11;
+            4     : inject_skew_s = -1.064401e-11;
+            5     : inject_skew_s = -4.039790e-13;
+            6     : inject_skew_s = 9.825310e-12;
+            7     : inject_skew_s = 1.955779e-11;
+            8     : inject_skew_s = 1.200072e-10;
+            9     : inject_skew_s = 2.421624e-10;
+            10    : inject_skew_s = 4.940504e-10;
+            11    : inject_skew_s = 7.324632e-10;
+            100   : inject_skew_s = -2.049195e-10;
+            101   : inject_skew_s = -1.208498e-10;
+            102   : inject_skew_s = -6.036079e-11;
+            103   : inject_skew_s = -2.049388e-11;
+            104   : inject_skew_s = -1.048197e-11;
+            105   : inject_skew_s = -5.409132e-13;
+            106   : inject_skew_s = 9.472931e-12;
+            107   : inject_skew_s = 1.922954e-11;
+            108   : inject_skew_s = 5.806133e-11;
+            109   : inject_skew_s = 1.193335e-10;
+            110   : inject_skew_s = 2.455169e-10;
+            111   : inject_skew_s = 3.590685e-10;
+            default: inject_skew_s = 0.0;
+        endcase
+    endfunction
+
+    // injected edge against the ring's own edge, less its value at zero skew, s
+    function automatic real inject_shift_s(input integer fsel, input integer point);
+        case (fsel * 100 + point)
+            0     : inject_shift_s = 3.909457e-10;
+            1     : inject_shift_s = 2.265499e-10;
+            2     : inject_shift_s = 1.095927e-10;
+            3     : inject_shift_s = 1.761380e-11;
+            4     : inject_shift_s = 8.954098e-12;
+            5     : inject_shift_s = 3.787154e-13;
+            6     : inject_shift_s = -9.210865e-12;
+            7     : inject_shift_s = -1.768190e-11;
+            8     : inject_shift_s = -8.656706e-11;
+            9     : inject_shift_s = -1.233197e-10;
+            10    : inject_shift_s = -1.409059e-10;
+            11    : inject_shift_s = -1.670965e-10;
+            100   : inject_shift_s = 1.601781e-10;
+            101   : inject_shift_s = 8.045928e-11;
+            102   : inject_shift_s = 2.911870e-11;
+            103   : inject_shift_s = 6.107603e-12;
+            104   : inject_shift_s = 2.207449e-12;
+            105   : inject_shift_s = 1.933902e-13;
+            106   : inject_shift_s = -3.386814e-12;
+            107   : inject_shift_s = -5.536975e-12;
+            108   : inject_shift_s = -1.172535e-11;
+            109   : inject_shift_s = -1.751952e-11;
+            110   : inject_shift_s = -2.612941e-11;
+            111   : inject_shift_s = -5.169179e-11;
+            default: inject_shift_s = 0.0;
+        endcase
+    endfunction
+
+    // error from the detector's lock point at 640 MHz, s
+    function automatic real pump_skew_s(input integer point);
+        case (point)
+            0     : pump_skew_s = -2.090086e-10;
+            1     : pump_skew_s = -1.249389e-10;
+            2     : pump_skew_s = -6.444996e-11;
+            3     : pump_skew_s = -2.458306e-11;
+            4     : pump_skew_s = -1.457114e-11;
+            5     : pump_skew_s = -4.630092e-12;
+            6     : pump_skew_s = 5.383752e-12;
+            7     : pump_skew_s = 1.514036e-11;
+            8     : pump_skew_s = 5.397215e-11;
+            9     : pump_skew_s = 1.152443e-10;
+            10    : pump_skew_s = 2.414277e-10;
+            11    : pump_skew_s = 3.549794e-10;
+            default: pump_skew_s = 0.0;
+        endcase
+    endfunction
+
+    // net pump time, charge over the pump current, s
+    function automatic real pump_net_s(input integer point);
+        case (point)
+            0     : pump_net_s = -5.335828e-10;
+            1     : pump_net_s = -4.544128e-10;
+            2     : pump_net_s = -1.549243e-10;
+            3     : pump_net_s = -5.752712e-11;
+            4     : pump_net_s = -3.399514e-11;
+            5     : pump_net_s = -1.121643e-11;
+            6     : pump_net_s = 1.304218e-11;
+            7     : pump_net_s = 3.485290e-11;
+            8     : pump_net_s = 1.203711e-10;
+            9     : pump_net_s = 4.377143e-10;
+            10    : pump_net_s = 5.529886e-10;
+            11    : pump_net_s = 6.551291e-10;
+            default: pump_net_s = 0.0;
         endcase
     endfunction
 
