@@ -136,7 +136,9 @@ module mdll_tb;
     // ------------------------------------------------------------------------------
     // Pump offset beyond the trim range
     // ------------------------------------------------------------------------------
-    mdll_tb_case #(.REF_MHZ(80.0), .PUMP_OFFSET_S(100e-12)) trim_range ();
+    // The offset is late, because a reference held 100 ps early sits where the
+    // guard passes under a tenth of it, and the model then never acquires at 640 MHz.
+    mdll_tb_case #(.REF_MHZ(80.0), .PUMP_OFFSET_S(-100e-12)) trim_range ();
 
     initial begin : run_trim_range
         trim_range.start(0, 1, 3'd0, 6'd0);
