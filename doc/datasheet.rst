@@ -995,8 +995,8 @@ section 6.1 gives the bench's figures at this revision.
        the preset (121.821 MHz) and 5% below band 7 at 0.7 V (26.589 MHz)
      - NO_BAND after band 0 counted 61, and after the ACQUIRE time-out in band 7
    * - trim_out_of_range
-     - Pump offset of 100 ps, beyond the trim's reach, ends in TRIM_FAIL, never locked
-     - TRIM_FAIL at code 31, 46 ps left
+     - Pump offset of −100 ps (reference late), beyond the trim's reach, ends in TRIM_FAIL, never locked
+     - TRIM_FAIL at code −32, −39 ps left
    * - phase_jump_relock, sticky_loss_of_lock
      - A 5 ns late reference step sets loss_of_lock and restarts, the loop locks again,
        the flag clears only on a written 1, no assertion failure
@@ -1178,11 +1178,12 @@ ss, so β is 0.897 and 0.881 there and the own row injection is open. A guard de
 of starved stages, which tracks the ring at every corner, is the next step
 (guard_window).
 
-The model agrees with the transistors' step response within 21.9% at ss and 69% at tt
-(model_agreement). In the first cycle after the quarter-cycle step the model is still
-late where the transistor ring is already early, because the model's guard, its
-injection share fitted within 20 ps of lock and its single bias pole do not reproduce
-the transistors' answer to a large early step.
+The model agrees with the transistors' response to the quarter-cycle early step within
+5.75, 8.85 and 5.97% of its peak at tt, ss and ff (model_agreement, loop bench at each
+corner, schematic). The injected edge and the detector's net pump time come from
+fixture tables over a quarter output cycle of skew, because the guard holds an early
+reference and the pump's net time jumps beyond about 100 ps of error, which the earlier
+fits near lock missed (failure note "Model: step response far from the transistors'").
 
 The model's own rows band_search and drift_hold are missed, because the ring's drift
 over temperature at fixed band and vctl (up to 21, 31 and 15% at tt, ss and ff) exceeds
