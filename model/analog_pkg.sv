@@ -75,8 +75,8 @@ package analog_pkg;
     endfunction
 
     // The mux guard holds an early reference until n4 has fallen, so the injected
-    // edge follows refb only in part. Beyond the latest skew it follows refb in
-    // full, and beyond the earliest it holds its last value.
+    // edge follows refb only in part. A reference later than the table's latest is
+    // followed in full, and one earlier than its earliest gets the last shift.
     function automatic real shift_table(input integer fsel, input real skew);
         integer low;
         real    w;

@@ -136,8 +136,8 @@ module mdll_tb;
     // ------------------------------------------------------------------------------
     // Pump offset beyond the trim range
     // ------------------------------------------------------------------------------
-    // The offset is late, because a reference held 100 ps early sits where the
-    // guard passes under a tenth of it, and the model then never acquires at 640 MHz.
+    // The offset holds the reference late. Held 100 ps early, it sits where the
+    // guard passes under a tenth of a skew, and the model never acquires at 640 MHz.
     mdll_tb_case #(.REF_MHZ(80.0), .PUMP_OFFSET_S(-100e-12)) trim_range ();
 
     initial begin : run_trim_range
