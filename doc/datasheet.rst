@@ -1027,6 +1027,9 @@ section 6.1 gives the bench's figures at this revision.
        the preset (121.821 MHz) and 5% below band 7 at 0.7 V (26.589 MHz)
      - NO_BAND after band 0 counted 61, and after the ACQUIRE time-out in band 7
    * - trim_out_of_range
+     - Pump offset of +100 ps (reference early), beyond the trim's reach, ends in TRIM_FAIL, never locked
+     - Missed, NO_BAND after the ACQUIRE time-out, 208 ps left at 1.255 V, never locked
+   * - trim_out_of_range_late
      - Pump offset of −100 ps (reference late), beyond the trim's reach, ends in TRIM_FAIL, never locked
      - TRIM_FAIL at code −32, −39 ps left
    * - phase_jump_relock, sticky_loss_of_lock

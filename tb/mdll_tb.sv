@@ -136,20 +136,25 @@ module mdll_tb;
     // ------------------------------------------------------------------------------
     // Pump offset beyond the trim range
     // ------------------------------------------------------------------------------
-    // The offset holds the reference late. Held 100 ps early, it sits where the
-    // guard passes under a tenth of a skew, and the model never acquires at 640 MHz.
-    mdll_tb_case #(.REF_MHZ(80.0), .PUMP_OFFSET_S(-100e-12)) trim_range ();
+    // Both signs are run. Held 100 ps early, the reference sits where the guard
+    // passes under a tenth of a skew at 640 MHz.
+    mdll_tb_case #(.REF_MHZ(80.0), .PUMP_OFFSET_S(100e-12))  trim_range ();
+    mdll_tb_case #(.REF_MHZ(80.0), .PUMP_OFFSET_S(-100e-12)) trim_range_late ();
 
-    initial begin : run_trim_range
-        trim_range.start(0, 1, 3'd0, 6'd0);
-        trim_range.wait_cycles(900);
-        check("trim_out_of_range",
-              trim_range.dut.u_ctrl.state == TRIM_FAIL && !trim_range.ever_locked
-              && !trim_range.dut.u_ctrl.trim_done
-              && (trim_range.dut.trim == 6'b011111 || trim_range.dut.trim == 6'b100000),
-              summary(trim_range.dut.band, $signed(trim_range.dut.trim), trim_range.dut.u_ctrl.state,
-                      trim_range.dut.u_ctrl.lock, trim_range.dut.error_s, trim_range.dut.vctl));
+    `define TRIM_RANGE_CASE(NAME, INSTANCE)                                                                 \
+    initial begin                                                                                           \
+        INSTANCE.start(0, 1, 3'd0, 6'd0);                                                                   \
+        INSTANCE.wait_cycles(900);                                                                          \
+        check(NAME,                                                                                         \
+              INSTANCE.dut.u_ctrl.state == TRIM_FAIL && !INSTANCE.ever_locked                               \
+              && !INSTANCE.dut.u_ctrl.trim_done                                                             \
+              && (INSTANCE.dut.trim == 6'b011111 || INSTANCE.dut.trim == 6'b100000),                        \
+              summary(INSTANCE.dut.band, $signed(INSTANCE.dut.trim), INSTANCE.dut.u_ctrl.state,             \
+                      INSTANCE.dut.u_ctrl.lock, INSTANCE.dut.error_s, INSTANCE.dut.vctl));                  \
     end
+
+    `TRIM_RANGE_CASE("trim_out_of_range", trim_range)
+    `TRIM_RANGE_CASE("trim_out_of_range_late", trim_range_late)
 
     // ------------------------------------------------------------------------------
     // Loss of lock on a phase jump, relock, sticky flag
