@@ -16,17 +16,13 @@ xcore vctl band0 band1 band2 ref_in sel refb fb out out pbias nbias vdd vss ring
 * ------------------------------------------------------------------------------
 * V-to-I
 * ------------------------------------------------------------------------------
-* Two degenerated legs share the diode. The native leg runs close to its
-* zero-TC current density, where the threshold's and the mobility's drift
-* cancel, so the window's bottom no longer speeds up by a fifth when hot. Its
-* degeneration puts n-diffusion (+0.14%/K) in series with high-poly
-* (+0.05%/K), so the current falls slightly when hot against the stages' own
-* speed-up at ss. The small lvt leg adds gain towards the top.
-xvi_nat    vi_gate vctl vi_src vss  sky130_fd_pr__nfet_03v3_nvt  w=3  l=0.6 ad=0.87 as=0.87 pd=6.58   ps=6.58   $ 15 to 30 uA/um, zero TC near 40
-xvi_res    vi_src vi_mid vss        sky130_fd_pr__res_high_po    w=1  l=14.6                                $ 5.1 kohm
-xvi_dres   vi_mid vss vss           sky130_fd_pr__res_generic_nd w=1  l=27.5                                $ 3.3 kohm, positive TC
-xvi_lvt    vi_gate vctl vi_lsrc vss sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.5 ad=0.29 as=0.29 pd=2.58   ps=2.58   $ offset leg, steepens the gain
-xvi_lres   vi_lsrc vss vss          sky130_fd_pr__res_high_po    w=1  l=47.1                                $ 15.6 kohm
+* Two degenerated legs share the diode. The native leg alone gives a current
+* ratio of only 1.7 over the window, which the ring compresses to 1.3 in
+* frequency at ss. The lvt leg starts later and raises the ratio to about 2.4.
+xvi_nat    vi_gate vctl vi_src vss  sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6 ad=2.9  as=2.9  pd=20.58  ps=20.58  $ native, low Vgs
+xvi_res    vi_src vss vss           sky130_fd_pr__res_high_po   w=1  l=60                                  $ 20 kohm
+xvi_lvt    vi_gate vctl vi_lsrc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ offset leg, steepens the gain
+xvi_lres   vi_lsrc vss vss          sky130_fd_pr__res_high_po   w=1  l=30                                  $ 10 kohm
 xvi_diode  vi_gate vi_gate vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=80 l=1   ad=23.2 as=23.2 pd=160.58 ps=160.58 $ low Vsg, native headroom at 1.71 V
 
 * nmos bias

@@ -44,8 +44,7 @@ cells/mdll.spice.
      - Design
    * - ring
      - vctl band0 band1 band2 ref_in sel refb fb out vdd vss
-     - V-to-I of a native NMOS on 5.4 kΩ of high-poly and 3.5 kΩ of n-diffusion and an
-       lvt NMOS on 16.6 kΩ into one diode,
+     - V-to-I of a native NMOS on 20 kΩ and an lvt NMOS on 10 kΩ into one diode,
        2 pF of decoupling on each bias line. Stage 1 is a starved inverting mux whose
        two branches have their own starving pairs, with a make-before-break select
        and a pulse-width guard, n4 through one 1/0.5 µm inverter. Stages 2 to 5 are
@@ -777,31 +776,28 @@ the mux passes, negative where the guard rises later and so times the mux output
      - ss_125C_1v71
      - ff_n40C_1v89
    * - Drift margin m
-     - 9.891%
-     - 17.63%
-     - 16.44%
+     - 22.43%
+     - 31.98%
+     - 12.82%
    * - Least bound less step, share of f
-     - −4.734%
-     - −27.95%
-     - −10.06%
+     - −24.72%
+     - −53.08%
+     - 3.366%
    * - Guard release margin
      - 124.3 ps, 1.01
-     - 174.6 ps, 1.12
-     - 79.89 ps, 0.884
+     - 173.3 ps, 1.12
+     - 80.38 ps, 0.884
    * - Guard lead over fb
-     - −81.91 ps, −0.729
-     - −93.45 ps, −0.649
-     - −82.25 ps, −0.992
+     - −81.9 ps, −0.728
+     - −93.49 ps, −0.655
+     - −82.07 ps, −0.982
    * - CPU time of the bench, of it the drift runs
-     - 754 s, 288 s
-     - 710 s, 283 s
-     - 793 s, 240 s
+     - 672 s, 225 s
+     - 610 s, 296 s
+     - 724 s, 298 s
 
-These runs are of the V-to-I on high-poly and n-diffusion (failure note "Ring:
-temperature drift beyond the band search's margin", attempt 2), which took m from
-22.43, 31.98 and 12.82% down to the figures above at tt and ss and up at ff. The step rule
-is met at no corner, as the failure note "Ring: band steps larger than their drift bound"
-explains. The guard rises after the fb edge at every corner in free
+The step rule is not met at tt and ss, as the failure note "Ring: band steps larger than
+their drift bound" explains. The guard rises after the fb edge at every corner in free
 running, so the release margin holds little more than the mux's own fall delay. The
 model bench's drift margin (section 5.2) is taken over all five of its control voltages
 and differs from m above, most at ff (16.2% against 12.82%).
@@ -1179,7 +1175,11 @@ the transistors' answer to a large early step.
 The model's own rows band_search and drift_hold are missed, because the ring's drift
 over temperature at fixed band and vctl (up to 21, 31 and 15% at tt, ss and ff) exceeds
 the search's margin of 7.8% (drift_margin), and the band steps exceed their drift bound
-at tt and ss (band_step). The V-to-I's temperature coefficient must come down.
+at tt and ss (band_step). The V-to-I's temperature coefficient must come down. Three
+converters with a native leg near its zero-TC density on high-poly and n-diffusion halved
+the drift at ss and tt but raised it at ff, and each broke the tuning range at ff or band
+0's reach at the ss preset, so they were withdrawn (failure note "Ring: temperature drift
+beyond the band search's margin").
 
 At the crossing of ss, −40 °C and 1.71 V the trim DAC nearly stops (trim_cold,
 doc/crossings.rst). The detector bench takes more CPU time a sample than its aim

@@ -22,8 +22,8 @@ Band capacitor weights cannot mend this, because the bound is negative before an
 
 Not fixed. The rule needs a smaller drift at the bottom of the window, a margin taken only over the part of the window where the loop can lock, or a wider reach below the preset. The row band_step stays out of the sign-off configuration until it is met.
 
-The V-to-I redesigned against the drift (failure note "Ring: temperature drift beyond the band search's margin", attempt 2) brings m down to 9.891% at tt and 17.63% at ss, but raises it to 16.44% at ff, where the stages slow down when hot at the top of the window. The least bound less step is then −4.734% of f at tt, −27.95% at ss and −10.06% at ff, so the steps meet their bound at no corner.
+Three V-to-I converters tried against the drift (failure note "Ring: temperature drift beyond the band search's margin") brought m down to 9.621 to 10.46% at tt and 17.17 to 18.55% at ss, but raised it to 15.82 to 16.44% at ff, and the least bound less step stayed negative at every corner (at best −4.625% of f at tt, −27.60% at ss and −7.654% at ff). They were withdrawn, so the figures above still hold.
 
 ## 4. Runs
 
-Ring bench (`signoff sim signoff/presample_clock.toml ring --corner CORNER --samples 0`) at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, one run each, schematic, before and after the V-to-I change.
+Ring bench (`signoff sim signoff/presample_clock.toml ring --corner CORNER --samples 0`) at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, one run each, schematic, and the runs of the withdrawn converters listed in the drift note.

@@ -20,13 +20,15 @@ A margin that covers this cannot be had from the logic. Band 0 at the ss preset 
 
 ## 3. Fix
 
-The V-to-I was redesigned in two steps, both bench runs at the three corners. The ring's stages, the mux, its guard and its branches are unchanged.
+Not fixed. Three converters were tried, each with bench runs, and all three were withdrawn, so cells/ring.spice keeps the converter described in section 2. The ring's stages, the mux, its guard and its branches were not touched.
 
-Attempt 1 narrowed the native leg to 3/0.6 µm, so that it runs at 15 to 30 µA/µm near its zero-TC density, and put 6.1 kΩ of high-poly (+0.05%/K) in series with 4 kΩ of n-diffusion (+0.14%/K), whose rise when hot offsets the stages' own speed-up at ss. The lvt leg became 1/0.5 µm on 19 kΩ. The values came from DC sweeps of candidate converters at the three corners, mapped to frequency through the ideal-current ring runs above, and were checked with a short transient probe (band 0, 3 and 7 at three control voltages) at ss. The converter's current at 0.7 V now rises by 9.7, 7.0 and 5.1% when hot. The drift fell at ss and tt, but the converter gave 8% less current at the ss preset, and band 0 there fell from 689 to 664 MHz.
+Attempt 1 narrowed the native leg to 3/0.6 µm, so that it runs at 15 to 30 µA/µm near its zero-TC density, and put 6.1 kΩ of high-poly (+0.05%/K) in series with 4 kΩ of n-diffusion (+0.14%/K), whose rise when hot offsets the stages' own speed-up at ss. The lvt leg became 1/0.5 µm on 19 kΩ. The values came from DC sweeps of candidate converters at the three corners, mapped to frequency through the ideal-current ring runs above, and were checked with a short transient probe (bands 0, 3 and 7 at three control voltages) at ss. The converter's current at 0.7 V then rises by 9.7, 7.0 and 5.1% (ss, tt, ff) when hot. The drift fell at ss and tt, but the converter gave 8% less current at the ss preset, and band 0 there fell from 689 to 664 MHz, under the 690 MHz that the search's margin needs at 80 MHz.
 
-Attempt 2 shortened the three resistors by 12% (5.4 kΩ, 3.5 kΩ and 16.6 kΩ), which restores the current at the ss preset (86.6 µA at 125 °C against 86.5 µA before). This is the circuit in cells/ring.spice.
+Attempt 2 shortened the three resistors by 12% (5.4, 3.5 and 16.6 kΩ) to restore the current at the ss preset. Band 0 at the ss preset came back to 683.5 MHz on the ring bench and 684.2 MHz on the model bench, still short of 690 MHz, so the model bench stopped at ss with no band for 640 MHz. At ff the lowest frequency rose to 336.4 MHz, which misses the tuning_low row (at most 320 MHz), because the converter now gives more current at 0.7 V there.
 
-The ring bench's drift over the window, in % at the bench's three control voltages, and the least bound less step of the band-step rule are listed below.
+Attempt 3 shortened the resistors by a further 6% (5.1, 3.3 and 15.6 kΩ). At ss it met band_search on the model (no miss, against 2 before) and lost lock in one ramp (against 2), with band 0 at 692.1 MHz on the ring bench. At ff the model's band 7 ran at 348 MHz at 0.7 V, so references of 40 to 43 MHz found no band, and the model bench gave 16 misses and 3 losses (against 5 and 3 before).
+
+The ring bench's drift, in % at its three control voltages, and the least bound less step of the band-step rule are listed below.
 
 | Run | Corner | 0.7 V | Mid-window | Top | m | Bound less step | Band 0 at the preset |
 |---|---|---|---|---|---|---|---|
@@ -39,23 +41,28 @@ The ring bench's drift over the window, in % at the bench's three control voltag
 | Attempt 2 | tt | 8.328 | 2.252 | 4.989 | 9.891% | −4.734% | 889.5 MHz |
 | Attempt 2 | ss | 16.07 | 7.002 | 3.971 | 17.63% | −27.95% | 683.5 MHz |
 | Attempt 2 | ff | 5.714 | 11.47 | 14.88 | 16.44% | −10.06% | 1206 MHz |
+| Attempt 3 | tt | 8.058 | 2.510 | 5.175 | 9.621% | −4.830% | 901.8 MHz |
+| Attempt 3 | ss | 15.61 | 6.638 | 3.725 | 17.17% | −27.60% | 692.1 MHz |
 
-The signed drift of attempt 2 (125 °C against −40 °C) is +10.8 to +16.1% at 0.7 V and +1.9 to +4.0% at the top at ss, +3.4 to +8.3% at 0.7 V and −2.9 to −4.8% at the top at tt, and −0.4 to −5.4% at 0.7 V and −11.2 to −13.0% at the top at ff, bands 0 to 7. The tuning range and band overlap rows stay met (below). The ring's relative gain at ss fell from 1.07 to 0.84 /V at 0.7 V in band 0 and from 0.287 to 0.268 /V at the top.
+The signed drift of attempt 2 (125 °C against −40 °C) was +10.8 to +16.1% at 0.7 V and +1.9 to +4.0% at the top at ss, +3.4 to +8.3% and −2.9 to −4.8% at tt, and −0.4 to −5.4% and −11.2 to −13.0% at ff, bands 0 to 7. The ring's relative gain in band 0 at ss fell from 1.07 to 0.82 /V at 0.7 V (attempt 3), and the model's α at 640 MHz was 0.103 at ss and 0.096 at ff, under the design window's 0.12.
 
-The drift at ss and tt is about half of what it was, but no corner is under the 6% that the search's margin needs, and ff is worse at the top of the window, because the stages slow down when hot there while the converter's current now falls slightly. The remaining drift is split between corners in opposite directions (ss faster hot, ff slower hot), so no resistor coefficient can cancel it at all three. A converter whose temperature coefficient follows the process in the opposite sense to the stages, or stages closer to full starving, is the next step. The pump's replica (a quarter of the old converter) was not changed with it.
+The drift at ss and tt came down to about half, but no corner reached the 6% that the search's margin needs, and ff got worse at the top of the window, because the stages slow down when hot there while the converter's current now falls slightly. The drift left over runs in opposite directions at ss (faster hot) and ff (slower hot), so no resistor coefficient can cancel it at all three corners. A flatter converter also loses the offset that kept band 7 below 320 MHz at ff and band 0 above 690 MHz at ss. A converter whose temperature coefficient follows the process in the opposite sense to the stages, a ring whose stages are closer to full starving, or a wider band 0 at the ss preset is the next step. Any new converter must be copied into the pump's replica, which is a quarter of the present one.
 
 ## 4. Runs
 
-Ring bench, `signoff sim signoff/presample_clock.toml ring --corner NAME --samples 0`, schematic, at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, once before (ss only; the tt and ff rows come from the earlier note on the band steps) and once for each attempt.
+Every run is schematic, with no mismatch. Ring bench: `signoff sim signoff/presample_clock.toml ring --corner NAME --samples 0`, before the change at ss only (the tt and ff rows come from the failure note "Ring: band steps larger than their drift bound"), for attempts 1 and 2 at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, and for attempt 3 at tt and ss. Model bench: `signoff sim signoff/presample_clock.toml model --corner NAME --samples 0` for attempt 2 at ss and attempt 3 at ss and ff. A loop bench at ss and a detector bench at tt were started on attempts 2 and 3 and stopped before their figures, once each attempt had failed.
 
-| Run | Corner | Lowest | Highest | Least overlap | CPU |
-|---|---|---|---|---|---|
-| Before | ss | 184.7 MHz | 701.0 MHz | 48.51% | 677 s |
-| Attempt 1 | tt | 233.6 MHz | 862.0 MHz | 59.34% | 636 s |
-| Attempt 1 | ss | 182.7 MHz | 675.7 MHz | 42.55% | 589 s |
-| Attempt 1 | ff | 314.5 MHz | 1163 MHz | 72.11% | 699 s |
-| Attempt 2 | tt | 248.7 MHz | 889.5 MHz | 57.30% | 754 s |
-| Attempt 2 | ss | 193.6 MHz | 694.2 MHz | 39.13% | 710 s |
-| Attempt 2 | ff | 336.4 MHz | 1206 MHz | 71.04% | 793 s |
-
-The model bench figures of attempt 2 are in section 5.
+| Run | Bench | Corner | Figures |
+|---|---|---|---|
+| Before | ring | ss | lowest 184.7 MHz, highest 701.0 MHz, overlap 48.51%, 677 s |
+| Attempt 1 | ring | tt | lowest 233.6 MHz, highest 862.0 MHz, overlap 59.34%, 636 s |
+| Attempt 1 | ring | ss | lowest 182.7 MHz, highest 675.7 MHz, overlap 42.55%, 589 s |
+| Attempt 1 | ring | ff | lowest 314.5 MHz, highest 1163 MHz, overlap 72.11%, 699 s |
+| Attempt 2 | ring | tt | lowest 248.7 MHz, highest 889.5 MHz, overlap 57.30%, 754 s |
+| Attempt 2 | ring | ss | lowest 193.6 MHz, highest 694.2 MHz, overlap 39.13%, 710 s |
+| Attempt 2 | ring | ff | lowest 336.4 MHz (tuning_low missed), highest 1206 MHz, overlap 71.04%, 793 s |
+| Attempt 2 | model | ss | stopped: no band reaches 640 MHz with the margin at the preset (band 0 at 684.2 MHz) |
+| Attempt 3 | ring | tt | lowest 256.0 MHz, highest 901.8 MHz, overlap 56.17%, 670 s |
+| Attempt 3 | ring | ss | lowest 198.9 MHz, highest 702.4 MHz, overlap 37.34%, 626 s |
+| Attempt 3 | model | ss | 0 misses, 1 loss, drift 15.7% (3.98% at the preset), Tref/bw 26.85 and 13.11, 229 s |
+| Attempt 3 | model | ff | 16 misses, 3 losses, drift 15.1% (15.1% at the preset), no lock at 40 MHz, 260 s |
