@@ -50,7 +50,7 @@ The drift at ss and tt came down to about half, but no corner reached the 6% tha
 
 ## 4. Runs
 
-Every run is schematic, with no mismatch. Ring bench: `signoff sim signoff/presample_clock.toml ring --corner NAME --samples 0`, before the change at ss only (the tt and ff rows come from the failure note "Ring: band steps larger than their drift bound"), for attempts 1 and 2 at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, and for attempt 3 at tt and ss. Model bench: `signoff sim signoff/presample_clock.toml model --corner NAME --samples 0` for attempt 2 at ss and attempt 3 at ss and ff. A loop bench at ss and a detector bench at tt were started on attempts 2 and 3 and stopped before their figures, once each attempt had failed.
+Every run is schematic, with no mismatch. The converter currents, the ideal-current ring runs and the short transient probe of section 2 and attempt 1 came from scratch ngspice decks on each corner's kit models, which are not part of the project. Ring bench: `signoff sim signoff/presample_clock.toml ring --corner NAME --samples 0`, before the change at ss only (the tt and ff rows come from the failure note "Ring: band steps larger than their drift bound"), for attempts 1 and 2 at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, and for attempt 3 at tt and ss. Model bench: `signoff sim signoff/presample_clock.toml model --corner NAME --samples 0` for attempt 2 at ss and attempt 3 at ss and ff. A loop bench at ss and a detector bench at tt were started on attempts 2 and 3 and stopped before their figures, once each attempt had failed.
 
 | Run | Bench | Corner | Figures |
 |---|---|---|---|
