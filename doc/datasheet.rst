@@ -1239,7 +1239,11 @@ fits near lock missed (failure note "Model: step response far from the transisto
 The model's own rows band_search and drift_hold are missed, because the ring's drift
 over temperature at fixed band and vctl (up to 21, 31 and 15% at tt, ss and ff) exceeds
 the search's margin of 7.8% (drift_margin), and the band steps exceed their drift bound
-at tt and ss (band_step). The V-to-I's temperature coefficient must come down.
+at tt and ss (band_step). The V-to-I's temperature coefficient must come down. Three
+converters with a native leg near its zero-TC density on high-poly and n-diffusion halved
+the drift at ss and tt but raised it at ff, and each broke the tuning range at ff or band
+0's reach at the ss preset, so they were withdrawn (failure note "Ring: temperature drift
+beyond the band search's margin").
 
 The detector bench takes more CPU time a sample than its aim (detector_cpu), and CI
 has not been timed on two cores at this revision (ci_time).

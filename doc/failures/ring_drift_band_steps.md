@@ -20,8 +20,10 @@ Band capacitor weights cannot mend this, because the bound is negative before an
 
 ## 3. Fix
 
-None yet. The rule needs a smaller drift at the bottom of the window, a margin taken only over the part of the window where the loop can lock, or a wider reach below the preset. The row band_step stays out of the sign-off configuration until it is met.
+Not fixed. The rule needs a smaller drift at the bottom of the window, a margin taken only over the part of the window where the loop can lock, or a wider reach below the preset. The row band_step stays out of the sign-off configuration until it is met.
+
+Three V-to-I converters tried against the drift (failure note "Ring: temperature drift beyond the band search's margin") brought m down to 9.621 to 10.46% at tt and 17.17 to 18.55% at ss, but raised it to 15.82 to 16.44% at ff, and the least bound less step stayed negative at every corner (at best −4.625% of f at tt, −27.60% at ss and −7.654% at ff). They were withdrawn, so the figures above still hold.
 
 ## 4. Runs
 
-Ring bench (`signoff sim signoff/presample_clock.toml ring --corner CORNER --samples 0`) at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, one run each, schematic.
+Ring bench (`signoff sim signoff/presample_clock.toml ring --corner CORNER --samples 0`) at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, one run each, schematic, and the runs of the withdrawn converters listed in the drift note.
