@@ -318,3 +318,34 @@ form as the table above.
      - The guard went back to n4 through its small inverter, under which the row was met
        (0.0 to 18.5 ps). β then falls to 0.21 to 0.50 at 640 MHz (DR-14).
      - static_phase_error on the detector bench, 10 samples at every corner.
+   * - F-8
+     - The model injected an early reference almost in full and took the pump's net
+       time as 2e up to D. The transistors hold an early reference until the guard
+       rises, so a 360 ps early edge moves the injected edge by only 52 ps at 640 MHz
+       and tt, and their net pump time jumps to about |e| + 320 ps beyond 100 ps of
+       error. The model's step response missed the transistors' by 79.7 to 81.0%.
+     - high
+     - The model takes the injected edge and the net pump time from tables measured
+       on the detector fixture over a quarter output cycle of skew at its corner.
+     - model_agreement on the loop bench at every corner (5.75, 8.85 and 5.97%, loop
+       bench runs on the model's branch, schematic).
+   * - F-9
+     - With those tables, a pump offset that holds the reference 100 ps early leaves
+       the loop with almost no proportional path at 640 MHz. The model never settles,
+       and the logic leaves ACQUIRE on its time-out for NO_BAND instead of reaching
+       TRIM_FAIL. It never reports a lock.
+     - medium
+     - None. It follows the injection share (DR-14).
+     - The logic bench's trim_out_of_range case (listed miss, logic_bench pending),
+       and trim_out_of_range_late, which holds the reference late and passes.
+   * - F-10
+     - Three V-to-I converters with the native leg near its zero-TC density on
+       high-poly and n-diffusion cut the drift margin m at tt and ss but not at ff,
+       where the stages slow down when hot, and each broke band 0's reach at the ss
+       preset or tuning_low at ff.
+     - high
+     - Withdrawn. The converter must track the process against the stages, or the
+       stages must be starved harder, or band 0 must reach further at the ss preset.
+     - The ring and model benches (failure note on the ring's temperature drift).
+       F-2 stays open, and band 0 at ss, −40 °C, 1.71 V runs at 653.7 MHz at the
+       preset (crossing_reach).
