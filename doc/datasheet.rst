@@ -1005,10 +1005,10 @@ model bench runs the same estimate at the model's own 640 MHz lock point and gav
 ---------------
 
 The results below come from ``signoff sim signoff/presample_clock.toml logic --corner
-tt_027C_1v80`` on commit 61189e1, that is from the model with the characterised typical
-parameters of that revision in tests/cases/model_params_tt.svh (section 7.1), before the
-model's divider took the transistor divider's clear on rising fb. The sign-off run of
-section 6.1 gives the bench's figures at this revision.
+tt_027C_1v80 --samples 0`` on commit 5524aac, that is from the model with the
+characterised typical parameters of that revision in tests/cases/model_params_tt.svh
+(section 7.1), which hold the fixture tables of the injected edge and the pump's net
+time.
 
 .. list-table::
    :header-rows: 1
@@ -1020,30 +1020,32 @@ section 6.1 gives the bench's figures at this revision.
    * - lock_40mhz, lock_60mhz, lock_80mhz
      - LOCKED with trim_done, expected band, lock within 720 cycles, error within one
        trim step of the arbiter's balance
-     - Bands 7, 3, 1 at 0.999, 0.952, 0.934 V, lock after 589, 585, 581 cycles, error
-       −3.25, −2.41, −5.04 ps against a −5.24 ps balance
+     - Bands 7, 3, 1 at 0.976, 0.933, 0.933 V, lock after 587, 583, 580 cycles, error
+       0.44, −4.75, −4.08 ps, trim steps 7.83, 3.46, 1.87 ps
    * - no_band_fast, no_band_slow
      - NO_BAND, never locked, pump and injection off, for references 5% above band 0 at
-       the preset (121.821 MHz) and 5% below band 7 at 0.7 V (26.589 MHz)
-     - NO_BAND after band 0 counted 61, and after the ACQUIRE time-out in band 7
+       the preset and 5% below band 7 at 0.7 V
+     - NO_BAND after band 0 counted 61 (116.719 MHz), and after the ACQUIRE time-out in
+       band 7
    * - trim_out_of_range
-     - Pump offset of +100 ps (reference early), beyond the trim's reach, ends in TRIM_FAIL, never locked
+     - Pump offset of +100 ps (reference early), beyond the trim's reach, ends in
+       TRIM_FAIL, never locked
      - Missed, NO_BAND after the ACQUIRE time-out, 208 ps left at 1.255 V, never locked
    * - trim_out_of_range_late
-     - Pump offset of −100 ps (reference late), beyond the trim's reach, ends in TRIM_FAIL, never locked
+     - Pump offset of −100 ps (reference late), beyond the trim's reach, ends in
+       TRIM_FAIL, never locked
      - TRIM_FAIL at code −32, −39 ps left
    * - phase_jump_relock, sticky_loss_of_lock
      - A 5 ns late reference step sets loss_of_lock and restarts, the loop locks again,
        the flag clears only on a written 1, no assertion failure
-     - Missed, 3 assertion failures (9 output edges while locked, cycles 753 to 755).
-       The flag is sticky as required
+     - Relocked after 2 restarts, 0 assertion failures, the flag sticky as required
    * - acquire_phase_00 to 15, acquire_phase_cover
      - ACQUIRE entered at 16 ring phases a sixteenth apart, each locks
-     - All lock after 581 cycles, widest gap 0.063 ring cycles
+     - All lock after 580 cycles, widest gap 0.063 ring cycles
    * - count_at_threshold, count_below_threshold
      - A count equal to the threshold takes the band, one below rejects it, with each
        reference set for exactly 69 or 68 div periods of band 2 in the window
-     - Band 2 at 69 (76.961 MHz), band 1 after 68 (78.093 MHz)
+     - Band 2 at 69 (76.471 MHz), band 1 after 68 (77.595 MHz)
    * - count_slip_lost, count_slip_extra
      - One lost or extra div edge during a band count, still locks
      - Band 1 after 68, band 2 after 69, both locked
@@ -1058,12 +1060,10 @@ section 6.1 gives the bench's figures at this revision.
      - unknown_outputs, every input unknown or random until release, 600 cycles after
      - 0
 
-phase_jump_relock missed there because the model's count clear, then started by both,
-erased the first falling fb edge after a late ring's injection, as the transistor
-divider of that revision did. With the clear on rising fb in the transistor divider and
-its model, and the count held at zero from inject_en to the first comparison, the bench
-met every case on the characterised parameters of commit 05acd2f (failures = 0,
-unknown_outputs = 0).
+trim_out_of_range misses because the guard passes under a tenth of an early skew at
+640 MHz, so a loop held early by the offset never settles and ACQUIRE times out
+(failure note "Logic bench: an early pump offset ends in NO_BAND"). It follows the
+injection share and is listed under logic_bench in signoff/pending.
 
 The planted fault tests/faults/logic_band_compare.patch turns the band search's
 comparison from ≥ into >. Applied to a copy with the clear on rising fb, it made
