@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-from mdllbench import EDGE, ROOT, band_bits, control_lines, trim_bits  # noqa: E402
+from mdllbench import ROOT, band_bits, control_lines, trim_bits  # noqa: E402
 from spicerun import BenchError, corner, fail, printed, report, simulate, table  # noqa: E402
 
 BANDS        = 8
@@ -23,14 +23,7 @@ EARLY        = 0.5e-6                # settling check, this long before a level'
 SETTLED_I    = 5e-4                  # largest relative current change over EARLY
 SETTLED_V    = 1e-4                  # largest vbuf change over EARLY, in V
 SETTLED_TRIM = 0.01                  # largest relative trim current change over EARLY
-TRIM_STEP    = 5e-9                  # largest time step of the code sweep
 TRIM_ENDS    = (-32, 31)
-SWEEP_BAND   = 0                     # band of the code sweep, at the preset
-SWEEP_SETTLE = 2e-6                  # hold of the first code, from the operating point
-SWEEP_HOLD   = 2e-6                  # hold of every later code
-SWEEP_READ   = 0.1e-6                # window at the end of a hold that gives its current
-SETTLED_CODE = 0.05                  # largest change over half a hold, in units
-CODES        = np.arange(-32, 32)
 
 # Steering states of the detector's switches. Each pump copy has its isrc and isnk
 # held by zero-volt sources on vctl (switch on) or on its own vbuf (switch off).
@@ -84,10 +77,6 @@ def deck(vdd):
     then falls back on gmin stepping, several times slower. An operating point can
     also stop early in the trim DAC's nanoampere mirrors, so the trim currents come
     from a transient too. The figures check that every level has settled.
-
-    The trim runs integrate with Gear's method, because the trapezoidal rule
-    leaves the trim current alternating by about 1% from step to step there,
-    undamped, behind the fast followers of the trim DAC's gate lines.
     """
     volts, steps = staircase(vdd)
     bits = band_bits(0) | trim_bits(0) | {"en": 1, "preset": 1}
@@ -128,7 +117,6 @@ def deck(vdd):
             "destroy all",
             "alter vshift dc = $shift",
         ]
-        lines += ["option method=gear"]
         for code in TRIM_ENDS:
             lines += [f"alter v{name}_source dc = {value * vdd}" for name, value in trim_bits(code).items()]
             lines += [
@@ -137,61 +125,8 @@ def deck(vdd):
                 "destroy all",
             ]
         lines += [f"alter v{name}_source dc = 0" for name in trim_bits(0)]
-        lines += ["alter vshift dc = 0", "option method=trap"]
+        lines += ["alter vshift dc = 0"]
     lines += [".endc"]
-    return "\n".join(lines)
-
-
-def code_ends():
-    """End time of every code's hold in the sweep."""
-    return SWEEP_SETTLE + SWEEP_HOLD * np.arange(CODES.size)
-
-
-def code_pwl(bit, vdd):
-    """PWL text of one trim bit through the sweep, with real edges."""
-    values = [(int(code) >> bit) & 1 for code in CODES]
-    text = [f"0 {values[0] * vdd:.4f}"]
-    for start, before, after in zip(code_ends()[:-1], values[:-1], values[1:]):
-        if after != before:
-            text += [f"{start:.6e} {before * vdd:.4f}", f"{start + EDGE:.6e} {after * vdd:.4f}"]
-    return " ".join(text)
-
-
-def sweep_deck(vdd, preset):
-    """One pump at the preset stepping through every trim code. Its up and down
-    outputs go to a separate source, so vfeed carries the trim current alone.
-
-    The sweep integrates with Gear's method, because every code edge leaves the
-    trapezoidal rule alternating by about 100 nA on vfeed from step to step."""
-    bits = band_bits(SWEEP_BAND) | {"en": 1, "preset": 1}
-    lines = [
-        f".include {ROOT}/benches/driver.spice",
-        f"vdd_ip vdd 0 {vdd}",
-        f"vdrive vdrive 0 {vdd}",
-        *control_lines(vdd, bits),
-    ]
-    for bit in range(6):
-        lines += [f"vtrim{bit}_source trim{bit}_source 0 pwl({code_pwl(bit, vdd)})",
-                  f"xtrim{bit}_driver trim{bit}_source trim{bit} vdrive 0 bench_driver"]
-    lines += [
-        "",
-        "xbias en ibias vdd 0 bias",
-        f"vhold vctl 0 {preset:.5f}",
-        "vfeed vctl vctl_dac 0",
-        f"vpark park 0 {preset:.5f}",
-        "vup isrc park 0",
-        "vdn park isnk 0",
-        "xpump vctl_dac band0 band1 band2 trim0 trim1 trim2 trim3 trim4 trim5 ibias isrc isnk vbuf vdd 0 charge_pump",
-        ".control",
-        "set noaskquit",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        "option method=gear",
-        f"tran {TRIM_STEP / 10:.3e} {code_ends()[-1]:.4e} 0 {TRIM_STEP:.3e}",
-        "wrdata pump_codes.txt i(vfeed)",
-        ".endc",
-    ]
     return "\n".join(lines)
 
 
@@ -284,45 +219,6 @@ def trim_settled(wave, band, code):
     return end
 
 
-def window_mean(time, values, end):
-    """Mean over the SWEEP_READ before END, which also averages out any
-    step-to-step alternation of the integration."""
-    points = np.linspace(end - SWEEP_READ, end, 40, endpoint=False)
-    return float(np.mean(np.interp(points, time, values)))
-
-
-def code_currents(wave):
-    """Trim current of every code, from the sweep, checked to have settled."""
-    time, feed = wave.get("time"), wave.get("i(vfeed)")
-    if time is None or feed is None:
-        raise BenchError("the code sweep lacks time or i(vfeed)")
-    ends = code_ends() - 1e-9
-    if time[-1] < ends[-1]:
-        raise BenchError(f"the code sweep ended at {time[-1] * 1e6:.2f} us")
-    current = -np.array([window_mean(time, feed, end) for end in ends])
-    before = -np.array([window_mean(time, feed, end - SWEEP_HOLD / 2) for end in ends])
-    unit = (current[-1] - current[0]) / (CODES[-1] - CODES[0])
-    if not np.all(np.isfinite(current)) or unit <= 0:
-        raise BenchError("the trim current does not rise from code -32 to 31")
-    moved = np.abs(current - before) / unit
-    if np.max(moved) > SETTLED_CODE:
-        code = CODES[np.argmax(moved)]
-        raise BenchError(f"trim code {code} moved by {np.max(moved):.3g} units over the last half of its hold")
-    return current
-
-
-def code_steps(current):
-    """The unit (mean step) and the least and largest steps between adjacent codes, in units."""
-    current = np.asarray(current, float)
-    if current.shape != CODES.shape or not np.all(np.isfinite(current)):
-        raise BenchError(f"{current.size} trim currents, {CODES.size} expected")
-    unit = (current[-1] - current[0]) / (CODES.size - 1)
-    if unit <= 0:
-        raise BenchError("the trim current does not rise from code -32 to 31")
-    steps = np.diff(current) / unit
-    return unit, float(np.min(steps)), float(np.max(steps))
-
-
 def figures(waves, preset, trims):
     """Printed figures as (name, value, digits), from each band's sweep and trim currents."""
     if len(waves) != BANDS:
@@ -355,12 +251,6 @@ def main():
              for band in range(BANDS) for code in TRIM_ENDS}
     for name, value, digits in figures(waves, preset, trims):
         report(name, value, digits)
-
-    simulate("pump_codes", sweep_deck(where["vdd"], preset), where, title="trim DAC over every code")
-    unit, least, largest = code_steps(code_currents(table(where["dir"] / "pump_codes.txt")))
-    report("trim_unit_na", unit * 1e9, 4)
-    report("trim_step_min_units", least, 4)
-    report("trim_step_max_units", largest, 4)
     report("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime, 3)
 
 

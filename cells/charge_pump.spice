@@ -112,13 +112,6 @@ xbuf_cc     comp     vbuf                       sky130_fd_pr__cap_mim_m3_1   w=1
 * cascoded like the up source so that the ratio holds over vctl. Every later
 * device is a repeated w=2 l=4 unit, because widened devices in weak
 * inversion differ by up to 2x in current per width.
-*
-* The two unit gate lines hold about 1.3 pF each and their references carry
-* only tens of nA, so as plain diodes they took about 30 us to come up at ss
-* and -40 C. Each line is driven instead by a native follower from its
-* reference drain. The drain capacitor damps the follower loop, and it sits on
-* the rail that leaves the mirror fully on at power-up, so the line slews on
-* the mirror's own current.
 xtrim_p1    trim_c1  vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ Icp / 20
 xtrim_c1    trim_n1  vcp      trim_c1  vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ as xsrc_cas
 
@@ -143,44 +136,38 @@ xtrim_n1_17 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2
 xtrim_n1_18 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtrim_n1_19 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtrim_n1_20 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n2    trim_d2  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ Icp / 400
+xtrim_n2    trim_p2  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ Icp / 400
 
 * unit reference, 11 units
-xtrim_p2_1  trim_d2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_2  trim_d2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_3  trim_d2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_4  trim_d2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_5  trim_d2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_6  trim_d2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_7  trim_d2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_8  trim_d2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_9  trim_d2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_10 trim_d2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_11 trim_d2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_f2    vdd      trim_d2  trim_p2  vss      sky130_fd_pr__nfet_03v3_nvt  w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ native, an lvt left 70 mV on the units
-xtrim_b2    trim_p2  ibias    vss      vss      sky130_fd_pr__nfet_01v8      w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ 2x ibias slews a line in 0.1 us
-xtrim_k2    trim_d2  vss                        sky130_fd_pr__cap_mim_m3_1   w=8 l=8                                              $ 0.13 pF, step overshoot under 2%
+xtrim_p2_1  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_2  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_3  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_4  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_5  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_6  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_7  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_8  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_9  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_10 trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p2_11 trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * copy for the sinks, 8 units into 8
-xtrim_p3_1  trim_d3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p3_2  trim_d3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p3_3  trim_d3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p3_4  trim_d3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p3_5  trim_d3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p3_6  trim_d3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p3_7  trim_d3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p3_8  trim_d3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_1  trim_d3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_2  trim_d3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_3  trim_d3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_4  trim_d3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_5  trim_d3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_6  trim_d3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_7  trim_d3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_8  trim_d3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_f3    vdd      trim_d3  trim_n3  vss      sky130_fd_pr__nfet_03v3_nvt  w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ as xtrim_f2
-xtrim_b3    trim_n3  ibias    vss      vss      sky130_fd_pr__nfet_01v8      w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ as xtrim_b2
-xtrim_k3    trim_d3  vdd                        sky130_fd_pr__cap_mim_m3_1   w=8 l=8                                              $ as xtrim_k2
+xtrim_p3_1  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p3_2  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p3_3  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p3_4  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p3_5  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p3_6  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p3_7  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_p3_8  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n3_1  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n3_2  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n3_3  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n3_4  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n3_5  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n3_6  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n3_7  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_n3_8  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Trim sources, positive codes

@@ -374,7 +374,11 @@ def injection(where, f_ref, code, vctl, current):
     current is the pump's mean current at code and vctl."""
     label = f"model_fixture_{f_ref / 1e6:.0f}"
     far = tuple(round(share * 1e12 / (RATIO * f_ref)) for share in FAR_SKEWS)
-    wave, rising, _ = detector.fixture(where, f_ref, code, vctl, label, INJECTION_SKEWS + far)
+    fixture = detector.Fixture(where)
+    try:
+        wave, rising, _ = fixture.run(f_ref, code, vctl, label, INJECTION_SKEWS + far, trim=False)
+    finally:
+        fixture.close()
     skews, charges, delay_ref, delay_own, early = detector.comparisons(wave, rising, 1 / f_ref, where["vdd"])
     near = slice(0, len(INJECTION_SKEWS))
     figures = loopfit.injection_figures(skews[near], charges[near], delay_ref[near], delay_own[near], early[near])

@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from pump import (BANDS, CODES, EARLY, HOLD, RAMP, STATES, TRIM_ENDS, V_BEYOND, V_START, V_STEP, code_currents,
-                  code_ends, code_pwl, code_steps, figures, levels, mismatch_pct, offset_mv, trim_settled)
+from pump import (BANDS, EARLY, HOLD, RAMP, STATES, TRIM_ENDS, V_BEYOND, V_START, V_STEP, figures, levels,
+                  mismatch_pct, offset_mv, trim_settled)
 from spicerun import BenchError
 
 PRESET = 1.19
@@ -85,43 +85,6 @@ def trim_wave(trim, drift=0.0):
             "i(vfeed_match)": -(1e-6 + dac)}
 
 
-def code_wave(unit=6e-9, currents=None, lag=20e-9, alternate=0.0):
-    """A code sweep whose trim current into vctl is CURRENTS (CODES times UNIT
-    unless given), reached at each code with a time constant LAG, plus an
-    alternation of ALTERNATE from one 5 ns step to the next."""
-    currents = CODES * unit if currents is None else np.asarray(currents, float)
-    ends = code_ends()
-    time = np.arange(0, ends[-1] + 1e-9, 5e-9)
-    index = np.minimum(np.searchsorted(ends, time), CODES.size - 1)
-    start = np.concatenate(([0.0], ends[:-1]))[index]
-    previous = currents[np.maximum(index - 1, 0)]
-    current = currents[index] + (previous - currents[index]) * np.exp(-(time - start) / lag)
-    current += alternate * (-1.0) ** np.arange(time.size)
-    return {"time": time, "i(vfeed)": -current}
-
-
-def test_code_sweep_known_answer():
-    unit, least, largest = code_steps(code_currents(code_wave(6e-9)))
-    assert unit == pytest.approx(6e-9, rel=1e-4)
-    assert least == pytest.approx(1.0, rel=1e-3)
-    assert largest == pytest.approx(1.0, rel=1e-3)
-    assert code_steps(code_currents(code_wave(12e-9)))[0] == pytest.approx(12e-9, rel=1e-4)
-
-
-def test_code_sweep_averages_alternation():
-    unit, least, largest = code_steps(code_currents(code_wave(6e-9, alternate=3e-9)))
-    assert unit == pytest.approx(6e-9, rel=1e-3)
-    assert least > 0.95 and largest < 1.05
-
-
-def test_code_pwl_follows_twos_complement():
-    ends = code_ends()
-    sign = code_pwl(5, 1.8).split()
-    assert sign[:2] == ["0", "1.8000"] and float(sign[2]) == pytest.approx(ends[31]) and sign[-1] == "0.0000"
-    assert len(sign) == 6
-    assert len(code_pwl(0, 1.8).split()) == 2 + 4 * (CODES.size - 1)
-
-
 def test_trim_current_known_answer_and_sign():
     assert trim_settled(trim_wave(31 * 6e-9), 0, 31) == pytest.approx(31 * 6e-9, rel=1e-6)
     assert trim_settled(trim_wave(-32 * 6e-9), 7, -32) == pytest.approx(-32 * 6e-9, rel=1e-6)
@@ -196,38 +159,6 @@ def test_refuses_garbled_trim_run():
         trim_settled({name: values for name, values in wave.items() if name != "i(vfeed_match)"}, 1, 31)
     with pytest.raises(BenchError, match="ended at"):
         trim_settled({name: values[:300] for name, values in wave.items()}, 1, 31)
-
-
-@pytest.mark.parametrize("place", [5, CODES.size - 7])
-def test_swapped_codes_found_either_end(place):
-    currents = CODES * 6e-9
-    currents[[place, place + 1]] = currents[[place + 1, place]]
-    unit, least, largest = code_steps(code_currents(code_wave(currents=currents)))
-    assert unit == pytest.approx(6e-9, rel=1e-4)
-    assert least == pytest.approx(-1.0, rel=1e-3)
-    assert largest == pytest.approx(2.0, rel=1e-3)
-
-
-def test_refuses_falling_code_sweep():
-    with pytest.raises(BenchError, match="does not rise"):
-        code_currents(code_wave(-6e-9))
-    with pytest.raises(BenchError, match="does not rise"):
-        code_steps(-CODES * 6e-9)
-
-
-def test_refuses_garbled_code_sweep():
-    wave = code_wave()
-    with pytest.raises(BenchError, match="lacks"):
-        code_currents({"time": wave["time"]})
-    with pytest.raises(BenchError, match="ended at"):
-        code_currents({name: values[: values.size // 2] for name, values in wave.items()})
-    with pytest.raises(BenchError, match="expected"):
-        code_steps(CODES[:-1] * 6e-9)
-
-
-def test_refuses_unsettled_code():
-    with pytest.raises(BenchError, match="moved"):
-        code_currents(code_wave(lag=0.5e-6))
 
 
 def test_refuses_unsettled_level():
