@@ -51,8 +51,9 @@ mismatch (``--samples 0``), on the schematic.
 Each block's shortest bench was run: the ring bench for the ring's tuning, clock_out for
 the ring and the clock buffer, the detector bench for the detector, pump, divider, loop
 filter and bias together, divider_clear for the divider's clear, and the pump bench. The
-round below ran on commit 5524aac, whose circuits are those of this revision (guard from
-stage 4 through the weak inverter, divider count hold, trim DAC with followers), with
+round below ran on commit 647e376 (guard from stage 4 through the weak inverter, divider
+count hold), whose circuits are those of this revision except the trim DAC, which then
+had followers on its gate lines that were withdrawn afterwards (section 3), with
 ``taskset -c 2-7 make crossings JOBS=5``. Two earlier rounds ran on withdrawn guards
 (commits 61189e1 and a7be16f) and are superseded.
 
@@ -144,13 +145,13 @@ the detector's figures are the range over its 80 and 40 MHz references.
      - 0.972, 1.049
      - 0.960, 1.056
 
-The pump's rows come from the pump bench on commit 5d168da, whose pump is this
-revision's.
+The pump's rows come from the pump bench on commit 5d168da, with the followers. This
+revision's pump, on plain diodes, stops at ss_n40C_1v71 as the first round found.
 
 3. Findings
 ===========
 
-Three crossings miss or stop, and each is listed in signoff/pending.
+Four crossings miss or stop, and each is listed in signoff/pending.
 
 - At ss_n40C_1v71 band 0 runs at 653.7 MHz at the preset, under 640 MHz plus the
   benches' one count of margin (660 MHz) and far under the 690 MHz that the band
@@ -166,12 +167,18 @@ Three crossings miss or stop, and each is listed in signoff/pending.
   and 13.4 ps stays after trim. It is within the static phase error's 20 ps, but the
   trim does not cover it (crossing_trim_cover), which follows the injection share.
 
-The duty cycle, the pump, the divider's clear and every other figure above are met at
-every crossing that ran.
+- With this revision's trim DAC the pump bench stops at ss_n40C_1v71 (trim_cold), as
+  the last paragraph describes.
+
+The duty cycle, the divider's clear and every other figure above are met at every
+crossing that ran.
 
 In the first round the pump bench stopped at ss_n40C_1v71 on its settling check, with
 the trim DAC's current at code −32 in band 0 at −0.19 nA against −361 nA at ss and
 125 °C. The DAC's unit gate lines came up on their nanoampere reference currents alone,
 in about 30 µs at that corner, and the bench's operating point had left them short.
-Each line is now driven by a follower, and the pump bench completes at every crossing,
-with every step between adjacent trim codes between 0.96 and 1.06 units.
+Followers on each line brought it up in about 1 µs, and the pump bench then completed
+at every crossing, with every step between adjacent trim codes between 0.96 and 1.06
+units. They also raised the trim step at the mux output by 4.6% at ss, which moved the
+worst static phase error sample of the sign-off corners from 19.96 to 20.22 ps, so
+they were withdrawn and trim_cold is listed again.

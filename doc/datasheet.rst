@@ -1069,6 +1069,9 @@ The planted fault tests/faults/logic_band_compare.patch turns the band search's
 comparison from ≥ into >. Applied to a copy with the clear on rising fb, it made
 count_at_threshold a miss and the bench printed failures = 1 against 0 for the clean
 copy, and the sign-off run of commit a7be16f caught it (faults check passed).
+Since trim_out_of_range misses, logic_bench fails without the fault as well, so the
+faults check can no longer judge it (two-core CI run on commit 5524aac), and the fault
+is listed in signoff/pending until the case passes.
 
 7. Verification
 ===============
@@ -1245,5 +1248,9 @@ the drift at ss and tt but raised it at ff, and each broke the tuning range at f
 0's reach at the ss preset, so they were withdrawn (failure note "Ring: temperature drift
 beyond the band search's margin").
 
-The detector bench takes more CPU time a sample than its aim (detector_cpu), and CI
-has not been timed on two cores at this revision (ci_time).
+At the crossing of ss, −40 °C and 1.71 V the trim DAC nearly stops (trim_cold,
+doc/crossings.rst). Followers on its gate lines brought it up in about 1 µs, but they
+raised the trim step at the mux output by 4.6% at ss, which moved the worst static phase
+error sample there from 19.96 to 20.22 ps, so they were withdrawn (failure note "Charge
+pump: trim DAC stopped at ss and −40 °C"). The detector bench takes more CPU time a
+sample than its aim (detector_cpu).

@@ -302,12 +302,13 @@ form as the table above.
        gate lines were set by plain diodes on about 50 and 36 nA and took about 30 µs
        to come up, and the bench's fallback operating point left them short.
      - medium
-     - Each gate line is driven by a native follower from its reference drain, damped
-       by a 0.13 pF capacitor, so the DAC comes up within 1 µs (scratch decks at tt,
-       ss 125 °C, ff −40 °C and ss −40 °C).
-     - The pump bench completes at the four crossings and the three sign-off corners
-       (schematic, no mismatch, commit 5d168da), and its sweep of every code in band 0
-       gives steps of 0.960 to 1.056 units.
+     - Withdrawn. Each gate line driven by a native follower from its reference drain,
+       damped by a 0.13 pF capacitor, brought the DAC up within 1 µs (scratch decks at
+       tt, ss 125 °C, ff −40 °C and ss −40 °C), but it raised the trim step at ss by
+       4.6% and the worst static phase error sample from 19.96 to 20.22 ps (two-core
+       CI run on commit 5524aac). The DAC is back on its plain diodes.
+     - With the followers the pump bench completed at the four crossings and the three
+       sign-off corners (schematic, no mismatch, commit 5d168da). Open as trim_cold.
    * - F-7
      - With the guard from n4 through a fast taper, mismatch put the static phase error
        after trim at up to 25.6 ps at tt and 23.3 ps at ss (sign-off run at commit

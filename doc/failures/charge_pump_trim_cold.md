@@ -50,3 +50,7 @@ The detector bench ran two mismatch samples at tt and at ss 125 °C on the same 
 | ss, 2 | 14.33, 8.63 ps | 11.94, 21.87 ps | 0.48, 3.31 ps | 2.9, 80.8 ps |
 
 static_phase_error is met in all eight values, and the trim range covers the untrimmed error in every one. The injection row is missed in these runs (28 to 48%), as before the fix (guard_window).
+
+## 5. Withdrawn
+
+The followers raised the trim unit by 2 to 5%, because the reference devices no longer sit at their own gate voltage. In the two-core CI run on commit 5524aac the trim step at the mux output at ss and 80 MHz grew from 0.497 to 0.520 ps a code in sample 9 of the detector bench, which took the same code (−12) as before. The trim moves that sample's error away from zero, because it nulls the arbiter and not the mux output (F-7 of the design review), so the static phase error after trim grew from 19.96 to 20.22 ps, over the 20 ps of static_phase_error. The followers and the pump bench's code sweep were withdrawn, the DAC is back on its plain diodes, and trim_cold is listed again.
