@@ -150,7 +150,13 @@ def lock_and_step(program, values, f_ref):
     near = errors[STEP_BEFORE - 2:STEP_BEFORE + 3] - np.mean(errors[:STEP_BEFORE - 2])
     seen = STEP_BEFORE - 2 + int(np.argmin(np.abs(near - STEP_PS)))
     beta = values["BETA_320"] if f_ref < 60e6 else values["BETA_640"]
-    ratio = loopfit.ref_per_bw(errors, seen, STEP_PS, beta)
+    # A loop that rings in lock gives no bandwidth. Its row then has no value and
+    # fails, and the other figures of the corner are still printed.
+    try:
+        ratio = loopfit.ref_per_bw(errors, seen, STEP_PS, beta)
+    except loopfit.FitError as error:
+        print(f"ref_per_bw_{RATIO * f_ref / 1e6:.0f} not measured: {error}", flush=True)
+        ratio = None
     cold = (final["lock_cycle"] + 1) / f_ref
     band, vctl = int(columns["band"][index - 1]), float(columns["vctl"][index - 1])
     return ratio, cold, alpha(values, band, vctl, f_ref), band, vctl
@@ -232,7 +238,8 @@ def main():
             continue
         ratio, cold, gain, band, vctl = found
         out = RATIO * f_ref / 1e6
-        report(f"ref_per_bw_{out:.0f}", ratio, 4)
+        if ratio is not None:
+            report(f"ref_per_bw_{out:.0f}", ratio, 4)
         report(f"alpha_{out:.0f}", gain, 3)
         report(f"band_{out:.0f}", band)
         report(f"cold_start_{out:.0f}_us", cold * 1e6, 4)

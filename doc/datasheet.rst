@@ -518,7 +518,7 @@ alone.
 ----------------
 
 The figures of the sign-off run of this revision (``.ci/run`` on a clean clone of commit
-786d3b4, schematic) are given in the README. Sections 6.3 to 6.9 give earlier runs of
+215b6f6, schematic) are given in the README. Sections 6.3 to 6.9 give earlier runs of
 this revision, each with its commit or guard, and their figures differ from the
 sign-off run's where the guard or the divider differed.
 

@@ -29,10 +29,13 @@ sets the ring's starving current.
 
 The figures below are schematic figures (junction areas and estimated wire loads, no
 layout yet) from one whole run of `.ci/run`, and so of `signoff run signoff/presample_clock.toml`,
-on a clean clone of commit 786d3b4 on the 8 cores of the design machine, at the corners
+on a clean clone of commit 215b6f6 on the 8 cores of the design machine, at the corners
 tt 27 °C 1.8 V, ss 125 °C 1.71 V and ff −40 °C 1.89 V, with 10 mismatch samples where the
 row asks for them. Each row names its bench, and the model rows come from the
 real-number model on parameters characterised from the schematic at the same corner.
+The model bench at ss stopped in that run, and its row figures at ss come from
+`signoff sim signoff/presample_clock.toml model --corner ss_125C_1v71 --samples 0` on
+the next commit, which prints what it can measure there.
 
 | Figure | Limit | Result | Bench | Status |
 |---|---|---|---|---|
@@ -42,36 +45,39 @@ real-number model on parameters characterised from the schematic at the same cor
 | Output edges in every cycle from the hand-over, step cycle included | 8 | 8 | loop | met |
 | Reference spur at 640 MHz | ≤ −32 dBc | −53.9 to −38.8 dBc | loop | met |
 | Power at 640 MHz, tt | ≤ 12 mW | 3.58 mW | loop | met |
-| Step response, model against transistors | ≤ 20% | 79.7 to 81.0% | loop | open |
-| Lowest frequency over the bands | ≤ 320 MHz | 184.7 to 296.9 MHz | ring | met |
+| Step response, model against transistors | ≤ 20% | 5.75 to 8.82% | loop | met |
+| Lowest frequency over the bands | ≤ 320 MHz | 184.8 to 297.3 MHz | ring | met |
 | Highest frequency over the bands | ≥ 640 MHz | 701 to 1197 MHz | ring | met |
-| Least overlap of adjacent bands | ≥ 10% | 48.5 to 77.2% | ring | met |
+| Least overlap of adjacent bands | ≥ 10% | 48.5 to 77.1% | ring | met |
 | Output duty cycle, 30 samples, 320 and 640 MHz | 45 to 55% | 47.9 to 51.8% | clock_out | met |
 | Static phase error after trim, 30 samples, 40 and 80 MHz | ≤ 20 ps | 0.30 to 19.96 ps | detector | met |
-| Static phase error before trim, same runs | reported | 0.12 to 51.4 ps | detector | reported |
+| Static phase error before trim, same runs | reported | 0.07 to 51.4 ps | detector | reported |
 | Injection share, 30 samples | ≥ 90% | 12.1 to 69.3% | detector | open |
 | Pump up and down match over the window | ≤ 5% | 1.97 to 2.59% | pump | met |
 | Buffer offset over the window | ≤ 10 mV | 1.99 to 2.79 mV | pump | met |
 | Random jitter, 10 kHz to 40 MHz, tt, estimate | ≤ 8 ps | 2.34 ps | model | met |
-| Reference over loop bandwidth, 320 MHz | 15 to 60 | 20.7 to 26.0 | model | met |
-| Reference over loop bandwidth, 640 MHz | 15 to 60 | 10.2 to 13.0 | model | open |
-| Cold start, slower of 40 and 80 MHz (stretch) | ≤ 20 µs | 14.58 to 14.88 µs | model | met |
-| Band search misses, 40 to 80 MHz and the no-band references | 0 | 0 to 5 | model | open |
-| Losses of lock in the temperature ramps | 0 | 0 to 3 | model | open |
-| Logic bench failures | 0 | 0 | logic | met |
+| Reference over loop bandwidth, 320 MHz | 15 to 60 | 15.9 to 22.2 | model | met |
+| Reference over loop bandwidth, 640 MHz | 15 to 60 | 9.7 and 11.0 at tt and ff, none at ss | model | open |
+| Cold start, slower of 40 and 80 MHz (stretch) | ≤ 20 µs | 14.7 to 14.8 µs | model | met |
+| Band search misses, 40 to 80 MHz and the no-band references | 0 | 0 at tt, 5 at ff | model | open |
+| Losses of lock in the temperature ramps | 0 | 0 at tt, 3 at ff | model | open |
+| Logic bench failures | 0 | 1 (trim_out_of_range) | logic | open |
 | Unknown outputs after reset | 0 | 0 | logic | met |
 | Slack and routing of the logic's flow | see specification | flow not built | logic_flow | open |
 
-The run took 1815 s. The planted logic fault was caught. The static phase error's worst
-sample (19.96 ps at ss) leaves 0.04 ps, and the injection share and the 640 MHz
-bandwidth stay open because the ring's pulse-width guard, n4 through a small inverter,
-still times the mux output at 640 MHz. Two faster guards were tried at this revision and
-withdrawn: one lost lock at ff after the early step, and the other put the static phase
-error over 20 ps with mismatch (doc/datasheet.rst, section 6.3). The divider now clears
-its count on the first rising fb edge after each comparison and holds it at zero from
-inject_en to the first comparison. CI was not timed on two cores at this revision.
-signoff/pending lists every open row and part with its reason, and doc/datasheet.rst and
-doc/crossings.rst give the design, the runs and the crossings in more detail.
+That run took 1981 s on 8 cores. A run of commit 5524aac on two cores (`taskset -c 0,1`,
+clean clone, empty HOME) took 6051 s, but its model bench and the loop bench's model
+comparison stopped early on a call that commit 8d75f3a mends, so a whole two-core run is
+estimated at about 110 minutes (ci_time). The model now takes the injected edge and the
+pump's net time from fixture tables over a quarter output cycle of skew, which brought
+its step response within 9% of the transistors'. The same tables show the weak injection
+at 640 MHz that keeps the injection share and the 640 MHz bandwidth open: at ss the
+locked model rings by about ±8 ps, so no bandwidth can be read there, and a pump offset
+that holds the reference early ends in NO_BAND, which is why the logic bench's
+trim_out_of_range case misses and the planted logic fault cannot be judged. Three guards
+and three V-to-I converters are recorded as withdrawn. signoff/pending lists every open
+row and part with its reason, and doc/datasheet.rst and doc/crossings.rst give the
+design, the runs and the crossings in more detail.
 
 ## Commands
 

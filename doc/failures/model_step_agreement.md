@@ -48,3 +48,7 @@ The loop bench then ran once at each corner on the third model, with its own cha
 | ff | 5.97% | 8.87 ps | 1642 s |
 
 The model bench at tt on the third model (`signoff sim signoff/presample_clock.toml model --corner tt_027C_1v80`, through `make logic-params`) gave a reference over bandwidth of 22.2 at 320 MHz and 9.74 at 640 MHz, against 26.0 and 10.2 in the sign-off run, no band search miss and no loss of lock in the ramps. The logic bench (`make logic`) gave no failure and no unknown output on the parameters of that run.
+
+## Later finding
+
+With the tables, the model locked at 80 MHz at ss rings by about ±8 ps with a period of about 16 reference cycles (model bench at ss_125C_1v71, cycles 880 to 915 of the 80 MHz run in the sign-off run of commit 215b6f6). The bandwidth fit then sees only 0.66 of the 10 ps step in the step cycle and refuses the run, so bandwidth_640 has no value at ss. The model bench now prints that reason, leaves ref_per_bw_640 out and goes on to the band search and the temperature ramps, which gave 2 misses and 2 losses of lock at ss, and ref_per_bw_320 of 19 (model bench at ss on the commit after 215b6f6). The ringing follows the weak injection at 640 MHz (DR-14, DR-18): with β of 0.21 and the guard passing under a tenth of an early skew, the loop has little proportional path and little damping.
