@@ -65,7 +65,7 @@ the next commit, which prints what it can measure there.
 | Unknown outputs after reset | 0 | 0 | logic | met |
 | Slack and routing of the logic's flow | see specification | flow not built | logic_flow | open |
 
-That run took 1981 s on 8 cores. A run of commit 5524aac on two cores (`taskset -c 0,1`,
+That run took 1981 s on 8 cores. The next commit, dcc3b4b, which lets the model bench go on at ss, passed `.ci/run` on a clean clone with an empty HOME on 8 cores in 1803 s, ending SIGNOFF OPEN with the same figures and the ss model figures above. A run of commit 5524aac on two cores (`taskset -c 0,1`,
 clean clone, empty HOME) took 6051 s, but its model bench and the loop bench's model
 comparison stopped early on a call that commit 8d75f3a mends, so a whole two-core run is
 estimated at about 110 minutes (ci_time). The model now takes the injected edge and the
