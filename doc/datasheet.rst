@@ -1233,8 +1233,8 @@ of starved stages, which tracks the ring at every corner, is the next step
 (guard_window).
 
 The model agrees with the transistors' response to the quarter-cycle early step within
-5.75, 8.85 and 5.97% of its peak at tt, ss and ff (model_agreement, loop bench at each
-corner, schematic). The injected edge and the detector's net pump time come from
+5.75, 8.82 and 5.97% of its peak at tt, ss and ff (model_agreement, loop bench at each
+corner in the sign-off runs of commits 215b6f6 and dcc3b4b, schematic). The injected edge and the detector's net pump time come from
 fixture tables over a quarter output cycle of skew, because the guard holds an early
 reference and the pump's net time jumps beyond about 100 ps of error, which the earlier
 fits near lock missed (failure note "Model: step response far from the transistors'").
