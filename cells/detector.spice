@@ -207,6 +207,4 @@ xdw1 anyup w1 vdd vss detector_delay
 xdw2 w1 w2 vdd vss detector_window
 xcap_w w2 bothd wide vdd vss detector_capture
 
-* Wire load on both, out to the divider
-cwboth both vss 3f
 .ends detector
