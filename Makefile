@@ -7,13 +7,22 @@ SIM     := signoff sim $(CONFIG)
 RUNS    = build/signoff/presample_clock.sim.$(1)/spec/$(1)
 PLOTS   := doc/plots
 
-.PHONY: test loop loop-320 ring clock-out detector logic signoff plots behavioural
+.PHONY: test loop loop-320 ring clock-out detector logic signoff plots behavioural layout layout-plot
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 test:
 	python3 -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Detector layout
+# ------------------------------------------------------------------------------
+layout:
+	python3 layout/detector.py build/gds/detector.gds
+
+layout-plot: layout
+	python3 layout/plot.py build/gds/detector.gds $(PLOTS)/detector_layout.png
 
 # ------------------------------------------------------------------------------
 # Benches at the typical corner

@@ -208,6 +208,7 @@ class Row:
         self.sign = 1 if kind == "n" else -1
         self.rail_net = "vss" if kind == "n" else "vdd"
         self.pins = []        # (net, x, layer, y where the stub starts)
+        self.lvt = []
         self.extent = [None, None]
 
     def y(self, offset):
@@ -249,9 +250,20 @@ class Row:
                 cell.centred(MET2, column, top, VIA_PAD_X, VIA_PAD_Y)
                 self.pins.append((net, column, "m2", top))
         if "lvt" in device["model"]:
-            cell.box(LVTN, x - LVT_MARGIN, self.y(-ENDCAP - LVT_MARGIN), x + length + LVT_MARGIN,
-                     self.y(w + LVT_MARGIN))
+            self.lvt.append((x, x + length, w))
         return length
+
+    def lvt_implant(self):
+        """One implant over each run of low-threshold devices."""
+        runs = []
+        for x1, x2, w in sorted(self.lvt):
+            if runs and x1 - runs[-1][1] < LVT_CLEAR:
+                runs[-1] = [runs[-1][0], x2, max(runs[-1][2], w)]
+            else:
+                runs.append([x1, x2, w])
+        for x1, x2, w in runs:
+            self.cell.box(LVTN, x1 - LVT_MARGIN, self.y(-ENDCAP - LVT_MARGIN), x2 + LVT_MARGIN,
+                          self.y(w + LVT_MARGIN))
 
     def tap_strip(self, x1, x2):
         cell = self.cell
@@ -315,6 +327,13 @@ def build(out):
     prow_cell = Cell(layout, "detector_prow_tmp")
     prow = Row(prow_cell, "p", 0.0)
 
+    # a device and its twin get the same slot, so that the two sides mirror exactly
+    slots = {}
+    for up, down in TWIN_INSTANCES.items():
+        pairs = zip(grouped[up], grouped[down])
+        for first, second in pairs:
+            slots[first["name"]] = slots[second["name"]] = 2 * SD + max(first["l"], second["l"])
+
     x = STRAP_GAP
     down_side = set(DOWN_SIDE)
     previous_lvt = False
@@ -329,9 +348,14 @@ def build(out):
         previous_lvt = lvt
         for device in devices:
             row = nrow if device["model"].startswith("sky130_fd_pr__nfet") else prow
+            length = 2 * SD + device["l"]
+            slot = slots.get(device["name"], length)
             x = snap(x)
-            x += row.transistor(device, x, mirrored) + DIFF_GAP
+            row.transistor(device, x + (slot - length if mirrored else 0), mirrored)
+            x += slot + DIFF_GAP
     width = snap(x - DIFF_GAP + STRAP_GAP)
+    nrow.lvt_implant()
+    prow.lvt_implant()
 
     # channel nets and tracks
     channel_bottom = max_n + PAD_GAP + CUT + 0.6
