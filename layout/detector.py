@@ -4,12 +4,16 @@
 # ==============================================================================
 """Draws the detector cell from its schematic's device list.
 
-Every transistor is drawn alone, nfets in the lower row and pfets in the upper row, in
-the order of PLACEMENT, with the down side the mirror image of the up side. Sources and
-drains on a rail run straight out to the tap strip. Every other terminal climbs into the
-channel between the rows, a drain or source on metal 2 and a gate on local interconnect,
-to its net's metal-1 track. Each net takes one track, given in net order by the left-edge
-rule, and a net of the up side shares its track with its down-side twin.
+The cell is five bands stacked bottom to top: the early flag, the up side, the shared
+reset and arbiter, the down side and the window flag. The down band is the up band
+mirrored about the middle one. In a band every transistor is drawn alone, nfets in one
+row and pfets in the other, in the order of BANDS. Sources and drains on a rail run
+straight out to the tap strip. Every other terminal climbs into the channel between the
+rows, a drain or source on metal 2 and a gate on local interconnect, to its net's metal-1
+track. A net takes one track in each band that it reaches, given by the left-edge rule in
+net order, and a down-band net takes its up-band twin's track where that is free. A net
+in more than one band joins its tracks by a metal-3 strap in one of two lanes of a gap
+left free of devices every GAP_PERIOD.
 
     detector.py OUT.gds
 """
@@ -27,6 +31,7 @@ SCHEMATIC = ROOT / "cells" / "detector.spice"
 # ------------------------------------------------------------------------------
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
 LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
+VIA2, MET3 = (69, 44), (70, 20)
 NSDM, PSDM, LVTN, BOUNDARY = (93, 44), (94, 20), (125, 44), (235, 4)
 MET1_LABEL, MET1_PIN = (68, 5), (68, 16)
 
@@ -51,23 +56,35 @@ RAIL_HEIGHT = 0.48
 TAP_GAP     = 0.45     # diffusion to tap strip
 LVT_MARGIN  = 0.18
 LVT_CLEAR   = 0.60     # lvt group to its neighbours
-STRAP_GAP   = 1.2      # rail strap to the first device
+VIA2_CUT    = 0.20
+STACK_PAD   = 0.37     # metal 2 and 3 around a via2, 0.085 each side
+STRAP       = 0.30
+GAP         = 1.50     # free column for two strap lanes
+LANE        = 0.35     # lane offset from the gap's centre
+GAP_PERIOD  = 6.0
+EDGE        = 1.80     # cell edge to the first device, room for the supply lanes
+BAND_GAP    = 1.00
 
 
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# The up side runs from its pump switches inward to its input gate; the centre holds the
-# shared reset, arbiter and flags; the down side mirrors the up side instance by instance.
+# Bands from the bottom; the down band mirrors the up band about the centre band, and a
+# flipped band has its pfet row below its nfet row.
 UP_SIDE = ["xga", "xia", "xffu", "xupb", "xdlu", "xudb", "xxr1", "xan1", "xub1", "xuv1", "xub2", "xuv2",
            "xsu1", "xsu2"]
 DOWN_SIDE = ["xgb", "xib", "xffd", "xdnb", "xdld", "xddb", "xxr2", "xan2", "xdb1", "xdv1", "xdb2", "xdv2",
              "xsd1", "xsd2"]
 CENTRE = ["xrs2", "xmf1p", "xmf1n", "xfb1", "xfb2", "xar1", "xrs1", "xor_w", "xar2", "xmf2p", "xmf2n", "xfb3",
           "xrs3", "xenb"]
-LEFT_END = []
-RIGHT_END = ["xcap_e", "xdw1", "xdw2", "xcap_w"]
-PLACEMENT = LEFT_END + UP_SIDE + CENTRE + DOWN_SIDE[::-1] + RIGHT_END
+BANDS = [
+    ("early", ["xcap_e"], False),
+    ("up", UP_SIDE, False),
+    ("centre", CENTRE, False),
+    ("down", DOWN_SIDE, True),
+    ("wide", ["xdw1", "xdw2", "xcap_w"], False),
+]
+PLACEMENT = [instance for _, instances, _ in BANDS for instance in instances]
 
 # top-level nets of the up side and their down-side twins
 TWINS = {"refb": "fb", "an": "bn", "a": "b", "up": "dn", "upq": "dnq", "upb": "dnb", "upd": "dnd",
@@ -200,8 +217,8 @@ def contacts_along(length):
 
 
 class Row:
-    """One row of single transistors. sign = +1 for the nfet row, whose channel lies above it,
-    and -1 for the pfet row, drawn downward from its rail."""
+    """One row of single transistors, in a band's own frame. sign = +1 for the nfet row, whose
+    channel lies above it, and -1 for the pfet row, drawn downward from its rail."""
 
     def __init__(self, cell, kind, edge):
         self.cell, self.kind, self.edge = cell, kind, edge
@@ -214,10 +231,10 @@ class Row:
     def y(self, offset):
         return self.edge + self.sign * offset
 
-    def transistor(self, device, x, mirrored):
+    def transistor(self, device, x):
         cell, w, l = self.cell, device["w"], device["l"]
         length = 2 * SD + l
-        left, right = (device["s"], device["d"]) if not mirrored else (device["d"], device["s"])
+        left, right = device["s"], device["d"]
         gate_x = x + SD + l / 2
 
         cell.box(DIFF, x, self.y(0), x + length, self.y(w))
@@ -284,170 +301,290 @@ class Row:
 # ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
-def assign_tracks(nets):
-    """Left-edge tracks; a net and its twin take the same track where both fit."""
+def left_edge(nets, fixed=None):
+    """Left-edge tracks for net spans; nets in fixed keep the track given where it is free."""
     tracks, taken = {}, []
 
     def free(track, span):
+        while track >= len(taken):
+            taken.append([])
         return all(span[1] + 0.5 < lo or hi + 0.5 < span[0] for lo, hi in taken[track])
 
+    for net, track in (fixed or {}).items():
+        if net in nets and free(track, nets[net]):
+            tracks[net] = track
+            taken[track].append(nets[net])
     for net in sorted(nets, key=lambda n: (nets[n][0], n)):
         if net in tracks:
             continue
-        twin = twin_net(net)
-        spans = [nets[net]] + ([nets[twin]] if twin in nets and twin not in tracks else [])
-        if len(spans) == 2 and not (spans[0][1] + 0.5 < spans[1][0] or spans[1][1] + 0.5 < spans[0][0]):
-            spans = spans[:1]
         track = 0
-        while True:
-            if track == len(taken):
-                taken.append([])
-            if all(free(track, span) for span in spans):
-                break
+        while not free(track, nets[net]):
             track += 1
         tracks[net] = track
-        taken[track].append(spans[0])
-        if len(spans) == 2:
-            tracks[twin] = track
-            taken[track].append(spans[1])
-    return tracks, len(taken)
+        taken[track].append(nets[net])
+    return tracks, max(1, len(taken))
 
 
+class Band:
+    """One band: an nfet row, the channel and a pfet row, in its own frame."""
+
+    def __init__(self, layout, name, instances, grouped, slots, flipped):
+        self.name, self.instances, self.flipped = name, instances, flipped
+        self.cell = Cell(layout, f"detector_{name}")
+        devices = [d for i in instances for d in grouped[i]]
+        self.max_n = max([d["w"] for d in devices if "nfet" in d["model"]], default=0.42)
+        self.max_p = max([d["w"] for d in devices if "pfet" in d["model"]], default=0.42)
+        self.nrow = Row(self.cell, "n", 0.0)
+        self.prow_cell = Cell(layout, f"detector_{name}_pfets")
+        self.prow = Row(self.prow_cell, "p", 0.0)
+
+        x, previous_lvt = EDGE, False
+        for instance in instances:
+            lvt = any("lvt" in d["model"] for d in grouped[instance])
+            if lvt != previous_lvt and x > EDGE:
+                x += LVT_CLEAR
+            previous_lvt = lvt
+            for device in grouped[instance]:
+                length = 2 * SD + device["l"]
+                slot = slots.get(device["name"], length)
+                x = skip_gaps(snap(x), slot)
+                row = self.nrow if "nfet" in device["model"] else self.prow
+                row.transistor(device, x)
+                x += slot + DIFF_GAP
+        self.width = x - DIFF_GAP
+        self.nrow.lvt_implant()
+        self.prow.lvt_implant()
+        self.pins = [(n, px, layer, y, "n") for n, px, layer, y in self.nrow.pins] + \
+                    [(n, px, layer, y, "p") for n, px, layer, y in self.prow.pins]
+
+    def key(self, net, x, width):
+        if net in ("vdd", "vss"):
+            return f"{net}_{'left' if x < width / 2 else 'right'}"
+        return net
+
+    def spans(self, width, lanes):
+        """Channel spans: its pins, the strap lane of a net that leaves the band, the supply lanes."""
+        nets = {}
+        for net, px, *_ in self.pins:
+            key = self.key(net, px, width)
+            lo, hi = nets.get(key, (px, px))
+            nets[key] = (min(lo, px), max(hi, px))
+        for key, (lo, hi) in list(nets.items()):
+            if key in lanes:
+                nets[key] = (min(lo, lanes[key]), max(hi, lanes[key]))
+            elif key.startswith(("vdd_", "vss_")):
+                nets[key] = (min(lo, supply_lane(key, width)), max(hi, supply_lane(key, width)))
+        counts = {}
+        for net, px, *_ in self.pins:
+            key = self.key(net, px, width)
+            counts[key] = counts.get(key, 0) + 1
+        return {k: v for k, v in nets.items() if counts[k] > 1 or k in lanes or k in PORTS or k[:4] in ("vdd_", "vss_")}
+
+    def draw(self, width, lanes, fixed=None):
+        """Tracks, stubs, taps and wells; the band's local track heights."""
+        self.nets = self.spans(width, lanes)
+        self.tracks, used = left_edge(self.nets, fixed)
+        cell = self.cell
+        bottom = self.max_n + PAD_GAP + CUT + 0.6
+        top = bottom + (used - 1) * TRACK_PITCH
+        self.p_edge = top + 0.6 + PAD_GAP + CUT + self.max_p
+        self.track_y = {net: bottom + t * TRACK_PITCH for net, t in self.tracks.items()}
+        cell.cell.insert(db.DCellInstArray(self.prow_cell.cell.cell_index(), db.DTrans(db.DVector(0, self.p_edge))))
+
+        for key, (lo, hi) in self.nets.items():
+            y = self.track_y[key]
+            cell.box(MET1, lo - 0.185, y - TRACK / 2, hi + 0.185, y + TRACK / 2)
+        for net, px, layer, y, kind in self.pins:
+            key = self.key(net, px, width)
+            if key not in self.track_y:
+                continue
+            if kind == "p":
+                y += self.p_edge
+            ty = self.track_y[key]
+            if layer == "li":
+                cell.box(LI, px - CUT / 2, y, px + CUT / 2, ty + (CUT / 2 if kind == "n" else -CUT / 2))
+                cell.centred(MCON, px, ty, CUT, CUT)
+            else:
+                cell.box(MET2, px - 0.07, y, px + 0.07, ty)
+                cell.centred(MET2, px, ty, VIA_PAD_X, VIA_PAD_Y)
+                cell.centred(VIA1, px, ty, VIA, VIA)
+
+        # taps, rails and wells
+        self.vss_y = self.nrow.tap_strip(0.0, width)
+        self.vdd_y = self.p_edge + TAP_GAP + TAP_HEIGHT / 2
+        cell.centred(TAP, width / 2, self.vdd_y, width, TAP_HEIGHT)
+        cell.centred(NSDM, width / 2, self.vdd_y, width + 0.25, TAP_HEIGHT + 0.25)
+        cell.centred(LI, width / 2, self.vdd_y, width - 0.1, CUT + 0.16)
+        cell.centred(MET1, width / 2, self.vdd_y, width, RAIL_HEIGHT)
+        x = 0.25
+        while x + 0.25 < width:
+            cell.centred(LICON, x, self.vdd_y, CUT, CUT)
+            cell.centred(MCON, x, self.vdd_y, CUT, CUT)
+            x += 0.5
+        cell.box(NSDM, 0, -0.125, width, self.max_n + 0.125)
+        cell.box(PSDM, 0, self.p_edge - self.max_p - 0.125, width, self.p_edge + 0.125)
+        cell.box(NWELL, -0.2, top + 0.6 - 0.18, width + 0.2, self.vdd_y + TAP_HEIGHT / 2 + 0.18)
+        self.low = self.vss_y - RAIL_HEIGHT / 2
+        self.high = self.vdd_y + RAIL_HEIGHT / 2
+
+    def place(self, base):
+        """Offset of the band in the cell, from the lower edge it sits on; local y to cell y."""
+        if self.flipped:
+            self.offset = base + self.high
+            self.to_cell = lambda y: self.offset - y
+            self.trans = db.DTrans(db.DTrans.M0, db.DVector(0, self.offset))
+        else:
+            self.offset = base - self.low
+            self.to_cell = lambda y: self.offset + y
+            self.trans = db.DTrans(db.DVector(0, self.offset))
+        return base + self.high - self.low
+
+
+def gap_centres(limit):
+    centre, found = EDGE + GAP_PERIOD, []
+    while centre < limit:
+        found.append(centre)
+        centre += GAP_PERIOD
+    return found
+
+
+def skip_gaps(x, slot):
+    """First place at or after x for a slot that keeps out of every gap column."""
+    for centre in gap_centres(x + slot + GAP):
+        lo, hi = centre - GAP / 2, centre + GAP / 2
+        if x < hi and x + slot > lo:
+            x = snap(hi)
+    return x
+
+
+def supply_lane(key, width):
+    rail, side = key.split("_")
+    offset = LANE if rail == "vss" else 3 * LANE
+    return offset if side == "left" else width - offset
+
+
+def stack(cell, x, y):
+    """Metal-1 track up to a metal-3 strap."""
+    cell.centred(VIA1, x, y, VIA, VIA)
+    cell.centred(MET2, x, y, STACK_PAD, STACK_PAD)
+    cell.centred(VIA2, x, y, VIA2_CUT, VIA2_CUT)
+    cell.centred(MET3, x, y, STACK_PAD, STACK_PAD)
+
+
+def choose_lanes(bands, width):
+    """Strap lane of every net in more than one band; twins take the two lanes of one gap."""
+    reach, where = {}, {}
+    for index, band in enumerate(bands):
+        for net, px, *_ in band.pins:
+            if net in ("vdd", "vss"):
+                continue
+            reach.setdefault(net, set()).add(index)
+            where.setdefault(net, []).append(px)
+    crossing = {net: (min(b), max(b)) for net, b in reach.items() if len(b) > 1}
+    gaps = gap_centres(width - EDGE)
+    used = {(centre, side): [] for centre in gaps for side in (-1, 1)}
+    chosen = {}
+
+    def fits(lane, net):
+        return all(crossing[net][1] < lo or hi < crossing[net][0] for lo, hi in used[lane])
+
+    for net in sorted(crossing, key=lambda n: (crossing[n][0] - crossing[n][1], n)):
+        if net in chosen:
+            continue
+        mean = sum(where[net]) / len(where[net])
+        twin = twin_net(net)
+        group = [net] + ([twin] if twin in crossing and twin not in chosen else [])
+        for centre in sorted(gaps, key=lambda c: (abs(c - mean), c)):
+            sides = [side for side in (-1, 1) if fits((centre, side), group[0])]
+            if len(group) == 2:
+                picks = [(side, -side) for side in sides if fits((centre, -side), group[1])]
+                if picks:
+                    for n, side in zip(group, picks[0]):
+                        chosen[n] = centre + side * LANE
+                        used[(centre, side)].append(crossing[n])
+                    break
+            elif sides:
+                chosen[net] = centre + sides[0] * LANE
+                used[(centre, sides[0])].append(crossing[net])
+                break
+        else:
+            raise SystemExit(f"detector layout: no strap lane is free for {net}")
+    return chosen, crossing
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
 def build(out):
     grouped = devices_by_instance()
     layout = db.Layout()
     layout.dbu = 0.001
     top = Cell(layout, "detector")
 
-    max_n = max(d["w"] for ds in grouped.values() for d in ds if d["model"].startswith("sky130_fd_pr__nfet"))
-    max_p = max(d["w"] for ds in grouped.values() for d in ds if d["model"].startswith("sky130_fd_pr__pfet"))
-    nrow = Row(top, "n", 0.0)
-
-    # the pfet row's edge is known once the channel is; draw it at a provisional edge, then move it
-    prow_cell = Cell(layout, "detector_prow_tmp")
-    prow = Row(prow_cell, "p", 0.0)
-
     # a device and its twin get the same slot, so that the two sides mirror exactly
     slots = {}
     for up, down in TWIN_INSTANCES.items():
-        pairs = zip(grouped[up], grouped[down])
-        for first, second in pairs:
+        for first, second in zip(grouped[up], grouped[down]):
             slots[first["name"]] = slots[second["name"]] = 2 * SD + max(first["l"], second["l"])
 
-    x = STRAP_GAP
-    down_side = set(DOWN_SIDE)
-    previous_lvt = False
-    for instance in PLACEMENT:
-        devices = grouped[instance]
-        mirrored = instance in down_side
-        if mirrored:
-            devices = devices[::-1]
-        lvt = any("lvt" in d["model"] for d in devices)
-        if lvt != previous_lvt and x > STRAP_GAP:
-            x += LVT_CLEAR
-        previous_lvt = lvt
-        for device in devices:
-            row = nrow if device["model"].startswith("sky130_fd_pr__nfet") else prow
-            length = 2 * SD + device["l"]
-            slot = slots.get(device["name"], length)
-            x = snap(x)
-            row.transistor(device, x + (slot - length if mirrored else 0), mirrored)
-            x += slot + DIFF_GAP
-    width = snap(x - DIFF_GAP + STRAP_GAP)
-    nrow.lvt_implant()
-    prow.lvt_implant()
+    bands = [Band(layout, name, instances, grouped, slots, flipped) for name, instances, flipped in BANDS]
+    width = snap(max(band.width for band in bands) + EDGE)
+    chosen, crossing = choose_lanes(bands, width)
 
-    # channel nets and tracks
-    channel_bottom = max_n + PAD_GAP + CUT + 0.6
-    pins = [(n, px, layer, y, "n") for n, px, layer, y in nrow.pins] + \
-           [(n, px, layer, y, "p") for n, px, layer, y in prow.pins]
-    nets = {}
-    for net, px, layer, y, kind in pins:
-        key = net
-        if net in ("vdd", "vss"):
-            key = f"{net}_{'left' if px < width / 2 else 'right'}"
-        lo, hi = nets.get(key, (px, px))
-        nets[key] = (min(lo, px), max(hi, px))
-    for key in list(nets):
-        if key.startswith(("vdd_", "vss_")):
-            lo, hi = nets[key]
-            nets[key] = (0.3, hi) if key.endswith("left") else (lo, width - 0.3)
-    counts = {}
-    for net, *_ in pins:
-        counts[net] = counts.get(net, 0) + 1
-    nets = {k: v for k, v in nets.items() if counts.get(k, 2) > 1 or k in PORTS}
-    tracks, used = assign_tracks(nets)
-    channel_top = channel_bottom + (used - 1) * TRACK_PITCH
-    p_edge = channel_top + 0.6 + PAD_GAP + CUT + max_p
-    track_y = {net: channel_bottom + t * TRACK_PITCH for net, t in tracks.items()}
+    # the up band first, so that the down band can copy its tracks
+    order = sorted(range(len(bands)), key=lambda i: BANDS[i][0] != "up")
+    for index in order:
+        band = bands[index]
+        fixed = None
+        if band.name == "down":
+            up = bands[[b.name for b in bands].index("up")]
+            fixed = {twin_net(net) or net: track for net, track in up.tracks.items()}
+        band.draw(width, chosen, fixed)
 
-    # move the pfet row into place
-    shift = db.DTrans(db.DVector(0, p_edge))
-    top.cell.insert(db.DCellInstArray(prow_cell.cell.cell_index(), shift))
-    prow.edge = p_edge
+    base = 0.0
+    for band in bands:
+        base = band.place(base) + BAND_GAP
+        top.cell.insert(db.DCellInstArray(band.cell.cell.cell_index(), band.trans))
+    height = base - BAND_GAP
 
-    # tracks and stubs
-    for key, (lo, hi) in nets.items():
-        y = track_y[key]
-        top.box(MET1, lo - 0.16, y - TRACK / 2, hi + 0.16, y + TRACK / 2)
-    for net, px, layer, y, kind in pins:
-        key = net
-        if net in ("vdd", "vss"):
-            key = f"{net}_{'left' if px < width / 2 else 'right'}"
-        if key not in track_y:
-            continue
-        if kind == "p":
-            y += p_edge
-        ty = track_y[key]
-        if layer == "li":
-            top.box(LI, px - CUT / 2, y, px + CUT / 2, ty + (CUT / 2 if kind == "n" else -CUT / 2))
-            top.centred(MCON, px, ty, CUT, CUT)
-        else:
-            top.box(MET2, px - 0.07, y, px + 0.07, ty)
-            top.centred(MET2, px, ty, VIA_PAD_X, VIA_PAD_Y)
-            top.centred(VIA1, px, ty, VIA, VIA)
+    # facing pfet rows share one well
+    for lower, upper in zip(bands, bands[1:]):
+        if not lower.flipped and upper.flipped:
+            top.box(NWELL, -0.2, lower.to_cell(lower.vdd_y), width + 0.2, upper.to_cell(upper.vdd_y))
 
-    # taps, rails and the straps that bring the rails into the channel
-    vss_y = nrow.tap_strip(0.0, width)
-    vdd_y = p_edge + TAP_GAP + TAP_HEIGHT / 2
-    top.centred(TAP, width / 2, vdd_y, width, TAP_HEIGHT)
-    top.centred(NSDM, width / 2, vdd_y, width + 0.25, TAP_HEIGHT + 0.25)
-    top.centred(LI, width / 2, vdd_y, width - 0.1, CUT + 0.16)
-    top.centred(MET1, width / 2, vdd_y, width, RAIL_HEIGHT)
-    px = 0.25
-    while px + 0.25 < width:
-        top.centred(LICON, px, vdd_y, CUT, CUT)
-        top.centred(MCON, px, vdd_y, CUT, CUT)
-        px += 0.5
-    top.box(NSDM, 0, -0.125, width, max_n + 0.125)
-    top.box(PSDM, 0, p_edge - max_p - 0.125, width, p_edge + 0.125)
-    top.box(NWELL, -0.2, channel_top + 0.6 - 0.18, width + 0.2, vdd_y + TAP_HEIGHT / 2 + 0.3)
-    for side, sx in (("left", 0.4), ("right", width - 0.4)):
-        for rail, ry, offset in (("vss", vss_y, 0.0), ("vdd", vdd_y, 0.45)):
-            key = f"{rail}_{side}"
-            if key not in track_y:
-                continue
-            strap_x = sx + (offset if side == "left" else -offset)
-            top.box(MET2, strap_x - 0.13, ry, strap_x + 0.13, track_y[key])
-            for y in (ry, track_y[key]):
-                top.centred(VIA1, strap_x, y, VIA, VIA)
-                top.centred(MET2, strap_x, y, VIA_PAD_X, VIA_PAD_Y)
+    # straps between bands
+    for net, lane in chosen.items():
+        heights = [band.to_cell(band.track_y[net]) for band in bands if net in band.track_y]
+        top.box(MET3, lane - STRAP / 2, min(heights), lane + STRAP / 2, max(heights))
+        for y in heights:
+            stack(top, lane, y)
 
-    # ports
+    # supplies: a metal-3 lane each side for each rail, joined to every rail and tie track
+    for rail in ("vss", "vdd"):
+        for side in ("left", "right"):
+            lane = supply_lane(f"{rail}_{side}", width)
+            points = [band.to_cell(band.vss_y if rail == "vss" else band.vdd_y) for band in bands]
+            points += [band.to_cell(band.track_y[f"{rail}_{side}"]) for band in bands
+                       if f"{rail}_{side}" in band.track_y]
+            top.box(MET3, lane - STRAP / 2, min(points), lane + STRAP / 2, max(points))
+            for y in points:
+                stack(top, lane, y)
+
+    # ports, on the track of the first band that holds them
     for port in PORTS:
-        if port == "vss":
-            top.label(port, 0.5, vss_y)
-        elif port == "vdd":
-            top.label(port, 0.5, vdd_y)
-        else:
-            lo, _ = nets[port]
-            top.label(port, lo, track_y[port])
-    top.box(BOUNDARY, 0, vss_y - RAIL_HEIGHT / 2, width, vdd_y + RAIL_HEIGHT / 2)
+        if port in ("vdd", "vss"):
+            band = bands[0]
+            top.label(port, width / 2, band.to_cell(band.vss_y if port == "vss" else band.vdd_y))
+            continue
+        band = next(b for b in bands if port in b.track_y)
+        top.label(port, band.nets[port][0], band.to_cell(band.track_y[port]))
+    top.box(BOUNDARY, 0, 0, width, height)
 
     top.cell.flatten(True)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
-    print(f"detector layout: {width:.2f} x {vdd_y - vss_y + RAIL_HEIGHT:.2f} um, {used} tracks, "
+    print(f"detector layout: {width:.2f} x {height:.2f} um, "
+          f"tracks {' '.join(str(len(set(b.tracks.values()))) for b in bands)}, {len(chosen)} straps, "
           f"{sum(len(v) for v in grouped.values())} transistors")
 
 
