@@ -75,8 +75,10 @@ UP_SIDE = ["xga", "xia", "xffu", "xupb", "xdlu", "xudb", "xxr1", "xan1", "xub1",
            "xsu1", "xsu2"]
 DOWN_SIDE = ["xgb", "xib", "xffd", "xdnb", "xdld", "xddb", "xxr2", "xan2", "xdb1", "xdv1", "xdb2", "xdv2",
              "xsd1", "xsd2"]
-CENTRE = ["xrs2", "xmf1p", "xmf1n", "xfb1", "xfb2", "xar1", "xrs1", "xor_w", "xar2", "xmf2p", "xmf2n", "xfb3",
-          "xrs3", "xenb"]
+# The arbiter's halves mirror each other about a gap, in whose two lanes a and b arrive.
+ARBITER = (["xfb1", "xmf1n", "xmf1p", "xar1"], ["xar2", "xmf2p", "xmf2n", "xfb3"])
+CENTRE = ["xrs2", "xrs1", "xfb2", ARBITER, "xor_w", "xrs3", "xenb"]
+MIRRORED_NETS = {"a": "b"}
 BANDS = [
     ("early", ["xcap_e"], False),
     ("up", UP_SIDE, False),
@@ -84,7 +86,16 @@ BANDS = [
     ("down", DOWN_SIDE, True),
     ("wide", ["xdw1", "xdw2", "xcap_w"], False),
 ]
-PLACEMENT = [instance for _, instances, _ in BANDS for instance in instances]
+def instances_of(entries):
+    for entry in entries:
+        if isinstance(entry, tuple):
+            yield from entry[0]
+            yield from entry[1]
+        else:
+            yield entry
+
+
+PLACEMENT = [instance for _, entries, _ in BANDS for instance in instances_of(entries)]
 
 # top-level nets of the up side and their down-side twins
 TWINS = {"refb": "fb", "an": "bn", "a": "b", "up": "dn", "upq": "dnq", "upb": "dnb", "upd": "dnd",
@@ -231,10 +242,10 @@ class Row:
     def y(self, offset):
         return self.edge + self.sign * offset
 
-    def transistor(self, device, x):
+    def transistor(self, device, x, mirrored=False):
         cell, w, l = self.cell, device["w"], device["l"]
         length = 2 * SD + l
-        left, right = device["s"], device["d"]
+        left, right = (device["d"], device["s"]) if mirrored else (device["s"], device["d"])
         gate_x = x + SD + l / 2
 
         cell.box(DIFF, x, self.y(0), x + length, self.y(w))
@@ -328,10 +339,11 @@ def left_edge(nets, fixed=None):
 class Band:
     """One band: an nfet row, the channel and a pfet row, in its own frame."""
 
-    def __init__(self, layout, name, instances, grouped, slots, flipped):
-        self.name, self.instances, self.flipped = name, instances, flipped
+    def __init__(self, layout, name, entries, grouped, slots, flipped):
+        self.name, self.flipped = name, flipped
         self.cell = Cell(layout, f"detector_{name}")
-        devices = [d for i in instances for d in grouped[i]]
+        self.axes = []
+        devices = [d for i in instances_of(entries) for d in grouped[i]]
         self.max_n = max([d["w"] for d in devices if "nfet" in d["model"]], default=0.42)
         self.max_p = max([d["w"] for d in devices if "pfet" in d["model"]], default=0.42)
         self.nrow = Row(self.cell, "n", 0.0)
@@ -339,23 +351,49 @@ class Band:
         self.prow = Row(self.prow_cell, "p", 0.0)
 
         x, previous_lvt = EDGE, False
-        for instance in instances:
-            lvt = any("lvt" in d["model"] for d in grouped[instance])
+        for entry in entries:
+            if isinstance(entry, tuple):
+                x = self.mirrored_pair(entry, grouped, x)
+                continue
+            lvt = any("lvt" in d["model"] for d in grouped[entry])
             if lvt != previous_lvt and x > EDGE:
                 x += LVT_CLEAR
             previous_lvt = lvt
-            for device in grouped[instance]:
+            for device in grouped[entry]:
                 length = 2 * SD + device["l"]
                 slot = slots.get(device["name"], length)
                 x = skip_gaps(snap(x), slot)
-                row = self.nrow if "nfet" in device["model"] else self.prow
-                row.transistor(device, x)
+                self.row_of(device).transistor(device, x)
                 x += slot + DIFF_GAP
         self.width = x - DIFF_GAP
         self.nrow.lvt_implant()
         self.prow.lvt_implant()
         self.pins = [(n, px, layer, y, "n") for n, px, layer, y in self.nrow.pins] + \
                     [(n, px, layer, y, "p") for n, px, layer, y in self.prow.pins]
+
+    def row_of(self, device):
+        return self.nrow if "nfet" in device["model"] else self.prow
+
+    def mirrored_pair(self, entry, grouped, x):
+        """Left instances in order, then the right ones as their mirror image about the next gap."""
+        left, right = entry
+        placed = []
+        for instance in left:
+            for device in grouped[instance]:
+                length = 2 * SD + device["l"]
+                x = skip_gaps(snap(x), length)
+                self.row_of(device).transistor(device, x)
+                placed.append((x, length))
+                x += length + DIFF_GAP
+        axis = next(c for c in gap_centres(x + GAP_PERIOD) if c - GAP / 2 >= x - DIFF_GAP)
+        self.axes.append(axis)
+        counterparts = [d for instance in right[::-1] for d in grouped[instance]]
+        end = x
+        for (left_x, length), device in zip(placed, counterparts):
+            position = snap(2 * axis - left_x - (2 * SD + device["l"]))
+            self.row_of(device).transistor(device, position, mirrored=True)
+            end = max(end, position + 2 * SD + device["l"] + DIFF_GAP)
+        return end
 
     def key(self, net, x, width):
         if net in ("vdd", "vss"):
@@ -472,7 +510,9 @@ def stack(cell, x, y):
 
 
 def choose_lanes(bands, width):
-    """Strap lane of every net in more than one band; twins take the two lanes of one gap."""
+    """Strap lane of every net in more than one band; twins take the two lanes of one gap, and
+    the arbiter's inputs those of its axis."""
+    axes = [axis for band in bands for axis in band.axes]
     reach, where = {}, {}
     for index, band in enumerate(bands):
         for net, px, *_ in band.pins:
@@ -488,12 +528,16 @@ def choose_lanes(bands, width):
     def fits(lane, net):
         return all(crossing[net][1] < lo or hi < crossing[net][0] for lo, hi in used[lane])
 
-    for net in sorted(crossing, key=lambda n: (crossing[n][0] - crossing[n][1], n)):
+    first = set(MIRRORED_NETS) | set(MIRRORED_NETS.values())
+    for net in sorted(crossing, key=lambda n: (n not in first, crossing[n][0] - crossing[n][1], n)):
         if net in chosen:
             continue
         mean = sum(where[net]) / len(where[net])
         twin = twin_net(net)
         group = [net] + ([twin] if twin in crossing and twin not in chosen else [])
+        if net in MIRRORED_NETS or net in MIRRORED_NETS.values():
+            group = sorted(group, key=lambda n: n not in MIRRORED_NETS)
+            mean = axes[0]
         for centre in sorted(gaps, key=lambda c: (abs(c - mean), c)):
             sides = [side for side in (-1, 1) if fits((centre, side), group[0])]
             if len(group) == 2:
