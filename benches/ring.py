@@ -38,6 +38,132 @@ MUX         = "xring.xcore.n1"
 
 
 # ------------------------------------------------------------------------------
+# Detector stand-in
+# ------------------------------------------------------------------------------
+# With inject_en and sel low the detector holds still, and only its two input gates load
+# refb and fb. They stand in for the whole detector, whose other 190 devices took 44% of
+# the run time, and both is driven low as the idle detector holds it.
+DETECTOR_INPUTS = [
+    "* detector input gates",
+    "xdetector_refb refb vdd refb_gated vdd 0 detector_nand2 wn=1 wp=1",
+    "xdetector_fb fb sel fb_gated vdd 0 detector_nand2 wn=1 wp=1",
+]
+DETECTOR_NETS = {"refb": "refb", "fb": "fb", "sel": "sel", "vdd": "vdd", "vss": "0"}
+DETECTOR_INPUT_NETS = ("refb", "fb")
+KIT_MOS = re.compile(r"sky130_fd_pr__[np]fet_")
+CAP_VALUE = re.compile(r"[0-9.]+(e[+-]?[0-9]+)?[a-z]*")
+
+
+def _natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def _subckt(text, name):
+    """Ports and element lines (as word lists) of subckt NAME, continuations joined, lower case."""
+    lines = []
+    for raw in text.split("\n"):
+        line = re.sub(r"\s[$;].*", "", raw).strip().lower()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
+    start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]), None)
+    if start is None:
+        raise BenchError(f"the netlist holds no {name} subckt")
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].startswith(".ends")), None)
+    if end is None:
+        raise BenchError(f"the {name} subckt has no .ends")
+    ports = [word for word in lines[start].split()[2:] if "=" not in word]
+    return ports, [line.split() for line in lines[start + 1:end]]
+
+
+def _instance(words):
+    names = [word for word in words[1:] if "=" not in word]
+    if len(names) < 2:
+        raise BenchError(f"instance line '{' '.join(words)}' names no nodes and cell")
+    return words[0], names[:-1], names[-1], [word for word in words[1:] if "=" in word]
+
+
+def _extracted_inputs(ports, body):
+    """Stand-in from a flat extracted detector. The transistors gated by refb or fb are taken,
+    then every transistor with a drain or source on an inner net of theirs (the series partner
+    and the other input), and every capacitor with an end on refb, fb or those inner nets. Nets
+    of the bench keep their names, inner nets are prefixed with detector_, and a capacitor's end
+    anywhere else is tied to 0."""
+    missing = [port for port in DETECTOR_NETS if port not in ports]
+    if missing:
+        raise BenchError(f"the extracted detector has no port {', '.join(missing)}")
+    devices = [_instance(words) for words in body if words[0].startswith("x")]
+    capacitors = []
+    for words in body:
+        if words[0].startswith("c"):
+            if len(words) != 4 or not CAP_VALUE.fullmatch(words[3]):
+                raise BenchError(f"capacitor line '{' '.join(words)}' is not 'name net net value'")
+            capacitors.append(words)
+    for name, nodes, cell, _ in devices:
+        if KIT_MOS.match(cell) and len(nodes) != 4:
+            raise BenchError(f"transistor {name} has {len(nodes)} nodes, 4 expected")
+
+    # transistors on the inputs, then their partners
+    mos = [device for device in devices if KIT_MOS.match(device[2])]
+    gated = [device for device in mos if device[1][1] in DETECTOR_INPUT_NETS]
+    for net in DETECTOR_INPUT_NETS:
+        if not any(nodes[1] == net for _, nodes, _, _ in gated):
+            raise BenchError(f"the extracted detector has no transistor gated by {net}")
+    inner = {net for _, nodes, _, _ in gated for net in (nodes[0], nodes[2])} - set(DETECTOR_NETS)
+    chosen = [device for device in mos if device in gated or {device[1][0], device[1][2]} & inner]
+    reach = set(DETECTOR_INPUT_NETS) | inner
+    loads = [words for words in capacitors if {words[1], words[2]} & reach]
+
+    # elements that the rule cannot cut
+    for words in body:
+        if words[0].startswith("c") or (words[0].startswith("x") and KIT_MOS.match(_instance(words)[2])):
+            continue
+        if set(words[1:]) & reach:
+            raise BenchError(f"element '{' '.join(words)}' touches the detector's inputs and is no transistor or capacitor")
+
+    # renamed nets
+    names = dict(DETECTOR_NETS)
+    for _, nodes, _, _ in chosen:
+        for net in (nodes[0], nodes[2]):
+            names.setdefault(net, f"detector_{net}")
+    lines = []
+    for name, nodes, cell, parameters in sorted(chosen, key=lambda device: _natural(device[0])):
+        floating = [net for net in nodes if net not in names]
+        if floating:
+            raise BenchError(f"transistor {name} has {', '.join(floating)}, which the stand-in leaves floating")
+        lines.append(" ".join([f"xdetector_{name}", *(names[net] for net in nodes), cell, *parameters]))
+    for name, first, second, value in sorted(loads, key=lambda words: _natural(words[0])):
+        lines.append(f"cdetector_{name} {names.get(first, '0')} {names.get(second, '0')} {value}")
+    return ["* detector input gates and their wire loads, from the extracted detector", *lines]
+
+
+def detector_inputs(netlist):
+    """Lines that stand in for the detector, from the netlist file that signoff supplies."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}")
+    ports, body = _subckt(text, "detector")
+    cells = {_instance(words)[2] for words in body if words[0].startswith("x")}
+
+    # schematic
+    if "detector_nand2" in cells:
+        gates = [_instance(words)[1] for words in body
+                 if words[0].startswith("x") and _instance(words)[2] == "detector_nand2"]
+        for net in DETECTOR_INPUT_NETS:
+            if not any(net in nodes for nodes in gates):
+                raise BenchError(f"no detector_nand2 of the detector takes {net}")
+        return list(DETECTOR_INPUTS)
+
+    # extracted
+    if cells and all(cell.startswith("sky130_fd_pr__") for cell in cells):
+        return _extracted_inputs(ports, body)
+    raise BenchError("the detector subckt is neither built from detector_nand2 gates nor flat on kit devices")
+
+
+# ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 def transient(half, periods=PERIODS):
@@ -177,17 +303,7 @@ def drift_point(temp, band, point, vdd):
     ]
 
 
-# With inject_en and sel low the detector holds still, and only its two input gates load
-# refb and fb. They stand in for the whole detector, whose other 190 devices took 44% of
-# the run time, and both is driven low as the idle detector holds it.
-DETECTOR_INPUTS = [
-    "* detector input gates",
-    "xdetector_refb refb vdd refb_gated vdd 0 detector_nand2 wn=1 wp=1",
-    "xdetector_fb fb sel fb_gated vdd 0 detector_nand2 wn=1 wp=1",
-]
-
-
-def deck(vdd, temp):
+def deck(vdd, temp, detector=DETECTOR_INPUTS):
     """Ring with the detector's input gates, divider, clock buffer and loop filter, one process
     for the whole grid."""
     bits = [f"vband{bit}_source band{bit}_source 0 0" for bit in range(3)]
@@ -219,7 +335,7 @@ def deck(vdd, temp):
         "xpreset_driver high_source preset vdd 0 bench_driver",
         "",
         "xring vctl band0 band1 band2 ref_in sel refb fb out vdd 0 ring",
-        *DETECTOR_INPUTS,
+        *detector,
         "xdivider fb both inject_en sel div vdd 0 divider",
         "xbuffer out clk_out vdd 0 clock_buffer",
         "* clock-tree load",
@@ -377,7 +493,8 @@ def cpu_times(log):
 
 def main():
     where = corner()
-    log = simulate("ring", deck(where["vdd"], where["temp"]), where, title="ring tuning grid")
+    detector = detector_inputs(where["netlist"])
+    log = simulate("ring", deck(where["vdd"], where["temp"], detector), where, title="ring tuning grid")
     freq, vctl, preset = grid(log)
     rise, fall, data = guard(log, freq)
     temps = drift_temps(where["temp"])
