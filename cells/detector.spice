@@ -125,9 +125,10 @@ xi4 n3 out vdd vss detector_inv wn=0.42 wp=0.84
 * agreed input load, nfet 1 / pfet 1
 xga refb vdd an vdd vss detector_nand2 wn=1 wp=1
 xgb fb sel bn vdd vss detector_nand2 wn=1 wp=1
-* drives the flip-flop clock and the arbiter
-xia an a vdd vss detector_inv wn=1 wp=2
-xib bn b vdd vss detector_inv wn=1 wp=2
+* drives the flip-flop clock, the arbiter and about 12 fF of wiring; twice the
+* first size keeps the arbiter's inputs sharp, whose slew sets its offset
+xia an a vdd vss detector_inv wn=2 wp=4
+xib bn b vdd vss detector_inv wn=2 wp=4
 
 * Phase flip-flops
 xffu a rstn up upq vdd vss detector_dff

@@ -47,7 +47,9 @@ DIFF_GAP    = 0.27
 ENDCAP      = 0.13
 PAD_GAP     = 0.35     # diffusion to gate contact, over the 0.19 and 0.235 rules
 PAD         = 0.33     # poly around its contact
-TRACK       = 0.26     # metal-1 track, encloses a via by 0.055
+TRACK       = 0.14     # metal-1 track, widened to a pad at each contact
+TRACK_PAD_X = 0.32     # encloses a via by 0.085 along the track
+TRACK_PAD_Y = 0.26     # and by 0.055 across it
 TRACK_PITCH = 0.60
 VIA_PAD_X   = 0.26
 VIA_PAD_Y   = 0.33
@@ -231,8 +233,8 @@ class Row:
     """One row of single transistors, in a band's own frame. sign = +1 for the nfet row, whose
     channel lies above it, and -1 for the pfet row, drawn downward from its rail."""
 
-    def __init__(self, cell, kind, edge):
-        self.cell, self.kind, self.edge = cell, kind, edge
+    def __init__(self, cell, kind, edge, depth):
+        self.cell, self.kind, self.edge, self.depth = cell, kind, edge, depth
         self.sign = 1 if kind == "n" else -1
         self.rail_net = "vss" if kind == "n" else "vdd"
         self.pins = []        # (net, x, layer, y where the stub starts)
@@ -245,22 +247,24 @@ class Row:
     def transistor(self, device, x, mirrored=False):
         cell, w, l = self.cell, device["w"], device["l"]
         length = 2 * SD + l
+        depth = self.depth
+        base = depth - w        # every device's channel-side edge on one line, for short stubs
         left, right = (device["d"], device["s"]) if mirrored else (device["s"], device["d"])
         gate_x = x + SD + l / 2
 
-        cell.box(DIFF, x, self.y(0), x + length, self.y(w))
-        cell.box(POLY, x + SD, self.y(-ENDCAP), x + SD + l, self.y(w + PAD_GAP))
+        cell.box(DIFF, x, self.y(base), x + length, self.y(depth))
+        cell.box(POLY, x + SD, self.y(base - ENDCAP), x + SD + l, self.y(depth + PAD_GAP))
 
         # gate contact toward the channel
-        pad_y = self.y(w + PAD_GAP + CUT / 2)
+        pad_y = self.y(depth + PAD_GAP + CUT / 2)
         cell.centred(POLY, gate_x, pad_y, max(PAD, l), PAD)
         cell.centred(LICON, gate_x, pad_y, CUT, CUT)
         cell.centred(NPC, gate_x, pad_y, CUT + 0.2, CUT + 0.2)
-        self.pins.append((device["g"], gate_x, "li", self.y(w + PAD_GAP + CUT / 2 - CUT / 2 - 0.08)))
+        self.pins.append((device["g"], gate_x, "li", self.y(depth + PAD_GAP - 0.08)))
 
         # sources and drains
         for net, column in ((left, x + CONTACT_END + CUT / 2), (right, x + length - CONTACT_END - CUT / 2)):
-            centres = [self.y(c) for c in contacts_along(w)]
+            centres = [self.y(base + c) for c in contacts_along(w)]
             for centre in centres:
                 cell.centred(LICON, column, centre, CUT, CUT)
             top, bottom = centres[-1], centres[0]
@@ -278,20 +282,20 @@ class Row:
                 cell.centred(MET2, column, top, VIA_PAD_X, VIA_PAD_Y)
                 self.pins.append((net, column, "m2", top))
         if "lvt" in device["model"]:
-            self.lvt.append((x, x + length, w))
+            self.lvt.append((x, x + length, base))
         return length
 
     def lvt_implant(self):
         """One implant over each run of low-threshold devices."""
         runs = []
-        for x1, x2, w in sorted(self.lvt):
+        for x1, x2, base in sorted(self.lvt):
             if runs and x1 - runs[-1][1] < LVT_CLEAR:
-                runs[-1] = [runs[-1][0], x2, max(runs[-1][2], w)]
+                runs[-1] = [runs[-1][0], x2, min(runs[-1][2], base)]
             else:
-                runs.append([x1, x2, w])
-        for x1, x2, w in runs:
-            self.cell.box(LVTN, x1 - LVT_MARGIN, self.y(-ENDCAP - LVT_MARGIN), x2 + LVT_MARGIN,
-                          self.y(w + LVT_MARGIN))
+                runs.append([x1, x2, base])
+        for x1, x2, base in runs:
+            self.cell.box(LVTN, x1 - LVT_MARGIN, self.y(base - ENDCAP - LVT_MARGIN), x2 + LVT_MARGIN,
+                          self.y(self.depth + LVT_MARGIN))
 
     def tap_strip(self, x1, x2):
         cell = self.cell
@@ -346,9 +350,9 @@ class Band:
         devices = [d for i in instances_of(entries) for d in grouped[i]]
         self.max_n = max([d["w"] for d in devices if "nfet" in d["model"]], default=0.42)
         self.max_p = max([d["w"] for d in devices if "pfet" in d["model"]], default=0.42)
-        self.nrow = Row(self.cell, "n", 0.0)
+        self.nrow = Row(self.cell, "n", 0.0, self.max_n)
         self.prow_cell = Cell(layout, f"detector_{name}_pfets")
-        self.prow = Row(self.prow_cell, "p", 0.0)
+        self.prow = Row(self.prow_cell, "p", 0.0, self.max_p)
 
         x, previous_lvt = EDGE, False
         for entry in entries:
@@ -432,6 +436,7 @@ class Band:
         for key, (lo, hi) in self.nets.items():
             y = self.track_y[key]
             cell.box(MET1, lo - 0.185, y - TRACK / 2, hi + 0.185, y + TRACK / 2)
+
         for net, px, layer, y, kind in self.pins:
             key = self.key(net, px, width)
             if key not in self.track_y:
@@ -442,10 +447,12 @@ class Band:
             if layer == "li":
                 cell.box(LI, px - CUT / 2, y, px + CUT / 2, ty + (CUT / 2 if kind == "n" else -CUT / 2))
                 cell.centred(MCON, px, ty, CUT, CUT)
+                cell.centred(MET1, px, ty, TRACK_PAD_X, TRACK_PAD_Y)
             else:
                 cell.box(MET2, px - 0.07, y, px + 0.07, ty)
                 cell.centred(MET2, px, ty, VIA_PAD_X, VIA_PAD_Y)
                 cell.centred(VIA1, px, ty, VIA, VIA)
+                cell.centred(MET1, px, ty, TRACK_PAD_X, TRACK_PAD_Y)
 
         # taps, rails and wells
         self.vss_y = self.nrow.tap_strip(0.0, width)
@@ -503,6 +510,7 @@ def supply_lane(key, width):
 
 def stack(cell, x, y):
     """Metal-1 track up to a metal-3 strap."""
+    cell.centred(MET1, x, y, TRACK_PAD_X, TRACK_PAD_Y)
     cell.centred(VIA1, x, y, VIA, VIA)
     cell.centred(MET2, x, y, STACK_PAD, STACK_PAD)
     cell.centred(VIA2, x, y, VIA2_CUT, VIA2_CUT)

@@ -344,6 +344,9 @@ def detector_timing(where, vctl, code):
         "xpump vctl band0 band1 band2 trim0 trim1 trim2 trim3 trim4 trim5 ibias isrc isnk vbuf vdd 0 charge_pump",
         "xbias en ibias vdd 0 bias",
         f"vhold vctl 0 {vctl:.5f}",
+        "* The reset loop has a balanced operating point, with both outputs high and rstn",
+        "* halfway, which the extracted cell leaves only near the first comparison.",
+        f".ic v(xdetector.up)=0 v(xdetector.dn)=0 v(xdetector.rstn)={vdd}",
         ".save v(refb) v(fb) v(wide) v(xdetector.up) v(xdetector.upd) v(xdetector.dn) v(xdetector.dnd)"
         " v(xdetector.rstn) v(xdetector.a) v(xdetector.b)",
         ".control",
