@@ -234,6 +234,20 @@ def span_skews(skews, lock):
     return [value for value in wanted if not np.any(abs(skews * 1e12 - value) <= SLACK_PS)]
 
 
+def placed_skews(wanted, seen, placed):
+    """Skews to place, in ps, for skews WANTED as seen at the detector.
+
+    The detector sees fb - refb, which differs from the placed ring edge by the
+    replica's and the stage's delays, so a further run is placed by the mean
+    difference that the first run showed.
+    """
+    seen, placed = np.asarray(seen) * 1e12, np.asarray(placed, dtype=float)
+    if seen.size != placed.size or seen.size == 0:
+        raise BenchError(f"{seen.size} skews seen for {placed.size} placed")
+    offset = float(np.mean(seen - placed))
+    return [value - offset for value in wanted]
+
+
 def balance_skews(skews, early):
     """Further skews in ps where early does not flip inside them, or flips across a gap over GAP_PS."""
     order = np.argsort(skews)
@@ -382,8 +396,9 @@ def main():
                 columns = [comparisons(run_wave, run_rising, 1 / f_ref, vdd) for run_wave, run_rising in runs]
                 skews, charges, _, _, early = (np.concatenate(column) for column in zip(*columns))
                 slope, intercept = np.polyfit(skews, charges, 1)
-                extra = balance_skews(skews, early) + span_skews(skews, -intercept / slope)
-                if not extra:
+                wanted = balance_skews(skews, early) + span_skews(skews, -intercept / slope)
+                extra = placed_skews(wanted, columns[0][0], SKEWS_PS)
+                if not wanted:
                     break
                 wave, rising, _ = fixture.run(f_ref, code, vctl, f"{label}_extra{attempt}", tuple(extra), trim=False)
                 runs.append((wave, rising))

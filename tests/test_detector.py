@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from detector import (TRIM_TEST, balance_point, balance_skews, comparisons, detector_timing, figures, guard_margin,
+from detector import (TRIM_TEST, balance_point, balance_skews, placed_skews, comparisons, detector_timing, figures, guard_margin,
                       injection_share, span_skews, stimulus, trim_current, trim_search)
 from spicerun import BenchError
 
@@ -328,3 +328,17 @@ def test_stimulus_places_ring_edges(skews):
     assert len(edges) == 2 * (3 + 2)
     assert [level for _, level in inject] == [1, 0, 1, 0]
     assert inject[1][0] == pytest.approx(rising[0] + PERIOD / 4)
+
+
+def test_placed_skews_take_off_the_seen_offset():
+    seen = np.array([10.0, -10.0, 30.0]) * 1e-12
+    assert placed_skews([-40.0, 25.0], seen, (0, -20, 20)) == pytest.approx([-50.0, 15.0])
+    assert placed_skews([-40.0], seen - 20e-12, (0, -20, 20)) == pytest.approx([-30.0])
+    assert placed_skews([], seen, (0, -20, 20)) == []
+
+
+def test_placed_skews_need_every_skew():
+    with pytest.raises(BenchError):
+        placed_skews([5.0], np.array([1e-12]), (0, -20))
+    with pytest.raises(BenchError):
+        placed_skews([5.0], np.array([]), ())
