@@ -1,0 +1,220 @@
+# ==============================================================================
+# pfd.py  --  detector dead zone around its balance point
+# ==============================================================================
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import transfer                                                  # noqa: E402
+from mdllbench import ROOT, band_bits, clock_pwl, control_lines, trim_bits  # noqa: E402
+from spicerun import BenchError, corner, report, table           # noqa: E402
+from spicesession import Session                                 # noqa: E402
+
+F_REF      = 80e6
+RELEASE    = 0.2e-9                             # inject_en rises, ending the reset held from the operating point
+FIRST      = 3.7e-9                             # first rising edge at the driver input, a quarter period after the release
+FIT_PS     = (10, 30, 50)                       # offsets of the straight line, both signs
+LOCATE_PS  = 2.0                                # first spacing of the balance search
+LOCATE_TRIES = 3
+PROBE_PS   = 0.5
+REACH_PS   = 3.0
+MAX_STEP   = 100e-12
+OPTIONS    = "reltol=3e-4 abstol=1e-14 chgtol=1e-18"
+
+# 640 MHz lock points (band, vctl) of the noise_budget bench, schematic
+LOCK = {
+    "tt": (1, 0.931),
+    "ss": (0, 1.002),
+    "ff": (5, 1.251),
+}
+
+
+# ------------------------------------------------------------------------------
+# Fixture
+# ------------------------------------------------------------------------------
+def fixture_circuit(vdd, band, vctl):
+    """Detector and pump with refb and fb from bench drivers and vctl held by vhold.
+
+    vhold's current is the pump's net current into vctl. vbuf is driven by the
+    pump's own buffer, which follows the held vctl as it does in the loop.
+    """
+    bits = band_bits(band) | trim_bits(0) | {"en": 1, "pump_en": 1, "sel": 1}
+    net = {name: "high" if value else "low" for name, value in bits.items()}
+    pump = " ".join(net[f"band{bit}"] for bit in range(3)) + " " + " ".join(net[f"trim{bit}"] for bit in range(6))
+    return "\n".join([
+        f".include {ROOT}/benches/driver.spice",
+        "* next stages' input gates",
+        ".subckt pfd_load in vdd vss wn=1 wp=1",
+        "xp dummy in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}",
+        "xn dummy in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}",
+        ".ends pfd_load",
+        "",
+        f"vdd_ip vdd 0 {vdd}",
+        f"vdrive vdrive 0 {vdd}",
+        "* static controls, one driver for each level",
+        *control_lines(vdd, {"high": 1, "low": 0}),
+        "vrefb_source refb_source 0 0",
+        "xrefb_driver refb_source refb vdrive 0 bench_driver",
+        "vfb_source fb_source 0 0",
+        "xfb_driver fb_source fb vdrive 0 bench_driver",
+        f"vinject_source inject_source 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 0.1e-9:.4e} {vdd})",
+        "xinject_driver inject_source inject_en vdrive 0 bench_driver",
+        "",
+        f"xdetector refb fb {net['sel']} inject_en {net['pump_en']} isrc isnk vctl vbuf both early wide vdd 0 detector",
+        f"xpump vctl {pump} ibias isrc isnk vbuf vdd 0 charge_pump",
+        f"xbias {net['en']} ibias vdd 0 bias",
+        "",
+        "* divider: both's one-shot inverter and start nand",
+        "xboth_inv both vdd 0 pfd_load wn=0.42 wp=0.84",
+        "xboth_nand both vdd 0 pfd_load wn=1.2 wp=0.84",
+        "* logic: synchroniser flip-flop inputs and their wires",
+        "xearly_sync early vdd 0 pfd_load wn=0.42 wp=0.42",
+        "xwide_sync wide vdd 0 pfd_load wn=0.42 wp=0.42",
+        "cwearly early 0 10f",
+        "cwwide wide 0 10f",
+        "",
+        "* measurement fixture on vctl",
+        f"vhold vctl 0 {vctl:.4f}",
+        ".save i(vhold)",
+    ])
+
+
+def lock_point(where):
+    process = where["process"][:2]
+    if process not in LOCK:
+        raise BenchError(f"no lock point for process {where['process']!r}")
+    return LOCK[process]
+
+
+class Fixture:
+    """The fixture in one ngspice process, one transient for every train of comparisons."""
+
+    def __init__(self, where, max_step=MAX_STEP, options=OPTIONS, name="pfd"):
+        self.where, self.max_step, self.count, self.name = where, max_step, 0, name
+        self.band, self.vctl = lock_point(where)
+        self.session = Session(name, fixture_circuit(where["vdd"], self.band, self.vctl), where, title="detector and pump")
+        self.session.run(["set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+                          "option numdgt=12", f"option {options}"])
+
+    def charges(self, refb, fb, windows):
+        """Net charge into vctl over each window (start, stop) of one transient with these rising edges."""
+        vdd, period = self.where["vdd"], 1 / F_REF
+        stop = max(window[1] for window in windows)
+        self.count += 1
+        label = f"{self.name}_{self.count}"
+        self.session.run([
+            f"alter @vrefb_source[pwl] = [ {clock_pwl(refb, refb + period / 2, vdd)} ]",
+            f"alter @vfb_source[pwl] = [ {clock_pwl(fb, fb + period / 2, vdd)} ]",
+            f"tran 1p {stop:.5e} 0 {self.max_step:.3e}",
+            f"wrdata {label}.txt i(vhold)",
+            "destroy all",
+        ])
+        path = self.where["dir"] / f"{label}.txt"
+        wave = table(path)
+        path.unlink()
+        return np.array([transfer.window_charge(wave["time"], wave["i(vhold)"], *window) for window in windows])
+
+    def train(self, offsets, lead=True):
+        """Net charge of successive comparisons at 80 MHz, fb later than refb by each offset in turn.
+
+        The first comparison after the release reads about 10 aC off the same
+        comparison in steady running, so with LEAD one more comparison, a step
+        ahead of the first, goes first and is not returned. A comparison's period
+        starts a quarter period ahead of its refb edge, so that it holds the
+        comparison and both clocks' falling edges.
+        """
+        period = 1 / F_REF
+        offsets = np.asarray(offsets, dtype=float)
+        if lead:
+            offsets = np.concatenate([[2 * offsets[0] - offsets[1]], offsets])
+        refb = FIRST + period * np.arange(offsets.size)
+        charges = self.charges(refb, refb + offsets, [(edge - period / 4, edge + 3 * period / 4) for edge in refb])
+        return charges[1:] if lead else charges
+
+    def steady(self, offset, cycles):
+        """Mean net charge per period at a fixed phase offset, over every period after the first.
+
+        The leading clock starts, so the detector meets the offset from its
+        leading side as it does when the phase drifts out from lock. Periods
+        start a quarter period ahead of the leading clock's edges.
+        """
+        period = 1 / F_REF
+        leading = FIRST + period * np.arange(cycles)
+        lagging = leading + abs(offset)
+        refb, fb = (leading, lagging) if offset >= 0 else (lagging, leading)
+        windows = [(edge - period / 4, edge + 3 * period / 4) for edge in leading[1:]]
+        return float(np.mean(self.charges(refb, fb, windows)))
+
+    def close(self):
+        self.session.close()
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+def balance_point(fixture, guess):
+    """Zero crossing of the net charge near GUESS, from three comparisons, widened until they bracket it."""
+    span = LOCATE_PS * 1e-12
+    for _ in range(LOCATE_TRIES):
+        offsets = guess + span * np.array([-1.0, 0.0, 1.0])
+        charges = fixture.train(offsets)
+        try:
+            return transfer.crossing(offsets, charges)
+        except transfer.TransferError:
+            span *= 3
+    raise BenchError(f"the net charge does not cross zero within {span / 3 * 1e12:.0f} ps of {guess * 1e12:.1f} ps")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--max-step", type=float, default=MAX_STEP)
+    parser.add_argument("--options", default=OPTIONS)
+    arguments = parser.parse_args()
+    where = corner()
+    fixture = Fixture(where, arguments.max_step, arguments.options)
+    try:
+        report("band", fixture.band)
+        report("vctl_v", fixture.vctl, 4)
+
+        # straight line from 10 to 50 ps either side, in rising order
+        # The first point's lead is left out, because its offset of 10 aC is
+        # under 0.5% of that point and moves the balance guess by under 0.1 ps.
+        fit = np.array(FIT_PS) * 1e-12
+        fit = np.concatenate([-fit[::-1], fit])
+        charges = fixture.train(fit, lead=False)
+        slope, intercept = transfer.charge_line(fit, charges)
+        balance = balance_point(fixture, -intercept / slope)
+
+        # probes either side of the balance point, in rising order
+        steps = np.arange(1, int(round(REACH_PS / PROBE_PS)) + 1) * PROBE_PS * 1e-12
+        probes = balance + np.concatenate([-steps[::-1], steps])
+        probed = fixture.train(probes)
+    finally:
+        fixture.close()
+
+    for offset, charge in zip(probes, probed):
+        print(f"probe {(offset - balance) * 1e12:+.1f} ps: {charge * 1e18:.2f} aC, line {slope * (offset - balance) * 1e18:.2f} aC")
+    report("line_zero_ps", -intercept / slope * 1e12, 4)
+    report("balance_ps", balance * 1e12, 4)
+    report("slope_fc_per_ps", slope * 1e3, 4)
+    report("fit_residual_ac", np.sqrt(np.mean((charges - slope * fit - intercept) ** 2)) * 1e18, 3)
+    zone = transfer.dead_zone(probes, probed, balance, slope, PROBE_PS * 1e-12, REACH_PS * 1e-12)
+    report("dead_zone_ps", zone * 1e12, 3)
+    report("cpu_s", cpu_seconds(), 4)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, transfer.TransferError) as error:
+        print(f"bench error: {error}", file=sys.stderr)
+        sys.exit(1)
