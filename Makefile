@@ -39,6 +39,13 @@ clock-out:
 detector:
 	$(SIM) detector --corner $(TYPICAL)
 
+.PHONY: pfd detector-range
+pfd:
+	signoff sim signoff/detector.toml pfd --corner $(TYPICAL)
+
+detector-range:
+	$(SIM) detector_range --corner $(TYPICAL)
+
 .PHONY: pump
 pump:
 	$(SIM) pump --corner $(TYPICAL)

@@ -162,10 +162,10 @@ def cpu_seconds():
 # Bench
 # ------------------------------------------------------------------------------
 def balance_point(fixture, guess):
-    """Zero crossing of the net charge near GUESS, from three comparisons, widened until they bracket it."""
+    """Zero crossing of the net charge near GUESS, from two comparisons, widened until they bracket it."""
     span = LOCATE_PS * 1e-12
     for _ in range(LOCATE_TRIES):
-        offsets = guess + span * np.array([-1.0, 0.0, 1.0])
+        offsets = guess + span * np.array([-1.0, 1.0])
         charges = fixture.train(offsets)
         try:
             return transfer.crossing(offsets, charges)
