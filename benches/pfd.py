@@ -17,7 +17,7 @@ from spicesession import Session                                 # noqa: E402
 F_REF      = 80e6
 RELEASE    = 0.2e-9                             # inject_en rises, ending the reset held from the operating point
 FIRST      = 3.7e-9                             # first rising edge at the driver input, a quarter period after the release
-FIT_PS     = (10, 30, 50)                       # offsets of the straight line, both signs
+FIT_PS     = (10, 50)                           # ends of the straight line, both signs
 LOCATE_PS  = 2.0                                # first spacing of the balance search
 LOCATE_TRIES = 3
 PROBE_PS   = 0.5
