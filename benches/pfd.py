@@ -185,16 +185,16 @@ def main():
         report("band", fixture.band)
         report("vctl_v", fixture.vctl, 4)
 
-        # straight line from 10 to 50 ps either side, in rising order
-        # The first point's lead is left out, because its offset of 10 aC is
-        # under 0.5% of that point and moves the balance guess by under 0.1 ps.
+        # straight line from 10 to 50 ps either side
+        # The line's train runs without a lead, because 10 aC is under 0.5% of
+        # its first point and the line only gives the slope and a first guess.
         fit = np.array(FIT_PS) * 1e-12
         fit = np.concatenate([-fit[::-1], fit])
         charges = fixture.train(fit, lead=False)
         slope, intercept = transfer.charge_line(fit, charges)
         balance = balance_point(fixture, -intercept / slope)
 
-        # probes either side of the balance point, in rising order
+        # probes either side of the balance point
         steps = np.arange(1, int(round(REACH_PS / PROBE_PS)) + 1) * PROBE_PS * 1e-12
         probes = balance + np.concatenate([-steps[::-1], steps])
         probed = fixture.train(probes)

@@ -1073,13 +1073,72 @@ Since trim_out_of_range misses, logic_bench fails without the fault as well, so 
 faults check can no longer judge it (two-core CI run on commit 5524aac), and the fault
 is listed in signoff/pending until the case passes.
 
+6.10 Dead zone and detection range
+----------------------------------
+
+The pfd and detector_range benches hold the detector, pump and bias alone, with refb
+and fb from bench drivers at 80 MHz and vctl held at each corner's 640 MHz lock point
+(band 1 at 0.931 V at tt, band 0 at 1.002 V at ss and band 5 at 1.251 V at ff, from the
+noise_budget bench). Each comparison's net charge is the current into the vctl source
+over one reference period. The dead zone is the widest probe from the balance point, at
+0.5 ps steps up to 3 ps, whose net charge has the wrong sign or is under half the line
+of the slope fitted from 10 to 50 ps. The balance point is the zero crossing of the
+charge, which lies up to 1.2 ps from the fitted line's zero, because the line is
+steeper than the charge near balance and the two sides differ by a few percent. The
+blind zone is how far short of a whole period the charge of a held phase offset first
+fails the same test against the line through the origin fitted from an eighth to half a
+period, which follows the gain of one beyond D. The figures below are schematic figures
+from ``signoff sim signoff/detector.toml pfd --corner C --samples 0`` and
+``signoff sim signoff/presample_clock.toml detector_range --corner C --samples 0`` on
+commit fafef5f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt 27 °C 1.8 V
+     - ss 125 °C 1.71 V
+     - ff −40 °C 1.89 V
+   * - Dead zone (limit 1.5 ps)
+     - 0 ps
+     - 0 ps
+     - 0 ps
+   * - Balance point, fb after refb
+     - 5.50 ps
+     - −3.24 ps
+     - −5.01 ps
+   * - Slope from 10 to 50 ps
+     - 0.0459 fC/ps
+     - 0.0594 fC/ps
+     - 0.0451 fC/ps
+   * - Blind zone, fb early and late
+     - 766, 750 ps
+     - 1012, 992 ps
+     - not run
+   * - Linear range (stretch, at least 3.95π at ss)
+     - 3.755π
+     - 3.676π
+     - not run
+   * - CPU time, pfd and detector_range
+     - 118 s, 99 s
+     - 111 s, 99 s
+     - 100 s
+
+The blind zone follows the reset. In a comparison at tt with fb 20 ps late, rstn falls
+396 ps and rises again 777 ps after fb, because the reset waits for the delay cell D
+once on its way in and again on its way out, so an edge within about 0.77 ns of the
+previous lagging edge is lost. The stretch row is not met (failure note
+detection_range.md). With the maximum step halved to 50 ps at tt the balance point
+moved by 0.011 ps and the dead zone stayed at 0.
+
 7. Verification
 ===============
 
 The benches are command benches of the sign-off configuration. Each transistor bench
 writes plain ngspice decks around the corner's header and netlist, runs few ngspice
 processes and changes points by alter, and prints its figures as name = number. The
-ring, clock_out, detector, pump, model and loop benches also print their CPU time as cpu_s. The
+ring, clock_out, detector, detector_range, pfd, pump, model and loop benches also print their CPU time as cpu_s. The
 measurement code in scripts/ has its own tests in tests/. The
 benches are listed below.
 
@@ -1110,6 +1169,22 @@ benches are listed below.
        (section 7.1)
      - static and untrimmed error, trim code, step, range and cover, beta,
        injection_pct, guard_margin_ps, D, t_rst, t_on and their margins
+   * - detector_range
+     - Detector, pump and bias with refb and fb from bench drivers at 80 MHz and vctl
+       held at the corner's 640 MHz lock point. Each phase offset is held for two
+       periods and the second is integrated, with fb's edges placed after refb's for a
+       positive offset and before them for a negative one. Offsets of an eighth to
+       three quarters of a period and 1 ns, 0.5 ns and 0 short of a whole period are
+       swept each side, then bisected to 4 ps where the charge first fails
+       (section 6.10)
+     - slope_fc_per_ps, blind_zone_neg_ps, blind_zone_pos_ps, linear_range_pi
+   * - pfd
+     - The same fixture in the detector's own configuration (signoff/detector.toml),
+       with each comparison following one at a nearby offset. The straight line
+       through ±10 and ±50 ps, the balance point from two comparisons either side of
+       its zero, then twelve probes 0.5 to 3 ps either side of the balance point
+       (section 6.10)
+     - line_zero_ps, balance_ps, slope_fc_per_ps, fit_residual_ac, dead_zone_ps
    * - divider_clear
      - The whole MDLL with vctl held at the 640 MHz lock point, the pump off and the
        reference at an eighth of the free ring's frequency, stepped a quarter output
@@ -1223,8 +1298,8 @@ depending on the ring's phase.
 
 signoff/pending lists every row that is not met and every part not built, with its
 reason. At this revision the logic's flow, the drawn detector and three of the four
-planted faults are not built, so the rows that depend on them are open, and the stretch
-row detection_range is listed.
+planted faults are not built, so the rows that depend on them are open. The stretch row
+detection_range is measured and not met (section 6.10).
 
 The guard from n4 through the fast taper holds a quarter-cycle early pulse at every
 corner, but it is high only 30 to 44 ps before refb at the 640 MHz lock points at tt and

@@ -107,8 +107,8 @@ it is met or built.
        reach.
      - medium
      - None. The reset path is kept short and the best figure will be reported.
-     - detection_range (stretch), pending. The model bench measures a blind zone of
-       977 ps at ss on the schematic.
+     - detection_range (stretch), not met. The detector_range bench reads 3.676π at
+       ss (blind zone 1012 ps) on the schematic, and the model bench 977 ps.
    * - DR-10
      - A three-step search never counts band 0, and half a trim step was miscounted.
      - low
@@ -178,7 +178,8 @@ it is met or built.
      - The drawn detector's own configuration has one row, the dead zone at most
        1.5 ps at every corner on the extracted cell, probed in 0.5 ps steps up to
        3 ps.
-     - That row, once the detector is drawn (layout_detector pending).
+     - That row, once the detector is drawn (layout_detector pending). The pfd bench
+       reads 0 ps at every corner on the schematic.
    * - DR-18
      - Complex poles set in below β = 0.67, not 0.5, and a weak injection fails
        bandwidth_640 on a correct model.
