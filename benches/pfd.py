@@ -36,7 +36,20 @@ LOCK = {
 # ------------------------------------------------------------------------------
 # Fixture
 # ------------------------------------------------------------------------------
-def fixture_circuit(vdd, band, vctl):
+def bench_loads(netlist):
+    """Includes of the pump and bias schematics where the supplied netlist lacks them.
+
+    The detector's own configuration lists the drawn cell alone, and the pump and
+    its bias are this bench's load there; the main configuration supplies them.
+    """
+    if not Path(netlist).is_file():
+        raise BenchError(f"no netlist {netlist}")
+    text = Path(netlist).read_text().lower()
+    return [f".include {ROOT}/cells/{cell}.spice" for cell in ("charge_pump", "bias")
+            if f".subckt {cell} " not in text]
+
+
+def fixture_circuit(vdd, band, vctl, loads=()):
     """Detector and pump with refb and fb from bench drivers and vctl held by vhold.
 
     vhold's current is the pump's net current into vctl. vbuf is driven by the
@@ -47,6 +60,7 @@ def fixture_circuit(vdd, band, vctl):
     pump = " ".join(net[f"band{bit}"] for bit in range(3)) + " " + " ".join(net[f"trim{bit}"] for bit in range(6))
     return "\n".join([
         f".include {ROOT}/benches/driver.spice",
+        *loads,
         "* next stages' input gates",
         ".subckt pfd_load in vdd vss wn=1 wp=1",
         "xp dummy in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}",
@@ -96,7 +110,8 @@ class Fixture:
     def __init__(self, where, max_step=MAX_STEP, options=OPTIONS, name="pfd"):
         self.where, self.max_step, self.count, self.name = where, max_step, 0, name
         self.band, self.vctl = lock_point(where)
-        self.session = Session(name, fixture_circuit(where["vdd"], self.band, self.vctl), where, title="detector and pump")
+        circuit = fixture_circuit(where["vdd"], self.band, self.vctl, bench_loads(where["netlist"]))
+        self.session = Session(name, circuit, where, title="detector and pump")
         self.session.run(["set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
                           "option numdgt=12", f"option {options}"])
 

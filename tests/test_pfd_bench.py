@@ -3,7 +3,7 @@
 # ==============================================================================
 import pytest
 
-from pfd import LOCK, fixture_circuit, lock_point
+from pfd import LOCK, bench_loads, fixture_circuit, lock_point
 from spicerun import BenchError
 
 
@@ -26,3 +26,17 @@ def test_fixture_ties_the_controls_and_holds_vctl():
     assert "vhold vctl 0 1.2510" in lines
     for load in ("xboth_inv both", "xboth_nand both", "xearly_sync early", "xwide_sync wide"):
         assert any(line.startswith(load) for line in lines)
+
+
+def test_bench_loads_include_only_what_the_netlist_lacks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt detector refb fb\n.ends\n")
+    loads = bench_loads(netlist)
+    assert [line.split("/")[-1] for line in loads] == ["charge_pump.spice", "bias.spice"]
+    netlist.write_text(".subckt detector refb fb\n.ends\n.SUBCKT charge_pump vctl\n.ends\n.subckt bias en\n.ends\n")
+    assert bench_loads(netlist) == []
+
+
+def test_bench_loads_need_the_netlist(tmp_path):
+    with pytest.raises(BenchError):
+        bench_loads(tmp_path / "missing.spice")
