@@ -25,9 +25,10 @@ integrates the difference on a MIM capacitor that sets the ring's starving curre
 synthesisable control logic mdll_ctrl, clocked by the reference, sequences the start,
 searches the band, trims the pump and watches the lock.
 
-Every transistor figure in this document comes from the schematic with junction areas
-and estimated wire loads. No block has been drawn yet, so no figure comes from an
-extracted layout. Figures of the real-number model are marked as such.
+The detector, with its delay cells and pump switches, is drawn (section 2.1). Every
+figure says whether it comes from the schematic, with junction areas and estimated wire
+loads, from the detector extracted with the other blocks as schematics, or from the
+real-number model.
 
 2. Blocks
 =========
@@ -54,7 +55,7 @@ cells/mdll.spice.
      - refb fb sel inject_en pump_en isrc isnk vctl vbuf both early wide vdd vss
      - Equal gating of both inputs, two resettable flip-flops, two delay cells D, two
        pass-gate XOR gates, two AND gates, current-steering pump switches to vctl or
-       vbuf, arbiter captured by the reset pulse, window flag.
+       vbuf, arbiter captured by the reset pulse, window flag. Drawn (section 2.1).
    * - charge_pump
      - vctl band0 band1 band2 trim0 … trim5 ibias isrc isnk vbuf vdd vss
      - Quarter-size replica of the ring's V-to-I, band-scaled mirror, cascoded source
@@ -74,6 +75,57 @@ cells/mdll.spice.
    * - clock_buffer
      - in out vdd vss
      - Four inverters at fan-out 4 into 0.5 pF.
+
+2.1 Detector layout
+-------------------
+
+The detector is drawn by layout/detector.py, which reads the device list of
+cells/detector.spice and writes build/gds/detector.gds (``make layout``). The cell is
+84.5 by 66.2 µm and holds five bands, stacked from the bottom: the early flag's capture,
+the up side, the shared reset and arbiter, the down side and the window flag. The down
+band is the up band mirrored about the centre band, so the two flip-flops, delay cells D,
+XOR and AND gates, switch drivers and pump switches of the two paths are mirror images,
+and the arbiter is drawn as two mirror-image halves. Each transistor is drawn alone, nfets
+in one row and pfets in the other, with its gate contact facing the channel between the
+rows. Sources and drains on a supply run out to the tap strip at the band's edge. Every
+other terminal reaches its net's metal-1 track in the channel, a source or drain on
+metal 2 and a gate on local interconnect. Nets that leave a band climb on metal-3 straps
+in lanes kept free of devices every 6 µm, and the supplies run in metal-3 lanes at both
+edges. Every port is labelled on metal 1 in the top cell, and wells and substrate are
+tied in every band. The tracks are given by the left-edge rule in net order, and a net
+of the down band takes its twin's track where that is free. No general router, generator
+or schematic writer is used. The layout is in plots/detector_layout.png, drawn by
+layout/plot.py from the built GDS.
+
+The table below gives the wiring that Magic extracts on the detector's main nets
+(``signoff extract signoff/detector.toml detector``, commit 5863426, sum of each net's
+capacitors).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Nets
+     - Up path
+     - Down path
+   * - Flip-flop clocks a, b
+     - 10.6 fF
+     - 10.8 fF
+   * - Flip-flop outputs up, dn
+     - 10.8 fF
+     - 10.8 fF
+   * - Delay cell outputs upd, dnd
+     - 9.9 fF
+     - 10.0 fF
+   * - XOR outputs xor1, xor2
+     - 6.3 fF
+     - 6.2 fF
+   * - AND outputs and1n, and2n
+     - 6.2 fF
+     - 6.1 fF
+
+The shared reset rstn carries 18.4 fF and the delayed reset bothd, which also clocks the
+two flag captures in the outer bands, 19.6 fF.
 
 3. Operation
 ============

@@ -178,8 +178,8 @@ it is met or built.
      - The drawn detector's own configuration has one row, the dead zone at most
        1.5 ps at every corner on the extracted cell, probed in 0.5 ps steps up to
        3 ps.
-     - That row, once the detector is drawn (layout_detector pending). The pfd bench
-       reads 0 ps at every corner on the schematic.
+     - That row. The pfd bench reads 0 ps at every corner on the schematic and on the
+       extracted cell (``signoff run signoff/detector.toml`` on commit 5863426).
    * - DR-18
      - Complex poles set in below β = 0.67, not 0.5, and a weak injection fails
        bandwidth_640 on a correct model.
@@ -351,3 +351,16 @@ form as the table above.
      - The ring and model benches (failure note on the ring's temperature drift).
        F-2 stays open, and band 0 at ss, −40 °C, 1.71 V runs at 653.7 MHz at the
        preset (crossing_reach).
+   * - F-11
+     - The first drawing of the detector, one pair of rows 205 µm long, put 10 to
+       56 fF of wiring on its nets and doubled D, the reset and the switch turn-on.
+       Its first fix in five bands left the arbiter's halves unequal (a 13.1 fF, b
+       16.5 fF), and the arbiter's balance point moved by up to 47 ps with mismatch
+       at ss, so a trimmed error reached 36.7 ps.
+     - high
+     - Five bands with the down band mirroring the up band, the arbiter drawn as two
+       mirror-image halves about the gap where a and b arrive, short stubs, and the
+       input inverters doubled to drive their wiring.
+     - static_phase_error on the detector bench with the detector extracted (0.56 to
+       19.09 ps at ss over 10 samples, commit 10b199e), and the failure note on the
+       detector layout's wiring.

@@ -6,7 +6,7 @@
 
 The cell is five bands stacked bottom to top: the early flag, the up side, the shared
 reset and arbiter, the down side and the window flag. The down band is the up band
-mirrored about the middle one. In a band every transistor is drawn alone, nfets in one
+mirrored about the middle one, and the arbiter's two halves mirror each other. In a band every transistor is drawn alone, nfets in one
 row and pfets in the other, in the order of BANDS. Sources and drains on a rail run
 straight out to the tap strip. Every other terminal climbs into the channel between the
 rows, a drain or source on metal 2 and a gate on local interconnect, to its net's metal-1
@@ -17,7 +17,6 @@ left free of devices every GAP_PERIOD.
 
     detector.py OUT.gds
 """
-import re
 import sys
 from pathlib import Path
 
@@ -88,6 +87,8 @@ BANDS = [
     ("down", DOWN_SIDE, True),
     ("wide", ["xdw1", "xdw2", "xcap_w"], False),
 ]
+
+
 def instances_of(entries):
     for entry in entries:
         if isinstance(entry, tuple):

@@ -96,6 +96,10 @@ The make targets are listed below. Those that run one bench run it at the typica
 | `make ring` | the ring bench, and the tuning curves in doc/plots/tuning_curves.png |
 | `make clock-out` | the duty cycle at the clock-tree load |
 | `make detector` | static phase error, trim and injection share |
+| `make layout` | the detector's layout, build/gds/detector.gds, from layout/detector.py |
+| `make layout-plot` | the same, and its figure in doc/plots/detector_layout.png |
+| `make pfd` | the dead zone of the drawn detector with its pump |
+| `make detector-range` | the detector's linear range over ±2π at 80 MHz |
 | `make pump` | pump current match and buffer offset |
 | `make model` | the block characterisation and the real-number model runs |
 | `make logic` | the logic's self-checking bench and reset test in Icarus |
@@ -110,8 +114,11 @@ The divider_clear bench has no make target, and runs with
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool that the project needs and does not contain. CI runs
-`signoff run signoff/presample_clock.toml` after the tests, and its last line is the verdict. Only
+The project is signed off by `signoff`, a tool that the project needs and does not contain. CI builds
+the detector's layout after the tests and runs `signoff run` on each configuration in signoff/:
+signoff/detector.toml, the drawn detector's DRC, LVS, extraction, dead zone and planted layout fault,
+and signoff/presample_clock.toml, every other row with the detector extracted. The last line of each
+run is its verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending,
 which lists every row not yet met and every part of the specification not yet built, each with its
 reason. CI prints that list.
@@ -121,7 +128,8 @@ reason. CI prints that list.
 | Folder | Content |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and mdll.spice, the top level |
-| benches/ | the sign-off benches (ring, clock_out, detector, divider_clear, pump, model, loop, logic), the clock driver, the crossing corners and the behavioural stand-ins |
+| layout/ | the detector's drawing script and its figure script |
+| benches/ | the sign-off benches (ring, clock_out, detector, divider_clear, pump, model, loop, logic, pfd, detector_range), the clock driver, the crossing corners and the behavioural stand-ins |
 | rtl/ | mdll_ctrl, its Gray counter of div edges and its synchroniser |
 | model/ | the real-number block models, the run harness and the noise budget |
 | tb/ | the logic's self-checking bench and reset test |
@@ -131,4 +139,4 @@ reason. CI prints that list.
 | tests/ | tests of the measurement code, test cases and planted faults |
 | .ci/ | the CI script |
 
-Python packages used by the benches and tests are in requirements.txt (numpy, pytest, matplotlib).
+Python packages used by the benches and tests are in requirements.txt (numpy, pytest, matplotlib, klayout).

@@ -21,6 +21,22 @@ Every terminal reaches its net's track through a stub across the channel, and ea
 
 The cell is now five bands stacked bottom to top: the early flag, the up side, the shared reset and arbiter, the down side and the window flag. The down band is the up band mirrored about the centre band, so the two paths keep equal wiring (11.0 fF on both upd and dnd). Nets that leave a band climb on metal-3 straps in lanes kept free of devices every 6 µm. The cell is 84.5 by 64.2 µm and its longest nets carry about 21 to 24 fF (rstn, bothd). A wider track pitch (0.9 µm in place of 0.6 µm) was tried and raised the wiring, because the stubs grew longer than the coupling fell.
 
-## 4. Runs
+## 4. Arbiter offset and lock offset after the first fix
 
-The delays are from `signoff sim signoff/presample_clock.toml detector --corner tt_027C_1v80 --samples 0`, once with `--schematic` and once with each layout extracted, on commits 15a4d6f (one row pair) and 2dece46 (five bands). The wiring figures are sums of the capacitors of `signoff extract signoff/detector.toml detector` on each net; the vctl range of the row pair covers its first order, with the switches at the two ends, and the order of 15a4d6f, with them in the middle.
+With the five bands the detector bench at ss still ended with arbiter balance points of −40 to +8 ps over its 10 samples (schematic: −6 to +10 ps), and one sample's trimmed error reached 36.7 ps at 40 MHz, because the trim steers the lock point onto the arbiter's balance point. The arbiter's two halves sat at different distances from the lanes where a and b arrive, so a carried 13.1 fF and b 16.5 fF, and its cross-coupled outputs were not mirror images.
+
+The arbiter is now drawn as two mirror-image halves about one strap gap, and a and b arrive in that gap's two lanes, so a and b carry 10.6 and 10.8 fF and q1 and q2 10.6 and 10.5 fF. Every device's channel-side edge now lies on one line in its row, which shortens the stubs of narrow devices, and the tracks are drawn at the minimum width with a pad at each contact. The input inverters that drive a and b were doubled to 2 and 4 µm, so that the arbiter's inputs keep their edges with the wiring. At tt without mismatch the arbiter's balance point came back to −2.06 ps (schematic −2.0 ps) and the detector's lock point to −8.0 to −0.7 ps (schematic +4.5 to +10.8 ps).
+
+| Figure, ss, 10 samples, 40 and 80 MHz | Schematic | Five bands | Mirrored arbiter |
+|---|---|---|---|
+| Arbiter balance point | −5.9 to 9.9 ps | −46.8 to 7.4 ps (9 samples) | −21.8 to 8.9 ps |
+| Static phase error after trim | 0.44 to 19.96 ps | 0.06 to 36.7 ps (9 samples) | 0.56 to 19.09 ps |
+
+## 5. Bench changes the extracted cell needed
+
+- The detector timing deck of the characterisation started on the reset loop's balanced operating point (both outputs at 1.52 V and rstn at 0.88 V), which the extracted cell left only at 3 ns, inside the first comparison, so the model's characterisation stopped. The deck now sets the flip-flop outputs low and rstn high as initial conditions.
+- One ss sample's lock point lay 57 ps early, and the detector bench's further runs placed their skews by the seen skews although the detector sees fb − refb about 11 ps later than the placed ring edge, so four runs in a row missed lock ± 20 ps. Further skews are now placed by the offset that the first run shows.
+
+## 6. Runs
+
+The delays are from `signoff sim signoff/presample_clock.toml detector --corner tt_027C_1v80 --samples 0`, once with `--schematic` and once with each layout extracted, on commits 15a4d6f (one row pair) and 2dece46 (five bands). The ss table comes from the same bench with `--corner ss_125C_1v71 --samples 10` on commit 2dece46 (five bands; sample 7 stopped on the skew placement above) and on commit 10b199e (mirrored arbiter), against the sign-off run of commit 215b6f6 (schematic). The wiring figures are sums of the capacitors of `signoff extract signoff/detector.toml detector` on each net; the vctl range of the row pair covers its first order, with the switches at the two ends, and the order of 15a4d6f, with them in the middle.
