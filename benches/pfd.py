@@ -78,7 +78,9 @@ def fixture_circuit(vdd, band, vctl, loads=()):
         f"vinject_source inject_source 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 0.1e-9:.4e} {vdd})",
         "xinject_driver inject_source inject_en vdrive 0 bench_driver",
         "",
-        f"xdetector refb fb {net['sel']} inject_en {net['pump_en']} isrc isnk vctl vbuf both early wide vdd 0 detector",
+        "* the detector on its own supply, for its power",
+        f"vdd_detector vdd_detector 0 {vdd}",
+        f"xdetector refb fb {net['sel']} inject_en {net['pump_en']} isrc isnk vctl vbuf both early wide vdd_detector 0 detector",
         f"xpump vctl {pump} ibias isrc isnk vbuf vdd 0 charge_pump",
         f"xbias {net['en']} ibias vdd 0 bias",
         "",
@@ -93,7 +95,7 @@ def fixture_circuit(vdd, band, vctl, loads=()):
         "",
         "* measurement fixture on vctl",
         f"vhold vctl 0 {vctl:.4f}",
-        ".save i(vhold)",
+        ".save i(vhold) i(vdd_detector)",
     ])
 
 
@@ -125,12 +127,13 @@ class Fixture:
             f"alter @vrefb_source[pwl] = [ {clock_pwl(refb, refb + period / 2, vdd)} ]",
             f"alter @vfb_source[pwl] = [ {clock_pwl(fb, fb + period / 2, vdd)} ]",
             f"tran 1p {stop:.5e} 0 {self.max_step:.3e}",
-            f"wrdata {label}.txt i(vhold)",
+            f"wrdata {label}.txt i(vhold) i(vdd_detector)",
             "destroy all",
         ])
         path = self.where["dir"] / f"{label}.txt"
         wave = table(path)
         path.unlink()
+        self.power = np.mean([window_power(wave["time"], wave["i(vdd_detector)"], vdd, *window) for window in windows])
         return np.array([transfer.window_charge(wave["time"], wave["i(vhold)"], *window) for window in windows])
 
     def train(self, offsets, lead=True):
@@ -166,6 +169,17 @@ class Fixture:
 
     def close(self):
         self.session.close()
+
+
+def window_power(time, current, vdd, start, stop):
+    """Mean power that a supply at VDD delivers over a window, from its source current."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or time[inside][-1] - time[inside][0] < 0.9 * (stop - start):
+        raise BenchError(f"the supply current does not cover {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    power = -vdd * np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    if not power > 0:
+        raise BenchError(f"the detector's supply delivers {power:.3e} W, not a positive power")
+    return float(power)
 
 
 def cpu_seconds():
@@ -213,6 +227,7 @@ def main():
         steps = np.arange(1, int(round(REACH_PS / PROBE_PS)) + 1) * PROBE_PS * 1e-12
         probes = balance + np.concatenate([-steps[::-1], steps])
         probed = fixture.train(probes)
+        power = fixture.power
     finally:
         fixture.close()
 
@@ -224,6 +239,7 @@ def main():
     report("fit_residual_ac", np.sqrt(np.mean((charges - slope * fit - intercept) ** 2)) * 1e18, 3)
     zone = transfer.dead_zone(probes, probed, balance, slope, PROBE_PS * 1e-12, REACH_PS * 1e-12)
     report("dead_zone_ps", zone * 1e12, 3)
+    report("detector_power_uw", power * 1e6, 4)
     report("cpu_s", cpu_seconds(), 4)
 
 

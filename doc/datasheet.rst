@@ -570,9 +570,11 @@ alone.
 ----------------
 
 The figures of the sign-off run of this revision (``.ci/run`` on a clean clone of commit
-215b6f6, schematic) are given in the README. Sections 6.3 to 6.9 give earlier runs of
-this revision, each with its commit or guard, and their figures differ from the
-sign-off run's where the guard or the divider differed.
+5863426, detector extracted) are given in the README beside those of commit 215b6f6
+(schematic). Section 6.11 compares the detector's own figures schematic against
+extracted. Sections 6.3 to 6.9 give earlier runs on the schematic, each with its commit
+or guard, and their figures differ from the sign-off run's where the guard, the divider
+or the detector's netlist differed.
 
 6.2 Sign-off run of the earlier revision
 ----------------------------------------
@@ -1184,6 +1186,63 @@ previous lagging edge is lost. The stretch row is not met (failure note
 detection_range.md). With the maximum step halved to 50 ps at tt the balance point
 moved by 0.011 ps and the dead zone stayed at 0.
 
+6.11 Schematic against extracted detector
+-----------------------------------------
+
+The table below gives the figures that moved when the drawn detector replaced its
+schematic. The extracted figures come from ``.ci/run`` on a clean clone of commit 5863426
+(every row, 10 mismatch samples where the row asks for them) and the schematic ones from
+the sign-off run of commit 215b6f6, except where a row names its own run. The delays are
+from the detector bench at tt without mismatch, schematic and extracted, on commit
+1f4172e, and the detector's power from the pfd bench at tt (its own supply, 80 MHz,
+probes within 3 ps of balance), schematic and extracted, on the commit after 0f5211a
+that adds that figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - Dead zone, tt, ss, ff (pfd)
+     - 0, 0, 0 ps (commit fafef5f)
+     - 0, 0, 0 ps
+   * - Balance point of the detector with its pump, tt, ss, ff (pfd)
+     - 5.50, −3.24, −5.01 ps (commit fafef5f)
+     - −5.05, −18.59, −20.13 ps
+   * - D, reset time, switch turn-on, tt
+     - 208, 397, 144 ps
+     - 293, 709, 229 ps
+   * - Blind zone and linear range, ss (detector_range)
+     - 992 to 1012 ps, 3.68π (commit fafef5f)
+     - 1722 to 1730 ps, 3.45π
+   * - Static phase error after trim, 30 samples
+     - 0.30 to 19.96 ps
+     - 0.14 to 19.09 ps
+   * - Lock error, tt and every corner
+     - 6.28 ps, 6.28 to 10.08 ps
+     - 9.76 ps, 9.76 to 28.97 ps
+   * - Reference spur at 640 MHz
+     - −53.9 to −38.8 dBc
+     - −46.1 to −34.0 dBc
+   * - Power of the analog blocks, tt
+     - 3.58 mW
+     - 3.69 mW
+   * - Detector power, tt, 80 MHz
+     - 114 µW
+     - 208 µW
+   * - Cell area, wiring capacitance (signoff's lvs and pex figures)
+     - —
+     - 5,635 µm², 603 fF
+
+The wiring slows every path of the detector by 40 to 80%, and the balance point moved
+by 10 to 15 ps, which the trim takes up. The lock error at ss and ff grew from about
+10 to 25 to 29 ps and the spur at ss rose by 4.8 dB, with 2 dB left to its limit. The
+320 MHz bandwidth could no longer be read on the model at tt and ff (signoff/pending).
+The detector's power nearly doubled, from its wiring and the doubled input inverters,
+and is 6% of the whole.
+
 7. Verification
 ===============
 
@@ -1236,7 +1295,8 @@ benches are listed below.
        through ±10 and ±50 ps, the balance point from two comparisons either side of
        its zero, then twelve probes 0.5 to 3 ps either side of the balance point
        (section 6.10)
-     - line_zero_ps, balance_ps, slope_fc_per_ps, fit_residual_ac, dead_zone_ps
+     - line_zero_ps, balance_ps, slope_fc_per_ps, fit_residual_ac, dead_zone_ps,
+       detector_power_uw (the detector's own supply over the probes)
    * - divider_clear
      - The whole MDLL with vctl held at the 640 MHz lock point, the pump off and the
        reference at an eighth of the free ring's frequency, stepped a quarter output

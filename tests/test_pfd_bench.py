@@ -1,9 +1,10 @@
 # ==============================================================================
 # test_pfd_bench.py  --  dead-zone bench fixture and lock points
 # ==============================================================================
+import numpy as np
 import pytest
 
-from pfd import LOCK, bench_loads, fixture_circuit, lock_point
+from pfd import LOCK, bench_loads, fixture_circuit, lock_point, window_power
 from spicerun import BenchError
 
 
@@ -22,7 +23,8 @@ def test_fixture_ties_the_controls_and_holds_vctl():
     pump = next(line for line in lines if line.startswith("xpump"))
     # band 5 is 101, trim code 0 is all low
     assert pump.split()[1:11] == ["vctl", "high", "low", "high", "low", "low", "low", "low", "low", "low"]
-    assert "xdetector refb fb high inject_en high isrc isnk vctl vbuf both early wide vdd 0 detector" in lines
+    assert "xdetector refb fb high inject_en high isrc isnk vctl vbuf both early wide vdd_detector 0 detector" in lines
+    assert "vdd_detector vdd_detector 0 1.8" in lines
     assert "vhold vctl 0 1.2510" in lines
     for load in ("xboth_inv both", "xboth_nand both", "xearly_sync early", "xwide_sync wide"):
         assert any(line.startswith(load) for line in lines)
@@ -40,3 +42,18 @@ def test_bench_loads_include_only_what_the_netlist_lacks(tmp_path):
 def test_bench_loads_need_the_netlist(tmp_path):
     with pytest.raises(BenchError):
         bench_loads(tmp_path / "missing.spice")
+
+
+def test_window_power_is_supply_current_times_voltage():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.where(time < 5e-9, -1e-3, -3e-3)
+    assert window_power(time, current, 1.8, 0, 10e-9) == pytest.approx(3.6e-3, rel=0.02)
+    assert window_power(time, current, 1.8, 5e-9, 10e-9) == pytest.approx(5.4e-3, rel=0.01)
+
+
+def test_window_power_refuses_a_wrong_sign_or_a_short_record():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(BenchError):
+        window_power(time, np.full(101, 1e-3), 1.8, 0, 10e-9)
+    with pytest.raises(BenchError):
+        window_power(time, np.full(101, -1e-3), 1.8, 5e-9, 20e-9)

@@ -27,57 +27,61 @@ sets the ring's starving current.
 
 ## Results
 
-The figures below are schematic figures (junction areas and estimated wire loads, no
-layout yet) from one whole run of `.ci/run`, and so of `signoff run signoff/presample_clock.toml`,
-on a clean clone of commit 215b6f6 on the 8 cores of the design machine, at the corners
-tt 27 °C 1.8 V, ss 125 °C 1.71 V and ff −40 °C 1.89 V, with 10 mismatch samples where the
-row asks for them. Each row names its bench, and the model rows come from the
-real-number model on parameters characterised from the schematic at the same corner.
-The model bench at ss stopped in that run, and its row figures at ss come from
-`signoff sim signoff/presample_clock.toml model --corner ss_125C_1v71 --samples 0` on
-the next commit, which prints what it can measure there.
+The detector, with its delay cells and pump switches, is drawn (layout/detector.py, figure in
+doc/plots/detector_layout.png) and passes DRC in both of the kit's decks and LVS. The figures
+below come from one whole run of `.ci/run` on a clean clone of commit 5863426 on the 8 cores of
+the design machine, at the corners tt 27 °C 1.8 V, ss 125 °C 1.71 V and ff −40 °C 1.89 V, with
+10 mismatch samples where the row asks for them. Transistor rows are on the detector extracted
+(Magic, capacitance only) with every other block as its schematic with junction areas and
+estimated wire loads. The model rows come from the real-number model on parameters
+characterised from the same netlists at the same corner. The schematic column gives the
+sign-off run of commit 215b6f6, before the detector was drawn.
 
-| Figure | Limit | Result | Bench | Status |
-|---|---|---|---|---|
-| Lock error, last 16 cycles, tt | ≤ 50 ps | 6.28 ps | loop | met |
-| Lock error, last 16 cycles, every corner | ≤ 50 ps | 6.28 to 10.08 ps | loop | met |
-| Output edges per reference cycle, last 16 cycles | 8 | 8 in every cycle | loop | met |
-| Output edges in every cycle from the hand-over, step cycle included | 8 | 8 | loop | met |
-| Reference spur at 640 MHz | ≤ −32 dBc | −53.9 to −38.8 dBc | loop | met |
-| Power at 640 MHz, tt | ≤ 12 mW | 3.58 mW | loop | met |
-| Step response, model against transistors | ≤ 20% | 5.75 to 8.82% | loop | met |
-| Lowest frequency over the bands | ≤ 320 MHz | 184.8 to 297.3 MHz | ring | met |
-| Highest frequency over the bands | ≥ 640 MHz | 701 to 1197 MHz | ring | met |
-| Least overlap of adjacent bands | ≥ 10% | 48.5 to 77.1% | ring | met |
-| Output duty cycle, 30 samples, 320 and 640 MHz | 45 to 55% | 47.9 to 51.8% | clock_out | met |
-| Static phase error after trim, 30 samples, 40 and 80 MHz | ≤ 20 ps | 0.30 to 19.96 ps | detector | met |
-| Static phase error before trim, same runs | reported | 0.07 to 51.4 ps | detector | reported |
-| Injection share, 30 samples | ≥ 90% | 12.1 to 69.3% | detector | open |
-| Pump up and down match over the window | ≤ 5% | 1.97 to 2.59% | pump | met |
-| Buffer offset over the window | ≤ 10 mV | 1.99 to 2.79 mV | pump | met |
-| Random jitter, 10 kHz to 40 MHz, tt, estimate | ≤ 8 ps | 2.34 ps | model | met |
-| Reference over loop bandwidth, 320 MHz | 15 to 60 | 15.9 to 22.2 | model | met |
-| Reference over loop bandwidth, 640 MHz | 15 to 60 | 9.7 and 11.0 at tt and ff, none at ss | model | open |
-| Cold start, slower of 40 and 80 MHz (stretch) | ≤ 20 µs | 14.7 to 14.8 µs | model | met |
-| Band search misses, 40 to 80 MHz and the no-band references | 0 | 0 at tt, 5 at ff | model | open |
-| Losses of lock in the temperature ramps | 0 | 0 at tt, 3 at ff | model | open |
-| Logic bench failures | 0 | 1 (trim_out_of_range) | logic | open |
-| Unknown outputs after reset | 0 | 0 | logic | met |
-| Slack and routing of the logic's flow | see specification | flow not built | logic_flow | open |
+| Figure | Limit | Extracted detector | Schematic | Bench | Status |
+|---|---|---|---|---|---|
+| Dead zone of the drawn detector with its pump, every corner | ≤ 1.5 ps | 0 ps | 0 ps | pfd | met |
+| Lock error, last 16 cycles, tt | ≤ 50 ps | 9.76 ps | 6.28 ps | loop | met |
+| Lock error, last 16 cycles, every corner | ≤ 50 ps | 9.76 to 28.97 ps | 6.28 to 10.08 ps | loop | met |
+| Output edges per reference cycle, last 16 cycles | 8 | 8 in every cycle | 8 | loop | met |
+| Output edges in every cycle from the hand-over, step cycle included | 8 | 8 | 8 | loop | met |
+| Reference spur at 640 MHz | ≤ −32 dBc | −46.1 to −34.0 dBc | −53.9 to −38.8 dBc | loop | met |
+| Power at 640 MHz, tt | ≤ 12 mW | 3.69 mW | 3.58 mW | loop | met |
+| Step response, model against transistors | ≤ 20% | 5.57 to 10.64% | 5.75 to 8.82% | loop | met |
+| Lowest frequency over the bands | ≤ 320 MHz | 184.4 to 296.5 MHz | 184.8 to 297.3 MHz | ring | met |
+| Highest frequency over the bands | ≥ 640 MHz | 699 to 1194 MHz | 701 to 1197 MHz | ring | met |
+| Least overlap of adjacent bands | ≥ 10% | 48.8 to 77.3% | 48.5 to 77.1% | ring | met |
+| Output duty cycle, 30 samples, 320 and 640 MHz | 45 to 55% | 47.5 to 52.3% | 47.9 to 51.8% | clock_out | met |
+| Static phase error after trim, 30 samples, 40 and 80 MHz | ≤ 20 ps | 0.14 to 19.09 ps | 0.30 to 19.96 ps | detector | met |
+| Static phase error before trim, same runs | reported | 0.57 to 77.3 ps | 0.07 to 51.4 ps | detector | reported |
+| Injection share, 30 samples | ≥ 90% | 22.4 to 80.2% | 12.1 to 69.3% | detector | open |
+| Linear detection range at 80 MHz, ss (stretch) | ≥ 3.95π | 3.45π | 3.68π | detector_range | not met |
+| Pump up and down match over the window | ≤ 5% | 1.97 to 2.59% | 1.97 to 2.59% | pump | met |
+| Buffer offset over the window | ≤ 10 mV | 1.99 to 2.79 mV | 1.99 to 2.79 mV | pump | met |
+| Random jitter, 10 kHz to 40 MHz, tt, estimate | ≤ 8 ps | 2.35 ps | 2.34 ps | model | met |
+| Reference over loop bandwidth, 320 MHz | 15 to 60 | 17.6 at ss, not read at tt and ff | 15.9 to 22.2 | model | open |
+| Reference over loop bandwidth, 640 MHz | 15 to 60 | not read | 9.7 and 11.0 at tt and ff | model | open |
+| Cold start, slower of 40 and 80 MHz (stretch) | ≤ 20 µs | 14.6 to 14.7 µs | 14.7 to 14.8 µs | model | met |
+| Band search misses, 40 to 80 MHz and the no-band references | 0 | 0 at tt, 5 at ff | 0 at tt, 5 at ff | model | open |
+| Losses of lock in the temperature ramps | 0 | 0 at tt, 3 at ff | 0 at tt, 3 at ff | model | open |
+| Logic bench failures | 0 | 1 (trim_out_of_range) | 1 | logic | open |
+| Unknown outputs after reset | 0 | 0 | 0 | logic | met |
+| Slack and routing of the logic's flow | see specification | flow not built | flow not built | logic_flow | open |
 
-That run took 1981 s on 8 cores. The next commit, dcc3b4b, which lets the model bench go on at ss, passed `.ci/run` on a clean clone with an empty HOME on 8 cores in 1803 s, ending SIGNOFF OPEN with the same figures and the ss model figures above. A run of commit 5524aac on two cores (`taskset -c 0,1`,
-clean clone, empty HOME) took 6051 s, but its model bench and the loop bench's model
-comparison stopped early on a call that commit 8d75f3a mends, so a whole two-core run is
-estimated at about 110 minutes (ci_time). The model now takes the injected edge and the
-pump's net time from fixture tables over a quarter output cycle of skew, which brought
-its step response within 9% of the transistors'. The same tables show the weak injection
-at 640 MHz that keeps the injection share and the 640 MHz bandwidth open: at ss the
-locked model rings by about ±8 ps, so no bandwidth can be read there, and a pump offset
-that holds the reference early ends in NO_BAND, which is why the logic bench's
-trim_out_of_range case misses and the planted logic fault cannot be judged. Three guards
-and three V-to-I converters are recorded as withdrawn. signoff/pending lists every open
-row and part with its reason, and doc/datasheet.rst and doc/crossings.rst give the
-design, the runs and the crossings in more detail.
+The drawn cell is 84.5 by 66.2 µm (5,635 µm² as signoff measures it), and Magic puts 6 to 20 fF
+of wiring on its nets (datasheet section 2.1). The wiring slows the detector: at tt without
+mismatch D rose from 208 to 293 ps, the reset from 397 to 709 ps and the switch turn-on from 144
+to 229 ps (detector bench, schematic against extracted, commit 1f4172e), and the blind zone at
+ss grew from 992 to 1012 ps on the schematic to 1722 to 1730 ps. The lock error and spur moved with it, within their limits,
+and the 320 MHz bandwidth can no longer be read at tt and ff, because the model's step response
+on the extracted detector's tables undershoots for longer than it rises. The first drawing, in
+one pair of rows, doubled every delay, and the second left the arbiter's halves unequal, which
+put a trimmed error at 36.7 ps; both are recorded in doc/failures/detector_layout_wiring.md.
+
+The run took 2123 s on 8 cores and ended SIGNOFF FAIL, only because bandwidth_320 was not yet
+listed in signoff/pending. The commits after it change only that list and the documents. A whole
+run on two cores is given under the CI time in signoff/pending. signoff/pending lists every
+open row and part with its reason, and doc/datasheet.rst and doc/crossings.rst give the design,
+the runs and the crossings in more detail.
 
 ## Commands
 
