@@ -1195,8 +1195,8 @@ schematic. The extracted figures come from ``.ci/run`` on a clean clone of commi
 the sign-off run of commit 215b6f6, except where a row names its own run. The delays are
 from the detector bench at tt without mismatch, schematic and extracted, on commit
 1f4172e, and the detector's power from the pfd bench at tt (its own supply, 80 MHz,
-probes within 3 ps of balance), schematic and extracted, on the commit after 0f5211a
-that adds that figure.
+probes within 3 ps of balance), schematic and extracted, on commit 39e2dd7, which adds that
+figure.
 
 .. list-table::
    :header-rows: 1
