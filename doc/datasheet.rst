@@ -1229,9 +1229,9 @@ figure.
    * - Power of the analog blocks, tt
      - 3.58 mW
      - 3.69 mW
-   * - Detector power, tt, 80 MHz
+   * - Detector power at 80 MHz, tt (ss, ff)
      - 114 µW
-     - 208 µW
+     - 208 µW (193, 223 µW, CI run of commit ba065f6)
    * - Cell area, wiring capacitance (signoff's lvs and pex figures)
      - —
      - 5,635 µm², 603 fF

@@ -78,8 +78,11 @@ one pair of rows, doubled every delay, and the second left the arbiter's halves 
 put a trimmed error at 36.7 ps; both are recorded in doc/failures/detector_layout_wiring.md.
 
 The run took 2123 s on 8 cores and ended SIGNOFF FAIL, only because bandwidth_320 was not yet
-listed in signoff/pending. The commits after it change only that list and the documents. A whole
-run on two cores is given under the CI time in signoff/pending. signoff/pending lists every
+listed in signoff/pending. Commit ba065f6, which adds that item, the documents and the pfd bench's
+detector power (193 to 223 µW over the corners), then passed `.ci/run` on a clean clone with an empty
+HOME on six cores (`taskset -c 2-7`) in 3121 s, ending SIGNOFF OPEN with exit 0 and the same
+figures, and SIGNOFF PASS for signoff/detector.toml. The CI time on two cores is given under
+ci_time in signoff/pending. signoff/pending lists every
 open row and part with its reason, and doc/datasheet.rst and doc/crossings.rst give the design,
 the runs and the crossings in more detail.
 
