@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure                                                   # noqa: E402
 import transfer                                                  # noqa: E402
 from mdllbench import ROOT, band_bits, clock_pwl, control_lines, trim_bits  # noqa: E402
 from spicerun import BenchError, corner, report, table           # noqa: E402
@@ -133,7 +134,8 @@ class Fixture:
         path = self.where["dir"] / f"{label}.txt"
         wave = table(path)
         path.unlink()
-        self.power = np.mean([window_power(wave["time"], wave["i(vdd_detector)"], vdd, *window) for window in windows])
+        self.power = np.mean([measure.power_mw(wave["time"], -wave["i(vdd_detector)"], vdd, *window)
+                              for window in windows]) * 1e-3
         return np.array([transfer.window_charge(wave["time"], wave["i(vhold)"], *window) for window in windows])
 
     def train(self, offsets, lead=True):
@@ -169,17 +171,6 @@ class Fixture:
 
     def close(self):
         self.session.close()
-
-
-def window_power(time, current, vdd, start, stop):
-    """Mean power that a supply at VDD delivers over a window, from its source current."""
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2 or time[inside][-1] - time[inside][0] < 0.9 * (stop - start):
-        raise BenchError(f"the supply current does not cover {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
-    power = -vdd * np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    if not power > 0:
-        raise BenchError(f"the detector's supply delivers {power:.3e} W, not a positive power")
-    return float(power)
 
 
 def cpu_seconds():
@@ -246,6 +237,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, transfer.TransferError) as error:
+    except (BenchError, transfer.TransferError, measure.MeasureError) as error:
         print(f"bench error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -228,22 +228,26 @@ def spur_dbc(out_edges, f_ref, ratio=8, last=16, harmonics=4):
         return float(20 * np.log10(max(amplitudes) / 2))
 
 
-def power_mw(time, current, vdd, start, stop):
-    """Average supply power over [start, stop] in mW, from the current drawn from the supply."""
+def window_charge(time, current, start, stop):
+    """Integral of the current over [start, stop], by trapezoids on the simulated points."""
     time, current = _checked(time, current)
-    vdd = _finite("vdd", vdd)
     start = _finite("start", start)
     stop = _finite("stop", stop)
-    if vdd <= 0:
-        raise MeasureError("vdd must be positive")
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:.4e} to {stop:.4e} s is not inside the run ({time[0]:.4e} to {time[-1]:.4e} s)")
 
-    # Trapezoid over the window
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
     i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
-    charge = np.sum(np.diff(t) * (i[1:] + i[:-1]) / 2)
+    return float(np.sum(np.diff(t) * (i[1:] + i[:-1]) / 2))
+
+
+def power_mw(time, current, vdd, start, stop):
+    """Average supply power over [start, stop] in mW, from the current drawn from the supply."""
+    vdd = _finite("vdd", vdd)
+    if vdd <= 0:
+        raise MeasureError("vdd must be positive")
+    charge = window_charge(time, current, start, stop)
 
     power = 1e3 * vdd * charge / (stop - start)
     if power < 0:

@@ -3,6 +3,8 @@
 # ==============================================================================
 import numpy as np
 
+import measure
+
 FIT_LOW  = 10e-12
 FIT_HIGH = 50e-12
 
@@ -45,22 +47,11 @@ def _line(slope, intercept):
 # Charge
 # ------------------------------------------------------------------------------
 def window_charge(time, current, start, stop):
-    """Integral of the current over [start, stop], by trapezoids on the simulated points."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
-        raise TransferError("time and current must be one-dimensional and of equal length, two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise TransferError("the waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise TransferError("time must rise strictly")
-    if not time[0] <= start < stop <= time[-1]:
-        raise TransferError(f"window {start:.4e} to {stop:.4e} s is not inside the run ({time[0]:.4e} to {time[-1]:.4e} s)")
-
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
-    return float(np.sum(np.diff(t) * (i[1:] + i[:-1]) / 2))
+    """Integral of the current over [start, stop] (measure.window_charge), as a TransferError."""
+    try:
+        return measure.window_charge(time, current, start, stop)
+    except measure.MeasureError as error:
+        raise TransferError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from pfd import LOCK, bench_loads, fixture_circuit, lock_point, window_power
+from pfd import LOCK, bench_loads, fixture_circuit, lock_point
 from spicerun import BenchError
 
 
@@ -42,18 +42,3 @@ def test_bench_loads_include_only_what_the_netlist_lacks(tmp_path):
 def test_bench_loads_need_the_netlist(tmp_path):
     with pytest.raises(BenchError):
         bench_loads(tmp_path / "missing.spice")
-
-
-def test_window_power_is_supply_current_times_voltage():
-    time = np.linspace(0, 10e-9, 101)
-    current = np.where(time < 5e-9, -1e-3, -3e-3)
-    assert window_power(time, current, 1.8, 0, 10e-9) == pytest.approx(3.6e-3, rel=0.02)
-    assert window_power(time, current, 1.8, 5e-9, 10e-9) == pytest.approx(5.4e-3, rel=0.01)
-
-
-def test_window_power_refuses_a_wrong_sign_or_a_short_record():
-    time = np.linspace(0, 10e-9, 101)
-    with pytest.raises(BenchError):
-        window_power(time, np.full(101, 1e-3), 1.8, 0, 10e-9)
-    with pytest.raises(BenchError):
-        window_power(time, np.full(101, -1e-3), 1.8, 5e-9, 20e-9)
