@@ -23,7 +23,7 @@ SEARCH_CYCLES = 800
 LAST_CYCLES   = 16                    # cycles that must hold 8 output edges at lock
 NO_BAND_SIDE  = 0.05                  # no-band references beyond the extreme bands
 STEP_CYCLE    = 900                   # after the slowest cold start of 720 cycles
-STEP_PS       = 10.0                  # inside the detector's linear range
+STEP_PS       = 2.0                   # both signs, well inside the detector's curvature
 STEP_BEFORE   = 20
 STEP_AFTER    = 150
 RAMP_START    = 850
@@ -134,11 +134,15 @@ def alpha(values, band, vctl, f_ref):
     return 2 * gain * current / (f_ref * values["C_LOOP"])
 
 
-def lock_and_step(program, values, f_ref):
-    """Cold start and a reference phase step after lock at one reference, or None without lock."""
-    label = f"step_{f_ref / 1e6:.0f}"
-    columns, final = modelrun.run_model(program, label, ref_mhz=f"{f_ref / 1e6:.6f}",
-                                        cycles=STEP_CYCLE + STEP_AFTER, step_cycle=STEP_CYCLE, step_ps=STEP_PS)
+def stepped_run(program, f_ref, step_ps):
+    """Cold start and a reference phase step after lock, as cycle columns and the final line."""
+    label = f"step_{f_ref / 1e6:.0f}" + ("_mirror" if step_ps < 0 else "")
+    return modelrun.run_model(program, label, ref_mhz=f"{f_ref / 1e6:.6f}", cycles=STEP_CYCLE + STEP_AFTER,
+                              step_cycle=STEP_CYCLE, step_ps=step_ps)
+
+
+def held_lock(columns, final, f_ref):
+    """The step cycle's row index when the run locked well ahead of the step, or None."""
     index = int(np.nonzero(columns["cycle"] == STEP_CYCLE)[0][0])
     edges = set(columns["edges"][index - LAST_CYCLES:index].tolist())
     if not 0 <= final["lock_cycle"] <= STEP_CYCLE - 50 or final["assertion_failures"] or edges != {RATIO}:
@@ -146,14 +150,31 @@ def lock_and_step(program, values, f_ref):
               f"{final['lock_cycle']}, band {final['band']}, vctl {columns['vctl'][-1]:.3f} V, "
               f"edges {sorted(edges)}, {final['assertion_failures']} assertions failed", flush=True)
         return None
+    return index
+
+
+def lock_and_step(program, values, f_ref):
+    """Cold start and reference phase steps of both signs after lock at one reference, or None without lock.
+
+    The bandwidth is read from the mean of the two responses, with the injected
+    edge taken from the characterised injection table at this reference, because
+    the detector's gain and the injection share both bend within a few
+    picoseconds of the lock point.
+    """
+    columns, final = stepped_run(program, f_ref, STEP_PS)
+    mirror_columns, mirror_final = stepped_run(program, f_ref, -STEP_PS)
+    index = held_lock(columns, final, f_ref)
+    mirror_index = held_lock(mirror_columns, mirror_final, f_ref)
+    if index is None or mirror_index is None:
+        return None
     errors = columns["err_ps"][index - STEP_BEFORE:]
-    near = errors[STEP_BEFORE - 2:STEP_BEFORE + 3] - np.mean(errors[:STEP_BEFORE - 2])
-    seen = STEP_BEFORE - 2 + int(np.argmin(np.abs(near - STEP_PS)))
-    beta = values["BETA_320"] if f_ref < 60e6 else values["BETA_640"]
+    mirror = mirror_columns["err_ps"][mirror_index - STEP_BEFORE:]
+    fixture = values["injection"][0 if f_ref < 60e6 else 1]
+    table = (fixture["skew"] * 1e12, fixture["shift"] * 1e12)
     # A loop that rings in lock gives no bandwidth. Its row then has no value and
     # fails, and the other figures of the corner are still printed.
     try:
-        ratio = loopfit.ref_per_bw(errors, seen, STEP_PS, beta)
+        ratio = loopfit.ref_per_bw(errors, STEP_BEFORE, STEP_PS, table=table, mirror=mirror)
     except loopfit.FitError as error:
         print(f"ref_per_bw_{RATIO * f_ref / 1e6:.0f} not measured: {error}", flush=True)
         ratio = None

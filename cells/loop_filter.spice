@@ -10,7 +10,10 @@
 * C = 2 K Tref Icp / alpha, alpha = 0.18, with K the relative ring gain that the
 * ring bench measures. loop_cap is the only size to edit. Two equal plates of at
 * most 30 um x 30 um hold up to 3.6 pF, so add plates beyond that.
-.param loop_cap  = 2.8e-12
+* 3.2 pF rather than 2.8 pF, because the extracted detector's net pump time rises
+* about 1.4 times faster than 2e near lock, which put the 320 MHz bandwidth at
+* Tref/14.8 at ff on the model.
+.param loop_cap  = 3.2e-12
 .param cap_side  = {sqrt(loop_cap / 2e-15 / 2)}
 
 xcap1     vctl     vss                        sky130_fd_pr__cap_mim_m3_1   w={cap_side} l={cap_side}                              $ half of loop_cap
@@ -47,6 +50,6 @@ xbot10    bot9     vss      vss               sky130_fd_pr__res_high_po    w=2 l
 * ------------------------------------------------------------------------------
 * Preset switch
 * ------------------------------------------------------------------------------
-xswitch   vctl     preset_b tap      vdd      sky130_fd_pr__pfet_01v8_lvt  w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58            $ 300 ohm, settles 2.8 pF in 100 ns
+xswitch   vctl     preset_b tap      vdd      sky130_fd_pr__pfet_01v8_lvt  w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58            $ 300 ohm, settles 3.2 pF in 100 ns
 
 .ends loop_filter

@@ -62,7 +62,7 @@ cells/mdll.spice.
        and sink, unity-gain buffer to vbuf, 6-bit signed trim DAC bleeding into vctl.
    * - loop_filter
      - vctl preset vdd vss
-     - 2.8 pF of cap_mim_m3_1, preset switch to a kit-resistor divider at 0.697·vdd.
+     - 3.2 pF of cap_mim_m3_1, preset switch to a kit-resistor divider at 0.697·vdd.
    * - divider
      - fb both inject_en sel div vdd vss
      - Ripple counter of falling fb edges, cleared on the first rising fb edge after

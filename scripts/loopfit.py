@@ -269,17 +269,36 @@ def pole_fit(rises, t_step, before=4, after=12):
 # ------------------------------------------------------------------------------
 # Loop bandwidth
 # ------------------------------------------------------------------------------
-def ref_per_bw(errors, step_cycle, step, beta=1.0, before=8, least=60):
+def _impulse(errors, step_cycle, step, injected, before):
+    """The ring's own period deviation of every cycle from the step on, over the step."""
+    baseline = np.mean(errors[step_cycle - before:step_cycle])
+    response = errors[step_cycle - 1:] - baseline
+    seen = response[1] / step
+    if not 0.7 <= seen <= 1.3:
+        raise FitError(f"the step cycle shows {seen:.2f} of the step, so the step or its sign is not where it was placed")
+    moved = injected(errors[step_cycle - 1:-1]) - injected(np.array([baseline]))[0]
+    period = response[1:] - response[:-1] - moved
+    period[0] -= step
+    return -period / step
+
+
+def ref_per_bw(errors, step_cycle, step, beta=1.0, before=8, least=60, table=None, mirror=None):
     """Reference frequency over the -3 dB bandwidth from the errors around a reference phase step.
 
     errors holds e = t_fb - t_refb of every cycle and step the phase step
     (positive: the reference arrives earlier), both in the same unit. The step
-    cycle sees the step in full, because the ring has not yet reacted. An
-    injection leaves 1 - beta of each error on the ring, so the ring's own
-    period deviation of cycle k is e[k] - (1 - beta) * e[k - 1], less the step
-    in the step cycle. Its response to the step, over the step, is the impulse
-    response from reference phase to the ring's frequency, whose transfer,
-    normalised to its DC value, gives the -3 dB point.
+    cycle sees the step in full, because the ring has not yet reacted. The
+    injection moves the ring's next edge by -beta * e, or by the shift that
+    table (skews, shifts, in the unit of errors) gives at e, so the ring's own
+    period deviation of cycle k is e[k] - e[k - 1] less that move, and less the
+    step in the step cycle. Its response to the step, over the step, is the
+    impulse response from reference phase to the ring's frequency, whose
+    transfer, normalised to its DC value, gives the -3 dB point.
+
+    mirror holds the errors of the same run with the step of the other sign.
+    The two impulse responses are averaged, which cancels the curvature of the
+    detector and the mux around the lock point, so that a step of a few
+    picoseconds reads the small-signal loop.
     """
     errors = _series("errors", errors, before + least + 1)
     if not isinstance(step_cycle, (int, np.integer)) or not before <= step_cycle <= errors.size - least:
@@ -287,17 +306,24 @@ def ref_per_bw(errors, step_cycle, step, beta=1.0, before=8, least=60):
     step = float(step)
     if not np.isfinite(step) or step == 0:
         raise FitError("the step must be finite and not zero")
-    if not 0 < beta < 1.5:
-        raise FitError(f"beta must lie between 0 and 1.5, not {beta}")
+    if table is None:
+        if not 0 < beta < 1.5:
+            raise FitError(f"beta must lie between 0 and 1.5, not {beta}")
+        injected = lambda error: -beta * error            # noqa: E731
+    else:
+        skews, shifts = (_series(name, values, 2) for name, values in zip(("table skews", "table shifts"), table))
+        if skews.size != shifts.size or np.any(np.diff(skews) <= 0):
+            raise FitError("the injection table's skews must rise strictly, one shift to each")
+        if not shifts[0] > shifts[-1]:
+            raise FitError("the injection table's shift does not fall as the skew rises, so an edge or a sign is swapped")
+        injected = lambda error: np.interp(error, skews, shifts)     # noqa: E731
 
-    baseline = np.mean(errors[step_cycle - before:step_cycle])
-    response = errors[step_cycle - 1:] - baseline
-    seen = response[1] / step
-    if not 0.7 <= seen <= 1.3:
-        raise FitError(f"the step cycle shows {seen:.2f} of the step, so the step or its sign is not where it was placed")
-    period = response[1:] - (1 - beta) * response[:-1]
-    period[0] -= step
-    impulse = -period / step
+    impulse = _impulse(errors, step_cycle, step, injected, before)
+    if mirror is not None:
+        mirror = _series("mirror", mirror, errors.size)
+        if mirror.size != errors.size:
+            raise FitError("the mirrored run and the run differ in length")
+        impulse = 0.5 * (impulse + _impulse(mirror, step_cycle, -step, injected, before))
 
     gain = impulse.sum()
     if not 0.95 <= gain <= 1.05:

@@ -57,6 +57,74 @@ def test_bandwidth_refuses_an_unsettled_response():
         ref_per_bw(loop_errors(0.02, 1.0, 10.0, cycles=120), 20, 10.0)
 
 
+def nonlinear_errors(alpha, step, shift, detector, lock=0.0, cycles=300, at=20):
+    """Detector errors of a loop whose injection moves the next edge by shift(e) and whose pump acts on
+    detector(e), locked at e = lock, around a reference phase step at cycle at."""
+    errors = np.zeros(cycles)
+    frequency, previous = 0.0, lock
+    for k in range(cycles):
+        errors[k] = previous + shift(previous) - shift(lock) + frequency + (step if k == at else 0.0)
+        frequency -= alpha * (detector(errors[k]) - detector(lock))
+        previous = errors[k]
+    return errors
+
+
+def linear_table(beta):
+    skews = np.linspace(-400.0, 400.0, 81)
+    return skews, -beta * skews
+
+
+def test_bandwidth_table_reads_as_its_scalar():
+    errors = loop_errors(0.18, 0.25, 10.0)
+    assert ref_per_bw(errors, 20, 10.0, table=linear_table(0.25)) == pytest.approx(9.3, abs=0.2)
+
+
+def test_bandwidth_pair_cancels_the_detector_curvature():
+    # a pump gain that rises 30% over 10 ps garbles one step, while the mean of both signs reads the
+    # linear loop of alpha = 0.18 at Tref / 31.6
+    def curved(e):
+        return e + 0.03 * e * e
+    same = lambda e: -e                                            # noqa: E731
+    rise = nonlinear_errors(0.18, 10.0, same, curved)
+    fall = nonlinear_errors(0.18, -10.0, same, curved)
+    with pytest.raises(FitError):
+        ref_per_bw(rise, 20, 10.0)
+    assert ref_per_bw(rise, 20, 10.0, table=linear_table(1.0), mirror=fall) == pytest.approx(31.6, abs=0.5)
+    small = nonlinear_errors(0.18, 2.0, same, curved)
+    assert ref_per_bw(small, 20, 2.0, mirror=nonlinear_errors(0.18, -2.0, same, curved)) == pytest.approx(31.6, abs=0.2)
+
+
+def test_bandwidth_pair_of_an_asymmetric_injection_reads_alike_at_both_step_sizes():
+    def shift(e):
+        return -np.where(e > 0, 0.94, 0.84) * e
+    skews = np.linspace(-400.0, 400.0, 801)
+    table = (skews, shift(skews))
+    ratios = []
+    for step in (2.0, 10.0):
+        rise = nonlinear_errors(0.18, step, shift, lambda e: e, lock=-1.0)
+        fall = nonlinear_errors(0.18, -step, shift, lambda e: e, lock=-1.0)
+        ratios.append(ref_per_bw(rise, 20, step, table=table, mirror=fall))
+    assert ratios[0] == pytest.approx(ratios[1], abs=0.5)
+    assert 20 < ratios[0] < 30
+
+
+def test_bandwidth_refuses_a_mirror_of_the_same_sign():
+    errors = loop_errors(0.18, 1.0, 10.0)
+    with pytest.raises(FitError):
+        ref_per_bw(errors, 20, 10.0, mirror=errors)
+
+
+def test_bandwidth_refuses_a_swapped_or_garbled_table():
+    errors = loop_errors(0.18, 1.0, 10.0)
+    skews, shifts = linear_table(1.0)
+    with pytest.raises(FitError):
+        ref_per_bw(errors, 20, 10.0, table=(skews, -shifts))
+    with pytest.raises(FitError):
+        ref_per_bw(errors, 20, 10.0, table=(skews[::-1], shifts))
+    with pytest.raises(FitError):
+        ref_per_bw(errors, 20, 10.0, table=(skews, shifts[:-1]))
+
+
 def test_bandwidth_refuses_garbled_errors():
     errors = loop_errors(0.18, 1.0, 10.0)
     errors[40] = np.nan
