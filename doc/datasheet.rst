@@ -570,8 +570,8 @@ alone.
 ----------------
 
 The figures of the sign-off run of this revision (``.ci/run`` on a clean clone of commit
-5863426, detector extracted) are given in the README beside those of commit 215b6f6
-(schematic). Section 6.11 compares the detector's own figures schematic against
+0ab45cb, detector extracted, 3.2 pF loop capacitor) are given in the README beside those of
+commit 215b6f6 (schematic, 2.8 pF). Section 6.11 compares the detector's own figures schematic against
 extracted. Sections 6.3 to 6.9 give earlier runs on the schematic, each with its commit
 or guard, and their figures differ from the sign-off run's where the guard, the divider
 or the detector's netlist differed.
@@ -945,17 +945,21 @@ code −32 draws 10 to 15% more current than code +31 supplies.
 6.7 Loop on the model
 ---------------------
 
-The model bench locks the model at 40 and 80 MHz and steps the reference phase by 10 ps
-at cycle 900. The bandwidth is the −3 dB point of the response from reference phase to
-ring frequency, normalised at DC. A lock counts only with 8 output edges in each of the
+The model bench locks the model at 40 and 80 MHz and steps the reference phase at cycle
+900, by +2 ps in one run and by −2 ps in another. The bandwidth is the −3 dB point of
+the response from reference phase to ring frequency, normalised at DC. Each cycle's
+injected move is taken from the characterised injection table at the run's reference,
+and the two responses are averaged, because the detector's gain and the injection share
+both bend within a few picoseconds of the lock point with the detector extracted (failure
+note on the 320 MHz bandwidth). A lock counts only with 8 output edges in each of the
 last 16 cycles. The band search runs from 40 to 80 MHz in 1 MHz steps and at the
 corner's two no-band references, and a reference passes when the band it locks in
 reaches it at every temperature from −40 to 125 °C inside the control window. The
 temperature ramps run over 2000 reference cycles each way, at 40 and 80 MHz and at the
 references that locked highest and lowest in their bands.
 
-The figures below come from the same model bench runs as section 5.2, and are figures
-of the model on parameters characterised from the schematic.
+The figures below come from the model bench of the sign-off run of commit 0ab45cb, and are
+figures of the model on parameters characterised with the detector extracted.
 
 .. list-table::
    :header-rows: 1
@@ -966,45 +970,53 @@ of the model on parameters characterised from the schematic.
      - ss 125 °C 1.71 V
      - ff −40 °C 1.89 V
    * - Tref/bw at 320 MHz (15 to 60)
-     - 37.0
-     - 35.2
-     - 24.3
+     - 21.87
+     - 20.71
+     - 17.33
    * - Tref/bw at 640 MHz (15 to 60)
-     - 28.2
-     - no lock
-     - 39.0
+     - 9.74
+     - not read
+     - 13.0
    * - α at 320 and 640 MHz
-     - 0.159, 0.173
-     - 0.169, none
-     - 0.211, 0.133
-   * - Cold start, slower of 40 and 80 MHz (≤ 20 µs)
-     - 14.75 µs
-     - no lock at 80 MHz
-     - 14.85 µs
+     - 0.141, 0.136
+     - 0.150, 0.104
+     - 0.185, 0.111
+   * - β at 320 and 640 MHz
+     - 0.893, 0.312
+     - 0.814, 0.222
+     - 0.884, 0.442
+   * - Capacitance on vctl
+     - 3.30 pF
+     - 3.69 pF
+     - 2.92 pF
+   * - Cold start at 40 and 80 MHz (≤ 20 µs for the slower)
+     - 14.72, 7.28 µs
+     - 14.80, 8.18 µs
+     - 14.75, 7.20 µs
    * - Band search misses (0)
      - 0
-     - 6
-     - 4
+     - 2
+     - 5
    * - Losses of lock in the ramps (0)
      - 0
-     - 3
+     - 2
      - 3
    * - Random jitter estimate (≤ 8 ps)
-     - 2.28 ps
+     - 2.37 ps
      - not run
      - not run
    * - CPU time of the bench
-     - 325 s
-     - 240 s
-     - 275 s
+     - 460 s
+     - 362 s
+     - 445 s
 
-At ss the 80 MHz reference takes band 0, which runs 11% fast at the preset, and the
-model's acquisition then sees the ring late by 132 ps with nine output edges a cycle and
-drives vctl to the supply. References of 76 to 79 MHz there lock with nine edges a
-cycle, so bandwidth_640 and the cold start have no figure at ss. The other misses and
-losses come from the ring's temperature drift, which exceeds the band search's margin of
-5 counts in 64, as the failure note "Ring: temperature drift beyond the band search's
-margin" describes.
+At 640 MHz the injection share is 0.22 to 0.44, so the loop is nearly second order and its
+bandwidth is wider than Tref/15 (bandwidth_640 is open and follows the injection share).
+At ss the locked model rings by several picoseconds at 640 MHz, so the mirrored step cycle
+shows −0.91 of its step and no bandwidth is read there. The band search misses and the
+losses come from the ring's temperature drift, which exceeds the band search's margin of 5
+counts in 64, as the failure note "Ring: temperature drift beyond the band search's margin"
+describes.
 
 6.8 Random jitter estimate
 --------------------------
@@ -1239,7 +1251,9 @@ figure.
 The wiring slows every path of the detector by 40 to 80%, and the balance point moved
 by 10 to 15 ps, which the trim takes up. The lock error at ss and ff grew from about
 10 to 25 to 29 ps and the spur at ss rose by 4.8 dB, with 2 dB left to its limit. The
-320 MHz bandwidth could no longer be read on the model at tt and ff (signoff/pending).
+model's response to a +10 ps step no longer settled at the step, so its bandwidth is now read
+from a ±2 ps pair, and the loop capacitor went from 2.8 to 3.2 pF for the extracted detector's
+larger gain near lock (section 6.7).
 The detector's power nearly doubled, from its wiring and the doubled input inverters,
 and is 6% of the whole.
 

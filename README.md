@@ -29,24 +29,25 @@ sets the ring's starving current.
 
 The detector, with its delay cells and pump switches, is drawn (layout/detector.py, figure in
 doc/plots/detector_layout.png) and passes DRC in both of the kit's decks and LVS. The figures
-below come from one whole run of `.ci/run` on a clean clone of commit 5863426 on the 8 cores of
-the design machine, at the corners tt 27 °C 1.8 V, ss 125 °C 1.71 V and ff −40 °C 1.89 V, with
-10 mismatch samples where the row asks for them. Transistor rows are on the detector extracted
-(Magic, capacitance only) with every other block as its schematic with junction areas and
-estimated wire loads. The model rows come from the real-number model on parameters
-characterised from the same netlists at the same corner. The schematic column gives the
-sign-off run of commit 215b6f6, before the detector was drawn.
+below come from one whole run of `.ci/run` on a clean clone of commit 0ab45cb with an empty HOME
+on the 8 cores of the design machine, at the corners tt 27 °C 1.8 V, ss 125 °C 1.71 V and
+ff −40 °C 1.89 V, with 10 mismatch samples where the row asks for them. Transistor rows are on
+the detector extracted (Magic, capacitance only) with every other block as its schematic with
+junction areas and estimated wire loads. The model rows come from the real-number model on
+parameters characterised from the same netlists at the same corner. The schematic column gives
+the sign-off run of commit 215b6f6, before the detector was drawn, with a 2.8 pF loop capacitor
+and the model's bandwidth read from a single +10 ps step.
 
 | Figure | Limit | Extracted detector | Schematic | Bench | Status |
 |---|---|---|---|---|---|
 | Dead zone of the drawn detector with its pump, every corner | ≤ 1.5 ps | 0 ps | 0 ps | pfd | met |
-| Lock error, last 16 cycles, tt | ≤ 50 ps | 9.76 ps | 6.28 ps | loop | met |
-| Lock error, last 16 cycles, every corner | ≤ 50 ps | 9.76 to 28.97 ps | 6.28 to 10.08 ps | loop | met |
+| Lock error, last 16 cycles, tt | ≤ 50 ps | 9.53 ps | 6.28 ps | loop | met |
+| Lock error, last 16 cycles, every corner | ≤ 50 ps | 9.53 to 28.92 ps | 6.28 to 10.08 ps | loop | met |
 | Output edges per reference cycle, last 16 cycles | 8 | 8 in every cycle | 8 | loop | met |
 | Output edges in every cycle from the hand-over, step cycle included | 8 | 8 | 8 | loop | met |
-| Reference spur at 640 MHz | ≤ −32 dBc | −46.1 to −34.0 dBc | −53.9 to −38.8 dBc | loop | met |
+| Reference spur at 640 MHz | ≤ −32 dBc | −45.9 to −34.0 dBc | −53.9 to −38.8 dBc | loop | met |
 | Power at 640 MHz, tt | ≤ 12 mW | 3.69 mW | 3.58 mW | loop | met |
-| Step response, model against transistors | ≤ 20% | 5.57 to 10.64% | 5.75 to 8.82% | loop | met |
+| Step response, model against transistors | ≤ 20% | 5.50 to 11.18% | 5.75 to 8.82% | loop | met |
 | Lowest frequency over the bands | ≤ 320 MHz | 184.4 to 296.5 MHz | 184.8 to 297.3 MHz | ring | met |
 | Highest frequency over the bands | ≥ 640 MHz | 699 to 1194 MHz | 701 to 1197 MHz | ring | met |
 | Least overlap of adjacent bands | ≥ 10% | 48.8 to 77.3% | 48.5 to 77.1% | ring | met |
@@ -57,12 +58,12 @@ sign-off run of commit 215b6f6, before the detector was drawn.
 | Linear detection range at 80 MHz, ss (stretch) | ≥ 3.95π | 3.45π | 3.68π | detector_range | not met |
 | Pump up and down match over the window | ≤ 5% | 1.97 to 2.59% | 1.97 to 2.59% | pump | met |
 | Buffer offset over the window | ≤ 10 mV | 1.99 to 2.79 mV | 1.99 to 2.79 mV | pump | met |
-| Random jitter, 10 kHz to 40 MHz, tt, estimate | ≤ 8 ps | 2.35 ps | 2.34 ps | model | met |
-| Reference over loop bandwidth, 320 MHz | 15 to 60 | 17.6 at ss, not read at tt and ff | 15.9 to 22.2 | model | open |
-| Reference over loop bandwidth, 640 MHz | 15 to 60 | not read | 9.7 and 11.0 at tt and ff | model | open |
-| Cold start, slower of 40 and 80 MHz (stretch) | ≤ 20 µs | 14.6 to 14.7 µs | 14.7 to 14.8 µs | model | met |
-| Band search misses, 40 to 80 MHz and the no-band references | 0 | 0 at tt, 5 at ff | 0 at tt, 5 at ff | model | open |
-| Losses of lock in the temperature ramps | 0 | 0 at tt, 3 at ff | 0 at tt, 3 at ff | model | open |
+| Random jitter, 10 kHz to 40 MHz, tt, estimate | ≤ 8 ps | 2.37 ps | 2.34 ps | model | met |
+| Reference over loop bandwidth, 320 MHz | 15 to 60 | 17.33 to 21.87 | 15.9 to 22.2 | model | met |
+| Reference over loop bandwidth, 640 MHz | 15 to 60 | 9.74 at tt, 13.0 at ff, not read at ss | 9.7 and 11.0 at tt and ff | model | open |
+| Cold start, slower of 40 and 80 MHz (stretch) | ≤ 20 µs | 14.72 to 14.80 µs | 14.7 to 14.8 µs | model | met |
+| Band search misses, 40 to 80 MHz and the no-band references | 0 | 0 at tt, 2 at ss, 5 at ff | 0 at tt, 5 at ff | model | open |
+| Losses of lock in the temperature ramps | 0 | 0 at tt, 2 at ss, 3 at ff | 0 at tt, 3 at ff | model | open |
 | Logic bench failures | 0 | 1 (trim_out_of_range) | 1 | logic | open |
 | Unknown outputs after reset | 0 | 0 | 0 | logic | met |
 | Slack and routing of the logic's flow | see specification | flow not built | flow not built | logic_flow | open |
@@ -71,20 +72,24 @@ The drawn cell is 84.5 by 66.2 µm (5,635 µm² as signoff measures it), and Mag
 of wiring on its nets (datasheet section 2.1). The wiring slows the detector: at tt without
 mismatch D rose from 208 to 293 ps, the reset from 397 to 709 ps and the switch turn-on from 144
 to 229 ps (detector bench, schematic against extracted, commit 1f4172e), and the blind zone at
-ss grew from 992 to 1012 ps on the schematic to 1722 to 1730 ps. The lock error and spur moved with it, within their limits,
-and the 320 MHz bandwidth can no longer be read at tt and ff, because the model's step response
-on the extracted detector's tables undershoots for longer than it rises. The first drawing, in
-one pair of rows, doubled every delay, and the second left the arbiter's halves unequal, which
-put a trimmed error at 36.7 ps; both are recorded in doc/failures/detector_layout_wiring.md.
+ss grew from 992 to 1012 ps on the schematic to 1722 to 1730 ps. The lock error and spur moved
+with it, within their limits. The first drawing, in one pair of rows, doubled every delay, and
+the second left the arbiter's halves unequal, which put a trimmed error at 36.7 ps; both are
+recorded in doc/failures/detector_layout_wiring.md.
 
-The run took 2123 s on 8 cores and ended SIGNOFF FAIL, only because bandwidth_320 was not yet
-listed in signoff/pending. Commit ba065f6, which adds that item, the documents and the pfd bench's
-detector power (193 to 223 µW over the corners), then passed `.ci/run` on a clean clone with an empty
-HOME on six cores (`taskset -c 2-7`) in 3121 s, ending SIGNOFF OPEN with exit 0 and the same
-figures, and SIGNOFF PASS for signoff/detector.toml. The CI time on two cores is given under
-ci_time in signoff/pending. signoff/pending lists every
-open row and part with its reason, and doc/datasheet.rst and doc/crossings.rst give the design,
-the runs and the crossings in more detail.
+With the detector extracted, the model's response to a +10 ps step no longer settled at the
+step, because the extracted detector's gain and the injection share both bend within a few
+picoseconds of the lock point, so the model bench now reads the bandwidth from the mean of a
++2 ps and a −2 ps step. Near lock the extracted detector pumps about 1.4 times the charge of
+the 2e that the loop capacitor was sized for, which put the 320 MHz bandwidth at Tref/14.8 at
+ff, so the capacitor went from 2.8 to 3.2 pF (doc/failures/model_bandwidth_extracted.md).
+
+The run took 3001 s on 8 cores and ended SIGNOFF PASS for signoff/detector.toml and SIGNOFF OPEN
+with exit 0 for signoff/presample_clock.toml, every failing row being in signoff/pending. The
+benches' own CPU times and the CI time on two cores are given under ci_time in signoff/pending;
+this revision was not timed on two cores. signoff/pending lists every open row and part with
+its reason, and doc/datasheet.rst and doc/crossings.rst give the design, the runs and the
+crossings in more detail.
 
 ## Commands
 
