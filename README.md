@@ -87,7 +87,8 @@ ff, so the capacitor went from 2.8 to 3.2 pF (doc/failures/model_bandwidth_extra
 The run took 3001 s on 8 cores and ended SIGNOFF PASS for signoff/detector.toml and SIGNOFF OPEN
 with exit 0 for signoff/presample_clock.toml, every failing row being in signoff/pending. The
 benches' own CPU times and the CI time on two cores are given under ci_time in signoff/pending;
-this revision was not timed on two cores. signoff/pending lists every open row and part with
+this revision was not timed on two cores. Commit dd561e1, which changes only the documents and the reasons
+of open items, passed `.ci/run` the same way on a clean clone with an empty HOME in 2902 s, with the same figures. signoff/pending lists every open row and part with
 its reason, and doc/datasheet.rst and doc/crossings.rst give the design, the runs and the
 crossings in more detail.
 
