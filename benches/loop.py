@@ -24,16 +24,16 @@ MODEL_BENCH.loader.exec_module(model_bench)
 
 RATIO      = 8
 START_FAST = 1.03                     # ring starts 3% fast
-CYCLES     = 104
+CYCLES     = 104                      # step cycle, 36 cycles to settle, LAST
 HANDOVER   = (2, 3)                   # inject_en, pump_en on these cycles' falling edges
-STEP_CYCLE = 56
+STEP_CYCLE = 52                       # ff is within 1 ps of lock from cycle 44
 BEFORE     = 8                        # settled cycles ahead of the step
 AFTER      = 32                       # cycles of the step response
 LAST       = 16
 FIRST      = 4                        # first cycle whose comparison drives the pump
 T0         = 2e-9                     # first reference rising edge
 PROBE      = 10                       # cycles timed before the whole run
-STEPS      = 200                      # time steps in one output cycle
+STEPS      = 100                      # time steps in one output cycle
 MODEL_LEAD = 60                       # model cycles that must hold its first comparison
 
 

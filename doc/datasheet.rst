@@ -1340,7 +1340,7 @@ benches are listed below.
      - Band search and start voltage on the ring with its next stages' input gates,
        then the whole MDLL for 104 reference cycles at 80 MHz from the band state with
        the ring 3% fast, hand-over on the falling edges of cycles 2 and 3, a
-       quarter-output-cycle early reference step at cycle 56, figures over cycles 88 to
+       quarter-output-cycle early reference step at cycle 52, figures over cycles 88 to
        103. The model then runs on the same reference, band, start voltage and step,
        with parameters characterised by the same run
      - Edges per cycle from cycle 4 on, step_edges_min, step_edges_max, lock_error_ps,
@@ -1402,14 +1402,75 @@ responses whose α differs by 30% to fail. The model's step cycle is counted fro
 first comparison, because its bias state runs ahead of its hand-over. The bench's cpu_s
 includes the characterisation runs.
 
-The transistor loop uses trap with a maximum step of 1/200 of the output period (7.8 ps
-at 640 MHz) where the plan named 5 ps, to keep CI on two cores. With the earlier
-shared-rail mux at tt, the change moved the lock error from 2.0 to 1.8 ps and left the
-spur at −30.2 dBc. A maximum step of 1/100 of the output period, run at tt with the
-guard taken from n4, moved the lock error from 6.36 to 6.45 ps, the spur from −44.44 to
-−44.27 dBc and the power from 3.515 to 3.516 mW. It wrote a third fewer time points, but
-its analysis time did not fall (930 s against 893 s on the shared machine), so 1/200 is
-kept.
+The transistor loop uses trap with a maximum step of 1/100 of the output period (15.6 ps
+at 640 MHz). The table below compares the two maximum steps at tt on the same netlists
+(`signoff sim signoff/presample_clock.toml loop --corner tt_027C_1v80`, detector extracted,
+3.2 pF loop capacitor, commit f618f94 with the step changed, both runs started together on
+the shared design machine). The smaller step changes no figure by more than 1 ps, 1 dB or 1
+point, and was kept until now only because it cost little more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Lock error
+     - Spur
+     - Power
+     - Step agreement
+     - Time points
+     - ngspice analysis
+   * - 1/200 of the output period
+     - 9.53 ps
+     - −45.92 dBc
+     - 3.690 mW
+     - 5.50%
+     - 172,308
+     - 1356 s
+   * - 1/100 of the output period
+     - 9.62 ps
+     - −45.74 dBc
+     - 3.692 mW
+     - 5.46%
+     - 117,601
+     - 1288 s
+
+A third fewer time points saved only 5% of the analysis time, because most of it goes to the
+steps that the ring's, divider's and detector's edges force whatever the maximum step.
+
+The run's length comes from the trajectories of the same three runs at 1/100 (step at cycle
+56, loop_cycles.csv of each run). The table below gives, for each corner, the first cycle
+from which the error stays within 1 ps of its level before the step (mean of cycles 48 to
+55), and the number of cycles after the step from which it stays within 1 ps of its level
+at the end of the run (mean of cycles 96 to 103).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled before the step, from cycle
+     - Settled after the step, cycles
+     - Spread over the last 16 cycles
+   * - tt
+     - 33
+     - 30
+     - 0.8 ps
+   * - ss
+     - 43
+     - not within 1 ps by cycle 103 (within 2 ps after 38)
+     - 8.5 ps
+   * - ff
+     - 44
+     - 36
+     - 2.4 ps
+
+ff sets the length. Eight settled cycles ahead of the step need the step at cycle 52, and
+the lock figures then start 36 cycles after it, at cycle 88, so the run stays 104 cycles
+long with the step moved from cycle 56 to 52. At ss the loop still rings after the step,
+with a period of about 16 cycles and ±4 ps around its level in the last 16 cycles, so the
+ss lock error (29.8 ps in the run at 1/100 with the step at 56) holds up to 4 ps of the
+step's tail. Its injection share at 640 MHz is 0.22, and a weak injection takes the loop's
+damping (injection row in signoff/pending). A run long enough to settle ss within 1 ps was
+not made.
 
 The logic bench reads tests/cases/model_params_tt.svh, a generated copy of the parameter
 file that the model bench's characterisation writes at tt_027C_1v80 from schematic block
