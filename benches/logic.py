@@ -3,6 +3,7 @@
 # ==============================================================================
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -32,18 +33,32 @@ def figure(text, name):
 
 
 def bench_failures(text):
-    """failures = N of the logic bench, checked against its listed cases."""
-    cases = [match.group(0) for match in CASE.finditer(text)]
-    if not cases:
+    """failures = N of the logic bench, its listed cases checked against the cases it holds."""
+    matches = list(CASE.finditer(text))
+    if not matches:
         raise LogicError("the logic bench listed no case")
+    held = figure(text, "cases")
+    names = [match.group(1) for match in matches]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise LogicError(f"cases listed more than once: {', '.join(repeated)}")
+    if len(names) != held:
+        raise LogicError(f"the testbench holds {held} cases and listed {len(names)}")
+
     failures = figure(text, "failures")
     last = [line for line in text.splitlines() if line.strip()][-1]
     if not last.startswith("failures = "):
         raise LogicError("failures is not the last figure of the logic bench")
-    misses = sum(match.group(2) == "MISS" for match in CASE.finditer(text))
+    misses = sum(match.group(2) == "MISS" for match in matches)
     if failures < misses:
         raise LogicError(f"failures = {failures} while {misses} cases are listed as MISS")
-    return cases, failures
+    return [match.group(0) for match in matches], failures
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # ------------------------------------------------------------------------------
@@ -90,8 +105,10 @@ def main():
 
     for line in cases:
         print(line)
+    print(f"cases = {len(cases)}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

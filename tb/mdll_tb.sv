@@ -13,7 +13,6 @@ module mdll_tb;
     localparam integer COUNT_CYCLES = 64;
     localparam integer THRESHOLD    = 69;
 
-    localparam integer TOTAL_CASES  = 31;
     localparam integer LOCK_LIMIT   = 720;      // cold start with a 64-cycle count
     localparam real    TIMEOUT_S    = 80e-6;
 
@@ -41,12 +40,39 @@ module mdll_tb;
     // ------------------------------------------------------------------------------
     integer failures = 0;
     integer finished = 0;
+    string  declared [$];
+    bit     judged   [$];
+
+    // Every case declares its name at time zero, before its first delay, so the
+    // bench knows how many cases it holds without a count kept by hand.
+    task automatic declare(input string name);
+        declared.push_back(name);
+        judged.push_back(1'b0);
+    endtask
+
+    function automatic integer case_index(input string name);
+        case_index = -1;
+        foreach (declared[i])
+            if (declared[i] == name)
+                case_index = i;
+    endfunction
 
     task automatic check(input string name, input bit ok, input string detail);
-        $display("case %-22s %s  %s", name, ok ? "PASS" : "MISS", detail);
-        if (!ok)
+        integer index;
+        index = case_index(name);
+        if (index < 0) begin
+            $display("case %-22s MISS  not declared, %s", name, detail);
             failures++;
-        finished++;
+        end else if (judged[index]) begin
+            $display("case %-22s MISS  judged twice, %s", name, detail);
+            failures++;
+        end else begin
+            $display("case %-22s %s  %s", name, ok ? "PASS" : "MISS", detail);
+            if (!ok)
+                failures++;
+            judged[index] = 1'b1;
+            finished++;
+        end
     endtask
 
     function automatic string summary(input integer band, input integer trim, input logic [3:0] state,
@@ -55,18 +81,27 @@ module mdll_tb;
                             state, lock, band, trim, error_s * 1e12, vctl);
     endfunction
 
+    // ------------------------------------------------------------------------------
+    // End of the run
+    // ------------------------------------------------------------------------------
     initial begin
-        #(TIMEOUT_S / FS);
-        $display("case %-22s MISS  %0d of %0d cases did not finish", "timeout", TOTAL_CASES - finished, TOTAL_CASES);
-        $display("failures = %0d", failures + TOTAL_CASES - finished + 1);
+        #1;
+        $display("cases = %0d", declared.size());
+        wait (finished == declared.size());
+        $display("failures = %0d", failures);
         $finish(0);
     end
 
-    always @(finished)
-        if (finished == TOTAL_CASES) begin
-            $display("failures = %0d", failures);
-            $finish(0);
-        end
+    initial begin
+        #(TIMEOUT_S / FS);
+        foreach (declared[i])
+            if (!judged[i]) begin
+                $display("case %-22s MISS  not finished by %.0f us", declared[i], TIMEOUT_S * 1e6);
+                failures++;
+            end
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
 
     // ------------------------------------------------------------------------------
     // Lock at 40, 60 and 80 MHz
@@ -86,6 +121,7 @@ module mdll_tb;
     `define LOCK_CASE(NAME, INSTANCE)                                                              \
     initial begin : run_``INSTANCE                                                                 \
         integer enabled;                                                                           \
+        declare(NAME);                                                                             \
         INSTANCE.start(0, 1, 3'd0, 6'd0);                                                          \
         enabled = INSTANCE.cycle;                                                                  \
         INSTANCE.wait_cycles(900);                                                                 \
@@ -116,6 +152,7 @@ module mdll_tb;
     `define NO_BAND_CASE(NAME, INSTANCE)                                                           \
     initial begin : run_``INSTANCE                                                                 \
         logic [7:0] status;                                                                        \
+        declare(NAME);                                                                             \
         INSTANCE.start(0, 1, 3'd0, 6'd0);                                                          \
         INSTANCE.wait_cycles(1000);                                                                \
         INSTANCE.read_register(3'd3, status);                                                      \
@@ -143,6 +180,7 @@ module mdll_tb;
 
     `define TRIM_RANGE_CASE(NAME, INSTANCE)                                                                 \
     initial begin                                                                                           \
+        declare(NAME);                                                                                      \
         INSTANCE.start(0, 1, 3'd0, 6'd0);                                                                   \
         INSTANCE.wait_cycles(900);                                                                          \
         check(NAME,                                                                                         \
@@ -168,6 +206,8 @@ module mdll_tb;
         logic [7:0] status_kept;
         logic [7:0] status_cleared;
         bit         locked_before;
+        declare("phase_jump_relock");
+        declare("sticky_loss_of_lock");
         jump.start(0, 1, 3'd0, 6'd0);
         wait (jump.cycle == 745);
         locked_before = jump.dut.u_ctrl.lock;
@@ -203,6 +243,7 @@ module mdll_tb;
 
         initial begin : run
             integer enabled;
+            declare($sformatf("acquire_phase_%02d", i));
             model.start(0, 1, 3'd0, 6'd0);
             enabled = model.cycle;
             model.wait_cycles(900);
@@ -223,6 +264,7 @@ module mdll_tb;
         real    sorted [0:15];
         real    gap;
         real    widest;
+        declare("acquire_phase_cover");
         wait (phases_done == 16);
         for (int i = 0; i < 16; i++)
             sorted[i] = phases[i];
@@ -250,6 +292,7 @@ module mdll_tb;
     mdll_tb_case #(.REF_MHZ(BELOW_MHZ)) slip_extra ();
 
     initial begin : run_at_threshold
+        declare("count_at_threshold");
         at_threshold.start(0, 1, 3'd0, 6'd0);
         at_threshold.wait_cycles(900);
         check("count_at_threshold",
@@ -262,6 +305,7 @@ module mdll_tb;
     end
 
     initial begin : run_below_threshold
+        declare("count_below_threshold");
         below_threshold.start(0, 1, 3'd0, 6'd0);
         below_threshold.wait_cycles(900);
         check("count_below_threshold",
@@ -276,6 +320,7 @@ module mdll_tb;
     // Each slip case has a twin above that runs the same reference without the slip.
     `define SLIP_CASE(NAME, INSTANCE, EXTRA, TWIN)                                                 \
     initial begin : run_``INSTANCE                                                                 \
+        declare(NAME);                                                                             \
         INSTANCE.start(0, 1, 3'd0, 6'd0);                                                          \
         wait (INSTANCE.dut.band == 3'd2 && INSTANCE.dut.u_ctrl.counting);                          \
         INSTANCE.wait_cycles(20);                                                                  \
@@ -308,6 +353,7 @@ module mdll_tb;
         logic [7:0] spare [5:7];
         logic [7:0] band_auto;
         bit         spare_zero;
+        declare("register_access");
         registers.wait_cycles(4);
         @(negedge registers.ref_in);
         registers.rst_n = 1'b1;
@@ -345,6 +391,7 @@ module mdll_tb;
         bit         held_ok;
         string      first_text;
         logic [7:0] band_read;
+        declare("manual_mode");
         manual.start(1, 0, 3'd2, 6'd5);
         manual.wait_cycles(400);
         first_ok   = manual.dut.u_ctrl.state == LOCKED && manual.dut.u_ctrl.lock && manual.dut.band == 2
