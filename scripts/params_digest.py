@@ -17,8 +17,9 @@ BENCH  = "benches/model.py"
 FIXED  = ["cells/*.spice", "benches/driver.spice", "layout/detector.py", "model/*", "rtl/mdll_ctrl.sv"]
 IMPORT = ["scripts", "benches", "model"]
 
-DIGEST = re.compile(r"^// Source digest +sha256 ([0-9a-f]{64}) over (\d+) files$", re.M)
-COMMIT = re.compile(r"^// Commit +([0-9a-f]{7,40}(\+changes)?)$", re.M)
+DIGEST    = re.compile(r"^// Source digest +sha256 ([0-9a-f]{64}) over (\d+) files$", re.M)
+COMMIT    = re.compile(r"^// Commit +([0-9a-f]{7,40}(\+changes)?)$", re.M)
+EXTRACTED = re.compile(r"^\* (\w+), extracted by \w+", re.M)
 
 
 class DigestError(RuntimeError):
@@ -127,6 +128,13 @@ def recorded(text):
     return found[0][0], int(found[0][1])
 
 
+def extracted(netlist):
+    """Cells that the run's netlist holds as extracted from their layout."""
+    if not netlist.is_file():
+        raise DigestError(f"{netlist} is missing")
+    return sorted(EXTRACTED.findall(netlist.read_text()))
+
+
 def stamp(head, run_file, target, root=ROOT):
     """TARGET from the run's parameter file, with HEAD under its banner."""
     if not run_file.is_file():
@@ -134,6 +142,9 @@ def stamp(head, run_file, target, root=ROOT):
     value, count = recorded(head)
     if (value, count) != digest(root):
         raise DigestError("the sources changed while the model bench ran")
+    configured = sorted(cell["name"] for cell in cell_table(root)["cell"] if "layout" in cell)
+    if extracted(run_file.parent / "cells.spice") != configured:
+        raise DigestError(f"the run's cells.spice does not hold the extracted {', '.join(configured)}")
     lines = run_file.read_text().splitlines(keepends=True)
     if len(lines) < 3 or not all(line.startswith("// ====") for line in (lines[0], lines[2])):
         raise DigestError(f"{run_file} does not begin with its banner")

@@ -44,8 +44,13 @@ module mdll_tb;
     bit     judged   [$];
 
     // Every case declares its name at time zero, before its first delay, so the
-    // bench knows how many cases it holds without a count kept by hand.
+    // bench knows how many cases it holds without a count kept by hand. A later
+    // declaration would be missing from the count, so it fails instead.
     task automatic declare(input string name);
+        if ($realtime > 0) begin
+            $display("case %-22s MISS  declared after time zero", name);
+            failures++;
+        end
         declared.push_back(name);
         judged.push_back(1'b0);
     endtask
