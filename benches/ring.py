@@ -17,8 +17,8 @@ POINTS      = 9
 V_LOW       = 0.7
 V_HIGH      = 1.25
 SETTLE      = 2e-9                   # start-up before the first counted edge
-PERIODS     = 2
-SPARE       = 0.25                   # periods run beyond the counted ones
+PERIODS     = 1
+SPARE       = 0.35                   # periods run beyond the counted ones
 STEPS       = 50                     # least time steps in one period
 F_FIRST     = (400e6, 1.2e9)         # bounds for band 0 at the bottom of the window
 F_RISE      = 1.25                   # largest rise from the first grid point to the second
@@ -42,7 +42,7 @@ MUX         = "xring.xcore.n1"
 # ------------------------------------------------------------------------------
 # With inject_en and sel low the detector holds still, and only its two input gates load
 # refb and fb. They stand in for the whole detector, whose other 190 devices took 44% of
-# the run time, and both is driven low as the idle detector holds it.
+# the run time.
 DETECTOR_INPUTS = [
     "* detector input gates",
     "xdetector_refb refb vdd refb_gated vdd 0 detector_nand2 wn=1 wp=1",
@@ -52,6 +52,60 @@ DETECTOR_NETS = {"refb": "refb", "fb": "fb", "sel": "sel", "vdd": "vdd", "vss": 
 DETECTOR_INPUT_NETS = ("refb", "fb")
 KIT_MOS = re.compile(r"sky130_fd_pr__[np]fet_")
 CAP_VALUE = re.compile(r"[0-9.]+(e[+-]?[0-9]+)?[a-z]*")
+
+
+# ------------------------------------------------------------------------------
+# Divider stand-in
+# ------------------------------------------------------------------------------
+# With inject_en low the divider counts fb and holds sel low, so the ring sees only its load
+# on fb and a steady sel. Its input inverter with every gate on fbn behind it and its sel
+# stage stand in for the whole divider, whose 195 devices took over half of the run time.
+# Each pass gate on fbn has its channel tied to the level that its data input holds in the
+# idle divider, and the sel stage keeps its own devices with their gates at those levels.
+DIVIDER_INPUTS = [
+    "* divider input, the gates on fbn and the sel stage",
+    "xdivider_fb fb divider_fbn vdd 0 divider_inv wn=0.65 wp=1",
+    "xdivider_fr divider_fbn divider_fbr vdd 0 divider_inv",
+    "xdivider_c0_ck1 divider_fbn divider_c0_ckb vdd 0 divider_inv",
+    "xdivider_sk1 divider_fbn divider_sckb vdd 0 divider_inv wn=0.65 wp=1.3",
+    "xdivider_hp1 0 0 divider_fbn divider_fbr vdd 0 divider_pass",
+    "xdivider_hp2 0 0 divider_fbr divider_fbn vdd 0 divider_pass",
+    "xdivider_spm1 vdd vdd divider_sckb divider_fbn vdd 0 divider_pass",
+    "xdivider_spm2 0 0 divider_fbn divider_sckb vdd 0 divider_pass",
+    "xdivider_sps1 vdd vdd divider_fbn divider_sckb vdd 0 divider_pass",
+    "xdivider_sps2 vdd vdd divider_sckb divider_fbn vdd 0 divider_pass",
+    "xdivider_ss3 sel divider_ss3 vdd 0 divider_inv wn=0.42 wp=0.42",
+    "xdivider_msp1 divider_sp1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    "xdivider_msp2 sel vdd divider_sp1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    "xdivider_msn1 sel vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88",
+    "xdivider_msn2 sel vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88",
+    "xdivider_msn3 sel 0 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+    "cdivider_sel sel 0 5f",
+]
+
+# divider lines that the stand-in copies, as cells/divider.spice holds them
+DIVIDER_SOURCE = {
+    "divider": [
+        "xfb fb fbn vdd vss divider_inv wn=0.65 wp=1",
+        "xfr fbn fbr vdd vss divider_inv",
+        "xhp1 pending held fbn fbr vdd vss divider_pass",
+        "xhp2 heldf held fbr fbn vdd vss divider_pass",
+        "xc0 qb0 fbn clear clearn q0 qb0 vdd vss divider_dff",
+        "xsk1 fbn sckb vdd vss divider_inv wn=0.65 wp=1.3",
+        "xspm1 dsel sm1 sckb fbn vdd vss divider_pass",
+        "xspm2 sm3 sm1 fbn sckb vdd vss divider_pass",
+        "xsps1 sm2 ss1 fbn sckb vdd vss divider_pass",
+        "xss3 sel ss3 vdd vss divider_inv wn=0.42 wp=0.42",
+        "xsps2 ss3 ss1 sckb fbn vdd vss divider_pass",
+        "xmsp1 sp1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xmsp2 sel ss1 sp1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xmsn1 sel ss1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88",
+        "xmsn2 sel enb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88",
+        "xmsn3 sel both vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+        "csel sel vss 5f",
+    ],
+    "divider_dff": ["xck1 clk ckb vdd vss divider_inv"],
+}
 
 
 def _natural(name):
@@ -163,6 +217,27 @@ def detector_inputs(netlist):
     raise BenchError("the detector subckt is neither built from detector_nand2 gates nor flat on kit devices")
 
 
+def divider_inputs(netlist):
+    """Lines that stand in for the divider, once the netlist that signoff supplies is found to
+    hold the divider that they copy. Every element on fbn or sel must be one of the copied lines."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}")
+    for name, expected in DIVIDER_SOURCE.items():
+        _, body = _subckt(text, name)
+        held = {" ".join(words) for words in body}
+        for line in expected:
+            if line.lower() not in held:
+                raise BenchError(f"the {name} subckt no longer holds '{line}', which the ring bench's stand-in copies")
+        if name == "divider":
+            copied = {line.lower() for line in expected}
+            for words in body:
+                if {"fbn", "sel"} & set(words[1:]) and " ".join(words) not in copied:
+                    raise BenchError(f"divider element '{' '.join(words)}' is on fbn or sel and not in the ring bench's stand-in")
+    return list(DIVIDER_INPUTS)
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -219,7 +294,7 @@ def guard_edges(half):
         "let mux_fall = -1",
         "let data_rise = -1",
         "if last gt first",
-        f"  meas tran guard_rise when v({GUARD})={half} td=$&first rise=2",
+        f"  meas tran guard_rise when v({GUARD})={half} td=$&first rise=1",
         f"  meas tran mux_fall when v({MUX})={half} td=$&guard_rise fall=1",
         f"  let window = mux_fall - {0.5 / PERIODS} * (last - first)",
         f"  meas tran data_rise when v(fb)={half} td=$&window rise=1",
@@ -303,9 +378,9 @@ def drift_point(temp, band, point, vdd):
     ]
 
 
-def deck(vdd, temp, detector=DETECTOR_INPUTS):
-    """Ring with the detector's input gates, divider, clock buffer and loop filter, one process
-    for the whole grid."""
+def deck(vdd, temp, detector=DETECTOR_INPUTS, divider=DIVIDER_INPUTS):
+    """Ring with the input gates of the detector and divider, clock buffer and loop filter, one
+    process for the whole grid."""
     bits = [f"vband{bit}_source band{bit}_source 0 0" for bit in range(3)]
     drivers = [f"xband{bit}_driver band{bit}_source band{bit} vdd 0 bench_driver" for bit in range(3)]
 
@@ -325,18 +400,15 @@ def deck(vdd, temp, detector=DETECTOR_INPUTS):
         *bits,
         *drivers,
         "",
-        "* reference held low, injection off",
+        "* reference held low",
         "vref_source ref_source 0 0",
         "xref_driver ref_source ref_in vdd 0 bench_driver",
-        "vlow_source low_source 0 0",
-        "xinject_driver low_source inject_en vdd 0 bench_driver",
-        "xboth_driver low_source both vdd 0 bench_driver",
         f"vhigh_source high_source 0 {vdd}",
         "xpreset_driver high_source preset vdd 0 bench_driver",
         "",
         "xring vctl band0 band1 band2 ref_in sel refb fb out vdd 0 ring",
         *detector,
-        "xdivider fb both inject_en sel div vdd 0 divider",
+        *divider,
         "xbuffer out clk_out vdd 0 clock_buffer",
         "* clock-tree load",
         "xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8",
@@ -494,7 +566,8 @@ def cpu_times(log):
 def main():
     where = corner()
     detector = detector_inputs(where["netlist"])
-    log = simulate("ring", deck(where["vdd"], where["temp"], detector), where, title="ring tuning grid")
+    divider = divider_inputs(where["netlist"])
+    log = simulate("ring", deck(where["vdd"], where["temp"], detector, divider), where, title="ring tuning grid")
     freq, vctl, preset = grid(log)
     rise, fall, data = guard(log, freq)
     temps = drift_temps(where["temp"])

@@ -351,7 +351,6 @@ def test_deck_holds_no_whole_detector():
     text = ring.deck(1.8, 27)
     assert " detector\n" not in text
     assert all(line in text.split("\n") for line in ring.DETECTOR_INPUTS)
-    assert "xboth_driver low_source both " in text
 
 
 def test_detector_inputs_of_the_schematic():
@@ -476,3 +475,82 @@ def test_cpu_times_known():
 def test_cpu_times_refuses_missing_time():
     with pytest.raises(BenchError, match="analysis times"):
         ring.cpu_times(log_of(known_grid()))
+
+
+# ------------------------------------------------------------------------------
+# Divider stand-in
+# ------------------------------------------------------------------------------
+DIVIDER = Path(__file__).resolve().parents[1] / "cells" / "divider.spice"
+
+
+def instances(lines):
+    """Cell and parameters of every instance, or the value of every capacitor, by name."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words[0].startswith("x"):
+            found[words[0]] = [[word for word in words if "=" not in word][-1], *(word for word in words if "=" in word)]
+        elif words[0].startswith("c"):
+            found[words[0]] = [words[-1]]
+    return found
+
+
+def test_divider_inputs_of_the_schematic():
+    assert ring.divider_inputs(DIVIDER) == ring.DIVIDER_INPUTS
+
+
+def test_divider_stand_in_copies_every_source_device():
+    own = instances(ring.DIVIDER_INPUTS)
+    source = instances(ring.DIVIDER_SOURCE["divider"])
+    flop = instances(ring.DIVIDER_SOURCE["divider_dff"])
+    assert len(own) == len(source)
+    for name, cell in source.items():
+        if name == "xc0":
+            assert own["xdivider_c0_ck1"] == flop["xck1"]
+        elif name == "csel":
+            assert own["cdivider_sel"] == cell
+        else:
+            assert own["xdivider_" + name[1:]] == cell, name
+
+
+def test_divider_stand_in_keeps_fb_and_sel():
+    lines = {line.split()[0]: line.split() for line in ring.DIVIDER_INPUTS[1:]}
+    assert lines["xdivider_fb"][1] == "fb"
+    assert [name for name, words in lines.items() if "fb" in words[1:]] == ["xdivider_fb"]
+    on_sel = sorted(name for name, words in lines.items() if "sel" in words[1:])
+    assert on_sel == ["cdivider_sel", "xdivider_msn1", "xdivider_msn2", "xdivider_msn3", "xdivider_msp2",
+                      "xdivider_ss3"]
+
+
+def test_deck_holds_no_whole_divider():
+    text = ring.deck(1.8, 27)
+    assert " divider\n" not in text
+    assert all(line in text.split("\n") for line in ring.DIVIDER_INPUTS)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("xfb fb fbn vdd vss divider_inv wn=0.65 wp=1", "xfb fb fbn vdd vss divider_inv wn=1.3 wp=1"),
+     "no longer holds 'xfb"),
+    (lambda text: text.replace("csel sel vss 5f", "csel sel vss 10f"), "no longer holds 'csel"),
+    (lambda text: text.replace("xck1 clk ckb vdd vss divider_inv", "xck1 clk ckb vdd vss divider_inv wn=1"),
+     "divider_dff subckt no longer"),
+    (lambda text: text.replace("xfr fbn fbr vdd vss divider_inv", "xfr fbn fbr vdd vss divider_inv\nxextra fbn spare vdd vss divider_inv"),
+     "xextra fbn spare"),
+    (lambda text: text.replace(".subckt divider_dff", ".subckt divider_flop"), "no divider_dff subckt"),
+])
+def test_divider_inputs_refuse_a_changed_divider(tmp_path, edit, message):
+    changed = tmp_path / "divider.spice"
+    changed.write_text(edit(DIVIDER.read_text()))
+    with pytest.raises(BenchError, match=message):
+        ring.divider_inputs(changed)
+
+
+def test_divider_inputs_refuse_a_missing_netlist(tmp_path):
+    with pytest.raises(BenchError, match="cannot read"):
+        ring.divider_inputs(tmp_path / "missing.spice")
+
+
+def test_guard_read_within_the_counted_period():
+    text = "\n".join(ring.guard_edges(0.9))
+    assert "td=$&first rise=1" in text
+    assert f"let window = mux_fall - {0.5 / ring.PERIODS} * (last - first)" in text
