@@ -86,4 +86,4 @@ The bench's own CPU time, cpu_s, fell as the next table shows. The machine was s
 | ss_125C_1v71 | 240.3 s | 101.9 s, 87.7 s | 42.4 s, 38.8 s |
 | ff_n40C_1v89 | 302.0 s | 114.2 s, 125.6 s | 35.7 s, 39.6 s |
 
-In the CI run of commit 0ab45cb, where 9 jobs shared 8 cores, the bench took 416 to 536 s a corner against 240 to 351 s here, so it may still take over 150 s a corner there. The loop filter and the preset driver, which only the operating point needs, still run in every transient.
+In the CI run of commit 0ab45cb, where 9 jobs shared 8 cores, the bench took 416 to 536 s a corner against 240 to 351 s here, so it may still take over 150 s a corner there. Without the loop filter and the preset driver, which only the operating point needs, four points at tt took no less CPU (3.9 s against 3.6 s), so what is left is the ring and the input gates of its loads.
