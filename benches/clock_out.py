@@ -1,6 +1,7 @@
 # ==============================================================================
 # clock_out.py  --  output duty cycle into the clock-tree load
 # ==============================================================================
+import re
 import resource
 import sys
 from pathlib import Path
@@ -8,7 +9,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure                                                        # noqa: E402
+import ring                                                           # noqa: E402
 from spicerun import ROOT, BenchError, corner, fail, report, simulate, table  # noqa: E402
 
 TARGETS       = (320e6, 640e6)
@@ -18,37 +21,97 @@ V_ABOVE       = 1.15                 # second point when band 0 is below the tar
 V_WINDOW      = (0.7, 1.25)
 SETTLE        = 2e-9
 STEPS         = 50                   # least time steps in one period
-SEARCH_CYCLES = 2
+SEARCH_CYCLES = 2                    # periods counted in a band trial
+SECANT_CYCLES = 1                    # periods counted at a secant point
+SEARCH_SPARE  = 0.65                 # periods beyond the counted ones, for the first crossing
 SEARCH_FAST   = 1.5                  # fastest band choice, as a share of the target
 SEARCH_SLOW   = 0.5                  # slowest band 0 measured, as a share of the target
 SECOND_SHARE  = 0.7                  # slowest second point, as a share of the band's frequency
 CHECK_REACH   = 0.05                 # secant result this far past its points is checked
 DUTY_STEPS    = 100                  # time steps in one output period
 DUTY_CYCLES   = 4                    # cycles averaged at the end of the run
-START         = 4                    # cycles left for the ring, buffer and load to settle
+START         = 2                    # cycles left for the ring, buffer and load to settle
 DUTY_SLOW     = 0.95                 # slowest output, as a share of the target, that fills the run
+
+
+# ------------------------------------------------------------------------------
+# Detector stand-in
+# ------------------------------------------------------------------------------
+# ngspice draws the kit's mismatch numbers as it expands the netlist, device by device in
+# netlist order. A detector with devices left out would hand the divider, buffer and load
+# other numbers, so each left-out device is replaced by the draws of its cell. The counts
+# hold for instance lines with plain numbers. Expressions in braces change them, so such a
+# line is refused.
+DRAWS = {
+    "sky130_fd_pr__nfet_01v8":     4,
+    "sky130_fd_pr__pfet_01v8":     4,
+    "sky130_fd_pr__nfet_01v8_lvt": 3,
+    "sky130_fd_pr__pfet_01v8_lvt": 3,
+}
+NUMERIC = re.compile(r"[a-z]+=[-+]?[0-9.]+(e[-+]?[0-9]+)?")
+WHOLE_DETECTOR = "xdetector refb fb sel inject_en pump_en mid mid vctl mid both early wide vdd 0 detector"
+
+
+def draw_cells():
+    lines = []
+    for count in sorted(set(DRAWS.values())):
+        product = " * ".join(["agauss(0, 1, 1)"] * count)
+        lines += [f".subckt mismatch_draws_{count}", f"r1 0 0 {{1 + 0 * {product}}}", f".ends mismatch_draws_{count}"]
+    return lines
+
+
+def detector_lines(netlist):
+    """Lines in the detector's place, and lines for the end of the netlist. An extracted
+    detector gives way to its input gates and their wire loads, with the draws of every
+    other device kept in their place. A schematic detector is kept whole."""
+    stand_in = ring.detector_inputs(netlist)
+    if stand_in == ring.DETECTOR_INPUTS:
+        return [WHOLE_DETECTOR], []
+
+    kept = {line.split()[0].removeprefix("xdetector_"): line for line in stand_in if line.startswith("xdetector_")}
+    _, body = ring._subckt(Path(netlist).read_text(), "detector")
+    lines = []
+    for words in body:
+        if not words[0].startswith("x"):
+            continue
+        name, _, cell, parameters = ring._instance(words)
+        if name in kept:
+            lines.append(kept.pop(name))
+        elif cell not in DRAWS:
+            raise BenchError(f"detector device {name} is a {cell}, whose mismatch draws are not known")
+        elif not all(NUMERIC.fullmatch(parameter) for parameter in parameters):
+            raise BenchError(f"detector device {name} has a parameter that is not a plain number")
+        else:
+            lines.append(f"xdetector_{name}_draws mismatch_draws_{DRAWS[cell]}")
+    if kept:
+        raise BenchError(f"the stand-in holds {', '.join(sorted(kept))}, which the detector does not")
+    lines += [line for line in stand_in if not line.startswith("xdetector_")]
+
+    # the bench driver's own draws come after every device of the sample
+    return lines, ["* detector output held low as the idle detector holds it",
+                   "xboth_driver low_source both vdd 0 bench_driver"]
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def frequency(label, half, slowest, fastest):
-    """Lines that measure fb over SEARCH_CYCLES periods into vector LABEL, or -1 below SLOWEST.
+def frequency(label, half, slowest, fastest, cycles=SEARCH_CYCLES):
+    """Lines that measure fb over CYCLES periods into vector LABEL, or -1 below SLOWEST.
     The bounds are deck expressions. A meas that finds no edge prints an error, so the crossings
     of either direction are counted first and meas runs only when there are enough."""
     return [
         f"let step = 1 / ({STEPS} * {fastest})",
-        f"let stop = {SETTLE} + {SEARCH_CYCLES + 1} / ({slowest})",
+        f"let stop = {SETTLE} + {cycles + SEARCH_SPARE} / ({slowest})",
         "tran $&step $&stop 0 $&step",
         f"let above = v(fb) gt {half}",
         "let size = length(above)",
         f"let edge = abs(above[1,size-1] - above[0,size-2]) * (time[0,size-2] gt {SETTLE})",
         "let crossings = mean(edge) * length(edge)",
         f"let {label} = -1",
-        f"if crossings gt {2 * SEARCH_CYCLES + 0.5}",
+        f"if crossings gt {2 * cycles + 0.5}",
         f"  meas tran first when v(fb)={half} td={SETTLE} cross=1",
-        f"  meas tran last when v(fb)={half} td={SETTLE} cross={2 * SEARCH_CYCLES + 1}",
-        f"  let {label} = {SEARCH_CYCLES} / (last - first)",
+        f"  meas tran last when v(fb)={half} td={SETTLE} cross={2 * cycles + 1}",
+        f"  let {label} = {cycles} / (last - first)",
         "end",
     ]
 
@@ -113,9 +176,11 @@ def target_lines(index, target, half, vdd):
         f"let second = {V_BELOW} + {V_ABOVE - V_BELOW} * ($best_f lt {target})",
         'set second_vc = "$&second"',
         "alter vvctl dc = second",
-        *frequency("f", half, f"{SECOND_SHARE} * $best_f", 2 * fast),
+        # below V_BAND the band runs slower than its own trial, which bounds the time step
+        f"let fastest = $best_f + ({2 * fast} - $best_f) * (second gt {V_BAND})",
+        *frequency("f", half, f"{SECOND_SHARE} * $best_f", "fastest", SECANT_CYCLES),
         "if f le 0",
-        *["  " + line for line in frequency("f", half, SEARCH_SLOW * target, 2 * fast)],
+        *["  " + line for line in frequency("f", half, SEARCH_SLOW * target, 2 * fast, SECANT_CYCLES)],
         "end",
         "if f le 0",
         f"  echo band $&code gave no second point near {target:.0f} Hz",
@@ -136,7 +201,7 @@ def target_lines(index, target, half, vdd):
         f"let high = {V_BAND} + ($second_vc - {V_BAND}) * ($second_vc gt {V_BAND})",
         f"if vc lt low - {CHECK_REACH} or vc gt high + {CHECK_REACH}",
         "  alter vvctl dc = vc",
-        *["  " + line for line in frequency("f", half, SECOND_SHARE * target, fast)],
+        *["  " + line for line in frequency("f", half, SECOND_SHARE * target, fast, SECANT_CYCLES)],
         "  let vc = $first_vc",
         "  if f gt 0",
         f"    let near = abs(vc - {V_BAND}) lt abs(vc - $second_vc)",
@@ -175,7 +240,7 @@ def first_trial(half, vdd):
     ]
 
 
-def deck(vdd):
+def deck(vdd, detector=(WHOLE_DETECTOR,), last=()):
     half = vdd / 2
     bits = [f"vband{bit}_source band{bit}_source 0 0" for bit in range(3)]
     drivers = [f"xband{bit}_driver band{bit}_source band{bit} vdd 0 bench_driver" for bit in range(3)]
@@ -201,11 +266,13 @@ def deck(vdd):
         "xmid_bottom mid 0 0 sky130_fd_pr__res_high_po w=1 l=30",
         "",
         "xring vctl band0 band1 band2 ref_in sel refb fb out vdd_ring 0 ring",
-        "xdetector refb fb sel inject_en pump_en mid mid vctl mid both early wide vdd 0 detector",
+        *detector,
         "xdivider fb both inject_en sel div vdd 0 divider",
         "xbuffer out clk_out vdd_buffer 0 clock_buffer",
         "* clock-tree load",
         "xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8",
+        *last,
+        *draw_cells(),
         "",
         "* One bubble in the ring, so it starts in its fundamental mode. Its place sets the bias",
         "* of the floating plates of switched-off band capacitors, which moves the frequency by",
@@ -275,7 +342,8 @@ def load_figures(path, vdd):
 def main():
     where = corner()
     vdd = where["vdd"]
-    log = simulate("clock_out", deck(vdd), where, title="clock output duty")
+    detector, last = detector_lines(where["netlist"])
+    log = simulate("clock_out", deck(vdd, detector, last), where, title="clock output duty")
     chosen = chosen_runs(log)
 
     for index, target in enumerate(TARGETS):

@@ -1,7 +1,9 @@
 # ==============================================================================
-# test_clock_out_bench.py  --  known-answer tests of the clock_out bench's reading
+# test_clock_out_bench.py  --  tests of the clock_out bench's stand-in and reading
 # ==============================================================================
 import importlib.util
+import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -121,3 +123,125 @@ def test_chosen_refuses_garbled_line(garble):
 def test_chosen_refuses_lost_bubble():
     with pytest.raises(BenchError, match="bubble"):
         clock_out.chosen_runs("Warning : IC on non-existent node - xring.xcore.n2, ignored\n" + LOG)
+
+
+# ------------------------------------------------------------------------------
+# Detector stand-in
+# ------------------------------------------------------------------------------
+CASES = Path(__file__).resolve().parent / "cases"
+DRAWS_4 = "mismatch_draws_4"
+
+
+def stand_in(tmp_path, edit=lambda lines: lines):
+    """detector_lines of the flat test detector with EDIT applied to its body."""
+    lines = (CASES / "detector_flat.spice").read_text().split("\n")
+    start = next(index for index, line in enumerate(lines) if line.startswith(".subckt"))
+    end = lines.index(".ends detector")
+    path = tmp_path / "detector.spice"
+    path.write_text("\n".join(lines[:start + 1] + edit(lines[start + 1:end]) + lines[end:]))
+    return clock_out.detector_lines(path)
+
+
+def test_stand_in_keeps_every_device_place(tmp_path):
+    lines, last = stand_in(tmp_path)
+    devices = [line.split()[0] for line in lines if line.startswith("x")]
+    kept = {1, 3, 4, 6, 7, 8, 9, 11}
+    assert devices == [f"xdetector_x{k}" if k in kept else f"xdetector_x{k}_draws" for k in range(13)]
+    assert all(line.endswith(DRAWS_4) for line in lines if line.split()[0].endswith("_draws"))
+    assert sum(line.startswith("cdetector_") for line in lines) == 9
+    assert last[-1].startswith("xboth_driver low_source both ")
+
+
+def test_stand_in_draws_of_an_lvt_device(tmp_path):
+    lines, _ = stand_in(tmp_path, lambda body: [line.replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_lvt ")
+                                                if line.startswith("X12 ") else line for line in body])
+    assert "xdetector_x12_draws mismatch_draws_3" in lines
+    assert "xdetector_x5_draws mismatch_draws_4" in lines
+
+
+def test_stand_in_of_the_schematic_is_the_whole_detector():
+    lines, last = clock_out.detector_lines(Path(__file__).resolve().parents[1] / "cells" / "detector.spice")
+    assert lines == [clock_out.WHOLE_DETECTOR] and last == []
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda line: line.replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_hvt "), "not known"),
+    (lambda line: line.replace("w=0.5", "w={0.5}"), "plain number"),
+])
+def test_stand_in_refuses_unknown_draws(tmp_path, edit, message):
+    with pytest.raises(BenchError, match=message):
+        stand_in(tmp_path, lambda body: [edit(line) if line.startswith("X12 ") else line for line in body])
+
+
+def test_deck_places_the_stand_in(tmp_path):
+    lines, last = stand_in(tmp_path)
+    text = clock_out.deck(1.8, lines, last).split("\n")
+    assert clock_out.WHOLE_DETECTOR not in text
+    assert text.index(lines[0]) == text.index("xring vctl band0 band1 band2 ref_in sel refb fb out vdd_ring 0 ring") + 1
+    assert text.index(last[-1]) > text.index("xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8")
+
+
+@pytest.mark.parametrize("cycles, crossing, periods", [(1, "cross=3", "1.65"), (2, "cross=5", "2.65")])
+def test_frequency_counts_its_periods(cycles, crossing, periods):
+    text = "\n".join(clock_out.frequency("f", 0.9, 320e6, 480e6, cycles))
+    assert f"let stop = 2e-09 + {periods} / (320000000.0)" in text
+    assert f"td=2e-09 {crossing}" in text
+    assert f"let f = {cycles} / (last - first)" in text
+
+
+def test_deck_counts_two_periods_in_band_trials_and_one_at_secant_points():
+    text = clock_out.deck(1.8)
+    # the shared trial, then two trials and two band 0 runs a target
+    assert text.count("cross=5") == 1 + 2 * 4
+    # a second point, its longer retry and the check run a target
+    assert text.count("cross=3") == 2 * 3
+
+
+# ------------------------------------------------------------------------------
+# Mismatch draws in ngspice
+# ------------------------------------------------------------------------------
+MODELS = ["parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet"]
+PROBE = "sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15"
+SIZES = {
+    "sky130_fd_pr__nfet_01v8":     "ad=0.145 pd=1.58 as=0.145 ps=1.58 w=0.5 l=0.15",
+    "sky130_fd_pr__pfet_01v8":     "ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15",
+    "sky130_fd_pr__nfet_01v8_lvt": "ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15",
+    "sky130_fd_pr__pfet_01v8_lvt": "ad=0.87 pd=6.58 as=0.87 ps=6.58 w=3 l=0.35",
+}
+
+
+def last_mismatch(tmp_path, middle):
+    """delvto of a probe transistor that follows MIDDLE in a mismatch sample of the kit."""
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    deck = [
+        "* mismatch draws",
+        ".param MC_MM_SWITCH=1 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        *[f".include {kit}/continuous/{name}.spice" for name in MODELS],
+        f".include {kit}/corners/tt.spice",
+        ".option seed=1",
+        "vdd vdd 0 1.8",
+        *clock_out.draw_cells(),
+        f"xfirst vdd vdd 0 0 {PROBE}",
+        middle,
+        f"xprobe vdd vdd 0 0 {PROBE}",
+        ".control",
+        "op",
+        "print @m.xprobe.msky130_fd_pr__nfet_01v8[delvto]",
+        ".endc",
+        ".end",
+    ]
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
+    (tmp_path / "draws.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "draws.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = [line.split()[-1] for line in done.stdout.split("\n") if line.startswith("@m.xprobe")]
+    assert done.returncode == 0 and len(found) == 1, done.stdout[-2000:] + done.stderr[-2000:]
+    return float(found[0])
+
+
+@pytest.mark.parametrize("cell", sorted(clock_out.DRAWS))
+def test_draws_stand_for_a_kit_device(tmp_path, cell):
+    device = last_mismatch(tmp_path, f"xmiddle vdd vdd vdd vdd {cell} {SIZES[cell]}")
+    count = clock_out.DRAWS[cell]
+    assert last_mismatch(tmp_path, f"xmiddle mismatch_draws_{count}") == device
+    other = 7 - count
+    assert last_mismatch(tmp_path, f"xmiddle mismatch_draws_{other}") != device
