@@ -21,8 +21,9 @@ V_ABOVE       = 1.15                 # second point when band 0 is below the tar
 V_WINDOW      = (0.7, 1.25)
 SETTLE        = 2e-9
 STEPS         = 50                   # least time steps in one period
-SEARCH_CYCLES = 2                    # periods counted in a band trial
-SECANT_CYCLES = 1                    # periods counted at a secant point
+SEARCH_CYCLES = 2                    # periods counted in a band trial near a target
+SECANT_CYCLES = 1                    # periods counted at a secant point or a first trial
+TRIAL_NEAR    = 0.01                 # a first trial this near a target is counted again
 SEARCH_SPARE  = 0.65                 # periods beyond the counted ones, for the first crossing
 SEARCH_FAST   = 1.5                  # fastest band choice, as a share of the target
 SEARCH_SLOW   = 0.5                  # slowest band 0 measured, as a share of the target
@@ -116,6 +117,22 @@ def frequency(label, half, slowest, fastest, cycles=SEARCH_CYCLES):
     ]
 
 
+def trial(half, slowest, fastest, targets):
+    """A band trial into vector f. One period decides it unless it reads within TRIAL_NEAR
+    of a target, where the run is repeated over SEARCH_CYCLES periods, so a band close to a
+    target is judged exactly as before."""
+    near = " or ".join(f"abs(f / {target} - 1) lt {TRIAL_NEAR}" for target in targets)
+    return [
+        *frequency("f", half, slowest, fastest, SECANT_CYCLES),
+        "if f gt 0",
+        f"  let near = {near}",
+        "  if near",
+        *["    " + line for line in frequency("f", half, slowest, fastest)],
+        "  end",
+        "end",
+    ]
+
+
 def set_band(variable, vdd):
     """alter lines that put the band code held in vector VARIABLE on the band sources."""
     return [
@@ -142,7 +159,7 @@ def target_lines(index, target, half, vdd):
         if bit == 2:
             lines += ["let f = $first_trial_f"]
         else:
-            lines += [*set_band("trial", vdd), *frequency("f", half, target, fast)]
+            lines += [*set_band("trial", vdd), *trial(half, target, fast, [target])]
         lines += [
             f"if f ge {target}",
             '  set best_code = "$&trial"',
@@ -234,7 +251,7 @@ def first_trial(half, vdd):
         f"alter vvctl dc = {V_BAND}",
         "let trial = 4",
         *set_band("trial", vdd),
-        *frequency("f", half, min(TARGETS), SEARCH_FAST * max(TARGETS)),
+        *trial(half, min(TARGETS), SEARCH_FAST * max(TARGETS), TARGETS),
         'set first_trial_f = "$&f"',
         "destroy all",
     ]

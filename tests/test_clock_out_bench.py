@@ -189,12 +189,18 @@ def test_frequency_counts_its_periods(cycles, crossing, periods):
     assert f"let f = {cycles} / (last - first)" in text
 
 
-def test_deck_counts_two_periods_in_band_trials_and_one_at_secant_points():
+def test_deck_counts_two_periods_only_near_a_target():
     text = clock_out.deck(1.8)
-    # the shared trial, then two trials and two band 0 runs a target
+    # the shared trial's repeat, then two repeats and two band 0 runs a target
     assert text.count("cross=5") == 1 + 2 * 4
-    # a second point, its longer retry and the check run a target
-    assert text.count("cross=3") == 2 * 3
+    # the shared trial, then two trials, a second point, its retry and the check run a target
+    assert text.count("cross=3") == 1 + 2 * 5
+
+
+def test_trial_repeats_near_every_target():
+    text = "\n".join(clock_out.trial(0.9, 320e6, 960e6, [320e6, 640e6]))
+    assert "abs(f / 320000000.0 - 1) lt 0.01 or abs(f / 640000000.0 - 1) lt 0.01" in text
+    assert text.index("cross=3") < text.index("let near") < text.index("cross=5")
 
 
 # ------------------------------------------------------------------------------
