@@ -377,7 +377,7 @@ def main():
     preset = preset_voltage(where)
     report("preset_v", preset)
     volts = curve_points(preset)
-    found = characterise(where, ring_free, preset, [RATIO * f_ref for f_ref in references], volts)
+    found = characterise(where, ring_free, preset, [RATIO * f_ref for f_ref in references], volts, short_runs=True)
     shares = []
     fixture = Fixture(where)
     try:

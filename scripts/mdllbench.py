@@ -74,12 +74,14 @@ def printed(log, name):
 # ------------------------------------------------------------------------------
 # Band characterisation
 # ------------------------------------------------------------------------------
-SETTLE     = 2e-9                  # ring start from its bubble
-PERIODS    = 2                     # fb periods counted in one run
-F_SLOWEST  = 0.6                   # slowest band tried, as a share of the target
-F_CURVE    = 0.4                   # slowest curve point, as a share of the target
-CURVE_LOW  = 0.85                  # lowest curve point; the others halfway and at the preset
-THRESHOLD  = 33 / 32               # the band search's count in 32 reference cycles
+SETTLE       = 2e-9                # ring start from its bubble
+PERIODS      = 2                   # fb periods counted in one run
+F_SLOWEST    = 0.6                 # slowest band tried, as a share of the target
+F_CURVE      = 0.4                 # slowest curve point, as a share of the target
+CURVE_LOW    = 0.85                # lowest curve point; the others halfway and at the preset
+THRESHOLD    = 33 / 32             # the band search's count in 32 reference cycles
+TRIAL_MARGIN = 0.25                # periods past the last edge that a short run keeps
+CURVE_SHORT  = 0.65                # slowest curve point of a short run, as a share of the target
 
 
 def ring_free(vdd):
@@ -112,13 +114,17 @@ def ring_free(vdd):
     ]
 
 
-def _run_lines(probe, vdd, f_slowest, label, decide=(), f_fastest=None):
+def _run_lines(probe, vdd, f_slowest, label, decide=(), f_fastest=None, f_counted=None):
     """One free-running run at the present band and vctl. It echoes LABEL and the fb
     frequency (or -1), and DECIDE may use the vector f before the plot is destroyed.
     A run slower than F_SLOWEST gives too few rising edges, and a meas that finds none
-    prints an error, so the edges are counted first and meas runs only when there are enough."""
+    prints an error, so the edges are counted first and meas runs only when there are enough.
+    With F_COUNTED the run ends once a ring at that frequency or faster has given its
+    edges, and a slower one may read -1."""
     step = 1 / (50 * (f_fastest or 2 * f_slowest))
     stop = SETTLE + (PERIODS + 2) / f_slowest
+    if f_counted:
+        stop = min(stop, SETTLE + (PERIODS + 1 + TRIAL_MARGIN) / f_counted)
     half = vdd / 2
     return [
         f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
@@ -153,7 +159,7 @@ def _band_lines(vdd):
     return lines
 
 
-def characterise(where, circuit, preset, targets, curve_volts):
+def characterise(where, circuit, preset, targets, curve_volts, short_runs=False):
     """Band search at the preset for each target, then the chosen band's frequency at CURVE_VOLTS.
 
     The search is the logic's: bits from the top, a trial band kept while it runs
@@ -165,6 +171,12 @@ def characterise(where, circuit, preset, targets, curve_volts):
     A kept trial band has already run at the preset, so it is run there again only
     for code 0, and a curve point at the preset takes that frequency. A run's
     stop time does not move its time steps, so the figures are the same.
+
+    With SHORT_RUNS a trial band stops once a band at THRESHOLD times the target
+    has given its edges, which is all the decision needs, and a curve point first
+    runs only long enough for CURVE_SHORT times the target and is run again in full
+    where that gave no frequency. A frequency that a short run reads is the full
+    run's, and a slower trial band may read -1.
     """
     vdd = where["vdd"]
     probe, body = circuit(vdd)
@@ -175,13 +187,22 @@ def characterise(where, circuit, preset, targets, curve_volts):
         for bit in (4, 2, 1):
             lines += [f"let sum = $code + {bit}", 'set trial = "$&sum"', *_band_lines(vdd)]
             lines += _run_lines(probe, vdd, slowest, f"band {index} $trial",
-                                [f"if f ge {THRESHOLD * target:.6e}", '  set code = "$trial"', "end"], fastest)
+                                [f"if f ge {THRESHOLD * target:.6e}", '  set code = "$trial"', "end"], fastest,
+                                THRESHOLD * target if short_runs else None)
         lines += ['set trial = "$code"', *_band_lines(vdd), "if $code eq 0",
                   *_run_lines(probe, vdd, slowest, f"band {index} $trial", (), fastest), "end"]
         lines += [f"echo chosen {index} $code"]
         for volts in curve_volts:
-            if f"{volts:.4f}" != f"{preset:.4f}":
-                lines += [f"alter vhold dc = {volts:.4f}", *_run_lines(probe, vdd, F_CURVE * target, f"curve {index} {volts:.4f}", (), fastest)]
+            if f"{volts:.4f}" == f"{preset:.4f}":
+                continue
+            label = f"curve {index} {volts:.4f}"
+            lines += [f"alter vhold dc = {volts:.4f}"]
+            if not short_runs:
+                lines += _run_lines(probe, vdd, F_CURVE * target, label, (), fastest)
+                continue
+            found = ['set again = "1"', "if f gt 0", f"  echo {label} $&f", '  set again = "0"', "end"]
+            lines += _run_lines(probe, vdd, F_CURVE * target, f"short {index} {volts:.4f}", found, fastest, CURVE_SHORT * target)
+            lines += ["if $again eq 1", *_run_lines(probe, vdd, F_CURVE * target, label, (), fastest), "end"]
     lines += [".endc"]
     log = simulate(f"characterise_{circuit.__name__}", "\n".join(lines), where)
     return [_characterised(log, index, target, curve_volts, preset) for index, target in enumerate(targets)]

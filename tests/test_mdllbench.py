@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from mdllbench import PERIODS, SETTLE, _characterised, _run_lines, characterise, voltage_at
+from mdllbench import CURVE_SHORT, PERIODS, SETTLE, THRESHOLD, _characterised, _run_lines, characterise, voltage_at
 from spicerun import ERRORS, BenchError
 
 VDD = 1.8
@@ -36,7 +36,7 @@ def test_voltage_out_of_reach():
 # ------------------------------------------------------------------------------
 # Free-running frequency
 # ------------------------------------------------------------------------------
-def free_run(tmp_path, period, slowest, fall=None):
+def free_run(tmp_path, period, slowest, fall=None, counted=None):
     """Echoed frequency of _run_lines on a pulse of PERIOD on fb, and the log."""
     width = (fall or period / 2) - 50e-12
     deck = "\n".join([
@@ -45,7 +45,7 @@ def free_run(tmp_path, period, slowest, fall=None):
         "rfb fb 0 1k",
         ".control",
         "set num_threads=1",
-        *_run_lines("fb", VDD, slowest, "run 0", ["echo decided $&f"]),
+        *_run_lines("fb", VDD, slowest, "run 0", ["echo decided $&f"], None, counted),
         ".endc",
         ".end",
     ])
@@ -76,6 +76,20 @@ def test_free_run_too_slow_reads_as_slow(tmp_path):
     stop = SETTLE + (PERIODS + 2) / 300e6
     period = (stop - SETTLE) / PERIODS
     f, log = free_run(tmp_path, period, 300e6)
+    assert f == -1
+    assert "decided -1" in log
+
+
+def test_short_run_reads_the_full_runs_frequency(tmp_path):
+    full, _ = free_run(tmp_path, 1 / 620e6, 300e6)
+    short, log = free_run(tmp_path, 1 / 620e6, 300e6, counted=600e6)
+    assert short == full
+    assert f"{SETTLE + (PERIODS + 1.25) / 600e6:.3e}" in (tmp_path / "run.sp").read_text()
+
+
+def test_short_run_too_slow_reads_as_slow(tmp_path):
+    # two rising edges after SETTLE before the short run ends
+    f, log = free_run(tmp_path, 1 / 300e6, 200e6, counted=600e6)
     assert f == -1
     assert "decided -1" in log
 
@@ -171,3 +185,27 @@ def test_search_runs_code_zero_again(tmp_path):
     log = (tmp_path / "characterise_steady_ring.log").read_text()
     assert "chosen 0 0" in log
     assert log.count("band 0 0 ") == 1
+
+
+def tuned_ring(vdd):
+    """700 MHz at 1.25 V and 300 MHz at 0.85 V whatever the band, with the sources the search alters."""
+    return "fb", [
+        *[f"vband{bit}_source band{bit} 0 0" for bit in range(3)],
+        "vhold vctl 0 1.25",
+        f"bfb fb 0 v = {vdd} * (sin(2 * pi * 700e6 * (1 + 1.4286 * (v(vctl) - 1.25)) * time) > 0)",
+        "rfb fb 0 1k",
+        "rvctl vctl 0 1k",
+    ]
+
+
+def test_short_runs_give_the_full_search(tmp_path):
+    full = characterise(search_where(tmp_path), tuned_ring, 1.25, [640e6], [0.85, 1.05, 1.25])
+    short = characterise(search_where(tmp_path), tuned_ring, 1.25, [640e6], [0.85, 1.05, 1.25], short_runs=True)
+    log = (tmp_path / "characterise_tuned_ring.log").read_text()
+    assert full[0][0] == short[0][0] == 7
+    assert list(short[0][2]) == list(full[0][2])
+    assert list(short[0][2]) == pytest.approx([300e6, 500e6, 700e6], rel=1e-2)
+    # 300 MHz is under CURVE_SHORT of the target, so only that point runs again in full
+    assert 300e6 < CURVE_SHORT * 640e6 < 500e6 and 700e6 > THRESHOLD * 640e6
+    assert "short 0 0.8500 -1" in log
+    assert log.count("curve 0 0.8500 ") == 1 and log.count("curve 0 1.0500 ") == 1
