@@ -44,3 +44,58 @@ The runs below are `signoff sim signoff/presample_clock.toml detector --corner C
 Four samples printed the same figures to every digit. In ss sample 1 the 40 MHz transient, and in ff sample 2 the 80 MHz transient, wrote a few time points more or fewer than the separate decks (4870 against 4877, 4708 against 4707). The cause was not isolated. The process's earlier analyses and its first operating point at trim code 16 are the only differences. A 40 MHz run of tt sample 1 as the first run of a new process gave the separate deck's 5441 rows exactly.
 
 The CPU time of one job varied by up to 40% with the machine's load. The same 40 MHz fixture deck took 72 s of CPU in one run and 55 s of transient analysis in the next. The old and the new bench started together at tt without mismatch printed 167.9 and 168.6 s, so the cut of about 15 to 30 s a sample that the removed expansions, operating points and ring runs account for is within that spread. Per sample, the bench now starts 3 ngspice processes where it started 4 to 7, expands the fixture once where it did 2 to 5 times, runs 2 operating points for the trim current where it ran 4 to 10, and runs 10 or 11 ring transients where it ran 14. The aim of 60 s is not met, because the comparisons' transients alone take about 80 to 160 s a sample.
+
+## 7. Extracted detector, where the time goes
+
+With the detector extracted, the bench took 121.2 and 153.8 s of CPU for tt samples 1 and 2 (`signoff sim signoff/presample_clock.toml detector --corner tt_027C_1v80 --samples 2 -j 1` at commit f618f94). Its fixture transients wrote 10,741 and 13,261 time points, and the band characterisation ran 10 ring transients of 6,721 fixed steps in all.
+
+A copy of the first 80 MHz fixture run of sample 1, run with signoff's `.spiceinit` and that sample's header and netlist and ended by `rusage all`, gave the split below.
+
+| Quantity | Value |
+|---|---|
+| Transistors in the fixture | 766 (detector 196, divider 195, charge pump 171, open ring 120, bench drivers 60, bias, clock buffer and loop filter 24) |
+| Circuit equations | 4,257 |
+| Accepted and rejected time points | 4,386 and 1,339 |
+| Newton iterations | 20,874 |
+| Device load | 27.5 s of 39.0 s |
+| Matrix factor and solve | 6.3 s |
+
+Every iteration evaluates every transistor, the static ones included, so a comparison costs what the fixture's size and the time points of its edges make it. The time steps stay near 10 ps from the first ring edge of a burst until about 2 ns after the compared edge, and the reference's falling edge and the drop of inject_en take about 120 points more. The same deck took 66 s of transient analysis an hour later under another load of the machine, so CPU seconds of runs made at different times are compared here only as a range.
+
+## 8. Changes tried
+
+Each change below was run outside signoff for design work on that fixture deck, or on the whole bench for tt sample 1 with the same header, netlist and `.spiceinit`, and compared with the runs of section 7.
+
+| Change | Time points or iterations | Largest change of a printed figure | Kept |
+|---|---|---|---|
+| Device bypass (`option bypass=1`) | device load halved | net charge of one comparison by 0.21 fC, about 3 ps of lock | no |
+| reltol 2e-3 | 30% fewer time points | detector_error_ps by 0.97 ps, mux_skew_ps by 1.72 ps and the trim code by one, at 40 MHz | no |
+| trtol 14 | 30% fewer time points | a seen skew by 0.47 ps | no |
+| Maximum step 2 ns | 1.5% fewer time points, 0.4% fewer iterations | 0.1 ps | no |
+| abstol 1e-10 or vntol 1e-5 | 0.4% and 2.4% fewer iterations | not read | no |
+| Preset from the fixture's own operating point, by secant on vhold | top-level preset deck left out | preset_v 1.2563 V against 1.2543 V | no |
+| One of the seven first skews left out, refitted from the tt runs | one comparison of 8 to 10 | untrimmed_error_ps by 0.64 ps, trim code by one, balance by 8.6 ps where the bracket widens | no |
+| Band trials and curve points stopped once their edges are in | 6,721 to 3,639 ring steps a sample | none | yes |
+
+A run with reltol 5e-4 moved mux_skew_ps at 40 MHz by 0.47 ps and detector_error_ps by 0.26 ps, which is the numerical error that the figures carry at the present settings. That run, and the one with a 2 ns maximum step, changed the 80 MHz trim code of sample 1 from −22 to −23 and its trimmed error from 4.75 to 5.40 ps, because the code's last decision lies within 0.01 ps of the arbiter's balance there. The trim code and the trimmed error can therefore move by one code under any change to the time steps.
+
+## 9. Fix
+
+The band search's trial runs stop once a band at 33/32 of the target has given its three rising edges, and each curve point first runs long enough for 0.65 of the target and runs again in full only where that gave no frequency (`short_runs` in scripts/mdllbench.py, which only this bench sets). A run's stop time does not move its fixed steps, so every frequency read is that of the full run, and the bench prints the same figures to every digit. The comparisons keep their number, stimuli and time steps, because the forms of section 8 that saved more than a few percent of their time points moved a printed figure by more than 0.5 ps.
+
+## 10. Runs
+
+The runs are `signoff sim signoff/presample_clock.toml detector --corner C --samples 2 -j 1` with the detector extracted, before at commit f618f94 and after at commit 40ca7b7. At tt and ff the two were started back to back, and the ss run before the change was made about an hour ahead of the one after it. Up to eight other jobs shared the machine.
+
+| Corner, sample | CPU before | CPU after | Fixture time points | Ring steps before, after | Printed figures |
+|---|---|---|---|---|---|
+| tt, 1 | 142.3 s | 155.6 s | 10,741 | 6,721, 3,639 | identical |
+| tt, 2 | 194.4 s | 176.0 s | 13,261 | 6,721, 3,639 | identical |
+| ss, 1 | 124.1 s | 128.8 s | 10,424 | 7,317, 4,235 | identical |
+| ss, 2 | 140.8 s | 175.6 s | 12,715 | 7,317, 4,235 | identical |
+| ff, 1 | 253.5 s | 233.5 s | 15,013 | 6,721, 3,639 | identical |
+| ff, 2 | 203.0 s | 270.1 s | 16,379 | 6,721, 3,639 | identical |
+
+The machine's load moved the CPU time of a whole sample by more than the change saves. The characterisation of tt sample 1 alone, run four times in turn from one script outside signoff, took 20.4 and 16.0 s in its old form and 9.9 and 11.3 s in the new one, with the same band codes and curve frequencies, so the change saves about 5 to 10 s a sample.
+
+The 60 s aim is not met. The comparisons take 10,400 to 16,400 time points a sample at about 10 to 16 ms a point under these loads. The forms tried that saved more than a few percent of them moved a printed figure by more than 0.5 ps, or with trtol 14 one comparison's skew by 0.47 ps before any fit. Search B's code (DR-33) comes from the lock point, the jump at the mux and the trim step that the bench already measures, so it adds no simulation.
