@@ -55,6 +55,7 @@ def cpu_seconds():
 # Characterisation
 # ------------------------------------------------------------------------------
 def characterisation(where):
+    started = cpu_seconds()
     counts = logic_parameter("COUNT_CYCLES")
     search_margin = logic_parameter("MARGIN_COUNTS") / counts
     preset = preset_voltage(where)
@@ -69,11 +70,17 @@ def characterisation(where):
     capacitance = characterise.loop_capacitance(where, volts)
     t_bias = characterise.bias_startup(where, vctl_640)
     timing = characterise.detector_timing(where, vctl_640, band_640)
+
+    # both references in one fixture process, expanded once
     injection = {}
-    for f_ref in REFERENCES:
-        band, vctl = points[f_ref]
-        current = 0.5 * (np.interp(vctl, volts, source[band]) + np.interp(vctl, volts, sink[band]))
-        injection[f_ref] = characterise.injection(where, f_ref, band, vctl, current)
+    fixture = characterise.detector.Fixture(where)
+    try:
+        for f_ref in REFERENCES:
+            band, vctl = points[f_ref]
+            current = 0.5 * (np.interp(vctl, volts, source[band]) + np.interp(vctl, volts, sink[band]))
+            injection[f_ref] = characterise.injection(where, fixture, f_ref, band, vctl, current)
+    finally:
+        fixture.close()
 
     notes = {}
     window = timing["window"]
@@ -118,6 +125,7 @@ def characterisation(where):
     report("drift_pct", drift, 3)
     report("drift_preset_pct", drift_preset, 3)
     report("drift_margin_pct", drift + 100 / counts, 3)
+    report("characterisation_cpu_s", cpu_seconds() - started, 4)
     return values
 
 

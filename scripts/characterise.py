@@ -20,7 +20,10 @@ TEMPS       = (None, -40.0, 125.0)   # None is the corner's own temperature
 SETTLE      = 1.5e-9                 # ring start from its bubble
 PERIODS     = 2
 STEPS       = 50                     # least time steps in one period
+STOP_SPARE  = 0.6                    # periods after SETTLE beyond those counted
 F_FIRST     = (350e6, 1.3e9)         # bounds of the first run
+BAND_LOW    = 0.75                   # first point of a band, against the band before
+DRIFT_LOW   = 0.9                    # drift run, against the band before's drift
 STEP_BAND   = 0                      # band of the vctl step
 STEP_VOLTS  = 0.02
 STEP_AT     = 10e-9
@@ -48,10 +51,13 @@ def _ring_circuit(vdd):
 
 def _free_run(probe, half):
     """One run between the bounds in $f_min and $f_max. Crossings are counted before
-    meas runs, because a meas that finds no edge is an error."""
+    meas runs, because a meas that finds no edge is an error.
+
+    The run stops once the last counted crossing can have come at $f_min. The time
+    steps follow $f_max alone, so the stop time does not move them."""
     return [
         f"let step = 1 / ({STEPS} * $f_max)",
-        f"let stop = {SETTLE} + {PERIODS + 1} / $f_min",
+        f"let stop = {SETTLE} + {PERIODS + STOP_SPARE} / $f_min",
         "tran $&step $&stop 0 $&step",
         f"let above = v({probe}) gt {half}",
         "let size = length(above)",
@@ -100,8 +106,19 @@ def _grid_point(probe, half, label, bounds):
     return lines
 
 
+def own_temperature(temp, tsel):
+    """True where a drift temperature is the corner's own, which the grid's first run already gives."""
+    return TEMPS[tsel] is not None and abs(TEMPS[tsel] - temp) < 1e-6
+
+
 def ring_deck(vdd, temp, preset):
-    """Every band at every control point at the three temperatures, then the vctl step."""
+    """Every band at every control point at the three temperatures, then the vctl step.
+
+    A drift temperature that is the corner's own is not run again. The upper bound
+    of a run sets its time step. A drift run's lower bound comes from the drift of
+    the band before at the same temperature and point, so that the run stops soon
+    after its last crossing.
+    """
     probe, body = _ring_circuit(vdd)
     half = vdd / 2
     volts = control_points(preset)
@@ -112,18 +129,24 @@ def ring_deck(vdd, temp, preset):
         for point, level in enumerate(volts):
             lines.append(f"alter vhold dc = {level:.5f}")
             for tsel, celsius in enumerate(TEMPS):
+                if own_temperature(temp, tsel):
+                    continue
                 lines.append(f"option temp = {temp if celsius is None else celsius}")
                 if tsel == 0 and point == 0:
-                    bounds = (F_FIRST[0], F_FIRST[1]) if band == 0 else ("0.6 * $f_band", "1.02 * $f_band")
+                    bounds = (F_FIRST[0], F_FIRST[1]) if band == 0 else (f"{BAND_LOW} * $f_band", "1.02 * $f_band")
                 elif tsel == 0:
                     bounds = ("$f_point", "1.3 * $f_point")
-                else:
+                elif band == 0:
                     bounds = ("0.85 * $f_corner", "1.2 * $f_corner")
+                else:
+                    bounds = (f"{DRIFT_LOW} * $drift_{tsel}_{point} * $f_corner", "1.2 * $f_corner")
                 lines += _grid_point(probe, half, f"grid {tsel} {band} {point}", bounds)
                 if tsel == 0:
                     lines += ['set f_corner = "$f_now"', 'set f_point = "$f_now"']
                     if point == 0:
                         lines.append('set f_band = "$f_now"')
+                else:
+                    lines += ["let drift = $f_now / $f_corner", f'set drift_{tsel}_{point} = "$&drift"']
 
     # small vctl step, for the pole between vctl and the starving current
     lines += [f"option temp = {temp}",
@@ -137,7 +160,8 @@ def ring_deck(vdd, temp, preset):
 
 
 def ring_grid(log, temp):
-    """Frequencies in Hz as (temperatures, bands, points) from the grid lines of the log."""
+    """Frequencies in Hz as (temperatures, bands, points) from the grid lines of the log.
+    A drift temperature equal to the corner's takes the corner's own table."""
     freq = np.full((len(TEMPS), BANDS, POINTS), np.nan)
     seen = 0
     for line in log.split("\n"):
@@ -157,8 +181,12 @@ def ring_grid(log, temp):
             raise BenchError(f"band {band}, point {point} at {celsius:g} C ran {period / step:.1f} steps a period")
         freq[tsel, band, point] = 1 / period
         seen += 1
-    if seen != freq.size or not np.all(np.isfinite(freq)):
-        raise BenchError(f"{seen} grid points printed, {freq.size} expected")
+    own = [tsel for tsel in range(len(TEMPS)) if own_temperature(temp, tsel)]
+    expected = freq[0].size * (len(TEMPS) - len(own))
+    if seen != expected or not np.all(np.isfinite(np.delete(freq, own, axis=0))):
+        raise BenchError(f"{seen} grid points printed, {expected} expected")
+    for tsel in own:
+        freq[tsel] = freq[0]
     return freq
 
 
@@ -242,8 +270,13 @@ def pump_tables(where, volts, trim_band, trim_volts):
 # ------------------------------------------------------------------------------
 # Loop capacitance
 # ------------------------------------------------------------------------------
+CAPACITANCE_POINTS = (0, POINTS // 2, POINTS - 1)
+
+
 def loop_capacitance(where, volts):
-    """Capacitance on vctl of the whole MDLL, idle and with the preset off, at every control point."""
+    """Capacitance on vctl of the whole MDLL, idle and with the preset off, at the ends and the middle
+    of the window. It moves by about 0.1% over the window, and every point costs an operating point
+    of the whole MDLL."""
     vdd = where["vdd"]
     bits = band_bits(0) | trim_bits(0) | {"en": 1, "inject_en": 0, "pump_en": 0, "preset": 0}
     lines = [
@@ -253,8 +286,8 @@ def loop_capacitance(where, volts):
         ".control",
         "set noaskquit",
     ]
-    for point, level in enumerate(volts):
-        lines += [f"alter vhold dc = {level:.5f}", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+    for point in CAPACITANCE_POINTS:
+        lines += [f"alter vhold dc = {volts[point]:.5f}", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
                   f"let farad = abs(imag(i(vhold))) / (2 * pi * {AC_HZ:g})",
                   f"echo capacitance {point} $&farad", "destroy all"]
     lines.append(".endc")
@@ -264,9 +297,9 @@ def loop_capacitance(where, volts):
         words = line.split()
         if len(words) == 3 and words[0] == "capacitance":
             found[int(words[1])] = float(words[2])
-    if sorted(found) != list(range(POINTS)) or not all(0 < value < 1e-9 for value in found.values()):
+    if sorted(found) != list(CAPACITANCE_POINTS) or not all(0 < value < 1e-9 for value in found.values()):
         raise BenchError(f"the capacitance deck printed {found}; see model_capacitance.log")
-    return np.array([found[point] for point in range(POINTS)])
+    return np.array([found[point] for point in CAPACITANCE_POINTS])
 
 
 # ------------------------------------------------------------------------------
@@ -319,6 +352,7 @@ def bias_startup(where, vctl):
 # ------------------------------------------------------------------------------
 TIMING_SKEWS = (60, -60, 100, 130, 160, 190, 220, 260, 320, 400, 500)   # ps, fb - refb
 TIMING_SPACING = 6e-9
+TIMING_MAX_STEP = "100p"             # the edges set their own, shorter steps
 
 
 def detector_timing(where, vctl, code):
@@ -354,7 +388,7 @@ def detector_timing(where, vctl, code):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"tran 2p {stop:.4e} 0 20p",
+        f"tran 2p {stop:.4e} 0 {TIMING_MAX_STEP}",
         "wrdata model_detector.txt v(refb) v(fb) v(wide) v(xdetector.up) v(xdetector.upd) v(xdetector.dn)"
         " v(xdetector.dnd) v(xdetector.rstn) v(xdetector.a) v(xdetector.b)",
         ".endc",
@@ -371,17 +405,13 @@ INJECTION_SKEWS = (0, -20, 20, -10, 10)                  # ps, first one long
 FAR_SKEWS       = (0.23, 0.155, 0.077, 0.038, -0.038, -0.077, -0.13)   # output periods
 
 
-def injection(where, f_ref, code, vctl, current):
+def injection(where, fixture, f_ref, code, vctl, current):
     """Injection share, detector lock point and offsets from the skews near lock, and the
     injected edge and net pump time over the far skews as well, from the detector fixture.
     current is the pump's mean current at code and vctl."""
     label = f"model_fixture_{f_ref / 1e6:.0f}"
     far = tuple(round(share * 1e12 / (RATIO * f_ref)) for share in FAR_SKEWS)
-    fixture = detector.Fixture(where)
-    try:
-        wave, rising, _ = fixture.run(f_ref, code, vctl, label, INJECTION_SKEWS + far, trim=False)
-    finally:
-        fixture.close()
+    wave, rising, _ = fixture.run(f_ref, code, vctl, label, INJECTION_SKEWS + far, trim=False)
     skews, charges, delay_ref, delay_own, early = detector.comparisons(wave, rising, 1 / f_ref, where["vdd"])
     near = slice(0, len(INJECTION_SKEWS))
     figures = loopfit.injection_figures(skews[near], charges[near], delay_ref[near], delay_own[near], early[near])
