@@ -275,7 +275,7 @@ CAPACITANCE_POINTS = (0, POINTS // 2, POINTS - 1)
 
 def loop_capacitance(where, volts):
     """Capacitance on vctl of the whole MDLL, idle and with the preset off, at the ends and the middle
-    of the window. It moves by about 0.1% over the window, and every point costs an operating point
+    of the window. It moves by 0.1 to 0.15% over the window, and every point costs an operating point
     of the whole MDLL."""
     vdd = where["vdd"]
     bits = band_bits(0) | trim_bits(0) | {"en": 1, "inject_en": 0, "pump_en": 0, "preset": 0}
