@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-from mdllbench import ROOT, band_bits, control_lines, trim_bits  # noqa: E402
+from mdllbench import ROOT, band_bits, control_lines, pwl, trim_bits  # noqa: E402
 from spicerun import BenchError, corner, fail, printed, report, simulate, table  # noqa: E402
 
 BANDS        = 8
@@ -17,7 +17,8 @@ V_BEYOND     = 0.05                  # sweep end above the simulated preset
 V_STEP       = 0.02
 V_ICP        = 0.9                   # second point where Icp is reported
 PRESET_MAX   = 0.70                  # highest preset expected, as a share of vdd
-HOLD         = 2e-6                  # time on each level of the staircase
+HOLD         = 1e-6                  # time on each level of the staircase
+TRIM_HOLD    = 2e-6                  # length of each trim run
 RAMP         = 0.2e-6
 EARLY        = 0.5e-6                # settling check, this long before a level's end
 SETTLED_I    = 5e-4                  # largest relative current change over EARLY
@@ -53,45 +54,79 @@ def pump_copy(state):
     ]
 
 
+def staircase(vdd):
+    """vctl levels from V_START past the highest expected preset."""
+    count = int(np.ceil((PRESET_MAX * vdd + V_BEYOND - V_START) / V_STEP - 1e-9)) + 1
+    return V_START + V_STEP * np.arange(count)
+
+
+def band_start(band, count):
+    """Start of a band's first measured level, one unmeasured HOLD after the band switch."""
+    return (band * (count + 1) + 1) * HOLD
+
+
+def timeline(count):
+    """PWL text of the staircase over all bands, and the band bits' steps.
+
+    Each band opens with one HOLD a step below V_START, so that its first level
+    starts with the same 20 mV ramp as the others. Without it the trapezoidal
+    rule rang at 0.07% from one time step to the next through the first level
+    after the band switch and the 0.7 V fall of vctl, which failed the settling
+    check.
+    """
+    lead = V_START - V_STEP
+    stair = [f"0 {lead:.4f}"]
+    steps = {name: [] for name in band_bits(0)}
+    for band in range(BANDS):
+        begin = band_start(band, count)
+        if band:
+            stair.append(f"{begin - HOLD + RAMP:.4e} {lead:.4f}")
+        for index in range(count):
+            level = V_START + V_STEP * index
+            at = begin + index * HOLD
+            stair += [f"{at:.4e} {level - V_STEP:.4f}" if index == 0 else "", f"{at + RAMP:.4e} {level:.4f}",
+                      f"{at + HOLD:.4e} {level:.4f}"]
+        for name, value in band_bits(band).items():
+            steps[name].append((begin - HOLD, value))
+    return " ".join(point for point in stair if point), steps
+
+
 def trim_file(band, code):
     return f"pump_trim_b{band}_{'neg' if code < 0 else 'pos'}.txt"
 
 
-def staircase(vdd):
-    """vctl levels from V_START past the highest expected preset, and their PWL text."""
-    count = int(np.ceil((PRESET_MAX * vdd + V_BEYOND - V_START) / V_STEP - 1e-9)) + 1
-    volts = V_START + V_STEP * np.arange(count)
-    points = []
-    for index, level in enumerate(volts):
-        if index:
-            points.append(f"{index * HOLD + RAMP:.4e} {level:.4f}")
-        points.append(f"{(index + 1) * HOLD:.4e} {level:.4f}")
-    return volts, "0 " + f"{V_START:.4f} " + " ".join(points)
-
-
 def deck(vdd):
-    """Every band swept at trim 0, then both trim ends at the preset, in one process.
+    """Every band's staircase at trim 0 in one transient, then both trim ends at the preset.
 
     vctl steps through a staircase in a transient run, because a dc sweep needs a
     few hundred Newton iterations a point in the sink's cascoded diode loop and
-    then falls back on gmin stepping, several times slower. An operating point can
-    also stop early in the trim DAC's nanoampere mirrors, so the trim currents come
-    from a transient too. The figures check that every level has settled.
+    then falls back on gmin stepping, several times slower. The bands follow one
+    another in the same transient, so that only its first point needs an
+    operating point. An operating point can also stop early in the trim DAC's
+    nanoampere mirrors, so the trim currents come from transients too. Each trim
+    end starts from its own operating point, because after a code change inside
+    a transient the DAC's gate lines take over 2 us to settle to 1%. The figures
+    check that every level and trim end has settled.
     """
-    volts, steps = staircase(vdd)
-    bits = band_bits(0) | trim_bits(0) | {"en": 1, "preset": 1}
+    count = staircase(vdd).size
+    stair, steps = timeline(count)
     vectors = ["v(vctl)"] + [f"i(vup_{state}) i(vdn_{state}) i(vfeed_{state}) v(vbuf_{state})" for state in STATES]
     lines = [
         f".include {ROOT}/benches/driver.spice",
         f"vdd_ip vdd 0 {vdd}",
         f"vdrive vdrive 0 {vdd}",
-        *control_lines(vdd, bits),
+        *control_lines(vdd, trim_bits(0) | {"en": 1, "preset": 1}),
+    ]
+    for name, points in steps.items():
+        lines += [f"v{name}_source {name}_source 0 pwl({pwl(points, vdd)})",
+                  f"x{name}_driver {name}_source {name} vdrive 0 bench_driver"]
+    lines += [
         "",
         "xbias en ibias vdd 0 bias",
         "xfilter preset_v preset vdd 0 loop_filter",
         "",
         "* measurement fixture on vctl",
-        f"vhold stair 0 pwl({steps})",
+        f"vhold stair 0 pwl({stair})",
         "vshift vctl stair 0",
     ]
     for state in STATES:
@@ -105,27 +140,23 @@ def deck(vdd):
         "op",
         "let preset_v = v(preset_v)",
         "print preset_v",
-        f"let shift = preset_v - {V_START}",
+        f"let shift = preset_v - {V_START - V_STEP}",
         'set shift = "$&shift"',
         "destroy all",
+        f"tran {RAMP / 10:.3e} {band_start(BANDS, count) - HOLD:.4e} 0 {RAMP / 2:.3e}",
+        f"wrdata pump.txt {' '.join(vectors)}",
+        "destroy all",
+        "alter vshift dc = $shift",
     ]
     for band in range(BANDS):
-        lines += [f"alter v{name}_source dc = {value * vdd}" for name, value in band_bits(band).items()]
-        lines += [
-            f"tran {RAMP / 10:.3e} {len(volts) * HOLD:.4e} 0 {RAMP / 2:.3e}",
-            f"wrdata pump_b{band}.txt {' '.join(vectors)}",
-            "destroy all",
-            "alter vshift dc = $shift",
-        ]
+        lines += [f"alter @v{name}_source[pwl] = [ 0 {value * vdd} 1 {value * vdd} ]" for name, value in band_bits(band).items()]
         for code in TRIM_ENDS:
             lines += [f"alter v{name}_source dc = {value * vdd}" for name, value in trim_bits(code).items()]
             lines += [
-                f"tran {RAMP / 10:.3e} {HOLD:.4e} 0 {RAMP / 2:.3e}",
+                f"tran {RAMP / 10:.3e} {TRIM_HOLD:.4e} 0 {RAMP / 2:.3e}",
                 f"wrdata {trim_file(band, code)} i(vup_match) i(vdn_match) i(vfeed_match)",
                 "destroy all",
             ]
-        lines += [f"alter v{name}_source dc = 0" for name in trim_bits(0)]
-        lines += ["alter vshift dc = 0"]
     lines += [".endc"]
     return "\n".join(lines)
 
@@ -158,6 +189,21 @@ def trim_current(up, down, feed):
     The feed source carries the pump's net current out of vctl, so the DAC gives
     whatever the up and down currents leave of it."""
     return -feed - up + down
+
+
+def segment(wave, start, stop, what):
+    """The columns of WAVE from START to STOP, with time counted from START."""
+    time = wave.get("time")
+    if time is None:
+        raise BenchError(f"{what}: the transient file holds no time")
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"{what}: the transient ended at {time[-1] * 1e6:.2f} us, before {stop * 1e6:.2f} us")
+    inside = (time > start) & (time < stop)
+    part = {"time": np.concatenate([[0.0], time[inside] - start, [stop - start]])}
+    for name, values in wave.items():
+        if name != "time":
+            part[name] = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
+    return part
 
 
 def levels(wave, band):
@@ -209,10 +255,10 @@ def trim_settled(wave, band, code):
     time = wave.get("time")
     if time is None or any(name not in wave for name in names):
         raise BenchError(f"band {band}, trim {code}: the trim file lacks time or a current")
-    if time[-1] < HOLD * (1 - 1e-6):
+    if time[-1] < TRIM_HOLD * (1 - 1e-6):
         raise BenchError(f"band {band}, trim {code}: the trim run ended at {time[-1] * 1e6:.2f} us")
     end, before = (trim_current(*(np.interp(at, time, wave[name]) for name in names))
-                   for at in (HOLD - 1e-9, HOLD - EARLY))
+                   for at in (TRIM_HOLD - 1e-9, TRIM_HOLD - EARLY))
     if abs(end - before) > SETTLED_TRIM * abs(end):
         raise BenchError(f"band {band}, trim {code}: the trim current moved from {before * 1e9:.2f} to "
                          f"{end * 1e9:.2f} nA near the end of its run")
@@ -239,19 +285,31 @@ def figures(waves, preset, trims):
         ]
         for code in TRIM_ENDS:
             rows.append((f"trim_{'neg' if code < 0 else 'pos'}_na_b{band}", 1e9 * trims[band, code], 4))
+        low, high = TRIM_ENDS
+        rows.append((f"trim_step_na_b{band}", 1e9 * (trims[band, high] - trims[band, low]) / (high - low), 4))
     return rows + [("pump_match_pct", max(worst_match), 3), ("buffer_offset_mv", max(worst_offset), 3)]
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
 def main():
     where = corner()
     log = simulate("pump", deck(where["vdd"]), where, title="pump currents and buffer offset")
     preset = printed(log, "preset_v")[0]
-    waves = [levels(table(where["dir"] / f"pump_b{band}.txt"), band) for band in range(BANDS)]
+    wave = table(where["dir"] / "pump.txt")
+
+    count = staircase(where["vdd"]).size
+    waves = [levels(segment(wave, band_start(band, count), band_start(band, count) + count * HOLD, f"band {band}"), band)
+             for band in range(BANDS)]
     trims = {(band, code): trim_settled(table(where["dir"] / trim_file(band, code)), band, code)
              for band in range(BANDS) for code in TRIM_ENDS}
+
     for name, value, digits in figures(waves, preset, trims):
         report(name, value, digits)
-    report("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime, 3)
+    report("cpu_s", cpu_seconds(), 3)
 
 
 if __name__ == "__main__":

@@ -109,65 +109,28 @@ xbuf_cc     comp     vbuf                       sky130_fd_pr__cap_mim_m3_1   w=1
 * ------------------------------------------------------------------------------
 * Mirrors of 1/20, 1/20 and 1/11 give a unit of about Icp / 3300, since the
 * weak-inversion stages do not divide exactly by width. The first mirror is
-* cascoded like the up source so that the ratio holds over vctl. Every later
-* device is a repeated w=2 l=4 unit, because widened devices in weak
-* inversion differ by up to 2x in current per width.
-xtrim_p1    trim_c1  vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ Icp / 20
-xtrim_c1    trim_n1  vcp      trim_c1  vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ as xsrc_cas
+* cascoded like the up source so that the ratio holds over vctl.
+*
+* Every unit chain and every trim bit is one device of its whole width, drawn
+* as fingers of w=8. The kit divides its mismatch by sqrt(l*w*mult), so one
+* device has the statistics of the same number of separate units. The models
+* choose their bin by the total width and evaluate it at the finger width, so
+* fingers narrower than the widest bin's 7 um give a different current per
+* width from one bit to the next. m= is not used, because the kit's wrapper
+* passes it to the mismatch term and not to the device. l=1.1 keeps a finger's
+* gate area near the 8 um2 of the former w=2 l=4 unit, so the gate lines come
+* up no slower.
+xtrim_p1    trim_c1  vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ Icp / 20
+xtrim_c1    trim_n1  vcp      trim_c1  vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ as xsrc_cas
+xtrim_n1    trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=160 l=2 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6        $ first mirror, 20 units
+xtrim_n2    trim_p2  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ Icp / 400
+xtrim_p2    trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=88 l=1.1 nf=11 ad=25.52 as=25.52 pd=182.4 ps=182.4     $ unit reference, 11 units
 
-* first mirror, 20 units to 1
-xtrim_n1_1  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_2  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_3  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_4  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_5  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_6  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_7  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_8  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_9  trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_10 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_11 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_12 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_13 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_14 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_15 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_16 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_17 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_18 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_19 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n1_20 trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n2    trim_p2  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ Icp / 400
-
-* unit reference, 11 units
-xtrim_p2_1  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_2  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_3  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_4  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_5  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_6  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_7  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_8  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_9  trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_10 trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p2_11 trim_p2  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* copy for the sinks, 8 units into 8
-xtrim_p3_1  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p3_2  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p3_3  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p3_4  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p3_5  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p3_6  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p3_7  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_p3_8  trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_1  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_2  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_3  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_4  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_5  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_6  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_7  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n3_8  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The sinks' copy runs 8 units into a diode of 9, because at the preset the
+* sinks' larger drain voltage gives them 5 to 10% more current per unit than
+* the sources.
+xtrim_p3    trim_n3  trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=64 l=1.1 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6      $ copy for the sinks, 8 units
+xtrim_n3    trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=72 l=1.1 nf=9 ad=20.88 as=20.88 pd=149.2 ps=149.2      $ sink reference, 9 units
 
 * ------------------------------------------------------------------------------
 * Trim sources, positive codes
@@ -176,47 +139,11 @@ xtrim_n3_8  trim_n3  trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2
 * sources only and negative codes the sinks only, and no large currents
 * cancel around code 0. Switches are long to keep code 0 under 0.01 unit at
 * 125 C.
-
-* 1 unit
-xtsrc0      tsrc0    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* 2 units
-xtsrc1_1    tsrc1    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc1_2    tsrc1    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* 4 units
-xtsrc2_1    tsrc2    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc2_2    tsrc2    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc2_3    tsrc2    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc2_4    tsrc2    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* 8 units
-xtsrc3_1    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc3_2    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc3_3    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc3_4    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc3_5    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc3_6    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc3_7    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc3_8    tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* 16 units
-xtsrc4_1    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc4_2    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc4_3    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc4_4    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc4_5    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc4_6    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc4_7    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc4_8    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc4_9    tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc4_10   tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc4_11   tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc4_12   tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc4_13   tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc4_14   tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc4_15   tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc4_16   tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc0      tsrc0    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=8 l=1.1 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ 1 unit
+xtsrc1      tsrc1    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=16 l=1.1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16        $ 2 units in one device
+xtsrc2      tsrc2    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=32 l=1.1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32        $ 4 units in one device
+xtsrc3      tsrc3    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=64 l=1.1 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6      $ 8 units in one device
+xtsrc4      tsrc4    trim_p2  vdd      vdd      sky130_fd_pr__pfet_01v8      w=128 l=1.1 nf=16 ad=37.12 as=37.12 pd=265.3 ps=265.3    $ 16 units in one device
 
 * switches
 xtsw_src0   tsrc_com trim0_b  tsrc0    vdd      sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -224,63 +151,30 @@ xtsw_src1   tsrc_com trim1_b  tsrc1    vdd      sky130_fd_pr__pfet_01v8      w=0
 xtsw_src2   tsrc_com trim2_b  tsrc2    vdd      sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtsw_src3   tsrc_com trim3_b  tsrc3    vdd      sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtsw_src4   tsrc_com trim4_b  tsrc4    vdd      sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtsw_pos    vctl     trim5    tsrc_com vdd      sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ off for negative codes
+xtsw_pos    vctl     trim5    tsrc_com vdd      sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ off for negative codes
 
 * ------------------------------------------------------------------------------
 * Trim sinks, negative codes
 * ------------------------------------------------------------------------------
 * A negative code sinks its inverted low bits plus one unit, which is the
-* magnitude of the two's complement value.
+* magnitude of the two's complement value. The switches of bits 2 to 4 widen
+* with their current, so the larger bits keep their drain voltage and the
+* carry steps stay within 5% of a unit at ff. They are off at code 0, behind
+* xtsw_neg.
 
 * switches
-xtsw_neg    vctl     trim5    tsnk_com vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ on for negative codes
+xtsw_neg    vctl     trim5    tsnk_com vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ on for negative codes
 xtsw_snk0   tsnk_com trim0_b  tsnk0    vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtsw_snk1   tsnk_com trim1_b  tsnk1    vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtsw_snk2   tsnk_com trim2_b  tsnk2    vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtsw_snk3   tsnk_com trim3_b  tsnk3    vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtsw_snk4   tsnk_com trim4_b  tsnk4    vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsw_snk2   tsnk_com trim2_b  tsnk2    vss      sky130_fd_pr__nfet_01v8      w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtsw_snk3   tsnk_com trim3_b  tsnk3    vss      sky130_fd_pr__nfet_01v8      w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtsw_snk4   tsnk_com trim4_b  tsnk4    vss      sky130_fd_pr__nfet_01v8      w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
-* 1 unit
-xtsnk0      tsnk0    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* 2 units
-xtsnk1_1    tsnk1    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk1_2    tsnk1    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* 4 units
-xtsnk2_1    tsnk2    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk2_2    tsnk2    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk2_3    tsnk2    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk2_4    tsnk2    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* 8 units
-xtsnk3_1    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk3_2    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk3_3    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk3_4    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk3_5    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk3_6    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk3_7    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk3_8    tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* 16 units
-xtsnk4_1    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk4_2    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk4_3    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk4_4    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk4_5    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk4_6    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk4_7    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk4_8    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk4_9    tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk4_10   tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk4_11   tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk4_12   tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk4_13   tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk4_14   tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk4_15   tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsnk4_16   tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-xtsnk_one   tsnk_com trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ the added unit of the magnitude
+xtsnk0      tsnk0    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=8 l=1.1 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ 1 unit
+xtsnk1      tsnk1    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=16 l=1.1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16        $ 2 units in one device
+xtsnk2      tsnk2    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=32 l=1.1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32        $ 4 units in one device
+xtsnk3      tsnk3    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=64 l=1.1 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6      $ 8 units in one device
+xtsnk4      tsnk4    trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=128 l=1.1 nf=16 ad=37.12 as=37.12 pd=265.3 ps=265.3    $ 16 units in one device
+xtsnk_one   tsnk_com trim_n3  vss      vss      sky130_fd_pr__nfet_01v8      w=8 l=1.1 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ the added unit of the magnitude
 
 .ends charge_pump

@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from pump import (BANDS, EARLY, HOLD, RAMP, STATES, TRIM_ENDS, V_BEYOND, V_START, V_STEP, figures, levels,
-                  mismatch_pct, offset_mv, trim_settled)
+from pump import (BANDS, EARLY, HOLD, RAMP, TRIM_HOLD, STATES, TRIM_ENDS, V_BEYOND, V_START, V_STEP, figures, levels,
+                  band_start, mismatch_pct, offset_mv, segment, timeline, trim_settled)
 from spicerun import BenchError
 
 PRESET = 1.19
@@ -79,10 +79,19 @@ def test_figures_known_answer():
 def trim_wave(trim, drift=0.0):
     """A trim run with 20 and 19 uA of pump current and a DAC current of TRIM into
     vctl, moving by DRIFT (a share) over the last EARLY of the run."""
-    time = np.linspace(0, HOLD, 401)
-    dac = trim * (1 + drift * np.clip((time - (HOLD - EARLY)) / EARLY, 0, 1))
+    time = np.linspace(0, TRIM_HOLD, 401)
+    dac = trim * (1 + drift * np.clip((time - (TRIM_HOLD - EARLY)) / EARLY, 0, 1))
     return {"time": time, "i(vup_match)": np.full(time.size, 20e-6), "i(vdn_match)": np.full(time.size, 19e-6),
             "i(vfeed_match)": -(1e-6 + dac)}
+
+
+def test_trim_step_known_answer():
+    trims = {(band, code): code * (6e-9 + band * 1e-9) for band in range(BANDS) for code in TRIM_ENDS}
+    trims[0, -32] = -32 * 7e-9
+    found = as_dict(figures([band_wave() for _ in range(BANDS)], PRESET, trims))
+    assert found["trim_step_na_b0"] == pytest.approx((31 * 6 + 32 * 7) / 63, rel=1e-6)
+    assert found["trim_step_na_b7"] == pytest.approx(13.0, rel=1e-6)
+    assert found["trim_neg_na_b0"] == pytest.approx(-224.0, rel=1e-6)
 
 
 def test_trim_current_known_answer_and_sign():
@@ -174,3 +183,44 @@ def test_refuses_cut_staircase():
         levels(short, 0)
     with pytest.raises(BenchError, match="no time"):
         levels({name: values for name, values in wave.items() if name != "time"}, 0)
+
+
+# ------------------------------------------------------------------------------
+# One transient for every band
+# ------------------------------------------------------------------------------
+def pwl_value(text, at):
+    values = [float(word) for word in text.split()]
+    return float(np.interp(at, values[0::2], values[1::2]))
+
+
+def test_timeline_steps_and_bands():
+    count = 4
+    stair, steps = timeline(count)
+    assert band_start(0, count) == pytest.approx(HOLD) and band_start(2, count) == pytest.approx(11 * HOLD)
+    for band in (0, 5):
+        begin = band_start(band, count)
+        assert pwl_value(stair, begin - HOLD / 2) == pytest.approx(V_START - V_STEP)
+        for index in range(count):
+            assert pwl_value(stair, begin + (index + 1) * HOLD - 1e-9) == pytest.approx(V_START + index * V_STEP)
+            assert pwl_value(stair, begin + index * HOLD + RAMP / 2) < V_START + index * V_STEP
+    # band 5 is 101, switched one HOLD ahead of its first level
+    switch = band_start(5, count) - HOLD
+    assert dict(steps["band0"])[switch] == 1 and dict(steps["band1"])[switch] == 0
+    assert dict(steps["band2"])[switch] == 1 and dict(steps["band2"])[band_start(3, count) - HOLD] == 0
+    assert set(steps) == {"band0", "band1", "band2"}
+
+
+def test_segment_counts_time_from_its_start():
+    time = np.linspace(0, 10e-6, 101)
+    part = segment({"time": time, "v(vctl)": 2 * time}, 2.05e-6, 5e-6, "band 1")
+    assert part["time"][0] == 0 and part["time"][-1] == pytest.approx(2.95e-6)
+    assert part["v(vctl)"][0] == pytest.approx(4.1e-6) and part["v(vctl)"][-1] == pytest.approx(10e-6)
+    assert np.all(np.diff(part["time"]) > 0)
+
+
+def test_segment_refuses_short_or_timeless_transient():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(BenchError, match="ended at"):
+        segment({"time": time, "v(vctl)": time}, 8e-6, 12e-6, "band 7")
+    with pytest.raises(BenchError, match="no time"):
+        segment({"v(vctl)": time}, 0, 1e-6, "band 0")
