@@ -18,30 +18,40 @@ V_STEP       = 0.02
 V_ICP        = 0.9                   # second point where Icp is reported
 PRESET_MAX   = 0.70                  # highest preset expected, as a share of vdd
 HOLD         = 1e-6                  # time on each level of the staircase
-TRIM_HOLD    = 2e-6                  # length of each trim run
+TRIM_HOLD    = 6e-6                  # time at the preset after each staircase, for the DAC to settle
 RAMP         = 0.2e-6
 EARLY        = 0.5e-6                # settling check, this long before a level's end
 SETTLED_I    = 5e-4                  # largest relative current change over EARLY
 SETTLED_V    = 1e-4                  # largest vbuf change over EARLY, in V
 SETTLED_TRIM = 0.01                  # largest relative trim current change over EARLY
 TRIM_ENDS    = (-32, 31)
+TRIM_COPY    = {-32: "sink", 31: "idle"}   # pump copy that holds each trim end from the start
 
 # Steering states of the detector's switches. Each pump copy has its isrc and isnk
 # held by zero-volt sources on vctl (switch on) or on its own vbuf (switch off).
+# The sink copy is a second idle pump, which holds the other trim end.
 STATES = {
     "match": ("vctl", "vctl"),
     "down":  ("vbuf", "vctl"),
     "up":    ("vctl", "vbuf"),
     "idle":  ("vbuf", "vbuf"),
 }
+COPIES = {**STATES, "sink": ("vbuf", "vbuf")}
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+def trim_nets(state):
+    """Trim code nets of one pump copy, with their levels. Copies at the same code share them."""
+    code = next((code for code, copy in TRIM_COPY.items() if copy == state), 0)
+    label = "zero" if code == 0 else "neg" if code < 0 else "pos"
+    return {f"{name}_{label}": value for name, value in trim_bits(code).items()}
+
+
 def pump_copy(state):
     """One pump with its vctl, isrc and isnk through their own ammeters."""
-    up, down = STATES[state]
+    up, down = COPIES[state]
     ctl, buf = f"vctl_{state}", f"vbuf_{state}"
     up_node = ctl if up == "vctl" else buf
     down_node = ctl if down == "vctl" else buf
@@ -49,7 +59,7 @@ def pump_copy(state):
         f"vfeed_{state} vctl {ctl} 0",
         f"vup_{state} isrc_{state} {up_node} 0",
         f"vdn_{state} {down_node} isnk_{state} 0",
-        f"xpump_{state} {ctl} band0 band1 band2 trim0 trim1 trim2 trim3 trim4 trim5 ibias "
+        f"xpump_{state} {ctl} band0 band1 band2 {' '.join(trim_nets(state))} ibias "
         f"isrc_{state} isnk_{state} {buf} vdd 0 charge_pump",
     ]
 
@@ -60,62 +70,75 @@ def staircase(vdd):
     return V_START + V_STEP * np.arange(count)
 
 
+def band_length(count):
+    """One band's share of the transient: a lead, the staircase and the hold at the preset."""
+    return (count + 1) * HOLD + TRIM_HOLD
+
+
 def band_start(band, count):
     """Start of a band's first measured level, one unmeasured HOLD after the band switch."""
-    return (band * (count + 1) + 1) * HOLD
+    return band * band_length(count) + HOLD
+
+
+def trim_start(band, count):
+    """Start of a band's hold at the preset, where the trim ends are read."""
+    return band_start(band, count) + count * HOLD
 
 
 def timeline(count):
-    """PWL text of the staircase over all bands, and the band bits' steps.
+    """PWL text of the staircase and of the preset shift, and the band bits' steps, over all bands.
 
     Each band opens with one HOLD a step below V_START, so that its first level
-    starts with the same 20 mV ramp as the others. Without it the trapezoidal
-    rule rang at 0.07% from one time step to the next through the first level
-    after the band switch and the 0.7 V fall of vctl, which failed the settling
-    check.
+    starts with the same 20 mV ramp as the others. The hold at the preset
+    follows the staircase, with the shift source adding what the deck computes.
     """
     lead = V_START - V_STEP
-    stair = [f"0 {lead:.4f}"]
+    stair, shift = [f"0 {lead:.4f}"], ["0 0"]
     steps = {name: [] for name in band_bits(0)}
     for band in range(BANDS):
         begin = band_start(band, count)
         if band:
             stair.append(f"{begin - HOLD + RAMP:.4e} {lead:.4f}")
+            shift.append(f"{begin - HOLD + RAMP:.4e} 0")
         for index in range(count):
             level = V_START + V_STEP * index
             at = begin + index * HOLD
             stair += [f"{at:.4e} {level - V_STEP:.4f}" if index == 0 else "", f"{at + RAMP:.4e} {level:.4f}",
                       f"{at + HOLD:.4e} {level:.4f}"]
+        trims, end = trim_start(band, count), (band + 1) * band_length(count)
+        stair += [f"{trims + RAMP:.4e} {lead:.4f}", f"{end:.4e} {lead:.4f}"]
+        shift += [f"{trims:.4e} 0", f"{trims + RAMP:.4e} $shift", f"{end:.4e} $shift"]
         for name, value in band_bits(band).items():
             steps[name].append((begin - HOLD, value))
-    return " ".join(point for point in stair if point), steps
-
-
-def trim_file(band, code):
-    return f"pump_trim_b{band}_{'neg' if code < 0 else 'pos'}.txt"
+    return " ".join(point for point in stair if point), " ".join(shift), steps
 
 
 def deck(vdd):
-    """Every band's staircase at trim 0 in one transient, then both trim ends at the preset.
+    """Every band's staircase at trim 0 and both trim ends at the preset, in one transient.
 
     vctl steps through a staircase in a transient run, because a dc sweep needs a
     few hundred Newton iterations a point in the sink's cascoded diode loop and
-    then falls back on gmin stepping, several times slower. The bands follow one
-    another in the same transient, so that only its first point needs an
-    operating point. An operating point can also stop early in the trim DAC's
-    nanoampere mirrors, so the trim currents come from transients too. Each trim
-    end starts from its own operating point, because after a code change inside
-    a transient the DAC's gate lines take over 2 us to settle to 1%. The figures
-    check that every level and trim end has settled.
+    then falls back on gmin stepping, several times slower. For the same reason
+    each operating point costs seconds, so the bands follow one another in a
+    single transient. An operating point can also stop early in the trim DAC's
+    nanoampere mirrors, so the trim currents come from the transient too. The
+    two copies with both outputs on their own vbuf hold codes -32 and 31
+    throughout, because after a code change the DAC's gate lines take up to 5 us
+    to settle to 1% in the slow bands. Their feed sources then carry the DAC
+    current alone, where the match copy's would leave it as a difference of the
+    up and down currents, within their tolerance of about 1%. The figures check
+    that every level and trim end has settled.
     """
     count = staircase(vdd).size
-    stair, steps = timeline(count)
-    vectors = ["v(vctl)"] + [f"i(vup_{state}) i(vdn_{state}) i(vfeed_{state}) v(vbuf_{state})" for state in STATES]
+    stair, shift, steps = timeline(count)
+    vectors = ["v(vctl)", "i(vfeed_sink)"] + [f"i(vup_{state}) i(vdn_{state}) i(vfeed_{state}) v(vbuf_{state})"
+                                              for state in STATES]
     lines = [
         f".include {ROOT}/benches/driver.spice",
         f"vdd_ip vdd 0 {vdd}",
         f"vdrive vdrive 0 {vdd}",
-        *control_lines(vdd, trim_bits(0) | {"en": 1, "preset": 1}),
+        *control_lines(vdd, {"en": 1, "preset": 1}),
+        *control_lines(vdd, {name: value for state in COPIES for name, value in trim_nets(state).items()}),
     ]
     for name, points in steps.items():
         lines += [f"v{name}_source {name}_source 0 pwl({pwl(points, vdd)})",
@@ -129,7 +152,7 @@ def deck(vdd):
         f"vhold stair 0 pwl({stair})",
         "vshift vctl stair 0",
     ]
-    for state in STATES:
+    for state in COPIES:
         lines += pump_copy(state)
     lines += [
         ".control",
@@ -143,21 +166,11 @@ def deck(vdd):
         f"let shift = preset_v - {V_START - V_STEP}",
         'set shift = "$&shift"',
         "destroy all",
-        f"tran {RAMP / 10:.3e} {band_start(BANDS, count) - HOLD:.4e} 0 {RAMP / 2:.3e}",
+        f"alter @vshift[pwl] = [ {shift} ]",
+        f"tran {RAMP / 10:.3e} {BANDS * band_length(count):.4e} 0 {RAMP / 2:.3e}",
         f"wrdata pump.txt {' '.join(vectors)}",
-        "destroy all",
-        "alter vshift dc = $shift",
+        ".endc",
     ]
-    for band in range(BANDS):
-        lines += [f"alter @v{name}_source[pwl] = [ 0 {value * vdd} 1 {value * vdd} ]" for name, value in band_bits(band).items()]
-        for code in TRIM_ENDS:
-            lines += [f"alter v{name}_source dc = {value * vdd}" for name, value in trim_bits(code).items()]
-            lines += [
-                f"tran {RAMP / 10:.3e} {TRIM_HOLD:.4e} 0 {RAMP / 2:.3e}",
-                f"wrdata {trim_file(band, code)} i(vup_match) i(vdn_match) i(vfeed_match)",
-                "destroy all",
-            ]
-    lines += [".endc"]
     return "\n".join(lines)
 
 
@@ -181,14 +194,6 @@ def offset_mv(vctl, vbuf):
     if vctl.size == 0 or vctl.shape != vbuf.shape or not np.all(np.isfinite(vbuf - vctl)):
         raise BenchError(f"{vctl.size} control and {vbuf.size} buffer voltages")
     return float(np.max(np.abs(vbuf - vctl)) * 1e3)
-
-
-def trim_current(up, down, feed):
-    """Current that the trim DAC drives into vctl, from the ammeters around the pump.
-
-    The feed source carries the pump's net current out of vctl, so the DAC gives
-    whatever the up and down currents leave of it."""
-    return -feed - up + down
 
 
 def segment(wave, start, stop, what):
@@ -250,15 +255,17 @@ def sweep(wave, preset, band):
 
 
 def trim_settled(wave, band, code):
-    """Trim current at the end of its run, checked to have settled within SETTLED_TRIM."""
-    names = ("i(vup_match)", "i(vdn_match)", "i(vfeed_match)")
+    """Trim current at the end of the hold, from the copy that holds CODE, checked to have settled within SETTLED_TRIM.
+
+    The copy's feed source carries the current that the DAC drives into vctl,
+    with the opposite sign."""
+    name = f"i(vfeed_{TRIM_COPY[code]})"
     time = wave.get("time")
-    if time is None or any(name not in wave for name in names):
-        raise BenchError(f"band {band}, trim {code}: the trim file lacks time or a current")
+    if time is None or name not in wave:
+        raise BenchError(f"band {band}, trim {code}: the trim run lacks time or {name}")
     if time[-1] < TRIM_HOLD * (1 - 1e-6):
         raise BenchError(f"band {band}, trim {code}: the trim run ended at {time[-1] * 1e6:.2f} us")
-    end, before = (trim_current(*(np.interp(at, time, wave[name]) for name in names))
-                   for at in (TRIM_HOLD - 1e-9, TRIM_HOLD - EARLY))
+    end, before = (-np.interp(at, time, wave[name]) for at in (TRIM_HOLD - 1e-9, TRIM_HOLD - EARLY))
     if abs(end - before) > SETTLED_TRIM * abs(end):
         raise BenchError(f"band {band}, trim {code}: the trim current moved from {before * 1e9:.2f} to "
                          f"{end * 1e9:.2f} nA near the end of its run")
@@ -304,8 +311,11 @@ def main():
     count = staircase(where["vdd"]).size
     waves = [levels(segment(wave, band_start(band, count), band_start(band, count) + count * HOLD, f"band {band}"), band)
              for band in range(BANDS)]
-    trims = {(band, code): trim_settled(table(where["dir"] / trim_file(band, code)), band, code)
-             for band in range(BANDS) for code in TRIM_ENDS}
+    trims = {}
+    for band in range(BANDS):
+        hold = segment(wave, trim_start(band, count), trim_start(band, count) + TRIM_HOLD, f"band {band}, trims")
+        for code in TRIM_ENDS:
+            trims[band, code] = trim_settled(hold, band, code)
 
     for name, value, digits in figures(waves, preset, trims):
         report(name, value, digits)

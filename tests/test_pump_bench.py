@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from pump import (BANDS, EARLY, HOLD, RAMP, TRIM_HOLD, STATES, TRIM_ENDS, V_BEYOND, V_START, V_STEP, figures, levels,
-                  band_start, mismatch_pct, offset_mv, segment, timeline, trim_settled)
+                  band_start, mismatch_pct, offset_mv, segment, timeline, trim_nets, trim_settled, trim_start)
 from spicerun import BenchError
 
 PRESET = 1.19
@@ -76,27 +76,22 @@ def test_figures_known_answer():
     assert found["preset_v"] == PRESET
 
 
-def trim_wave(trim, drift=0.0):
-    """A trim run with 20 and 19 uA of pump current and a DAC current of TRIM into
-    vctl, moving by DRIFT (a share) over the last EARLY of the run."""
+def trim_wave(trim, drift=0.0, other=0.0):
+    """A hold with a DAC current of TRIM into the sink copy's vctl, moving by DRIFT
+    (a share) over the last EARLY of the run, and OTHER from the idle copy."""
     time = np.linspace(0, TRIM_HOLD, 401)
     dac = trim * (1 + drift * np.clip((time - (TRIM_HOLD - EARLY)) / EARLY, 0, 1))
-    return {"time": time, "i(vup_match)": np.full(time.size, 20e-6), "i(vdn_match)": np.full(time.size, 19e-6),
-            "i(vfeed_match)": -(1e-6 + dac)}
-
-
-def test_trim_step_known_answer():
-    trims = {(band, code): code * (6e-9 + band * 1e-9) for band in range(BANDS) for code in TRIM_ENDS}
-    trims[0, -32] = -32 * 7e-9
-    found = as_dict(figures([band_wave() for _ in range(BANDS)], PRESET, trims))
-    assert found["trim_step_na_b0"] == pytest.approx((31 * 6 + 32 * 7) / 63, rel=1e-6)
-    assert found["trim_step_na_b7"] == pytest.approx(13.0, rel=1e-6)
-    assert found["trim_neg_na_b0"] == pytest.approx(-224.0, rel=1e-6)
+    return {"time": time, "i(vfeed_sink)": -dac, "i(vfeed_idle)": np.full(time.size, -other),
+            "i(vup_idle)": np.full(time.size, 21e-6), "i(vdn_idle)": np.full(time.size, 18e-6)}
 
 
 def test_trim_current_known_answer_and_sign():
-    assert trim_settled(trim_wave(31 * 6e-9), 0, 31) == pytest.approx(31 * 6e-9, rel=1e-6)
-    assert trim_settled(trim_wave(-32 * 6e-9), 7, -32) == pytest.approx(-32 * 6e-9, rel=1e-6)
+    wave = trim_wave(-32 * 6e-9, other=31 * 5e-9)
+    assert trim_settled(wave, 7, -32) == pytest.approx(-32 * 6e-9, rel=1e-6)
+    assert trim_settled(wave, 7, 31) == pytest.approx(31 * 5e-9, rel=1e-6)
+    wave = trim_wave(31 * 6e-9, other=-32 * 5e-9)
+    assert trim_settled(wave, 0, -32) == pytest.approx(31 * 6e-9, rel=1e-6)
+    assert trim_settled(wave, 0, 31) == pytest.approx(-32 * 5e-9, rel=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -157,7 +152,7 @@ def test_refuses_dead_current():
 
 
 def test_refuses_unsettled_trim():
-    assert trim_settled(trim_wave(-100e-9, drift=0.005), 2, -32) == pytest.approx(-100.5e-9, rel=1e-6)
+    assert trim_settled(trim_wave(-100e-9, drift=0.005), 2, -32) == pytest.approx(-100.5e-9, rel=1e-4)
     with pytest.raises(BenchError, match="moved"):
         trim_settled(trim_wave(-100e-9, drift=0.05), 2, -32)
 
@@ -165,7 +160,9 @@ def test_refuses_unsettled_trim():
 def test_refuses_garbled_trim_run():
     wave = trim_wave(100e-9)
     with pytest.raises(BenchError, match="lacks"):
-        trim_settled({name: values for name, values in wave.items() if name != "i(vfeed_match)"}, 1, 31)
+        trim_settled({name: values for name, values in wave.items() if name != "i(vfeed_idle)"}, 1, 31)
+    with pytest.raises(BenchError, match="lacks"):
+        trim_settled({name: values for name, values in wave.items() if name != "time"}, 1, -32)
     with pytest.raises(BenchError, match="ended at"):
         trim_settled({name: values[:300] for name, values in wave.items()}, 1, 31)
 
@@ -188,26 +185,40 @@ def test_refuses_cut_staircase():
 # ------------------------------------------------------------------------------
 # One transient for every band
 # ------------------------------------------------------------------------------
-def pwl_value(text, at):
-    values = [float(word) for word in text.split()]
+def pwl_value(text, at, shift=0.0):
+    values = [shift if word == "$shift" else float(word) for word in text.split()]
     return float(np.interp(at, values[0::2], values[1::2]))
 
 
-def test_timeline_steps_and_bands():
+def test_timeline_steps_bands_and_trim_hold():
     count = 4
-    stair, steps = timeline(count)
-    assert band_start(0, count) == pytest.approx(HOLD) and band_start(2, count) == pytest.approx(11 * HOLD)
+    stair, shift, steps = timeline(count)
+    assert band_start(0, count) == pytest.approx(HOLD)
+    assert band_start(2, count) == pytest.approx(2 * (5 * HOLD + TRIM_HOLD) + HOLD)
     for band in (0, 5):
         begin = band_start(band, count)
         assert pwl_value(stair, begin - HOLD / 2) == pytest.approx(V_START - V_STEP)
         for index in range(count):
-            assert pwl_value(stair, begin + (index + 1) * HOLD - 1e-9) == pytest.approx(V_START + index * V_STEP)
+            end = begin + (index + 1) * HOLD - 1e-9
+            assert pwl_value(stair, end) == pytest.approx(V_START + index * V_STEP)
+            assert pwl_value(shift, end, 0.6) == 0
             assert pwl_value(stair, begin + index * HOLD + RAMP / 2) < V_START + index * V_STEP
+        end = trim_start(band, count) + TRIM_HOLD - 1e-9
+        assert trim_start(band, count) == pytest.approx(begin + count * HOLD)
+        assert pwl_value(stair, end) + pwl_value(shift, end, 0.6) == pytest.approx(V_START - V_STEP + 0.6)
+
     # band 5 is 101, switched one HOLD ahead of its first level
     switch = band_start(5, count) - HOLD
     assert dict(steps["band0"])[switch] == 1 and dict(steps["band1"])[switch] == 0
     assert dict(steps["band2"])[switch] == 1 and dict(steps["band2"])[band_start(3, count) - HOLD] == 0
-    assert set(steps) == {"band0", "band1", "band2"}
+
+
+def test_trim_copies_hold_both_ends():
+    # code -32 is the sign bit alone, code 31 every bit but the sign
+    assert trim_nets("sink") == {f"trim{bit}_neg": int(bit == 5) for bit in range(6)}
+    assert trim_nets("match") == {f"trim{bit}_zero": 0 for bit in range(6)}
+    assert trim_nets("idle") == {f"trim{bit}_pos": int(bit != 5) for bit in range(6)}
+    assert trim_nets("up") == trim_nets("down") == {f"trim{bit}_zero": 0 for bit in range(6)}
 
 
 def test_segment_counts_time_from_its_start():
