@@ -124,10 +124,10 @@ def deck(vdd):
     nanoampere mirrors, so the trim currents come from the transient too. The
     two copies with both outputs on their own vbuf hold codes -32 and 31
     throughout, because after a code change the DAC's gate lines take up to 5 us
-    to settle to 1% in the slow bands. Their feed sources then carry the DAC
-    current alone, where the match copy's would leave it as a difference of the
-    up and down currents, within their tolerance of about 1%. The figures check
-    that every level and trim end has settled.
+    to settle to 1% in the slow bands. Their feed sources carry the DAC current
+    alone, where the match copy would give it as the difference of up and down
+    currents a hundred times larger, which moved it by up to 1.7%. The figures
+    check that every level and trim end has settled.
     """
     count = staircase(vdd).size
     stair, shift, steps = timeline(count)
