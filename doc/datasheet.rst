@@ -942,6 +942,49 @@ The mismatch is largest in band 7 and the buffer offset in band 0 at every corne
 sinks' unit is 7 to 12% larger than the sources' unit over the bands and corners, so
 code −32 draws 10 to 15% more current than code +31 supplies.
 
+Every trim bit and every unit chain of the trim reference is one device of the bit's whole
+width, drawn as fingers of w = 8 µm at l = 1.1 µm, where they were repeated w = 2, l = 4
+units. The kit's mismatch terms go with the device's gate area, so a bit keeps the
+statistics of its units (the sigma of one unit falls by 5% for the PMOS and 9% for the NMOS
+with the larger finger area). The models choose their bin by the total width and evaluate
+it at the finger width, and fingers of 8 µm, wider than the widest bin, give the same
+current per width for 1 to 32 fingers. The sinks' copy runs 8 units into a diode of 9, and
+the switches of sink bits 2 to 4 widen with their current, because the kit's corner shift
+of the threshold depends on a device's total width and moved the 16-unit bits by up to
+1.5% at ff. The table below gives the trim before and after the change, from the pump
+bench at commit f618f94 and at commit bc5d41b (band 0, step as the range over 63 codes,
+schematic pump), with the steps between adjacent codes from an operating point at each code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step before
+     - Step after
+     - Range before
+     - Range after
+     - Adjacent steps after, in units
+   * - tt, 27 °C, 1.8 V
+     - 12.41 nA
+     - 12.55 nA
+     - −412.2 to 369.7 nA
+     - −404.2 to 383.6 nA
+     - 0.983 to 1.032
+   * - ss, 125 °C, 1.71 V
+     - 10.94 nA
+     - 10.96 nA
+     - −361.4 to 327.7 nA
+     - −353.0 to 337.5 nA
+     - 0.988 to 1.042
+   * - ff, −40 °C, 1.89 V
+     - 15.31 nA
+     - 15.65 nA
+     - −512.3 to 452.3 nA
+     - −510.6 to 475.0 nA
+     - 0.952 to 1.059
+
+The pump now holds 76 transistors where it held 171 (doc/failures/charge_pump_trim_geometry.md).
+
 6.7 Loop on the model
 ---------------------
 
