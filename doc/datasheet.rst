@@ -570,8 +570,12 @@ alone.
 ----------------
 
 The figures of the sign-off run of this revision (``.ci/run`` on a clean clone of commit
-0ab45cb, detector extracted, 3.2 pF loop capacitor) are given in the README beside those of
-commit 215b6f6 (schematic, 2.8 pF). Section 6.11 compares the detector's own figures schematic against
+6a7250a on six cores, detector extracted, 3.2 pF loop capacitor, trim bits as single
+devices, loop at 1/100 of the output period) are given in the README beside those of
+commit 215b6f6 (schematic, 2.8 pF), with each bench's CPU time. Against the run of commit
+0ab45cb, before the benches were cut, the lock error at ss fell from 28.92 to 26.26 ps with
+the step moved to cycle 52, and every other met row moved by less than 0.5 ps, 0.2 dB, 0.7
+on the bandwidth ratio or 0.2 points. Section 6.11 compares the detector's own figures schematic against
 extracted. Sections 6.3 to 6.9 give earlier runs on the schematic, each with its commit
 or guard, and their figures differ from the sign-off run's where the guard, the divider
 or the detector's netlist differed.

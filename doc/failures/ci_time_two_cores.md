@@ -24,3 +24,26 @@ Three habits of the benches multiplied the CPU time.
 Times are CPU seconds at tt, 27 C, 1.8 V on the design machine, schematic, which was shared with other runs, so the same run varied by up to 50% over the day: the ring with its next stages' input gates 1.7 s a point against 10 s for the whole MDLL; the detector bench 90 to 130 s a sample, where the old form had not finished one sample in 9 minutes; the ring bench 450 to 500 s a corner against 630 to 840 s; the duty bench 39 to 46 s a sample against 125 to 134 s.
 
 `.ci/run` on a clean clone limited to two cores of the design machine (commit e533793) then took 5417 s. That is under CI's 7200 s but over the plan's 60 minutes and the 30 minute aim, so the item stays open as ci_time in signoff/pending. The three 104-cycle loop runs take most of what is left.
+
+## 5. With the detector drawn
+
+The drawn detector's wiring and the 30 mismatch samples of the detector and clock_out benches brought the benches of one run to 19,888 s of CPU (run of commit 0ab45cb on 8 cores), and a two-core run of commit ba065f6 was stopped unfinished after 119 minutes.
+
+Where the CPU went, read from each bench's own accounting at tt:
+
+- The loop's time goes into the steps that the edges of the ring, divider and detector force. A maximum step of 1/100 of the output period wrote a third fewer points than 1/200 but saved 5% of the analysis time. The loop also runs the model's whole characterisation, 265 to 309 s a corner.
+- 95 of the pump's 171 transistors were static trim units, and removing them from a copy of the loop deck cut its first 10 cycles from 74 to 59 s.
+- The ring and clock_out benches simulated the whole divider or the whole extracted detector, where only their input gates load the ring.
+- The pump bench ran one operating point for every code and band, a few seconds each.
+- The logic bench stopped after 31 of its 32 cases, which hid its real length.
+
+The fixes are in the notes of each bench (ring, clock_out, detector, model, pump and the rest) and in the trim DAC's geometry note. The loop keeps 104 cycles, because ff's trajectory needs them (datasheet section 7.1), and runs at 1/100 of the output period.
+
+The clean-clone runs of commit 6a7250a, both with an empty HOME and started together on the design machine, gave:
+
+| Run | Wall time | Bench CPU | Exit |
+|---|---|---|---|
+| taskset -c 2-7 (six cores) | 2310 s | 12,200 s | 0, SIGNOFF OPEN |
+| taskset -c 0,1 (two cores) | 7107 s | 13,958 s | 0, SIGNOFF OPEN |
+
+The two-core run shared the machine with the six-core run for its first 38 minutes, and its loops took 1460 to 1936 s of CPU each against 1295 to 1817 s in the six-core run. At 118 minutes it is inside CI's 120 by less than two minutes and over the 75 minutes the plan holds CI to on two cores, so ci_time stays open. The loop, detector, clock_out and model benches are over their budgets (bench_cpu in signoff/pending), and the loop's closed run and the detector's comparisons, whose time goes into the steps the edges force, are where the rest of the time must come from.
