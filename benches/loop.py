@@ -34,6 +34,7 @@ FIRST      = 4                        # first cycle whose comparison drives the 
 T0         = 2e-9                     # first reference rising edge
 PROBE      = 10                       # cycles timed before the whole run
 STEPS      = 100                      # time steps in one output cycle
+TRTOL      = 14                       # truncation error factor of the closed run
 MODEL_LEAD = 60                       # model cycles that must hold its first comparison
 
 
@@ -72,6 +73,7 @@ def closed_loop(where, code, vstart, steps):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
+        f"option trtol={TRTOL}",
         f"stop when time > {probe:.4e}",
         f"tran {1 / (steps * F_TARGET):.3e} {stop:.4e} 0 {1 / (steps * F_TARGET):.3e}",
         "rusage time",
