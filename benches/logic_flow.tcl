@@ -13,8 +13,8 @@ define_process_corner -ext_model_index 0 $::env(LOGIC_FLOW_ROLE)
 extract_parasitics -ext_model_file $::env(LOGIC_FLOW_RCX)
 set_propagated_clock [all_clocks]
 
-# The SDC sets the same derates; they are set again here so that the check
-# does not rest on the file under test.
+# The derates are set again after the SDC, so that the check does not rest on
+# the file under test.
 set_timing_derate -late  1.05
 set_timing_derate -early 0.95
 

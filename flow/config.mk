@@ -31,13 +31,25 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # ------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------
-export CORE_UTILIZATION  = 45
+export CORE_UTILIZATION  = 55
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.65
+export PLACE_DENSITY     = 0.75
 
 # ------------------------------------------------------------------------------
 # Repair
 # ------------------------------------------------------------------------------
-export HOLD_SLACK_MARGIN  = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.1
+
+# Timing is repaired once, after the clock tree. The second repair on global
+# routing's estimate is skipped to save CPU time in CI, and the logic_flow
+# bench times the routed design with extracted parasitics.
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# ------------------------------------------------------------------------------
+# Routing
+# ------------------------------------------------------------------------------
+# Global routing has already found and stored every pin's access points, so
+# the detailed router takes them from the database in place of a second pin
+# access, which took a quarter of the flow's CPU time.
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1

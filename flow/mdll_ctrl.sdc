@@ -11,8 +11,9 @@ set ref_period 12.5
 create_clock -name ref_clk -period $ref_period -waveform [list 0 [expr {0.4 * $ref_period}]] [get_ports ref_clk]
 
 # div is the ring divided by 8 and clocks only the Gray counter of its own
-# edges. Its period is set for a ring at 1.6 GHz, above the fastest band at
-# the preset, because the band search counts it while the ring runs free.
+# edges. The band search counts it while the ring runs free, up to about
+# 1.2 GHz in the fastest band at the preset, so its period is set for a ring
+# at 1.6 GHz.
 set div_period 5.0
 create_clock -name div -period $div_period [get_ports div]
 
@@ -46,9 +47,10 @@ set_output_delay -clock ref_clk -min 0.0 [get_ports {reg_rdata[*]}]
 # ------------------------------------------------------------------------------
 # Controls of the analog blocks
 # ------------------------------------------------------------------------------
-# Each control must settle within 4 ns of the edge that launches it, which is
-# the shortest low phase of the reference less 1 ns for the divider, so that
-# inject_en has settled before the divider's next falling fb edge.
+# inject_en, pump_en and preset change on the falling edge and must settle
+# while the reference is low, at least 5 ns at 80 MHz, and 1 ns of that is kept
+# for the reference's own path into the ring. The other controls get the same
+# bound from the rising edge.
 set settle 4.0
 set_output_delay -clock ref_clk -max [expr {$ref_period - $settle}] [get_ports {en band[*] trim[*]}]
 set_output_delay -clock ref_clk -min 0.0 [get_ports {en band[*] trim[*]}]
