@@ -216,7 +216,7 @@ def main():
     print(f"cells = {standard_cells(counts)}")
     print("cells: every standard cell but fill and tap cells")
     print(f"power_mw = {total_power_mw(typical):.3f}")
-    print("power: tt_025C_1v80, ref_clk and div at 80 MHz, other inputs 0.1 of the clock rate, propagated")
+    print("power: tt_025C_1v80, ref_clk and div at 80 MHz, other inputs 0.1 transitions a reference cycle")
     print(f"flow_wall_s = {flow_wall:.0f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
