@@ -12,7 +12,7 @@ work=$(realpath -m "${1:-$root/build/flow}")
 rm -rf "$work"
 mkdir -p "$work"
 
-# Yosys's abc writes its scratch files under TMPDIR.
+# abc in Yosys can hang on a long TMPDIR.
 export TMPDIR=/tmp
 
 orfs=(make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
