@@ -30,12 +30,12 @@ layout-plot: layout
 loop:
 	$(SIM) loop --corner $(TYPICAL)
 	python3 scripts/plots.py lock $(call RUNS,loop)/$(TYPICAL)/loop_cycles.csv $(PLOTS)/lock_transient.png \
-	    --title "Closed loop, 640 MHz, $(TYPICAL), schematic"
+	    --title "Closed loop, 640 MHz, $(TYPICAL), detector extracted"
 
 loop-320:
 	$(SIM) loop_320 --corner $(TYPICAL)
 	python3 scripts/plots.py lock $(call RUNS,loop_320)/$(TYPICAL)/loop_cycles.csv $(PLOTS)/lock_transient_320.png \
-	    --title "Closed loop, 320 MHz, $(TYPICAL), schematic"
+	    --title "Closed loop, 320 MHz, $(TYPICAL), detector extracted"
 
 ring:
 	$(SIM) ring --corner $(TYPICAL)

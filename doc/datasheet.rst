@@ -570,12 +570,13 @@ alone.
 ----------------
 
 The figures of the sign-off run of this revision (``.ci/run`` on a clean clone of commit
-6a7250a on six cores, detector extracted, 3.2 pF loop capacitor, trim bits as single
-devices, loop at 1/100 of the output period) are given in the README beside those of
-commit 215b6f6 (schematic, 2.8 pF), with each bench's CPU time. Against the run of commit
-0ab45cb, before the benches were cut, the lock error at ss fell from 28.92 to 26.26 ps with
-the step moved to cycle 52, and every other met row moved by less than 0.5 ps, 0.2 dB, 0.7
-on the bandwidth ratio or 0.2 points. Section 6.11 compares the detector's own figures schematic against
+42a9680 on six cores, detector extracted, 3.2 pF loop capacitor, trim bits as single
+devices, loop at 1/100 of the output period with a truncation error factor of 14) are given
+in the README beside those of commit 215b6f6 (schematic, 2.8 pF), with each bench's CPU time.
+Against the run of commit 6a7250a, whose closed loop ran at ngspice's factor of 7, the loop's
+figures moved by up to 0.8 ps, 0.3 dB and 0.3 point (section 7.1), and the other rows' figures
+in the README are unchanged. The lock transient in plots/lock_transient.png is drawn by
+scripts/plots.py from the tt loop run of that CI run (loop_cycles.csv). Section 6.11 compares the detector's own figures schematic against
 extracted. Sections 6.3 to 6.9 give earlier runs on the schematic, each with its commit
 or guard, and their figures differ from the sign-off run's where the guard, the divider
 or the detector's netlist differed.
@@ -647,8 +648,8 @@ needs the model, so the case is listed with the CI time. The whole CI run took
 90 minutes on two cores, most of it in the three loop runs and the detector bench's
 30 samples.
 
-The tuning curves are in plots/tuning_curves.png and the lock transient in
-plots/lock_transient.png, both drawn by scripts/plots.py from the runs named above.
+The tuning curves are in plots/tuning_curves.png, drawn by scripts/plots.py from the runs
+named above.
 
 6.3 Closed loop through the guard and divider changes
 -----------------------------------------------------
@@ -1304,6 +1305,91 @@ larger gain near lock (section 6.7).
 The detector's power nearly doubled, from its wiring and the doubled input inverters,
 and is 6% of the whole.
 
+6.13 Closed loop at 320 MHz
+---------------------------
+
+``make loop-320`` runs the loop bench with a 40 MHz reference at tt, with the same stimulus as at
+640 MHz: the ring 3% fast in its band, the hand-over, a quarter-cycle early step at cycle 52 and
+104 cycles in all. The table below gives its figures (``signoff sim signoff/presample_clock.toml
+loop_320 --corner tt_027C_1v80`` on the code of commit 42a9680, detector extracted, one core
+shared with other runs). The lock transient is in plots/lock_transient_320.png. No row of the
+specification reads this run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Band
+     - 7
+   * - Lock error, last 16 cycles
+     - 3.80 ps
+   * - Output edges in every cycle from the hand-over
+     - 8
+   * - Reference spur
+     - −51.0 dBc
+   * - Power
+     - 2.56 mW
+   * - Step response, model against transistors
+     - 9.14%
+   * - CPU, characterisation for the model included
+     - 1078 s
+
+The error comes within 11 ps of its final level by cycle 25 from −741 ps at the first
+comparison, and within 5 ps about 20 cycles after the step (loop_cycles.csv of that run).
+
+6.12 Logic through the OpenROAD flow
+------------------------------------
+
+mdll_ctrl is synthesised, placed and routed by the stock ORFS flow on sky130hd (flow/run.sh,
+configuration and constraints in flow/). The flow repairs the slow and fast corners together,
+and the logic_flow bench then times the routed design at each of them in its own OpenROAD
+session, with OpenRCX parasitics and a 5% derate. The slow corner is the kit's slowest Liberty,
+ss at 100 °C and 1.60 V with maximum RC, and the fast corner ff at −40 °C and 1.95 V with
+minimum RC. The kit's Liberty has no 125 °C view, so the top 25 °C of the range is not timed.
+
+The constraints time the reference at 80 MHz with a 40% high phase, because inject_en, pump_en
+and preset change on the falling edge, and every control into the analog blocks must settle
+within 4 ns of the edge that launches it. div clocks only the Gray counter of its own edges and
+is timed at 5 ns, because the band search counts it while the ring runs free up to about
+1.2 GHz. The Gray count crosses into a two-flip-flop synchroniser within one div period, and
+early, wide and rst_n enter synchronisers within 2 ns. The register port has input and output
+delays of 30% of the period.
+
+The table below gives the bench's figures in the clean-clone CI run of commit 42a9680 on six
+cores, the same as `signoff sim signoff/presample_clock.toml logic_flow` gave at commit d23e080
+on two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack, slow corner
+     - 0.262 ns
+   * - Worst setup slack, fast corner
+     - 1.685 ns
+   * - Worst hold slack, fast corner
+     - 0.071 ns
+   * - Worst hold slack, slow corner
+     - 0.225 ns
+   * - Routing DRC, antenna violations, unrouted nets
+     - 0, 0, 0
+   * - Die
+     - 118 by 118 µm (13,924 µm²)
+   * - Cell area
+     - 8,615 µm²
+   * - Standard cells, fill and tap cells excluded
+     - 781
+   * - Power at tt, 25 °C, 1.8 V
+     - 1.42 mW
+
+Power is taken with the reference and div at 80 MHz and every other input at 0.1 transitions
+a reference cycle, beside 3.69 mW for the analog blocks at 640 MHz (section 6.1). The worst hold
+slack is the removal check of the synchronised reset at the fast corner. The bench took 175 s of
+CPU in that CI run (207 s in the run at d23e080), most of it in pin access and detailed routing (failure note "Logic flow: CPU time
+of the first cut").
+
 7. Verification
 ===============
 
@@ -1484,6 +1570,68 @@ point, and was kept until now only because it cost little more.
 A third fewer time points saved only 5% of the analysis time, because most of it goes to the
 steps that the ring's, divider's and detector's edges force whatever the maximum step.
 
+Those edge steps are set by the truncation error check, and the closed run sets its factor
+(trtol) to 14 in place of ngspice's 7, which lets each step near an edge be about 1.4 times
+longer. The table below compares the two at the three corners. The runs at 7 are the loop
+benches of the clean-clone CI run of commit 6a7250a on six cores, and the runs at 14 are
+`signoff sim signoff/presample_clock.toml loop -j 3` on the code of commit ae95f47, with
+other jobs on the machine. Both are on the same netlists (detector extracted), and the
+characterisation runs for the model keep ngspice's factor in both. CPU is the bench's cpu_s,
+characterisation included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, factor
+     - Lock error
+     - Spur
+     - Step agreement
+     - Time points
+     - CPU
+   * - tt, 7
+     - 9.80 ps
+     - −45.74 dBc
+     - 5.38%
+     - 117,676
+     - 1617 s
+   * - tt, 14
+     - 10.11 ps
+     - −46.01 dBc
+     - 5.36%
+     - 90,339
+     - 867 s
+   * - ss, 7
+     - 26.26 ps
+     - −33.95 dBc
+     - 9.01%
+     - 100,243
+     - 1295 s
+   * - ss, 14
+     - 26.51 ps
+     - −34.00 dBc
+     - 8.88%
+     - 86,589
+     - 725 s
+   * - ff, 7
+     - 25.29 ps
+     - −43.51 dBc
+     - 10.99%
+     - 137,176
+     - 1817 s
+   * - ff, 14
+     - 26.06 ps
+     - −43.21 dBc
+     - 11.27%
+     - 99,846
+     - 1007 s
+
+No figure moved by more than 0.8 ps, 0.3 dB or 0.3 point, and power by under 0.004 mW. At
+14 the run writes within 9% of the 83,200 points that the maximum step alone sets, so the
+edges no longer set most of its time. The first comparison after the hand-over moved by up
+to 5 ps of its −333 to −381 ps, and the ff trajectory shows about ±1 ps from cycle to cycle
+where the run at 7 showed ±0.5 ps. The factor stays at 7 in every other bench, because the
+detector's and the model's figures moved further (section 7.2).
+
 The run's length comes from the trajectories of the same three runs at 1/100 (step at cycle
 56, loop_cycles.csv of each run). The table below gives, for each corner, the first cycle
 from which the error stays within 1 ps of its level before the step (mean of cycles 48 to
@@ -1526,6 +1674,59 @@ copy again, with a first line that names the target and the run. The threshold c
 each reference for a whole number of div periods in the count window, because a window
 that holds a fraction of a period counts the whole number below or the one above,
 depending on the ring's phase.
+
+7.2 Time-step accuracy of the detector and model benches
+---------------------------------------------------------
+
+The detector bench's comparisons were run with the truncation error factor at 3.5, 10 and
+14 as well as ngspice's 7, on samples 1 and 2 of each corner
+(`signoff sim` on copies of signoff/presample_clock.toml that add trtol to the options, the
+code of commit 09d9644, detector extracted). The table below gives the largest change of each
+kind of figure against the same samples at 7 in the clean-clone CI run of commit ae95f47 on
+six cores, whose detector bench is that of 09d9644. The factor 3.5 was run at tt and ff only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Factor
+     - Fixture time points
+     - Trimmed error
+     - Untrimmed error
+     - Injection share
+     - Arbiter balance
+     - Guard margin
+   * - 3.5
+     - +36 to +46%
+     - 1.47 ps (trim code −19 to −17)
+     - 1.02 ps
+     - 0.9 points
+     - 4.2 ps
+     - 0.5 ps
+   * - 10
+     - −17 to −18%
+     - 1.43 ps (trim code −10 to −11)
+     - 0.54 ps
+     - 1.9 points
+     - 0.7 ps
+     - 4.9 ps
+   * - 14
+     - −27 to −33%
+     - 1.27 ps (trim code −10 to −11)
+     - 0.78 ps
+     - 4.2 points
+     - 2.6 ps
+     - 5.7 ps
+
+The trim code and the arbiter's balance move by a code and by a few picoseconds even at 3.5,
+because the trim search's last decision lies within a fraction of a picosecond of the
+balance in those samples (section 7.1), so the trimmed error carries about one trim step of
+numerical spread at any factor. The injection share and the guard margin at 40 MHz moved
+well beyond their spread at 3.5 once the factor passed 7, so the detector bench keeps 7.
+
+The model bench's injection fixture was run at 14 in the same way at the three corners. It cut
+the bench's CPU by 20 to 26%, but the 320 MHz bandwidth moved from Tref/21.4 to Tref/24.3 at
+tt and from Tref/20.1 to Tref/21.3 at ss, because β at 320 MHz moved from 0.892 to 0.900, so
+its characterisation keeps 7 as well.
 
 8. Open items
 =============

@@ -29,7 +29,7 @@ sets the ring's starving current.
 
 The detector, with its delay cells and pump switches, is drawn (layout/detector.py, figure in
 doc/plots/detector_layout.png) and passes DRC in both of the kit's decks and LVS. The figures
-below come from one whole run of `.ci/run` on a clean clone of commit 6a7250a with an empty HOME
+below come from one whole run of `.ci/run` on a clean clone of commit 42a9680 with an empty HOME
 on six of the design machine's cores (taskset -c 2-7), at the corners tt 27 °C 1.8 V, ss 125 °C 1.71 V and
 ff −40 °C 1.89 V, with 10 mismatch samples where the row asks for them. Transistor rows are on
 the detector extracted (Magic, capacitance only) with every other block as its schematic with
@@ -41,13 +41,13 @@ and the model's bandwidth read from a single +10 ps step.
 | Figure | Limit | Extracted detector | Schematic | Bench | Status |
 |---|---|---|---|---|---|
 | Dead zone of the drawn detector with its pump, every corner | ≤ 1.5 ps | 0 ps | 0 ps | pfd | met |
-| Lock error, last 16 cycles, tt | ≤ 50 ps | 9.80 ps | 6.28 ps | loop | met |
-| Lock error, last 16 cycles, every corner | ≤ 50 ps | 9.80 to 26.26 ps | 6.28 to 10.08 ps | loop | met |
+| Lock error, last 16 cycles, tt | ≤ 50 ps | 10.11 ps | 6.28 ps | loop | met |
+| Lock error, last 16 cycles, every corner | ≤ 50 ps | 10.11 to 26.51 ps | 6.28 to 10.08 ps | loop | met |
 | Output edges per reference cycle, last 16 cycles | 8 | 8 in every cycle | 8 | loop | met |
 | Output edges in every cycle from the hand-over, step cycle included | 8 | 8 | 8 | loop | met |
-| Reference spur at 640 MHz | ≤ −32 dBc | −45.7 to −34.0 dBc | −53.9 to −38.8 dBc | loop | met |
+| Reference spur at 640 MHz | ≤ −32 dBc | −46.0 to −34.0 dBc | −53.9 to −38.8 dBc | loop | met |
 | Power at 640 MHz, tt | ≤ 12 mW | 3.69 mW | 3.58 mW | loop | met |
-| Step response, model against transistors | ≤ 20% | 5.38 to 10.99% | 5.75 to 8.82% | loop | met |
+| Step response, model against transistors | ≤ 20% | 5.36 to 11.27% | 5.75 to 8.82% | loop | met |
 | Lowest frequency over the bands | ≤ 320 MHz | 184.4 to 296.8 MHz | 184.8 to 297.3 MHz | ring | met |
 | Highest frequency over the bands | ≥ 640 MHz | 699 to 1193 MHz | 701 to 1197 MHz | ring | met |
 | Least overlap of adjacent bands | ≥ 10% | 48.7 to 77.3% | 48.5 to 77.1% | ring | met |
@@ -66,7 +66,9 @@ and the model's bandwidth read from a single +10 ps step.
 | Losses of lock in the temperature ramps | 0 | 0 at tt, 2 at ss, 3 at ff | 0 at tt, 3 at ff | model | open |
 | Logic bench failures, 32 cases | 0 | 0 | 1 of 31 judged | logic | met |
 | Unknown outputs after reset | 0 | 0 | 0 | logic | met |
-| Slack and routing of the logic's flow | see specification | flow not built | flow not built | logic_flow | open |
+| Worst setup slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | 0.262 ns | not run | logic_flow | met |
+| Worst hold slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | 0.071 ns | not run | logic_flow | met |
+| Routing and antenna violations and unrouted nets | 0 | 0 | not run | logic_flow | met |
 
 The drawn cell is 84.5 by 66.2 µm (5,635 µm² as signoff measures it), and Magic puts 6 to 20 fF
 of wiring on its nets (datasheet section 2.1). The wiring slows the detector: at tt without
@@ -87,10 +89,12 @@ ff, so the capacitor went from 2.8 to 3.2 pF (doc/failures/model_bandwidth_extra
 Since that drawing the benches were cut to fit CI on two cores. The loop runs at a maximum
 step of 1/100 of the output period, which moved no figure at tt by more than 0.1 ps, 0.2 dB or
 0.1 point against 1/200, with its step at cycle 52 where ff's trajectory has settled
-(datasheet section 7.1). Every trim bit of the pump is one device of the bit's width, so the
-pump holds 76 transistors where it held 171, with its step and range within 4% of before
-(section 6.6). The ring and clock_out benches load the ring with the input gates of the
-detector and divider in place of the whole cells, and the band searches, ring runs and the
+(datasheet section 7.1). Its closed run sets ngspice's truncation error factor to 14, which
+moved its figures by up to 0.8 ps, 0.3 dB and 0.3 point at the three corners and cut the loop's
+CPU by about 45% (the same section). Every trim bit of the pump is one device of the bit's
+width, so the pump holds 76 transistors where it held 171, with its step and range within 4%
+of before (section 6.6). The ring and clock_out benches load the ring with the input gates of
+the detector and divider in place of the whole cells, and the band searches, ring runs and the
 pump's staircase run no longer than their figures need (doc/failures). The logic bench now
 judges all 32 of its cases, where it stopped after 31, and its parameter file carries the
 commit, netlists and a digest of the sources it came from.
@@ -98,44 +102,59 @@ commit, netlists and a digest of the sources it came from.
 The logic rows come from the logic bench in Icarus around the real-number model, on
 parameters that the model bench characterised at tt_027C_1v80 with the detector extracted
 (Magic, capacitance only) and every other block as its schematic, written by
-`make logic-params` at commit 8ac3336.
+`make logic-params` at commit 8ac3336. The slack and routing rows come from the logic_flow
+bench, which runs mdll_ctrl through the stock OpenROAD flow on sky130hd (flow/) and times the
+routed design with OpenRCX parasitics at the kit's slow Liberty corner (ss, 100 °C, 1.60 V)
+and fast one (ff, −40 °C, 1.95 V) with a 5% derate. The routed logic has 781 standard cells in
+a die of 118 by 118 µm and takes 1.42 mW at tt (datasheet section 6.12). The planted pump
+fault (the sink's cascode ten times too long) and the logic's band-compare fault are both
+caught.
 
-The run took 2310 s on six cores and ended SIGNOFF PASS for signoff/detector.toml and SIGNOFF
+The transistor loop at 320 MHz (`make loop-320`, tt, no row of its own) locks with a lock
+error of 3.80 ps, a spur of −51.0 dBc, 2.56 mW and a step agreement of 9.14% (datasheet
+section 6.13, lock transient in doc/plots/lock_transient_320.png).
+
+The run took 1751 s on six cores and ended SIGNOFF PASS for signoff/detector.toml and SIGNOFF
 OPEN with exit 0 for signoff/presample_clock.toml, every failing row being in signoff/pending.
 A second run of `.ci/run` on another clean clone of the same commit, with an empty HOME and
-limited to two cores (taskset -c 0,1), ran at the same time on the other two cores and
-took 7107 s (118 minutes) with exit 0, the benches' own CPU adding up to 13,958 s. That is over the 75 minutes that CI on two cores must stay under, so ci_time stays open in signoff/pending. For its first 38 minutes that run shared the machine's memory and caches with the six-core run, and its three loops took 1460 to 1936 s of CPU against 1295 to 1817 s in the six-core run. The table below gives each bench's own CPU seconds (cpu_s) in the six-core run,
-against its budget. The machine ran ten jobs on eight cores during that run, and the same
-deck's CPU time varied by up to 40% with the load while the benches were cut.
+limited to two cores (taskset -c 0,1), took 4458 s (74.3 minutes) with exit 0, the benches' own
+CPU adding up to 8,622 s. That is under the 75 minutes that CI on two cores must stay under, by
+0.7 minutes, and over the plan's aim of 60. The run of commit ae95f47, with the same benches but
+for the logic flow and the pump fault, took 4962 s on two cores while the machine was busier, so
+the margin is not held and ci_time stays open in signoff/pending with these figures. The six-core
+run shared the machine with the two-core run's first 10 minutes, and a 320 MHz loop run on
+another core ran during its first 26 minutes. The table below gives each bench's own CPU seconds (cpu_s) in
+the two-core run, against its budget.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| loop, a corner (characterisation for the model included) | 700 s | 1617 s (309 s) | 1295 s (265 s) | 1817 s (282 s) |
-| detector, a sample | 60 s | 102 to 169 s | 124 to 184 s | 170 to 219 s |
-| clock_out, a sample | 25 s | 25.7 to 31.5 s | 20.3 to 27.9 s | 37.9 to 45.6 s |
-| ring, a corner | 150 s | 86.9 s | 77.9 s | 107.4 s |
-| model, a corner | 250 s | 374 s | 259 s | 334 s |
-| pump, a corner | rest, 600 s in all | 19.1 s | 24.5 s | 22.1 s |
-| pfd, a corner | rest | 75.5 s | 74.7 s | 75.5 s |
-| detector_range | rest | | 78.1 s | |
-| logic | rest | 62.1 s | | |
+| loop, a corner (characterisation for the model included) | 700 s | 867 s (239 s) | 679 s (171 s) | 1089 s (239 s) |
+| detector, a sample | 60 s | 91 to 140 s | 69 to 109 s | 132 to 179 s |
+| clock_out, a sample | 25 s | 22.0 to 30.1 s | 21.1 to 30.4 s | 32.0 to 42.8 s |
+| ring, a corner | 150 s | 79.7 s | 68.1 s | 98.9 s |
+| model, a corner | 250 s | 350 s | 241 s | 248 s |
+| pump, a corner | rest, 600 s in all | 15.1 s | 14.6 s | 15.2 s |
+| pfd, a corner | rest | 64.7 s | 65.7 s | 68.6 s |
+| detector_range | rest | | 66.9 s | |
+| logic | rest | 43.8 s | | |
+| logic_flow | rest | 170.5 s | | |
 
-In the two-core run the same benches took: loop 1766, 1461 and 1936 s at tt, ss and ff,
-detector 122 to 176, 119 to 211 and 209 to 289 s a sample, clock_out 23.4 to 43.7, 22.4 to 42.2
-and 36.9 to 65.8 s a sample, ring 103, 82 and 132 s, model 457, 362 and 392 s, pump 22, 19 and
-20 s, pfd 81, 81 and 83 s, detector_range 110 s and logic 62 s. Its 118 minutes are within two
-minutes of CI's limit of 120.
+The rest takes 525 s of its 600 s, and the ring is within its budget.
 
-The benches add up to 12,200 s in the six-core run, against 19,888 s in the run of commit
-0ab45cb and the 6,450 s of the budgets. The rest takes 432 s of its 600 s, and the ring is within its budget. The loop,
-detector, clock_out and model benches are over theirs, and are listed under bench_cpu in
-signoff/pending with their reasons. signoff/pending lists every open row and part with its
-reason, and doc/datasheet.rst and doc/crossings.rst give the design, the runs and the
+In the six-core run the same benches took: loop 926, 785 and 1033 s at tt, ss and ff (characterisation
+232, 181 and 226 s), detector 105 to 120, 77 to 113 and 127 to 159 s a sample, clock_out 19.7 to
+27.2, 19.7 to 24.9 and 27.9 to 31.5 s a sample, ring 84, 71 and 99 s, model 324, 216 and 252 s,
+pump 16, 16 and 17 s, pfd 70, 70 and 67 s, detector_range 55 s, logic 44 s and logic_flow 175 s,
+8,611 s in all, against 12,200 s for commit 6a7250a and the 6,450 s of the budgets.
+
+The loop, detector, clock_out and model benches are over their budgets, and are listed under
+bench_cpu in signoff/pending with their reasons. signoff/pending lists every open row and part
+with its reason, and doc/datasheet.rst and doc/crossings.rst give the design, the runs and the
 crossings in more detail.
 
 ## Commands
 
-On a fresh machine of this kind (SKY130 in `$PDK_ROOT`, ngspice 45, Icarus and `signoff` on the path), the
+On a fresh machine of this kind (SKY130 in `$PDK_ROOT`, ngspice 45, Icarus, OpenROAD with its flow in `$FLOW_HOME`, Yosys and `signoff` on the path), the
 transistor loop at the typical corner, with its lock-transient plot in doc/plots/lock_transient.png:
 
     python3 -m pip install -r requirements.txt && make loop
@@ -157,6 +176,7 @@ The make targets are listed below. Those that run one bench run it at the typica
 | `make pump` | pump current match and buffer offset |
 | `make model` | the block characterisation and the real-number model runs |
 | `make logic` | the logic's self-checking bench and reset test in Icarus |
+| `make flow` | mdll_ctrl through the stock OpenROAD flow (ORFS, sky130hd) to detailed routing, into build/flow |
 | `make logic-params` | the model bench at tt, stamped with its commit, netlists and a digest of its sources into the logic bench's parameter file (about 6 minutes) |
 | `make noise` | the random jitter estimate, and doc/plots/phase_noise.png |
 | `make signoff` | the whole check, `signoff run signoff/presample_clock.toml` |
@@ -183,7 +203,8 @@ reason. CI prints that list.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and mdll.spice, the top level |
 | layout/ | the detector's drawing script and its figure script |
-| benches/ | the sign-off benches (ring, clock_out, detector, divider_clear, pump, model, loop, logic, pfd, detector_range), the clock driver, the crossing corners and the behavioural stand-ins |
+| benches/ | the sign-off benches (ring, clock_out, detector, divider_clear, pump, model, loop, logic, logic_flow, pfd, detector_range), the clock driver, the crossing corners and the behavioural stand-ins |
+| flow/ | the logic's ORFS configuration, constraints and run script |
 | rtl/ | mdll_ctrl, its Gray counter of div edges and its synchroniser |
 | model/ | the real-number block models, the run harness and the noise budget |
 | tb/ | the logic's self-checking bench and reset test |

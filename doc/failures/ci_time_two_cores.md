@@ -47,3 +47,28 @@ The clean-clone runs of commit 6a7250a, both with an empty HOME and started toge
 | taskset -c 0,1 (two cores) | 7107 s | 13,958 s | 0, SIGNOFF OPEN |
 
 The two-core run shared the machine with the six-core run for its first 38 minutes, and its loops took 1460 to 1936 s of CPU each against 1295 to 1817 s in the six-core run. At 118 minutes it is inside CI's 120 by less than two minutes and over the 75 minutes the plan holds CI to on two cores, so ci_time stays open. The loop, detector, clock_out and model benches are over their budgets (bench_cpu in signoff/pending), and the loop's closed run and the detector's comparisons, whose time goes into the steps the edges force, are where the rest of the time must come from.
+
+## 6. Truncation error factor in the loop
+
+A third attempt went after the loop's closed run, whose steps the edges set. The closed run now sets ngspice's truncation error factor (trtol) to 14 in place of 7. At the three corners no loop figure moved by more than 0.8 ps, 0.3 dB or 0.3 point, and the run wrote 14 to 27% fewer time points, close to the 83,200 that the maximum step alone sets (datasheet section 7.1). The detector's comparisons and the model's injection fixture were tried the same way and kept at 7, because the guard margin, the injection share and the 320 MHz bandwidth moved by more than the figures' own spread (datasheet section 7.2). CI also runs one sign-off job a core in place of one more, since the loops now start first.
+
+The clean-clone runs of commit ae95f47, with an empty HOME, gave:
+
+| Run | Wall time | Bench CPU | Loop, a corner | Detector, 30 samples | Exit |
+|---|---|---|---|---|---|
+| taskset -c 0,1 (two cores) | 4962 s | 9,521 s | 795 to 1286 s | 4,284 s | 0, SIGNOFF OPEN |
+| taskset -c 2-7 (six cores) | 2398 s | 9,868 s | 891 to 1200 s | 4,124 s | 0, SIGNOFF OPEN |
+
+The two runs started together, and a flow run of the logic shared cores 2 to 7 with the six-core run for most of its time. Every figure of the two runs is the same, and equal to the run of commit 6a7250a but for the loop's (datasheet section 7.1). The two-core run took 83 minutes against 118, inside CI's 120 and over the 75 minutes that CI on two cores must stay under, so ci_time stays open.
+
+After three attempts the detector bench is the largest cost, 4,284 of 9,521 s, with the loop's three runs next at 3,042 s. A run on two cores takes about half the benches' CPU plus 3 minutes, so 75 minutes need the bench CPU under about 8,600 s with the logic's flow and the planted faults added, and 60 minutes under about 6,800 s. The detector's comparisons, which hold their time points at 7 for the guard's figures, and the loop's characterisation for the model, 193 to 326 s a corner, are where the rest must come from. The detector's comparisons can go to 14 only once the guard margin and the injection share hold there within their spread, which the guard's open work (guard_window) would have to show with the same comparison.
+
+Commit 42a9680 then added the logic's flow (about 170 s of CPU) and a planted pump fault (about 45 s). Its clean-clone runs, with an empty HOME, gave:
+
+| Run | Wall time | Bench CPU | Loop, a corner | Detector, 30 samples | Exit |
+|---|---|---|---|---|---|
+| taskset -c 0,1 (two cores) | 4458 s | 8,622 s | 679 to 1089 s | 3,519 s | 0, SIGNOFF OPEN |
+| taskset -c 2-7 (six cores) | 1751 s | 8,611 s | 785 to 1033 s | 3,555 s | 0, SIGNOFF OPEN |
+
+The six-core run overlapped the two-core run's first 10 minutes, and nothing else shared the machine but a 320 MHz loop run on one core for 26 minutes. The two-core run took 74.3 minutes, under the 75 by 0.7 minutes. The same benches took 9,521 s of CPU at ae95f47 on a busier machine, so the margin is within the spread that load gives, and ci_time stays open with both figures, as does the aim of 60 minutes.
+

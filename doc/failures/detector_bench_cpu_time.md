@@ -99,3 +99,7 @@ The runs are `signoff sim signoff/presample_clock.toml detector --corner C --sam
 The machine's load moved the CPU time of a whole sample by more than the change saves. The characterisation of tt sample 1 alone, run four times in turn from one script outside signoff, took 20.4 and 16.0 s in its old form and 9.9 and 11.3 s in the new one, with the same band codes and curve frequencies, so the change saves about 5 to 10 s a sample.
 
 The 60 s aim is not met. The comparisons take 10,400 to 16,400 time points a sample at about 10 to 16 ms a point under these loads. The forms tried that saved more than a few percent of them moved a printed figure by more than 0.5 ps, or with trtol 14 one comparison's skew by 0.47 ps before any fit. Search B's code (DR-33) comes from the lock point, the jump at the mux and the trim step that the bench already measures, so it adds no simulation.
+
+## 11. Truncation error factor
+
+The loop's closed run went from ngspice's truncation error factor (trtol) of 7 to 14 with its figures within 0.8 ps, 0.3 dB and 0.3 point, and its bench CPU fell by 44 to 46% in runs made under the same load (datasheet section 7.1). The detector bench was run the same way with the factor at 3.5, 10 and 14 on samples 1 and 2 of each corner (datasheet section 7.2). At 14 the comparisons wrote 27 to 33% fewer time points, and at 10 about 18% fewer. The factor of 3.5 showed that the figures at 7 carry a spread of their own, because a trim code changed by two and the arbiter's balance by 4.2 ps at ff. At 10 and 14, though, the guard margin at 40 MHz moved by 4.9 and 5.7 ps where 3.5 moved it by 0.2 ps, and at 14 the injection share moved by 4.2 points. Those are the figures of the guard's open work (guard_window), so the bench keeps 7, and its 60 s aim stays unmet.

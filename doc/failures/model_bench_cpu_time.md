@@ -71,3 +71,7 @@ Every printed figure held its value within the tolerances below. The runs' messa
 ## 5. Open
 
 The budget of 250 s a corner is met at ss and not at tt or ff in these runs. At the load of the first run, the fixture's 26 comparisons hold about 160 s, the ring's 120 runs 85 s, the noise budget 60 s at tt and the model runs 30 s. None of the cuts above reaches the fixture, whose stimulus, netlist and time step are the detector bench's. The vctl step run and the ring's start keep their length, because a shorter form moved the figure. The ISF's quiet run cannot give way to a period read once, because the quiet ring's crossings stray from a straight line by up to 10 ps over the run. The model runs were not shortened.
+
+## 6. Truncation error factor in the fixture
+
+The fixture's two runs were tried with ngspice's truncation error factor (trtol) at 14 in place of 7, as the loop's closed run now has it. `signoff sim signoff/presample_clock.toml model -j 3` with that one change, on the code of commit 09d9644, took 293 and 191 s at tt and ss against 374 and 259 s in the CI run of commit 6a7250a. β at 320 MHz moved from 0.892 to 0.900 at tt, and the 320 MHz bandwidth with it from Tref/21.4 to Tref/24.3 at tt and from Tref/20.1 to Tref/21.3 at ss, so the fixture keeps 7 (datasheet section 7.2).
