@@ -45,7 +45,7 @@ def fixture_circuit(vdd):
     vhold holds vctl and its current is the pump's charge. Band, vctl and the
     three stimuli are set by alter before every run.
     """
-    bits = band_bits(0) | trim_bits(0) | {"en": 1, "preset": 0, "pump_en": 1}
+    bits = band_bits(0) | trim_bits(0) | {"en": 1, "preset": 0, "pump_en": 1, "skip": 0}
     return "\n".join([
         f".include {ROOT}/benches/driver.spice",
         f"vdd_ip vdd 0 {vdd}",
@@ -58,7 +58,7 @@ def fixture_circuit(vdd):
         "vinject_source inject_source 0 pwl(0 0 1e-9 0)",
         "xinject_driver inject_source inject_en vdrive 0 bench_driver",
         "",
-        "xring vctl band0 band1 band2 ref_in sel refb fb out drive pbias nbias vdd 0 ring_open",
+        "xring vctl band0 band1 band2 ref_in sel skip refb fb out drive pbias nbias vdd 0 ring_open",
         "xbuffer out clk_out vdd 0 clock_buffer",
         "xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8",
         "xdetector refb fb sel inject_en pump_en isrc isnk vctl vbuf both early wide vdd 0 detector",

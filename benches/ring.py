@@ -18,7 +18,7 @@ V_LOW       = 0.7
 V_HIGH      = 1.25
 SETTLE      = 2e-9                   # start-up before the first counted edge
 PERIODS     = 1
-SPARE       = 0.35                   # periods run beyond the counted one, past the guard edges
+SPARE       = 0.35                   # periods run beyond the counted one
 STEPS       = 50                     # least time steps in one period
 F_FIRST     = (400e6, 1.2e9)         # bounds for band 0 at the bottom of the window
 F_RISE      = 1.25                   # largest rise from the first grid point to the second
@@ -32,9 +32,6 @@ DRIFT_SLOW  = 0.8                    # band 0 drift run bounds around the grid's
 DRIFT_FAST  = 1.25
 DRIFT_NEAR  = 1.1                    # later bands, around the band before's drift ratio
 SEARCH_STEP = 1 / 64                 # one count of the band search
-STAGES      = 10                     # stage delays in one output period
-GUARD       = "xring.xcore.guard"
-MUX         = "xring.xcore.n1"
 
 
 # ------------------------------------------------------------------------------
@@ -287,21 +284,6 @@ def settled(half, periods=PERIODS):
     ]
 
 
-def guard_edges(half):
-    """Times of a rising guard, of the next falling mux output and of the fb rise that it follows."""
-    return [
-        "let guard_rise = -1",
-        "let mux_fall = -1",
-        "let data_rise = -1",
-        "if last gt first",
-        f"  meas tran guard_rise when v({GUARD})={half} td=$&first rise=1",
-        f"  meas tran mux_fall when v({MUX})={half} td=$&guard_rise fall=1",
-        f"  let window = mux_fall - {0.5 / PERIODS} * (last - first)",
-        f"  meas tran data_rise when v(fb)={half} td=$&window rise=1",
-        "end",
-    ]
-
-
 def grid_point(band, point, vdd):
     """Control lines for one band and control voltage. Search state lives in shell variables,
     because every tran makes a new plot and destroy all clears the vectors."""
@@ -315,7 +297,6 @@ def grid_point(band, point, vdd):
         f"let vc = {V_LOW} + {point} * ($top - {V_LOW}) / {POINTS - 1}",
         "alter vvctl dc = vc",
         *settled(half),
-        *guard_edges(half),
     ]
 
     # bounds for the next point
@@ -325,7 +306,6 @@ def grid_point(band, point, vdd):
         rise = f"{F_MARGIN} * f * f / $f_last"
     lines += [
         f"echo grid {band} $&vc $&first $&last $&step",
-        f"echo guard {band} $&vc $&guard_rise $&mux_fall $&data_rise",
         "if last gt first",
         f"  let f = {PERIODS} / (last - first)",
         f"  let rise = {rise}",
@@ -405,8 +385,9 @@ def deck(vdd, temp, detector=DETECTOR_INPUTS, divider=DIVIDER_INPUTS):
         "xref_driver ref_source ref_in vdd 0 bench_driver",
         f"vhigh_source high_source 0 {vdd}",
         "xpreset_driver high_source preset vdd 0 bench_driver",
+        "xskip_driver ref_source skip vdd 0 bench_driver",
         "",
-        "xring vctl band0 band1 band2 ref_in sel refb fb out vdd 0 ring",
+        "xring vctl band0 band1 band2 ref_in sel skip refb fb out vdd 0 ring",
         *detector,
         *divider,
         "xbuffer out clk_out vdd 0 clock_buffer",
@@ -418,7 +399,7 @@ def deck(vdd, temp, detector=DETECTOR_INPUTS, divider=DIVIDER_INPUTS):
         "* of the floating plates of switched-off band capacitors, which moves the frequency by",
         "* about 0.1%.",
         f".ic v(xring.xcore.n1)=0 v(xring.xcore.n2)={vdd} v(out)=0 v(xring.xcore.n4)={vdd} v(fb)=0",
-        f".save v(fb) v(preset_v) v({GUARD}) v({MUX})",
+        f".save v(fb) v(preset_v)",
         ".control",
         "set noaskquit",
         "op",
@@ -472,31 +453,6 @@ def grid(log):
     return freq, vctl, preset[0]
 
 
-def guard(log, freq):
-    """Times of the guard's rise, the mux output's fall and the fb rise ahead of it at every grid point,
-    as (bands, points). freq in MHz places the fb rise in the half period before the mux edge."""
-    rows = [line.split()[1:] for line in log.split("\n") if line.startswith("guard ")]
-    if len(rows) != BANDS * POINTS:
-        raise BenchError(f"{len(rows)} guard lines printed, {BANDS * POINTS} expected")
-
-    rise = np.zeros((BANDS, POINTS))
-    fall = np.zeros((BANDS, POINTS))
-    data = np.zeros((BANDS, POINTS))
-    for index, row in enumerate(rows):
-        band, point = divmod(index, POINTS)
-        try:
-            code, control, rise[band, point], fall[band, point], data[band, point] = (float(value) for value in row)
-        except ValueError:
-            raise BenchError(f"guard line '{' '.join(row)}' does not hold five numbers")
-        if code != band:
-            raise BenchError(f"guard line {index} is for band {code:g}, band {band} expected")
-        if not fall[band, point] > rise[band, point] > SETTLE:
-            raise BenchError(f"band {band} at {control:.3f} V gave no guard edge ahead of a mux edge")
-        if not fall[band, point] - 0.5e-6 / freq[band, point] < data[band, point] < fall[band, point]:
-            raise BenchError(f"band {band} at {control:.3f} V gave no fb edge in the half period before the mux edge")
-    return rise, fall, data
-
-
 def drift(log, temps):
     """Frequencies in MHz as (temperatures, bands, DRIFT_AT points) at each of TEMPS."""
     rows = [line.split()[1:] for line in log.split("\n") if line.startswith("drift ")]
@@ -528,33 +484,6 @@ def drift(log, temps):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-def _least_delay(start, end, freq):
-    """Least END - START in ps and in stage delays, with freq the output frequency in MHz."""
-    start, end, freq = (np.asarray(values, dtype=float) for values in (start, end, freq))
-    if start.size == 0 or not start.shape == end.shape == freq.shape:
-        raise ValueError(f"times {start.shape} and {end.shape} and freq {freq.shape} must match")
-    if not all(np.all(np.isfinite(values)) for values in (start, end, freq)):
-        raise ValueError("a guard time or frequency is not finite")
-    if np.any(freq <= 0):
-        raise ValueError("freq holds a frequency that is not positive")
-    delay = end - start
-    stage = 1e-6 / freq / STAGES
-    return float(1e12 * np.min(delay)), float(np.min(delay / stage))
-
-
-def guard_margin(rise, fall, freq):
-    """Least time from the guard's rise to the mux output's fall, in ps and in stage delays."""
-    if np.any(np.asarray(fall, dtype=float) < np.asarray(rise, dtype=float)):
-        raise ValueError("the mux output falls before the guard rises")
-    return _least_delay(rise, fall, freq)
-
-
-def guard_lead(rise, data, freq):
-    """Least time by which the guard rises ahead of the fb edge that the mux passes, negative
-    where it rises later and so times the mux output itself."""
-    return _least_delay(rise, data, freq)
-
-
 def cpu_times(log):
     """Analysis seconds that ngspice reported after the grid and at the end."""
     times = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)]
@@ -569,7 +498,6 @@ def main():
     divider = divider_inputs(where["netlist"])
     log = simulate("ring", deck(where["vdd"], where["temp"], detector, divider), where, title="ring tuning grid")
     freq, vctl, preset = grid(log)
-    rise, fall, data = guard(log, freq)
     temps = drift_temps(where["temp"])
     heated = drift(log, temps)
     grid_s, total_s = cpu_times(log)
@@ -605,14 +533,6 @@ def main():
         report(f"band_step_mhz_{band}", steps[band])
         report(f"band_step_bound_mhz_{band}", bounds[band])
     report("band_step_margin_min_pct", tuning.band_step_margin_min_pct(at_preset, freq[:, 0], margin), 4)
-
-    # pulse-width guard
-    guard_ps, guard_stages = guard_margin(rise, fall, freq)
-    report("guard_margin_ps", guard_ps, 4)
-    report("guard_margin_stages", guard_stages, 3)
-    lead_ps, lead_stages = guard_lead(rise, data, freq)
-    report("guard_lead_ps", lead_ps, 4)
-    report("guard_lead_stages", lead_stages, 3)
 
     gain = tuning.relative_gain(vctl, freq)
     for band in range(BANDS):

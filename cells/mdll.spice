@@ -3,12 +3,12 @@
 * ==============================================================================
 
 .subckt mdll ref_in clk_out band0 band1 band2 trim0 trim1 trim2 trim3 trim4 trim5
-+ en inject_en pump_en preset early wide div vctl vdd vss
++ en inject_en pump_en skip preset early wide div vctl vdd vss
 
 * ------------------------------------------------------------------------------
 * Oscillator and output
 * ------------------------------------------------------------------------------
-xring   vctl band0 band1 band2 ref_in sel refb fb ring_out vdd vss  ring
+xring   vctl band0 band1 band2 ref_in sel skip refb fb ring_out vdd vss  ring
 xbuffer ring_out clk_out vdd vss                                    clock_buffer
 
 * ------------------------------------------------------------------------------

@@ -2,8 +2,8 @@
 * ring.spice  --  current-starved injection ring with band capacitors
 * ==============================================================================
 
-.subckt ring vctl band0 band1 band2 ref_in sel refb fb out vdd vss
-xcore vctl band0 band1 band2 ref_in sel refb fb out out pbias nbias vdd vss ring_open
+.subckt ring vctl band0 band1 band2 ref_in sel skip refb fb out vdd vss
+xcore vctl band0 band1 band2 ref_in sel skip refb fb out out pbias nbias vdd vss ring_open
 .ends ring
 
 * ------------------------------------------------------------------------------
@@ -11,7 +11,7 @@ xcore vctl band0 band1 band2 ref_in sel refb fb out out pbias nbias vdd vss ring
 * ------------------------------------------------------------------------------
 * Stage 4 takes its input from drive, which the ring ties to out. The detector
 * bench drives it instead, so that a single ring edge can be placed at will.
-.subckt ring_open vctl band0 band1 band2 ref_in sel refb fb out drive pbias nbias vdd vss
+.subckt ring_open vctl band0 band1 band2 ref_in sel skip refb fb out drive pbias nbias vdd vss
 
 * ------------------------------------------------------------------------------
 * V-to-I
@@ -40,25 +40,14 @@ xdecap_p   vdd pbias sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                   
 xdecap_n   nbias vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                                 $ 2 pF
 
 * ------------------------------------------------------------------------------
-* Select
+* Injection window
 * ------------------------------------------------------------------------------
-* selb_i is made first and sel_i from it, so the branch being enabled turns on
-* before the other turns off. With equal data on both inputs the mux output is
-* then driven through every change of sel, where a slow select had left it
-* floating in mid-edge for 250 ps and cut the ring's own edge to a runt.
-xselb_p    selb_i sel vdd vdd       sky130_fd_pr__pfet_01v8     w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ small load on the divider
-xselb_n    selb_i sel vss vss       sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ small load on the divider
-xseli_p    sel_i selb_i vdd vdd     sky130_fd_pr__pfet_01v8     w=12  l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ drives 18 um of mux gates
-xseli_n    sel_i selb_i vss vss     sky130_fd_pr__nfet_01v8     w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ drives 18 um of mux gates
-
-* mux guard, n4 inverted
-xgrdinv_p  guard n4 vdd vdd         sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ light load on n4
-xgrdinv_n  guard n4 vss vss         sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ light load on n4
+xwindow    out n2 refb sel skip sel_i selb_i vdd vss ring_window
 
 * ------------------------------------------------------------------------------
 * Ring
 * ------------------------------------------------------------------------------
-xstage1    refb fb sel_i selb_i guard n1 pbias nbias band0 band1 band2 vdd vss ring_mux
+xstage1    refb fb sel_i selb_i n1 pbias nbias band0 band1 band2 vdd vss ring_mux
 xstage2    n1 n2  pbias nbias band0 band1 band2 vdd vss ring_stage
 xstage3    n2 out pbias nbias band0 band1 band2 vdd vss ring_stage
 xstage4    drive n4 pbias nbias band0 band1 band2 vdd vss ring_stage
@@ -93,14 +82,12 @@ xbuf_r4    r4   vdd vss ring_gate wn=0.5  wp=1
 xdiv_refb  refb vdd vss ring_gate wn=0.65 wp=1
 xbuf_refb  refb vdd vss ring_gate wn=0.5  wp=1
 
-* The guard inverter loads n4, so every other stage output carries the same.
-xgrd_n1    n1   vdd vss ring_gate wn=0.5 wp=1
-xgrd_n2    n2   vdd vss ring_gate wn=0.5 wp=1
-xgrd_out   out  vdd vss ring_gate wn=0.5 wp=1
-xgrd_fb    fb   vdd vss ring_gate wn=0.5 wp=1
-xgrd_r4    r4   vdd vss ring_gate wn=0.5 wp=1
-xgrd_refb  refb vdd vss ring_gate wn=0.5 wp=1
-
+* The window's clock, clear and reference inputs load out, n2 and refb, so
+* every other stage output carries the same gate.
+xwin_n1    n1   vdd vss ring_gate wn=2 wp=1
+xwin_n4    n4   vdd vss ring_gate wn=2 wp=1
+xwin_fb    fb   vdd vss ring_gate wn=2 wp=1
+xwin_r4    r4   vdd vss ring_gate wn=2 wp=1
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -139,33 +126,83 @@ xband      out band0 band1 band2 vss ring_band
 * pair, refb switching in the deselected branch kicked the shared nodes and
 * moved the ring's own edges by up to 45 ps at every reference edge. A branch
 * on its own rail is slower than the shared stage was, so its starving pair is
-* 10x the bias diodes where ring_stage has 6x. That keeps band 0 above the band
-* search's threshold at ss.
-.subckt ring_mux refb fb sel selb guard out pbias nbias band0 band1 band2 vdd vss
-xref       refb sel selb guard out pbias nbias vdd vss ring_mux_branch
-xfb        fb selb sel guard out pbias nbias vdd vss ring_mux_branch
+* 10x the bias diodes where ring_stage has 6x.
+.subckt ring_mux refb fb sel selb out pbias nbias band0 band1 band2 vdd vss
+xref       refb sel selb out pbias nbias vdd vss ring_mux_branch
+xfb        fb selb sel out pbias nbias vdd vss ring_mux_branch
 xband      out band0 band1 band2 vss ring_band
 .ends ring_mux
 
 * One branch, selected while on is high and off is low
-* Pulse-width guard. guard is n4 inverted, high once the mux output has been
-* high for three stages, and the output may only fall while it is high. A
-* reference that arrives a quarter output cycle early otherwise cuts the ring's
-* own pulse to a runt that dies before fb, so the detector never sees the
-* ring's edge. In steady running guard rises long before the compared edge.
-* The pull-up carries an always-on device of the same size to keep the rising
-* and falling stacks alike. Select gates sit next to the output and are static
-* during an edge.
-.subckt ring_mux_branch in on off guard out pbias nbias vdd vss
+* Select gates sit next to the output and are static during every edge that
+* the ring passes, because the window moves them only while both inputs agree.
+.subckt ring_mux_branch in on off out pbias nbias vdd vss
 xstarve_p  vp pbias vdd vdd  sky130_fd_pr__pfet_01v8 w=60 l=0.5  ad=17.4  as=17.4  pd=120.58 ps=120.58 $ 10x pbias diode, own rail
 xstarve_n  vn nbias vss vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 10x nbias diode, own rail
-xguard_p   vpg vss vp vdd    sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ always on, matches xguard_n
-xguard_n   vng guard vn vss  sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ 2x, keeps the stack's drive
-xin_p      p in vpg vdd      sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ input load equal to ring_stage
+xin_p      p in vp vdd       sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ input load equal to ring_stage
 xsel_p     out off p vdd     sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as data device
 xsel_n     out on n vss      sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as data device
-xin_n      n in vng vss      sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ input load equal to ring_stage
+xin_n      n in vn vss       sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ input load equal to ring_stage
 .ends ring_mux_branch
+
+* ------------------------------------------------------------------------------
+* Injection window
+* ------------------------------------------------------------------------------
+* armb falls when out rises in a cycle whose sel is high, whose skip is low
+* and whose refb is still low, so a reference more than about two stages early is not injected
+* and the ring's own edge passes. armb and arm form a latch that regenerates at
+* the sampling point and holds through the injected edge. n2's rise after the
+* injected edge clears it while refb and fb are both high.
+.subckt ring_window out n2 refb sel skip sel_i selb_i vdd vss
+
+* skip, inverted
+xskipn_p   skipn skip vdd vdd       sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xskipn_n   skipn skip vss vss       sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* reference, inverted
+xrefn_p    refn refb vdd vdd        sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ window load, as on every stage
+xrefn_n    refn refb vss vss        sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ window load, as on every stage
+
+* set: armb = not(out and refn and sel and skipn), held low by arm
+* sel takes a stack device of its own, because a gate after the divider
+* arrived with out's rise at ss. out sits next to armb, because it comes last.
+xset_clk   armb out s1 vss          sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ window load, as on every stage
+xset_ref   s1 refn s2 vss           sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ off the ring, so wide
+xset_sel   s2 sel s3 vss            sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ off the ring, so wide
+xset_skip  s3 skipn vss vss         sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ off the ring, so wide
+xhold_n    armb arm vss vss         sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ weak, so the clear can override it
+
+* clear
+* n2's rise after the injected edge pulls armb up against the weak hold, one
+* stage before out falls, through an unstarved inverter for a sharp edge. out
+* low, sel low and skip high hold it clear through the rest of the cycle, and
+* sel low also clears a latch that powered up set. refb high keeps it clear
+* once arm is low.
+xn2x_p     n2x n2 vdd vdd           sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ window load, as on every stage
+xn2x_n     n2x n2 vss vss           sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ window load, as on every stage
+xclr_n2    armb n2x vdd vdd         sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 4x the hold's strength
+xclr_clk   armb out vdd vdd         sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ window load, as on every stage
+xclr_sel   armb sel vdd vdd         sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xclr_skip  armb skipn vdd vdd       sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xup_ref    u1 refn vdd vdd          sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xhold_p    armb arm u1 vdd          sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* latch feedback
+xarm_p     arm armb vdd vdd         sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xarm_n     arm armb vss vss         sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* select drivers
+* sel_i comes straight from armb, one gate after the sample, because the
+* reference branch's pull-down must be on before refb rises. Each driver is
+* sized near a fan-out of 6 into its 18 um of mux gates, so that armb stays
+* light for the stack.
+xdrv_p     sel_i armb vdd vdd       sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xdrv_n     sel_i armb vss vss       sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xdrvb_p    selb_i arm vdd vdd       sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xdrvb_n    selb_i arm vss vss       sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+cw_sel     sel_i vss 3f
+cw_selb    selb_i vss 3f
+.ends ring_window
 
 * ------------------------------------------------------------------------------
 * Band capacitors

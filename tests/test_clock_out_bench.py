@@ -177,7 +177,7 @@ def test_deck_places_the_stand_in(tmp_path):
     lines, last = stand_in(tmp_path)
     text = clock_out.deck(1.8, lines, last).split("\n")
     assert clock_out.WHOLE_DETECTOR not in text
-    assert text.index(lines[0]) == text.index("xring vctl band0 band1 band2 ref_in sel refb fb out vdd_ring 0 ring") + 1
+    assert text.index(lines[0]) == text.index("xring vctl band0 band1 band2 ref_in sel skip refb fb out vdd_ring 0 ring") + 1
     assert text.index(last[-1]) > text.index("xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8")
 
 

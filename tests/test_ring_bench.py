@@ -24,18 +24,14 @@ def known_grid():
     return np.outer(top, np.linspace(1 / 1.4, 1, ring.POINTS))
 
 
-def log_of(freq, steps=60, start=2.6e-9, guard_ps=None):
+def log_of(freq, steps=60, start=2.6e-9):
     """Log lines as the deck prints them for the grid FREQ in MHz."""
     lines = ["Circuit: * ring tuning grid", f"preset_v = {PRESET:.6e}"]
     for band in range(ring.BANDS):
         for point in range(ring.POINTS):
             period = 1e-6 / freq[band, point]
             last = start + ring.PERIODS * period
-            margin = 1e-12 * (guard_ps[band, point] if guard_ps is not None else 200)
-            rise = start + period
-            data = rise + margin - period / 10
             lines.append(f"grid {band} {VCTL[point]:.6f} {start:.6e} {last:.6e} {period / steps:.6e}")
-            lines.append(f"guard {band} {VCTL[point]:.6f} {rise:.6e} {rise + margin:.6e} {data:.6e}")
     lines.append("Total analysis time (seconds) = 4.1e+02")
     return "\n".join(lines) + "\n"
 
@@ -131,112 +127,6 @@ def test_grid_refuses_lost_bubble():
     text = "Warning : IC on non-existent node - xring.xcore.n1, ignored\n" + log_of(known_grid())
     with pytest.raises(BenchError, match="bubble"):
         ring.grid(text)
-
-
-# ------------------------------------------------------------------------------
-# Guard edges
-# ------------------------------------------------------------------------------
-def test_guard_known_times():
-    freq = known_grid()
-    rise, fall, data = ring.guard(log_of(freq), freq)
-    period = 1e-6 / freq
-    assert rise == pytest.approx(2.6e-9 + period, rel=1e-5)
-    assert fall - rise == pytest.approx(np.full(freq.shape, 200e-12), rel=1e-3)
-    assert fall - data == pytest.approx(period / 10, rel=1e-3)
-
-
-def test_guard_margin_known_answer():
-    # 640 MHz gives a stage delay of 156.25 ps
-    freq = np.full((2, 3), 640.0)
-    rise = np.full((2, 3), 5e-9)
-    fall = rise + 312.5e-12
-    ps, stages = ring.guard_margin(rise, fall, freq)
-    assert ps == pytest.approx(312.5, rel=1e-6)
-    assert stages == pytest.approx(2.0, rel=1e-6)
-
-
-@pytest.mark.parametrize("where", [(0, 0), (ring.BANDS - 1, ring.POINTS - 1)])
-def test_guard_margin_worst_first_and_last(where):
-    freq = known_grid()
-    period_ps = 1e6 / freq
-    guard_ps = 0.3 * period_ps
-    guard_ps[where] = 0.05 * period_ps[where]
-    rise, fall, data = ring.guard(log_of(freq, guard_ps=guard_ps), freq)
-    ps, stages = ring.guard_margin(rise, fall, freq)
-    assert ps == pytest.approx(guard_ps[where], rel=1e-3)
-    assert stages == pytest.approx(0.5, rel=1e-3)
-    ps, stages = ring.guard_lead(rise, data, freq)
-    assert ps == pytest.approx(guard_ps[where] - 0.1 * period_ps[where], rel=1e-3)
-    assert stages == pytest.approx(-0.5, rel=1e-3)
-
-
-def test_guard_margin_stages_worst_at_another_point():
-    # the least time is at the fastest point, the least share of a stage at the slowest
-    freq = np.array([[300.0, 900.0]])
-    rise = np.zeros((1, 2)) + 5e-9
-    fall = rise + np.array([[200e-12, 150e-12]])
-    ps, stages = ring.guard_margin(rise, fall, freq)
-    assert ps == pytest.approx(150, rel=1e-6)
-    assert stages == pytest.approx(0.6, rel=1e-6)
-    ps, stages = ring.guard_margin(rise[:, ::-1], fall[:, ::-1], freq[:, ::-1])
-    assert (ps, stages) == pytest.approx((150, 0.6), rel=1e-6)
-
-
-@pytest.mark.parametrize("rise, fall, freq", [
-    ([5e-9, 6e-9], [5.2e-9, 5.9e-9], [640, 640]),
-    ([5e-9, np.nan], [5.2e-9, 6.2e-9], [640, 640]),
-    ([5e-9, 6e-9], [5.2e-9, 6.2e-9], [640, 0]),
-    ([5e-9, 6e-9], [5.2e-9], [640, 640]),
-    ([], [], []),
-])
-def test_guard_margin_garbled(rise, fall, freq):
-    with pytest.raises(ValueError):
-        ring.guard_margin(rise, fall, freq)
-
-
-def test_guard_refuses_missing_line():
-    lines = [line for line in log_of(known_grid()).split("\n") if not line.startswith("guard 3 ")]
-    with pytest.raises(BenchError, match="guard lines"):
-        ring.guard("\n".join(lines), known_grid())
-
-
-def test_guard_refuses_failed_measurement():
-    text = log_of(known_grid())
-    line = next(line for line in text.split("\n") if line.startswith("guard 2 "))
-    words = line.split()
-    text = text.replace(line, " ".join(words[:3] + ["-1", "-1", "-1"]))
-    with pytest.raises(BenchError, match="no guard edge"):
-        ring.guard(text, known_grid())
-
-
-def test_guard_refuses_fb_edge_outside_the_half_period():
-    text = log_of(known_grid())
-    line = next(line for line in text.split("\n") if line.startswith("guard 1 "))
-    words = line.split()
-    early = float(words[4]) - 0.6e-6 / known_grid()[1, 0]
-    with pytest.raises(BenchError, match="no fb edge"):
-        ring.guard(text.replace(line, " ".join(words[:5] + [f"{early:.6e}"])), known_grid())
-
-
-def test_guard_lead_known_answer_and_sign():
-    # guard 100 ps ahead of fb at one point and 50 ps behind it at the other, 640 MHz
-    freq = np.full((1, 2), 640.0)
-    rise = np.array([[5e-9, 8e-9]])
-    data = rise + np.array([[100e-12, -50e-12]])
-    ps, stages = ring.guard_lead(rise, data, freq)
-    assert ps == pytest.approx(-50, rel=1e-6)
-    assert stages == pytest.approx(-0.32, rel=1e-6)
-    ps, _ = ring.guard_lead(rise[:, ::-1], data[:, ::-1], freq)
-    assert ps == pytest.approx(-50, rel=1e-6)
-    with pytest.raises(ValueError):
-        ring.guard_lead(rise, data[:, :1], freq)
-
-
-def test_guard_refuses_garbled_line():
-    text = log_of(known_grid())
-    line = next(line for line in text.split("\n") if line.startswith("guard 4 "))
-    with pytest.raises(BenchError, match="five numbers"):
-        ring.guard(text.replace(line, line + " 7e-9"), known_grid())
 
 
 # ------------------------------------------------------------------------------
@@ -550,7 +440,3 @@ def test_divider_inputs_refuse_a_missing_netlist(tmp_path):
         ring.divider_inputs(tmp_path / "missing.spice")
 
 
-def test_guard_read_within_the_counted_period():
-    text = "\n".join(ring.guard_edges(0.9))
-    assert "td=$&first rise=1" in text
-    assert f"let window = mux_fall - {0.5 / ring.PERIODS} * (last - first)" in text
