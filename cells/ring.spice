@@ -166,40 +166,39 @@ xrefn_n    refn refb vss vss        sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.5
 * set: armb = not(out and refn and sel and skipn), held low by arm
 * sel takes a stack device of its own, because a gate after the divider
 * arrived with out's rise at ss. out sits next to armb, because it comes last.
-xset_clk   armb out s1 vss          sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ window load, as on every stage
+xset_clk   armb out s1 vss          sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ window load; low Vt samples early on out's slow edge
 xset_ref   s1 refn s2 vss           sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ off the ring, so wide
 xset_sel   s2 sel s3 vss            sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ off the ring, so wide
 xset_skip  s3 skipn vss vss         sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ off the ring, so wide
-xhold_n    armb arm vss vss         sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ weak, so the clear can override it
+xhold_n    armb arm vss vss         sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ weak, so the clear can override it
 
 * clear
 * n2's rise after the injected edge pulls armb up against the weak hold, one
 * stage before out falls, through an unstarved inverter for a sharp edge. out
-* low, sel low and skip high hold it clear through the rest of the cycle, and
-* sel low also clears a latch that powered up set. refb high keeps it clear
+* low and sel low hold it clear through the rest of the cycle, and sel low
+* also clears a latch that powered up set. refb high keeps it clear
 * once arm is low.
 xn2x_p     n2x n2 vdd vdd           sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ window load, as on every stage
 xn2x_n     n2x n2 vss vss           sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ window load, as on every stage
-xclr_n2    armb n2x vdd vdd         sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 4x the hold's strength
+xclr_n2    armb n2x vdd vdd         sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 4x the hold's strength
 xclr_clk   armb out vdd vdd         sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ window load, as on every stage
-xclr_sel   armb sel vdd vdd         sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xclr_skip  armb skipn vdd vdd       sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xclr_sel   armb sel vdd vdd         sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xup_ref    u1 refn vdd vdd          sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xhold_p    armb arm u1 vdd          sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * latch feedback
-xarm_p     arm armb vdd vdd         sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xarm_n     arm armb vss vss         sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xarm_p     arm armb vdd vdd         sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xarm_n     arm armb vss vss         sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * select drivers
 * sel_i comes straight from armb, one gate after the sample, because the
 * reference branch's pull-down must be on before refb rises. Each driver is
-* sized near a fan-out of 6 into its 18 um of mux gates, so that armb stays
+* sized near a fan-out of 4 into its 18 um of mux gates, so that armb stays
 * light for the stack.
-xdrv_p     sel_i armb vdd vdd       sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xdrv_n     sel_i armb vss vss       sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xdrvb_p    selb_i arm vdd vdd       sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xdrvb_n    selb_i arm vss vss       sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xdrv_p     sel_i armb vdd vdd       sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xdrv_n     sel_i armb vss vss       sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xdrvb_p    selb_i arm vdd vdd       sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xdrvb_n    selb_i arm vss vss       sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
 cw_sel     sel_i vss 3f
 cw_selb    selb_i vss 3f
 .ends ring_window
