@@ -6,6 +6,7 @@ TYPICAL := tt_027C_1v80
 SIM     := signoff sim $(CONFIG)
 RUNS    = build/signoff/presample_clock.sim.$(1)/spec/$(1)
 PLOTS   := doc/plots
+GDS     := build/gds/detector.gds
 
 .PHONY: test loop loop-320 ring clock-out detector logic signoff plots behavioural layout layout-plot
 
@@ -18,41 +19,43 @@ test:
 # ------------------------------------------------------------------------------
 # Detector layout
 # ------------------------------------------------------------------------------
-layout:
-	python3 layout/detector.py build/gds/detector.gds
+layout: $(GDS)
 
-layout-plot: layout
-	python3 layout/plot.py build/gds/detector.gds $(PLOTS)/detector_layout.png
+$(GDS): layout/detector.py cells/detector.spice
+	python3 layout/detector.py $@
+
+layout-plot: $(GDS)
+	python3 layout/plot.py $(GDS) $(PLOTS)/detector_layout.png
 
 # ------------------------------------------------------------------------------
 # Benches at the typical corner
 # ------------------------------------------------------------------------------
-loop:
+loop: $(GDS)
 	$(SIM) loop --corner $(TYPICAL)
 	python3 scripts/plots.py lock $(call RUNS,loop)/$(TYPICAL)/loop_cycles.csv $(PLOTS)/lock_transient.png \
 	    --title "Closed loop, 640 MHz, $(TYPICAL), detector extracted"
 
-loop-320:
+loop-320: $(GDS)
 	$(SIM) loop_320 --corner $(TYPICAL)
 	python3 scripts/plots.py lock $(call RUNS,loop_320)/$(TYPICAL)/loop_cycles.csv $(PLOTS)/lock_transient_320.png \
 	    --title "Closed loop, 320 MHz, $(TYPICAL), detector extracted"
 
-ring:
+ring: $(GDS)
 	$(SIM) ring --corner $(TYPICAL)
 	python3 scripts/plots.py tuning $(call RUNS,ring)/$(TYPICAL)/ring_tuning.csv $(PLOTS)/tuning_curves.png \
 	    --title "Ring tuning, $(TYPICAL), schematic"
 
-clock-out:
+clock-out: $(GDS)
 	$(SIM) clock_out --corner $(TYPICAL)
 
-detector:
+detector: $(GDS)
 	$(SIM) detector --corner $(TYPICAL)
 
 .PHONY: pfd detector-range
-pfd:
+pfd: $(GDS)
 	signoff sim signoff/detector.toml pfd --corner $(TYPICAL)
 
-detector-range:
+detector-range: $(GDS)
 	$(SIM) detector_range --corner $(TYPICAL)
 
 .PHONY: pump
@@ -60,7 +63,7 @@ pump:
 	$(SIM) pump --corner $(TYPICAL)
 
 .PHONY: model
-model:
+model: $(GDS)
 	$(SIM) model --corner $(TYPICAL)
 
 logic:
@@ -77,7 +80,7 @@ LOGIC_PARAMS_HEAD := build/logic_params_header.txt
 # A missed row of the model bench still leaves a sound parameter file, so its
 # exit status is ignored. The old file is removed first to avoid copying it.
 .PHONY: logic-params
-logic-params:
+logic-params: $(GDS)
 	rm -f $(LOGIC_PARAMS_FROM) $(LOGIC_PARAMS_HEAD)
 	mkdir -p build
 	python3 scripts/params_digest.py header "$(SIM) model --corner $(TYPICAL)" > $(LOGIC_PARAMS_HEAD)
@@ -86,7 +89,7 @@ logic-params:
 	mv $(LOGIC_PARAMS).new $(LOGIC_PARAMS)
 
 .PHONY: noise
-noise:
+noise: $(GDS)
 	$(SIM) noise_budget --corner $(TYPICAL)
 	cp $(call RUNS,noise_budget)/$(TYPICAL)/phase_noise.png $(PLOTS)/phase_noise.png
 
@@ -98,7 +101,7 @@ CROSSING_BENCHES := ring clock_out detector divider_clear pump
 JOBS             ?= 4
 
 .PHONY: crossings
-crossings:
+crossings: $(GDS)
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 \
@@ -115,7 +118,7 @@ flow:
 # ------------------------------------------------------------------------------
 # Whole sign-off
 # ------------------------------------------------------------------------------
-signoff:
+signoff: $(GDS)
 	signoff run $(CONFIG)
 
 include benches/behavioural/behavioural.mk
