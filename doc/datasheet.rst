@@ -155,7 +155,8 @@ output inverted by one small inverter into the guard gates, so it rises about 20
 after n4 falls, close to the compared edge at 640 MHz. The mux output then falls partly
 on the guard, and β at 640 MHz is 0.21 to 0.50 (0.80 to 0.94 at 320 MHz), so the own
 row injection is open (section 8). Two faster guards were tried at this revision and
-withdrawn (section 6.3).
+withdrawn (failure notes "Ring: the pulse-width guard timed the injected edge" and "Ring:
+the guard from n2 let a quarter-cycle early pulse die at ff").
 
 3.2 Acquisition and hand-over
 -----------------------------
@@ -191,7 +192,7 @@ erased.
 
 The ring's frequency at fixed band and vctl moves with temperature by more than the band
 search's margin at the slow and fast corners, so a band chosen at one temperature may
-not reach the reference inside the window at another (section 6.5).
+not reach the reference inside the window at another (section 6.3).
 
 Loss of lock is detected by the logic from the window flag wide, and a restart is
 taken when auto_relock is set (section 4).
@@ -558,7 +559,7 @@ the drift margin adds one count of the band search.
      - 32.2%
      - 16.2%
 
-Note that these detector times differ from the detector bench's (section 6.4), which
+Note that these detector times differ from the detector bench's (section 6.2), which
 reads D, t_rst and t_on on the detector's own nets at the comparison nearest lock inside
 the closed fixture. The model bench times isolated edge pairs on the detector and pump
 alone.
@@ -576,128 +577,12 @@ in the README beside those of commit 215b6f6 (schematic, 2.8 pF), with each benc
 Against the run of commit 6a7250a, whose closed loop ran at ngspice's factor of 7, the loop's
 figures moved by up to 0.8 ps, 0.3 dB and 0.3 point (section 7.1), and the other rows' figures
 in the README are unchanged. The lock transient in plots/lock_transient.png is drawn by
-scripts/plots.py from the tt loop run of that CI run (loop_cycles.csv). Section 6.11 compares the detector's own figures schematic against
-extracted. Sections 6.3 to 6.9 give earlier runs on the schematic, each with its commit
-or guard, and their figures differ from the sign-off run's where the guard, the divider
-or the detector's netlist differed.
+scripts/plots.py from the tt loop run of that CI run (loop_cycles.csv). Section 6.9
+compares the detector's own figures schematic against extracted. Sections 6.2 to 6.7 give
+earlier runs on the schematic, each with its commit or guard, and their figures differ
+from the sign-off run's where the guard, the divider or the detector's netlist differed.
 
-6.2 Sign-off run of the earlier revision
-----------------------------------------
-
-The figures below are schematic figures at tt (27 °C, 1.8 V) from one whole
-``signoff run signoff/presample_clock.toml`` by ``.ci/run`` on a clean clone limited to
-two cores, each from the bench named in its row. That run used the earlier guard, taken
-from n4, so every figure below precedes the guard change. No later loop run has given a
-lock error, spur or power (section 6.3).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 18 16 36
-
-   * - Figure
-     - Value
-     - Limit
-     - Bench
-   * - Lock error, cycles 88 to 103
-     - 6.4 ps
-     - ≤ 50 ps
-     - loop (``make loop``)
-   * - Output edges per reference cycle
-     - 8 in each of 16
-     - 8
-     - loop
-   * - Reference spur at 640 MHz
-     - −44.4 dBc
-     - ≤ −32 dBc
-     - loop
-   * - Power of the analog blocks at 640 MHz
-     - 3.51 mW
-     - ≤ 12 mW
-     - loop
-   * - Locked control voltage, band
-     - 0.934 V, band 1
-     - 0.7 to 1.25 V
-     - loop
-   * - Tuning range over all bands
-     - 227 to 889 MHz
-     - 320 to 640 MHz covered
-     - ring (``make ring``)
-   * - Least band overlap
-     - 65%
-     - ≥ 10%
-     - ring
-   * - Output duty cycle, 10 mismatch samples, 320 and 640 MHz
-     - 47.7 to 52.1%
-     - 45 to 55%
-     - clock_out (``make clock-out``)
-   * - Static phase error after trim, 10 samples, 40 and 80 MHz
-     - 0.0 to 14.2 ps
-     - ≤ 20 ps
-     - detector (``make detector``)
-   * - Static phase error before trim, same runs
-     - 0.8 to 33.7 ps
-     - reported
-     - detector
-
-The loop's 104 reference cycles at tt took 115 s of ngspice analysis time for the first
-10 cycles and 1868 s for the whole run (ngspice ``rusage``), with the three loop runs
-sharing two cores. With a core to itself on the design machine, a loop took 1252 s at ss
-and 1473 s at ff. Two of the three loop runs in the CI run passed the 30 minutes at which
-the specification's two-run form would replace the whole transistor run, and that form
-needs the model, so the case is listed with the CI time. The whole CI run took
-90 minutes on two cores, most of it in the three loop runs and the detector bench's
-30 samples.
-
-The tuning curves are in plots/tuning_curves.png, drawn by scripts/plots.py from the runs
-named above.
-
-6.3 Closed loop through the guard and divider changes
------------------------------------------------------
-
-The transistor loop was run at each step of this revision's guard and divider changes,
-once at each corner without mismatch (loop bench, schematic, outside the CI run). The
-lock error is the largest over the last 16 cycles. The table below gives the runs.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Guard, divider clear
-     - tt
-     - ss
-     - ff
-   * - n4 through a weak inverter, clear on both (earlier revision)
-     - 6.4 ps
-     - ≤ 10.5 ps
-     - ≤ 10.5 ps
-   * - n2 through a skewed taper, clear on both
-     - lost after the step
-     - lost after the step
-     - lost after the step
-   * - n2 through a skewed taper, clear on rising fb
-     - 9.63 ps
-     - 8.23 ps
-     - 531 ps, lost after the step
-   * - n4 through a weak inverter, clear on rising fb
-     - 6.26 ps
-     - 10.08 ps
-     - 8.85 ps
-   * - n4 through a fast taper, clear on rising fb
-     - 1.14 ps
-     - 9.07 ps
-     - 2.47 ps
-
-With the guard from n4 through the fast taper the spur was −49.2, −52.5 and −53.4 dBc,
-every cycle from the hand-over on held 8 output edges, and the power at tt was 3.77 mW.
-A sign-off run of that revision (commit a7be16f, with the divider's count hold) gave the
-same loop figures within 0.1 ps, but its detector bench put the static phase error after
-trim at up to 25.6 ps with mismatch, so that guard was withdrawn. The design of this
-revision and its sign-off run (section 6.1) have the guard from n4 through the weak
-inverter, the divider's clear on rising fb and its count hold. The failure notes "Divider: the count clear erases
-the first edge after an early injection" and "Ring: the guard from n2 let a
-quarter-cycle early pulse die at ff" give the trajectories.
-
-6.4 Detector
+6.2 Detector
 ------------
 
 The detector bench was first rerun after the guard moved to stage 2, once at each corner
@@ -779,7 +664,8 @@ workers sharing the machine. Before the change, the same bench at tt gave trim s
 0.45 ps at 80 MHz and 2.94 ps at 40 MHz, because only part of a refb shift reached the
 mux output.
 
-The guard was then moved to n4 through the fast taper, later withdrawn (section 6.3),
+The guard was then moved to n4 through the fast taper, later withdrawn (failure note
+"Ring: the guard from n2 let a quarter-cycle early pulse die at ff"),
 and the bench was run once more at each corner without mismatch, with the divider's clear on rising fb but
 before its count hold, outside the CI run. The figures below are for the 80 MHz and
 40 MHz references in that order.
@@ -825,7 +711,7 @@ before its count hold, outside the CI run. The figures below are for the 80 MHz 
      - 113 s
      - 174 s
 
-6.5 Ring
+6.3 Ring
 --------
 
 The ring bench gives the drift margin m, the band steps against their bound R − 2·m·f
@@ -873,6 +759,10 @@ running, so the release margin holds little more than the mux's own fall delay. 
 model bench's drift margin (section 5.2) is taken over all five of its control voltages
 and differs from m above, most at ff (16.2% against 12.82%).
 
+The tuning curves in plots/tuning_curves.png are drawn by scripts/plots.py (``make ring``)
+and were last drawn from the ring bench at tt of the two-core CI run of commit e533793,
+before the guard and divider changes of this revision.
+
 The bench now counts two periods a point and loads the ring with the detector's input
 gates (section 7.1). Its CPU time in one ``signoff sim`` run a corner (schematic, no
 mismatch, with other runs sharing the machine) is compared below with the sign-off run
@@ -905,7 +795,7 @@ at most 0.08 points, the band-step bounds by at most 1.24 MHz (0.10% of the band
 frequency, ff) and the least bound less step by at most 0.1 points. Each K moved by at
 most one unit in its third digit.
 
-6.6 Charge pump
+6.4 Charge pump
 ---------------
 
 The charge pump was characterised on its own by the pump bench, in one run of
@@ -990,7 +880,7 @@ schematic pump), with the steps between adjacent codes from an operating point a
 
 The pump now holds 76 transistors where it held 171 (doc/failures/charge_pump_trim_geometry.md).
 
-6.7 Loop on the model
+6.5 Loop on the model
 ---------------------
 
 The model bench locks the model at 40 and 80 MHz and steps the reference phase at cycle
@@ -1066,7 +956,7 @@ losses come from the ring's temperature drift, which exceeds the band search's m
 counts in 64, as the failure note "Ring: temperature drift beyond the band search's margin"
 describes.
 
-6.8 Random jitter estimate
+6.6 Random jitter estimate
 --------------------------
 
 ngspice has no periodic noise analysis, so the random jitter is an estimate from
@@ -1113,9 +1003,9 @@ gives 1.66 ps at ss 125 °C 1.71 V (band 0, 1.002 V) and 1.67 ps at ff −40 °C
 (band 5, 1.251 V). The reference source, the detector's gates and the clock buffer are
 not in the estimate, and every plain stage is taken to carry the noise found at n2. The
 model bench runs the same estimate at the model's own 640 MHz lock point and gave
-2.28 ps at tt (section 6.7).
+2.28 ps at tt (section 6.5).
 
-6.9 Logic bench
+6.7 Logic bench
 ---------------
 
 The results below come from ``signoff sim signoff/presample_clock.toml logic --corner
@@ -1187,8 +1077,8 @@ Since trim_out_of_range misses, logic_bench fails without the fault as well, so 
 faults check can no longer judge it (two-core CI run on commit 5524aac), and the fault
 is listed in signoff/pending until the case passes.
 
-6.10 Dead zone and detection range
-----------------------------------
+6.8 Dead zone and detection range
+---------------------------------
 
 The pfd and detector_range benches hold the detector, pump and bias alone, with refb
 and fb from bench drivers at 80 MHz and vctl held at each corner's 640 MHz lock point
@@ -1246,8 +1136,8 @@ previous lagging edge is lost. The stretch row is not met (failure note
 detection_range.md). With the maximum step halved to 50 ps at tt the balance point
 moved by 0.011 ps and the dead zone stayed at 0.
 
-6.11 Schematic against extracted detector
------------------------------------------
+6.9 Schematic against extracted detector
+----------------------------------------
 
 The table below gives the figures that moved when the drawn detector replaced its
 schematic. The extracted figures come from ``.ci/run`` on a clean clone of commit 5863426
@@ -1301,11 +1191,11 @@ by 10 to 15 ps, which the trim takes up. The lock error at ss and ff grew from a
 10 to 25 to 29 ps and the spur at ss rose by 4.8 dB, with 2 dB left to its limit. The
 model's response to a +10 ps step no longer settled at the step, so its bandwidth is now read
 from a ±2 ps pair, and the loop capacitor went from 2.8 to 3.2 pF for the extracted detector's
-larger gain near lock (section 6.7).
+larger gain near lock (section 6.5).
 The detector's power nearly doubled, from its wiring and the doubled input inverters,
 and is 6% of the whole.
 
-6.13 Closed loop at 320 MHz
+6.10 Closed loop at 320 MHz
 ---------------------------
 
 ``make loop-320`` runs the loop bench with a 40 MHz reference at tt, with the same stimulus as at
@@ -1338,7 +1228,7 @@ specification reads this run.
 The error comes within 11 ps of its final level by cycle 25 from −741 ps at the first
 comparison, and within 5 ps about 20 cycles after the step (loop_cycles.csv of that run).
 
-6.12 Logic through the OpenROAD flow
+6.11 Logic through the OpenROAD flow
 ------------------------------------
 
 mdll_ctrl is synthesised, placed and routed by the stock ORFS flow on sky130hd (flow/run.sh,
@@ -1434,14 +1324,14 @@ benches are listed below.
        positive offset and before them for a negative one. Offsets of an eighth to
        three quarters of a period and 1 ns, 0.5 ns and 0 short of a whole period are
        swept each side, then bisected to 4 ps where the charge first fails
-       (section 6.10)
+       (section 6.8)
      - slope_fc_per_ps, blind_zone_neg_ps, blind_zone_pos_ps, linear_range_pi
    * - pfd
      - The same fixture in the detector's own configuration (signoff/detector.toml),
        with each comparison following one at a nearby offset. The straight line
        through ±10 and ±50 ps, the balance point from two comparisons either side of
        its zero, then twelve probes 0.5 to 3 ps either side of the balance point
-       (section 6.10)
+       (section 6.8)
      - line_zero_ps, balance_ps, slope_fc_per_ps, fit_residual_ac, dead_zone_ps,
        detector_power_uw (the detector's own supply over the probes)
    * - divider_clear
@@ -1460,13 +1350,13 @@ benches are listed below.
    * - model
      - Characterisation of every block into model_params.svh (section 5.2), then the
        model around mdll_ctrl in Icarus: cold start and a 10 ps reference phase step at
-       40 and 80 MHz, the band search and temperature ramps (section 6.7). At tt it also
+       40 and 80 MHz, the band search and temperature ramps (section 6.5). At tt it also
        runs the noise budget at the model's 640 MHz lock point
      - The characterised figures, ref_per_bw, alpha, cold_start_us,
        band_search_misses, drift_losses, rj_ps at tt
    * - noise_budget
      - Band and vctl for 640 MHz on the ring with its next stages' input gates, then
-       the random jitter estimate of section 6.8. It has no row of its own, because the
+       the random jitter estimate of section 6.6. It has no row of its own, because the
        specification's row is the model bench's figure
      - rj_ps and its parts
    * - loop
@@ -1734,7 +1624,7 @@ its characterisation keeps 7 as well.
 signoff/pending lists every row that is not met and every part not built, with its
 reason. At this revision the logic's flow, the drawn detector and three of the four
 planted faults are not built, so the rows that depend on them are open. The stretch row
-detection_range is measured and not met (section 6.10).
+detection_range is measured and not met (section 6.8).
 
 The guard from n4 through the fast taper holds a quarter-cycle early pulse at every
 corner, but it is high only 30 to 44 ps before refb at the 640 MHz lock points at tt and

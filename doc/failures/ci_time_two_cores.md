@@ -23,7 +23,9 @@ Three habits of the benches multiplied the CPU time.
 
 Times are CPU seconds at tt, 27 C, 1.8 V on the design machine, schematic, which was shared with other runs, so the same run varied by up to 50% over the day: the ring with its next stages' input gates 1.7 s a point against 10 s for the whole MDLL; the detector bench 90 to 130 s a sample, where the old form had not finished one sample in 9 minutes; the ring bench 450 to 500 s a corner against 630 to 840 s; the duty bench 39 to 46 s a sample against 125 to 134 s.
 
-`.ci/run` on a clean clone limited to two cores of the design machine (commit e533793) then took 5417 s. That is under CI's 7200 s but over the plan's 60 minutes and the 30 minute aim, so the item stays open as ci_time in signoff/pending. The three 104-cycle loop runs take most of what is left.
+`.ci/run` on a clean clone limited to two cores of the design machine (commit e533793) then took 5417 s. That is under CI's 7200 s but over the plan's 60 minutes and the 30 minute aim, so the item stays open as ci_time in signoff/pending. The three 104-cycle loop runs and the detector bench's 30 samples take most of what is left.
+
+In that run the loop's 104 reference cycles at tt took 115 s of ngspice analysis time for the first 10 cycles and 1868 s in all (ngspice `rusage`), with the three loop runs sharing the two cores. With a core to itself on the design machine, a loop took 1252 s at ss and 1473 s at ff. Two of the three loop runs passed the 30 minutes at which the specification's two-run form would replace the whole transistor run, and that form needs the model, so the case is listed with the CI time.
 
 ## 5. With the detector drawn
 
@@ -72,3 +74,17 @@ Commit 42a9680 then added the logic's flow (about 170 s of CPU) and a planted pu
 
 The six-core run overlapped the two-core run's first 10 minutes, and nothing else shared the machine but a 320 MHz loop run on one core for 26 minutes. The two-core run took 74.3 minutes, under the 75 by 0.7 minutes. The same benches took 9,521 s of CPU at ae95f47 on a busier machine, so the margin is within the spread that load gives, and ci_time stays open with both figures, as does the aim of 60 minutes.
 
+In the six-core run the benches took the CPU times below, 8,611 s in all against 12,200 s for commit 6a7250a and the 6,450 s of the benches' budgets.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop, a corner (characterisation for the model included) | 926 s (232 s) | 785 s (181 s) | 1033 s (226 s) |
+| detector, a sample | 105 to 120 s | 77 to 113 s | 127 to 159 s |
+| clock_out, a sample | 19.7 to 27.2 s | 19.7 to 24.9 s | 27.9 to 31.5 s |
+| ring, a corner | 84 s | 71 s | 99 s |
+| model, a corner | 324 s | 216 s | 252 s |
+| pump, a corner | 16 s | 16 s | 17 s |
+| pfd, a corner | 70 s | 70 s | 67 s |
+| detector_range | | 55 s | |
+| logic | 44 s | | |
+| logic_flow | 175 s | | |

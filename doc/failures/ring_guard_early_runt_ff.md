@@ -25,8 +25,20 @@ All runs are schematic runs without mismatch, at the guard from n4 through the f
 | Detector bench, injection_pct (the smaller of 320 and 640 MHz) | 89.65% | 88.14% | 98.40% |
 | Detector bench, guard high before refb at 640 MHz | 44 ps | 30 ps | 83 ps |
 
-The loop with the earlier guard from n4 through the weak inverter was run at the same revision for comparison and also held lock at every corner (6.26, 10.08 and 8.85 ps), with β of 0.21 to 0.50.
+The loop with the earlier guard from n4 through the weak inverter was run at the same revision for comparison and also held lock at every corner, with β of 0.21 to 0.50. With the fast taper the power at tt was 3.77 mW.
+
+The transistor loop was run at each step of the guard and divider changes, once at each corner without mismatch (loop bench, schematic, outside the CI run but for the first row). The table below gives the lock error, the largest over the last 16 cycles.
+
+| Guard, divider clear | tt | ss | ff |
+|---|---|---|---|
+| n4 through the weak inverter, clear on both (sign-off run of commit e533793) | 6.4 ps | ≤ 10.5 ps | ≤ 10.5 ps |
+| n2 through the skewed taper, clear on both | lost after the step | lost after the step | lost after the step |
+| n2 through the skewed taper, clear on rising fb | 9.63 ps | 8.23 ps | 531 ps, lost after the step |
+| n4 through the weak inverter, clear on rising fb | 6.26 ps | 10.08 ps | 8.85 ps |
+| n4 through the fast taper, clear on rising fb | 1.14 ps | 9.07 ps | 2.47 ps |
+
+The note "Divider: the count clear erases the first edge after an early injection" gives the trajectories of the clear's steps.
 
 ## 5. Later change
 
-The sign-off run with the fast taper (.ci/run on a clean clone, commit a7be16f, schematic, 10 mismatch samples a corner) gave a static phase error after trim of up to 25.6 ps at tt, 23.3 ps at ss and 19.9 ps at ff, against the 20 ps of static_phase_error, which the guard through the weak inverter had met (0.0 to 18.5 ps). In the worst samples mismatch put the arbiter's balance 18 to 30 ps off and the mux output a further 29 to 48 ps from the detector's view, and the trim, which nulls the arbiter, left both. The same run measured injection_pct of 88.1 to 96.8% at tt, 88.1 to 91.6% at ss and 97.5 to 100.4% at ff. Two ff samples stopped on the injection share's skews, which the detector bench now mends with a second further fixture run. The guard is back to n4 through the 1/0.5 um inverter, so the rows met before hold, and β at 640 MHz is again 0.21 to 0.50 with the own row injection open. This is the third guard tried; a guard delay built from starved stages remains the next step.
+The sign-off run with the fast taper (.ci/run on a clean clone, commit a7be16f, with the divider's count hold, schematic, 10 mismatch samples a corner) gave the same loop figures within 0.1 ps, and a static phase error after trim of up to 25.6 ps at tt, 23.3 ps at ss and 19.9 ps at ff, against the 20 ps of static_phase_error, which the guard through the weak inverter had met (0.0 to 18.5 ps). In the worst samples mismatch put the arbiter's balance 18 to 30 ps off and the mux output a further 29 to 48 ps from the detector's view, and the trim, which nulls the arbiter, left both. The same run measured injection_pct of 88.1 to 96.8% at tt, 88.1 to 91.6% at ss and 97.5 to 100.4% at ff. Two ff samples stopped on the injection share's skews, which the detector bench now mends with a second further fixture run. The guard is back to n4 through the 1/0.5 um inverter, so the rows met before hold, and β at 640 MHz is again 0.21 to 0.50 with the own row injection open. This is the third guard tried; a guard delay built from starved stages remains the next step.

@@ -59,6 +59,21 @@ The guard is high earlier than before, so it holds an early reference for a shor
 
 At 40 MHz and ss the pulse narrows by about 40 ps a stage, so it is expected to reach fb about 480 ps wide. The margin at ss stays about 30 ps short of one starved edge (310 ps). With the early edge now injected in full, the divider's count clear erases the first edge after it, which the note on the divider clear describes.
 
+The two-core sign-off run of commit e533793, the last before the change (`.ci/run` on a clean clone, schematic, guard from n4 through the 1/0.5 µm inverter, count cleared on both), gave the figures below at tt (27 °C, 1.8 V), each from the bench named in its row.
+
+| Figure | Value | Limit | Bench |
+|---|---|---|---|
+| Lock error, cycles 88 to 103 | 6.4 ps | ≤ 50 ps | loop |
+| Output edges per reference cycle | 8 in each of 16 | 8 | loop |
+| Reference spur at 640 MHz | −44.4 dBc | ≤ −32 dBc | loop |
+| Power of the analog blocks at 640 MHz | 3.51 mW | ≤ 12 mW | loop |
+| Locked control voltage, band | 0.934 V, band 1 | 0.7 to 1.25 V | loop |
+| Tuning range over all bands | 227 to 889 MHz | 320 to 640 MHz covered | ring |
+| Least band overlap | 65% | ≥ 10% | ring |
+| Output duty cycle, 10 mismatch samples, 320 and 640 MHz | 47.7 to 52.1% | 45 to 55% | clock_out |
+| Static phase error after trim, 10 samples, 40 and 80 MHz | 0.0 to 14.2 ps | ≤ 20 ps | detector |
+| Static phase error before trim, same runs | 0.8 to 33.7 ps | reported | detector |
+
 In the transistor loop at tt the acquisition is now monotone, from −335 ps to −10 ps by cycle 49 at about 0.88 a cycle, where the first-order loop with weak injection rang. The quarter-cycle early step that follows loses lock through the divider's count clear.
 
 ## 5. Later change
