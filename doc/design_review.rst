@@ -101,7 +101,8 @@ it is met or built.
        The detector bench places single ring edges on the ring opened after stage 3.
        The loop bench times its first 10 cycles.
      - cpu_first_10_cycles_s, cpu_run_s and cpu_s of the loop bench, given in the
-       datasheet. ci_time is pending.
+       datasheet's verification section and the failure note on the CI time. ci_time
+       is pending.
    * - DR-9
      - The blind zone at the slow corner is about 400 ps, so 3.95π at 80 MHz is out of
        reach.

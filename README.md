@@ -27,16 +27,20 @@ sets the ring's starving current.
 
 ## Results
 
-The detector, with its delay cells and pump switches, is drawn (layout/detector.py, figure in
-doc/plots/detector_layout.png) and passes DRC in both of the kit's decks and LVS. The figures
-below come from one whole run of `.ci/run` on a clean clone of commit 42a9680 with an empty HOME
-on six of the design machine's cores (taskset -c 2-7), at the corners tt 27 °C 1.8 V, ss 125 °C 1.71 V and
-ff −40 °C 1.89 V, with 10 mismatch samples where the row asks for them. Transistor rows are on
-the detector extracted (Magic, capacitance only) with every other block as its schematic with
-junction areas and estimated wire loads. The model rows come from the real-number model on
-parameters characterised from the same netlists at the same corner. The schematic column gives
-the sign-off run of commit 215b6f6, before the detector was drawn, with a 2.8 pF loop capacitor
-and the model's bandwidth read from a single +10 ps step.
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 42a9680 with
+an empty HOME on six of the design machine's cores (taskset -c 2-7), at the corners tt 27 °C
+1.8 V, ss 125 °C 1.71 V and ff −40 °C 1.89 V, with 10 mismatch samples where the row asks for
+them. Transistor rows are on the detector extracted (Magic, capacitance only) with every other
+block as its schematic with junction areas and estimated wire loads. The model rows come from
+the real-number model on parameters characterised from the same netlists at the same corner.
+The logic rows come from the logic bench in Icarus around the model, on parameters that the
+model bench characterised at tt_027C_1v80 with the detector extracted and every other block
+as its schematic, written by `make logic-params` at commit 8ac3336. The slack and routing rows come from the logic_flow
+bench, which runs mdll_ctrl through the stock OpenROAD flow on sky130hd and times the routed
+design with OpenRCX parasitics at the kit's slow Liberty corner (ss, 100 °C, 1.60 V) and fast
+one (ff, −40 °C, 1.95 V) with a 5% derate. The schematic column gives the sign-off run of
+commit 215b6f6, before the detector was drawn, with a 2.8 pF loop capacitor and the model's
+bandwidth read from a single +10 ps step.
 
 | Figure | Limit | Extracted detector | Schematic | Bench | Status |
 |---|---|---|---|---|---|
@@ -70,87 +74,16 @@ and the model's bandwidth read from a single +10 ps step.
 | Worst hold slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | 0.071 ns | not run | logic_flow | met |
 | Routing and antenna violations and unrouted nets | 0 | 0 | not run | logic_flow | met |
 
-The drawn cell is 84.5 by 66.2 µm (5,635 µm² as signoff measures it), and Magic puts 6 to 20 fF
-of wiring on its nets (datasheet section 2.1). The wiring slows the detector: at tt without
-mismatch D rose from 208 to 293 ps, the reset from 397 to 709 ps and the switch turn-on from 144
-to 229 ps (detector bench, schematic against extracted, commit 1f4172e), and the blind zone at
-ss grew from 992 to 1012 ps on the schematic to 1722 to 1730 ps. The lock error and spur moved
-with it, within their limits. The first drawing, in one pair of rows, doubled every delay, and
-the second left the arbiter's halves unequal, which put a trimmed error at 36.7 ps; both are
-recorded in doc/failures/detector_layout_wiring.md.
+The detector, with its delay cells and pump switches, is drawn (layout/detector.py, figure in
+doc/plots/detector_layout.png) and passes DRC in both of the kit's decks and LVS. The drawn
+cell is 84.5 by 66.2 µm (5,635 µm² as signoff measures it). The routed logic has 781 standard
+cells in a die of 118 by 118 µm. The planted pump fault (the sink's cascode ten times too
+long) and the logic's band-compare fault are both caught.
 
-With the detector extracted, the model's response to a +10 ps step no longer settled at the
-step, because the extracted detector's gain and the injection share both bend within a few
-picoseconds of the lock point, so the model bench now reads the bandwidth from the mean of a
-+2 ps and a −2 ps step. Near lock the extracted detector pumps about 1.4 times the charge of
-the 2e that the loop capacitor was sized for, which put the 320 MHz bandwidth at Tref/14.8 at
-ff, so the capacitor went from 2.8 to 3.2 pF (doc/failures/model_bandwidth_extracted.md).
-
-Since that drawing the benches were cut to fit CI on two cores. The loop runs at a maximum
-step of 1/100 of the output period, which moved no figure at tt by more than 0.1 ps, 0.2 dB or
-0.1 point against 1/200, with its step at cycle 52 where ff's trajectory has settled
-(datasheet section 7.1). Its closed run sets ngspice's truncation error factor to 14, which
-moved its figures by up to 0.8 ps, 0.3 dB and 0.3 point at the three corners and cut the loop's
-CPU by about 45% (the same section). Every trim bit of the pump is one device of the bit's
-width, so the pump holds 76 transistors where it held 171, with its step and range within 4%
-of before (section 6.6). The ring and clock_out benches load the ring with the input gates of
-the detector and divider in place of the whole cells, and the band searches, ring runs and the
-pump's staircase run no longer than their figures need (doc/failures). The logic bench now
-judges all 32 of its cases, where it stopped after 31, and its parameter file carries the
-commit, netlists and a digest of the sources it came from.
-
-The logic rows come from the logic bench in Icarus around the real-number model, on
-parameters that the model bench characterised at tt_027C_1v80 with the detector extracted
-(Magic, capacitance only) and every other block as its schematic, written by
-`make logic-params` at commit 8ac3336. The slack and routing rows come from the logic_flow
-bench, which runs mdll_ctrl through the stock OpenROAD flow on sky130hd (flow/) and times the
-routed design with OpenRCX parasitics at the kit's slow Liberty corner (ss, 100 °C, 1.60 V)
-and fast one (ff, −40 °C, 1.95 V) with a 5% derate. The routed logic has 781 standard cells in
-a die of 118 by 118 µm and takes 1.42 mW at tt (datasheet section 6.12). The planted pump
-fault (the sink's cascode ten times too long) and the logic's band-compare fault are both
-caught.
-
-The transistor loop at 320 MHz (`make loop-320`, tt, no row of its own) locks with a lock
-error of 3.80 ps, a spur of −51.0 dBc, 2.56 mW and a step agreement of 9.14% (datasheet
-section 6.13, lock transient in doc/plots/lock_transient_320.png).
-
-The run took 1751 s on six cores and ended SIGNOFF PASS for signoff/detector.toml and SIGNOFF
-OPEN with exit 0 for signoff/presample_clock.toml, every failing row being in signoff/pending.
-A second run of `.ci/run` on another clean clone of the same commit, with an empty HOME and
-limited to two cores (taskset -c 0,1), took 4458 s (74.3 minutes) with exit 0, the benches' own
-CPU adding up to 8,622 s. That is under the 75 minutes that CI on two cores must stay under, by
-0.7 minutes, and over the plan's aim of 60. The run of commit ae95f47, with the same benches but
-for the logic flow and the pump fault, took 4962 s on two cores while the machine was busier, so
-the margin is not held and ci_time stays open in signoff/pending with these figures. The six-core
-run shared the machine with the two-core run's first 10 minutes, and a 320 MHz loop run on
-another core ran during its first 26 minutes. The table below gives each bench's own CPU seconds (cpu_s) in
-the two-core run, against its budget.
-
-| Bench | Budget | tt | ss | ff |
-|---|---|---|---|---|
-| loop, a corner (characterisation for the model included) | 700 s | 867 s (239 s) | 679 s (171 s) | 1089 s (239 s) |
-| detector, a sample | 60 s | 91 to 140 s | 69 to 109 s | 132 to 179 s |
-| clock_out, a sample | 25 s | 22.0 to 30.1 s | 21.1 to 30.4 s | 32.0 to 42.8 s |
-| ring, a corner | 150 s | 79.7 s | 68.1 s | 98.9 s |
-| model, a corner | 250 s | 350 s | 241 s | 248 s |
-| pump, a corner | rest, 600 s in all | 15.1 s | 14.6 s | 15.2 s |
-| pfd, a corner | rest | 64.7 s | 65.7 s | 68.6 s |
-| detector_range | rest | | 66.9 s | |
-| logic | rest | 43.8 s | | |
-| logic_flow | rest | 170.5 s | | |
-
-The rest takes 525 s of its 600 s, and the ring is within its budget.
-
-In the six-core run the same benches took: loop 926, 785 and 1033 s at tt, ss and ff (characterisation
-232, 181 and 226 s), detector 105 to 120, 77 to 113 and 127 to 159 s a sample, clock_out 19.7 to
-27.2, 19.7 to 24.9 and 27.9 to 31.5 s a sample, ring 84, 71 and 99 s, model 324, 216 and 252 s,
-pump 16, 16 and 17 s, pfd 70, 70 and 67 s, detector_range 55 s, logic 44 s and logic_flow 175 s,
-8,611 s in all, against 12,200 s for commit 6a7250a and the 6,450 s of the budgets.
-
-The loop, detector, clock_out and model benches are over their budgets, and are listed under
-bench_cpu in signoff/pending with their reasons. signoff/pending lists every open row and part
-with its reason, and doc/datasheet.rst and doc/crossings.rst give the design, the runs and the
-crossings in more detail.
+The datasheet gives the design and each bench's figures, and the crossing runs report gives
+the block benches at the crossings of the specification's ranges. Earlier revisions are
+recorded in the failure notes (doc/failures/) and in the datasheet's verification section
+(section 7), which also covers the benches' accuracy trials and their cuts for CI time.
 
 ## Commands
 
@@ -158,6 +91,9 @@ On a fresh machine of this kind (SKY130 in `$PDK_ROOT`, ngspice 45, Icarus, Open
 transistor loop at the typical corner, with its lock-transient plot in doc/plots/lock_transient.png:
 
     python3 -m pip install -r requirements.txt && make loop
+
+Every target that simulates the detector draws its layout first, and again whenever
+layout/detector.py or cells/detector.spice is newer than build/gds/detector.gds.
 
 The make targets are listed below. Those that run one bench run it at the typical corner.
 
@@ -192,10 +128,35 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 the detector's layout after the tests and runs `signoff run` on each configuration in signoff/:
 signoff/detector.toml, the drawn detector's DRC, LVS, extraction, dead zone and planted layout fault,
 and signoff/presample_clock.toml, every other row with the detector extracted. The last line of each
-run is its verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending,
-which lists every row not yet met and every part of the specification not yet built, each with its
-reason. CI prints that list.
+run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in signoff/pending, which lists every row not yet met and every part of the specification not
+yet built, each with its reason. CI prints that list.
+
+The run of the results table took 1751 s on six cores and ended SIGNOFF PASS for
+signoff/detector.toml and SIGNOFF OPEN with exit 0 for signoff/presample_clock.toml, every
+failing row being in signoff/pending. A second run of `.ci/run` on another clean clone of the
+same commit, with an empty HOME and limited to two cores (taskset -c 0,1), took 4458 s
+(74.3 minutes) with exit 0, the benches' own CPU adding up to 8,622 s. That is 0.7 minutes
+under the 75 that CI on two cores must stay under, which is within the spread that the
+machine's load gives, so ci_time stays open in signoff/pending. The table below gives each
+bench's own CPU seconds (cpu_s) in the two-core run, against its budget.
+
+| Bench | Budget | tt | ss | ff |
+|---|---|---|---|---|
+| loop, a corner (characterisation for the model included) | 700 s | 867 s (239 s) | 679 s (171 s) | 1089 s (239 s) |
+| detector, a sample | 60 s | 91 to 140 s | 69 to 109 s | 132 to 179 s |
+| clock_out, a sample | 25 s | 22.0 to 30.1 s | 21.1 to 30.4 s | 32.0 to 42.8 s |
+| ring, a corner | 150 s | 79.7 s | 68.1 s | 98.9 s |
+| model, a corner | 250 s | 350 s | 241 s | 248 s |
+| pump, a corner | rest, 600 s in all | 15.1 s | 14.6 s | 15.2 s |
+| pfd, a corner | rest | 64.7 s | 65.7 s | 68.6 s |
+| detector_range | rest | | 66.9 s | |
+| logic | rest | 43.8 s | | |
+| logic_flow | rest | 170.5 s | | |
+
+The rest takes 525 s of its 600 s, and the ring is within its budget. The loop, detector,
+clock_out and model benches are over their budgets, and are listed under bench_cpu in
+signoff/pending with their reasons.
 
 ## Layout of the repository
 
