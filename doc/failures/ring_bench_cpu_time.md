@@ -25,7 +25,7 @@ Decks of the bench with four points each (bands 0 and 7 at 0.7 V and at the top 
 - Counted from the first crossing after 2 ns, two periods read 0.15% above five at ff for band 0 at 0.7 V and less elsewhere (0.09% at tt, 0.04% at ss). One period read up to 0.23% above.
 - Time steps of 53 to 100 a period moved the two-period frequency by at most 0.013%.
 
-The bench runs before and after the change, one `signoff sim ... ring --corner NAME --samples 0` each, are listed in section 6.5 of the datasheet.
+The bench runs before and after the change, one `signoff sim ... ring --corner NAME --samples 0` each, are listed in section 6.3 of the datasheet.
 
 ## 5. Second cut
 
