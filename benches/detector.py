@@ -9,9 +9,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure                                                   # noqa: E402
-from mdllbench import (ROOT, band_bits, characterise, clock_pwl, control_lines, curve_points, preset_voltage,  # noqa: E402
-                       pwl, ring_free, trim_bits, voltage_at)
+import ring                                                      # noqa: E402
+from clock_out import DRAWS, NUMERIC, draw_cells                 # noqa: E402
+from mdllbench import (ROOT, band_bits, check_lines, checked, clock_pwl, control_lines, curve_at, curve_points,  # noqa: E402
+                       preset_voltage, pwl, search_lines, searched, trim_bits, voltage_at)
 from spicerun import BenchError, corner, printed, report, table  # noqa: E402
 from spicesession import Session  # noqa: E402
 
@@ -131,6 +134,9 @@ class Fixture:
         wave = table(self.where["dir"] / f"{label}.txt")
         return wave, rising, trim_current(log, wave) if trim else None
 
+    def mismatch(self, probes):
+        return drawn(self.session.run([f"print {probe}" for probe in probes]), probes)
+
     def close(self):
         self.session.close()
 
@@ -143,6 +149,124 @@ def trim_current(log, wave):
     if wave["time"][0] != 0:
         raise BenchError("the transient does not start at its operating point")
     return (held[0] - wave["i(vhold)"][0]) / TRIM_TEST
+
+
+# ------------------------------------------------------------------------------
+# Band search on the fixture's devices
+# ------------------------------------------------------------------------------
+# ngspice draws the kit's mismatch numbers device by device in netlist order, so the band search
+# runs on the fixture's own lines up to its clock-tree load, with stage 4 on out as the MDLL has
+# it. A driver whose output the closed ring does not take is replaced by its draws alone. The
+# stand-ins for the detector and divider loads on fb, refb and sel come after the load, where
+# their own draws leave the ring's numbers as they are.
+def driver_draws():
+    """A cell without ports that takes the draws of bench_driver."""
+    _, body = ring._subckt((ROOT / "benches" / "driver.spice").read_text(), "bench_driver")
+    lines = [".subckt bench_driver_draws"]
+    for words in body:
+        name, _, cell, parameters = ring._instance(words)
+        if cell not in DRAWS:
+            raise BenchError(f"bench_driver device {name} is a {cell}, whose mismatch draws are not known")
+        if not all(NUMERIC.fullmatch(parameter) for parameter in parameters):
+            raise BenchError(f"bench_driver device {name} has a parameter that is not a plain number")
+        lines.append(f"{name} mismatch_draws_{DRAWS[cell]}")
+    return [*draw_cells(), *lines, ".ends bench_driver_draws"]
+
+
+def search_deck(vdd, netlist):
+    """Probe and lines of the closed ring, drawn as the fixture draws it."""
+    fixture = fixture_circuit(vdd).split("\n")
+    starts = [line.split()[0] if line.split() else "" for line in fixture]
+    if starts.count("xring") != 1 or starts.count("xload") != 1 or starts.index("xring") > starts.index("xload"):
+        raise BenchError("the fixture holds no single ring followed by the clock-tree load")
+    ring_line = fixture[starts.index("xring")].split()
+    if ring_line.count("drive") != 1:
+        raise BenchError("the fixture's ring takes no single drive net")
+    taken = set(ring_line[1:-1]) - {"drive"}
+
+    lines = []
+    for line in fixture[:starts.index("xload") + 1]:
+        words = line.split()
+        if words[-1:] == ["bench_driver"] and words[2] not in taken:
+            lines.append(f"{words[0]}_draws bench_driver_draws")
+        elif words[:1] == ["xring"]:
+            lines.append(" ".join("out" if word == "drive" else word for word in words))
+        else:
+            lines.append(line)
+    return "fb", [
+        *lines,
+        *ring.detector_inputs(netlist),
+        *ring.divider_inputs(netlist),
+        *[line for line in fixture if line.startswith("vhold ")],
+        *driver_draws(),
+        "* one bubble in the ring, so it starts in its fundamental mode",
+        f".ic v(out)=0 v(fb)=0 v(xring.n4)={vdd}",
+    ]
+
+
+def drawn_probes(netlist):
+    """delvto of the ring's first kit transistor and the clock buffer's last, which bound the draws
+    that the search deck shares with the fixture."""
+    text = Path(netlist).read_text()
+    probes = []
+    for instance, cell, which in (("xring", "ring_open", 0), ("xbuffer", "clock_buffer", -1)):
+        _, body = ring._subckt(text, cell)
+        devices = [ring._instance(words) for words in body if words[0].startswith("x")]
+        devices = [(name, kind) for name, _, kind, _ in devices if ring.KIT_MOS.match(kind)]
+        if not devices:
+            raise BenchError(f"the {cell} subckt holds no kit transistor")
+        name, kind = devices[which]
+        probes.append(f"@m.{instance}.{name}.m{kind}[delvto]")
+    return probes
+
+
+def drawn(log, probes):
+    values = []
+    for probe in probes:
+        found = printed(log, probe)
+        if len(found) != 1:
+            raise BenchError(f"{len(found)} values printed for {probe}, 1 expected")
+        values.append(found[0])
+    return values
+
+
+def same_draws(search, fixture, probes):
+    for probe, searched_value, fixture_value in zip(probes, search, fixture, strict=True):
+        if searched_value != fixture_value:
+            raise BenchError(f"the search deck drew {probe} = {searched_value:.6g}, the fixture {fixture_value:.6g}")
+
+
+def agreement_pct(searched_freq, fixture_freq):
+    """The fixture ring's frequency against the searched one, in %."""
+    if not (searched_freq > 0 and fixture_freq > 0):
+        raise BenchError(f"ring frequencies {searched_freq:.6g} and {fixture_freq:.6g} Hz are not both positive")
+    return 100 * (fixture_freq / searched_freq - 1)
+
+
+def search(where, preset, targets, volts):
+    """Band, vctl, the searched ring's frequency and the closed ring's frequency at that point for
+    each target, and the probes' mismatch numbers, all on the closed ring in one process."""
+    vdd = where["vdd"]
+    probe, body = search_deck(vdd, where["netlist"])
+    probes = drawn_probes(where["netlist"])
+    session = Session("ring_search", "\n".join([*body, f".save v({probe})"]), where,
+                      title="band search on the fixture's devices")
+    try:
+        log = session.run(["set num_threads=1", "set noaskquit", "option numdgt=12",
+                           *[f"print {name}" for name in probes]])
+        mismatch = drawn(log, probes)
+        log = session.run(search_lines(probe, vdd, preset, targets, volts, short_runs=True))
+        if "non-existent node" in log:
+            raise BenchError("a node of the ring's bubble is missing from the search deck")
+        found = []
+        for index, (target, (code, _, curve)) in enumerate(zip(targets, searched(log, targets, volts, preset))):
+            vctl = voltage_at(volts, curve, target, preset)
+            label = f"check {index}"
+            closed = checked(session.run(check_lines(probe, vdd, code, vctl, target, label)), label)
+            found.append((code, vctl, curve_at(volts, curve, vctl), closed))
+    finally:
+        session.close()
+    return found, probes, mismatch
 
 
 # ------------------------------------------------------------------------------
@@ -377,14 +501,17 @@ def main():
     preset = preset_voltage(where)
     report("preset_v", preset)
     volts = curve_points(preset)
-    found = characterise(where, ring_free, preset, [RATIO * f_ref for f_ref in references], volts, short_runs=True)
+    found, probes, mismatch = search(where, preset, [RATIO * f_ref for f_ref in references], volts)
     shares = []
     fixture = Fixture(where)
     try:
-        for f_ref, (code, seen, curve) in zip(references, found):
-            vctl = voltage_at(volts, curve, RATIO * f_ref, preset)
+        same_draws(mismatch, fixture.mismatch(probes), probes)
+        for f_ref, (code, vctl, searched_freq, fixture_freq) in zip(references, found):
             report("band", code)
             report("vctl_lock_v", vctl, 4)
+            report("searched_ring_mhz", searched_freq / 1e6, 6)
+            report("fixture_ring_mhz", fixture_freq / 1e6, 6)
+            report("ring_agreement_pct", agreement_pct(searched_freq, fixture_freq), 3)
             label = f"ref{f_ref / 1e6:.0f}"
             wave, rising, trim_current = fixture.run(f_ref, code, vctl, label)
             runs = [(wave, rising)]

@@ -82,6 +82,8 @@ CURVE_LOW    = 0.85                # lowest curve point; the others halfway and 
 THRESHOLD    = 33 / 32             # the band search's count in 32 reference cycles
 TRIAL_MARGIN = 0.25                # periods past the last edge that a short run keeps
 CURVE_SHORT  = 0.65                # slowest curve point of a short run, as a share of the target
+CHECK_SLOW   = 0.9                 # slowest ring that a check run counts, as a share of the target
+F_FASTEST    = 1.5                 # fastest ring, as a share of the target, for the time step
 
 
 def ring_free(vdd):
@@ -159,14 +161,13 @@ def _band_lines(vdd):
     return lines
 
 
-def characterise(where, circuit, preset, targets, curve_volts, short_runs=False):
-    """Band search at the preset for each target, then the chosen band's frequency at CURVE_VOLTS.
+def search_lines(probe, vdd, preset, targets, curve_volts, short_runs=False):
+    """Control lines of the band search at the preset for each target, then the chosen band's
+    frequency at CURVE_VOLTS.
 
     The search is the logic's: bits from the top, a trial band kept while it runs
-    at THRESHOLD times the target or faster. Everything runs in one ngspice
-    process, and band and vctl change by alter, which needs no new netlist.
-    Returns, for each target, the chosen code, the frequencies seen at the preset
-    by code, and the curve's frequencies.
+    at THRESHOLD times the target or faster. Band and vctl change by alter, which
+    needs no new netlist.
 
     A kept trial band has already run at the preset, so it is run there again only
     for code 0, and a curve point at the preset takes that frequency. A run's
@@ -178,11 +179,9 @@ def characterise(where, circuit, preset, targets, curve_volts, short_runs=False)
     where that gave no frequency. A frequency that a short run reads is the full
     run's, and a slower trial band may read -1.
     """
-    vdd = where["vdd"]
-    probe, body = circuit(vdd)
-    lines = [*body, f".save v({probe})", ".control", "set noaskquit"]
+    lines = []
     for index, target in enumerate(targets):
-        slowest, fastest = F_SLOWEST * target, 1.5 * target
+        slowest, fastest = F_SLOWEST * target, F_FASTEST * target
         lines += [f"alter vhold dc = {preset:.4f}", 'set code = "0"']
         for bit in (4, 2, 1):
             lines += [f"let sum = $code + {bit}", 'set trial = "$&sum"', *_band_lines(vdd)]
@@ -203,9 +202,48 @@ def characterise(where, circuit, preset, targets, curve_volts, short_runs=False)
             found = ['set again = "1"', "if f gt 0", f"  echo {label} $&f", '  set again = "0"', "end"]
             lines += _run_lines(probe, vdd, F_CURVE * target, f"short {index} {volts:.4f}", found, fastest, CURVE_SHORT * target)
             lines += ["if $again eq 1", *_run_lines(probe, vdd, F_CURVE * target, label, (), fastest), "end"]
-    lines += [".endc"]
-    log = simulate(f"characterise_{circuit.__name__}", "\n".join(lines), where)
+    return lines
+
+
+def searched(log, targets, curve_volts, preset):
+    """For each target, the chosen code, the frequencies seen at the preset by code, and the curve's frequencies."""
     return [_characterised(log, index, target, curve_volts, preset) for index, target in enumerate(targets)]
+
+
+def characterise(where, circuit, preset, targets, curve_volts, short_runs=False):
+    """The band search and curve of search_lines on CIRCUIT, in one batch run of ngspice."""
+    probe, body = circuit(where["vdd"])
+    lines = [*body, f".save v({probe})", ".control", "set noaskquit",
+             *search_lines(probe, where["vdd"], preset, targets, curve_volts, short_runs), ".endc"]
+    log = simulate(f"characterise_{circuit.__name__}", "\n".join(lines), where)
+    return searched(log, targets, curve_volts, preset)
+
+
+def check_lines(probe, vdd, code, vctl, target, label):
+    """One run at band CODE and VCTL that echoes LABEL and the frequency, with a curve point's time
+    step for TARGET. It ends once a ring at CHECK_SLOW times the target has given its edges."""
+    return [f"alter vhold dc = {vctl:.5f}", f'set trial = "{code}"', *_band_lines(vdd),
+            *_run_lines(probe, vdd, F_CURVE * target, label, (), F_FASTEST * target, CHECK_SLOW * target)]
+
+
+def checked(log, label):
+    """Frequency that a run of check_lines echoed under LABEL."""
+    found = [line.split() for line in log.split("\n") if line.startswith(f"{label} ")]
+    if len(found) != 1 or len(found[0]) != len(label.split()) + 1:
+        raise BenchError(f"{len(found)} lines echoed '{label}' and a frequency, 1 expected")
+    try:
+        freq = float(found[0][-1])
+    except ValueError:
+        raise BenchError(f"'{' '.join(found[0])}' holds no frequency")
+    if freq <= 0:
+        raise BenchError(f"the run '{label}' gave no frequency")
+    return freq
+
+
+def curve_at(volts, freqs, vctl):
+    """Frequency of the curve that voltage_at fits, at VCTL."""
+    volts, freqs = np.asarray(volts, float), np.asarray(freqs, float)
+    return float(np.polyval(np.polyfit(volts, freqs, min(2, volts.size - 1)), vctl))
 
 
 def _characterised(log, index, target, curve_volts, preset):
