@@ -34,7 +34,7 @@ TRIM_TEST = 16
 REACH     = 31                                  # trim codes either side of zero
 MAX_STEP  = "500p"
 PROBES    = ("up", "dn", "upd", "dnd", "gup_vctl", "gdn_vctl")
-SAVED     = " ".join(["v(refb) v(fb) v(xring.n1) v(xring.guard) v(early) i(vhold)", *[f"v(xdetector.{net})" for net in PROBES]])
+SAVED     = " ".join(["v(refb) v(fb) v(xring.n1) v(xring.sel_i) v(xring.selb_i) v(early) i(vhold)", *[f"v(xdetector.{net})" for net in PROBES]])
 
 
 # ------------------------------------------------------------------------------
@@ -418,10 +418,12 @@ def detector_timing(wave, rising, period, vdd, skew):
     return delays, reset, on
 
 
-def guard_margin(wave, rising, period, vdd, skew):
-    """Time by which the mux guard rises ahead of refb at the comparison whose skew is nearest SKEW.
+def select_lead(wave, rising, period, vdd, skew):
+    """Time by which the mux select has settled ahead of refb at the comparison whose skew is nearest SKEW.
 
-    A guard still low when refb crosses gives minus the time until it rises.
+    The select has settled once sel_i is above 90% and selb_i below 10% of the
+    supply. A select still moving when refb crosses gives minus the time until
+    it settles.
     """
     time, level = wave["time"], vdd / 2
     skews = comparisons(wave, rising, period, vdd)[0]
@@ -430,15 +432,14 @@ def guard_margin(wave, rising, period, vdd, skew):
     refb = refb[(refb > edge) & (refb < edge + period / RATIO)]
     if refb.size != 1:
         raise BenchError(f"{refb.size} refb edges after the reference edge at {edge * 1e9:.3f} ns")
-    ups = measure.crossings(time, wave["v(xring.guard)"], level)
-    downs = measure.crossings(time, wave["v(xring.guard)"], level, rising=False)
-    before_up, before_down = ups[ups < refb[0]], downs[downs < refb[0]]
-    if before_up.size and (before_down.size == 0 or before_up[-1] > before_down[-1]):
-        return refb[0] - before_up[-1]
-    after = ups[(ups > refb[0]) & (ups < refb[0] + period / RATIO)]
-    if after.size == 0:
-        raise BenchError(f"the guard does not rise within an output period of refb at {refb[0] * 1e9:.3f} ns")
-    return refb[0] - after[0]
+    settled = []
+    for name, threshold, rising_edge in (("v(xring.sel_i)", 0.9, True), ("v(xring.selb_i)", 0.1, False)):
+        crossings = measure.crossings(time, wave[name], threshold * vdd, rising=rising_edge)
+        crossings = crossings[(crossings > refb[0] - period / RATIO) & (crossings < refb[0] + period / RATIO)]
+        if crossings.size == 0:
+            raise BenchError(f"{name} does not settle within an output period of refb at {refb[0] * 1e9:.3f} ns")
+        settled.append(crossings[0])
+    return refb[0] - max(settled)
 
 
 def figures(runs, period, vdd, trim_current):
@@ -466,7 +467,7 @@ def figures(runs, period, vdd, trim_current):
     reach = abs(error_slope * step) * REACH
     share = injection_share(skews, delay_ref, lock)
     delays, reset, on = detector_timing(*runs[0], period, vdd, lock)
-    margin = guard_margin(*runs[0], period, vdd, lock)
+    lead = select_lead(*runs[0], period, vdd, lock)
 
     report("arbiter_balance_ps", balance * 1e12)
     report("detector_error_ps", lock * 1e12)
@@ -479,7 +480,7 @@ def figures(runs, period, vdd, trim_current):
     report("charge_fit_ps", np.sqrt(np.mean(residual ** 2)) / slope * 1e12, 3)
     report("trimmed_error_ps", abs(error_slope * trimmed + error_intercept) * 1e12)
     report("beta", share, 4)
-    report("guard_margin_ps", margin * 1e12)
+    report("select_lead_ps", lead * 1e12)
     report("delay_up_ps", delays[0] * 1e12)
     report("delay_dn_ps", delays[1] * 1e12)
     report("reset_ps", reset * 1e12)

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from detector import (TRIM_TEST, balance_point, balance_skews, placed_skews, comparisons, detector_timing, figures, guard_margin,
+from detector import (TRIM_TEST, balance_point, balance_skews, placed_skews, comparisons, detector_timing, figures, select_lead,
                       injection_share, span_skews, stimulus, trim_current, trim_search)
 from spicerun import BenchError
 
@@ -27,18 +27,18 @@ def ramps(events, stop):
 
 
 def fixture_wave(skews, charges, delay_ref=220e-12, delay_own=205e-12, balance=1e-12, beta=1.0,
-                 delays=(200e-12, 190e-12), reset=260e-12, switch=(30e-12, 40e-12), guard=300e-12):
+                 delays=(200e-12, 190e-12), reset=260e-12, switch=(30e-12, 40e-12), lead=(300e-12, 280e-12)):
     """Comparisons at 80 MHz with known skews, net charges, mux delays and detector timing.
 
     The mux output follows refb by the share beta and the ring edge by the rest.
     up and dn rise 50 ps after refb and fb, their delayed copies DELAYS later,
     both fall RESET after the later of them, and the switch gates cross half the
-    supply SWITCH after up and dn. The mux guard rises GUARD ahead of refb and
-    falls a quarter output period after it.
+    supply SWITCH after up and dn. sel_i reaches 90% and selb_i 10% of the
+    supply LEAD ahead of refb, and both return a quarter output period after it.
     """
     rising = 2e-9 + PERIOD * (1 + np.arange(len(skews)))
     stop = rising[-1] + PERIOD
-    nets = {name: [] for name in ("refb", "fb", "mux", "guard", "early", "up", "dn", "upd", "dnd", "gup", "gdn")}
+    nets = {name: [] for name in ("refb", "fb", "mux", "sel", "selb", "early", "up", "dn", "upd", "dnd", "gup", "gdn")}
     pulses = []
     for edge, skew, charge in zip(rising, skews, charges):
         t_refb = edge + 300e-12
@@ -49,7 +49,9 @@ def fixture_wave(skews, charges, delay_ref=220e-12, delay_own=205e-12, balance=1
         nets["mux"] += [(t_fb - OUT + delay_own, 0.0), (t_fb - OUT / 2 + delay_own, VDD),
                         (t_mux, 0.0), (t_fb + OUT / 2 + delay_own, VDD)]
         nets["early"] += [(edge + 1e-9, VDD if skew > balance else 0.0)]
-        nets["guard"] += [(t_refb - guard, VDD), (t_refb + OUT / 4, 0.0)]
+        # ramps are 20 ps wide, so 90% and 10% come 8 ps past the ramp's middle
+        nets["sel"] += [(t_refb - lead[0] - 8e-12, VDD), (t_refb + OUT / 4, 0.0)]
+        nets["selb"] += [(t_refb - lead[1] - 8e-12, 0.0), (t_refb + OUT / 4, VDD)]
         t_up, t_dn = t_refb + 50e-12, t_fb + 50e-12
         t_reset = max(t_up, t_dn) + reset
         nets["up"] += [(t_up, VDD), (t_reset, 0.0)]
@@ -69,7 +71,8 @@ def fixture_wave(skews, charges, delay_ref=220e-12, delay_own=205e-12, balance=1
         "v(fb)": ramps(nets["fb"], stop)[1],
         "v(xring.n1)": ramps([(0.0, VDD)] + nets["mux"], stop)[1],
         "v(early)": ramps(nets["early"], stop)[1],
-        "v(xring.guard)": ramps(nets["guard"], stop)[1],
+        "v(xring.sel_i)": ramps(nets["sel"], stop)[1],
+        "v(xring.selb_i)": ramps([(0.0, VDD)] + nets["selb"], stop)[1],
         "i(vhold)": current,
         "v(xdetector.gup_vctl)": ramps([(0.0, VDD)] + nets["gup"], stop)[1],
         "v(xdetector.gdn_vctl)": ramps(nets["gdn"], stop)[1],
@@ -131,7 +134,7 @@ def test_figures_lock_and_trim(capsys):
     assert printed["trim_range_ps"] == pytest.approx(31 * 1.2, abs=0.5)
     assert printed["trim_cover_ps"] == pytest.approx(31 * 1.2 - 11.0, abs=0.5)
     assert printed["reset_margin_ps"] == pytest.approx(260 - 30 - 200, abs=0.5)
-    assert printed["guard_margin_ps"] == pytest.approx(300, abs=0.5)
+    assert printed["select_lead_ps"] == pytest.approx(280, abs=0.5)
 
 
 def test_figures_weak_injection(capsys):
@@ -182,25 +185,25 @@ def test_span_skews():
 
 
 # ------------------------------------------------------------------------------
-# Guard margin
+# Select lead
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("guard", [300e-12, 120e-12])
-def test_guard_margin_known(guard):
-    wave, rising = fixture_wave(np.array([0.0, -20e-12, 20e-12]), np.zeros(3), guard=guard)
-    assert guard_margin(wave, rising, PERIOD, VDD, 0.0) == pytest.approx(guard, abs=0.2e-12)
+@pytest.mark.parametrize("lead, worst", [((300e-12, 280e-12), 280e-12), ((120e-12, 150e-12), 120e-12)])
+def test_select_lead_known(lead, worst):
+    wave, rising = fixture_wave(np.array([0.0, -20e-12, 20e-12]), np.zeros(3), lead=lead)
+    assert select_lead(wave, rising, PERIOD, VDD, 0.0) == pytest.approx(worst, abs=0.5e-12)
 
 
-def test_guard_margin_late_guard():
-    # a guard that rises 50 ps after refb gives -50 ps, not the rise of the cycle before
-    wave, rising = fixture_wave(np.array([0.0, 20e-12]), np.zeros(2), guard=-50e-12)
-    assert guard_margin(wave, rising, PERIOD, VDD, 20e-12) == pytest.approx(-50e-12, abs=0.2e-12)
+def test_select_lead_late_select():
+    # a select that settles 50 ps after refb gives -50 ps, not the settling of the cycle before
+    wave, rising = fixture_wave(np.array([0.0, 20e-12]), np.zeros(2), lead=(300e-12, -50e-12))
+    assert select_lead(wave, rising, PERIOD, VDD, 20e-12) == pytest.approx(-50e-12, abs=0.5e-12)
 
 
-def test_guard_margin_missing_guard():
+def test_select_lead_missing_select():
     wave, rising = fixture_wave(np.array([0.0, 20e-12]), np.zeros(2))
-    wave["v(xring.guard)"] = np.zeros_like(wave["time"])
+    wave["v(xring.sel_i)"] = np.zeros_like(wave["time"])
     with pytest.raises(BenchError):
-        guard_margin(wave, rising, PERIOD, VDD, 0.0)
+        select_lead(wave, rising, PERIOD, VDD, 0.0)
 
 
 # ------------------------------------------------------------------------------
