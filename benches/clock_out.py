@@ -1,7 +1,6 @@
 # ==============================================================================
 # clock_out.py  --  output duty cycle into the clock-tree load
 # ==============================================================================
-import re
 import resource
 import sys
 from pathlib import Path
@@ -9,9 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure                                                        # noqa: E402
-import ring                                                           # noqa: E402
+import standins                                                       # noqa: E402
 from spicerun import ROOT, BenchError, corner, fail, report, simulate, table  # noqa: E402
 
 TARGETS       = (320e6, 640e6)
@@ -38,52 +36,29 @@ DUTY_SLOW     = 0.95                 # slowest output, as a share of the target,
 # ------------------------------------------------------------------------------
 # Detector stand-in
 # ------------------------------------------------------------------------------
-# ngspice draws the kit's mismatch numbers as it expands the netlist, device by device in
-# netlist order. A detector with devices left out would hand the divider, buffer and load
-# other numbers, so each left-out device is replaced by the draws of its cell. The counts
-# hold for instance lines with plain numbers. Expressions in braces change them, so such a
-# line is refused.
-DRAWS = {
-    "sky130_fd_pr__nfet_01v8":     4,
-    "sky130_fd_pr__pfet_01v8":     4,
-    "sky130_fd_pr__nfet_01v8_lvt": 3,
-    "sky130_fd_pr__pfet_01v8_lvt": 3,
-}
-NUMERIC = re.compile(r"[a-z]+=[-+]?[0-9.]+(e[-+]?[0-9]+)?")
 WHOLE_DETECTOR = "xdetector refb fb sel inject_en pump_en mid mid vctl mid both early wide vdd 0 detector"
-
-
-def draw_cells():
-    lines = []
-    for count in sorted(set(DRAWS.values())):
-        product = " * ".join(["agauss(0, 1, 1)"] * count)
-        lines += [f".subckt mismatch_draws_{count}", f"r1 0 0 {{1 + 0 * {product}}}", f".ends mismatch_draws_{count}"]
-    return lines
 
 
 def detector_lines(netlist):
     """Lines in the detector's place, and lines for the end of the netlist. An extracted
     detector gives way to its input gates and their wire loads, with the draws of every
-    other device kept in their place. A schematic detector is kept whole."""
-    stand_in = ring.detector_inputs(netlist)
-    if stand_in == ring.DETECTOR_INPUTS:
+    other device kept in their place, so the divider, buffer and load draw the numbers that
+    they draw beside the whole detector. A schematic detector is kept whole."""
+    stand_in = standins.detector_inputs(netlist)
+    if stand_in == standins.DETECTOR_INPUTS:
         return [WHOLE_DETECTOR], []
 
     kept = {line.split()[0].removeprefix("xdetector_"): line for line in stand_in if line.startswith("xdetector_")}
-    _, body = ring._subckt(Path(netlist).read_text(), "detector")
+    _, body = standins.subckt(Path(netlist).read_text(), "detector")
     lines = []
     for words in body:
         if not words[0].startswith("x"):
             continue
-        name, _, cell, parameters = ring._instance(words)
+        name, _, cell, parameters = standins.instance(words)
         if name in kept:
             lines.append(kept.pop(name))
-        elif cell not in DRAWS:
-            raise BenchError(f"detector device {name} is a {cell}, whose mismatch draws are not known")
-        elif not all(NUMERIC.fullmatch(parameter) for parameter in parameters):
-            raise BenchError(f"detector device {name} has a parameter that is not a plain number")
         else:
-            lines.append(f"xdetector_{name}_draws mismatch_draws_{DRAWS[cell]}")
+            lines.append(f"xdetector_{name}_draws {standins.draws_cell('detector', name, cell, parameters)}")
     if kept:
         raise BenchError(f"the stand-in holds {', '.join(sorted(kept))}, which the detector does not")
     lines += [line for line in stand_in if not line.startswith("xdetector_")]
@@ -290,7 +265,7 @@ def deck(vdd, detector=(WHOLE_DETECTOR,), last=()):
         "* clock-tree load",
         "xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8",
         *last,
-        *draw_cells(),
+        *standins.draw_cells(),
         "",
         "* One bubble in the ring, so it starts in its fundamental mode. Its place sets the bias",
         "* of the floating plates of switched-off band capacitors, which moves the frequency by",

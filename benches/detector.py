@@ -9,10 +9,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure                                                   # noqa: E402
-import ring                                                      # noqa: E402
-from clock_out import DRAWS, NUMERIC, draw_cells                 # noqa: E402
+import standins                                                  # noqa: E402
 from mdllbench import (ROOT, band_bits, check_lines, checked, clock_pwl, control_lines, curve_at, curve_points,  # noqa: E402
                        preset_voltage, pwl, search_lines, searched, trim_bits, voltage_at)
 from spicerun import BenchError, corner, printed, report, table  # noqa: E402
@@ -161,16 +159,12 @@ def trim_current(log, wave):
 # their own draws leave the ring's numbers as they are.
 def driver_draws():
     """A cell without ports that takes the draws of bench_driver."""
-    _, body = ring._subckt((ROOT / "benches" / "driver.spice").read_text(), "bench_driver")
+    _, body = standins.subckt((ROOT / "benches" / "driver.spice").read_text(), "bench_driver")
     lines = [".subckt bench_driver_draws"]
     for words in body:
-        name, _, cell, parameters = ring._instance(words)
-        if cell not in DRAWS:
-            raise BenchError(f"bench_driver device {name} is a {cell}, whose mismatch draws are not known")
-        if not all(NUMERIC.fullmatch(parameter) for parameter in parameters):
-            raise BenchError(f"bench_driver device {name} has a parameter that is not a plain number")
-        lines.append(f"{name} mismatch_draws_{DRAWS[cell]}")
-    return [*draw_cells(), *lines, ".ends bench_driver_draws"]
+        name, _, cell, parameters = standins.instance(words)
+        lines.append(f"{name} {standins.draws_cell('bench_driver', name, cell, parameters)}")
+    return [*standins.draw_cells(), *lines, ".ends bench_driver_draws"]
 
 
 def search_deck(vdd, netlist):
@@ -195,8 +189,8 @@ def search_deck(vdd, netlist):
             lines.append(line)
     return "fb", [
         *lines,
-        *ring.detector_inputs(netlist),
-        *ring.divider_inputs(netlist),
+        *standins.detector_inputs(netlist),
+        *standins.divider_inputs(netlist),
         *[line for line in fixture if line.startswith("vhold ")],
         *driver_draws(),
         "* one bubble in the ring, so it starts in its fundamental mode",
@@ -210,9 +204,9 @@ def drawn_probes(netlist):
     text = Path(netlist).read_text()
     probes = []
     for instance, cell, which in (("xring", "ring_open", 0), ("xbuffer", "clock_buffer", -1)):
-        _, body = ring._subckt(text, cell)
-        devices = [ring._instance(words) for words in body if words[0].startswith("x")]
-        devices = [(name, kind) for name, _, kind, _ in devices if ring.KIT_MOS.match(kind)]
+        _, body = standins.subckt(text, cell)
+        devices = [standins.instance(words) for words in body if words[0].startswith("x")]
+        devices = [(name, kind) for name, _, kind, _ in devices if standins.KIT_MOS.match(kind)]
         if not devices:
             raise BenchError(f"the {cell} subckt holds no kit transistor")
         name, kind = devices[which]

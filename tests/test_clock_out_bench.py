@@ -2,8 +2,6 @@
 # test_clock_out_bench.py  --  tests of the clock_out bench's stand-in and reading
 # ==============================================================================
 import importlib.util
-import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -201,53 +199,3 @@ def test_trial_repeats_near_every_target():
     text = "\n".join(clock_out.trial(0.9, 320e6, 960e6, [320e6, 640e6]))
     assert "abs(f / 320000000.0 - 1) lt 0.01 or abs(f / 640000000.0 - 1) lt 0.01" in text
     assert text.index("cross=3") < text.index("let near") < text.index("cross=5")
-
-
-# ------------------------------------------------------------------------------
-# Mismatch draws in ngspice
-# ------------------------------------------------------------------------------
-MODELS = ["parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet"]
-PROBE = "sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15"
-SIZES = {
-    "sky130_fd_pr__nfet_01v8":     "ad=0.145 pd=1.58 as=0.145 ps=1.58 w=0.5 l=0.15",
-    "sky130_fd_pr__pfet_01v8":     "ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15",
-    "sky130_fd_pr__nfet_01v8_lvt": "ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15",
-    "sky130_fd_pr__pfet_01v8_lvt": "ad=0.87 pd=6.58 as=0.87 ps=6.58 w=3 l=0.35",
-}
-
-
-def last_mismatch(tmp_path, middle):
-    """delvto of a probe transistor that follows MIDDLE in a mismatch sample of the kit."""
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-    deck = [
-        "* mismatch draws",
-        ".param MC_MM_SWITCH=1 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-        *[f".include {kit}/continuous/{name}.spice" for name in MODELS],
-        f".include {kit}/corners/tt.spice",
-        ".option seed=1",
-        "vdd vdd 0 1.8",
-        *clock_out.draw_cells(),
-        f"xfirst vdd vdd 0 0 {PROBE}",
-        middle,
-        f"xprobe vdd vdd 0 0 {PROBE}",
-        ".control",
-        "op",
-        "print @m.xprobe.msky130_fd_pr__nfet_01v8[delvto]",
-        ".endc",
-        ".end",
-    ]
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
-    (tmp_path / "draws.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", "draws.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    found = [line.split()[-1] for line in done.stdout.split("\n") if line.startswith("@m.xprobe")]
-    assert done.returncode == 0 and len(found) == 1, done.stdout[-2000:] + done.stderr[-2000:]
-    return float(found[0])
-
-
-@pytest.mark.parametrize("cell", sorted(clock_out.DRAWS))
-def test_draws_stand_for_a_kit_device(tmp_path, cell):
-    device = last_mismatch(tmp_path, f"xmiddle vdd vdd vdd vdd {cell} {SIZES[cell]}")
-    count = clock_out.DRAWS[cell]
-    assert last_mismatch(tmp_path, f"xmiddle mismatch_draws_{count}") == device
-    other = 7 - count
-    assert last_mismatch(tmp_path, f"xmiddle mismatch_draws_{other}") != device
