@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import transfer                                                  # noqa: E402
-from pfd import F_REF, Fixture, cpu_seconds                      # noqa: E402
+from pfdfixture import F_REF, Fixture, cpu_seconds               # noqa: E402
 from spicerun import BenchError, corner, report                  # noqa: E402
 
 PERIOD     = 1 / F_REF

@@ -1,10 +1,10 @@
 # ==============================================================================
-# test_pfd_bench.py  --  dead-zone bench fixture and lock points
+# test_pfdfixture.py  --  dead-zone fixture and lock points
 # ==============================================================================
 import numpy as np
 import pytest
 
-from pfd import LOCK, bench_loads, fixture_circuit, lock_point
+from pfdfixture import LOCK, bench_loads, fixture_circuit, lock_point
 from spicerun import BenchError
 
 
