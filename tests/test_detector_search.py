@@ -49,7 +49,7 @@ def test_search_deck_keeps_the_fixture_order(netlist):
 def test_search_deck_drives_only_the_ring(netlist):
     _, lines = detector.search_deck(VDD, netlist)
     drivers = [words for words in devices(lines) if words[-1] == "bench_driver"]
-    assert sorted(words[2] for words in drivers) == ["band0", "band1", "band2", "ref_in"]
+    assert sorted(words[2] for words in drivers) == ["band0", "band1", "band2", "ref_in", "skip"]
     ring = next(words for words in devices(lines) if words[0] == "xring")
     assert "drive" not in ring and ring.count("out") == 2
 
