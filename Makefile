@@ -48,6 +48,17 @@ ring: $(GDS)
 clock-out: $(GDS)
 	$(SIM) clock_out --corner $(TYPICAL)
 
+# The injection window against early references and across its sampling point,
+# at every corner; each run takes about 10 minutes of one core.
+CORNERS := tt_027C_1v80 ss_125C_1v71 ff_n40C_1v89
+
+.PHONY: window window-320
+window: $(GDS)
+	for corner in $(CORNERS); do $(SIM) window --corner $$corner || exit 1; done
+
+window-320: $(GDS)
+	for corner in $(CORNERS); do $(SIM) window_320 --corner $$corner || exit 1; done
+
 detector: $(GDS)
 	$(SIM) detector --corner $(TYPICAL)
 

@@ -18,7 +18,8 @@ from spicerun import BenchError, corner, report, simulate, table  # noqa: E402
 RATIO     = 8
 T0        = 2e-9                      # first reference rising edge
 SETTLE    = 3                         # injected cycles ahead of the first case
-SETTLE_S  = 3e-9                      # free ring start
+SETTLE_S  = 1e-9                      # free ring start, and
+START_PERIODS = 2                     # output periods more, for its first slow edge
 FREE      = 6                         # fb periods timed in the free run
 STEPS     = 100                       # time steps in one output period
 CASES_TD  = (1.9, 2.3, 2.5)           # early references, in stage delays
@@ -78,9 +79,10 @@ class Window:
         self.tag = f"{f_ref / 1e6:.0f}"
 
         # free ring, so that the reference is exactly an eighth of its frequency
+        start = SETTLE_S + START_PERIODS / (RATIO * f_ref)
         wave = mdll_run(where, f"free_{self.tag}", self.code, self.vctl, ([], []), [],
-                        SETTLE_S + (FREE + 2) / (RATIO * f_ref), self.step)
-        self.out_period = 1 / measure.frequency(wave["time"], wave["v(xdut.fb)"], vdd / 2, start=SETTLE_S)
+                        start + (FREE + 2) / (RATIO * f_ref), self.step)
+        self.out_period = 1 / measure.frequency(wave["time"], wave["v(xdut.fb)"], vdd / 2, start=start)
         self.period = RATIO * self.out_period
         self.stage = self.out_period / 10
         self.runs = 0
