@@ -31,7 +31,7 @@ TRIM_TEST = 16
 REACH     = 31                                  # trim codes either side of zero
 MAX_STEP  = "500p"
 PROBES    = ("up", "dn", "upd", "dnd", "gup_vctl", "gdn_vctl")
-SAVED     = " ".join(["v(refb) v(fb) v(xring.n1) v(xring.guard) v(early) i(vhold)", *[f"v(xdetector.{net})" for net in PROBES]])
+SAVED     = " ".join(["v(refb) v(fb) v(xring.n1) v(xring.guard) v(xring.sel_i) v(early) i(vhold)", *[f"v(xdetector.{net})" for net in PROBES]])
 
 
 # ------------------------------------------------------------------------------
@@ -148,12 +148,13 @@ def trim_current(log, wave):
 # ------------------------------------------------------------------------------
 # Comparisons
 # ------------------------------------------------------------------------------
-def comparisons(wave, rising, period, vdd):
+def comparisons(wave, rising, period, vdd, reach=0.25):
     """Skew, net charge, mux delays and the captured early of every comparison.
 
-    The skew is fb less refb at the detector. The net charge is the vctl current
-    over one reference period centred on the comparison. early is read at the
-    next rising reference edge, where the logic samples it.
+    The skew is fb less refb at the detector, at most reach output periods either
+    way. The net charge is the vctl current over one reference period centred on
+    the comparison. early is read at the next rising reference edge, where the
+    logic samples it.
     """
     time = wave["time"]
     level = vdd / 2
@@ -170,7 +171,7 @@ def comparisons(wave, rising, period, vdd):
             raise BenchError(f"{after.size} refb edges after reference edge {index}")
         t_refb = after[0]
         t_fb = fb[np.argmin(abs(fb - t_refb))]
-        if abs(t_fb - t_refb) > out_period / 4:
+        if abs(t_fb - t_refb) > reach * out_period:
             raise BenchError(f"no ring edge near reference edge {index}")
         window = (time >= edge - period / 2) & (time <= edge + period / 2)
         charge = np.trapezoid(wave["i(vhold)"][window], time[window])

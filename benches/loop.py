@@ -3,7 +3,6 @@
 # ==============================================================================
 import argparse
 import csv
-import importlib.util
 import re
 import resource
 import sys
@@ -12,15 +11,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import loopfit                                    # noqa: E402
 import measure                                    # noqa: E402
+import modelchar                                  # noqa: E402
 import modelrun                                   # noqa: E402
 from mdllbench import (band_bits, characterise, clock_pwl, control_lines, curve_points, preset_voltage, pwl,  # noqa: E402
                        ring_free, top, trim_bits, voltage_at)
 from spicerun import ROOT, BenchError, corner, report, simulate, table   # noqa: E402
-
-MODEL_BENCH = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-model_bench = importlib.util.module_from_spec(MODEL_BENCH)
-MODEL_BENCH.loader.exec_module(model_bench)
 
 RATIO      = 8
 START_FAST = 1.03                     # ring starts 3% fast
@@ -234,7 +231,7 @@ def main():
 
     # model on the same stimulus, with parameters characterised at this corner
     try:
-        model_bench.characterisation(where)
+        modelchar.characterisation(where)
         model = model_response(where, where["dir"], model_stimulus(code, vstart))
         report("step_agreement_pct", measure.agreement_pct(model, transistors))
     finally:
@@ -245,6 +242,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, model_bench.loopfit.FitError) as error:
+    except (BenchError, measure.MeasureError, loopfit.FitError) as error:
         print(f"bench error: {error}", file=sys.stderr)
         sys.exit(1)

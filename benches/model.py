@@ -1,19 +1,16 @@
 # ==============================================================================
 # model.py  --  block characterisation and real-number model runs
 # ==============================================================================
-import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-import characterise                                   # noqa: E402
 import loopfit                                        # noqa: E402
 import measure                                        # noqa: E402
 import modelrun                                       # noqa: E402
-from mdllbench import preset_voltage                  # noqa: E402
+from modelchar import characterisation, cpu_seconds   # noqa: E402
 from spicerun import ROOT, BenchError, corner, report  # noqa: E402
 
 RATIO         = 8
@@ -29,104 +26,6 @@ STEP_AFTER    = 150
 RAMP_START    = 850
 RAMP_CYCLES   = 2000
 RAMP_AFTER    = 100
-
-
-# ------------------------------------------------------------------------------
-# Logic constants
-# ------------------------------------------------------------------------------
-def logic_parameter(name):
-    """A default parameter of mdll_ctrl, from the logic's source."""
-    path = ROOT / "rtl" / "mdll_ctrl.sv"
-    if not path.is_file():
-        raise BenchError("rtl/mdll_ctrl.sv is missing")
-    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", path.read_text())
-    if len(found) != 1:
-        raise BenchError(f"rtl/mdll_ctrl.sv does not declare {name} exactly once")
-    return int(found[0])
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-# ------------------------------------------------------------------------------
-# Characterisation
-# ------------------------------------------------------------------------------
-def characterisation(where):
-    started = cpu_seconds()
-    counts = logic_parameter("COUNT_CYCLES")
-    search_margin = logic_parameter("MARGIN_COUNTS") / counts
-    preset = preset_voltage(where)
-    freq, volts, tau = characterise.ring_tables(where, preset)
-    drift = loopfit.drift_pct(freq)
-    drift_preset = loopfit.drift_pct(freq[:, :, -1:])
-
-    # operating points of the two ends, with the search's own margin
-    points = {f_ref: loopfit.operating_point(freq[0], volts, RATIO * f_ref, search_margin) for f_ref in REFERENCES}
-    band_640, vctl_640 = points[80e6]
-    source, sink, trim = characterise.pump_tables(where, volts, band_640, vctl_640)
-    capacitance = characterise.loop_capacitance(where, volts)
-    t_bias = characterise.bias_startup(where, vctl_640)
-    timing = characterise.detector_timing(where, vctl_640, band_640)
-
-    # both references in one fixture process, expanded once
-    injection = {}
-    fixture = characterise.detector.Fixture(where)
-    try:
-        for f_ref in REFERENCES:
-            band, vctl = points[f_ref]
-            current = 0.5 * (np.interp(vctl, volts, source[band]) + np.interp(vctl, volts, sink[band]))
-            injection[f_ref] = characterise.injection(where, fixture, f_ref, band, vctl, current)
-    finally:
-        fixture.close()
-
-    notes = {}
-    window = timing["window"]
-    if window is None:
-        notes["W_S"] = "the wide flag did not flip once over the timing skews; design value"
-        window = 150e-12
-    arbiter = injection[80e6]["arbiter"]
-    if arbiter is None:
-        notes["ARB_OFFSET_S"] = "early did not flip once over the fixture's skews; zero"
-        arbiter = 0.0
-    values = {
-        "VDD": where["vdd"], "TEMP_C": where["temp"], "VPRESET": preset, "NV": characterise.POINTS,
-        "NI": injection[80e6]["tables"]["skew"].size,
-        "injection": [injection[f_ref]["tables"] for f_ref in REFERENCES],
-        "TAU_BIAS": tau, "BETA_320": injection[40e6]["beta"], "BETA_640": injection[80e6]["beta"],
-        "C_LOOP": float(np.mean(capacitance)), "TRIM_A": trim, "D_S": timing["d"], "T_RST_S": timing["t_rst"],
-        "T_BZ_S": timing["blind"], "OFFSET_S": injection[80e6]["offset"], "ARB_OFFSET_S": arbiter,
-        "W_S": window, "T_BIAS_S": t_bias, "volts": volts, "ring": freq, "source": source, "sink": sink,
-    }
-    text = characterise.params_text(where["name"], values, notes)
-    (where["dir"] / "model_params.svh").write_text(text)
-
-    report("preset_v", preset, 4)
-    for band in range(characterise.BANDS):
-        report(f"preset_mhz_b{band}", freq[0, band, -1] / 1e6)
-    report("tau_bias_ns", tau * 1e9, 3)
-    report("c_loop_pf", values["C_LOOP"] * 1e12, 4)
-    report("trim_na", trim * 1e9, 3)
-    report("pump_mismatch_pct", 100 * float(np.max(np.abs(source - sink) / (0.5 * (source + sink)))), 3)
-    report("d_ps", timing["d"] * 1e12, 4)
-    report("t_rst_ps", timing["t_rst"] * 1e12, 4)
-    report("blind_zone_ps", timing["blind"] * 1e12, 4)
-    if "W_S" not in notes:
-        report("window_ps", window * 1e12, 4)
-    report("offset_ps", injection[80e6]["offset"] * 1e12, 3)
-    report("offset_320_ps", injection[40e6]["offset"] * 1e12, 3)
-    if "ARB_OFFSET_S" not in notes:
-        report("arbiter_ps", arbiter * 1e12, 3)
-    report("beta_320", injection[40e6]["beta"], 3)
-    report("beta_640", injection[80e6]["beta"], 3)
-    report("t_bias_ns", t_bias * 1e9, 4)
-    report("drift_pct", drift, 3)
-    report("drift_preset_pct", drift_preset, 3)
-    report("drift_margin_pct", drift + 100 / counts, 3)
-    report("characterisation_cpu_s", cpu_seconds() - started, 4)
-    return values
 
 
 # ------------------------------------------------------------------------------
@@ -188,7 +87,8 @@ def lock_and_step(program, values, f_ref):
         ratio = None
     cold = (final["lock_cycle"] + 1) / f_ref
     band, vctl = int(columns["band"][index - 1]), float(columns["vctl"][index - 1])
-    return ratio, cold, alpha(values, band, vctl, f_ref), band, vctl
+    skipped = final["skipped"] + mirror_final["skipped"]
+    return ratio, cold, alpha(values, band, vctl, f_ref), band, vctl, skipped
 
 
 def band_search(program, values):
@@ -258,15 +158,16 @@ def noise_budget(where, values, band, vctl, gain):
 # ------------------------------------------------------------------------------
 def main():
     where = corner()
-    values = characterisation(where)
+    values = characterisation(where, REFERENCES)
     program = modelrun.compile_model(where["dir"])
 
     for f_ref in REFERENCES:
         found = lock_and_step(program, values, f_ref)
         if found is None:
             continue
-        ratio, cold, gain, band, vctl = found
+        ratio, cold, gain, band, vctl, skipped = found
         out = RATIO * f_ref / 1e6
+        report(f"skipped_{out:.0f}", skipped)
         if ratio is not None:
             report(f"ref_per_bw_{out:.0f}", ratio, 4)
         report(f"alpha_{out:.0f}", gain, 3)

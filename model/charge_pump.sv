@@ -30,22 +30,19 @@ module mdll_charge_pump_model (
     always @(trim or ready)
         trim_current = ready ? TRIM_A * $signed(trim) : 0.0;
 
+    // A pump that delivers charge while pump_en is low fails here, whichever
+    // block let its switches through.
     always @(posedge strobe) begin
         charge = ready ? source_current(band, vctl) * up_s - sink_current(band, vctl) * down_s : 0.0;
-        charge_strobe = 1'b1;
-        #1 charge_strobe = 1'b0;
-    end
-
-    // ------------------------------------------------------------------------------
-    // Checks
-    // ------------------------------------------------------------------------------
-    always @(posedge strobe)
         if (!pump_en)
-            assert (up_s == 0.0 && down_s == 0.0)
+            assert (charge == 0.0)
             else begin
                 failures++;
                 if (failures <= 10)
-                    $error("pump switches on while pump_en is low");
+                    $error("pump delivers %.3e C while pump_en is low", charge);
             end
+        charge_strobe = 1'b1;
+        #1 charge_strobe = 1'b0;
+    end
 
 endmodule

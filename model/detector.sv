@@ -55,38 +55,38 @@ module mdll_detector_model (
     // ------------------------------------------------------------------------------
     // Transfer
     // ------------------------------------------------------------------------------
-    // The net pump time against the error comes from the detector fixture at
-    // 640 MHz, as charge over the pump current there, centred on its lock point.
-    // Beyond the fixture's skews it grows as |e| + a constant, the leading switch
-    // alone.
-    function automatic real net_time(input real e);
-        integer low;
-        real    w;
-        if (e <= pump_skew_s(0)) begin
-            net_time = pump_net_s(0) - (pump_skew_s(0) - e);
-        end else if (e >= pump_skew_s(NI - 1)) begin
-            net_time = pump_net_s(NI - 1) + e - pump_skew_s(NI - 1);
-        end else begin
-            low = 0;
-            for (int point = 1; point < NI - 1; point++)
-                if (e >= pump_skew_s(point))
-                    low = point;
-            w        = (e - pump_skew_s(low)) / (pump_skew_s(low + 1) - pump_skew_s(low));
-            net_time = (1.0 - w) * pump_net_s(low) + w * pump_net_s(low + 1);
+    // The fixture tables are mixed by the output frequency, eight times that of
+    // the reference, which the detector times from refb. The period is averaged
+    // over about 16 cycles, so that a phase step does not move the mix.
+    real t_last;
+    real period;
+    real f_out;
+
+    initial begin
+        t_last = -1.0;
+        period = 0.0;
+        f_out  = TABLE_HZ_1;
+    end
+
+    always @(posedge refb) begin
+        if (t_last >= 0.0 && now_s() > t_last) begin
+            period = period > 0.0 ? period + (now_s() - t_last - period) / 16.0 : now_s() - t_last;
+            f_out  = 8.0 / period;
         end
-    endfunction
+        t_last = now_s();
+    end
 
     // Both switches conduct for D +- n/2 while the net time n lies inside +-2D,
     // and only the leading one beyond.
     function automatic real up_time(input real e);
         real n;
-        n       = net_time(e);
+        n       = net_time(f_out, e);
         up_time = n > 2.0 * D_S ? n : n < -2.0 * D_S ? 0.0 : D_S + 0.5 * n;
     endfunction
 
     function automatic real down_time(input real e);
         real n;
-        n         = net_time(e);
+        n         = net_time(f_out, e);
         down_time = n > 2.0 * D_S ? 0.0 : n < -2.0 * D_S ? -n : D_S - 0.5 * n;
     endfunction
 
@@ -121,7 +121,7 @@ module mdll_detector_model (
     // Reset, arbiter, window flag and pump switches
     // ------------------------------------------------------------------------------
     // The pump's own current mismatch moves the lock point by D (isnk - isrc) /
-    // (isrc + isnk), so the switch timing is shifted by the rest of OFFSET_S.
+    // (isrc + isnk), so the switch timing is shifted by the rest of the offset.
     always begin
         wait (up && down);
         error_s     = t_fb - t_ref;
@@ -139,7 +139,7 @@ module mdll_detector_model (
 
             mismatch = D_S * (sink_current(band, vctl) - source_current(band, vctl))
                            / (sink_current(band, vctl) + source_current(band, vctl));
-            shift    = OFFSET_S + extra_offset - mismatch;
+            shift    = mux_offset(f_out) + extra_offset - mismatch;
             up_s     = pump_en ? up_time(error_s - shift) : 0.0;
             down_s   = pump_en ? down_time(error_s - shift) : 0.0;
             strobe   = 1'b1;

@@ -5,6 +5,7 @@
 
 module mdll_loop_filter_model (
     input  logic preset,
+    input  logic pump_en,
     input  real  charge,
     input  logic charge_strobe,
     input  real  trim_current,
@@ -35,15 +36,21 @@ module mdll_loop_filter_model (
     // Capacitor
     // ------------------------------------------------------------------------------
     task automatic integrate_trim();
+        real level;
+        level = vctl;
         if (!preset)
             vctl = clamp(vctl + trim_current * (now_s() - t_last) / C_LOOP, 0.0, VDD);
         t_last = now_s();
+        held(level, "trim current");
     endtask
 
     always @(posedge charge_strobe) begin
+        real level;
         integrate_trim();
+        level = vctl;
         if (!preset)
             vctl = clamp(vctl + charge / C_LOOP, 0.0, VDD);
+        held(level, "pump charge");
     end
 
     always #(TICK_S / FS)
@@ -66,6 +73,18 @@ module mdll_loop_filter_model (
     // ------------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------------
+    // Neither the pump's charge nor the trim current may move vctl while pump_en
+    // is low.
+    task automatic held(input real level, input string source);
+        if (!pump_en)
+            assert (vctl == level)
+            else begin
+                failures++;
+                if (failures <= 10)
+                    $error("%s moves vctl by %.3e V while pump_en is low", source, vctl - level);
+            end
+    endtask
+
     always @(posedge charge_strobe)
         if (lock)
             assert (vctl >= VCTL_LOW && vctl <= VPRESET)

@@ -128,6 +128,7 @@ module mdll_model (
 
     mdll_loop_filter_model u_filter (
         .preset        (preset),
+        .pump_en       (pump_en),
         .charge        (charge),
         .charge_strobe (charge_strobe),
         .trim_current  (trim_current),

@@ -153,6 +153,7 @@ module mdll_run;
     real    error_last;
     integer lock_cycle = -1;
     integer edges      = 0;
+    integer skips_seen = 0;
 
     function automatic string state_name(input logic [3:0] state);
         case (state)
@@ -185,18 +186,20 @@ module mdll_run;
                 error_text = $sformatf("%.3f", error_last * 1e12);
             else
                 error_text = "nan";
-            $display("cycle %0d t_ns %.4f err_ps %s vctl %.5f band %0d trim %0d state %s lock %0d edges %0d",
+            $display("cycle %0d t_ns %.4f err_ps %s vctl %.5f band %0d trim %0d state %s lock %0d edges %0d skipped %0d",
                      cycle, rise_time(cycle + ENABLE_CYCLE) * 1e9, error_text, dut.vctl, dut.band,
-                     $signed(dut.trim), state_name(dut.u_ctrl.state), dut.u_ctrl.lock, edges);
+                     $signed(dut.trim), state_name(dut.u_ctrl.state), dut.u_ctrl.lock, edges,
+                     dut.u_ring.skips - skips_seen);
         end else if (cycle == cycles) begin
-            $display("final state %s lock %0d no_band %0d loss_of_lock %0d band %0d trim %0d count %0d lock_cycle %0d assertion_failures %0d",
+            $display("final state %s lock %0d no_band %0d loss_of_lock %0d band %0d trim %0d count %0d lock_cycle %0d assertion_failures %0d skipped %0d",
                      state_name(dut.u_ctrl.state), dut.u_ctrl.lock, dut.u_ctrl.state == 4'd6,
                      dut.u_ctrl.loss_of_lock, dut.band, $signed(dut.trim), dut.u_ctrl.count_reg, lock_cycle,
-                     dut.assertion_failures());
+                     dut.assertion_failures(), dut.u_ring.skips);
             $finish(0);
         end
-        compared = 1'b0;
-        edges    = 0;
+        compared   = 1'b0;
+        edges      = 0;
+        skips_seen = dut.u_ring.skips;
     endtask
 
 endmodule

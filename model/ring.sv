@@ -31,6 +31,7 @@ module mdll_ring_model (
 
     integer edges;
     integer injections;
+    integer skips;
     logic   injected;
     integer failures;
     logic   lock_before;
@@ -150,6 +151,7 @@ module mdll_ring_model (
         armed      = 1'b0;
         edges      = 0;
         injections = 0;
+        skips      = 0;
         injected   = 1'b0;
         failures   = 0;
         #1;
@@ -171,8 +173,17 @@ module mdll_ring_model (
             own = now_s();
             fb  = 1'b1;
 
+            // A reference that came more than the window's threshold ahead of
+            // the own edge was high at the sample, so the own edge passes and the
+            // phase is carried. The cycle counts as compared for the checks.
             if (!sel) begin
                 start = own;
+            end else if (armed && skip_skew(0.5 / half) > 0.0 && own - t_in > skip_skew(0.5 / half)) begin
+                start    = own + skip_shift(0.5 / half);
+                armed    = 1'b0;
+                injected = 1'b1;
+                injections++;
+                skips++;
             end else begin
                 if (!armed)
                     wait (armed || !sel);

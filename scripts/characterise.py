@@ -350,7 +350,7 @@ def bias_startup(where, vctl):
 # ------------------------------------------------------------------------------
 # Detector timing
 # ------------------------------------------------------------------------------
-TIMING_SKEWS = (60, -60, 100, 130, 160, 190, 220, 260, 320, 400, 500)   # ps, fb - refb
+TIMING_SKEWS = (60, -60, 100, 130, 160, 190, 220, 260, 320, 400, 500, 550, 600, 650, 700, 800, 900, 1000)   # ps, fb - refb
 TIMING_SPACING = 6e-9
 TIMING_MAX_STEP = "100p"             # the edges set their own, shorter steps
 
@@ -399,27 +399,6 @@ def detector_timing(where, vctl, code):
 
 
 # ------------------------------------------------------------------------------
-# Injection and static offsets
-# ------------------------------------------------------------------------------
-INJECTION_SKEWS = (0, -20, 20, -10, 10)                  # ps, first one long
-FAR_SKEWS       = (0.23, 0.155, 0.077, 0.038, -0.038, -0.077, -0.13)   # output periods
-
-
-def injection(where, fixture, f_ref, code, vctl, current):
-    """Injection share, detector lock point and offsets from the skews near lock, and the
-    injected edge and net pump time over the far skews as well, from the detector fixture.
-    current is the pump's mean current at code and vctl."""
-    label = f"model_fixture_{f_ref / 1e6:.0f}"
-    far = tuple(round(share * 1e12 / (RATIO * f_ref)) for share in FAR_SKEWS)
-    wave, rising, _ = fixture.run(f_ref, code, vctl, label, INJECTION_SKEWS + far, trim=False)
-    skews, charges, delay_ref, delay_own, early = detector.comparisons(wave, rising, 1 / f_ref, where["vdd"])
-    near = slice(0, len(INJECTION_SKEWS))
-    figures = loopfit.injection_figures(skews[near], charges[near], delay_ref[near], delay_own[near], early[near])
-    figures["tables"] = loopfit.injection_tables(skews, charges, delay_ref, delay_own[0], current)
-    return figures
-
-
-# ------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------
 def _case(name, arguments, rows, unit):
@@ -434,29 +413,35 @@ def _case(name, arguments, rows, unit):
     return [f"    // {unit}"] + lines
 
 
-def params_text(corner_name, values, notes):
+def params_text(corner_name, values):
     """model_params.svh for one corner. values holds the scalars by name and the tables
     volts (points), ring (temperatures, bands, points), source and sink (bands, points),
-    and injection, the fixture tables of loopfit.injection_tables at 320 and 640 MHz.
-    notes gives, by name, why a scalar was not measured."""
+    and injection, two fixture tables (the lower output frequency first, or the same
+    table twice), each as loopfit.injection_tables gives it with its output frequency,
+    offset, skip threshold and skip shift added."""
     fixture = values["injection"]
-    if len(fixture) != 2 or any(table["skew"].size != values["NI"] for table in fixture):
-        raise loopfit.FitError(f"the fixture tables must hold NI = {values['NI']} skews at 320 and 640 MHz")
+    if len(fixture) != 2:
+        raise loopfit.FitError(f"two fixture tables expected, {len(fixture)} given")
+    for table in fixture:
+        if table["skew"].size != table["shift"].size or table["net_skew"].size != table["net"].size:
+            raise loopfit.FitError("a fixture table's columns differ in length")
+        if not (table["frequency"] > 0 and table["skip"] >= 0):
+            raise loopfit.FitError("a fixture table needs a positive frequency and a skip threshold of zero or more")
+    if fixture[0]["frequency"] > fixture[1]["frequency"]:
+        raise loopfit.FitError("the fixture tables must come in rising frequency")
     scalars = [
         ("VDD", "real", "corner supply, V"),
         ("TEMP_C", "real", "corner temperature, C"),
         ("VPRESET", "real", "simulated preset of the loop filter, V"),
         ("NV", "integer", "control-voltage points of every table"),
-        ("NI", "integer", "skews of the fixture tables"),
         ("TAU_BIAS", "real", "pole from vctl to the starving current, s"),
-        ("BETA_320", "real", "share of a refb shift at the mux output, 320 MHz"),
-        ("BETA_640", "real", "same at 640 MHz"),
+        ("BETA_320", "real", "share of a refb shift at the mux output, lower table"),
+        ("BETA_640", "real", "same, upper table"),
         ("C_LOOP", "real", "capacitance on vctl, F"),
         ("TRIM_A", "real", "current into vctl per trim code, A"),
         ("D_S", "real", "detector delay cell D, s"),
         ("T_RST_S", "real", "detector reset delay, s"),
         ("T_BZ_S", "real", "blind zone, s"),
-        ("OFFSET_S", "real", "untrimmed error at the mux output, fb - refb, s"),
         ("ARB_OFFSET_S", "real", "arbiter balance point, fb - refb, s"),
         ("W_S", "real", "lock window of the wide flag, s"),
         ("T_BIAS_S", "real", "bias start-up time, s"),
@@ -474,8 +459,22 @@ def params_text(corner_name, values, notes):
     for name, kind, about in scalars:
         value = values[name]
         text = f"{value:d}" if kind == "integer" else f"{value:.6e}"
-        comment = f"not measured: {notes[name]}" if name in notes else about
-        lines.append(f"    localparam {kind:<7} {name:<12} = {text:>13};  // {comment}")
+        lines.append(f"    localparam {kind:<7} {name:<14} = {text:>13};  // {about}")
+
+    # per fixture table
+    columns = [
+        ("TABLE_HZ", "real", "frequency", "output frequency of the fixture table, Hz"),
+        ("OFFSET_S", "real", "offset", "untrimmed error at the mux output, fb - refb, s"),
+        ("SKIP_S", "real", "skip", "skew beyond which the window skips, s; 0 where none was seen"),
+        ("SKIP_SHIFT_S", "real", "skip_shift", "skipped edge against the ring's own edge, s"),
+    ]
+    for name, kind, key, about in columns:
+        for fsel, table in enumerate(fixture):
+            lines.append(f"    localparam {kind:<7} {f'{name}_{fsel}':<14} = {table[key]:>13.6e};  // {about}")
+    for fsel, table in enumerate(fixture):
+        lines.append(f"    localparam integer {f'NI_{fsel}':<14} = {table['skew'].size:>13d};  // injected skews")
+    for fsel, table in enumerate(fixture):
+        lines.append(f"    localparam integer {f'NP_{fsel}':<14} = {table['net'].size:>13d};  // pump skews")
 
     volts, ring = values["volts"], values["ring"]
     source, sink = values["source"], values["sink"]
@@ -493,15 +492,16 @@ def params_text(corner_name, values, notes):
     lines += _case("isnk_a", ["band", "point"],
                    [(band * 100 + point, sink[band, point]) for band in range(bands) for point in range(points)],
                    "pump down current, A")
-    count = values["NI"]
     lines += _case("inject_skew_s", ["fsel", "point"],
-                   [(fsel * 100 + point, fixture[fsel]["skew"][point]) for fsel in range(2) for point in range(count)],
-                   "fixture skew fb - refb, s; fsel 0 is 320 MHz, 1 is 640 MHz")
+                   [(fsel * 100 + point, value) for fsel in range(2) for point, value in enumerate(fixture[fsel]["skew"])],
+                   "injected fixture skew fb - refb, s; fsel 0 is the lower table")
     lines += _case("inject_shift_s", ["fsel", "point"],
-                   [(fsel * 100 + point, fixture[fsel]["shift"][point]) for fsel in range(2) for point in range(count)],
+                   [(fsel * 100 + point, value) for fsel in range(2) for point, value in enumerate(fixture[fsel]["shift"])],
                    "injected edge against the ring's own edge, less its value at zero skew, s")
-    lines += _case("pump_skew_s", ["point"], [(point, fixture[1]["net_skew"][point]) for point in range(count)],
-                   "error from the detector's lock point at 640 MHz, s")
-    lines += _case("pump_net_s", ["point"], [(point, fixture[1]["net"][point]) for point in range(count)],
+    lines += _case("pump_skew_s", ["fsel", "point"],
+                   [(fsel * 100 + point, value) for fsel in range(2) for point, value in enumerate(fixture[fsel]["net_skew"])],
+                   "error from the detector's lock point, s")
+    lines += _case("pump_net_s", ["fsel", "point"],
+                   [(fsel * 100 + point, value) for fsel in range(2) for point, value in enumerate(fixture[fsel]["net"])],
                    "net pump time, charge over the pump current, s")
     return "\n".join(lines) + "\n"

@@ -133,32 +133,38 @@ def injection_figures(skews, charges, delay_ref, delay_own, early):
     return figures
 
 
-def injection_tables(skews, charges, delay_ref, delay_own, current):
+def injection_tables(skews, charges, delay_ref, delay_own, current, skipped=None):
     """Injected-edge shift and net pump time against skew, over the whole range of the fixture.
 
     The shift is the mux output's move against the ring's own edge, less its value
-    at zero skew, so that the lock point stays with the offsets. The net time is
-    the charge over the pump current, and its skews are taken from the charge's
-    zero crossing. Both come back sorted by skew.
+    at zero skew, so that the lock point stays with the offsets. It is tabulated
+    over the injected comparisons only, since a skipped one passes the ring's own
+    edge. The net time is the charge over the pump current over every comparison,
+    and its skews are taken from the charge's zero crossing. All come back sorted
+    by skew.
     """
     skews = _series("skews", skews, 4)
     charges, delay_ref = (_series(name, values, skews.size) for name, values in
                           (("charges", charges), ("delay_ref", delay_ref)))
+    skipped = np.zeros(skews.size, dtype=bool) if skipped is None else np.asarray(skipped, dtype=bool)
     delay_own = float(delay_own)
-    if not charges.size == delay_ref.size == skews.size:
-        raise FitError("skews, charges and delays must match in length")
+    if not charges.size == delay_ref.size == skews.size == skipped.size:
+        raise FitError("skews, charges, delays and skip flags must match in length")
     if not (np.isfinite(delay_own) and np.isfinite(current) and current > 0):
         raise FitError("the own-edge delay must be finite and the pump current positive")
     order = np.argsort(skews)
-    skews, charges, delay_ref = skews[order], charges[order], delay_ref[order]
+    skews, charges, delay_ref, skipped = skews[order], charges[order], delay_ref[order], skipped[order]
     if np.any(np.diff(skews) <= 0) or not skews[0] < 0 < skews[-1]:
         raise FitError("the skews must differ and lie on both sides of zero")
 
-    shift = delay_ref - delay_own - skews
-    shift -= np.interp(0.0, skews, shift)
+    injected = skews[~skipped]
+    if injected.size < 3 or not injected[0] < 0 < injected[-1]:
+        raise FitError("the injected skews must number three or more and lie on both sides of zero")
+    shift = (delay_ref - delay_own - skews)[~skipped]
+    shift -= np.interp(0.0, injected, shift)
     # Between any two skews the edge must follow refb by a share from 0 to 1, with
     # room for a picosecond of noise on the close skews near lock.
-    share = -np.diff(shift) / np.diff(skews)
+    share = -np.diff(shift) / np.diff(injected)
     if not (shift[0] > 0 > shift[-1] and np.all((share > -0.3) & (share < 1.3))):
         raise FitError("the injected edge does not follow the reference by a share from 0 to 1, "
                        "so an edge or a sign is swapped")
@@ -167,7 +173,53 @@ def injection_tables(skews, charges, delay_ref, delay_own, current):
         raise FitError("the net charge does not change sign over the skews")
     crossing = int(np.nonzero(np.diff(np.sign(net)) > 0)[0][-1])
     lock = skews[crossing] - net[crossing] * (skews[crossing + 1] - skews[crossing]) / (net[crossing + 1] - net[crossing])
-    return {"skew": skews, "shift": shift, "net_skew": skews - lock, "net": net}
+    return {"skew": injected, "shift": shift, "net_skew": skews - lock, "net": net}
+
+
+# ------------------------------------------------------------------------------
+# Injection window
+# ------------------------------------------------------------------------------
+def skipped_at(time, select, edges, level):
+    """True for every mux edge at which the refb branch's select is low, so that the ring's own edge passed."""
+    time = _series("time", time, 2)
+    select = _series("select", select, time.size)
+    edges = _series("edges", edges, 1)
+    if select.size != time.size or np.any(np.diff(time) <= 0):
+        raise FitError("time must rise strictly, with one select value to each")
+    if np.any((edges < time[0]) | (edges > time[-1])):
+        raise FitError("a mux edge lies outside the select's wave")
+    return np.interp(edges, time, select) < level
+
+
+def skip_bracket(skews, skipped):
+    """The last injected and the first skipped skew, or None where no comparison was skipped.
+
+    The window samples refb once, so every skipped skew must lie above every
+    injected one, and a late reference (skew at or below zero) is never skipped.
+    """
+    skews = _series("skews", skews, 2)
+    skipped = np.asarray(skipped, dtype=bool)
+    if skipped.shape != skews.shape:
+        raise FitError("skews and skip flags must match in length")
+    if np.any(skipped & (skews <= 0)):
+        raise FitError("a late or aligned reference was skipped, so the select or a sign is swapped")
+    if not skipped.any():
+        return None
+    if skipped.all():
+        raise FitError("every comparison was skipped, so no injected skew bounds the threshold")
+    injected, passed = skews[~skipped].max(), skews[skipped].min()
+    if not injected < passed:
+        raise FitError(f"skipped and injected skews interleave between {passed * 1e12:.1f} and "
+                       f"{injected * 1e12:.1f} ps")
+    return float(injected), float(passed)
+
+
+def bracket_skews(bracket, count):
+    """count skews that split the bracket into equal parts, for the next bisection run."""
+    low, high = bracket
+    if not (np.isfinite(low) and np.isfinite(high) and low < high) or count < 1:
+        raise FitError(f"bracket {bracket} must rise and hold one skew or more")
+    return list(low + (high - low) * np.arange(1, count + 1) / (count + 1))
 
 
 # ------------------------------------------------------------------------------
@@ -343,3 +395,41 @@ def ref_per_bw(errors, step_cycle, step, beta=1.0, before=8, least=60, table=Non
     corner = w0 + (1 / math.sqrt(2) - g0) * (w1 - w0) / (g1 - g0)
     return 2 * math.pi / corner
 
+
+
+# ------------------------------------------------------------------------------
+# Cycle twin of the model
+# ------------------------------------------------------------------------------
+def window_errors(alpha, step, table, threshold=None, cycles=120, at=40, skip_shift=0.0):
+    """Detector errors of the first-order loop with the injection window, around a reference step.
+
+    The phase left after a cycle is p[k+1] = p[k] + shift(p[k]) + f[k], and the
+    frequency f moves by -alpha times each error. The injection moves the next
+    edge by shift(e) from table (skews, shifts, rising skews) where the error e
+    lies at or below threshold, and by skip_shift beyond it, where the window
+    passes the ring's own edge. step is in the unit of errors (positive: the
+    reference arrives earlier from cycle at on). Returns the errors and the
+    skipped flags.
+    """
+    if not 0 < alpha < 1:
+        raise FitError(f"alpha must lie between 0 and 1, not {alpha}")
+    skews, shifts = (_series(name, values, 2) for name, values in zip(("table skews", "table shifts"), table))
+    if skews.size != shifts.size or np.any(np.diff(skews) <= 0) or not shifts[0] > shifts[-1]:
+        raise FitError("the table's skews must rise strictly and its shift fall, one shift to each")
+    if not (isinstance(cycles, (int, np.integer)) and isinstance(at, (int, np.integer)) and 0 < at < cycles):
+        raise FitError(f"the step at cycle {at!r} must lie inside {cycles!r} cycles")
+    if not (np.isfinite(step) and np.isfinite(skip_shift)) or (threshold is not None and not threshold > 0):
+        raise FitError("the step and the skip shift must be finite and the threshold positive")
+
+    def injected(error):
+        return float(np.interp(error, skews, shifts, left=shifts[0] + skews[0] - error, right=shifts[-1]))
+
+    errors = np.zeros(cycles)
+    skipped = np.zeros(cycles, dtype=bool)
+    carried, frequency = 0.0, 0.0
+    for k in range(cycles):
+        errors[k] = carried + frequency + (step if k == at else 0.0)
+        skipped[k] = threshold is not None and errors[k] > threshold
+        carried = errors[k] + (skip_shift if skipped[k] else injected(errors[k]))
+        frequency -= alpha * errors[k]
+    return errors, skipped

@@ -10,9 +10,9 @@ import numpy as np
 from spicerun import ROOT, BenchError
 
 STATES = ("IDLE", "BIAS", "BAND", "ACQUIRE", "TRIM", "LOCKED", "NO_BAND", "TRIM_FAIL")
-CYCLE_WORDS = ("cycle", "t_ns", "err_ps", "vctl", "band", "trim", "state", "lock", "edges")
+CYCLE_WORDS = ("cycle", "t_ns", "err_ps", "vctl", "band", "trim", "state", "lock", "edges", "skipped")
 FINAL_WORDS = ("final", "state", "lock", "no_band", "loss_of_lock", "band", "trim", "count", "lock_cycle",
-               "assertion_failures")
+               "assertion_failures", "skipped")
 
 
 # ------------------------------------------------------------------------------
@@ -102,6 +102,7 @@ def parse_run(text):
                 "state": fields["state"],
                 "lock": _number(fields["lock"], line, True),
                 "edges": _number(fields["edges"], line, True),
+                "skipped": _number(fields["skipped"], line, True),
             })
         elif words[0] == "final":
             if final is not None:

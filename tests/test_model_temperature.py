@@ -32,17 +32,18 @@ def values(temp_c):
     ring[:, 2, 3] = 250e6
     source = np.full((8, 5), 1e-5)
     scalars = dict(VDD=1.8, TEMP_C=temp_c, VPRESET=1.25, NV=5, TAU_BIAS=5e-9, BETA_320=0.95, BETA_640=0.9,
-                   C_LOOP=2.9e-12, TRIM_A=6.6e-9, D_S=2e-10, T_RST_S=6e-10, T_BZ_S=8e-10, OFFSET_S=7e-12,
+                   C_LOOP=2.9e-12, TRIM_A=6.6e-9, D_S=2e-10, T_RST_S=6e-10, T_BZ_S=8e-10,
                    ARB_OFFSET_S=-5.5e-12, W_S=1.45e-10, T_BIAS_S=7e-8)
     skew = np.array([-200, -60, 0, 60, 360]) * 1e-12
-    fixture = [{"skew": skew, "shift": -share * skew, "net_skew": skew, "net": 2 * skew} for share in (0.8, 0.3)]
+    fixture = [{"skew": skew, "shift": -share * skew, "net_skew": skew, "net": 2 * skew, "frequency": frequency,
+                "offset": 7e-12, "skip": 0.0, "skip_shift": 0.0} for share, frequency in ((0.8, 320e6), (0.3, 640e6))]
     return scalars | {"volts": np.linspace(0.7, 1.25, 5), "ring": ring, "source": source, "sink": source,
-                      "NI": 5, "injection": fixture}
+                      "injection": fixture}
 
 
 def frequencies(tmp_path, corner, temp_c, temps):
     lines = "\n".join(f'        $display("frequency %e", ring_frequency(2, 1.25, {temp:.1f}));' for temp in temps)
-    (tmp_path / "model_params.svh").write_text(params_text(corner, values(temp_c), {}))
+    (tmp_path / "model_params.svh").write_text(params_text(corner, values(temp_c)))
     (tmp_path / "probe.sv").write_text(PROBE.format(lines=lines))
     subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(tmp_path / "probe.vvp"),
                     str(ROOT / "model" / "analog_pkg.sv"), str(tmp_path / "probe.sv")], check=True)

@@ -10,12 +10,12 @@ from modelrun import lock_lost, parse_run
 from spicerun import BenchError
 
 CYCLES = """\
-cycle 0 t_ns 10.000 err_ps nan vctl 1.2546 band 0 trim 0 state BIAS lock 0 edges 8
-cycle 1 t_ns 22.500 err_ps 12.5 vctl 1.2000 band 1 trim 0 state ACQUIRE lock 0 edges 8
-cycle 2 t_ns 35.000 err_ps -3.25 vctl 1.1000 band 1 trim 2 state LOCKED lock 1 edges 8
+cycle 0 t_ns 10.000 err_ps nan vctl 1.2546 band 0 trim 0 state BIAS lock 0 edges 8 skipped 0
+cycle 1 t_ns 22.500 err_ps 412.5 vctl 1.2000 band 1 trim 0 state ACQUIRE lock 0 edges 8 skipped 1
+cycle 2 t_ns 35.000 err_ps -3.25 vctl 1.1000 band 1 trim 2 state LOCKED lock 1 edges 8 skipped 0
 """
 FINAL = ("final state LOCKED lock 1 no_band 0 loss_of_lock 0 band 1 trim 2 count 70 lock_cycle 2 "
-         "assertion_failures 0\n")
+         "assertion_failures 0 skipped 1\n")
 
 
 def test_parse_known_run():
@@ -25,8 +25,9 @@ def test_parse_known_run():
     assert columns["err_ps"][2] == -3.25
     assert columns["vctl"][1] == 1.2
     assert list(columns["state"]) == ["BIAS", "ACQUIRE", "LOCKED"]
+    assert list(columns["skipped"]) == [0, 1, 0]
     assert final == {"state": "LOCKED", "lock": 1, "no_band": 0, "loss_of_lock": 0, "band": 1, "trim": 2,
-                     "count": 70, "lock_cycle": 2, "assertion_failures": 0}
+                     "count": 70, "lock_cycle": 2, "assertion_failures": 0, "skipped": 1}
 
 
 @pytest.mark.parametrize("text", [
@@ -35,7 +36,9 @@ def test_parse_known_run():
     CYCLES + FINAL + FINAL,                                     # two final lines
     CYCLES.replace("cycle 1 ", "cycle 5 ") + FINAL,             # a gap
     CYCLES.replace("vctl 1.2000", "vctl x") + FINAL,            # not a number
-    CYCLES.replace(" edges 8\ncycle 1", "\ncycle 1") + FINAL,   # a field missing
+    CYCLES.replace(" edges 8 skipped 0\ncycle 1", "\ncycle 1") + FINAL,   # a field missing
+    CYCLES.replace("skipped 1", "skipped") + FINAL,             # a value missing
+    CYCLES + FINAL.replace(" skipped 1", ""),                   # a final field missing
     CYCLES.replace("ACQUIRE", "WAIT") + FINAL,                  # unknown state
     CYCLES + "FATAL: model.sv:12: no reference\n" + FINAL,      # a fatal error
 ])
