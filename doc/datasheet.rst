@@ -396,17 +396,20 @@ The blocks and their equations are listed below.
        With sel high the ring's own eighth edge t_own is replaced by
        t_inj = t_own + s(t_own − t_ref), where s is the injected edge's shift of the
        fixture tables inject_skew_s and inject_shift_s, interpolated in skew and
-       between 320 and 640 MHz. s follows a late reference in full beyond the latest
-       skew and holds its value beyond the earliest, because the mux guard holds an
-       early reference until n4 has fallen.
+       between the two tables' output frequencies. s follows a late reference in full
+       beyond the latest skew and holds its value beyond the earliest. A reference
+       more than SKIP_S ahead of t_own (mixed as a share of the output period) is
+       skipped: the next half period starts at t_own + SKIP_SHIFT_S, the phase is
+       carried, and the cycle is counted in the run's skipped column.
    * - detector
      - e = t_fb − t_refb of the gated edges, flip-flops held in reset while inject_en
        is low, reset T_RST_S after the later edge, edges ignored for T_BZ_S. The net
-       pump time n(e') is the fixture table pump_skew_s, pump_net_s at 640 MHz, which
-       grows as \|e'\| plus a constant beyond its ends. Up time D + n/2 and down time
+       pump time n(e') is the fixture table pump_skew_s, pump_net_s, mixed by the
+       output frequency that the detector times from refb, and grows as \|e'\| plus a
+       constant beyond its ends. Up time D + n/2 and down time
        D − n/2 while \|n\| < 2D, the leading switch alone for n beyond.
        e' = e − OFFSET_S − extra + D·(isnk − isrc)/(isrc + isnk), so the untrimmed lock
-       point is OFFSET_S. early = e > ARB_OFFSET_S, random within
+       point is OFFSET_S at that frequency. early = e > ARB_OFFSET_S, random within
        0.1 ps of it, wide = \|e\| > W_S, both captured on the reset.
    * - charge_pump
      - Q = isrc(band, vctl)·t_up − isnk(band, vctl)·t_down a comparison, trim current
@@ -422,14 +425,15 @@ The blocks and their equations are listed below.
      - ready T_BIAS_S after en rises.
 
 The blocks check themselves with immediate assertions: vctl inside 0.7 V to VPRESET at
-every comparison while locked, 8 output edges between injections while locked, exactly
-one injection a reference cycle while locked and never two, and no pump current while
-pump_en is low.
+every comparison while locked, 8 output edges between compared edges (injected or
+skipped) while locked, exactly one compared edge a reference cycle while locked and never
+two, no pump charge while pump_en is low, and no change of vctl from the pump or the
+trim current while pump_en is low.
 
 model/mdll_run.sv is the run harness. It is compiled with
 ``iverilog -g2012 -I <parameter folder> -o <out> model/*.sv rtl/*.sv`` and takes the
-reference and its options as plusargs. It prints one line a reference cycle after enable
-and a final line.
+reference and its options as plusargs. It prints one line a reference cycle after enable,
+with the cycles that the window skipped, and a final line with their total.
 
 5.2 Parameters
 --------------
@@ -468,29 +472,36 @@ model bench's corner.
        control voltages
    * - D_S, T_RST_S, T_BZ_S
      - Delay cell D, reset delay, blind zone
-     - Detector with its pump and bias, edges placed at skews of −60 to 500 ps
+     - Detector with its pump and bias, edges placed at skews of −60 to 1000 ps
    * - W_S
      - Lock window of the wide flag
-     - Same run. Where wide never flips, the design value of 150 ps is written and
-       marked as not measured
+     - Same run. The bench stops where wide does not turn from narrow to wide once
    * - BETA_320, BETA_640
      - Share of a refb shift at the mux output
-     - Detector bench fixture at skews of 0, ±10 and ±20 ps, 40 and 80 MHz
+     - Detector bench fixture at skews of 0, ±10 and ±20 ps, at each reference
    * - inject_skew_s, inject_shift_s
-     - Injected edge against the ring's own edge, less its value at zero skew
-     - Same fixture, with further skews of 0.23, 0.155, 0.077, 0.038, −0.038, −0.077
-       and −0.13 of an output period, 40 and 80 MHz
+     - Injected edge against the ring's own edge, less its value at zero skew, over
+       the injected comparisons
+     - Same fixture, with further skews of 0.27, 0.23, 0.2, 0.155, 0.077, 0.038,
+       −0.038, −0.077 and −0.13 of an output period, at each reference
+   * - SKIP_S, SKIP_SHIFT_S
+     - Skew beyond which the window passes the ring's own edge, and that edge's
+       place against the own edge
+     - Same fixture. A comparison is skipped where the refb branch's select is low
+       at the mux output's edge. Where the far skews hold both kinds, two further
+       runs of three skews each split the bracket in four. 0 where no reference up
+       to 2.6 stage delays early was skipped
    * - pump_skew_s, pump_net_s
      - Net pump charge over the mean pump current, against the error from the
        charge's zero crossing
-     - Same fixture at 80 MHz
+     - Same fixture, every comparison, at each reference
    * - OFFSET_S
      - Untrimmed error at the mux output (fb − refb)
-     - Same fixture, 80 MHz
+     - Same fixture, at each reference
    * - ARB_OFFSET_S
      - Arbiter balance point (fb − refb)
-     - Same fixture, 80 MHz. Where early never flips, zero is written and marked as
-       not measured
+     - Same fixture, at the higher reference. The bench stops where early does not
+       flip once
    * - T_BIAS_S
      - Bias start-up time
      - Bias and pump from en until ibias and vbuf have settled to 1% and 10 mV
