@@ -133,7 +133,7 @@ def injection_figures(skews, charges, delay_ref, delay_own, early):
     return figures
 
 
-def injection_tables(skews, charges, delay_ref, delay_own, current, skipped=None):
+def injection_tables(skews, charges, delay_ref, delay_own, current, skipped=None, checked_to=np.inf):
     """Injected-edge shift and net pump time against skew, over the whole range of the fixture.
 
     The shift is the mux output's move against the ring's own edge, less its value
@@ -142,6 +142,10 @@ def injection_tables(skews, charges, delay_ref, delay_own, current, skipped=None
     edge. The net time is the charge over the pump current over every comparison,
     and its skews are taken from the charge's zero crossing. All come back sorted
     by skew.
+
+    The edge must follow refb by a share from 0 to 1 up to checked_to. An earlier
+    reference can meet a select that is still settling, which times the edge
+    instead, so beyond it the shift need only stay below its value at zero skew.
     """
     skews = _series("skews", skews, 4)
     charges, delay_ref = (_series(name, values, skews.size) for name, values in
@@ -165,7 +169,9 @@ def injection_tables(skews, charges, delay_ref, delay_own, current, skipped=None
     # Between any two skews the edge must follow refb by a share from 0 to 1, with
     # room for a picosecond of noise on the close skews near lock.
     share = -np.diff(shift) / np.diff(injected)
-    if not (shift[0] > 0 > shift[-1] and np.all((share > -0.3) & (share < 1.3))):
+    checked = injected[1:] <= checked_to
+    if not (shift[0] > 0 > shift[-1] and np.all((share[checked] > -0.3) & (share[checked] < 1.3))
+            and np.all(shift[injected > checked_to] < 0)):
         raise FitError("the injected edge does not follow the reference by a share from 0 to 1, "
                        "so an edge or a sign is swapped")
     net = charges / current

@@ -25,6 +25,7 @@ BISECTIONS  = 2                  # further fixture runs at most, each splitting 
 SPLITS      = 3
 FINE_S      = 1e-12              # bracket width at which the bisection stops
 BETA_AT_TD  = (-1.0, 0.5, 1.0, 1.5, 2.0, 2.5)
+CHECKED_TD  = 0.5                # earliest reference that a settled select must pass in full or in part
 
 
 # ------------------------------------------------------------------------------
@@ -122,7 +123,8 @@ def injection(where, fixture, f_ref, code, vctl, current):
     skips = np.concatenate([run[1] for run in runs])
     near = slice(0, len(INJECTION))
     figures = loopfit.injection_figures(skews[near], charges[near], delay_ref[near], delay_own[near], early[near])
-    figures["tables"] = loopfit.injection_tables(skews, charges, delay_ref, delay_own[0], current, skips)
+    figures["tables"] = loopfit.injection_tables(skews, charges, delay_ref, delay_own[0], current, skips,
+                                                 checked_to=CHECKED_TD * stage)
 
     # a skipped cycle passes the ring's own edge; its measured place against that edge goes to the model
     own = delay_ref - skews - delay_own[0]

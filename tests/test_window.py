@@ -281,3 +281,19 @@ def test_process_cpu_counts_this_process():
     assert process_cpu(os.getpid()) > before >= 0
     with pytest.raises(BenchError):
         process_cpu(2 ** 31)
+
+
+def test_injection_tables_let_a_settling_select_time_early_edges():
+    # the edge follows refb in full to 100 ps early, then is held by the select up to 300 ps
+    skews = np.array([-200, -20, 0, 20, 100, 150, 200, 250, 300]) * 1e-12
+    shift = np.where(skews <= 100e-12, -skews, -100e-12 + np.array([0, 0, 0, 0, 0, 30, 5, 40, 10]) * 1e-12)
+    own = 250e-12
+    delay_ref = shift + own + skews
+    charges = 20e-6 * 2 * skews
+    tables = injection_tables(skews, charges, delay_ref, own, 20e-6, checked_to=100e-12)
+    assert tables["shift"][-4:] == pytest.approx(np.array([-70, -95, -60, -90]) * 1e-12)
+    with pytest.raises(FitError):
+        injection_tables(skews, charges, delay_ref, own, 20e-6)
+    with pytest.raises(FitError):
+        injection_tables(skews, charges, delay_ref + np.where(skews > 100e-12, 200e-12, 0.0), own, 20e-6,
+                         checked_to=100e-12)
