@@ -4,6 +4,7 @@
 # ==============================================================================
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -46,9 +47,6 @@ NODES = {"n1": "xring.xcore.n1", "n2": "xring.xcore.n2", "out": "out", "n4": "xr
 # noise vectors read at the frozen points
 STAGE_DEVICES  = [("xstarve_p", "pfet_01v8"), ("xinv_p", "pfet_01v8"), ("xinv_n", "nfet_01v8"),
                   ("xstarve_n", "nfet_01v8")]
-MUX_DEVICES    = [("xfb.xstarve_p", "pfet_01v8"), ("xfb.xguard_p", "pfet_01v8"), ("xfb.xin_p", "pfet_01v8"),
-                  ("xfb.xsel_p", "pfet_01v8"), ("xfb.xsel_n", "nfet_01v8"), ("xfb.xin_n", "nfet_01v8"),
-                  ("xfb.xguard_n", "nfet_01v8"), ("xfb.xstarve_n", "nfet_01v8")]
 BIAS_DEVICES   = [("xvi_nat", "nfet_03v3_nvt"), ("xvi_lvt", "nfet_01v8_lvt"), ("xvi_diode", "pfet_01v8_lvt"),
                   ("xvi_copy", "pfet_01v8_lvt"), ("xvi_ndiode", "nfet_01v8"), ("xvi_ncopy", "nfet_01v8"),
                   ("xvi_pdiode", "pfet_01v8")]
@@ -288,6 +286,23 @@ def mos_vector(path, model):
     return f"onoise.m.{path}.msky130_fd_pr__{model}"
 
 
+def mux_devices(netlist_text):
+    """The kit transistors of the mux's fb branch, read from the netlist, whose select and any
+    guard devices change with the ring."""
+    found = re.search(r"^\.subckt ring_mux_branch\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError("the netlist holds no ring_mux_branch subckt")
+    devices = []
+    for line in found.group(0).split("\n")[1:-1]:
+        words = line.split()
+        models = [word[len("sky130_fd_pr__"):] for word in words[1:] if re.fullmatch(r"sky130_fd_pr__[pn]fet\w*", word)]
+        if words and words[0].lower().startswith("x") and models:
+            devices.append((f"xfb.{words[0].lower()}", models[0]))
+    if not devices:
+        raise BenchError("the netlist's ring_mux_branch holds no kit transistor")
+    return devices
+
+
 def frozen_noise(where, band, vctl, quiet, period, origin):
     """.noise of the current into n1 and n2 with every ring node held at FROZEN points of
     one quiet period. Returns the points' times after the n2 crossing, the sign of the
@@ -311,7 +326,8 @@ def frozen_noise(where, band, vctl, quiet, period, origin):
              "hsense_n1 sense_n1 0 vfrozen_n1 1", "hsense_n2 sense_n2 0 vfrozen_n2 1"]
 
     devices = {
-        "n1": [mos_vector(f"xring.xcore.xstage1.{name}", model) for name, model in MUX_DEVICES],
+        "n1": [mos_vector(f"xring.xcore.xstage1.{name}", model)
+               for name, model in mux_devices(Path(where["netlist"]).read_text())],
         "n2": [mos_vector(f"xring.xcore.xstage2.{name}", model) for name, model in STAGE_DEVICES],
     }
     bias = [mos_vector(f"xring.xcore.{name}", model) for name, model in BIAS_DEVICES]

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-from noise_budget import (RATIO, crossings, harmonic_transfers, loop_responses, output_psd,  # noqa: E402
+from noise_budget import (RATIO, crossings, harmonic_transfers, loop_responses, mux_devices, output_psd,  # noqa: E402
                           phase_noise_dbc, rms_jitter, window_charge)
 from spicerun import BenchError  # noqa: E402
 
@@ -165,3 +165,32 @@ def test_crossings_of_a_sine():
     falling = crossings(time, wave, 0.9, rising=False)
     assert rising == pytest.approx([1e-9, 2e-9, 3e-9], abs=1e-15)
     assert falling == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9], abs=1e-15)
+
+
+# ------------------------------------------------------------------------------
+# Mux devices from the netlist
+# ------------------------------------------------------------------------------
+BRANCH = """\
+.subckt ring_stage in out pbias nbias vdd vss
+xinv_p out in vp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15
+.ends ring_stage
+.subckt ring_mux_branch in on off {guard}out pbias nbias vdd vss
+xstarve_p vp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5
+{devices}xsel_n out on n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
+xcap out vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends ring_mux_branch
+"""
+
+
+def test_mux_devices_follow_the_netlist():
+    guarded = BRANCH.format(guard="guard ", devices="xguard_n vng guard vn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15\n")
+    assert mux_devices(guarded) == [("xfb.xstarve_p", "pfet_01v8"), ("xfb.xguard_n", "nfet_01v8_lvt"),
+                                    ("xfb.xsel_n", "nfet_01v8")]
+    assert mux_devices(BRANCH.format(guard="", devices="")) == [("xfb.xstarve_p", "pfet_01v8"), ("xfb.xsel_n", "nfet_01v8")]
+
+
+def test_mux_devices_refuse_a_missing_branch():
+    with pytest.raises(BenchError):
+        mux_devices(BRANCH.replace("ring_mux_branch", "ring_mux_leg"))
+    with pytest.raises(BenchError):
+        mux_devices(".subckt ring_mux_branch in out\nxcap out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n.ends\n")
