@@ -32,10 +32,21 @@ loop:
 	python3 scripts/plots.py lock $(call RUNS,loop)/$(TYPICAL)/loop_cycles.csv $(PLOTS)/lock_transient.png \
 	    --title "Closed loop, 640 MHz, $(TYPICAL), detector extracted"
 
+# Every corner chooses its own trim code, one ngspice process each.
+LOOP_CORNERS := tt_027C_1v80 ss_125C_1v71 ff_n40C_1v89
+LOOP_320     := build/loop_320
+
 loop-320:
-	$(SIM) loop_320 --corner $(TYPICAL)
-	python3 scripts/plots.py lock $(call RUNS,loop_320)/$(TYPICAL)/loop_cycles.csv $(PLOTS)/lock_transient_320.png \
-	    --title "Closed loop, 320 MHz, $(TYPICAL), detector extracted"
+	mkdir -p $(LOOP_320)
+	for corner in $(LOOP_CORNERS); do echo $$corner; done | \
+	    xargs -P 3 -n 1 sh -c '$(SIM) loop_320 --corner $$0 --out $(LOOP_320)/$$0 > $(LOOP_320)/$$0.log 2>&1; echo "$$0 exit $$?"'
+	grep -H "^trim_code\|^step_agreement_pct\|^lock_error_ps\|^spur_dbc\|^skipped_cycles\|bench error" $(LOOP_320)/*.log
+	python3 scripts/plots.py lock $(LOOP_320)/$(TYPICAL)/spec/loop_320/$(TYPICAL)/loop_cycles.csv \
+	    $(PLOTS)/lock_transient_320.png --title "Closed loop, 320 MHz, $(TYPICAL), detector extracted"
+
+.PHONY: loop-missing
+loop-missing:
+	$(SIM) loop_missing --corner $(TYPICAL)
 
 ring:
 	$(SIM) ring --corner $(TYPICAL)

@@ -27,6 +27,7 @@ module mdll_run;
     integer ramp_cycles  = 0;
     integer step_cycle   = -1;
     real    step_ps      = 0.0;
+    integer step_back    = -1;
     integer manual_band  = -1;
     integer trim_code    = 0;
     real    vctl_start   = -1.0;
@@ -44,6 +45,7 @@ module mdll_run;
         void'($value$plusargs("ramp_cycles=%d", ramp_cycles));
         void'($value$plusargs("step_cycle=%d", step_cycle));
         void'($value$plusargs("step_ps=%f", step_ps));
+        void'($value$plusargs("step_back=%d", step_back));
         void'($value$plusargs("manual_band=%d", manual_band));
         void'($value$plusargs("trim=%d", trim_code));
         void'($value$plusargs("vctl_start=%f", vctl_start));
@@ -82,13 +84,15 @@ module mdll_run;
     // ------------------------------------------------------------------------------
     // Reference
     // ------------------------------------------------------------------------------
-    // A positive step moves every rising edge from step_cycle on earlier.
+    // A positive step moves every rising edge from step_cycle on earlier, and
+    // step_back returns the edges from that cycle on.
     integer k;
     real    period;
 
     function automatic real rise_time(input integer index);
         rise_time = FIRST_EDGE_S + index * period;
-        if (step_cycle >= 0 && index >= ENABLE_CYCLE + step_cycle)
+        if (step_cycle >= 0 && index >= ENABLE_CYCLE + step_cycle
+                && (step_back < 0 || index < ENABLE_CYCLE + step_back))
             rise_time -= step_ps * 1e-12;
     endfunction
 

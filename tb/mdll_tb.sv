@@ -238,6 +238,54 @@ module mdll_tb;
     end
 
     // ------------------------------------------------------------------------------
+    // Missing reference, loss of lock and relock (DR-34, DR-40)
+    // ------------------------------------------------------------------------------
+    // The reference is held low for four cycles after lock. The mux waits on it
+    // and the pump pulls vctl for the whole gap, so wide must follow its return.
+    localparam integer GAP_AT     = 800;
+    localparam integer LOSS_LIMIT = 6;
+
+    mdll_tb_case #(.REF_MHZ(80.0), .GAP_CYCLE(GAP_AT), .GAP_CYCLES(4)) missing ();
+
+    initial begin : run_missing
+        bit     locked_before;
+        integer flagged;
+        integer gap_failures;
+        declare("missing_reference_relock");
+        missing.start(0, 1, 3'd0, 6'd0);
+        wait (missing.cycle == GAP_AT - 2);
+        locked_before = missing.dut.u_ctrl.lock && !missing.dut.u_ctrl.loss_of_lock;
+
+        // reference cycles from the returning edge, each read at its falling edge
+        wait (missing.cycle == GAP_AT + 4);
+        @(posedge missing.ref_in);
+        flagged = -1;
+        for (int rise = 0; rise <= 2 * LOSS_LIMIT && flagged < 0; rise++) begin
+            if (rise > 0)
+                @(posedge missing.ref_in);
+            @(negedge missing.ref_in);
+            if (missing.dut.u_ctrl.loss_of_lock)
+                flagged = rise;
+        end
+
+        // The model's checks of a locked loop fail while the reference is missing,
+        // so only those after the relock are held against it.
+        wait (missing.dut.u_ctrl.state != LOCKED);
+        wait (missing.dut.u_ctrl.state == LOCKED && missing.dut.u_ctrl.lock);
+        gap_failures = missing.dut.assertion_failures();
+        missing.wait_cycles(200);
+        check("missing_reference_relock",
+              locked_before && flagged >= 0 && flagged <= LOSS_LIMIT && missing.restarts == 2
+              && missing.dut.u_ctrl.state == LOCKED && missing.dut.u_ctrl.lock
+              && missing.dut.assertion_failures() == gap_failures,
+              $sformatf("locked before %0d, loss of lock %0d reference cycles after the return, restarts %0d, %s, %0d assertion failures before the relock and %0d after",
+                        locked_before, flagged, missing.restarts,
+                        summary(missing.dut.band, $signed(missing.dut.trim), missing.dut.u_ctrl.state,
+                                missing.dut.u_ctrl.lock, missing.dut.error_s, missing.dut.vctl),
+                        gap_failures, missing.dut.assertion_failures() - gap_failures));
+    end
+
+    // ------------------------------------------------------------------------------
     // ACQUIRE entered at 16 ring phases (DR-2)
     // ------------------------------------------------------------------------------
     real    phases [0:15];

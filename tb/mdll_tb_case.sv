@@ -8,7 +8,9 @@ module mdll_tb_case #(
     parameter real    START_S       = 0.0,      // delay of the first reference edge
     parameter real    PUMP_OFFSET_S = 0.0,
     parameter integer STEP_CYCLE    = -1,       // reference cycle of a phase step
-    parameter real    STEP_PS       = 0.0       // positive: reference earlier
+    parameter real    STEP_PS       = 0.0,      // positive: reference earlier
+    parameter integer GAP_CYCLE     = -1,       // first reference cycle held low
+    parameter integer GAP_CYCLES    = 0
 );
     import analog_pkg::*;
 
@@ -84,7 +86,7 @@ module mdll_tb_case #(
         period = 1e-6 / REF_MHZ;
         forever begin
             #((rise_time(cycle) - now_s()) / FS);
-            ref_in = 1'b1;
+            ref_in = !(GAP_CYCLE >= 0 && cycle >= GAP_CYCLE && cycle < GAP_CYCLE + GAP_CYCLES);
             #((rise_time(cycle) + 0.5 * period - now_s()) / FS);
             ref_in = 1'b0;
             cycle++;

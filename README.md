@@ -165,7 +165,8 @@ The make targets are listed below. Those that run one bench run it at the typica
 |---|---|
 | `make test` | the tests of the project's measurement code |
 | `make loop` | the transistor loop at 640 MHz, and its lock-transient plot |
-| `make loop-320` | the transistor loop at 320 MHz (40 MHz reference), and its plot |
+| `make loop-320` | the transistor loop at 320 MHz (40 MHz reference) at tt, ss and ff, each with its own trim code, and the plot at tt |
+| `make loop-missing` | the transistor loop at 640 MHz with the reference held low for 4 cycles after lock (vctl excursion, runts, edges after the return) |
 | `make ring` | the ring bench, and the tuning curves in doc/plots/tuning_curves.png |
 | `make clock-out` | the duty cycle at the clock-tree load |
 | `make detector` | static phase error, trim and injection share |
