@@ -3,17 +3,16 @@
 # ==============================================================================
 import argparse
 import csv
-import importlib.util
-import os
 import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import loopfit                                    # noqa: E402
 import measure                                    # noqa: E402
+import modelchar                                  # noqa: E402
 import modelrun                                   # noqa: E402
 from mdllbench import (band_bits, characterise, clock_pwl, control_lines, curve_points, preset_voltage, pwl,  # noqa: E402
                        ring_free, top, trim_bits, voltage_at)
@@ -21,10 +20,6 @@ from spicerun import ROOT, BenchError, corner, report, simulate, table   # noqa:
 
 sys.path.insert(0, str(ROOT / "benches"))
 import detector                                   # noqa: E402
-
-MODEL_BENCH = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-model_bench = importlib.util.module_from_spec(MODEL_BENCH)
-MODEL_BENCH.loader.exec_module(model_bench)
 
 RATIO       = 8
 START_FAST  = 1.03                    # ring starts 3% fast
@@ -59,13 +54,8 @@ SAVED       = ["v(ref_in)", "v(xdut.refb)", "v(xdut.fb)", f"v({MUX_NET})", "v(cl
 # ------------------------------------------------------------------------------
 def cpu_seconds(*sessions):
     """CPU of this process, its finished children and the open ngspice sessions given."""
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    total = sum(usage.ru_utime + usage.ru_stime for usage in used)
-    for session in sessions:
-        if session.process.poll() is None:
-            fields = Path(f"/proc/{session.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
-            total += (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-    return total
+    running = [session.process.pid for session in sessions if session.process.poll() is None]
+    return modelchar.cpu_seconds() + sum(modelchar.process_cpu(pid) for pid in running)
 
 
 # ------------------------------------------------------------------------------
@@ -423,7 +413,7 @@ def main():
         report("trim_code", trim)
         report("cpu_fixture_s", cpu_seconds(fixture.session) - started)
         started = cpu_seconds(fixture.session)
-        model_bench.characterisation(where)
+        modelchar.characterisation(where, references=(F_REF,), fixture=fixture)
         report("cpu_characterisation_s", cpu_seconds(fixture.session) - started)
     finally:
         fixture.close()
@@ -446,6 +436,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, model_bench.loopfit.FitError) as error:
+    except (BenchError, measure.MeasureError, loopfit.FitError) as error:
         print(f"bench error: {error}", file=sys.stderr)
         sys.exit(1)
