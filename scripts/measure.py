@@ -300,9 +300,10 @@ def skipped_cycles(refb_rises, fb_rises, mux_falls, period, resolve):
     """True for each compared refb rise whose cycle passed the ring's own edge instead of refb.
 
     The mux output falls one mux delay after the edge that it passes, so a cycle
-    is skipped where that fall lies nearer the ring's own fb rise than refb's.
-    Only a refb that leads fb by more than resolve can be told apart, because a
-    later refb is always waited for and a closer one passes the same edge.
+    is skipped where that fall lies nearer the ring's next fb rise than refb's.
+    Only a refb that leads that fb rise by more than resolve and at most half an
+    output period can be skipped. A later refb is waited for, however long the
+    ring has been held, and a closer one passes the same edge.
     """
     refb = _edges("refb_rises", refb_rises, 1)
     fb = _edges("fb_rises", fb_rises, 2)
@@ -315,14 +316,14 @@ def skipped_cycles(refb_rises, fb_rises, mux_falls, period, resolve):
 
     skipped = []
     for index, edge in enumerate(refb):
-        own = fb[np.argmin(abs(fb - edge))]
-        if abs(own - edge) >= period / 2:
-            raise MeasureError(f"refb rise {index} at {edge:.4e} s has no fb rise within half an output period")
-        after = mux[mux > min(edge, own)]
-        if after.size == 0 or after[0] > min(edge, own) + period:
+        own = fb[fb > edge]
+        after = mux[mux > edge]
+        if own.size == 0:
+            raise MeasureError(f"fb does not rise after refb rise {index} at {edge:.4e} s")
+        if after.size == 0 or after[0] > edge + period:
             raise MeasureError(f"the mux output does not fall within an output period of refb rise {index}")
-        passed = after[0] - delay
-        skipped.append(bool(own - edge > resolve and passed > 0.5 * (edge + own)))
+        lead = own[0] - edge
+        skipped.append(bool(resolve < lead <= period / 2 and after[0] - delay > edge + lead / 2))
     return np.array(skipped)
 
 

@@ -17,16 +17,17 @@ def ring(leads, passes):
 
     Each compared cycle places refb leads[i] ahead of the ring's own fb rise
     (negative: behind it), and the mux output falls one mux delay after the
-    edge named in passes[i], "refb" or "fb". Every other fb rise passes itself.
+    edge named in passes[i], "refb" or "fb". Every other fb rise passes itself,
+    and the ring runs one more cycle after the last comparison.
     """
     fb, mux, refb = [], [], []
-    for cycle, (lead, passed) in enumerate(zip(leads, passes)):
+    for cycle in range(len(leads) + 1):
         for edge in range(8):
             at = 1e-9 + (8 * cycle + edge) * T_OUT
             fb.append(at)
-            if edge == 7:
-                refb.append(at - lead)
-                mux.append((at - lead if passed == "refb" else at) + MUX)
+            if edge == 7 and cycle < len(leads):
+                refb.append(at - leads[cycle])
+                mux.append((at - leads[cycle] if passes[cycle] == "refb" else at) + MUX)
             else:
                 mux.append(at + MUX)
     return np.array(refb), np.array(fb), np.array(mux)
@@ -71,10 +72,21 @@ def test_skipped_missing_mux_fall():
         skipped_cycles(refb, fb, mux[mux < fb[8]], T_OUT, T_STAGE / 2)
 
 
-def test_skipped_refb_far_from_ring():
+def test_held_ring_waits_for_late_reference():
+    # the ring's own edge came long before refb, as after a missing reference
+    refb, fb, mux = ring([0.0, 0.0], ["refb", "refb"])
+    held = 5 * T_OUT
+    fb[16:] += held
+    mux[15:] += held
+    refb[1] += held
+    assert list(skipped_cycles(refb, fb, mux, T_OUT, T_STAGE / 2)) == [False, False]
+
+
+def test_skipped_refb_after_last_ring_edge():
     refb, fb, mux = ring([0.0, 0.0], ["refb", "refb"])
     with pytest.raises(MeasureError):
-        skipped_cycles(refb + 0.6 * T_OUT, fb, mux, T_OUT, T_STAGE / 2)
+        skipped_cycles(np.append(refb, fb[-1] + 0.3 * T_OUT), fb, np.append(mux, fb[-1] + 0.5 * T_OUT), T_OUT,
+                       T_STAGE / 2)
 
 
 @pytest.mark.parametrize("garble", ["nan", "order", "period", "resolve"])
