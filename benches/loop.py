@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import edgecheck                                  # noqa: E402
 import loopfit                                    # noqa: E402
 import measure                                    # noqa: E402
 import modelchar                                  # noqa: E402
@@ -207,7 +208,7 @@ class Edges:
     def skipped(self, indices):
         """Cycles at indices whose mux output passed the ring's own edge, not refb."""
         period = T_REF / RATIO
-        flags = measure.skipped_cycles(self.compared[indices], self.fb, self.mux, period, period / 20)
+        flags = edgecheck.skipped_cycles(self.compared[indices], self.fb, self.mux, period, period / 20)
         return [int(cycle) for cycle in self.numbers[indices][flags]]
 
     def counts(self, indices, settled):
@@ -298,7 +299,7 @@ def missing_figures(where, edges, missing):
     # no runt from the gap on, and 8 edges in every cycle after the return
     gap_start = T0 + GAP_CYCLE * T_REF
     for name, net in (("n1", f"v({MUX_NET})"), ("fb", "v(xdut.fb)"), ("clk_out", "v(clk_out)")):
-        found = measure.runts(time, wave[net], edges.vdd, gap_start, time[-1])
+        found = edgecheck.runts(time, wave[net], edges.vdd, gap_start, time[-1])
         if found.size:
             print(f"runts on {name} at ns: {' '.join(f'{at * 1e9:.3f}' for at in found)}", flush=True)
         report(f"runts_{name}", found.size)

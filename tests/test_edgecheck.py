@@ -1,10 +1,11 @@
 # ==============================================================================
-# test_measure_injection.py  --  skipped injections and runt pulses
+# test_edgecheck.py  --  skipped injections and runt pulses
 # ==============================================================================
 import numpy as np
 import pytest
 
-from measure import MeasureError, mux_delay, runts, skipped_cycles
+from edgecheck import mux_delay, runts, skipped_cycles
+from measure import MeasureError
 
 T_OUT   = 1 / 640e6
 T_STAGE = T_OUT / 10
