@@ -21,10 +21,11 @@ def skipped_cycles(refb_rises, fb_rises, mux_falls, period, resolve):
     """True for each compared refb rise whose cycle passed the ring's own edge instead of refb.
 
     The mux output falls one mux delay after the edge that it passes, so a cycle
-    is skipped where that fall lies nearer the ring's next fb rise than refb's.
-    Only a refb that leads that fb rise by more than resolve and at most half an
-    output period can be skipped. A later refb is waited for, however long the
-    ring has been held, and a closer one passes the same edge.
+    is skipped where its first fall after refb lies nearer the ring's next fb
+    rise than refb. A refb within resolve of that fb rise passes the same edge
+    and counts as injected, and a refb after the ring's own edge is waited for,
+    however long the ring has been held. The mux output must fall within an
+    output period of the next fb rise.
     """
     refb = _edges("refb_rises", refb_rises, 1)
     fb = _edges("fb_rises", fb_rises, 2)
@@ -41,10 +42,10 @@ def skipped_cycles(refb_rises, fb_rises, mux_falls, period, resolve):
         after = mux[mux > edge]
         if own.size == 0:
             raise MeasureError(f"fb does not rise after refb rise {index} at {edge:.4e} s")
-        if after.size == 0 or after[0] > edge + period:
+        if after.size == 0 or after[0] > own[0] + period:
             raise MeasureError(f"the mux output does not fall within an output period of refb rise {index}")
         lead = own[0] - edge
-        skipped.append(bool(resolve < lead <= period / 2 and after[0] - delay > edge + lead / 2))
+        skipped.append(bool(lead > resolve and after[0] - delay > edge + lead / 2))
     return np.array(skipped)
 
 

@@ -83,6 +83,12 @@ def test_held_ring_waits_for_late_reference():
     assert list(skipped_cycles(refb, fb, mux, T_OUT, T_STAGE / 2)) == [False, False]
 
 
+def test_reference_before_select_is_skipped():
+    # a slow ring: refb comes most of a period ahead of the own edge, which passes
+    refb, fb, mux = ring([0.8 * T_OUT, 0.0], ["fb", "refb"])
+    assert list(skipped_cycles(refb, fb, mux, T_OUT, T_STAGE / 2)) == [True, False]
+
+
 def test_skipped_refb_after_last_ring_edge():
     refb, fb, mux = ring([0.0, 0.0], ["refb", "refb"])
     with pytest.raises(MeasureError):
