@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import detfixture                                 # noqa: E402
 import edgecheck                                  # noqa: E402
 import loopfit                                    # noqa: E402
 import measure                                    # noqa: E402
@@ -17,10 +18,8 @@ import modelchar                                  # noqa: E402
 import modelrun                                   # noqa: E402
 from mdllbench import (band_bits, characterise, clock_pwl, control_lines, curve_points, preset_voltage, pwl,  # noqa: E402
                        ring_free, top, trim_bits, voltage_at)
-from spicerun import ROOT, BenchError, corner, report, simulate, table   # noqa: E402
+from spicerun import BenchError, corner, report, simulate, table   # noqa: E402
 
-sys.path.insert(0, str(ROOT / "benches"))
-import detector                                   # noqa: E402
 
 RATIO       = 8
 START_FAST  = 1.03                    # ring starts 3% fast
@@ -87,28 +86,28 @@ def search_a(fixture, code, vctl, vdd):
     """
     wave, rising, trim_current = fixture.run(F_REF, code, vctl, "loop_trim")
     runs = [(wave, rising)]
-    for attempt in range(1, detector.EXTRA_RUNS + 1):
-        columns = [detector.comparisons(run_wave, run_rising, T_REF, vdd) for run_wave, run_rising in runs]
+    for attempt in range(1, detfixture.EXTRA_RUNS + 1):
+        columns = [detfixture.comparisons(run_wave, run_rising, T_REF, vdd) for run_wave, run_rising in runs]
         skews, charges, _, _, early = (np.concatenate(column) for column in zip(*columns))
         slope, intercept = np.polyfit(skews, charges, 1)
-        wanted = detector.balance_skews(skews, early) + detector.span_skews(skews, -intercept / slope)
+        wanted = detfixture.balance_skews(skews, early) + detfixture.span_skews(skews, -intercept / slope)
         if not wanted:
             break
-        extra = detector.placed_skews(wanted, columns[0][0], detector.SKEWS_PS)
+        extra = detfixture.placed_skews(wanted, columns[0][0], detfixture.SKEWS_PS)
         wave, rising, _ = fixture.run(F_REF, code, vctl, f"loop_trim_extra{attempt}", tuple(extra), trim=False)
         runs.append((wave, rising))
 
-    columns = [detector.comparisons(run_wave, run_rising, T_REF, vdd) for run_wave, run_rising in runs]
+    columns = [detfixture.comparisons(run_wave, run_rising, T_REF, vdd) for run_wave, run_rising in runs]
     skews, charges, _, _, early = (np.concatenate(column) for column in zip(*columns))
     slope, intercept = np.polyfit(skews, charges, 1)
     if slope <= 0:
         raise BenchError("the net charge does not rise with the ring's lag")
     lock = -intercept / slope
     step = -trim_current * T_REF / slope
-    balance = detector.balance_point(skews, early)
+    balance = detfixture.balance_point(skews, early)
     report("trim_lock_ps", lock * 1e12)
     report("trim_balance_ps", balance * 1e12)
-    return detector.trim_search(lock, step, balance)
+    return detfixture.trim_search(lock, step, balance)
 
 
 # ------------------------------------------------------------------------------
@@ -408,7 +407,7 @@ def main():
 
     # trim code and model tables from one fixture session
     started = cpu_seconds()
-    fixture = detector.Fixture(where)
+    fixture = detfixture.Fixture(where)
     try:
         trim = search_a(fixture, code, voltage_at(volts, curve, F_TARGET, preset), vdd)
         report("trim_code", trim)

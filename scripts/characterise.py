@@ -1,8 +1,6 @@
 # ==============================================================================
 # characterise.py  --  block figures for the real-number model
 # ==============================================================================
-import sys
-
 import numpy as np
 
 from mdllbench import ROOT, band_bits, clock_pwl, control_lines, pwl, ring_free, top, trim_bits
@@ -10,8 +8,6 @@ from spicerun import BenchError, simulate, table
 import loopfit
 import measure
 
-sys.path.insert(0, str(ROOT / "benches"))
-import detector                                    # noqa: E402
 
 BANDS       = 8
 POINTS      = 5                      # control voltages from V_LOW to the preset

@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 
 import characterise
+import detfixture
 import loopfit
 import measure
-from characterise import detector
 from mdllbench import preset_voltage
 from spicerun import ROOT, BenchError, report
 
@@ -81,7 +81,7 @@ def fixture_run(where, fixture, f_ref, code, vctl, label, skews):
     """Comparison columns and skip flags of one fixture run."""
     period, vdd = 1 / f_ref, where["vdd"]
     wave, rising, _ = fixture.run(f_ref, code, vctl, label, tuple(skews), trim=False)
-    columns = detector.comparisons(wave, rising, period, vdd, reach=REACH)
+    columns = detfixture.comparisons(wave, rising, period, vdd, reach=REACH)
     if "v(xring.sel_i)" not in wave:
         raise BenchError(f"{label} holds no select wave, so the window's decision cannot be read")
     skipped = loopfit.skipped_at(wave["time"], wave["v(xring.sel_i)"], mux_edges(wave, rising, period, vdd), vdd / 2)
@@ -114,7 +114,7 @@ def injection(where, fixture, f_ref, code, vctl, current):
         if bracket is None or bracket[1] - bracket[0] <= FINE_S:
             break
         wanted = [value * 1e12 for value in loopfit.bracket_skews(bracket, SPLITS)]
-        extra = detector.placed_skews(wanted, seen, placed)
+        extra = detfixture.placed_skews(wanted, seen, placed)
         runs.append(fixture_run(where, fixture, f_ref, code, vctl, f"{label}_window{attempt}", extra))
         every = np.concatenate([run[0][0] for run in runs])
         bracket = loopfit.skip_bracket(every, np.concatenate([run[1] for run in runs]))
@@ -209,7 +209,7 @@ def characterisation(where, references=(40e6, 80e6), fixture=None):
     injection_at = {}
     own = fixture is None
     if own:
-        fixture = detector.Fixture(where)
+        fixture = detfixture.Fixture(where)
     try:
         for f_ref in references:
             band, vctl = points[f_ref]

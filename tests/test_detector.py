@@ -4,8 +4,9 @@
 import numpy as np
 import pytest
 
-from detector import (TRIM_TEST, balance_point, balance_skews, placed_skews, comparisons, detector_timing, figures, select_lead,
-                      injection_share, span_skews, stimulus, trim_current, trim_search)
+from detector import detector_timing, figures, select_lead
+from detfixture import (TRIM_TEST, balance_point, balance_skews, comparisons, injection_share, placed_skews, span_skews,
+                        stimulus, trim_current, trim_search)
 from spicerun import BenchError
 
 VDD     = 1.8

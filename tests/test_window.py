@@ -6,7 +6,7 @@ import os
 import numpy as np
 import pytest
 
-from detector import comparisons
+from detfixture import comparisons
 from loopfit import FitError, bracket_skews, injection_tables, skip_bracket, skipped_at, window_errors
 import modelchar
 from modelchar import effective_share, mux_edges, process_cpu
