@@ -16,6 +16,7 @@ import loopfit                                    # noqa: E402
 import measure                                    # noqa: E402
 import modelchar                                  # noqa: E402
 import modelrun                                   # noqa: E402
+import windowcases                                # noqa: E402
 from mdllbench import (band_bits, characterise, clock_pwl, control_lines, curve_points, preset_voltage, pwl,  # noqa: E402
                        ring_free, top, trim_bits, voltage_at)
 from spicerun import BenchError, corner, report, simulate, table   # noqa: E402
@@ -46,7 +47,9 @@ GAP_CYCLE   = 40                      # first reference cycle held low
 RECOVER     = 24                      # cycles after the reference returns
 
 MUX_NET     = "xdut.xring.xcore.n1"
-SAVED       = ["v(ref_in)", "v(xdut.refb)", "v(xdut.fb)", f"v({MUX_NET})", "v(clk_out)", "v(vctl)", "i(vdd_ip)"]
+SELECT      = ["v(xdut.refb)", "v(xdut.fb)", "v(xdut.ring_out)", "v(xdut.xring.xcore.sel_i)", "v(xdut.xring.xcore.selb_i)"]
+SAVED       = ["v(ref_in)", "v(xdut.refb)", "v(xdut.fb)", f"v({MUX_NET})", "v(clk_out)", "v(vctl)", "i(vdd_ip)",
+               *SELECT[2:]]
 
 
 # ------------------------------------------------------------------------------
@@ -261,6 +264,12 @@ def step_figures(where, edges):
     report("spur_dbc", measure.spur_dbc(locked, F_REF, ratio=RATIO, last=LAST))
     report("power_mw", measure.power_mw(edges.wave["time"], -edges.wave["i(vdd_ip)"], edges.vdd, start, stop))
     report("vctl_locked_v", float(np.mean(np.interp(edges.compared[last], edges.wave["time"], edges.wave["v(vctl)"]))))
+
+    # injection window at lock
+    timing = windowcases.select_timing(edges.wave, edges.ref, edges.index(CYCLES - 1), edges.vdd, SELECT, cycles=LAST)
+    report("select_ps", timing["select_s"] * 1e12)
+    report("select_lead_ps", timing["lead_s"] * 1e12)
+    report("clear_margin_ps", timing["clear_margin_s"] * 1e12)
 
     # early step: its first error and the relock ahead of the late step
     early = edges.errors(edges.span(EARLY_CYCLE - BEFORE, LATE_CYCLE))

@@ -100,11 +100,11 @@ def _level_time(time, value, level, after, rising):
     return edges[0] if edges.size else None
 
 
-def select_timing(wave, rising, settle, vdd, names):
+def select_timing(wave, rising, settle, vdd, names, cycles=REFERENCE):
     """Sample-to-select time, the select's lead before refb and the clear's margin before fb falls.
 
-    Taken over the settled cycles ahead of the first case and the worst of them
-    kept: the longest time from out's rise at mid-swing until sel_i is above 90%
+    Taken over the CYCLES settled reference cycles that end at SETTLE and the
+    worst of them kept: the longest time from out's rise at mid-swing until sel_i is above 90%
     and selb_i below 10% of the supply, the shortest time from that point to
     refb's rise, and the shortest time from sel_i below 10% and selb_i above 90%
     to the fall of fb that follows the injected edge. names are the columns of
@@ -118,7 +118,9 @@ def select_timing(wave, rising, settle, vdd, names):
     fb_falls = measure.crossings(time, wave[fb_name], 0.5 * vdd, rising=False)
     outs = measure.crossings(time, wave[out_name], 0.5 * vdd)
     settle_time, lead, margin = [], [], []
-    for edge in rising[settle - REFERENCE + 1:settle + 1]:
+    if not 1 <= cycles <= settle + 1:
+        raise measure.MeasureError(f"{cycles} cycles asked of the select timing, {settle + 1} held")
+    for edge in rising[settle - cycles + 1:settle + 1]:
         t_refb = _after(refb, edge, period / 2)
         if t_refb is None:
             raise measure.MeasureError(f"no refb rise within half a period of the reference edge at {edge:.4e} s")

@@ -129,3 +129,25 @@ def test_select_timing_known_answer():
     assert timing["select_s"] == pytest.approx(158e-12, abs=3e-12)
     assert timing["lead_s"] == pytest.approx(2 * STAGE - 158e-12, abs=3e-12)
     assert timing["clear_margin_s"] == pytest.approx(342e-12, abs=3e-12)
+
+
+def test_select_timing_keeps_the_worst_cycle_in_either_order():
+    wave, rising = waves([])
+    for slow in (SETTLE - 1, SETTLE):
+        sel, selb = [], []
+        for index in range(rising.size):
+            own = 2e-9 + index * PERIOD + REPLICA
+            sample = own - 2 * STAGE
+            fall = own + MUX + 4 * STAGE
+            delay = 210e-12 if index == slow else 150e-12
+            sel += [sample + delay, fall - 350e-12]
+            selb += [sample + delay - 10e-12, fall - 360e-12]
+        wave["sel"] = square(wave["time"], sel)
+        wave["selb"] = VDD - square(wave["time"], selb)
+        names = ("refb", "fb", "out", "sel", "selb")
+        assert windowcases.select_timing(wave, rising, SETTLE, VDD, names, cycles=2)["select_s"] == \
+            pytest.approx(218e-12, abs=3e-12)
+        assert windowcases.select_timing(wave, rising, SETTLE, VDD, names, cycles=1)["select_s"] == \
+            pytest.approx(218e-12 if slow == SETTLE else 158e-12, abs=3e-12)
+        with pytest.raises(measure.MeasureError):
+            windowcases.select_timing(wave, rising, SETTLE, VDD, names, cycles=0)
