@@ -10,11 +10,13 @@ presample-clock design review
 ==============
 
 The plan was reviewed before design by reviewers who read only the specification, the
-locked limits and the plan, and again after the first closed loop and after the plan's
-changes. Each finding was worked as a concrete failing case. The table below gives the
-case, its severity, the fix that the design carries or the reason for none, and the test
-or run that covers it. An item named in the last column stands in signoff/pending until
-it is met or built.
+locked limits and the plan. It was reviewed again after the first closed loop, after the
+plan's changes, after the logic, the model and the drawn detector had landed, after the
+flow and the CPU work, and on the refiled injection issue. Each finding was worked as a
+concrete failing case. The table below gives the case, its severity, the fix that the
+design carries or the reason for none, and the test or run that covers it. An item named
+in the last column stands in signoff/pending until it is met or built. A fix marked open
+names the open item or the later issue that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +229,265 @@ it is met or built.
        the references that lock highest and lowest in their bands.
      - The ring bench's least bound less step is −24.72% at tt, −53.08% at ss and
        3.366% at ff on the schematic (band_step pending). drift_hold is pending.
+   * - DR-23
+     - A level guard must rise inside a window about 60 ps wide to hold a quarter-cycle
+       early pulse and still inject in full, and it is built of gates whose delay
+       against a stage delay moves 2:1 over the corners.
+     - high
+     - An edge-qualified injection window (ring_window) in place of the guard. The rise
+       of out samples sel, skip low and refb low into a regenerating latch whose two
+       nodes drive the mux select through one sized driver each, and the rise of n2
+       after the injected edge clears it while refb and fb are both high. A reference
+       already high at the sample is not injected, and the ring's own edge passes. The
+       select settles in 1.55 stage delays at ss, over the 1.4 aimed at, and leads refb
+       by 102 ps at lock.
+     - The window bench (``make window``) places references 1.9, 2.3 and 2.5 stage
+       delays early at 640 MHz. At tt, ss and ff the first was injected and the others
+       skipped, the narrowest injected pulse on n1 was 3.11 stage delays at ff with fb
+       at 97% of the supply, and every cycle held 8 edges (schematic with the detector
+       extracted, no mismatch, failure note on the injection window's select, sample and
+       clear). In the same note the detector bench gave injection_pct of 101.2 to
+       104.2% over two mismatch samples at tt and ss. The row injection at 10 samples a
+       corner, bandwidth_640 and the loop's step_edges_min and step_edges_max have no
+       figures on the window yet (injection and bandwidth_640 pending).
+   * - DR-24
+     - With full injection the trim nulls the arbiter and not the injected edge, and
+       mismatch put the static phase error at up to 25.6 ps.
+     - high
+     - Open. Search B, which measures the jump through the ring on skipped injections
+       and sets the code 2·c1 − c0, is not built. The window has the skip input it
+       needs, which every bench holds low. It comes with the issue of the
+       skipped-injection trim.
+     - static_phase_error with mismatch, the detector bench printing c0, c1 and the
+       final code of every sample, and the logic bench's trim cases, after that issue.
+       The detector bench prints search A's trim_code today.
+   * - DR-25
+     - The ring's drift at fixed band and vctl comes mostly from the V-to-I at tt and
+       ss and from the stage at ff, with opposite signs at ss and ff.
+     - high
+     - Open. The V-to-I is unchanged since the converters of F-10 were withdrawn, and
+       the ring bench does not yet print the ring's drift at a fixed current. A
+       converter forced to vctl/R on a kit resistor that cancels the stage's mean
+       drift, and the stage's own drift at ff, are left to a later issue.
+     - The ring bench's drift_margin_pct and band steps, band_search and drift_hold on
+       the model, and the crossings. The finding is held by drift_margin, band_step,
+       band_search, drift_hold and crossing_reach in signoff/pending.
+   * - DR-26
+     - The drawn detector's reset passes D on its way in and again on its way out, and
+       the blind zone at ss reaches 1.72 ns.
+     - medium
+     - Open. The reset still waits one more cell D after both and is released only
+       after that delayed copy falls. A reset pulse that passes D once, switch drivers
+       sized for their extracted load and a cell of abutted mirrored rows are left to
+       a later issue.
+     - dead_zone, the detector bench's on_margin_ps and reset_margin_ps,
+       detection_range and the loop's spur at every corner. detection_range reads
+       3.446π at ss with the detector extracted (blind zone 1722 to 1730 ps, CI run of
+       commit 5863426), held by blind_zone in signoff/pending.
+   * - DR-27
+     - The sign-off run adds up to about 13,300 CPU seconds, beyond what CI on two
+       cores can run.
+     - high
+     - The loop at a maximum step of 1/100 of the output period and a truncation error
+       factor of 14, each bit and reference chain of the trim DAC as one multi-finger
+       device, and shorter band-search runs on the ring, clock_out and detector
+       benches. Every bench prints cpu_s.
+     - .ci/run on a clean clone under taskset -c 0,1 took 4458 s (74.3 minutes) on
+       commit 42a9680, the benches' own CPU adding up to 8,622 s. The margin to
+       75 minutes was not held on a busier machine, and the loop's second step came
+       after that run. ci_time, detector_cpu and bench_cpu are pending.
+   * - DR-28
+     - The logic bench stopped after 31 of its 32 cases, so no_band_slow was never
+       judged, and its parameter file dated from before the detector was drawn.
+     - high
+     - Every case declares its name at time zero and the testbench prints their count.
+       The bench fails on a missing, extra or repeated case. ``make logic-params``
+       writes the parameter file under a header that names the run, the commit, the
+       extracted and schematic cells and a digest of the sources.
+     - logic_bench judged 32 of 32 cases with 0 failures on the extracted detector's
+       parameters (commit 2a72083, failure note on the logic bench's dropped case).
+       The unit tests test_missing_case_fails and test_extra_case_fails, and
+       test_parameter_file_matches_its_sources, which fails once the sources no longer
+       match the header's digest.
+   * - DR-29
+     - The noise budget dropped the carried (1 − β) share, used the design α, assumed
+       the pump buffer's load and scaled the reference path's noise from the ring's.
+     - medium
+     - In part. The model bench runs the budget at its own 640 MHz lock point with the
+       α and D it measured there. The carried share is not in the budget, vbuf's load
+       is still an estimated capacitor, and the reference path's noise is still taken
+       from the ring's n1 and n2. These parts are not listed in signoff/pending.
+     - random_jitter on the model bench at tt, 2.37 ps with the detector extracted
+       (CI run of commit 42a9680), an estimate. The datasheet's parts table comes from
+       ``make noise`` at α = 0.18, not from the sign-off run.
+   * - DR-30
+     - The pump_en assertion and the bandwidth fit's range check could hardly fail, the
+       model bench substituted a lock window and an arbiter offset that it could not
+       measure, and the pfd bench took its operating point from schematic runs.
+     - low
+     - The model asserts that the pump delivers no charge, and that neither the pump
+       nor the trim current moves vctl, while pump_en is low. The bandwidth fit takes
+       its step cycle from the stimulus. The model bench stops where wide does not turn
+       from narrow to wide once or early does not flip once. The pfd bench still takes
+       band and vctl from a table of the noise budget's schematic lock points, which is
+       open and not listed in signoff/pending.
+     - Unit tests with a planted wrong input: test_a_detector_that_ignores_pump_en_fails
+       and test_trim_current_that_passes_the_preset_fails on patched copies of the
+       model, test_bandwidth_refuses_a_wrong_step_cycle and
+       test_injection_figures_weak_share_and_no_flip. The model bench measured lock
+       windows of 525, 750 and 360 ps at tt, ss and ff (failure note on the model's
+       lock window).
+   * - DR-31
+     - The trim DAC drives vctl in every cycle while search B pumps on one comparison
+       in two, so 2·c1 − c0 leaves most of the error (28.6 of 30 ps for an untrimmed
+       offset of 30 ps).
+     - high
+     - Open. The trim current still flows into vctl in every cycle. Steering it into
+       vbuf in the cycles whose comparison does not drive the pump, in the DAC and in
+       the model, comes with search B in the issue of the skipped-injection trim.
+     - Logic bench cases at the review's sets of offset, mux skew and arbiter offset
+       that must end within 3 ps, and the detector bench's final error of every
+       sample, after that issue.
+   * - DR-32
+     - A quarter-cycle early step is always skipped, and the next cycle lands inside
+       the window's threshold band, where the flip-flop decides between responses
+       that differ by 100%.
+     - high
+     - The loop bench steps the reference a quarter output cycle early at cycle 46 and
+       back at cycle 82 of 137, and judges model_agreement on the late step. The model
+       takes the injected edge, the skip threshold and the skipped edge's place from a
+       fixture sweep of refb up to 2.6 stage delays early at the loop's reference. The
+       transistor loop and the model both print their skipped cycles.
+     - model_agreement on the late step, and the unit test of the late step's
+       agreement against a 30% α slip. That test fails the slip in both orders at tt at
+       320 MHz (α 0.141, β 0.893) and holds ff at 640 MHz (β 0.442) as an expected
+       failure (failure note on a 30% α slip at weak injection). The only loop run of
+       both steps was on the level guard, 23.95% at tt (commit e574b9c, failure note on
+       the late step's model agreement). model_agreement is pending.
+   * - DR-33
+     - Search B in every detector sample, the window fixture, the metastability sweep
+       and the drift runs would each exceed their CPU budgets in CI.
+     - high
+     - In part. The window fixture and its sweep in 1 ps steps across the sampling
+       point have no row of their own and run as ``make window`` and ``make
+       window-320``. Search B's code computed from the measured lock point, jump and
+       trim step, with its logic-faithful make target, comes with the issue of the
+       skipped-injection trim. The ring bench's drift runs still cover every band.
+     - .ci/run on two cores at the end of each issue. The last such run was on commit
+       42a9680, before the window (ci_time pending).
+   * - DR-34
+     - A missing reference stalls the ring by design, because the window waits for
+       refb, and the detector's down switch pulls vctl for the whole gap.
+     - medium
+     - The case is restated. The loop_missing bench holds the reference low for four
+       cycles after lock at trim 0, and prints the vctl excursion, the runts on n1, fb
+       and clk_out from the gap on, the fewest and most output edges of every cycle
+       after the return and the cycles skipped after it.
+     - ``make loop-missing`` at tt, no figures yet. Loss of lock and the relock are
+       checked on the model with the logic (DR-40).
+   * - DR-35
+     - A search that ends on band 0 and search B at 4 × 56 cycles take about 944
+       cycles, 23.6 µs at 40 MHz, over the stretch limit of 20 µs.
+     - medium
+     - Open. Search B, with its length set from the measured spread of c1 − c0, comes
+       with the issue of the skipped-injection trim. The logic runs search A alone.
+     - cold_start at 40 MHz with a search that ends on band 0, after that issue.
+       Without search B the model reads 14.72 to 14.80 µs (CI run of commit 42a9680,
+       detector extracted).
+   * - DR-36
+     - At a 40 MHz reference at ff the untrimmed loop settles about 75 ps late, and CI
+       ran the loop at trim 0 and at 80 MHz only.
+     - high
+     - The loop bench runs the logic's band search at the preset and takes search A's
+       code from fixture runs at that band and the lock point's vctl, at any reference
+       it is given. ``make loop-320`` runs the 40 MHz loop at tt, ss and ff, each with
+       its own code. The final code of both searches comes with the issue of the
+       skipped-injection trim (DR-42).
+     - ``make loop-320``, which prints trim_code, lock_error_ps, spur_dbc,
+       step_agreement_pct and the skipped cycles of every corner, no figures yet.
+   * - DR-37
+     - The detector bench searched band and vctl on a deck that drew the kit's mismatch
+       numbers in another order than the fixture, so a sample ran at a lock point set
+       for another die.
+     - medium
+     - The search deck is built from the fixture's own lines in their order, with the
+       ring closed and every unused driver replaced by a cell that takes the same
+       draws. The bench stops where the probed draws of the two decks differ, and prints
+       searched_ring_mhz, fixture_ring_mhz and ring_agreement_pct at every lock point.
+     - At tt the two frequencies agreed within 0.135% in both samples at 80 and 40 MHz
+       (detector bench at commit e76ac4b, schematic with the detector extracted,
+       failure note on the detector bench's band search on another draw of the ring).
+       ss and ff have not been run on it, and nothing fails a sample beyond 0.5%. The
+       unit tests test_search_deck_keeps_the_fixture_order and
+       test_search_deck_draws_the_fixture_numbers.
+   * - DR-38
+     - The loop bench's model took the 640 MHz detector at every reference, and at
+       40 MHz at ff it agreed with the transistors only within 43.5%.
+     - high
+     - The loop bench characterises the model's detector table, offset, injection table
+       and β at its own reference in its fixture session. The model bench takes them at
+       40 and 80 MHz and mixes them by the output frequency it runs at.
+     - step_agreement_pct of ``make loop-320`` at tt, ss and ff, no figures yet. On its
+       own 320 MHz tables the model's bandwidth_320 at ss reads 13.07, outside 15 to 60
+       (failure note on the 320 MHz bandwidth on its own detector table).
+   * - DR-39
+     - A window fast enough for ss narrows the injected pulse on n1 to about 3 stage
+       delays at ff and at 320 MHz, between the 3.3 that survived and the 2.5 that
+       died.
+     - medium
+     - The window bench runs at 640 and 320 MHz at tt, ss and ff, with the three early
+       cases, a threshold from a coarse and a finer grid, and a sweep in 1 ps steps
+       for 6 ps either side of it. It prints n1's narrowest injected pulse in stage
+       delays, the lowest peak of fb and the fewest and most edges of a cycle. The
+       sample has not been moved.
+     - ``make window`` and ``make window-320``. At 640 MHz the narrowest pulse of the
+       three cases was 3.11 stage delays at ff (DR-23). The 1 ps sweep and the 320 MHz
+       runs have no figures yet, so the finding stays open at 320 MHz. It is not
+       listed in signoff/pending.
+   * - DR-40
+     - Loss of lock after a missing reference comes six reference cycles after its
+       return, not four, because wide passes a two-flip-flop synchroniser.
+     - medium
+     - The bound is six cycles. The logic is unchanged and still counts four wide
+       comparisons in a row.
+     - The logic bench's missing_reference_relock case on the model holds the reference
+       low for four cycles after lock and requires loss of lock within six reference
+       cycles of its return, a relock with auto_relock and no assertion failure after
+       the relock. No figures yet.
+   * - DR-41
+     - The late step, its settling and a trim search in every loop run do not fit a
+       loop that already took 650 to 860 s a corner against 700 s.
+     - high
+     - One detector fixture session in each loop run gives search A's code and the
+       model's tables, with the skip threshold bisected by at most two further runs.
+       The late step's 8 settled cycles are the early step's last. The bench prints
+       cpu_fixture_s, cpu_characterisation_s, cpu_closed_s, cpu_model_s and
+       cpu_first_10_cycles_s.
+     - The tt run on the level guard took 51.9 s for the trim search, 228 s for the
+       characterisation, 1106 s for the closed run and 0.2 s for the model, 1396 s in
+       all, on a shared machine (commit e574b9c, failure note on the late step's model
+       agreement). The two-core CI run at the end of the issue is open (ci_time and
+       bench_cpu pending).
+   * - DR-42
+     - With β near 1 the static error after search A is the mux skew less the arbiter's
+       offset, up to 25.6 ps with mismatch, and static_phase_error can miss until search
+       B exists.
+     - high
+     - The loop bench runs at search A's code from its own fixture session, never at an
+       ideal 2·c1 − c0, and the window is not weakened to keep the row. Search B, the
+       trim steering and the final code come together with the issue of the
+       skipped-injection trim.
+     - static_phase_error after that issue. The detector bench has not yet run its
+       10 samples a corner on the window, so the row has no figure there.
+   * - DR-43
+     - With mismatch at ss, 125 °C, 1.71 V one of three samples ran band 0 at 683.5 MHz
+       at the preset, under the 690 MHz of the search's margin, and another's spur came
+       within 0.3 dB of −32 dBc.
+     - high
+     - Open, not built. The ring bench prints no reach less the mismatch spread, and no
+       make target runs the transistor loop with mismatch samples. It is not listed in
+       signoff/pending.
+     - None yet.
 
 2. Later findings
 =================
