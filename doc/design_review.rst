@@ -586,7 +586,7 @@ form as the table above.
      - The model injected an early reference almost in full and took the pump's net
        time as 2e up to D. The transistors hold an early reference until the guard
        rises, so a 360 ps early edge moves the injected edge by only 52 ps at 640 MHz
-       and tt, and their net pump time jumps to about |e| + 320 ps beyond 100 ps of
+       and tt, and their net pump time jumps to about the error magnitude plus 320 ps beyond 100 ps of
        error. The model's step response missed the transistors' by 79.7 to 81.0%.
      - high
      - The model takes the injected edge and the net pump time from tables measured
