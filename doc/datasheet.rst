@@ -44,13 +44,15 @@ cells/mdll.spice.
      - Ports
      - Design
    * - ring
-     - vctl band0 band1 band2 ref_in sel refb fb out vdd vss
+     - vctl band0 band1 band2 ref_in sel skip refb fb out vdd vss
      - V-to-I of a native NMOS on 20 kΩ and an lvt NMOS on 10 kΩ into one diode,
        2 pF of decoupling on each bias line. Stage 1 is a starved inverting mux whose
-       two branches have their own starving pairs, with a make-before-break select
-       and a pulse-width guard, n4 through one 1/0.5 µm inverter. Stages 2 to 5 are
-       starved inverters. refb is ref_in through replicas of stages 4 and 5.
-       Band capacitors of 11, 24 and 52 fF on every stage.
+       two identical branches have their own starving pairs. Its select comes from
+       the injection window, a set-reset latch that samples sel · ¬refb · ¬skip on the
+       rise of stage 3's output (out) and is cleared on the rise of stage 2's output
+       after the injected edge. Stages 2 to 5 are starved inverters. refb is ref_in
+       through replicas of stages 4 and 5. Band capacitors of 11, 24 and 52 fF on
+       every stage.
    * - detector
      - refb fb sel inject_en pump_en isrc isnk vctl vbuf both early wide vdd vss
      - Equal gating of both inputs, two resettable flip-flops, two delay cells D, two
@@ -149,14 +151,22 @@ constant over the range. The loop capacitor is sized for α = 0.18 from the gain
 the ring bench measures.
 
 This holds only while the injected edge follows refb. The share β of a refb shift that
-reaches the mux output must be at least 0.9 at 320 and 640 MHz (own row injection). The
-mux output may only fall while the pulse-width guard is high. The guard is stage 4's
-output inverted by one small inverter into the guard gates, so it rises about 200 ps
-after n4 falls, close to the compared edge at 640 MHz. The mux output then falls partly
-on the guard, and β at 640 MHz is 0.21 to 0.50 (0.80 to 0.94 at 320 MHz), so the own
-row injection is open (section 8). Two faster guards were tried at this revision and
-withdrawn (failure notes "Ring: the pulse-width guard timed the injected edge" and "Ring:
-the guard from n2 let a quarter-cycle early pulse die at ff").
+reaches the mux output must be at least 0.9 at 320 and 640 MHz (own row injection).
+The injection window sets the mux's select from the ring's own timing. On the rise of
+out, two stage delays before the compared edge, a four-high stack samples sel, ¬refb and
+¬skip and pulls the latch node armb low, and the latch holds it there. sel_i is driven
+from armb and selb_i from arm, each by one inverter sized near a fan-out of 4 into the
+mux's select gates, so the reference branch is on before refb rises and nothing in the
+pull-down stacks times the injected edge. The rise of stage 2's output after the
+injected edge clears the latch through an unstarved inverter, one stage before out
+falls, so the select returns while both mux inputs are high. The window's clock,
+clear and reference inputs load out, n2 and refb, and equal dummy gates load every
+other stage output.
+
+A reference already high at the sample is not injected in that cycle. The ring's own
+edge passes, the detector measures the whole error, and the next cycle carries the
+phase. Such a cycle is called skipped. The logic's skip input blocks the sample for the
+same purpose (it is held low until the skipped-injection trim uses it).
 
 3.2 Acquisition and hand-over
 -----------------------------
@@ -180,13 +190,16 @@ next falling reference edge.
 3.3 Special cases
 -----------------
 
-A reference that arrives a quarter output cycle early is held by the guard until the
-ring's own pulse at the mux output is more than three stage delays wide, which it needs
-to survive the four starved stages at ff. A guard taken from stage 2 released it after
-about 2.3 stage delays at ff, and both pulses died there. With a guard that passes the
-injected edge in full, the first falling fb edge after it
-comes about 390 ps after the ring's own compared edge at 640 MHz, before the detector's
-reset has ended. The count is therefore cleared on the first rising fb edge after the
+A reference that arrives more than about two stage delays early is high at the
+window's sample and is skipped, so the mux never cuts the ring's pulse into a runt. A
+reference sampled just low is injected, and the narrowest pulse it leaves at the mux
+output is about two stage delays plus the select's and the mux's delays (section 6.3
+gives the window bench's figures at 320 and 640 MHz). A missing reference is waited
+for as any late one: the ring holds full levels through the gap while the detector's
+down switch conducts, and no runt follows the reference's return.
+
+The first falling fb edge after an injected edge can come before the detector's reset
+has ended. The count is therefore cleared on the first rising fb edge after the
 reset, with sel decoded one state earlier, so that falling edge is counted and never
 erased.
 
