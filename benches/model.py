@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import loopfit                                        # noqa: E402
 import measure                                        # noqa: E402
 import modelrun                                       # noqa: E402
-from modelchar import characterisation, cpu_seconds   # noqa: E402
+from modelchar import characterisation, cpu_seconds, loop_gain  # noqa: E402
 from spicerun import ROOT, BenchError, corner, report  # noqa: E402
 
 RATIO         = 8
@@ -31,16 +31,6 @@ RAMP_AFTER    = 100
 # ------------------------------------------------------------------------------
 # Model runs
 # ------------------------------------------------------------------------------
-def alpha(values, band, vctl, f_ref):
-    """The loop equation's alpha at a lock point, from the model's tables."""
-    volts = values["volts"]
-    freq = values["ring"][0, band]
-    slope = np.gradient(freq, volts)
-    gain = np.interp(vctl, volts, slope) / np.interp(vctl, volts, freq)
-    current = 0.5 * (np.interp(vctl, volts, values["source"][band]) + np.interp(vctl, volts, values["sink"][band]))
-    return 2 * gain * current / (f_ref * values["C_LOOP"])
-
-
 def stepped_run(program, f_ref, step_ps):
     """Cold start and a reference phase step after lock, as cycle columns and the final line."""
     label = f"step_{f_ref / 1e6:.0f}" + ("_mirror" if step_ps < 0 else "")
@@ -88,7 +78,7 @@ def lock_and_step(program, values, f_ref):
     cold = (final["lock_cycle"] + 1) / f_ref
     band, vctl = int(columns["band"][index - 1]), float(columns["vctl"][index - 1])
     skipped = final["skipped"] + mirror_final["skipped"]
-    return ratio, cold, alpha(values, band, vctl, f_ref), band, vctl, skipped
+    return ratio, cold, loop_gain(values, band, vctl, f_ref), band, vctl, skipped
 
 
 def band_search(program, values):
@@ -145,12 +135,11 @@ def drift_ramps(program, results):
 
 
 def noise_budget(where, values, band, vctl, gain):
-    """The noise budget's jitter estimate at the 640 MHz lock point, where the budget exists."""
-    if not (ROOT / "model" / "noise_budget.py").is_file():
-        return
+    """The noise budget's jitter estimate at the 640 MHz lock point, with this run's alpha, beta and D."""
     sys.path.insert(0, str(ROOT / "model"))
     import noise_budget
-    noise_budget.random_jitter(where, band, vctl, gain, where["dir"] / "phase_noise.png", values["D_S"])
+    noise_budget.random_jitter(where, band, vctl, gain, values["BETA_640"], values["D_S"],
+                               where["dir"] / "phase_noise.png")
 
 
 # ------------------------------------------------------------------------------

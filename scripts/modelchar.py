@@ -58,6 +58,19 @@ def process_cpu(pid):
 
 
 # ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+def loop_gain(values, band, vctl, f_ref):
+    """The loop equation's alpha at a lock point, from the characterised tables."""
+    volts = values["volts"]
+    freq = values["ring"][0, band]
+    slope = np.gradient(freq, volts)
+    gain = np.interp(vctl, volts, slope) / np.interp(vctl, volts, freq)
+    current = 0.5 * (np.interp(vctl, volts, values["source"][band]) + np.interp(vctl, volts, values["sink"][band]))
+    return 2 * gain * current / (f_ref * values["C_LOOP"])
+
+
+# ------------------------------------------------------------------------------
 # Injection window
 # ------------------------------------------------------------------------------
 def mux_edges(wave, rising, period, vdd):
