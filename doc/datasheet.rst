@@ -974,17 +974,32 @@ ngspice has no periodic noise analysis, so the random jitter is an estimate from
 simulated sensitivities and device noise, not a measured jitter. model/noise_budget.py
 takes the ring's impulse sensitivity function (ISF) at the mux output n1 and at n2 from
 50 charge kicks of 2 fC in one transient of the free-running ring, compared with the
-same run unkicked. It holds every ring node at 24 points of one period and runs .noise
-of the current into n1 and n2, device by device. Thermal noise is weighted by the
-square of the ISF, and flicker and bias-line noise by the ISF itself, summed along the
-cycle and, for the bias lines, over the five stages. The injection restores the
-reference phase every reference cycle and the loop corrects the ring's frequency with
-α = 0.18, and both are applied to every source through the loop's periodic response. The
-pump's net noise acts for D (200 ps) each cycle, the trim current for the whole cycle,
-and vbuf is sampled onto the pump outputs' 82 fF at every turn-on.
+same run unkicked. ref_in is clocked in both runs, and 50 further kicks on the refb
+replicas' outputs r4 and refb, spread over the reference edge, give the refb delay per
+charge. Every node is then held at 24 points of one ring period and at 16 points of the
+reference edge, and .noise of the current into n1, n2, r4 and refb is run device by
+device. The mux's reference branch is simulated at the points where n1 falls, with the
+select swapped and refb held at fb's level, so that it passes the edge in place of the
+fb branch. Thermal noise is weighted by the square of the ISF, and flicker and
+bias-line noise by the ISF itself, summed along the edge and, for the bias lines, over
+the five stages and the two replicas.
 
-The parts below come from one run of the noise_budget bench (``make noise``) at tt, on
-the schematic, with the ring in band 1 at 0.931 V (639.2 MHz). Parts add in power.
+The loop acts on every source through its periodic response. The mux output keeps
+1 − β of each cycle's error fb − refb, and the pump corrects the ring's period by α of
+it, so the error follows z² − (2 − α − β)·z + (1 − β). α is taken at the model's lock
+point at 640 MHz from the characterised ring, pump and loop capacitor, and β and D come
+from the same characterisation (section 6.5). A refb delay is seen by the detector and
+passed with the share β, while a delay in the mux's reference branch moves the output
+alone. The pump's net noise acts for D each cycle and the trim current for the whole
+cycle. vbuf is loaded by the devices that it drives in the netlist, the detector's two
+vbuf switches with the idle pump outputs behind them, and it is sampled onto the pump
+outputs' capacitance at every turn-on.
+
+The parts below come from the model bench, ``signoff sim signoff/presample_clock.toml
+model --corner tt_027C_1v80`` on commit 91f922d, with the ring, pump and bias on the
+schematic and the detector extracted. The ring ran in band 1 at 640.1 MHz with
+α = 0.157, β = 1.08 and D = 294.8 ps. Parts add in power, and plots/phase_noise.png
+shows the phase noise of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -993,28 +1008,26 @@ the schematic, with the ring in band 1 at 0.931 V (639.2 MHz). Parts add in powe
    * - Source
      - Jitter, 10 kHz to 40 MHz
    * - Ring stages
-     - 0.54 ps
+     - 0.56 ps
    * - Ring V-to-I and bias lines
-     - 2.23 ps
-   * - Reference path (refb replicas and mux)
-     - 0.19 ps
+     - 2.22 ps
+   * - Reference path (refb replicas and the mux's reference branch)
+     - 0.21 ps
    * - Pump and trim into vctl
-     - 0.28 ps
+     - 0.27 ps
    * - vbuf sampled by the pump outputs
-     - 0.25 ps
+     - 0.23 ps
    * - Total, estimate (limit 8 ps, budget 5 ps)
-     - 2.33 ps
+     - 2.32 ps
 
 The bias lines dominate because their flicker noise reaches every stage at once. The
-loop removes it below its bandwidth, and the reset of the phase every reference cycle
-limits what accumulates above it, which leaves the peak near 3 MHz in
-plots/phase_noise.png. That plot is drawn by the script itself. In two further runs at
-tt, kicks of 1 fC moved the total by 1% and 50 kicks on each node by 3%. The same bench
-gives 1.66 ps at ss 125 °C 1.71 V (band 0, 1.002 V) and 1.67 ps at ff −40 °C 1.89 V
-(band 5, 1.251 V). The reference source, the detector's gates and the clock buffer are
-not in the estimate, and every plain stage is taken to carry the noise found at n2. The
-model bench runs the same estimate at the model's own 640 MHz lock point and gave
-2.28 ps at tt (section 6.5).
+loop removes it below its bandwidth, and the injection every reference cycle limits what
+accumulates above it. The same run printed a white period jitter of 376 fs for the ring,
+and 175 fs and 113 fs for the refb delay and the mux's reference branch. The noise
+budget took 77 s of CPU in that run, and the whole model bench 485 s against its budget
+of 250 s, which stays open in signoff/pending (bench_cpu). The reference source, the
+detector's gates and the clock buffer are not in the estimate, and every plain stage is
+taken to carry the noise found at n2.
 
 6.7 Logic bench
 ---------------
@@ -1366,10 +1379,11 @@ benches are listed below.
      - The characterised figures, ref_per_bw, alpha, cold_start_us,
        band_search_misses, drift_losses, rj_ps at tt
    * - noise_budget
-     - Band and vctl for 640 MHz on the ring with its next stages' input gates, then
-       the random jitter estimate of section 6.6. It has no row of its own, because the
-       specification's row is the model bench's figure
-     - rj_ps and its parts
+     - The model bench's characterisation at 80 MHz, band and vctl for 640 MHz from its
+       tables with the band search's margin, α there, then the random jitter estimate of
+       section 6.6 with that α and the characterised β and D. It has no row of its own,
+       because the specification's row is the model bench's figure
+     - rj_ps and its parts, noise_alpha, noise_beta, noise_d_ps
    * - loop
      - Band search and start voltage on the ring with its next stages' input gates,
        then the whole MDLL for 104 reference cycles at 80 MHz from the band state with
