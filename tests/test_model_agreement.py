@@ -11,13 +11,18 @@ AT     = 60
 CYCLES = 120
 SLIP   = 1.3
 
-# alpha and beta as the model bench measured them: tt at 320 MHz, and ff at 640 MHz,
-# the weakest injection of the three corners
+# alpha and beta of the window's injection as the model bench measured them at each corner
+# (commit 6ab63e4, detector extracted)
 MEASURED = [
-    pytest.param(320e6, 0.141, 0.893, id="tt_320"),
-    pytest.param(640e6, 0.111, 0.442, id="ff_640", marks=pytest.mark.xfail(
-        strict=True, reason="at beta 0.442 and alpha 0.111 a 30% alpha slip moves the late step's "
-                            "response by only 16 to 17% of its peak")),
+    pytest.param(320e6, 0.148, 1.02, id="tt_320"),
+    pytest.param(640e6, 0.157, 1.08, id="tt_640", marks=pytest.mark.xfail(
+        strict=True, reason="at beta 1.08 the injection overshoots by 8% of the step, and a 30% alpha slip moves the response by only 16.6 and 19.9% of its peak")),
+    pytest.param(320e6, 0.161, 1.03, id="ss_320"),
+    pytest.param(640e6, 0.133, 1.19, id="ss_640", marks=pytest.mark.xfail(
+        strict=True, reason="at beta 1.19 the overshoot carries 19% of the step into the next cycle, and a 30% alpha slip moves the response by only 11.0 and 12.4% of its peak")),
+    pytest.param(320e6, 0.191, 1.01, id="ff_320"),
+    pytest.param(640e6, 0.122, 1.04, id="ff_640", marks=pytest.mark.xfail(
+        strict=True, reason="at beta 1.04 a 30% alpha slip moves the response by 18.4% of the slower loop's peak, under 20%, and by 22.6% of the faster one's")),
 ]
 
 
@@ -38,7 +43,7 @@ def test_alpha_slip_fails_in_both_orders(f_out, alpha, beta):
     assert agreement_pct(transistors, model) > 20
 
 
-@pytest.mark.parametrize("f_out, alpha, beta", [(320e6, 0.141, 0.893), (640e6, 0.111, 0.442)])
+@pytest.mark.parametrize("f_out, alpha, beta", [pytest.param(*case.values, id=case.id) for case in MEASURED])
 def test_equal_responses_agree(f_out, alpha, beta):
     assert agreement_pct(late_response(f_out, alpha, beta), late_response(f_out, alpha, beta)) < 20
 
