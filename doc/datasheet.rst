@@ -1339,21 +1339,24 @@ benches are listed below.
        0.5 pF, 8 bands by 9 control voltages from 0.7 V to the loop filter's simulated
        preset. The same
        process reruns every band at 0.7 V, mid-window and the top of the window at the
-       two of −40, 27 and 125 °C that the corner does not hold. Every grid point also
-       gives the guard's rise, the mux output's fall and the fb rise ahead of it.
+       two of −40, 27 and 125 °C that the corner does not hold. The ring runs free, so
+       its injection window never samples a reference here; the loop bench prints the
+       window's timing at lock.
      - cover_low_mhz, cover_high_mhz, overlap_min_pct, preset_v, each band's frequency
        at the preset, step_reach, drift_margin_pct, band steps and bounds,
-       band_step_margin_min_pct, guard_margin, guard_lead, K at every point
+       band_step_margin_min_pct, K at every point
    * - clock_out
      - Ring, buffer and 0.5 pF free running near 320 and 640 MHz, 10 mismatch samples
        a corner
      - duty_pct, frequency, band, vctl, ring and buffer power
    * - detector
      - Detector, pump, divider, loop filter, bias, clock buffer and the ring opened
-       after stage 3, at 80 and 40 MHz, single ring edges placed against the reference
+       after stage 3, at 80 and 40 MHz, single ring edges placed against the reference,
+       band and vctl searched on a deck that draws the fixture's own mismatch numbers
        (section 7.1)
-     - static and untrimmed error, trim code, step, range and cover, beta,
-       injection_pct, guard_margin_ps, D, t_rst, t_on and their margins
+     - static and untrimmed error, mux skew, trim code, step, range and cover, beta,
+       injection_pct, select_lead_ps, D, t_rst, t_on and their margins,
+       searched_ring_mhz, fixture_ring_mhz, ring_agreement_pct
    * - detector_range
      - Detector, pump and bias with refb and fb from bench drivers at 80 MHz and vctl
        held at the corner's 640 MHz lock point. Each phase offset is held for two
@@ -1399,16 +1402,33 @@ benches are listed below.
      - rj_ps and its parts, noise_alpha, noise_beta, noise_d_ps
    * - loop
      - Band search and start voltage on the ring with its next stages' input gates,
-       then the whole MDLL for 104 reference cycles at 80 MHz from the band state with
-       the ring 3% fast, hand-over on the falling edges of cycles 2 and 3, a
-       quarter-output-cycle early reference step at cycle 52, figures over cycles 88 to
-       103. The model then runs on the same reference, band, start voltage and step,
-       with parameters characterised by the same run
+       search A's trim code and the model's tables from one detector fixture session at
+       the loop's own reference, then the whole MDLL for 137 reference cycles from the
+       band state with the ring 3% fast, hand-over on the falling edges of cycles 2 and
+       3, a quarter-output-cycle early reference step at cycle 46, the step back (late)
+       at cycle 82, figures over cycles 121 to 136. The model then runs on the same
+       reference, band, trim, start voltage and steps. ``--ref-mhz`` sets any reference
+       from 40 to 80 MHz
      - Edges per cycle from cycle 4 on, step_edges_min, step_edges_max, lock_error_ps,
-       spur_dbc, power_mw, step_agreement_pct, CPU times
+       spur_dbc, power_mw, trim_code, skipped cycles of the transistors and the model,
+       select_ps, select_lead_ps, clear_margin_ps over the locked cycles,
+       step_agreement_pct on the late step, CPU of each part
    * - loop_320
-     - The loop bench at 40 MHz (320 MHz), ``make loop-320``, with no row of its own
+     - The loop bench at 40 MHz (320 MHz), ``make loop-320`` at tt, ss and ff, with no
+       row of its own
      - As loop
+   * - loop_missing
+     - The loop bench at tt with the reference held low for 4 cycles after lock,
+       ``make loop-missing``, with no row of its own
+     - vctl_excursion_mv, runts from the gap on, edges in every cycle after the return
+   * - window, window_320
+     - The whole MDLL at a held vctl near the 640 (320) MHz lock point, free running,
+       then references placed 1.9, 2.3 and 2.5 stage delays early, a grid from 1.0 to
+       3.0 stage delays, and a 1 ps sweep of ±6 ps around the window's sampling point
+       (``make window``, ``make window-320``), with no row of their own
+     - Per case the skew, injected or skipped, n1's pulse width in stage delays, fb's
+       peak, edges; select_ps, select_lead_ps, clear_margin_ps, the threshold,
+       n1_width_min_td, fb_peak_min_pct, edges_min, edges_max
    * - logic
      - The self-checking bench tb/mdll_tb.sv around the model and the reset test
        tb/mdll_reset_tb.sv in Icarus, with no corner of the PDK
