@@ -104,6 +104,8 @@ The make targets are listed below. Those that run one bench run it at the typica
 | `make loop-320` | the transistor loop at 320 MHz (40 MHz reference) at tt, ss and ff, each with its own trim code, and the plot at tt |
 | `make loop-missing` | the transistor loop at 640 MHz with the reference held low for 4 cycles after lock (vctl excursion, runts, edges after the return) |
 | `make ring` | the ring bench, and the tuning curves in doc/plots/tuning_curves.png |
+| `make window` | the injection window against early references at 640 MHz over the corners: 1.9, 2.3 and 2.5 stage delays early, a grid, and a 1 ps sweep over the sampling point |
+| `make window-320` | the same at 320 MHz (40 MHz reference) |
 | `make clock-out` | the duty cycle at the clock-tree load |
 | `make detector` | static phase error, trim and injection share |
 | `make layout` | the detector's layout, build/gds/detector.gds, from layout/detector.py |
