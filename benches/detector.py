@@ -241,7 +241,7 @@ def main():
     volts = curve_points(preset)
     found, probes, mismatch = search(where, preset, [RATIO * f_ref for f_ref in references], volts)
     shares = []
-    fixture = Fixture(where)
+    fixture = Fixture(where, short_runs=True)
     try:
         same_draws(mismatch, fixture.mismatch(probes), probes)
         for f_ref, (code, vctl, searched_freq, fixture_freq) in zip(references, found):

@@ -87,10 +87,15 @@ def stimulus(f_ref, skews):
 
 
 class Fixture:
-    """The fixture in one ngspice process, run once for every reference frequency and skew set."""
+    """The fixture in one ngspice process, run once for every reference frequency and skew set.
 
-    def __init__(self, where):
-        self.where = where
+    With SHORT_RUNS, which only the detector bench sets, a run ends with its last
+    charge window instead of at the next reference edge. The reference's falling
+    edge there is all that the long run adds, and early has settled by then.
+    """
+
+    def __init__(self, where, short_runs=False):
+        self.where, self.short_runs = where, short_runs
         self.session = Session("fixture", fixture_circuit(where["vdd"]), where, title="detector fixture")
         self.session.run(["set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
                           "option numdgt=12"])
@@ -104,7 +109,7 @@ class Fixture:
         """
         vdd, period = self.where["vdd"], 1 / f_ref
         reference, edges, inject, rising = stimulus(f_ref, skews)
-        stop = rising[-1] + period
+        stop = f"{rising[-1] + period / 2:.6e}" if self.short_runs else f"{rising[-1] + period:.4e}"
         lines = [f"alter v{bit}_source dc = {value * vdd}" for bit, value in band_bits(code).items()]
         lines += [
             f"alter vhold dc = {vctl:.5f}",
@@ -116,7 +121,7 @@ class Fixture:
         if trim:
             lines += [*[f"alter v{bit}_source dc = {vdd}" for bit in raised], "op", "print i(vhold)",
                       *[f"alter v{bit}_source dc = 0" for bit in raised], "destroy all"]
-        lines += [f"tran 5p {stop:.4e} 0 {MAX_STEP}", f"wrdata {label}.txt {SAVED}", "destroy all"]
+        lines += [f"tran 5p {stop} 0 {MAX_STEP}", f"wrdata {label}.txt {SAVED}", "destroy all"]
         log = self.session.run(lines)
         wave = table(self.where["dir"] / f"{label}.txt")
         return wave, rising, trim_current(log, wave) if trim else None
@@ -157,7 +162,8 @@ def comparisons(wave, rising, period, vdd, reach=0.25):
     The skew is fb less refb at the detector, at most reach output periods either
     way. The net charge is the vctl current over one reference period centred on
     the comparison. early is read at the next rising reference edge, where the
-    logic samples it.
+    logic samples it, or at the run's end where that comes first. It holds from
+    about 2 ns after its comparison, and must then be within 10% of a rail.
     """
     time = wave["time"]
     level = vdd / 2
@@ -183,7 +189,10 @@ def comparisons(wave, rising, period, vdd, reach=0.25):
         if injected.size == 0 or before.size == 0:
             raise BenchError(f"the mux passed no edge at comparison {index}")
         own = mux[mux > before[-1]]
-        early = np.interp(min(edge + period, time[-1]), time, wave["v(early)"]) > level
+        early = np.interp(min(edge + period, time[-1]), time, wave["v(early)"])
+        if abs(early - level) < 0.8 * level:
+            raise BenchError(f"early is at {early:.3f} V, between its levels, when read at comparison {index}")
+        early = early > level
         rows.append((t_fb - t_refb, charge, injected[0] - t_refb, own[0] - before[-1], early))
     return [np.array(column) for column in zip(*rows)]
 

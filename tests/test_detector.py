@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from detector import detector_timing, figures, select_lead
-from detfixture import (TRIM_TEST, balance_point, balance_skews, comparisons, injection_share, placed_skews, span_skews,
-                        stimulus, trim_current, trim_search)
+from detfixture import (TRIM_TEST, Fixture, balance_point, balance_skews, comparisons, injection_share, placed_skews,
+                        span_skews, stimulus, trim_current, trim_search)
 from spicerun import BenchError
 
 VDD     = 1.8
@@ -102,6 +102,22 @@ def test_comparisons_missing_ring_edge():
     skews = np.array([0.0, 3e-12])
     wave, rising = fixture_wave(skews, np.zeros(2))
     wave["v(fb)"] = np.zeros_like(wave["time"])
+    with pytest.raises(BenchError):
+        comparisons(wave, rising, PERIOD, VDD)
+
+
+def test_comparisons_read_early_at_the_run_end():
+    skews = np.array([0.0, -9e-12, 9e-12])
+    wave, rising = fixture_wave(skews, np.zeros(3))
+    kept = wave["time"] <= rising[-1] + PERIOD / 2
+    short = {name: values[kept] for name, values in wave.items()}
+    assert list(comparisons(short, rising, PERIOD, VDD)[4]) == [False, False, True]
+
+
+@pytest.mark.parametrize("level", [0.5, 0.15, 0.85])
+def test_comparisons_early_between_levels(level):
+    wave, rising = fixture_wave(np.array([0.0, 9e-12]), np.zeros(2))
+    wave["v(early)"] = np.full_like(wave["time"], level * VDD)
     with pytest.raises(BenchError):
         comparisons(wave, rising, PERIOD, VDD)
 
@@ -332,6 +348,33 @@ def test_stimulus_places_ring_edges(skews):
     assert len(edges) == 2 * (3 + 2)
     assert [level for _, level in inject] == [1, 0, 1, 0]
     assert inject[1][0] == pytest.approx(rising[0] + PERIOD / 4)
+
+
+class RecordedSession:
+    """Takes the fixture's commands and writes a small waveform file for its wrdata."""
+
+    def __init__(self, folder):
+        self.folder, self.commands = folder, []
+
+    def run(self, commands):
+        self.commands += commands
+        for command in commands:
+            if command.startswith("wrdata"):
+                (self.folder / command.split()[1]).write_text("time i(vhold)\n0 0\n1e-9 0\n")
+        return ""
+
+
+@pytest.mark.parametrize("short_runs, stop", [(False, 2e-9 + 4 * PERIOD), (True, 2e-9 + 3.5 * PERIOD)])
+def test_fixture_run_stops(tmp_path, short_runs, stop):
+    fixture = Fixture.__new__(Fixture)
+    fixture.where, fixture.short_runs = {"vdd": VDD, "dir": tmp_path}, short_runs
+    fixture.session = RecordedSession(tmp_path)
+    _, rising, _ = fixture.run(1 / PERIOD, 2, 1.1, "probe", skews=(0, 5, -5), trim=False)
+    tran = [command.split() for command in fixture.session.commands if command.startswith("tran")]
+    assert len(tran) == 1
+    assert float(tran[0][2]) == pytest.approx(stop, rel=1e-6)
+    # the last charge window ends at or before the stop
+    assert rising[-1] + PERIOD / 2 <= float(tran[0][2]) * (1 + 1e-6)
 
 
 def test_placed_skews_take_off_the_seen_offset():
