@@ -103,3 +103,52 @@ The 60 s aim is not met. The comparisons take 10,400 to 16,400 time points a sam
 ## 11. Truncation error factor
 
 The loop's closed run went from ngspice's truncation error factor (trtol) of 7 to 14 with its figures within 0.8 ps, 0.3 dB and 0.3 point, and its bench CPU fell by 44 to 46% in runs made under the same load (datasheet section 7.1). The detector bench was run the same way with the factor at 3.5, 10 and 14 on samples 1 and 2 of each corner (datasheet section 7.2). At 14 the comparisons wrote 27 to 33% fewer time points, and at 10 about 18% fewer. The factor of 3.5 showed that the figures at 7 carry a spread of their own, because a trim code changed by two and the arbiter's balance by 4.2 ps at ff. At 10 and 14, though, the guard margin at 40 MHz moved by 4.9 and 5.7 ps where 3.5 moved it by 0.2 ps, and at 14 the injection share moved by 4.2 points. Those are the figures of the guard's open work (guard_window), so the bench keeps 7, and its 60 s aim stays unmet.
+
+## 12. Where a sample's time goes
+
+tt sample 1 was run through the bench outside signoff with that sample's header, netlist and `.spiceinit`, at commit 316716a with the detector extracted (run rus_tt1), and ngspice printed `rusage all` after every analysis. Its ngspice processes took 126.6 s of CPU, and the bench's own Python process less than 0.5 s. The table below gives the split.
+
+| Step | Analyses | Time points, accepted and rejected | CPU |
+|---|---|---|---|
+| Preset deck of the whole MDLL | 1 operating point | | 4.1 s (1.8 s and 1,854 iterations for the operating point) |
+| Band search deck, reading and draws | | | 0.7 s |
+| Band search, trial bands and curve points | 10 transients | 6,669 and 2,413 | 11.4 s |
+| Check runs at the two lock points | 2 transients | 1,208 and 440 | 2.0 s |
+| Fixture deck, reading and expansion | | | 2.4 s |
+| 80 MHz, trim current and 7 comparisons | 2 operating points, 1 transient | 4,508 and 1,394 | 32.2 s |
+| 80 MHz, further run of 2 comparisons | 1 operating point, 1 transient | 1,544 and 514 | 12.0 s |
+| 40 MHz, trim current and 7 comparisons | 2 operating points, 1 transient | 5,432 and 1,766 | 41.4 s |
+| 40 MHz, further run of 3 comparisons | 1 operating point, 1 transient | 2,560 and 837 | 20.2 s |
+
+The fixture's transients take 103.5 s, 82% of the sample, at about 7.4 ms an accepted time point, and its six operating points take 2.6 s. Device load is 71% of a fixture transient and matrix factor and solve 18% (22.5 and 5.6 of 31.5 s at 80 MHz). A comparison takes about 600 time points at 80 MHz and 780 at 40 MHz, of which the reference's falling edge half a period later takes about 85. Every run adds about 200 points for its idle reference cycle and about 95 after its last charge window. With the preset, the band search and the expansion as they are, the 60 s aim leaves about 37 s for the comparisons, about 5,000 time points at the present cost a point, where they need 12,000 to 14,000.
+
+## 13. Changes tried on the stimulus
+
+The changes below were run on the 80 MHz further run of tt sample 1 (two comparisons, 1,544 time points), replayed as a batch deck with that run's own commands, which repeats the bench's time points exactly. The idle cycle was also run through the whole bench (run after1_tt).
+
+| Change | Time points | Effect on the comparisons | Kept |
+|---|---|---|---|
+| No idle reference cycle, first charge window from 2 ns | 4,508 to 4,235 in the first 80 MHz run | the first comparison's skew moved from −0.9 to −49.5 ps, because refb's first edge after the operating point comes about 49 ps late, and trim codes moved by one, mux_skew_ps by 1.7 ps and charge_fit_ps from 0.73 to 1.15 ps | no |
+| Reference high at the operating point, so that the idle cycle holds only its falling edge | 1,544 to 1,457 | skews by 0.79 and 0.62 ps, net charge by 0.08 fC | no |
+| One ring cycle ahead of a further run's first comparison instead of two | 1,544 to 1,374 | that comparison's skew by 0.11 ps and its mux delay after refb by 0.54 ps | no |
+| itl4 of 30 instead of 10 | unchanged, 514 rejected | none, because the rejected points come from the truncation error and not from Newton failures | no |
+| Run ended with the last charge window | 1,544 to 1,450 | none, every saved value identical up to the new stop | yes |
+
+In the run without the idle cycle the misplaced first comparison also shifted the mean offset that the further runs' skews are placed by, so sample 1's 80 MHz further runs placed the same two skews four times over. A first comparison that misses its placement by more than the slack of the injection share's skews would do the same in the present bench.
+
+## 14. Fix
+
+With `short_runs`, which only the detector bench sets, the fixture ends every transient with its last charge window, half a reference period after the last compared edge, instead of at the next rising reference edge. The reference's falling edge after the last comparison is all that this leaves out. early of the last comparison is then read at the run's end instead of at the next reference edge. It settles about 2 ns after its comparison and holds until the next one, and the comparisons now fail where early is read between 10% and 90% of the supply. The loop bench and the model's characterisation keep the full runs.
+
+## 15. Runs
+
+The runs are `signoff sim signoff/presample_clock.toml detector --corner C --samples 2` with the detector extracted, before at commit 316716a and after at commit 18cce09. At tt the runs before_tt and after_tt were made with `-j 2` about 20 minutes apart. At ss the runs before_ss and after_ss were made with `-j 1` side by side. The load average of the eight cores was 9 to 16 throughout.
+
+| Corner, sample | CPU before | CPU after | Fixture time points before, after | Printed figures |
+|---|---|---|---|---|
+| tt, 1 | 142.1 s | 127.1 s | 14,044, 13,642 | identical |
+| tt, 2 | 137.7 s | 124.6 s | 12,728, 12,328 | identical |
+| ss, 1 | 123.4 s | 119.4 s | 13,869, 13,480 | identical |
+| ss, 2 | 99.6 s | 96.3 s | 10,757, 10,370 | identical |
+
+Every printed figure of the four samples is the same to every digit. The change saves about 400 time points a sample, 3% of the comparisons, which the ss pair run under the same load shows as 3 to 4 s a sample. Most of the tt pair's cut of 13 to 15 s is the machine's load. The 60 s aim is not met, because the comparisons alone still take about 100 s a sample, and the forms that would cut their time points further change either what a comparison sees or its numerical accuracy.
