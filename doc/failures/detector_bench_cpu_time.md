@@ -134,7 +134,7 @@ The changes below were run on the 80 MHz further run of tt sample 1 (two compari
 | itl4 of 30 instead of 10 | unchanged, 514 rejected | none, because the rejected points come from the truncation error and not from Newton failures | no |
 | Run ended with the last charge window | 1,544 to 1,450 | none, every saved value identical up to the new stop | yes |
 
-In the run without the idle cycle the misplaced first comparison also shifted the mean offset that the further runs' skews are placed by, so sample 1's 80 MHz further runs placed the same two skews four times over. A first comparison that misses its placement by more than the slack of the injection share's skews would do the same in the present bench.
+In the run without the idle cycle the misplaced first comparison also shifted the mean offset that the further runs' skews are placed by, so sample 1's 80 MHz further runs placed the same two skews four times over. A first comparison that misses its placement by more than the slack of the injection share's skews could do the same in the present bench.
 
 ## 14. Fix
 
