@@ -103,16 +103,23 @@ class Window:
 # Threshold
 # ------------------------------------------------------------------------------
 def bracket(shifts, found):
-    """Latest injected and earliest skipped shifts, which must be ordered."""
-    injected = [shift for shift, case in zip(shifts, found) if case["injected"]]
-    skipped = [shift for shift, case in zip(shifts, found) if not case["injected"]]
+    """Placed shifts of the latest injected and the earliest skipped case, and their seen skews.
+
+    The window decides on refb against the ring's own edge, so the decisions must
+    be ordered by the skew seen there. The placed shift, which also carries the
+    ring's phase from the cases before, only places the next cases.
+    """
+    injected = [(case["skew_td"], shift) for shift, case in zip(shifts, found) if case["injected"]]
+    skipped = [(case["skew_td"], shift) for shift, case in zip(shifts, found) if not case["injected"]]
     if not injected or not skipped:
         raise BenchError(f"{len(injected)} injected and {len(skipped)} skipped cases over {min(shifts):.2f} to "
                          f"{max(shifts):.2f} stage delays, so the threshold is not inside them")
-    if max(injected) > min(skipped):
-        raise BenchError(f"a case {max(injected):.3f} stage delays early was injected after one "
-                         f"{min(skipped):.3f} early was skipped")
-    return max(injected), min(skipped)
+    latest, earliest = max(injected), min(skipped)
+    if latest[0] > earliest[0]:
+        raise BenchError(f"a case seen {latest[0]:.3f} stage delays early was injected after one seen "
+                         f"{earliest[0]:.3f} early was skipped")
+    low, high = sorted((latest[1], earliest[1]))
+    return low, high, latest[0], earliest[0]
 
 
 def show(prefix, index, case):
@@ -143,18 +150,18 @@ def main():
     report("select_td", window.timing["select_s"] / window.stage, 4)
     report("select_lead_ps", window.timing["lead_s"] * 1e12, 4)
     report("clear_margin_ps", window.timing["clear_margin_s"] * 1e12, 4)
-    low, high = bracket(grid, found[len(CASES_TD):])
+    coarse = found[len(CASES_TD):]
+    low, high, _, _ = bracket(grid, coarse)
 
     # a finer grid across the bracket
     fine = list(np.linspace(low, high, FINER + 2)[1:-1])
     more = window.run(fine)
-    low, high = bracket([low, *fine, high], [{"injected": True}, *more, {"injected": False}])
     found += more
+    low, high, latest, earliest = bracket(grid + fine, coarse + more)
     report("threshold_early_td", 0.5 * (low + high), 4)
     report("threshold_span_ps", (high - low) * window.stage * 1e12, 3)
-    skews = [case["skew_td"] for case in found if case["injected"]]
-    report("latest_injected_skew_td", max(skews), 4)
-    report("earliest_skipped_skew_td", min(case["skew_td"] for case in found if not case["injected"]), 4)
+    report("latest_injected_skew_td", latest, 4)
+    report("earliest_skipped_skew_td", earliest, 4)
     if options.fine:
         centre = 0.5 * (low + high) * window.stage
         sweep = [(centre + 1e-12 * offset) / window.stage for offset in range(-FINE_PS, FINE_PS + 1)]
