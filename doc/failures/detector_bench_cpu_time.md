@@ -152,3 +152,44 @@ The runs are `signoff sim signoff/presample_clock.toml detector --corner C --sam
 | ss, 2 | 99.6 s | 96.3 s | 10,757, 10,370 | identical |
 
 Every printed figure of the four samples is the same to every digit. The change saves about 400 time points a sample, 3% of the comparisons, which the ss pair run under the same load shows as 3 to 4 s a sample. Most of the tt pair's cut of 13 to 15 s is the machine's load. The 60 s aim is not met, because the comparisons alone still take about 100 s a sample, and the forms that would cut their time points further change either what a comparison sees or its numerical accuracy.
+
+## 16. First skews, a withdrawn trial
+
+With the first skews at 0, −20, −14, −8, −3, 3 and 20 ps, every reference of the four samples of section 15 needed a further run. Over mismatch the arbiter's balance fell at −7.4 to 20.9 ps, where the skews above 3 ps were 17 ps apart, and lock fell at −31.9 to 31.4 ps, so lock − 20 ps or lock + 20 ps lay beyond the skews in five of the eight. The loop bench, without mismatch, gives lock at −20.0 to −22.0 ps and the balance at −2.4 to −5.0 ps at trim code 0.
+
+A trial placed nine skews in the first run (0, −52, −32, −12, −6, 6, 12, 18 and 38 ps). The 6 ps steps from −12 to 18 ps bracket a balance from about −11 to 15 ps within the 7 ps gap, and the 20 ps steps beyond hold lock ± 20 ps within the 10 ps slack for a lock from about −40 to 25 ps. Both hold for a shift of −2.5 to 0.5 ps between the placed and the seen skew, which the runs below showed as −2.4 to 0.2 ps. The further runs stayed as they were for the samples outside these ranges.
+
+A further run costs its idle reference cycle, its two cycles of ring history and its tail, about 350 time points, which is about 0.6 of a comparison, together with its operating point. Two comparisons more in every first run therefore cost about as much as the further runs that they avoid, and the count of comparisons a sample stays about the same.
+
+## 17. Runs
+
+The runs are `signoff sim signoff/presample_clock.toml detector --corner C --samples 2 -j 2` with the detector extracted, before at commit ff6fa96 (before_tt, before_ss) and after on the same commit with the nine skews (after_tt, after_ss), made one after the other, with a load average of 7 to 11 on the eight cores. Every printed figure of the runs before equals that of the runs of section 15.
+
+| Corner, sample | CPU before | CPU after | Fixture time points before, after | Further runs before, after |
+|---|---|---|---|---|
+| tt, 1 | 127.2 s | 127.6 s | 13,642, 14,831 | 2, 1 (40 MHz) |
+| tt, 2 | 110.8 s | 110.2 s | 12,328, 12,359 | 2, 0 |
+| ss, 1 | 130.3 s | 106.0 s | 13,480, 12,599 | 2, 1 (40 MHz) |
+| ss, 2 | 109.7 s | 92.8 s | 10,370, 11,002 | 2, 0 |
+
+The further runs fell from 8 to 2, and two of the four samples need none. The one at 40 MHz in tt sample 1 adds lock + 20 ps (lock at 30.8 ps) and fills the balance between 16.0 and 35.6 ps. The one at 40 MHz in ss sample 1 fills the balance between 16.6 and 36.2 ps. The comparisons wrote 50,791 time points in the four samples where they wrote 49,820, so the CPU a sample does not change, and the cut of 17 to 24 s at ss is the machine's load.
+
+The figures move because the fitted points change. The table below gives the largest change of each.
+
+| Figure | Largest change | Where |
+|---|---|---|
+| trimmed_error_ps (static error) | 5.76 ps, 21.60 to 27.35 ps | tt 1, 40 MHz |
+| untrimmed_error_ps | 1.03 ps | tt 2, 40 MHz |
+| trim_code | 2 codes | tt 1 at 40 MHz, ss 1 and ss 2 at 80 MHz |
+| arbiter_balance_ps | 4.23 ps | tt 1, 40 MHz |
+| detector_error_ps | 1.07 ps | ss 2, 80 MHz |
+| charge_fit_ps | 0.85 ps, 0.77 to 1.62 ps | ss 1, 40 MHz |
+| beta | 0.033, 1.175 to 1.208 | ss 1, 80 MHz |
+| injection_pct | 0.9 point | ss 2 |
+| select_lead_ps | 17.8 ps, 428.5 to 410.7 ps | tt 1, 40 MHz |
+| trim_range_ps | 8.2 ps | tt 2, 40 MHz |
+| reset_margin_ps | 8.8 ps | ss 1, 40 MHz |
+
+The balance point is the middle of the two skews where early flips, so it carries up to half their gap, 3.5 ps, of error before and after. In tt sample 1 at 40 MHz the skews bracketed it between 12.4 and 17.7 ps before and between 16.0 and 22.5 ps after, and both hold the same flip between 16.0 and 17.7 ps. The trim search decides against that point, so the trim code and the trimmed error follow it by up to two codes. The linear fit of the net charge now runs over −53 to 37 ps, where the charge bends, so its residual grew by up to 0.85 ps and the lock point moved by up to 1.07 ps. select_lead_ps and the detector timing are read at the first run's comparison nearest lock, which is now another comparison in most samples.
+
+The 60 s aim is not met. The further runs cost little more than the comparisons they hold, so placing the first skews does not cut the bench's CPU. The trial was withdrawn, because it moved the trim's figures for no gain, and the first skews stay at 0, −20, −14, −8, −3, 3 and 20 ps.
