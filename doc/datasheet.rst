@@ -735,6 +735,172 @@ before its count hold, outside the CI run. The figures below are for the 80 MHz 
      - 113 s
      - 174 s
 
+6.2.1 Offset at 320 MHz at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench characterises the detector's offset at 320 MHz as 75.0 ps at ff, against
+3.41 ps at tt and −7.87 ps at ss. It was taken apart on the model bench's detector fixture
+(scripts/detfixture.py), schematic with the detector extracted, on the netlists and corner
+header that ``signoff sim signoff/presample_clock.toml model --corner ff_n40C_1v89`` wrote on
+commit f467f29 (run offset/model_ff, offset_320_ps = 75.0 as at commit 6ab63e4), with
+signoff's ngspice start-up lines. The experiments ran the fixture from scratch decks that
+change one thing each (runs exp1 to exp6 in offset/hsa), with vctl held at 0.746 V in band 7
+at a 40 MHz reference unless a row says otherwise. Q0 is the net charge into vctl per comparison
+at zero skew and 2·Icp the slope of that charge against the skew, both fitted over the five
+skews near zero that the model bench uses. The fixture at ff was not run with these variants
+at tt or ss.
+
+At ff the mux passes refb and fb alike (242.8 and 242.3 ps after each at zero skew), so all
+but 0.7 ps of the offset is the detector's balance point, 74.3 ps, at which the up current
+makes good the charge Q0. The offset is a charge offset divided by the pump current. Q0 does not move
+with the reference period, and across the bands at the same vctl the offset falls
+roughly as 1/Icp while Q0 changes far less. Nearly all of Q0 is taken by the down pair of
+pump switches (xsd1, xsd2) when they steer isnk between vbuf and vctl, and it stays when the
+pump's output devices are turned off. It is not the buffer's offset (vbuf − vctl = −0.39 mV),
+nor leakage (0.009 nA into vctl at the operating point), nor the pump's up and down mismatch,
+which adds +0.06 fC at this point. The table below gives the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Fixture run, ff −40 °C 1.89 V, band 7, 0.746 V
+     - Q0
+     - 2·Icp
+     - Offset
+   * - As built (exp1 base_b7, exp6 with the model bench's skews)
+     - −1.040 fC
+     - 14.00 µA
+     - 74.97 ps
+   * - 20 MHz reference (exp1 b7_20MHz)
+     - −1.041 fC
+     - 14.68 µA
+     - 70.27 ps
+   * - Band 4 at the same vctl (exp1 b4_v0.75)
+     - −0.992 fC
+     - 19.19 µA
+     - 51.29 ps
+   * - Band 2 at the same vctl (exp1 b2_v0.75)
+     - −0.903 fC
+     - 26.68 µA
+     - 33.54 ps
+   * - Band 0 at the same vctl (exp1 b0_v0.75)
+     - −0.695 fC
+     - 39.34 µA
+     - 17.79 ps
+   * - Pump's source and sink output devices off (exp2 nocur_b7)
+     - −1.091 fC
+     - none
+     - none
+   * - Same, down pair's gates held, up pair switching (exp3 nocur_dn_frozen)
+     - −0.066 fC
+     - none
+     - none
+   * - Same, up pair's gates held, down pair switching (exp3 nocur_up_frozen)
+     - −1.158 fC
+     - none
+     - none
+   * - Same, gdn_vctl falling as fast as it rises (exp3 nocur_gdn_fastfall)
+     - −1.004 fC
+     - none
+     - none
+   * - Same, 1.8 pF of MIM capacitor added on vbuf (exp4 vbufcap_nocur_b7)
+     - −1.447 fC
+     - none
+     - none
+   * - As built, 1.8 pF of MIM capacitor added on vbuf (exp4 vbufcap_b7)
+     - −1.359 fC
+     - 16.21 µA
+     - 84.65 ps
+
+The down pair's charge moves mostly at the end of the pulse, while the pair's two switches
+overlap on the way back to vbuf, and a stiffer vbuf makes it larger, so it is charge that
+passes between vctl and vbuf through the pair's channels and gate overlaps, and not the
+buffer's recovery. It falls as vctl rises and the NMOS switches' overdrive falls, while the
+pump's own imbalance, which grows with Icp, pushes the other way. In band 7 the offset
+crosses zero near 1.07 V. This fits the few picoseconds at tt and ss, whose 320 MHz points
+sit higher in vctl, although the fixture was not run there. The table below gives the vctl sweep in band 7
+(exp1 and exp2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - vctl
+     - Q0
+     - Q0, output devices off
+     - 2·Icp
+     - Offset
+   * - 0.746 V
+     - −1.040 fC
+     - −1.091 fC
+     - 14.00 µA
+     - 74.97 ps
+   * - 0.85 V
+     - −0.849 fC
+     - −1.058 fC
+     - 18.18 µA
+     - 46.63 ps
+   * - 1.00 V
+     - −0.323 fC
+     - −0.778 fC
+     - 27.25 µA
+     - 11.67 ps
+   * - 1.15 V
+     - 0.424 fC
+     - −0.247 fC
+     - 35.76 µA
+     - −12.09 ps
+
+The offset moves with temperature far beyond the trim's step, so a trim set once at lock does
+not hold. With the band held, a ring locked at ff −40 °C at 0.746 V needs about 0.68 V at
+125 °C, below the ring tables' lowest point of 0.70 V (329.3 MHz there in band 7), so that
+point is extrapolated. The fixture at ff 125 °C 1.89 V (run exp5, the same netlists with
+the header's temperature changed) gives the figures below. The model bench at a custom
+corner ff_125C_1v89 (run offset/model_ff125, ``signoff sim`` on a configuration that includes
+signoff/presample_clock.toml and adds the corner as benches/crossings.toml does, schematic
+with the detector extracted) gives offset_320_ps = 10.6 at its own lock
+point, band 7 at 0.70 V, in agreement with the fixture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fixture run, ff 1.89 V, band 7
+     - Q0
+     - 2·Icp
+     - Offset
+   * - −40 °C, 0.746 V (exp1 base_b7)
+     - −1.040 fC
+     - 14.00 µA
+     - 74.97 ps
+   * - 125 °C, 0.68 V (exp5 hot_b7_v0.68)
+     - −0.649 fC
+     - 61.05 µA
+     - 12.14 ps
+   * - 125 °C, 0.70 V (exp5 hot_b7_v0.70)
+     - −0.593 fC
+     - 63.24 µA
+     - 10.64 ps
+   * - 125 °C, 0.746 V (exp5 hot_b7_v0.75)
+     - −0.439 fC
+     - 68.07 µA
+     - 7.38 ps
+
+The move of about 63 ps is 16 trim codes at the 3.95 ps a code of the detector bench at ff
+and 40 MHz (tables above), and it reverses for a loop that locks hot and cools. Most of it
+is the pump current, not the charge. The pump's model tables give 5.83 µA in band 7 at
+0.70 V at −40 °C and 26.6 µA at 125 °C, while the ring's frequency at that point rises only
+from 294.8 to 329.3 MHz, so Icp does not follow the ring over temperature at the bottom of
+band 7.
+
+Either a smaller charge from the down pair or more pump current at the bottom of the band
+will shrink the offset and its drift in proportion, because the offset is Q0 / (2·Icp).
+Halving the down pair's charge, for example with half-size dummy devices on the vctl side
+driven in opposition, would bring the ff figure to about 35 ps at −40 °C by that scaling,
+which was not simulated. A trim that is repeated while locked would also hold the error,
+since the drift is slow. The detector's
+redesign is another issue's, and cells/ is unchanged here. The failure note "Detector: the
+down switches' charge sets a 75 ps offset at 320 MHz at ff" records the finding.
+
 6.3 Ring
 --------
 
@@ -1692,3 +1858,9 @@ raised the trim step at the mux output by 4.6% at ss, which moved the worst stat
 error sample there from 19.96 to 20.22 ps, so they were withdrawn (failure note "Charge
 pump: trim DAC stopped at ss and −40 °C"). The detector bench takes more CPU time a
 sample than its aim (detector_cpu).
+
+At 320 MHz at ff the detector's offset of 75 ps is the down pump switches' charge over a
+small pump current, and it moves by about 63 ps between −40 and 125 °C with the band
+held, far beyond one trim step, so a trim set once at lock does not hold the static phase
+error (section 6.2.1, failure note "Detector: the down switches' charge sets a 75 ps offset
+at 320 MHz at ff"). The detector's redesign will address it.
