@@ -1863,4 +1863,4 @@ At 320 MHz at ff the detector's offset of 75 ps is the down pump switches' charg
 small pump current, and it moves by about 63 ps between −40 and 125 °C with the band
 held, far beyond one trim step, so a trim set once at lock does not hold the static phase
 error (section 6.2.1, failure note "Detector: the down switches' charge sets a 75 ps offset
-at 320 MHz at ff"). The detector's redesign will address it.
+at 320 MHz at ff"). It is left to the detector's redesign.
