@@ -174,12 +174,41 @@ def injection_tables(skews, charges, delay_ref, delay_own, current, skipped=None
             and np.all(shift[injected > checked_to] < 0)):
         raise FitError("the injected edge does not follow the reference by a share from 0 to 1, "
                        "so an edge or a sign is swapped")
-    net = charges / current
+    return {"skew": injected, "shift": shift, **pump_table(skews, charges, current)}
+
+
+def pump_table(skews, charges, current):
+    """Net pump time, charge over current, against the skew from its last rising zero crossing, sorted by skew."""
+    skews = _series("skews", skews, 2)
+    charges = _series("charges", charges, skews.size)
+    if charges.size != skews.size or not (np.isfinite(current) and current > 0):
+        raise FitError("skews and charges must match in length and the pump current be positive")
+    order = np.argsort(skews)
+    skews, net = skews[order], charges[order] / current
+    if np.any(np.diff(skews) <= 0):
+        raise FitError("the pump table's skews must differ")
     if not net[0] < 0 < net[-1]:
         raise FitError("the net charge does not change sign over the skews")
     crossing = int(np.nonzero(np.diff(np.sign(net)) > 0)[0][-1])
     lock = skews[crossing] - net[crossing] * (skews[crossing + 1] - skews[crossing]) / (net[crossing + 1] - net[crossing])
-    return {"skew": injected, "shift": shift, "net_skew": skews - lock, "net": net}
+    return {"net_skew": skews - lock, "net": net}
+
+
+def span_skews(centre, span, step):
+    """Skews every step from centre - span to centre + span, centre among them."""
+    if not (np.isfinite(centre) and np.isfinite(span) and np.isfinite(step) and 0 < step <= span):
+        raise FitError(f"a span of {span!r} in steps of {step!r} around {centre!r} is not a grid")
+    count = int(round(span / step))
+    return list(centre + step * np.arange(-count, count + 1))
+
+
+def outside_span(skews, fine, margin):
+    """True for every skew that lies beyond the fine skews' span widened by margin, so that it is kept."""
+    skews = _series("skews", skews, 1)
+    fine = _series("fine skews", fine, 2)
+    if not margin >= 0:
+        raise FitError(f"the margin must be zero or more, not {margin!r}")
+    return (skews < fine.min() - margin) | (skews > fine.max() + margin)
 
 
 # ------------------------------------------------------------------------------

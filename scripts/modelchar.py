@@ -26,6 +26,8 @@ SPLITS      = 3
 FINE_S      = 1e-12              # bracket width at which the bisection stops
 BETA_AT_TD  = (-1.0, 0.5, 1.0, 1.5, 2.0, 2.5)
 CHECKED_TD  = 0.5                # earliest reference that a settled select must pass in full or in part
+LOCK_SPAN   = 16e-12             # fine comparisons either side of the trimmed lock
+LOCK_STEP   = 2e-12
 
 
 # ------------------------------------------------------------------------------
@@ -95,7 +97,9 @@ def injection(where, fixture, f_ref, code, vctl, current):
 
     The first run places the far skews. Where it shows both injected and skipped
     comparisons, each further run splits the bracket between them in four, and
-    its skews go into the tables as well.
+    its skews go into the tables as well. A last run places skews every LOCK_STEP
+    within LOCK_SPAN of the arbiter's balance point, where the trim holds the
+    lock, and they replace the coarser skews of the pump table there.
     """
     label = f"model_fixture_{f_ref / 1e6:.0f}"
     stage = 1 / (RATIO * f_ref * 2 * STAGES)
@@ -108,6 +112,8 @@ def injection(where, fixture, f_ref, code, vctl, current):
         raise BenchError(f"the earliest reference at {f_ref / 1e6:.0f} MHz is {seen.max() / stage:.2f} stage delays "
                          f"early, short of {SWEEP_TD}")
     bracket = loopfit.skip_bracket(seen, skipped)
+    near = slice(0, len(INJECTION))
+    figures = loopfit.injection_figures(*[column[near] for column in columns])
     first = process_cpu(fixture.session.process.pid)
 
     for attempt in range(1, BISECTIONS + 1):
@@ -118,16 +124,34 @@ def injection(where, fixture, f_ref, code, vctl, current):
         runs.append(fixture_run(where, fixture, f_ref, code, vctl, f"{label}_window{attempt}", extra))
         every = np.concatenate([run[0][0] for run in runs])
         bracket = loopfit.skip_bracket(every, np.concatenate([run[1] for run in runs]))
+    windowed = process_cpu(fixture.session.process.pid)
 
-    skews, charges, delay_ref, delay_own, early = (np.concatenate(column) for column in zip(*[run[0] for run in runs]))
+    # fine skews around the lock
+    # The first comparison of a run follows two ring cycles and nets about 1.4 ps
+    # less than the same skew later in the run at ss, so it leads in and is dropped.
+    centre = figures["lock"] if figures["arbiter"] is None else figures["arbiter"]
+    wanted = [value * 1e12 for value in loopfit.span_skews(centre, LOCK_SPAN, LOCK_STEP)]
+    extra = detfixture.placed_skews([centre * 1e12] + wanted, seen, placed)
+    fine, fine_skipped = fixture_run(where, fixture, f_ref, code, vctl, f"{label}_lock", extra)
+    fine, fine_skipped = [column[1:] for column in fine], fine_skipped[1:]
+    if fine_skipped.any():
+        raise BenchError(f"the window skipped a reference within {LOCK_SPAN * 1e12:.0f} ps of the lock "
+                         f"at {f_ref / 1e6:.0f} MHz")
+
+    skews, charges, delay_ref, _, _ = (np.concatenate(column) for column in zip(*[run[0] for run in runs]))
     skips = np.concatenate([run[1] for run in runs])
-    near = slice(0, len(INJECTION))
-    figures = loopfit.injection_figures(skews[near], charges[near], delay_ref[near], delay_own[near], early[near])
-    figures["tables"] = loopfit.injection_tables(skews, charges, delay_ref, delay_own[0], current, skips,
+    figures["tables"] = loopfit.injection_tables(skews, charges, delay_ref, columns[3][0], current, skips,
                                                  checked_to=CHECKED_TD * stage)
 
+    # The fine comparisons go into the pump table only. The injected edge's share
+    # between skews 2 ps apart carries the mux's timing noise, up to 0.2 at ss,
+    # and the share check would read it as a swapped edge.
+    kept = loopfit.outside_span(skews, fine[0], LOCK_STEP / 2)
+    figures["tables"].update(loopfit.pump_table(np.concatenate([skews[kept], fine[0]]),
+                                                np.concatenate([charges[kept], fine[1]]), current))
+
     # a skipped cycle passes the ring's own edge; its measured place against that edge goes to the model
-    own = delay_ref - skews - delay_own[0]
+    own = delay_ref - skews - columns[3][0]
     figures["tables"]["skip"] = 0.0 if bracket is None else 0.5 * (bracket[0] + bracket[1])
     figures["tables"]["skip_shift"] = float(np.mean(own[skips])) if skips.any() else 0.0
     figures["tables"]["offset"] = figures["offset"]
@@ -136,7 +160,8 @@ def injection(where, fixture, f_ref, code, vctl, current):
     figures["stage"] = stage
     figures["window_runs"] = len(runs) - 1
     figures["fixture_cpu"] = process_cpu(fixture.session.process.pid) - started
-    figures["window_cpu"] = figures["fixture_cpu"] - (first - started)
+    figures["window_cpu"] = windowed - first
+    figures["lock_cpu"] = figures["fixture_cpu"] - (windowed - started)
     return figures
 
 
@@ -156,6 +181,7 @@ def report_window(f_ref, figures):
     report(f"fixture_cpu_{out}_s", figures["fixture_cpu"], 4)
     report(f"window_cpu_{out}_s", figures["window_cpu"], 4)
     report(f"window_runs_{out}", figures["window_runs"])
+    report(f"lock_cpu_{out}_s", figures["lock_cpu"], 4)
     if figures["bracket"] is None:
         print(f"skip threshold at {out} MHz: no reference up to {tables['skew'][-1] / stage:.2f} stage delays "
               "early was skipped", flush=True)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from loopfit import (FitError, band_holds, detector_figures, drift_pct, injection_figures, injection_tables,
-                     operating_point, pole_fit, ref_per_bw, settling_time)
+                     operating_point, outside_span, pole_fit, pump_table, ref_per_bw, settling_time, span_skews)
 
 
 def loop_errors(alpha, beta, step, cycles=300, at=20, offset=0.0):
@@ -106,6 +106,71 @@ def test_bandwidth_pair_of_an_asymmetric_injection_reads_alike_at_both_step_size
         ratios.append(ref_per_bw(rise, 20, step, table=table, mirror=fall))
     assert ratios[0] == pytest.approx(ratios[1], abs=0.5)
     assert 20 < ratios[0] < 30
+
+
+def bumped(e):
+    """Net pump time of a detector whose gain rises from 2.6 to 3.9 over 5 ps above the lock at 0."""
+    return 2.6 * e + 1.3 * 2.5 * (1 + np.tanh((e - 5.0) / 2.5))
+
+
+def test_bandwidth_of_a_coarse_detector_table_fails_and_a_fine_one_reads():
+    # Sampled every 10 ps with a knot 0.5 ps below the lock, the detector's chord gain jumps by a
+    # quarter there, so a 2 ps step of one sign reads the other slope. Every 2 ps it reads the
+    # loop at the gain of the lock within 10%.
+    same = lambda e: -e                                            # noqa: E731
+    lock = 0.5
+    small = []
+    for spacing, coarse in ((10.0, True), (2.0, False)):
+        knots = np.arange(-40.0, 41.0, spacing) - 0.5 + lock
+        table = lambda e: np.interp(e, knots, bumped(knots))       # noqa: E731
+        rise = nonlinear_errors(0.07, 2.0, same, table, lock=lock)
+        fall = nonlinear_errors(0.07, -2.0, same, table, lock=lock)
+        if coarse:
+            with pytest.raises(FitError):
+                ref_per_bw(rise, 20, 2.0, table=linear_table(1.0), mirror=fall)
+        else:
+            small.append(ref_per_bw(rise, 20, 2.0, table=linear_table(1.0), mirror=fall))
+    gain = (bumped(lock + 1e-3) - bumped(lock - 1e-3)) / 2e-3
+    assert small[0] == pytest.approx(ref_per_bw(loop_errors(0.07 * gain, 1.0, 2.0), 20, 2.0), rel=0.1)
+
+
+def test_span_skews_known_answer():
+    assert span_skews(-3e-12, 4e-12, 2e-12) == pytest.approx(np.array([-7, -5, -3, -1, 1]) * 1e-12)
+    for garbled in ((0.0, 1e-12, 2e-12), (np.nan, 4e-12, 2e-12), (0.0, 4e-12, 0.0)):
+        with pytest.raises(FitError):
+            span_skews(*garbled)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4], [4, 3, 2, 1, 0]])
+def test_outside_span_keeps_the_coarse_skews_beyond_the_fine_run(order):
+    coarse = np.array([-20.0, -11.5, -10.5, 9.5, 11.5])[order] * 1e-12
+    fine = np.array([-10.0, -8.0, 10.0])[order[:3] if order[0] == 0 else [2, 1, 0]] * 1e-12
+    kept = outside_span(coarse, fine, 1e-12)
+    assert sorted(np.round(coarse[kept] * 1e12, 1)) == [-20.0, -11.5, 11.5]
+    with pytest.raises(FitError):
+        outside_span(coarse, fine[:1], 1e-12)
+    with pytest.raises(FitError):
+        outside_span(coarse, fine, -1e-12)
+    with pytest.raises(FitError):
+        outside_span(coarse, np.array([np.nan, 0.0]), 1e-12)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
+def test_pump_table_known_answer(order):
+    skews = np.array([-20.0, -8.0, 2.0, 12.0])[order] * 1e-12
+    table = pump_table(skews, 20e-6 * 2.5 * (skews + 5e-12), 20e-6)
+    assert table["net_skew"] == pytest.approx(np.array([-15.0, -3.0, 7.0, 17.0]) * 1e-12, abs=1e-16)
+    assert table["net"] == pytest.approx(np.array([-37.5, -7.5, 17.5, 42.5]) * 1e-12, abs=1e-16)
+
+
+def test_pump_table_refuses_garbled_input():
+    skews = np.array([-20.0, -8.0, 2.0, 12.0]) * 1e-12
+    charges = 20e-6 * 2.5 * (skews + 5e-12)
+    for garbled in ((skews, -charges, 20e-6), (skews, charges[:-1], 20e-6), (skews, charges, 0.0),
+                    (np.array([-20.0, 2.0, 2.0, 12.0]) * 1e-12, charges, 20e-6),
+                    (skews, np.where(skews > 0, np.nan, charges), 20e-6)):
+        with pytest.raises(FitError):
+            pump_table(*garbled)
 
 
 def test_bandwidth_refuses_a_mirror_of_the_same_sign():

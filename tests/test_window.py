@@ -249,14 +249,16 @@ def test_injection_bisects_to_the_threshold(threshold_td):
     fixture = Fixture(threshold_td * STAGE)
     figures = modelchar.injection(WHERE, fixture, 80e6, 1, 1.0, 20e-6)
     low, high = figures["bracket"]
-    assert len(fixture.runs) == 1 + modelchar.BISECTIONS
+    assert len(fixture.runs) == 2 + modelchar.BISECTIONS
     assert low < threshold_td * STAGE < high and high - low < 0.1 * STAGE
     tables = figures["tables"]
     assert tables["skip"] == pytest.approx(threshold_td * STAGE, abs=0.05 * STAGE)
     assert tables["skip_shift"] == pytest.approx(0.0, abs=0.1e-12)
     assert tables["skew"][-1] == pytest.approx(low, abs=0.1e-12)
     assert tables["shift"] == pytest.approx(-tables["skew"], abs=0.1e-12)
-    assert tables["net"].size == sum(len(run) for run in fixture.runs)
+    coarse = np.concatenate(fixture.runs[:-1])
+    replaced = np.sum(np.abs(coarse - figures["arbiter"] * 1e12) <= 17)
+    assert tables["net"].size == sum(len(run) for run in fixture.runs[:-1]) - replaced + len(fixture.runs[-1]) - 1
     assert figures["beta"] == pytest.approx(1.0, abs=1e-3)
     assert figures["arbiter"] == pytest.approx(-5e-12, abs=6e-12)
 
@@ -264,9 +266,29 @@ def test_injection_bisects_to_the_threshold(threshold_td):
 def test_injection_without_skips_runs_once():
     fixture = Fixture(1.0)
     figures = modelchar.injection(WHERE, fixture, 80e6, 1, 1.0, 20e-6)
-    assert len(fixture.runs) == 1 and figures["bracket"] is None
+    assert len(fixture.runs) == 2 and figures["bracket"] is None
     assert figures["tables"]["skip"] == 0.0
     assert figures["tables"]["skew"][-1] >= modelchar.SWEEP_TD * STAGE
+
+
+def test_injection_fine_run_replaces_the_coarse_skews_around_the_balance():
+    # early flips at -5 ps, which the near skews bracket at -10 and 0 ps
+    fixture = Fixture(1.0)
+    figures = modelchar.injection(WHERE, fixture, 80e6, 1, 1.0, 20e-6)
+    assert figures["arbiter"] == pytest.approx(-5e-12, abs=0.01e-12)
+    assert fixture.runs[-1] == pytest.approx([-5.0] + list(np.arange(-21.0, 12.0, 2.0)), abs=0.01)
+    tables = figures["tables"]
+    skews = (tables["net_skew"] + 3e-12) * 1e12
+    assert skews[np.abs(skews + 5) <= 18] == pytest.approx(np.arange(-21.0, 12.0, 2.0), abs=0.01)
+    assert tables["net"] == pytest.approx(2 * tables["net_skew"], rel=0.02, abs=0.05e-12)
+    assert tables["skew"] * 1e12 == pytest.approx(sorted(fixture.runs[0]), abs=0.01)
+    assert tables["shift"] == pytest.approx(-tables["skew"], abs=0.1e-12)
+
+
+def test_injection_refuses_a_skip_near_the_lock():
+    fixture = Fixture(0.05 * STAGE)
+    with pytest.raises((FitError, BenchError)):
+        modelchar.injection(WHERE, fixture, 80e6, 1, 1.0, 20e-6)
 
 
 def test_injection_refuses_a_select_low_at_a_late_reference():

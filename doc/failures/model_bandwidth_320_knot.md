@@ -1,0 +1,53 @@
+# Model: 320 MHz bandwidth not read at ss, a table knot beside the lock
+
+## 1. Failure
+
+At ss_125C_1v71 the model bench printed no ref_per_bw_320. The fit refused the mean of the ±2 ps step responses at 40 MHz because it settles at 0.945 of the step (+2 ps: 1.004, −2 ps: 0.887), below the 0.95 that the fit accepts. bandwidth_640 read 29.59 in the same run, and bandwidth_320 was read at tt and ff.
+
+## 2. Cause
+
+The model's detector reads its net pump time from the fixture's comparisons, linear between skews about 10 ps apart near lock. At ss at 320 MHz the locked model (error −2.704 ps, band 4, trim −1) puts the detector's argument at +6.93 ps, 0.53 ps above the knot at +6.40 ps. The net time rises 2.49 ps a picosecond below that knot and 2.96 above it. The +2 ps step and its undershoot stay above the knot. The −2 ps step reaches 1.47 ps below it and its overshoot stays above, so it is pumped back at the lower gain and its response settles short. The first error after the step moves by −0.260 ps for +2 ps and by +0.221 ps for −2 ps, a ratio of 0.85. Averaging the pair cancels a smooth bend but not a change of slope at a point.
+
+The injection table is read with the same key in the ring and in the fit (the fixture skew fb − refb against the model's own − t_in), and its knots lie 3.9 and 6.2 ps from the lock, outside the step's reach. It takes no part in this failure.
+
+The knot is a sampling artefact, and the extracted detector has no kink there. A fixture run every 2 ps from −26 to +14 ps at 40 MHz, band 4, 0.926 V gives net-time slopes of 2.1 to 2.6 up to −6 ps, then 2.9, 3.9 and 3.0 over −5 to −1 ps next to the arbiter's balance point, and 2.8 to 2.1 above. The 10 ps table draws that rise as one chord of 2.96 and puts a knot 0.5 ps from the lock. The first comparison of a fixture run, which follows two ring cycles, nets 1.4 ps less than the same skew later in the run.
+
+With the model unchanged, the bandwidth depends on the step (Icarus on the run's parameter file):
+
+| Step | Settles at, + and − | ref_per_bw_320 |
+|---|---|---|
+| ±0.5 ps | 1.014, 1.000 | 17.90 |
+| ±1 ps | 1.007, 0.928 | 17.80 |
+| ±2 ps | 1.004, 0.887 | refused |
+| ±4 ps | 1.029, 0.865 | refused |
+
+Moving the one point at +6.40 ps onto the chord of its neighbours gives 1.010 and 1.001 and reads 19.85 at ±2 ps.
+
+## 3. Fix
+
+The characterisation adds a fixture run at each reference with comparisons every 2 ps within 16 ps of the arbiter's balance point, where the trim holds the lock. Those comparisons replace the coarser ones in the pump table. The run's first comparison leads in at the centre and is dropped. The sum check of the fit is unchanged.
+
+The injection table keeps its 10 ps skews. At ss at 640 MHz the injected edge's share between fine skews 1.5 to 2 ps apart ran from 1.11 to 1.38 around a mean of 1.19, and the table's check, which refuses a share above 1.3 between neighbours, stopped the bench.
+
+The run's parameter file with the 2 ps sweep merged into its pump table reads the following in Icarus.
+
+| Step | Settles at, + and − | ref_per_bw_320 |
+|---|---|---|
+| ±0.5 ps | 1.050, 0.961 | 18.56 |
+| ±1 ps | 1.025, 0.929 | 18.10 |
+| ±2 ps | 1.099, 0.913 | 18.33 |
+
+The model bench at ss then read bandwidth_320 at 18.10 and bandwidth_640 at 29.66 (run model_ss). At 320 MHz the model locks at −2.818 ps and the pair settles at 1.146 and 0.850, mean 0.998, because the 2 ps table now draws the detector's gain rising over the step, a bend that the pair cancels. The characterisation took 431 s of CPU against 306 s, 81 and 72 s of it in the two new fixture runs, and the bench 493 s against 354 s.
+
+A unit test holds a detector whose gain rises from 2.6 to 3.9 over 5 ps above the lock. Sampled every 10 ps with a knot 0.5 ps below the lock, the fit refuses its ±2 ps pair. Sampled every 2 ps, it reads the linear loop at the gain of the lock within 10%.
+
+## 4. Open
+
+The bandwidth is sensitive to the injection share near lock. With the 2 ps sweep merged into both tables, the same file reads 20.77 to 20.97 for steps of ±0.5 to ±2 ps, 14% above the pump-only figure. The 10 ps table's segment through the lock has a share of 0.974, where the 2 ps skews give 0.99 to 1.06 between neighbours and the line through the near-lock skews gives 1.034. An injection table at 2 ps needs a share check that allows for the mux's timing noise, which was not changed here.
+
+## 5. Runs
+
+- The failing run: `signoff sim signoff/presample_clock.toml model --corner ss_125C_1v71` (model on parameters characterised with the detector extracted and the rest schematic), its folder copied to /work/runs/bw/ss_run.
+- Steps of ±0.5 to ±4 ps: `vvp` of the model through scripts/modelrun.py on that run's model_params.svh, read with loopfit.ref_per_bw outside the benches.
+- model_ss: `signoff sim signoff/presample_clock.toml model --corner ss_125C_1v71` with the fix (model on parameters characterised with the detector extracted and the rest schematic).
+- The 2 ps sweep: the detector fixture (scripts/detfixture.py) at ss, 40 MHz, on the failing run's netlist (detector extracted, the rest schematic), placed skews 0, −30 to +10 ps every 2 ps and 0 again, run outside the benches.
