@@ -202,6 +202,16 @@ def span_skews(centre, span, step):
     return list(centre + step * np.arange(-count, count + 1))
 
 
+def cubic_through(skews, values):
+    """values at skews as a least-squares cubic in the skew gives them."""
+    skews = _series("skews", skews, 6)
+    values = _series("values", values, skews.size)
+    if values.size != skews.size or np.ptp(skews) == 0:
+        raise FitError("skews and values must match in length, with skews that differ")
+    centre, scale = skews.mean(), np.ptp(skews)
+    return np.polyval(np.polyfit((skews - centre) / scale, values, 3), (skews - centre) / scale)
+
+
 def outside_span(skews, fine, margin):
     """True for every skew that lies beyond the fine skews' span widened by margin, so that it is kept."""
     skews = _series("skews", skews, 1)

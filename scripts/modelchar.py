@@ -99,7 +99,8 @@ def injection(where, fixture, f_ref, code, vctl, current):
     comparisons, each further run splits the bracket between them in four, and
     its skews go into the tables as well. A last run places skews every LOCK_STEP
     within LOCK_SPAN of the arbiter's balance point, where the trim holds the
-    lock, and they replace the coarser skews of the pump table there.
+    lock. A cubic through their charges replaces the coarser skews of the pump
+    table there.
     """
     label = f"model_fixture_{f_ref / 1e6:.0f}"
     stage = 1 / (RATIO * f_ref * 2 * STAGES)
@@ -143,12 +144,14 @@ def injection(where, fixture, f_ref, code, vctl, current):
     figures["tables"] = loopfit.injection_tables(skews, charges, delay_ref, columns[3][0], current, skips,
                                                  checked_to=CHECKED_TD * stage)
 
-    # The fine comparisons go into the pump table only. The injected edge's share
-    # between skews 2 ps apart carries the mux's timing noise, up to 0.2 at ss,
-    # and the share check would read it as a swapped edge.
+    # The fine comparisons go into the pump table only, as a cubic through their
+    # charges. Between skews 2 ps apart the charge's noise moves the slope by up
+    # to 15%, which a step reads as a kink, and the injected edge's share carries
+    # the mux's timing noise, which the share check would read as a swapped edge.
     kept = loopfit.outside_span(skews, fine[0], LOCK_STEP / 2)
+    smooth = loopfit.cubic_through(fine[0], fine[1])
     figures["tables"].update(loopfit.pump_table(np.concatenate([skews[kept], fine[0]]),
-                                                np.concatenate([charges[kept], fine[1]]), current))
+                                                np.concatenate([charges[kept], smooth]), current))
 
     # a skipped cycle passes the ring's own edge; its measured place against that edge goes to the model
     own = delay_ref - skews - columns[3][0]

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from loopfit import (FitError, band_holds, detector_figures, drift_pct, injection_figures, injection_tables,
+from loopfit import (FitError, band_holds, cubic_through, detector_figures, drift_pct, injection_figures, injection_tables,
                      operating_point, outside_span, pole_fit, pump_table, ref_per_bw, settling_time, span_skews)
 
 
@@ -153,6 +153,25 @@ def test_outside_span_keeps_the_coarse_skews_beyond_the_fine_run(order):
         outside_span(coarse, fine, -1e-12)
     with pytest.raises(FitError):
         outside_span(coarse, np.array([np.nan, 0.0]), 1e-12)
+
+
+def test_cubic_through_known_answer():
+    skews = np.arange(-16.0, 17.0, 2.0) * 1e-12
+    cubic = 2.7 * skews + 4e9 * skews ** 2 - 3e20 * skews ** 3
+    assert cubic_through(skews, cubic) == pytest.approx(cubic, abs=1e-16)
+    noise = np.where(np.arange(skews.size) % 2, 0.4e-12, -0.4e-12)
+    fitted = cubic_through(skews, cubic + noise)
+    assert np.max(np.abs(fitted - cubic)) < 0.15e-12
+    slopes = np.diff(fitted) / np.diff(skews)
+    assert slopes == pytest.approx(np.diff(cubic) / np.diff(skews), abs=0.05)
+
+
+def test_cubic_through_refuses_garbled_input():
+    skews = np.arange(-16.0, 17.0, 2.0) * 1e-12
+    for garbled in ((skews[:5], skews[:5]), (skews, skews[:-1]), (np.zeros(8), np.arange(8.0)),
+                    (skews, np.where(skews > 0, np.nan, skews))):
+        with pytest.raises(FitError):
+            cubic_through(*garbled)
 
 
 @pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])

@@ -25,29 +25,37 @@ Moving the one point at +6.40 ps onto the chord of its neighbours gives 1.010 an
 
 ## 3. Fix
 
-The characterisation adds a fixture run at each reference with comparisons every 2 ps within 16 ps of the arbiter's balance point, where the trim holds the lock. Those comparisons replace the coarser ones in the pump table. The run's first comparison leads in at the centre and is dropped. The sum check of the fit is unchanged.
+The characterisation adds a fixture run at each reference with comparisons every 2 ps within 16 ps of the arbiter's balance point, where the trim holds the lock. A least-squares cubic through their charges replaces the coarser skews of the pump table there. The run's first comparison leads in at the centre and is dropped. The sum check of the fit is unchanged.
+
+The raw 2 ps comparisons were not enough. With them in the pump table the model bench read 18.10 at ss (run model_ss), but at tt the pair settled at 1.379 and 0.785 and no bandwidth_320 was read (run model_tt). Between neighbours 2 ps apart the slope of the net time moved by up to 0.4 (2.19, 2.63, 2.98, 2.55 at tt), so the table kept a kink at every knot. Next to the arbiter's balance point one segment rose 4.0 at tt and 3.9 at ss, and that rise recurs at both corners. The cubic keeps the gain's rise towards the balance point (2.0 to 3.05 and back over ±16 ps at tt) but not the 2 ps spike, so the table reads the gain at the scale of the ±2 ps step. Its residual is 0.6 ps of net time at both corners.
 
 The injection table keeps its 10 ps skews. At ss at 640 MHz the injected edge's share between fine skews 1.5 to 2 ps apart ran from 1.11 to 1.38 around a mean of 1.19, and the table's check, which refuses a share above 1.3 between neighbours, stopped the bench.
 
-The run's parameter file with the 2 ps sweep merged into its pump table reads the following in Icarus.
+The parameter files of runs model_ss and model_tt with their 2 ps points replaced by the cubic read the following in Icarus at ±2 ps.
 
-| Step | Settles at, + and − | ref_per_bw_320 |
-|---|---|---|
-| ±0.5 ps | 1.050, 0.961 | 18.56 |
-| ±1 ps | 1.025, 0.929 | 18.10 |
-| ±2 ps | 1.099, 0.913 | 18.33 |
+| Corner | Pump table near lock | Settles at, + and − | ref_per_bw_320 |
+|---|---|---|---|
+| ss 125 °C 1.71 V | raw 2 ps points | 1.146, 0.850 | 18.10 |
+| ss 125 °C 1.71 V | cubic | 1.022, 0.996 | 18.19 |
+| tt 27 °C 1.8 V | raw 2 ps points | 1.379, 0.785 | refused |
+| tt 27 °C 1.8 V | cubic | 0.998, 0.993 | 18.69 |
 
-The model bench at ss then read bandwidth_320 at 18.10 and bandwidth_640 at 29.66 (run model_ss). At 320 MHz the model locks at −2.818 ps and the pair settles at 1.146 and 0.850, mean 0.998, because the 2 ps table now draws the detector's gain rising over the step, a bend that the pair cancels. The characterisation took 431 s of CPU against 306 s, 81 and 72 s of it in the two new fixture runs, and the bench 493 s against 354 s.
+The model bench with the cubic then read the following. The bench took 487 s of CPU at ss and 610 s at tt, against 354 s at ss before, of which the two new fixture runs took 148 s at ss and 164 s at tt.
 
-A unit test holds a detector whose gain rises from 2.6 to 3.9 over 5 ps above the lock. Sampled every 10 ps with a knot 0.5 ps below the lock, the fit refuses its ±2 ps pair. Sampled every 2 ps, it reads the linear loop at the gain of the lock within 10%.
+| Corner | Run | bandwidth_320 | Settles at, + and −, 320 MHz | bandwidth_640 | Settles at, + and −, 640 MHz |
+|---|---|---|---|---|---|
+| ss 125 °C 1.71 V | model_ss2 | 18.16 | 1.022, 0.998 | 30.20 | 1.059, 0.983 |
+| tt 27 °C 1.8 V | model_tt2 | 18.63 | 1.000, 0.994 | 22.34 | 1.003, 0.987 |
+
+The fit's unit tests hold a detector whose gain rises from 2.6 to 3.9 over 5 ps above the lock. Sampled every 10 ps with a knot 0.5 ps below the lock, the fit refuses its ±2 ps pair. Sampled every 2 ps, it reads the linear loop at the gain of the lock within 10%. The cubic's test holds a cubic with ±0.4 ps of alternating noise, whose chord slopes it must return within 0.05.
 
 ## 4. Open
 
-The bandwidth is sensitive to the injection share near lock. With the 2 ps sweep merged into both tables, the same file reads 20.77 to 20.97 for steps of ±0.5 to ±2 ps, 14% above the pump-only figure. The 10 ps table's segment through the lock has a share of 0.974, where the 2 ps skews give 0.99 to 1.06 between neighbours and the line through the near-lock skews gives 1.034. An injection table at 2 ps needs a share check that allows for the mux's timing noise, which was not changed here.
+The bandwidth is sensitive to the injection share near lock. With the 2 ps sweep merged into both tables, the failing run's file reads 20.77 to 20.97 for steps of ±0.5 to ±2 ps, 14% above the pump-only figure. The 10 ps table's segment through the lock has a share of 0.974, where the 2 ps skews give 0.99 to 1.06 between neighbours and the line through the near-lock skews gives 1.034. An injection table at 2 ps needs a share check that allows for the mux's timing noise, which was not changed here.
 
 ## 5. Runs
 
 - The failing run: `signoff sim signoff/presample_clock.toml model --corner ss_125C_1v71` (model on parameters characterised with the detector extracted and the rest schematic), its folder copied to /work/runs/bw/ss_run.
 - Steps of ±0.5 to ±4 ps: `vvp` of the model through scripts/modelrun.py on that run's model_params.svh, read with loopfit.ref_per_bw outside the benches.
-- model_ss: `signoff sim signoff/presample_clock.toml model --corner ss_125C_1v71` with the fix (model on parameters characterised with the detector extracted and the rest schematic).
+- model_ss and model_tt: `signoff sim signoff/presample_clock.toml model` at ss_125C_1v71 and tt_027C_1v80 with the raw 2 ps points in the pump table. model_ss2 and model_tt2: the same with the cubic. All are the model on parameters characterised with the detector extracted and the rest schematic.
 - The 2 ps sweep: the detector fixture (scripts/detfixture.py) at ss, 40 MHz, on the failing run's netlist (detector extracted, the rest schematic), placed skews 0, −30 to +10 ps every 2 ps and 0 again, run outside the benches.
