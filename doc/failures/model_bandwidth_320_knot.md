@@ -10,7 +10,7 @@ The model's detector reads its net pump time from the fixture's comparisons, lin
 
 The injection table is read with the same key in the ring and in the fit (the fixture skew fb − refb against the model's own − t_in), and its knots lie 3.9 and 6.2 ps from the lock, outside the step's reach. It takes no part in this failure.
 
-The knot is a sampling artefact, and the extracted detector has no kink there. A fixture run every 2 ps from −26 to +14 ps at 40 MHz, band 4, 0.926 V gives net-time slopes of 2.1 to 2.6 up to −6 ps, then 2.9, 3.9 and 3.0 over −5 to −1 ps next to the arbiter's balance point, and 2.8 to 2.1 above. The 10 ps table draws that rise as one chord of 2.96 and puts a knot 0.5 ps from the lock. The first comparison of a fixture run, which follows two ring cycles, nets 1.4 ps less than the same skew later in the run.
+The knot at +6.40 ps is where the fixture happened to place a skew, not a feature of the extracted detector. A fixture run every 2 ps from −26 to +14 ps at 40 MHz, band 4, 0.926 V gives net-time slopes of 2.1 to 2.6 up to −6 ps, then 2.9, 3.9 and 3.0 over −5 to −1 ps next to the arbiter's balance point, and 2.8 to 2.1 above. The 10 ps table draws that rise as one chord of 2.96 and puts a knot 0.5 ps from the lock. The first comparison of a fixture run, which follows two ring cycles, nets 1.4 ps less than the same skew later in the run.
 
 With the model unchanged, the bandwidth depends on the step (Icarus on the run's parameter file):
 
@@ -52,6 +52,8 @@ The fit's unit tests hold a detector whose gain rises from 2.6 to 3.9 over 5 ps 
 ## 4. Open
 
 The bandwidth is sensitive to the injection share near lock. With the 2 ps sweep merged into both tables, the failing run's file reads 20.77 to 20.97 for steps of ±0.5 to ±2 ps, 14% above the pump-only figure. The 10 ps table's segment through the lock has a share of 0.974, where the 2 ps skews give 0.99 to 1.06 between neighbours and the line through the near-lock skews gives 1.034. An injection table at 2 ps needs a share check that allows for the mux's timing noise, which was not changed here.
+
+The model reads the two tables at keys that differ by 3.34 ps at ss at 320 MHz. The ring looks up its injected move at the error itself, while the detector looks up its net time at the error less the untrimmed offset plus the pump's mismatch term, which puts the same lock 3.34 ps lower on the fixture's skew. This was not changed here.
 
 ## 5. Runs
 
