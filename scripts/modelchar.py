@@ -27,7 +27,7 @@ FINE_S      = 1e-12              # bracket width at which the bisection stops
 BETA_AT_TD  = (-1.0, 0.5, 1.0, 1.5, 2.0, 2.5)
 CHECKED_TD  = 0.5                # earliest reference that a settled select must pass in full or in part
 LOCK_SPAN   = 16e-12             # fine comparisons either side of the trimmed lock
-LOCK_STEP   = 2e-12
+LOCK_STEP   = 4e-12             # a cubic through them smooths the charge's noise
 
 
 # ------------------------------------------------------------------------------

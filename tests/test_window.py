@@ -276,10 +276,10 @@ def test_injection_fine_run_replaces_the_coarse_skews_around_the_balance():
     fixture = Fixture(1.0)
     figures = modelchar.injection(WHERE, fixture, 80e6, 1, 1.0, 20e-6)
     assert figures["arbiter"] == pytest.approx(-5e-12, abs=0.01e-12)
-    assert fixture.runs[-1] == pytest.approx([-5.0] + list(np.arange(-21.0, 12.0, 2.0)), abs=0.01)
+    assert fixture.runs[-1] == pytest.approx([-5.0] + list(np.arange(-21.0, 12.0, modelchar.LOCK_STEP * 1e12)), abs=0.01)
     tables = figures["tables"]
     skews = (tables["net_skew"] + 3e-12) * 1e12
-    assert skews[np.abs(skews + 5) <= 18] == pytest.approx(np.arange(-21.0, 12.0, 2.0), abs=0.05)
+    assert skews[np.abs(skews + 5) <= 18] == pytest.approx(np.arange(-21.0, 12.0, modelchar.LOCK_STEP * 1e12), abs=0.05)
     assert tables["net"] == pytest.approx(2 * tables["net_skew"], rel=0.02, abs=0.05e-12)
     assert tables["skew"] * 1e12 == pytest.approx(sorted(fixture.runs[0]), abs=0.01)
     assert tables["shift"] == pytest.approx(-tables["skew"], abs=0.1e-12)

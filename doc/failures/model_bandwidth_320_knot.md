@@ -61,3 +61,15 @@ The model reads the two tables at keys that differ by 3.34 ps at ss at 320 MHz. 
 - Steps of ±0.5 to ±4 ps: `vvp` of the model through scripts/modelrun.py on that run's model_params.svh, read with loopfit.ref_per_bw outside the benches.
 - model_ss and model_tt: `signoff sim signoff/presample_clock.toml model` at ss_125C_1v71 and tt_027C_1v80 with the raw 2 ps points in the pump table. model_ss2 and model_tt2: the same with the cubic. All are the model on parameters characterised with the detector extracted and the rest schematic.
 - The 2 ps sweep: the detector fixture (scripts/detfixture.py) at ss, 40 MHz, on the failing run's netlist (detector extracted, the rest schematic), placed skews 0, −30 to +10 ps every 2 ps and 0 again, run outside the benches.
+
+## Fewer fine comparisons
+
+The fine run every 2 ps added 150 to 165 s to a model bench, and the characterisation inside every loop run takes it as well. Because the cubic smooths the charge's noise anyway, the fine run now places its skews every 4 ps over the same ±16 ps, nine comparisons where there were seventeen. The model bench at each corner with that step (`signoff sim signoff/presample_clock.toml model --corner C`, commit 5e2a9ea with the step changed, runs m4_tt, m4_ss and m4_ff) read:
+
+| Corner | bandwidth_320 | bandwidth_640 | Fine run's CPU, 320 and 640 MHz | Bench CPU |
+|---|---|---|---|---|
+| tt 27 °C 1.8 V | 19.00 | 22.52 | 57.0 s, 39.9 s | 529.8 s |
+| ss 125 °C 1.71 V | 18.47 | 28.48 | 49.3 s, 33.9 s | 392.2 s |
+| ff −40 °C 1.89 V | 26.63 | 30.83 | 57.8 s, 49.6 s | 486.9 s |
+
+Against the 2 ps runs the readings moved by 0.37 (tt) and 0.31 (ss) at 320 MHz and by 0.18 and 1.72 at 640 MHz. Every bench ran with other simulations sharing the machine.
