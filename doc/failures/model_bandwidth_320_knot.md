@@ -64,7 +64,7 @@ The model reads the two tables at keys that differ by 3.34 ps at ss at 320 MHz. 
 
 ## Fewer fine comparisons
 
-The fine run every 2 ps added 150 to 165 s to a model bench, and the characterisation inside every loop run takes it as well. Because the cubic smooths the charge's noise anyway, the fine run now places its skews every 4 ps over the same ±16 ps, nine comparisons where there were seventeen. The model bench at each corner with that step (`signoff sim signoff/presample_clock.toml model --corner C`, commit 5e2a9ea with the step changed, runs m4_tt, m4_ss and m4_ff) read:
+The fine run every 2 ps added 150 to 165 s to a model bench, and the characterisation inside every loop run takes it as well. Because the cubic smooths the charge's noise anyway, the fine run now places its skews every 4 ps over the same ±16 ps, nine comparisons where there were seventeen. The model bench at each corner with that step (`signoff sim signoff/presample_clock.toml model --corner C`, commit b401f02 with the step changed, runs m4_tt, m4_ss and m4_ff) read:
 
 | Corner | bandwidth_320 | bandwidth_640 | Fine run's CPU, 320 and 640 MHz | Bench CPU |
 |---|---|---|---|---|
