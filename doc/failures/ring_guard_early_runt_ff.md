@@ -42,3 +42,18 @@ The note "Divider: the count clear erases the first edge after an early injectio
 ## 5. Later change
 
 The sign-off run with the fast taper (.ci/run on a clean clone, commit a7be16f, with the divider's count hold, schematic, 10 mismatch samples a corner) gave the same loop figures within 0.1 ps, and a static phase error after trim of up to 25.6 ps at tt, 23.3 ps at ss and 19.9 ps at ff, against the 20 ps of static_phase_error, which the guard through the weak inverter had met (0.0 to 18.5 ps). In the worst samples mismatch put the arbiter's balance 18 to 30 ps off and the mux output a further 29 to 48 ps from the detector's view, and the trim, which nulls the arbiter, left both. The same run measured injection_pct of 88.1 to 96.8% at tt, 88.1 to 91.6% at ss and 97.5 to 100.4% at ff. Two ff samples stopped on the injection share's skews, which the detector bench now mends with a second further fixture run. The guard is back to n4 through the 1/0.5 um inverter, so the rows met before hold, and β at 640 MHz is again 0.21 to 0.50 with the own row injection open. This is the third guard tried; a guard delay built from starved stages remains the next step.
+
+## 6. Detector bench with the guard from n4 through the fast taper
+
+These figures stood in the datasheet's detector section until the injection window replaced the guard. The detector bench was run once at each corner without mismatch, with the divider's clear on rising fb but before its count hold (schematic, outside the CI run). Each cell gives the 80 MHz and 40 MHz figures in that order.
+
+| Figure | tt 27 °C 1.8 V | ss 125 °C 1.71 V | ff −40 °C 1.89 V |
+|---|---|---|---|
+| Band | 1, 7 | 0, 4 | 4, 7 |
+| Injection share β | 0.897, 1.004 | 0.881, 0.992 | 0.984, 1.023 |
+| Guard's lead on refb | 44, 197 ps | 30, 166 ps | 83, 230 ps |
+| Error before trim | 2.9, 9.3 ps | 0.6, 1.7 ps | 0.7, 56.0 ps |
+| Error after trim | 0.2, 2.8 ps | 3.7, 1.7 ps | 0.7, 0.8 ps |
+| Trim step at the mux output | 1.52, 3.25 ps | 1.57, 3.54 ps | 1.65, 3.94 ps |
+| Trim range less error before trim | 44.2, 91.5 ps | 48.0, 108.1 ps | 50.5, 66.2 ps |
+| CPU time of the run | 126 s | 113 s | 174 s |

@@ -79,3 +79,36 @@ In the transistor loop at tt the acquisition is now monotone, from −335 ps to 
 ## 5. Later change
 
 The guard from n2 let a quarter-cycle early pulse die with the injected one at ff, so it was taken from n4 through a faster taper, which gave β at 640 MHz of 0.897 at tt, 0.881 at ss and 0.984 at ff. With mismatch that guard put the static phase error after trim over 20 ps, so the guard is back to n4 through the weak inverter, with β of 0.21 to 0.50 at 640 MHz. The note on the early pulse at ff gives the runs of both.
+
+## 6. Detector bench with the guard from n2, all figures
+
+These figures stood in the datasheet's detector section until the injection window replaced the guard. The detector bench was run once at each corner without mismatch (`signoff sim signoff/presample_clock.toml detector --samples 0`, schematic), outside the CI run, after the guard moved to n2. β is one less the slope of the mux output's delay after refb against the skew, the guard's lead is the time by which the guard rises ahead of refb at lock, and the margins are D − t_on and t_rst − 30 ps − D. Each cell gives the 80 MHz and 40 MHz figures in that order.
+
+| Figure | tt 27 °C 1.8 V | ss 125 °C 1.71 V | ff −40 °C 1.89 V |
+|---|---|---|---|
+| Band | 2, 7 | 0, 4 | 4, 7 |
+| Injection share β | 1.034, 1.007 | 1.056, 1.015 | 1.022, 1.019 |
+| Guard's lead on refb | 301, 753 ps | 281, 712 ps | 326, 820 ps |
+| Error before trim | 6.8, 9.6 ps | 0.0, 2.2 ps | 0.2, 56.3 ps |
+| Error after trim | 0.2, 2.9 ps | 3.7, 2.2 ps | 0.2, 1.0 ps |
+| Trim step at the mux output | 1.75, 3.31 ps | 1.87, 3.66 ps | 1.70, 3.95 ps |
+| Trim range less error before trim | 47.4, 92.9 ps | 57.8, 111.2 ps | 52.4, 66.2 ps |
+| D, both channels | 208 ps | 290 to 291 ps | 159 to 160 ps |
+| t_rst | 408 to 411 ps | 552 to 555 ps | 319 to 328 ps |
+| t_on | 145 to 149 ps | 197 to 200 ps | 105 to 110 ps |
+| D − t_on, least | 58 ps | 90 ps | 49 ps |
+| t_rst − 30 ps − D, least | 170 ps | 231 ps | 129 ps |
+| CPU time of the run | 118 s | 101 s | 177 s |
+
+Two mismatch samples at each corner (`--samples 2`, of which five ran the earlier set of six skews) gave an injection share of 100.0 to 101.9%, errors after trim of 0.1 to 10.4 ps, errors before trim of 0.1 to 42.9 ps, a trim range at least 29.1 ps beyond the error before trim, D − t_on of at least 36.4 ps and t_rst − 30 ps − D of at least 134 ps. At ff the 40 MHz reference locked with 55 ps of detector error, so that run needed a further fixture run for skews around lock. The CPU times were taken with up to eight workers sharing the machine.
+
+## 7. Ring bench with the guard from n4 through the weak inverter
+
+The ring bench timed the last guard in free running, one `signoff sim` run a corner (schematic, no mismatch, commit 526b9f4, the same runs as the datasheet's drift table), as the worst over its 8 bands and 9 control voltages, in ps and in stage delays (a tenth of the output period). The release margin runs from the guard's rise to the mux output's fall. The lead is the time by which the guard's rise comes ahead of the fb rise that the mux passes, negative where the guard rises later and so times the mux output.
+
+| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| Guard release margin | 124.3 ps, 1.01 | 173.3 ps, 1.12 | 80.38 ps, 0.884 |
+| Guard lead over fb | −81.9 ps, −0.728 | −93.49 ps, −0.655 | −82.07 ps, −0.982 |
+
+The guard rose after the fb edge at every corner in free running, so the release margin held little more than the mux's own fall delay. The ring bench's later cut for CPU time moved these times by at most 0.1 ps.
