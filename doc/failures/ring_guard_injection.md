@@ -104,11 +104,11 @@ Two mismatch samples at each corner (`--samples 2`, of which five ran the earlie
 
 ## 7. Ring bench with the guard from n4 through the weak inverter
 
-The ring bench timed the last guard in free running, one `signoff sim` run a corner (schematic, no mismatch, commit 526b9f4, the same runs as the datasheet's drift table), as the worst over its 8 bands and 9 control voltages, in ps and in stage delays (a tenth of the output period). The release margin runs from the guard's rise to the mux output's fall. The lead is the time by which the guard's rise comes ahead of the fb rise that the mux passes, negative where the guard rises later and so times the mux output.
+The ring bench timed the last guard in free running, one `signoff sim` run a corner (schematic, no mismatch, the runs that commit 526b9f4 entered in the datasheet beside the drift margin), as the worst over its 8 bands and 9 control voltages, in ps and in stage delays (a tenth of the output period). The release margin runs from the guard's rise to the mux output's fall. The lead is the time by which the guard's rise comes ahead of the fb rise that the mux passes, negative where the guard rises later and so times the mux output.
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | Guard release margin | 124.3 ps, 1.01 | 173.3 ps, 1.12 | 80.38 ps, 0.884 |
 | Guard lead over fb | −81.9 ps, −0.728 | −93.49 ps, −0.655 | −82.07 ps, −0.982 |
 
-The guard rose after the fb edge at every corner in free running, so the release margin held little more than the mux's own fall delay. The ring bench's later cut for CPU time moved these times by at most 0.1 ps.
+The guard rose after the fb edge at every corner in free running, so the release margin held little more than the mux's own fall delay. The ring bench after its first cut for CPU time gave the same guard times within 0.1 ps.
