@@ -594,146 +594,123 @@ alone.
 6.1 Sign-off run
 ----------------
 
-The figures of the sign-off run of this revision (``.ci/run`` on a clean clone of commit
-42a9680 on six cores, detector extracted, 3.2 pF loop capacitor, trim bits as single
-devices, loop at 1/100 of the output period with a truncation error factor of 14) are given
-in the README beside those of commit 215b6f6 (schematic, 2.8 pF), with each bench's CPU time.
-Against the run of commit 6a7250a, whose closed loop ran at ngspice's factor of 7, the loop's
-figures moved by up to 0.8 ps, 0.3 dB and 0.3 point (section 7.1), and the other rows' figures
-in the README are unchanged. The lock transient in plots/lock_transient.png is drawn by
-scripts/plots.py from the tt loop run of that CI run (loop_cycles.csv). Section 6.9
-compares the detector's own figures schematic against extracted. Sections 6.2 to 6.7 give
-earlier runs on the schematic, each with its commit or guard, and their figures differ
-from the sign-off run's where the guard, the divider or the detector's netlist differed.
+The sign-off run of this revision (``.ci/run`` on a clean clone) has not been made yet. The
+figures of this revision in sections 6.2, 6.3 and 6.10 and in the README come from
+``signoff sim signoff/presample_clock.toml BENCH --corner C`` runs of single benches on
+commits 6ab63e4 and 316716a, each named where it is used, with the detector extracted (Magic)
+and every other block as its schematic. The last sign-off run, of commit 42a9680 on six
+cores with the level guard, gives the README's figures for the blocks that the window did
+not change (pump, dead zone, routed logic) and the CPU table of its sign-off section. The lock
+transient in plots/lock_transient.png is drawn by scripts/plots.py from the tt loop run of
+that CI run (loop_cycles.csv), so it still shows the level guard's loop. Sections 6.4 and 6.8
+give block runs on the schematic whose circuits the window did not touch, each with its commit.
 
 6.2 Detector
 ------------
 
-The detector bench was first rerun after the guard moved to stage 2, once at each corner
-without mismatch (``signoff sim signoff/presample_clock.toml detector --samples 0``,
-schematic), outside the CI run. The injection share β is one less the slope of the mux
-output's delay after refb against the skew, the guard's lead is the time by which the
-guard rises ahead of refb at lock, and the margins are D − t_on and t_rst − 30 ps − D.
-The figures are listed below for the 80 MHz and 40 MHz references in that order.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 24 24 24
-
-   * - Figure
-     - tt 27 °C 1.8 V
-     - ss 125 °C 1.71 V
-     - ff −40 °C 1.89 V
-   * - Band
-     - 2, 7
-     - 0, 4
-     - 4, 7
-   * - Injection share β
-     - 1.034, 1.007
-     - 1.056, 1.015
-     - 1.022, 1.019
-   * - Guard's lead on refb
-     - 301, 753 ps
-     - 281, 712 ps
-     - 326, 820 ps
-   * - Error before trim
-     - 6.8, 9.6 ps
-     - 0.0, 2.2 ps
-     - 0.2, 56.3 ps
-   * - Error after trim
-     - 0.2, 2.9 ps
-     - 3.7, 2.2 ps
-     - 0.2, 1.0 ps
-   * - Trim step at the mux output
-     - 1.75, 3.31 ps
-     - 1.87, 3.66 ps
-     - 1.70, 3.95 ps
-   * - Trim range less error before trim
-     - 47.4, 92.9 ps
-     - 57.8, 111.2 ps
-     - 52.4, 66.2 ps
-   * - D, both channels
-     - 208 ps
-     - 290 to 291 ps
-     - 159 to 160 ps
-   * - t_rst
-     - 408 to 411 ps
-     - 552 to 555 ps
-     - 319 to 328 ps
-   * - t_on
-     - 145 to 149 ps
-     - 197 to 200 ps
-     - 105 to 110 ps
-   * - D − t_on, least
-     - 58 ps
-     - 90 ps
-     - 49 ps
-   * - t_rst − 30 ps − D, least
-     - 170 ps
-     - 231 ps
-     - 129 ps
-   * - CPU time of the run
-     - 118 s
-     - 101 s
-     - 177 s
-
-Two mismatch samples at each corner (``--samples 2``, of which five ran the earlier set
-of six skews) gave an injection share of 100.0 to 101.9%, errors after trim of 0.1 to
-10.4 ps, errors before trim of 0.1 to 42.9 ps, a trim range at least 29.1 ps beyond the
-error before trim, D − t_on of at least 36.4 ps and t_rst − 30 ps − D of at least
-134 ps. At ff the 40 MHz reference locks with 55 ps of detector error, so that run needs
-a further fixture run for skews around lock, and mismatch runs need one where the
-arbiter's balance falls outside the skews. The CPU times were taken with up to eight
-workers sharing the machine. Before the change, the same bench at tt gave trim steps of
-0.45 ps at 80 MHz and 2.94 ps at 40 MHz, because only part of a refb shift reached the
-mux output.
-
-The guard was then moved to n4 through the fast taper, later withdrawn (failure note
-"Ring: the guard from n2 let a quarter-cycle early pulse die at ff"),
-and the bench was run once more at each corner without mismatch, with the divider's clear on rising fb but
-before its count hold, outside the CI run. The figures below are for the 80 MHz and
+The detector bench was run with two mismatch samples at tt (run det_tt, commit 316716a)
+and at ss (run before_ss, commit ff6fa96, whose bench prints the same figures as that of
+316716a), as ``signoff sim signoff/presample_clock.toml detector --corner C --samples 2``
+with the detector extracted. ff was not run on the window. The figures of 10 samples at
+every corner will come from the sign-off run. β is one less the slope of the mux output's
+delay after refb against the skew, and the select lead is the time by which the window's
+select has settled ahead of refb at the comparison nearest lock. The margins are D − t_on
+and t_rst − 30 ps − D. The table below gives each sample's figures at the 80 MHz and
 40 MHz references in that order.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 28 18 18 18 18
 
    * - Figure
-     - tt 27 °C 1.8 V
-     - ss 125 °C 1.71 V
-     - ff −40 °C 1.89 V
+     - tt, sample 1
+     - tt, sample 2
+     - ss, sample 1
+     - ss, sample 2
    * - Band
-     - 1, 7
-     - 0, 4
-     - 4, 7
+     - 2, 7
+     - 2, 7
+     - 0, 5
+     - 0, 5
    * - Injection share β
-     - 0.897, 1.004
-     - 0.881, 0.992
-     - 0.984, 1.023
-   * - Guard's lead on refb
-     - 44, 197 ps
-     - 30, 166 ps
-     - 83, 230 ps
+     - 1.080, 1.027
+     - 1.073, 1.012
+     - 1.175, 1.034
+     - 1.175, 1.042
+   * - Select lead on refb
+     - 133, 428 ps
+     - 149, 447 ps
+     - 82, 339 ps
+     - 96, 365 ps
+   * - Arbiter balance, fb after refb
+     - 10.6, 15.0 ps
+     - −1.5, 4.7 ps
+     - 9.6, 20.9 ps
+     - −7.4, 0.7 ps
+   * - Skew of the mux's refb and fb branches
+     - −13.0, −68.7 ps
+     - 50.5, 19.2 ps
+     - −33.5, −32.1 ps
+     - 24.8, 58.2 ps
    * - Error before trim
-     - 2.9, 9.3 ps
-     - 0.6, 1.7 ps
-     - 0.7, 56.0 ps
-   * - Error after trim
-     - 0.2, 2.8 ps
-     - 3.7, 1.7 ps
-     - 0.7, 0.8 ps
+     - 10.9, 37.3 ps
+     - 22.5, 8.0 ps
+     - 27.1, 20.7 ps
+     - 4.6, 26.3 ps
+   * - Trim code of search A
+     - −6, 5
+     - −17, −6
+     - −3, −4
+     - −9, −11
    * - Trim step at the mux output
-     - 1.52, 3.25 ps
-     - 1.57, 3.54 ps
-     - 1.65, 3.94 ps
-   * - Trim range less error before trim
-     - 44.2, 91.5 ps
-     - 48.0, 108.1 ps
-     - 50.5, 66.2 ps
-   * - CPU time of the run
-     - 126 s
-     - 113 s
-     - 174 s
+     - 1.54, 3.14 ps
+     - 1.74, 3.00 ps
+     - 1.61, 2.95 ps
+     - 1.72, 3.24 ps
+   * - Trim range
+     - 47.8, 97.3 ps
+     - 54.0, 93.1 ps
+     - 49.9, 91.3 ps
+     - 53.2, 100.5 ps
+   * - Error after trim (≤ 20 ps)
+     - 20.2, 21.6 ps
+     - 7.2, 10.1 ps
+     - 31.9, 32.5 ps
+     - 10.8, 9.3 ps
+   * - D − t_on, least
+     - 32.6 ps
+     - 52.7 ps
+     - 44.7 ps
+     - 76.6 ps
+   * - t_rst − 30 ps − D, least
+     - 373.8 ps
+     - 364.7 ps
+     - 487.2 ps
+     - 458.6 ps
+   * - Simulated ring against the searched one
+     - −0.008, −0.013%
+     - −0.005, −0.010%
+     - 0.049, −0.020%
+     - 0.046, −0.018%
+   * - CPU time of the sample
+     - 139.3 s
+     - 122.7 s
+     - 130.3 s
+     - 109.7 s
+
+D is 267 to 288 ps at tt and 361 to 397 ps at ss over both channels, t_rst 682 to 698 ps
+and 884 to 906 ps, and t_on 230 to 236 ps and 312 to 317 ps. The injected edge follows
+refb in full at both references, with an injection share (own row injection, the smaller of
+the two references) of 101.2 and 102.7% at tt and 103.4 and 104.2% at ss, where the level
+guard gave 22.3 to 80.1% over the 30 samples of the sign-off run of commit 42a9680. The
+window's select settles 82 to 149 ps ahead of refb at 80 MHz.
+
+The error after trim is over 20 ps in sample 1 at both corners, at both references. Search A
+nulls the detector at the arbiter's balance point, so the error left at the mux output is
+the skew between the mux's refb and fb branches less the detector's locked offset, which the
+search cannot see. static_phase_error stays open until search B (section 8). The bench took
+110 to 139 s of CPU a sample against its aim of 60 s, with other runs sharing the machine
+(failure note "Detector bench: CPU time of trial lock searches", sections 15 to 17).
 
 6.2.1 Offset at 320 MHz at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -885,8 +862,9 @@ point, band 7 at 0.70 V, in agreement with the fixture.
      - 68.07 µA
      - 7.38 ps
 
-The move of about 63 ps is 16 trim codes at the 3.95 ps a code of the detector bench at ff
-and 40 MHz (tables above), and it reverses for a loop that locks hot and cools. Most of it
+The move of about 63 ps is 16 trim codes at the 3.95 ps a code that the detector bench gave
+at ff and 40 MHz before the window (failure note "Ring: the pulse-width guard timed the
+injected edge"), and it reverses for a loop that locks hot and cools. Most of it
 is the pump current, not the charge. The pump's model tables give 5.83 µA in band 7 at
 0.70 V at −40 °C and 26.6 µA at 125 °C, while the ring's frequency at that point rises only
 from 294.8 to 329.3 MHz, so Icp does not follow the ring over temperature at the bottom of
