@@ -193,8 +193,8 @@ next falling reference edge.
 A reference that arrives more than about two stage delays early is high at the
 window's sample and is skipped, so the mux never cuts the ring's pulse into a runt. A
 reference sampled just low is injected, and the narrowest pulse it leaves at the mux
-output is about two stage delays plus the select's and the mux's delays (section 6.3
-gives the window bench's figures at 320 and 640 MHz). A missing reference is waited
+output is about two stage delays plus the select's and the mux's delays (section 6.3.1
+gives the window bench's figures). A missing reference is waited
 for as any late one: the ring holds full levels through the gap while the detector's
 down switch conducts, and no runt follows the reference's return.
 
@@ -882,15 +882,12 @@ down switches' charge sets a 75 ps offset at 320 MHz at ff" records the finding.
 6.3 Ring
 --------
 
-The ring bench gives the drift margin m, the band steps against their bound R − 2·m·f
-and the timing of the mux's pulse-width guard. The figures below come from one
-``signoff sim`` run of the ring bench at each corner (schematic, no mismatch). m is the
-largest frequency change over −40 to 125 °C at fixed vctl and band, at 0.7 V, mid-window
-and the top of the window, plus one count of the band search. The guard figures are the
-worst over the bench's 8 bands and 9 control voltages in free running, in ps and in
-stage delays (a tenth of the output period). The release margin runs from the guard's
-rise to the mux output's fall, and the time by which the guard's rise comes ahead of the fb rise that
-the mux passes, negative where the guard rises later and so times the mux output.
+The ring bench gives the drift margin m and the band steps against their bound
+R − 2·m·f. The ring bench has not been run on this revision, and the figures below come from
+one ``signoff sim`` run of the ring bench at each corner (schematic, no mismatch) with the
+level guard in the ring. m is the largest frequency change over −40 to 125 °C at fixed vctl
+and band, at 0.7 V, mid-window and the top of the window, plus one count of the band
+search.
 
 .. list-table::
    :header-rows: 1
@@ -908,28 +905,19 @@ the mux passes, negative where the guard rises later and so times the mux output
      - −24.72%
      - −53.08%
      - 3.366%
-   * - Guard release margin
-     - 124.3 ps, 1.01
-     - 173.3 ps, 1.12
-     - 80.38 ps, 0.884
-   * - Guard lead over fb
-     - −81.9 ps, −0.728
-     - −93.49 ps, −0.655
-     - −82.07 ps, −0.982
    * - CPU time of the bench, of it the drift runs
      - 672 s, 225 s
      - 610 s, 296 s
      - 724 s, 298 s
 
 The step rule is not met at tt and ss, as the failure note "Ring: band steps larger than
-their drift bound" explains. The guard rises after the fb edge at every corner in free
-running, so the release margin holds little more than the mux's own fall delay. The
+their drift bound" explains. The
 model bench's drift margin (section 5.2) is taken over all five of its control voltages
 and differs from m above, most at ff (16.2% against 12.82%).
 
 The tuning curves in plots/tuning_curves.png are drawn by scripts/plots.py (``make ring``)
 and were last drawn from the ring bench at tt of the two-core CI run of commit e533793,
-before the guard and divider changes of this revision.
+before the guard, divider and window changes.
 
 The bench now counts two periods a point and loads the ring with the detector's input
 gates (section 7.1). Its CPU time in one ``signoff sim`` run a corner (schematic, no
@@ -958,10 +946,89 @@ of commit 786d3b4 and with a run of the earlier bench at tt on the same day.
      - 330.7 s, 92.5 s
 
 Against that sign-off run, every frequency figure of these runs moved by at most 0.17%
-(a band step at ff) and the guard times by at most 0.1 ps. The drift figures moved by
+(a band step at ff). The drift figures moved by
 at most 0.08 points, the band-step bounds by at most 1.24 MHz (0.10% of the band's
 frequency, ff) and the least bound less step by at most 0.1 points. Each K moved by at
 most one unit in its third digit.
+
+6.3.1 Injection window
+~~~~~~~~~~~~~~~~~~~~~~
+
+The window bench runs the whole MDLL with vctl held where the ring runs at eight times the
+reference and the pump idle (``make window`` at 80 MHz, ``make window-320`` at 40 MHz).
+After three injected cycles it places references 1.9, 2.3 and 2.5 stage delays early, a
+grid of nine from 1.0 to 3.0 stage delays, five more inside the grid's bracket and a sweep
+of 13 references 1 ps apart around the sampling point, each early reference followed by one
+on time. A stage delay is a tenth of the output period. The select time runs from out's rise
+at mid-swing until sel_i is above 90% and selb_i below 10% of the supply, the lead from there
+to refb's rise, and the clear margin from the select's return to the fall of fb that follows
+the injected edge, all on the on-time references. Skews are those seen at the mux, refb
+against the ring's own compared edge, which carries the ring's phase from the cases before
+and differs from the placed shift by up to a few tenths of a stage delay (failure note
+"Window bench: threshold bracket ordered by the placed shift").
+
+The table below gives the runs that had finished, ``signoff sim
+signoff/presample_clock.toml window --corner C`` at 640 MHz: run w640b_ss on the commit with
+the seen-skew bracket, and run w640_ff_n40C_1v89 on commit 316716a, whose printed figures
+that change does not alter. The grid bracket is the latest injected and the earliest skipped
+skew that the bench prints over its grids, and the sweep bracket adds the cases of the 1 ps
+sweep from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Figure, 640 MHz
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Band, vctl, stage delay
+     - 0, 0.933 V, 159.5 ps
+     - 5, 1.223 V, 157.1 ps
+   * - Select time
+     - 246.3 ps, 1.54
+     - 124.1 ps, 0.79
+   * - Select lead before refb
+     - 100.5 ps, 0.63
+     - 187.9 ps, 1.20
+   * - Clear margin before fb falls
+     - 138.9 ps, 0.87
+     - 249.2 ps, 1.59
+   * - Threshold, grid bracket (injected, skipped)
+     - 1.423, 1.575
+     - 1.920, 1.956
+   * - Threshold, sweep bracket (injected, skipped)
+     - 1.549, 1.565
+     - 1.951, 1.956
+   * - Narrowest injected n1 pulse
+     - 3.70
+     - 3.09
+   * - Lowest fb peak, share of the supply
+     - 98.2%
+     - 97.0%
+   * - Output edges a cycle, fewest and most
+     - 8, 8
+     - 8, 8
+   * - CPU time of the bench
+     - 581 s
+     - 908 s
+
+Times are given in ps and in stage delays, and skews and pulse widths in stage delays. The
+tt run at 640 MHz (w640b_tt) and the ss and ff runs at 320 MHz (w320b_ss_125C_1v71,
+w320b_ff_n40C_1v89) had not finished when this section was written, and the 320 MHz tt
+window bench has not been run. At every case of both runs the cycle held 8 output edges and
+fb reached at least 97% of the supply, and the decisions ordered by the seen skew were
+monotonic. A reference seen up to 1.55 stage delays early at ss and 1.95 at ff is injected.
+The narrowest pulse that such a reference leaves at n1, 3.09 stage delays at ff, still
+reached fb at 97% of the supply, where a pulse of 2.5 stage delays died in the scratch run
+of the design review's DR-23.
+
+The loop bench prints the same select timing at lock. The 320 MHz loop runs of section 6.10
+gave a select time of 194, 270 and 113 ps, a lead of 426, 341 and 509 ps and a clear margin
+of 720, 638 and 767 ps at tt, ss and ff (0.62, 0.86 and 0.36 stage delays of select, since
+the window's drivers are not starved). The model bench's fixture puts the skip threshold at
+1.98, 1.75 and 2.03 stage delays at 640 MHz and 2.04, 1.98 and 2.23 at 320 MHz (model bench
+at each corner, commit 6ab63e4), and the detector bench's select lead over its two samples is 82 to 149 ps at 80 MHz
+(section 6.2).
 
 6.4 Charge pump
 ---------------
