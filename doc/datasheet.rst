@@ -962,7 +962,7 @@ of 13 references 1 ps apart around the sampling point, each early reference foll
 on time. A stage delay is a tenth of the output period. The select time runs from out's rise
 at mid-swing until sel_i is above 90% and selb_i below 10% of the supply, the lead from there
 to refb's rise, and the clear margin from the select's return to the fall of fb that follows
-the injected edge, all on the on-time references. Skews are those seen at the mux, refb
+the injected edge, each the worst over the injected cycles ahead of the first case. Skews are those seen at the mux, refb
 against the ring's own compared edge, which carries the ring's phase from the cases before
 and differs from the placed shift by up to a few tenths of a stage delay (failure note
 "Window bench: threshold bracket ordered by the placed shift").
@@ -1443,38 +1443,164 @@ larger gain near lock (section 6.5).
 The detector's power nearly doubled, from its wiring and the doubled input inverters,
 and is 6% of the whole.
 
-6.10 Closed loop at 320 MHz
----------------------------
+6.10 Closed loop
+----------------
 
-``make loop-320`` runs the loop bench with a 40 MHz reference at tt, with the same stimulus as at
-640 MHz: the ring 3% fast in its band, the hand-over, a quarter-cycle early step at cycle 52 and
-104 cycles in all. The table below gives its figures (``signoff sim signoff/presample_clock.toml
-loop_320 --corner tt_027C_1v80`` on the code of commit 42a9680, detector extracted, one core
-shared with other runs). The lock transient is in plots/lock_transient_320.png. No row of the
-specification reads this run.
+The loop bench runs the whole MDLL for 137 reference cycles from the band state with the
+ring 3% fast in its band, the hand-over on the falling edges of cycles 2 and 3, a
+quarter-output-cycle early reference step at cycle 46 and the step back at cycle 82, and
+reads the lock figures over cycles 121 to 136. Search A's trim code is applied from the
+start. The model then runs on the same reference, band, trim, start voltage and steps, and
+the agreement is taken on the late step. The table below gives the runs at 80 MHz
+(``signoff sim signoff/presample_clock.toml loop --corner C``, runs loop_tt_027C_1v80,
+loop_ss_125C_1v71 and loop_ff_n40C_1v89 on commit 6ab63e4, detector extracted). These runs
+predate the bench's print of the window's select timing, which section 6.3.1 gives.
 
 .. list-table::
    :header-rows: 1
+   :widths: 40 20 20 20
 
-   * - Figure
-     - Value
-   * - Band
-     - 7
+   * - Figure, 80 MHz reference
+     - tt 27 °C 1.8 V
+     - ss 125 °C 1.71 V
+     - ff −40 °C 1.89 V
+   * - Band, start vctl, trim code
+     - 2, 1.184 V, −12
+     - 0, 0.977 V, −12
+     - 5, 1.271 V, −10
+   * - Error at the first comparison
+     - −273.0 ps
+     - −184.4 ps
+     - −326.9 ps
+   * - Lock error, last 16 cycles (≤ 50 ps)
+     - 3.57 ps
+     - 6.18 ps
+     - 3.00 ps
+   * - Output edges a cycle from the hand-over, steps included (8)
+     - 8 to 8
+     - 8 to 8
+     - 8 to 8
+   * - Reference spur (≤ −32 dBc)
+     - −52.1 dBc
+     - −41.7 dBc
+     - −48.7 dBc
+   * - Power of the analog blocks (≤ 12 mW)
+     - 3.95 mW
+     - 3.44 mW
+     - 4.60 mW
+   * - Locked vctl
+     - 1.143 V
+     - 0.941 V
+     - 1.230 V
+   * - Skipped cycles after the early step, transistors and model
+     - 46 to 48, 46 to 48
+     - 46 to 48, 46 to 48
+     - 46 to 48, 46 to 48
+   * - Step agreement, model against transistors (≤ 20%)
+     - 17.1%
+     - 39.6%
+     - 9.05%
+   * - CPU of the characterisation, fixture, closed run and model
+     - 255, 51.5, 923, 0.2 s
+     - 198, 46.3, 847, 0.2 s
+     - 238, 57.5, 1111, 0.2 s
+   * - CPU of the bench
+     - 1243 s
+     - 1106 s
+     - 1420 s
+
+The early step skips three cycles at every corner in both the transistors and the model,
+and 8 output edges come in every cycle from the hand-over on. The step agreement is met at
+tt and ff and missed at ss, where the model's response to the late step departs from the
+transistors' by 39.6% of its peak (model_agreement, section 8).
+
+The loop at a reference other than the benches' own ran at ss with a 56 MHz reference
+(``signoff sim`` of bench loop_56, that is benches/loop.py ``--ref-mhz 56``, from a scratch
+configuration, run loop56_ss, commit 6ab63e4). It locked in band 2 from 1.006 V with trim
+code −9, with a lock error of 3.95 ps, a spur of −51.0 dBc and 2.77 mW, at 0.969 V. Every
+cycle held 8 output edges, the early step skipped cycles 46 to 48 in the transistors and the
+model, and the step agreement was 8.82%. The bench took 1232 s of CPU.
+
+``make loop-320`` runs the same bench with a 40 MHz reference (320 MHz) at each corner,
+each with its own trim code. The table below gives its figures (``signoff sim
+signoff/presample_clock.toml loop_320 --corner C``, runs l320_tt_027C_1v80,
+l320_ss_125C_1v71 and l320_ff_n40C_1v89 on commit 316716a, detector extracted), with the
+window's timing the worst over the last 16 cycles. No row of the specification reads these runs.
+The lock transient in plots/lock_transient_320.png was drawn from an earlier run at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, 40 MHz reference
+     - tt 27 °C 1.8 V
+     - ss 125 °C 1.71 V
+     - ff −40 °C 1.89 V
+   * - Band, start vctl, trim code
+     - 7, 1.003 V, 0
+     - 5, 1.126 V, −8
+     - 7, 0.763 V, 16
+   * - Error at the first comparison
+     - −708.8 ps
+     - −667.2 ps
+     - −757.6 ps
    * - Lock error, last 16 cycles
-     - 3.80 ps
-   * - Output edges in every cycle from the hand-over
-     - 8
+     - 2.64 ps
+     - 0.66 ps
+     - 7.51 ps
+   * - Output edges a cycle from the hand-over, steps included
+     - 8 to 8
+     - 8 to 8
+     - 8 to 8
    * - Reference spur
-     - −51.0 dBc
-   * - Power
-     - 2.56 mW
-   * - Step response, model against transistors
-     - 9.14%
-   * - CPU, characterisation for the model included
-     - 1078 s
+     - −52.4 dBc
+     - −55.7 dBc
+     - −47.9 dBc
+   * - Power of the analog blocks
+     - 2.55 mW
+     - 2.41 mW
+     - 2.52 mW
+   * - Locked vctl
+     - 0.975 V
+     - 1.078 V
+     - 0.749 V
+   * - Select time, select lead before refb, clear margin
+     - 194, 426, 720 ps
+     - 270, 341, 638 ps
+     - 113, 509, 767 ps
+   * - Skipped cycles after the early step, transistors and model
+     - 46 to 48, 46 to 47
+     - 46 to 48, 46 to 48
+     - 46 to 47, 46 to 47
+   * - Step agreement, model against transistors
+     - 52.8%
+     - 7.8%
+     - 22.8%
+   * - CPU of the characterisation, fixture, closed run and model
+     - 258, 61.6, 1250, 0.2 s
+     - 205, 68.2, 1122, 0.3 s
+     - 252, 95.3, 1348, 0.3 s
+   * - CPU of the bench
+     - 1591 s
+     - 1412 s
+     - 1720 s
 
-The error comes within 11 ps of its final level by cycle 25 from −741 ps at the first
-comparison, and within 5 ps about 20 cycles after the step (loop_cycles.csv of that run).
+The trim codes 0, −8 and 16 follow the detector's offset at 320 MHz, which is 75 ps late at
+ff (section 6.2.1). At tt the model skipped 2 cycles after the early step where the
+transistors skipped 3. The agreement of 52.8% on the late step at tt has not been taken
+apart, and the 320 MHz loop has no row that it would judge.
+
+``make loop-missing`` runs the loop at 80 MHz at tt with trim code 0 and without the model,
+holds the reference low for the 4 cycles from cycle 40 and runs 24 cycles after its return
+(``signoff sim`` of bench loop_missing, run lmiss_tt on commit 316716a, detector extracted).
+The ring held full levels through the gap, and no runt was found on n1, fb or clk_out. While
+the reference was missing the detector's down switch conducted, and vctl fell by 308 mV, so
+the ring slowed. The first comparison after the return saw 1927 ps of error, the cycles
+after it held 5 to 9 output edges, 10 of them were skipped, and the error over the last 8
+cycles of the run was still up to 849 ps. The loop does not recover by itself. The logic's
+wide flag sets loss_of_lock, and with auto_relock the sequencer restarts at BIAS (section
+4.3). The logic bench's case missing_reference_relock holds a 4-cycle gap on the model and
+relocks after it (section 6.7). The run took 487 s of CPU.
 
 6.11 Logic through the OpenROAD flow
 ------------------------------------
