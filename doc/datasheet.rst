@@ -1257,10 +1257,11 @@ taken to carry the noise found at n2.
 ---------------
 
 The results below come from ``signoff sim signoff/presample_clock.toml logic --corner
-tt_027C_1v80 --samples 0`` on commit 5524aac, that is from the model with the
-characterised typical parameters of that revision in tests/cases/model_params_tt.svh
-(section 7.1), which hold the fixture tables of the injected edge and the pump's net
-time.
+tt_027C_1v80`` on commit d93da61 (run logic_tt), that is from the model with the
+characterised typical parameters in tests/cases/model_params_tt.svh, which ``make
+logic-params`` wrote from the model bench at tt on commit 1469518 with the injection window,
+the detector extracted and every other block as its schematic (section 7.1). They hold the
+fixture tables of the injected edge and the pump's net time.
 
 .. list-table::
    :header-rows: 1
@@ -1272,28 +1273,34 @@ time.
    * - lock_40mhz, lock_60mhz, lock_80mhz
      - LOCKED with trim_done, expected band, lock within 720 cycles, error within one
        trim step of the arbiter's balance
-     - Bands 7, 3, 1 at 0.976, 0.933, 0.933 V, lock after 587, 583, 580 cycles, error
-       0.44, −4.75, −4.08 ps, trim steps 7.83, 3.46, 1.87 ps
+     - Bands 7, 3, 1 at 0.976, 0.933, 0.933 V, lock after 582, 578, 575 cycles, error
+       −0.62, −3.88, −4.59 ps, trim steps 8.16, 3.61, 1.95 ps
    * - no_band_fast, no_band_slow
      - NO_BAND, never locked, pump and injection off, for references 5% above band 0 at
        the preset and 5% below band 7 at 0.7 V
      - NO_BAND after band 0 counted 61 (116.719 MHz), and after the ACQUIRE time-out in
-       band 7
+       band 7 (27.061 MHz)
    * - trim_out_of_range
      - Pump offset of +100 ps (reference early), beyond the trim's reach, ends in
        TRIM_FAIL, never locked
-     - Missed, NO_BAND after the ACQUIRE time-out, 208 ps left at 1.255 V, never locked
+     - TRIM_FAIL at code 31, 50.9 ps left
    * - trim_out_of_range_late
      - Pump offset of −100 ps (reference late), beyond the trim's reach, ends in
        TRIM_FAIL, never locked
-     - TRIM_FAIL at code −32, −39 ps left
+     - TRIM_FAIL at code −32, −43.8 ps left
    * - phase_jump_relock, sticky_loss_of_lock
      - A 5 ns late reference step sets loss_of_lock and restarts, the loop locks again,
        the flag clears only on a written 1, no assertion failure
      - Relocked after 2 restarts, 0 assertion failures, the flag sticky as required
+   * - missing_reference_relock
+     - The reference held low for 4 cycles at 80 MHz after lock sets loss_of_lock
+       within 6 reference cycles of its return, auto_relock restarts and the loop locks
+       again, no assertion failure after the relock
+     - loss_of_lock 6 cycles after the return, relocked after 2 restarts, 7 assertion
+       failures of the locked-loop checks during the gap and 0 after
    * - acquire_phase_00 to 15, acquire_phase_cover
      - ACQUIRE entered at 16 ring phases a sixteenth apart, each locks
-     - All lock after 580 cycles, widest gap 0.063 ring cycles
+     - All lock after 575 cycles, widest gap 0.063 ring cycles
    * - count_at_threshold, count_below_threshold
      - A count equal to the threshold takes the band, one below rejects it, with each
        reference set for exactly 69 or 68 div periods of band 2 in the window
@@ -1306,24 +1313,23 @@ time.
        applied only at a restart
      - Met
    * - Logic bench
-     - failures
-     - 1
+     - failures, over 33 cases
+     - 0
    * - Reset test
      - unknown_outputs, every input unknown or random until release, 600 cycles after
      - 0
 
-trim_out_of_range misses because the guard passes under a tenth of an early skew at
-640 MHz, so a loop held early by the offset never settles and ACQUIRE times out
-(failure note "Logic bench: an early pump offset ends in NO_BAND"). It follows the
-injection share and is listed under logic_bench in signoff/pending.
+The bench took 53.4 s of CPU. trim_out_of_range now ends in TRIM_FAIL, as the case asks,
+because the window injects an early reference in full, where the level guard passed under a
+tenth of it and the loop never settled (failure note "Logic bench: an early pump offset
+ends in NO_BAND").
 
 The planted fault tests/faults/logic_band_compare.patch turns the band search's
 comparison from ≥ into >. Applied to a copy with the clear on rising fb, it made
 count_at_threshold a miss and the bench printed failures = 1 against 0 for the clean
-copy, and the sign-off run of commit a7be16f caught it (faults check passed).
-Since trim_out_of_range misses, logic_bench fails without the fault as well, so the
-faults check can no longer judge it (two-core CI run on commit 5524aac), and the fault
-is listed in signoff/pending until the case passes.
+copy, and the sign-off run of commit a7be16f caught it (faults check passed). The clean
+bench passes every case again in this run, so the faults check can judge the fault, which
+was not applied here.
 
 6.8 Dead zone and detection range
 ---------------------------------
