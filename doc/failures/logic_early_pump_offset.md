@@ -15,3 +15,7 @@ None in the logic or the case. The logic follows its state table, and the case s
 ## 4. Runs
 
 Logic bench (`signoff sim signoff/presample_clock.toml logic --corner tt_027C_1v80 --samples 0`) on commit 5524aac with the parameters of `make logic-params` from the model bench at tt: failures = 1 (trim_out_of_range: state 6, band 1, trim 0, 207.55 ps, 1.255 V), unknown_outputs = 0. The model's branch had run the case with −100 ps alone, which passed, and with offsets of +60 to +80 ps, which ended in TRIM_FAIL.
+
+## 5. Later change
+
+With the injection window in place of the guard, the model's tables inject an early reference in full. The logic bench on commit d93da61, with the typical parameters that `make logic-params` wrote from the model bench at commit 1469518, ended trim_out_of_range in TRIM_FAIL at code 31 with 50.9 ps left and trim_out_of_range_late at code −32 with −43.8 ps left, and printed failures = 0 over 33 cases.
