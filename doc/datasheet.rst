@@ -1393,10 +1393,10 @@ moved by 0.011 ps and the dead zone stayed at 0.
 6.9 Schematic against extracted detector
 ----------------------------------------
 
-The table below gives the figures that moved when the drawn detector replaced its
-schematic. The extracted figures come from ``.ci/run`` on a clean clone of commit 5863426
-(every row, 10 mismatch samples where the row asks for them) and the schematic ones from
-the sign-off run of commit 215b6f6, except where a row names its own run. The delays are
+The table below gives the detector's own figures that moved when the drawn detector
+replaced its schematic. The extracted figures come from ``.ci/run`` on a clean clone of
+commit 5863426 and the schematic ones from the sign-off run of commit 215b6f6, except where
+a row names its own run. The delays are
 from the detector bench at tt without mismatch, schematic and extracted, on commit
 1f4172e, and the detector's power from the pfd bench at tt (its own supply, 80 MHz,
 probes within 3 ps of balance), schematic and extracted, on commit 39e2dd7, which adds that
@@ -1421,18 +1421,6 @@ figure.
    * - Blind zone and linear range, ss (detector_range)
      - 992 to 1012 ps, 3.68π (commit fafef5f)
      - 1722 to 1730 ps, 3.45π
-   * - Static phase error after trim, 30 samples
-     - 0.30 to 19.96 ps
-     - 0.14 to 19.09 ps
-   * - Lock error, tt and every corner
-     - 6.28 ps, 6.28 to 10.08 ps
-     - 9.76 ps, 9.76 to 28.97 ps
-   * - Reference spur at 640 MHz
-     - −53.9 to −38.8 dBc
-     - −46.1 to −34.0 dBc
-   * - Power of the analog blocks, tt
-     - 3.58 mW
-     - 3.69 mW
    * - Detector power at 80 MHz, tt (ss, ff)
      - 114 µW
      - 208 µW (193, 223 µW, CI run of commit ba065f6)
@@ -1441,13 +1429,12 @@ figure.
      - 5,635 µm², 603 fF
 
 The wiring slows every path of the detector by 40 to 80%, and the balance point moved
-by 10 to 15 ps, which the trim takes up. The lock error at ss and ff grew from about
-10 to 25 to 29 ps and the spur at ss rose by 4.8 dB, with 2 dB left to its limit. The
-model's response to a +10 ps step no longer settled at the step, so its bandwidth is now read
-from a ±2 ps pair, and the loop capacitor went from 2.8 to 3.2 pF for the extracted detector's
-larger gain near lock (section 6.5).
-The detector's power nearly doubled, from its wiring and the doubled input inverters,
-and is 6% of the whole.
+by 10 to 15 ps, which the trim takes up. The model's response to a +10 ps step no longer
+settled at the step, so its bandwidth is read from a ±2 ps pair, and the loop capacitor went
+from 2.8 to 3.2 pF for the extracted detector's larger gain near lock (section 6.5). The
+detector's power nearly doubled, from its wiring and the doubled input inverters. The
+detector is unchanged by the injection window, and the loop figures of the extracted
+detector with the window are in section 6.10.
 
 6.10 Closed loop
 ----------------

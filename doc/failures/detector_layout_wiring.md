@@ -40,3 +40,16 @@ The arbiter is now drawn as two mirror-image halves about one strap gap, and a a
 ## 6. Runs
 
 The delays are from `signoff sim signoff/presample_clock.toml detector --corner tt_027C_1v80 --samples 0`, once with `--schematic` and once with each layout extracted, on commits 15a4d6f (one row pair) and 2dece46 (five bands). The ss table comes from the same bench with `--corner ss_125C_1v71 --samples 10` on commit 2dece46 (five bands; sample 7 stopped on the skew placement above) and on commit 10b199e (mirrored arbiter), against the sign-off run of commit 215b6f6 (schematic). The wiring figures are sums of the capacitors of `signoff extract signoff/detector.toml detector` on each net; the vctl range of the row pair covers its first order, with the switches at the two ends, and the order of 15a4d6f, with them in the middle.
+
+## 7. Loop figures with the level guard
+
+These rows stood in the datasheet's comparison of the schematic and extracted detector until the injection window replaced the guard. The extracted figures come from `.ci/run` on a clean clone of commit 5863426 (10 mismatch samples where the row asks for them) and the schematic ones from the sign-off run of commit 215b6f6, both with the level guard.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| Static phase error after trim, 30 samples | 0.30 to 19.96 ps | 0.14 to 19.09 ps |
+| Lock error, tt and every corner | 6.28 ps, 6.28 to 10.08 ps | 9.76 ps, 9.76 to 28.97 ps |
+| Reference spur at 640 MHz | −53.9 to −38.8 dBc | −46.1 to −34.0 dBc |
+| Power of the analog blocks, tt | 3.58 mW | 3.69 mW |
+
+The lock error at ss and ff grew from about 10 to 25 to 29 ps and the spur at ss rose by 4.8 dB, with 2 dB left to its limit. The detector's power was 6% of the whole.
