@@ -1642,7 +1642,7 @@ on two cores.
      - 1.42 mW
 
 Power is taken with the reference and div at 80 MHz and every other input at 0.1 transitions
-a reference cycle, beside 3.69 mW for the analog blocks at 640 MHz (section 6.1). The worst hold
+a reference cycle, beside 3.95 mW for the analog blocks at 640 MHz at tt (section 6.10). The worst hold
 slack is the removal check of the synchronised reset at the fast corner. The bench took 175 s of
 CPU in that CI run (207 s in the run at d23e080), most of it in pin access and detailed routing (failure note "Logic flow: CPU time
 of the first cut").
@@ -1809,141 +1809,21 @@ cycle whenever the early step lands near an output edge. The step response is th
 of the 32 cycles after the step cycle less the mean error of the 8 cycles before it.
 Agreement is the largest difference between the model's response and the transistors'
 response as a share of the largest transistor response, and a unit test requires two
-responses whose α differs by 30% to fail. The model's step cycle is counted from its own
+responses whose α differs by 30% to fail. At 640 MHz, where the window injects 1.04 to 1.19
+of a refb shift, they do not, and those cases are listed misses (section 8). The model's step cycle is counted from its own
 first comparison, because its bias state runs ahead of its hand-over. The bench's cpu_s
 includes the characterisation runs.
 
 The transistor loop uses trap with a maximum step of 1/100 of the output period (15.6 ps
-at 640 MHz). The table below compares the two maximum steps at tt on the same netlists
-(`signoff sim signoff/presample_clock.toml loop --corner tt_027C_1v80`, detector extracted,
-3.2 pF loop capacitor, commit f618f94 with the step changed, both runs started together on
-the shared design machine). The smaller step changes no figure by more than 1 ps, 1 dB or 1
-point, and was kept until now only because it cost little more.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Maximum step
-     - Lock error
-     - Spur
-     - Power
-     - Step agreement
-     - Time points
-     - ngspice analysis
-   * - 1/200 of the output period
-     - 9.53 ps
-     - −45.92 dBc
-     - 3.690 mW
-     - 5.50%
-     - 172,308
-     - 1356 s
-   * - 1/100 of the output period
-     - 9.62 ps
-     - −45.74 dBc
-     - 3.692 mW
-     - 5.46%
-     - 117,601
-     - 1288 s
-
-A third fewer time points saved only 5% of the analysis time, because most of it goes to the
-steps that the ring's, divider's and detector's edges force whatever the maximum step.
-
-Those edge steps are set by the truncation error check, and the closed run sets its factor
-(trtol) to 14 in place of ngspice's 7, which lets each step near an edge be about 1.4 times
-longer. The table below compares the two at the three corners. The runs at 7 are the loop
-benches of the clean-clone CI run of commit 6a7250a on six cores, and the runs at 14 are
-`signoff sim signoff/presample_clock.toml loop -j 3` on the code of commit ae95f47, with
-other jobs on the machine. Both are on the same netlists (detector extracted), and the
-characterisation runs for the model keep ngspice's factor in both. CPU is the bench's cpu_s,
-characterisation included.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, factor
-     - Lock error
-     - Spur
-     - Step agreement
-     - Time points
-     - CPU
-   * - tt, 7
-     - 9.80 ps
-     - −45.74 dBc
-     - 5.38%
-     - 117,676
-     - 1617 s
-   * - tt, 14
-     - 10.11 ps
-     - −46.01 dBc
-     - 5.36%
-     - 90,339
-     - 867 s
-   * - ss, 7
-     - 26.26 ps
-     - −33.95 dBc
-     - 9.01%
-     - 100,243
-     - 1295 s
-   * - ss, 14
-     - 26.51 ps
-     - −34.00 dBc
-     - 8.88%
-     - 86,589
-     - 725 s
-   * - ff, 7
-     - 25.29 ps
-     - −43.51 dBc
-     - 10.99%
-     - 137,176
-     - 1817 s
-   * - ff, 14
-     - 26.06 ps
-     - −43.21 dBc
-     - 11.27%
-     - 99,846
-     - 1007 s
-
-No figure moved by more than 0.8 ps, 0.3 dB or 0.3 point, and power by under 0.004 mW. At
-14 the run writes within 9% of the 83,200 points that the maximum step alone sets, so the
-edges no longer set most of its time. The first comparison after the hand-over moved by up
-to 5 ps of its −333 to −381 ps, and the ff trajectory shows about ±1 ps from cycle to cycle
-where the run at 7 showed ±0.5 ps. The factor stays at 7 in every other bench, because the
-detector's and the model's figures moved further (section 7.2).
-
-The run's length comes from the trajectories of the same three runs at 1/100 (step at cycle
-56, loop_cycles.csv of each run). The table below gives, for each corner, the first cycle
-from which the error stays within 1 ps of its level before the step (mean of cycles 48 to
-55), and the number of cycles after the step from which it stays within 1 ps of its level
-at the end of the run (mean of cycles 96 to 103).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Settled before the step, from cycle
-     - Settled after the step, cycles
-     - Spread over the last 16 cycles
-   * - tt
-     - 33
-     - 30
-     - 0.8 ps
-   * - ss
-     - 43
-     - not within 1 ps by cycle 103 (within 2 ps after 38)
-     - 8.5 ps
-   * - ff
-     - 44
-     - 36
-     - 2.4 ps
-
-ff sets the length. Eight settled cycles ahead of the step need the step at cycle 52, and
-the lock figures then start 36 cycles after it, at cycle 88, so the run stays 104 cycles
-long with the step moved from cycle 56 to 52. At ss the loop still rings after the step,
-with a period of about 16 cycles and ±4 ps around its level in the last 16 cycles, so the
-ss lock error (29.8 ps in the run at 1/100 with the step at 56) holds up to 4 ps of the
-step's tail. Its injection share at 640 MHz is 0.22, and a weak injection takes the loop's
-damping (injection row in signoff/pending). A run long enough to settle ss within 1 ps was
-not made.
+at 640 MHz), and its closed run sets the truncation error factor (trtol) to 14 in place of
+ngspice's 7. On the level guard's loop neither changed a lock error by more than 1 ps, a spur
+by more than 1 dB or the step agreement by more than 1 point at any corner, against 1/200 of
+the period and the factor of 7 (failure note "Sign-off run: over the CI time limit on two
+cores", section 7). The factor stays at 7 in every other bench, because the detector's and
+the model's figures moved further (section 7.2). The run's 137 cycles place the early step
+at cycle 46 after 8 settled cycles at ff, the late step at cycle 82, and the lock figures 16
+cycles after the slowest settling of the late step, at ss (failure note "Loop: model
+agreement on the late reference step misses at tt", section 4).
 
 The logic bench reads tests/cases/model_params_tt.svh, a generated copy of the parameter
 file that the model bench's characterisation writes at tt_027C_1v80 from schematic block

@@ -39,7 +39,7 @@ Where the CPU went, read from each bench's own accounting at tt:
 - The pump bench ran one operating point for every code and band, a few seconds each.
 - The logic bench stopped after 31 of its 32 cases, which hid its real length.
 
-The fixes are in the notes of each bench (ring, clock_out, detector, model, pump and the rest) and in the trim DAC's geometry note. The loop keeps 104 cycles, because ff's trajectory needs them (datasheet section 7.1), and runs at 1/100 of the output period.
+The fixes are in the notes of each bench (ring, clock_out, detector, model, pump and the rest) and in the trim DAC's geometry note. The loop keeps 104 cycles, because ff's trajectory needs them (section 7), and runs at 1/100 of the output period.
 
 The clean-clone runs of commit 6a7250a, both with an empty HOME and started together on the design machine, gave:
 
@@ -52,7 +52,7 @@ The two-core run shared the machine with the six-core run for its first 38 minut
 
 ## 6. Truncation error factor in the loop
 
-A third attempt went after the loop's closed run, whose steps the edges set. The closed run now sets ngspice's truncation error factor (trtol) to 14 in place of 7. At the three corners no loop figure moved by more than 0.8 ps, 0.3 dB or 0.3 point, and the run wrote 14 to 27% fewer time points, close to the 83,200 that the maximum step alone sets (datasheet section 7.1). The detector's comparisons and the model's injection fixture were tried the same way and kept at 7, because the guard margin, the injection share and the 320 MHz bandwidth moved by more than the figures' own spread (datasheet section 7.2). CI also runs one sign-off job a core in place of one more, since the loops now start first.
+A third attempt went after the loop's closed run, whose steps the edges set. The closed run now sets ngspice's truncation error factor (trtol) to 14 in place of 7. At the three corners no loop figure moved by more than 0.8 ps, 0.3 dB or 0.3 point, and the run wrote 14 to 27% fewer time points, close to the 83,200 that the maximum step alone sets (section 7). The detector's comparisons and the model's injection fixture were tried the same way and kept at 7, because the guard margin, the injection share and the 320 MHz bandwidth moved by more than the figures' own spread (datasheet section 7.2). CI also runs one sign-off job a core in place of one more, since the loops now start first.
 
 The clean-clone runs of commit ae95f47, with an empty HOME, gave:
 
@@ -61,7 +61,7 @@ The clean-clone runs of commit ae95f47, with an empty HOME, gave:
 | taskset -c 0,1 (two cores) | 4962 s | 9,521 s | 795 to 1286 s | 4,284 s | 0, SIGNOFF OPEN |
 | taskset -c 2-7 (six cores) | 2398 s | 9,868 s | 891 to 1200 s | 4,124 s | 0, SIGNOFF OPEN |
 
-The two runs started together, and a flow run of the logic shared cores 2 to 7 with the six-core run for most of its time. Every figure of the two runs is the same, and equal to the run of commit 6a7250a but for the loop's (datasheet section 7.1). The two-core run took 83 minutes against 118, inside CI's 120 and over the 75 minutes that CI on two cores must stay under, so ci_time stays open.
+The two runs started together, and a flow run of the logic shared cores 2 to 7 with the six-core run for most of its time. Every figure of the two runs is the same, and equal to the run of commit 6a7250a but for the loop's (section 7). The two-core run took 83 minutes against 118, inside CI's 120 and over the 75 minutes that CI on two cores must stay under, so ci_time stays open.
 
 After three attempts the detector bench is the largest cost, 4,284 of 9,521 s, with the loop's three runs next at 3,042 s. A run on two cores takes about half the benches' CPU plus 3 minutes, so 75 minutes need the bench CPU under about 8,600 s with the logic's flow and the planted faults added, and 60 minutes under about 6,800 s. The detector's comparisons, which hold their time points at 7 for the guard's figures, and the loop's characterisation for the model, 193 to 326 s a corner, are where the rest must come from. The detector's comparisons can go to 14 only once the guard margin and the injection share hold there within their spread, which the guard's open work (guard_window) would have to show with the same comparison.
 
@@ -88,3 +88,39 @@ In the six-core run the benches took the CPU times below, 8,611 s in all against
 | detector_range | | 55 s | |
 | logic | 44 s | | |
 | logic_flow | 175 s | | |
+
+## 7. Loop numerics and length with the level guard
+
+The loop's maximum step, truncation error factor and length were chosen on the runs below, all with the level guard. They stood in the datasheet's bench notes until the injection window replaced the guard. The bench now runs 137 cycles with two steps (failure note on the late step's model agreement, section 4).
+
+The transistor loop uses trap with a maximum step of 1/100 of the output period (15.6 ps at 640 MHz). The table below compares the two maximum steps at tt on the same netlists (`signoff sim signoff/presample_clock.toml loop --corner tt_027C_1v80`, detector extracted, 3.2 pF loop capacitor, commit f618f94 with the step changed, both runs started together on the shared design machine). The smaller step changes no figure by more than 1 ps, 1 dB or 1 point, and was kept until now only because it cost little more.
+
+| Maximum step | Lock error | Spur | Power | Step agreement | Time points | ngspice analysis |
+|---|---|---|---|---|---|---|
+| 1/200 of the output period | 9.53 ps | −45.92 dBc | 3.690 mW | 5.50% | 172,308 | 1356 s |
+| 1/100 of the output period | 9.62 ps | −45.74 dBc | 3.692 mW | 5.46% | 117,601 | 1288 s |
+
+A third fewer time points saved only 5% of the analysis time, because most of it goes to the steps that the ring's, divider's and detector's edges force whatever the maximum step.
+
+Those edge steps are set by the truncation error check, and the closed run sets its factor (trtol) to 14 in place of ngspice's 7, which lets each step near an edge be about 1.4 times longer. The table below compares the two at the three corners. The runs at 7 are the loop benches of the clean-clone CI run of commit 6a7250a on six cores, and the runs at 14 are `signoff sim signoff/presample_clock.toml loop -j 3` on the code of commit ae95f47, with other jobs on the machine. Both are on the same netlists (detector extracted), and the characterisation runs for the model keep ngspice's factor in both. CPU is the bench's cpu_s, characterisation included.
+
+| Corner, factor | Lock error | Spur | Step agreement | Time points | CPU |
+|---|---|---|---|---|---|
+| tt, 7 | 9.80 ps | −45.74 dBc | 5.38% | 117,676 | 1617 s |
+| tt, 14 | 10.11 ps | −46.01 dBc | 5.36% | 90,339 | 867 s |
+| ss, 7 | 26.26 ps | −33.95 dBc | 9.01% | 100,243 | 1295 s |
+| ss, 14 | 26.51 ps | −34.00 dBc | 8.88% | 86,589 | 725 s |
+| ff, 7 | 25.29 ps | −43.51 dBc | 10.99% | 137,176 | 1817 s |
+| ff, 14 | 26.06 ps | −43.21 dBc | 11.27% | 99,846 | 1007 s |
+
+No figure moved by more than 0.8 ps, 0.3 dB or 0.3 point, and power by under 0.004 mW. At 14 the run writes within 9% of the 83,200 points that the maximum step alone sets, so the edges no longer set most of its time. The first comparison after the hand-over moved by up to 5 ps of its −333 to −381 ps, and the ff trajectory shows about ±1 ps from cycle to cycle where the run at 7 showed ±0.5 ps. The factor stays at 7 in every other bench, because the detector's and the model's figures moved further (datasheet section 7.2).
+
+The run's length comes from the trajectories of the same three runs at 1/100 (step at cycle 56, loop_cycles.csv of each run). The table below gives, for each corner, the first cycle from which the error stays within 1 ps of its level before the step (mean of cycles 48 to 55), and the number of cycles after the step from which it stays within 1 ps of its level at the end of the run (mean of cycles 96 to 103).
+
+| Corner | Settled before the step, from cycle | Settled after the step, cycles | Spread over the last 16 cycles |
+|---|---|---|---|
+| tt | 33 | 30 | 0.8 ps |
+| ss | 43 | not within 1 ps by cycle 103 (within 2 ps after 38) | 8.5 ps |
+| ff | 44 | 36 | 2.4 ps |
+
+ff sets the length. Eight settled cycles ahead of the step need the step at cycle 52, and the lock figures then start 36 cycles after it, at cycle 88, so the run stays 104 cycles long with the step moved from cycle 56 to 52. At ss the loop still rings after the step, with a period of about 16 cycles and ±4 ps around its level in the last 16 cycles, so the ss lock error (29.8 ps in the run at 1/100 with the step at 56) holds up to 4 ps of the step's tail. Its injection share at 640 MHz is 0.22, and a weak injection takes the loop's damping (injection row in signoff/pending). A run long enough to settle ss within 1 ps was not made.

@@ -102,7 +102,7 @@ The 60 s aim is not met. The comparisons take 10,400 to 16,400 time points a sam
 
 ## 11. Truncation error factor
 
-The loop's closed run went from ngspice's truncation error factor (trtol) of 7 to 14 with its figures within 0.8 ps, 0.3 dB and 0.3 point, and its bench CPU fell by 44 to 46% in runs made under the same load (datasheet section 7.1). The detector bench was run the same way with the factor at 3.5, 10 and 14 on samples 1 and 2 of each corner (datasheet section 7.2). At 14 the comparisons wrote 27 to 33% fewer time points, and at 10 about 18% fewer. The factor of 3.5 showed that the figures at 7 carry a spread of their own, because a trim code changed by two and the arbiter's balance by 4.2 ps at ff. At 10 and 14, though, the guard margin at 40 MHz moved by 4.9 and 5.7 ps where 3.5 moved it by 0.2 ps, and at 14 the injection share moved by 4.2 points. Those are the figures of the guard's open work (guard_window), so the bench keeps 7, and its 60 s aim stays unmet.
+The loop's closed run went from ngspice's truncation error factor (trtol) of 7 to 14 with its figures within 0.8 ps, 0.3 dB and 0.3 point, and its bench CPU fell by 44 to 46% in runs made under the same load (failure note "Sign-off run: over the CI time limit on two cores", section 7). The detector bench was run the same way with the factor at 3.5, 10 and 14 on samples 1 and 2 of each corner (datasheet section 7.2). At 14 the comparisons wrote 27 to 33% fewer time points, and at 10 about 18% fewer. The factor of 3.5 showed that the figures at 7 carry a spread of their own, because a trim code changed by two and the arbiter's balance by 4.2 ps at ff. At 10 and 14, though, the guard margin at 40 MHz moved by 4.9 and 5.7 ps where 3.5 moved it by 0.2 ps, and at 14 the injection share moved by 4.2 points. Those are the figures of the guard's open work (guard_window), so the bench keeps 7, and its 60 s aim stays unmet.
 
 ## 12. Where a sample's time goes
 
