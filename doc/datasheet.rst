@@ -729,7 +729,8 @@ at tt or ss.
 
 At ff the mux passes refb and fb alike (242.8 and 242.3 ps after each at zero skew), so all
 but 0.7 ps of the offset is the detector's balance point, 74.3 ps, at which the up current
-makes good the charge Q0. The offset is a charge offset divided by the pump current. Q0 does not move
+makes good the charge Q0. The offset is a charge offset divided by the pump current. Q0 does
+not move
 with the reference period, and across the bands at the same vctl the offset falls
 roughly as 1/Icp while Q0 changes far less. Nearly all of Q0 is taken by the down pair of
 pump switches (xsd1, xsd2) when they steer isnk between vbuf and vctl, and it stays when the
@@ -796,7 +797,8 @@ passes between vctl and vbuf through the pair's channels and gate overlaps, and 
 buffer's recovery. It falls as vctl rises and the NMOS switches' overdrive falls, while the
 pump's own imbalance, which grows with Icp, pushes the other way. In band 7 the offset
 crosses zero near 1.07 V. This fits the few picoseconds at tt and ss, whose 320 MHz points
-sit higher in vctl, although the fixture was not run there. The table below gives the vctl sweep in band 7
+sit higher in vctl, although the fixture was not run there. The table below gives the vctl
+sweep in band 7
 (exp1 and exp2).
 
 .. list-table::
@@ -962,7 +964,8 @@ of 13 references 1 ps apart around the sampling point, each early reference foll
 on time. A stage delay is a tenth of the output period. The select time runs from out's rise
 at mid-swing until sel_i is above 90% and selb_i below 10% of the supply, the lead from there
 to refb's rise, and the clear margin from the select's return to the fall of fb that follows
-the injected edge, each the worst over the injected cycles ahead of the first case. Skews are those seen at the mux, refb
+the injected edge, each the worst over the injected cycles ahead of the first case. Skews
+are those seen at the mux, refb
 against the ring's own compared edge, which carries the ring's phase from the cases before
 and differs from the placed shift by up to a few tenths of a stage delay (failure note
 "Window bench: threshold bracket ordered by the placed shift").
@@ -1027,7 +1030,8 @@ gave a select time of 194, 270 and 113 ps, a lead of 426, 341 and 509 ps and a c
 of 720, 638 and 767 ps at tt, ss and ff (0.62, 0.86 and 0.36 stage delays of select, since
 the window's drivers are not starved). The model bench's fixture puts the skip threshold at
 1.98, 1.75 and 2.03 stage delays at 640 MHz and 2.04, 1.98 and 2.23 at 320 MHz (model bench
-at each corner, commit 6ab63e4), and the detector bench's select lead over its two samples is 82 to 149 ps at 80 MHz
+at each corner, commit 6ab63e4), and the detector bench's select lead over its two samples
+is 82 to 149 ps at 80 MHz
 (section 6.2).
 
 6.4 Charge pump
@@ -1642,9 +1646,11 @@ on two cores.
      - 1.42 mW
 
 Power is taken with the reference and div at 80 MHz and every other input at 0.1 transitions
-a reference cycle, beside 3.95 mW for the analog blocks at 640 MHz at tt (section 6.10). The worst hold
+a reference cycle, beside 3.95 mW for the analog blocks at 640 MHz at tt (section 6.10). The
+worst hold
 slack is the removal check of the synchronised reset at the fast corner. The bench took 175 s of
-CPU in that CI run (207 s in the run at d23e080), most of it in pin access and detailed routing (failure note "Logic flow: CPU time
+CPU in that CI run (207 s in the run at d23e080), most of it in pin access and detailed
+routing (failure note "Logic flow: CPU time
 of the first cut").
 
 7. Verification
@@ -1653,7 +1659,8 @@ of the first cut").
 The benches are command benches of the sign-off configuration. Each transistor bench
 writes plain ngspice decks around the corner's header and netlist, runs few ngspice
 processes and changes points by alter, and prints its figures as name = number. The
-ring, clock_out, detector, detector_range, pfd, pump, model and loop benches also print their CPU time as cpu_s. The
+ring, clock_out, detector, detector_range, pfd, pump, model and loop benches also print
+their CPU time as cpu_s. The
 measurement code in scripts/ has its own tests in tests/. The
 benches are listed below.
 
@@ -1810,7 +1817,8 @@ of the 32 cycles after the step cycle less the mean error of the 8 cycles before
 Agreement is the largest difference between the model's response and the transistors'
 response as a share of the largest transistor response, and a unit test requires two
 responses whose α differs by 30% to fail. At 640 MHz, where the window injects 1.04 to 1.19
-of a refb shift, they do not, and those cases are listed misses (section 8). The model's step cycle is counted from its own
+of a refb shift, they do not, and those cases are listed misses (section 8). The model's
+step cycle is counted from its own
 first comparison, because its bias state runs ahead of its hand-over. The bench's cpu_s
 includes the characterisation runs.
 
@@ -1839,7 +1847,8 @@ depending on the ring's phase.
 The detector bench's comparisons were run with the truncation error factor at 3.5, 10 and
 14 as well as ngspice's 7, on samples 1 and 2 of each corner
 (`signoff sim` on copies of signoff/presample_clock.toml that add trtol to the options, the
-code of commit 09d9644, detector extracted). The table below gives the largest change of each
+code of commit 09d9644 with the level guard, detector extracted). The guard margin is that
+guard's release margin at 40 MHz. The table below gives the largest change of each
 kind of figure against the same samples at 7 in the clean-clone CI run of commit ae95f47 on
 six cores, whose detector bench is that of 09d9644. The factor 3.5 was run at tt and ff only.
 

@@ -14,4 +14,4 @@ None yet. The model agreement unit test keeps the ff case as an expected failure
 
 ## 4. Runs
 
-The α and β are the model bench's figures at tt and ff (the datasheet, section 6.7, "Loop on the model"). The responses are from loopfit.window_errors with a linear injection table and a threshold of 2.2 stage delays, which the late step never reaches, and the agreement is measure.agreement_pct on 32 cycles after the step cycle less the mean of the 8 before it.
+The α and β are the model bench's figures at tt and ff (the datasheet, section 6.5, "Loop on the model"). The responses are from loopfit.window_errors with a linear injection table and a threshold of 2.2 stage delays, which the late step never reaches, and the agreement is measure.agreement_pct on 32 cycles after the step cycle less the mean of the 8 before it.
