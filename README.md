@@ -6,13 +6,18 @@ into the converter's clock tree, modelled as 0.5 pF, from 1.8 V (±5%) between �
 
 A five-stage current-starved ring runs at eight times the reference. Once every reference cycle its
 first stage, a 2:1 multiplexer, passes the reference edge in place of the ring's own eighth edge, so the
-ring's jitter is cleared every cycle. The detector is a two-flip-flop phase-frequency detector with two
-XOR gates, two matched delay cells D and two AND gates, so the charge pump sees the true phase difference
-with no dead zone and no blind zone. A cascoded pump integrates the difference on a MIM capacitor that
+ring's jitter is cleared every cycle. The multiplexer's select comes from an edge-qualified injection
+window, a latch that samples sel and a low refb on the rise of stage 3's output and is cleared by stage 2
+after the injected edge. The reference branch is therefore selected before refb rises and the injected
+edge follows refb in full, and a reference already high at the sample is skipped for that cycle, so an
+early reference never cuts the ring's pulse. The detector is a two-flip-flop phase-frequency detector
+with two XOR gates, two matched delay cells D and two AND gates, so the charge pump sees the true phase
+difference with no dead zone. A cascoded pump integrates the difference on a MIM capacitor that
 sets the ring's starving current.
 
 ```
- ref_in ─► ring: stages 4,5 replica ─ refb ─┬─────────────► stage 1 = mux(refb, fb, sel)
+ ref_in ─► ring: stages 4,5 replica ─ refb ─┬─────────────► stage 1 = mux(refb, fb), its select
+                                            │                 from the injection window (sel, out, n2),
                                             │                 4 starved inverters, band[2:0]
                                             ▼                  │ fb            │ out
              detector: gating, 2 DFF PFD, 2 XOR, 2 delay D,  ◄─┘               ▼
@@ -27,58 +32,70 @@ sets the ring's starving current.
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 42a9680 with
-an empty HOME on six of the design machine's cores (taskset -c 2-7), at the corners tt 27 °C
-1.8 V, ss 125 °C 1.71 V and ff −40 °C 1.89 V, with 10 mismatch samples where the row asks for
-them. Transistor rows are on the detector extracted (Magic, capacitance only) with every other
-block as its schematic with junction areas and estimated wire loads. The model rows come from
-the real-number model on parameters characterised from the same netlists at the same corner.
-The logic rows come from the logic bench in Icarus around the model, on parameters that the
-model bench characterised at tt_027C_1v80 with the detector extracted and every other block
-as its schematic, written by `make logic-params` at commit 8ac3336. The slack and routing rows come from the logic_flow
-bench, which runs mdll_ctrl through the stock OpenROAD flow on sky130hd and times the routed
-design with OpenRCX parasitics at the kit's slow Liberty corner (ss, 100 °C, 1.60 V) and fast
-one (ff, −40 °C, 1.95 V) with a 5% derate. The schematic column gives the sign-off run of
-commit 215b6f6, before the detector was drawn, with a 2.8 pF loop capacitor and the model's
-bandwidth read from a single +10 ps step.
+The sign-off run of this revision has not been made yet. The column "This revision" gives the
+figures of single bench runs, `signoff sim signoff/presample_clock.toml BENCH --corner C`, at the
+corners tt 27 °C 1.8 V, ss 125 °C 1.71 V and ff −40 °C 1.89 V: the loop at 80 MHz and the model
+bench at the three corners on commit 6ab63e4, the detector bench with 2 mismatch samples at tt
+on commit 316716a and at ss on commit ff6fa96 (the same bench), and the logic bench on commit
+d93da61. Transistor figures are on the detector extracted (Magic, capacitance only) with every
+other block as its schematic with junction areas and estimated wire loads. The model rows come
+from the real-number model on parameters characterised from the same netlists at the same
+corner, and the logic rows from the logic bench in Icarus around the model, on the parameters
+that `make logic-params` wrote from the model bench at tt on commit 1469518.
 
-| Figure | Limit | Extracted detector | Schematic | Bench | Status |
-|---|---|---|---|---|---|
-| Dead zone of the drawn detector with its pump, every corner | ≤ 1.5 ps | 0 ps | 0 ps | pfd | met |
-| Lock error, last 16 cycles, tt | ≤ 50 ps | 10.11 ps | 6.28 ps | loop | met |
-| Lock error, last 16 cycles, every corner | ≤ 50 ps | 10.11 to 26.51 ps | 6.28 to 10.08 ps | loop | met |
-| Output edges per reference cycle, last 16 cycles | 8 | 8 in every cycle | 8 | loop | met |
-| Output edges in every cycle from the hand-over, step cycle included | 8 | 8 | 8 | loop | met |
-| Reference spur at 640 MHz | ≤ −32 dBc | −46.0 to −34.0 dBc | −53.9 to −38.8 dBc | loop | met |
-| Power at 640 MHz, tt | ≤ 12 mW | 3.69 mW | 3.58 mW | loop | met |
-| Step response, model against transistors | ≤ 20% | 5.36 to 11.27% | 5.75 to 8.82% | loop | met |
-| Lowest frequency over the bands | ≤ 320 MHz | 184.4 to 296.8 MHz | 184.8 to 297.3 MHz | ring | met |
-| Highest frequency over the bands | ≥ 640 MHz | 699 to 1193 MHz | 701 to 1197 MHz | ring | met |
-| Least overlap of adjacent bands | ≥ 10% | 48.7 to 77.3% | 48.5 to 77.1% | ring | met |
-| Output duty cycle, 30 samples, 320 and 640 MHz | 45 to 55% | 47.5 to 52.3% | 47.9 to 51.8% | clock_out | met |
-| Static phase error after trim, 30 samples, 40 and 80 MHz | ≤ 20 ps | 0.07 to 18.95 ps | 0.30 to 19.96 ps | detector | met |
-| Static phase error before trim, same runs | reported | 0.60 to 78.3 ps | 0.07 to 51.4 ps | detector | reported |
-| Injection share, 30 samples | ≥ 90% | 22.3 to 80.1% | 12.1 to 69.3% | detector | open |
-| Linear detection range at 80 MHz, ss (stretch) | ≥ 3.95π | 3.45π | 3.68π | detector_range | not met |
-| Pump up and down match over the window | ≤ 5% | 1.97 to 2.59% | 1.97 to 2.59% | pump | met |
-| Buffer offset over the window | ≤ 10 mV | 1.98 to 2.79 mV | 1.99 to 2.79 mV | pump | met |
-| Random jitter, 10 kHz to 40 MHz, tt, estimate | ≤ 8 ps | 2.37 ps | 2.34 ps | model | met |
-| Reference over loop bandwidth, 320 MHz | 15 to 60 | 17.20 to 21.40 | 15.9 to 22.2 | model | met |
-| Reference over loop bandwidth, 640 MHz | 15 to 60 | 9.73 at tt, 12.8 at ff, not read at ss | 9.7 and 11.0 at tt and ff | model | open |
-| Cold start, slower of 40 and 80 MHz (stretch) | ≤ 20 µs | 14.72 to 14.80 µs | 14.7 to 14.8 µs | model | met |
-| Band search misses, 40 to 80 MHz and the no-band references | 0 | 0 at tt, 2 at ss, 5 at ff | 0 at tt, 5 at ff | model | open |
-| Losses of lock in the temperature ramps | 0 | 0 at tt, 2 at ss, 3 at ff | 0 at tt, 3 at ff | model | open |
-| Logic bench failures, 32 cases | 0 | 0 | 1 of 31 judged | logic | met |
-| Unknown outputs after reset | 0 | 0 | 0 | logic | met |
-| Worst setup slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | 0.262 ns | not run | logic_flow | met |
-| Worst hold slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | 0.071 ns | not run | logic_flow | met |
-| Routing and antenna violations and unrouted nets | 0 | 0 | not run | logic_flow | met |
+Rows whose circuit the injection window did not change (pump, dead zone, detection range, routed
+logic) give the figures of the last sign-off run, `.ci/run` on a clean clone of commit 42a9680
+on six of the design machine's cores, with 10 mismatch samples where the row asks for them.
+The slack and routing rows come from its logic_flow bench, which runs mdll_ctrl through the
+stock OpenROAD flow on sky130hd and times the routed design with OpenRCX parasitics at the kit's
+slow Liberty corner (ss, 100 °C, 1.60 V) and fast one (ff, −40 °C, 1.95 V) with a 5% derate.
+The rows marked "from the sign-off run" wait for the run of this revision. The column "Source"
+names the run of each figure.
+
+| Figure | Limit | This revision | Source | Status |
+|---|---|---|---|---|
+| Dead zone of the drawn detector with its pump, every corner | ≤ 1.5 ps | 0 ps | pfd, CI run of 42a9680 | met |
+| Lock error, last 16 cycles, tt | ≤ 50 ps | 3.57 ps | loop, 6ab63e4 | met |
+| Lock error, last 16 cycles, every corner | ≤ 50 ps | 3.00 to 6.18 ps | loop, 6ab63e4 | met |
+| Output edges per reference cycle, last 16 cycles | 8 | 8 in every cycle | loop, 6ab63e4 | met |
+| Output edges in every cycle from the hand-over, step cycles included | 8 | 8 | loop, 6ab63e4 | met |
+| Reference spur at 640 MHz | ≤ −32 dBc | −52.1 to −41.7 dBc | loop, 6ab63e4 | met |
+| Power at 640 MHz, tt | ≤ 12 mW | 3.95 mW | loop, 6ab63e4 | met |
+| Step response, model against transistors | ≤ 20% | 17.1% at tt, 39.6% at ss, 9.05% at ff | loop, 6ab63e4 | open at ss |
+| Lowest frequency over the bands | ≤ 320 MHz | from the sign-off run | ring | not run |
+| Highest frequency over the bands | ≥ 640 MHz | from the sign-off run | ring | not run |
+| Least overlap of adjacent bands | ≥ 10% | from the sign-off run | ring | not run |
+| Output duty cycle, 30 samples, 320 and 640 MHz | 45 to 55% | from the sign-off run | clock_out | not run |
+| Static phase error after trim, 40 and 80 MHz | ≤ 20 ps | 7.15 to 21.6 ps at tt, 9.32 to 32.5 ps at ss, 2 samples each; 30 samples from the sign-off run | detector, 316716a and ff6fa96 | open |
+| Static phase error before trim, same runs | reported | 7.95 to 37.3 ps at tt, 4.61 to 27.1 ps at ss | detector, 316716a and ff6fa96 | reported |
+| Injection share | ≥ 90% | 101.2 to 104.2%, 2 samples at tt and ss; 30 samples from the sign-off run | detector, 316716a and ff6fa96 | met |
+| Simulated ring against the searched ring at lock | ±0.5% | −0.020 to 0.049%, same runs | detector, 316716a and ff6fa96 | met |
+| Linear detection range at 80 MHz, ss (stretch) | ≥ 3.95π | 3.45π | detector_range, CI run of 42a9680 | not met |
+| Pump up and down match over the window | ≤ 5% | 1.97 to 2.59% | pump, CI run of 42a9680 | met |
+| Buffer offset over the window | ≤ 10 mV | 1.98 to 2.79 mV | pump, CI run of 42a9680 | met |
+| Random jitter, 10 kHz to 40 MHz, tt, estimate | ≤ 8 ps | 2.59 ps | model, 6ab63e4 | met |
+| Reference over loop bandwidth, 320 MHz | 15 to 60 | 18.04 at tt, 28.59 at ff, not read at ss | model, 6ab63e4 | open at ss |
+| Reference over loop bandwidth, 640 MHz | 15 to 60 | 21.96, 29.59, 29.12 at tt, ss, ff | model, 6ab63e4 | met |
+| Cold start, slower of 40 and 80 MHz (stretch) | ≤ 20 µs | 14.38 to 14.70 µs | model, 6ab63e4 | met |
+| Band search misses, 40 to 80 MHz and the no-band references | 0 | 0 at tt and ss, 3 at ff | model, 6ab63e4 | open |
+| Losses of lock in the temperature ramps | 0 | 0 at tt and ss, 3 at ff | model, 6ab63e4 | open |
+| Logic bench failures, 33 cases | 0 | 0 | logic, d93da61 | met |
+| Unknown outputs after reset | 0 | 0 | logic, d93da61 | met |
+| Worst setup slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | 0.262 ns | logic_flow, CI run of 42a9680 | met |
+| Worst hold slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | 0.071 ns | logic_flow, CI run of 42a9680 | met |
+| Routing and antenna violations and unrouted nets | 0 | 0 | logic_flow, CI run of 42a9680 | met |
+
+The injection window injects a refb shift in full at both references, where the level guard gave
+22.3 to 80.1% in the CI run of commit 42a9680. The static phase error after trim is open until
+the trim's search B, and the 320 MHz bandwidth at ss until its fit reads the response there.
+The loop at 40 MHz, the loop with a missing reference and the window bench against early
+references have no rows of their own, and the datasheet gives their figures.
 
 The detector, with its delay cells and pump switches, is drawn (layout/detector.py, figure in
 doc/plots/detector_layout.png) and passes DRC in both of the kit's decks and LVS. The drawn
 cell is 84.5 by 66.2 µm (5,635 µm² as signoff measures it). The routed logic has 781 standard
-cells in a die of 118 by 118 µm. The planted pump fault (the sink's cascode ten times too
-long) and the logic's band-compare fault are both caught.
+cells in a die of 118 by 118 µm. In the CI run of commit 42a9680 the planted pump fault (the
+sink's cascode ten times too long) and the logic's band-compare fault were both caught.
 
 The datasheet gives the design and each bench's figures, and the crossing runs report gives
 the block benches at the crossings of the specification's ranges. Earlier revisions are
@@ -135,14 +152,15 @@ run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that eve
 stands in signoff/pending, which lists every row not yet met and every part of the specification not
 yet built, each with its reason. CI prints that list.
 
-The run of the results table took 1751 s on six cores and ended SIGNOFF PASS for
-signoff/detector.toml and SIGNOFF OPEN with exit 0 for signoff/presample_clock.toml, every
-failing row being in signoff/pending. A second run of `.ci/run` on another clean clone of the
+The last sign-off run, of commit 42a9680 with the level guard, took 1751 s on six cores and
+ended SIGNOFF PASS for signoff/detector.toml and SIGNOFF OPEN with exit 0 for
+signoff/presample_clock.toml, every failing row being in signoff/pending. A second run of `.ci/run` on another clean clone of the
 same commit, with an empty HOME and limited to two cores (taskset -c 0,1), took 4458 s
 (74.3 minutes) with exit 0, the benches' own CPU adding up to 8,622 s. That is 0.7 minutes
 under the 75 that CI on two cores must stay under, which is within the spread that the
 machine's load gives, so ci_time stays open in signoff/pending. The table below gives each
-bench's own CPU seconds (cpu_s) in the two-core run, against its budget.
+bench's own CPU seconds (cpu_s) in that two-core run, the last two-core timing, against its
+budget. This revision's window benches were not part of it.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
