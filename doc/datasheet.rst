@@ -595,10 +595,10 @@ alone.
 ----------------
 
 The sign-off run of this revision (``.ci/run`` on a clean clone) has not been made yet. The
-figures of this revision in sections 6.2, 6.3 and 6.10 and in the README come from
-``signoff sim signoff/presample_clock.toml BENCH --corner C`` runs of single benches on
-commits 6ab63e4 and 316716a, each named where it is used, with the detector extracted (Magic)
-and every other block as its schematic. The last sign-off run, of commit 42a9680 on six
+figures of this revision in sections 6.2, 6.3.1, 6.7 and 6.10 and in the README come from
+``signoff sim signoff/presample_clock.toml BENCH --corner C`` runs of single benches, mostly
+on commits 6ab63e4 and 316716a, each named with its commit where it is used, with the
+detector extracted (Magic) and every other block as its schematic. The last sign-off run, of commit 42a9680 on six
 cores with the level guard, gives the README's figures for the blocks that the window did
 not change (pump, dead zone, routed logic) and the CPU table of its sign-off section. The lock
 transient in plots/lock_transient.png is drawn by scripts/plots.py from the tt loop run of
