@@ -196,7 +196,9 @@ reference sampled just low is injected, and the narrowest pulse it leaves at the
 output is about two stage delays plus the select's and the mux's delays (section 6.3.1
 gives the window bench's figures). A missing reference is waited
 for as any late one: the ring holds full levels through the gap while the detector's
-down switch conducts, and no runt follows the reference's return.
+down switch conducts, and no runt follows the reference's return. vctl falls meanwhile, so
+the loop returns out of lock, and the logic's loss of lock restarts it where auto_relock is
+set (section 6.10).
 
 The first falling fb edge after an injected edge can come before the detector's reset
 has ended. The count is therefore cleared on the first rising fb edge after the
