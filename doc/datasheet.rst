@@ -973,53 +973,80 @@ and differs from the placed shift by up to a few tenths of a stage delay (failur
 "Window bench: threshold bracket ordered by the placed shift").
 
 The table below gives the runs at 640 MHz, ``signoff sim signoff/presample_clock.toml window
---corner C``: run w640b_tt on commit 7a1290f and run w640b_ss on commit 77ba73b, both with the
-seen-skew bracket, and run w640_ff_n40C_1v89 on commit 316716a, whose printed figures that
-change does not alter. The grid bracket is the latest injected and the earliest skipped skew
-that the bench prints over its grids, and the sweep bracket adds the cases of the 1 ps sweep
-from the same run.
+--corner C``, and at 320 MHz, the same with bench window_320. The runs are w640b_tt,
+w320b_ss_125C_1v71 and w320b_ff_n40C_1v89 on commit 7a1290f and w640b_ss on commit 77ba73b,
+all with the seen-skew bracket, and w640_ff_n40C_1v89 on commit 316716a, whose printed
+figures that change does not alter. The grid bracket is the latest injected and the earliest
+skipped skew that the bench prints over its grids, and the sweep bracket adds the cases of
+the 1 ps sweep from the same run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 24 15 15 15 15 16
 
-   * - Figure, 640 MHz
-     - tt_027C_1v80
-     - ss_125C_1v71
-     - ff_n40C_1v89
-   * - Band, vctl, stage delay
-     - 2, 1.132 V, 157.9 ps
-     - 0, 0.933 V, 159.5 ps
-     - 5, 1.223 V, 157.1 ps
+   * - Figure
+     - 640 MHz, tt
+     - 640 MHz, ss
+     - 640 MHz, ff
+     - 320 MHz, ss
+     - 320 MHz, ff
+   * - Band, vctl
+     - 2, 1.132 V
+     - 0, 0.933 V
+     - 5, 1.223 V
+     - 5, 1.072 V
+     - 7, 0.746 V
+   * - Stage delay
+     - 157.9 ps
+     - 159.5 ps
+     - 157.1 ps
+     - 314.1 ps
+     - 314.5 ps
    * - Select time
      - 179.2 ps, 1.14
      - 246.3 ps, 1.54
      - 124.1 ps, 0.79
+     - 266.5 ps, 0.85
+     - 109.4 ps, 0.35
    * - Select lead before refb
      - 141.8 ps, 0.90
      - 100.5 ps, 0.63
      - 187.9 ps, 1.20
+     - 370.8 ps, 1.18
+     - 552.1 ps, 1.76
    * - Clear margin before fb falls
      - 186.8 ps, 1.18
      - 138.9 ps, 0.87
      - 249.2 ps, 1.59
+     - 649.0 ps, 2.07
+     - 774.7 ps, 2.46
    * - Threshold, grid bracket (injected, skipped)
      - 1.771, 1.795
      - 1.423, 1.575
      - 1.920, 1.956
+     - 1.847, 1.884
+     - 2.067, 2.112
    * - Threshold, sweep bracket (injected, skipped)
      - 1.771, 1.785
      - 1.549, 1.565
      - 1.951, 1.956
+     - 1.864, 1.884
+     - 2.108, 2.106
    * - Narrowest injected n1 pulse
      - 3.38
      - 3.70
      - 3.09
+     - 3.27
+     - 2.87
    * - Lowest fb peak, share of the supply
      - 99.2%
      - 98.2%
      - 97.0%
+     - 98.9%
+     - 93.8%
    * - Output edges a cycle, fewest and most
+     - 8, 8
+     - 8, 8
      - 8, 8
      - 8, 8
      - 8, 8
@@ -1027,15 +1054,19 @@ from the same run.
      - 636 s
      - 581 s
      - 908 s
+     - 726 s
+     - 906 s
 
-Times are given in ps and in stage delays, and skews and pulse widths in stage delays. The
-window_320 runs at ss and ff (w320b_ss_125C_1v71, w320b_ff_n40C_1v89) had not finished when
-this section was written, and window_320 has not been run at tt. In every case of the three
-runs the cycle held 8 output edges and fb reached at least 97% of the supply, and the
-decisions ordered by the seen skew were monotonic. A reference seen up to 1.77 stage delays
-early at tt, 1.55 at ss and 1.95 at ff is injected. The narrowest pulse that such a
-reference leaves at n1, 3.09 stage delays at ff, still reached fb at 97% of the supply, where
-a pulse of 2.5 stage delays died in the scratch run of the design review's DR-23.
+Times are given in ps and in stage delays, and skews and pulse widths in stage delays.
+window_320 has not been run at tt. In every case of the five runs the cycle held 8 output
+edges and fb reached at least 93.8% of the supply. A reference seen up to 1.77 stage delays
+early at tt, 1.55 at ss and 1.95 at ff is injected at 640 MHz, and up to 1.86 at ss and
+2.11 at ff at 320 MHz. The decisions ordered by the seen skew were monotonic in four runs. In
+the 320 MHz sweep at ff a case seen 2.106 stage delays early was skipped and one seen 2.108
+early was injected, so the seen skew places the decision there only to within about 0.6 ps.
+The narrowest pulse that an injected reference leaves at n1, 2.87 stage delays at 320 MHz at
+ff, still reached fb at 93.8% of the supply, where a pulse of 2.5 stage delays died at
+640 MHz in the scratch run of the design review's DR-23.
 
 The loop bench prints the same select timing at lock. The 320 MHz loop runs of section 6.10
 gave a select time of 194, 270 and 113 ps, a lead of 426, 341 and 509 ps and a clear margin
