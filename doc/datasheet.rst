@@ -193,10 +193,12 @@ next falling reference edge.
 A reference that arrives more than about two stage delays early is high at the
 window's sample and is skipped, so the mux never cuts the ring's pulse into a runt. A
 reference sampled just low is injected, and the narrowest pulse it leaves at the mux
-output is about two stage delays plus the select's and the mux's delays (section 6.3
-gives the window bench's figures at 320 and 640 MHz). A missing reference is waited
+output is about two stage delays plus the select's and the mux's delays (section 6.3.1
+gives the window bench's figures). A missing reference is waited
 for as any late one: the ring holds full levels through the gap while the detector's
-down switch conducts, and no runt follows the reference's return.
+down switch conducts, and no runt follows the reference's return. vctl falls meanwhile, so
+the loop returns out of lock, and the logic's loss of lock restarts it where auto_relock is
+set (section 6.10).
 
 The first falling fb edge after an injected edge can come before the detector's reset
 has ended. The count is therefore cleared on the first rising fb edge after the
@@ -594,146 +596,123 @@ alone.
 6.1 Sign-off run
 ----------------
 
-The figures of the sign-off run of this revision (``.ci/run`` on a clean clone of commit
-42a9680 on six cores, detector extracted, 3.2 pF loop capacitor, trim bits as single
-devices, loop at 1/100 of the output period with a truncation error factor of 14) are given
-in the README beside those of commit 215b6f6 (schematic, 2.8 pF), with each bench's CPU time.
-Against the run of commit 6a7250a, whose closed loop ran at ngspice's factor of 7, the loop's
-figures moved by up to 0.8 ps, 0.3 dB and 0.3 point (section 7.1), and the other rows' figures
-in the README are unchanged. The lock transient in plots/lock_transient.png is drawn by
-scripts/plots.py from the tt loop run of that CI run (loop_cycles.csv). Section 6.9
-compares the detector's own figures schematic against extracted. Sections 6.2 to 6.7 give
-earlier runs on the schematic, each with its commit or guard, and their figures differ
-from the sign-off run's where the guard, the divider or the detector's netlist differed.
+The sign-off run of this revision (``.ci/run`` on a clean clone) has not been made yet. The
+figures of this revision in sections 6.2, 6.3.1, 6.7 and 6.10 and in the README come from
+``signoff sim signoff/presample_clock.toml BENCH --corner C`` runs of single benches, mostly
+on commits 6ab63e4 and 316716a, each named with its commit where it is used, with the
+detector extracted (Magic) and every other block as its schematic. The last sign-off run, of commit 42a9680 on six
+cores with the level guard, gives the README's figures for the blocks that the window did
+not change (pump, dead zone, routed logic) and the CPU table of its sign-off section. The lock
+transient in plots/lock_transient.png is drawn by scripts/plots.py from the tt loop run of
+that CI run (loop_cycles.csv), so it still shows the level guard's loop. Sections 6.4 and 6.8
+give block runs on the schematic whose circuits the window did not touch, each with its commit.
 
 6.2 Detector
 ------------
 
-The detector bench was first rerun after the guard moved to stage 2, once at each corner
-without mismatch (``signoff sim signoff/presample_clock.toml detector --samples 0``,
-schematic), outside the CI run. The injection share β is one less the slope of the mux
-output's delay after refb against the skew, the guard's lead is the time by which the
-guard rises ahead of refb at lock, and the margins are D − t_on and t_rst − 30 ps − D.
-The figures are listed below for the 80 MHz and 40 MHz references in that order.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 24 24 24
-
-   * - Figure
-     - tt 27 °C 1.8 V
-     - ss 125 °C 1.71 V
-     - ff −40 °C 1.89 V
-   * - Band
-     - 2, 7
-     - 0, 4
-     - 4, 7
-   * - Injection share β
-     - 1.034, 1.007
-     - 1.056, 1.015
-     - 1.022, 1.019
-   * - Guard's lead on refb
-     - 301, 753 ps
-     - 281, 712 ps
-     - 326, 820 ps
-   * - Error before trim
-     - 6.8, 9.6 ps
-     - 0.0, 2.2 ps
-     - 0.2, 56.3 ps
-   * - Error after trim
-     - 0.2, 2.9 ps
-     - 3.7, 2.2 ps
-     - 0.2, 1.0 ps
-   * - Trim step at the mux output
-     - 1.75, 3.31 ps
-     - 1.87, 3.66 ps
-     - 1.70, 3.95 ps
-   * - Trim range less error before trim
-     - 47.4, 92.9 ps
-     - 57.8, 111.2 ps
-     - 52.4, 66.2 ps
-   * - D, both channels
-     - 208 ps
-     - 290 to 291 ps
-     - 159 to 160 ps
-   * - t_rst
-     - 408 to 411 ps
-     - 552 to 555 ps
-     - 319 to 328 ps
-   * - t_on
-     - 145 to 149 ps
-     - 197 to 200 ps
-     - 105 to 110 ps
-   * - D − t_on, least
-     - 58 ps
-     - 90 ps
-     - 49 ps
-   * - t_rst − 30 ps − D, least
-     - 170 ps
-     - 231 ps
-     - 129 ps
-   * - CPU time of the run
-     - 118 s
-     - 101 s
-     - 177 s
-
-Two mismatch samples at each corner (``--samples 2``, of which five ran the earlier set
-of six skews) gave an injection share of 100.0 to 101.9%, errors after trim of 0.1 to
-10.4 ps, errors before trim of 0.1 to 42.9 ps, a trim range at least 29.1 ps beyond the
-error before trim, D − t_on of at least 36.4 ps and t_rst − 30 ps − D of at least
-134 ps. At ff the 40 MHz reference locks with 55 ps of detector error, so that run needs
-a further fixture run for skews around lock, and mismatch runs need one where the
-arbiter's balance falls outside the skews. The CPU times were taken with up to eight
-workers sharing the machine. Before the change, the same bench at tt gave trim steps of
-0.45 ps at 80 MHz and 2.94 ps at 40 MHz, because only part of a refb shift reached the
-mux output.
-
-The guard was then moved to n4 through the fast taper, later withdrawn (failure note
-"Ring: the guard from n2 let a quarter-cycle early pulse die at ff"),
-and the bench was run once more at each corner without mismatch, with the divider's clear on rising fb but
-before its count hold, outside the CI run. The figures below are for the 80 MHz and
+The detector bench was run with two mismatch samples at tt (run det_tt, commit 316716a)
+and at ss (run before_ss, commit ff6fa96, whose bench prints the same figures as that of
+316716a), as ``signoff sim signoff/presample_clock.toml detector --corner C --samples 2``
+with the detector extracted. ff was not run on the window. The figures of 10 samples at
+every corner will come from the sign-off run. β is one less the slope of the mux output's
+delay after refb against the skew, and the select lead is the time by which the window's
+select has settled ahead of refb at the comparison nearest lock. The margins are D − t_on
+and t_rst − 30 ps − D. The table below gives each sample's figures at the 80 MHz and
 40 MHz references in that order.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 28 18 18 18 18
 
    * - Figure
-     - tt 27 °C 1.8 V
-     - ss 125 °C 1.71 V
-     - ff −40 °C 1.89 V
+     - tt, sample 1
+     - tt, sample 2
+     - ss, sample 1
+     - ss, sample 2
    * - Band
-     - 1, 7
-     - 0, 4
-     - 4, 7
+     - 2, 7
+     - 2, 7
+     - 0, 5
+     - 0, 5
    * - Injection share β
-     - 0.897, 1.004
-     - 0.881, 0.992
-     - 0.984, 1.023
-   * - Guard's lead on refb
-     - 44, 197 ps
-     - 30, 166 ps
-     - 83, 230 ps
+     - 1.080, 1.027
+     - 1.073, 1.012
+     - 1.175, 1.034
+     - 1.175, 1.042
+   * - Select lead on refb
+     - 133, 428 ps
+     - 149, 447 ps
+     - 82, 339 ps
+     - 96, 365 ps
+   * - Arbiter balance, fb after refb
+     - 10.6, 15.0 ps
+     - −1.5, 4.7 ps
+     - 9.6, 20.9 ps
+     - −7.4, 0.7 ps
+   * - Skew of the mux's refb and fb branches
+     - −13.0, −68.7 ps
+     - 50.5, 19.2 ps
+     - −33.5, −32.1 ps
+     - 24.8, 58.2 ps
    * - Error before trim
-     - 2.9, 9.3 ps
-     - 0.6, 1.7 ps
-     - 0.7, 56.0 ps
-   * - Error after trim
-     - 0.2, 2.8 ps
-     - 3.7, 1.7 ps
-     - 0.7, 0.8 ps
+     - 10.9, 37.3 ps
+     - 22.5, 8.0 ps
+     - 27.1, 20.7 ps
+     - 4.6, 26.3 ps
+   * - Trim code of search A
+     - −6, 5
+     - −17, −6
+     - −3, −4
+     - −9, −11
    * - Trim step at the mux output
-     - 1.52, 3.25 ps
-     - 1.57, 3.54 ps
-     - 1.65, 3.94 ps
-   * - Trim range less error before trim
-     - 44.2, 91.5 ps
-     - 48.0, 108.1 ps
-     - 50.5, 66.2 ps
-   * - CPU time of the run
-     - 126 s
-     - 113 s
-     - 174 s
+     - 1.54, 3.14 ps
+     - 1.74, 3.00 ps
+     - 1.61, 2.95 ps
+     - 1.72, 3.24 ps
+   * - Trim range
+     - 47.8, 97.3 ps
+     - 54.0, 93.1 ps
+     - 49.9, 91.3 ps
+     - 53.2, 100.5 ps
+   * - Error after trim (≤ 20 ps)
+     - 20.2, 21.6 ps
+     - 7.2, 10.1 ps
+     - 31.9, 32.5 ps
+     - 10.8, 9.3 ps
+   * - D − t_on, least
+     - 32.6 ps
+     - 52.7 ps
+     - 44.7 ps
+     - 76.6 ps
+   * - t_rst − 30 ps − D, least
+     - 373.8 ps
+     - 364.7 ps
+     - 487.2 ps
+     - 458.6 ps
+   * - Simulated ring against the searched one
+     - −0.008, −0.013%
+     - −0.005, −0.010%
+     - 0.049, −0.020%
+     - 0.046, −0.018%
+   * - CPU time of the sample
+     - 139.3 s
+     - 122.7 s
+     - 130.3 s
+     - 109.7 s
+
+D is 267 to 288 ps at tt and 361 to 397 ps at ss over both channels, t_rst 682 to 698 ps
+and 884 to 906 ps, and t_on 230 to 236 ps and 312 to 317 ps. The injected edge follows
+refb in full at both references, with an injection share (own row injection, the smaller of
+the two references) of 101.2 and 102.7% at tt and 103.4 and 104.2% at ss, where the level
+guard gave 22.3 to 80.1% over the 30 samples of the sign-off run of commit 42a9680. The
+window's select settles 82 to 149 ps ahead of refb at 80 MHz.
+
+The error after trim is over 20 ps in sample 1 at both corners, at both references. Search A
+nulls the detector at the arbiter's balance point, so the error left at the mux output is
+the skew between the mux's refb and fb branches less the detector's locked offset, which the
+search cannot see. static_phase_error stays open until search B (section 8). The bench took
+110 to 139 s of CPU a sample against its aim of 60 s, with other runs sharing the machine
+(failure note "Detector bench: CPU time of trial lock searches", sections 15 to 17).
 
 6.2.1 Offset at 320 MHz at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -752,7 +731,8 @@ at tt or ss.
 
 At ff the mux passes refb and fb alike (242.8 and 242.3 ps after each at zero skew), so all
 but 0.7 ps of the offset is the detector's balance point, 74.3 ps, at which the up current
-makes good the charge Q0. The offset is a charge offset divided by the pump current. Q0 does not move
+makes good the charge Q0. The offset is a charge offset divided by the pump current. Q0 does
+not move
 with the reference period, and across the bands at the same vctl the offset falls
 roughly as 1/Icp while Q0 changes far less. Nearly all of Q0 is taken by the down pair of
 pump switches (xsd1, xsd2) when they steer isnk between vbuf and vctl, and it stays when the
@@ -819,7 +799,8 @@ passes between vctl and vbuf through the pair's channels and gate overlaps, and 
 buffer's recovery. It falls as vctl rises and the NMOS switches' overdrive falls, while the
 pump's own imbalance, which grows with Icp, pushes the other way. In band 7 the offset
 crosses zero near 1.07 V. This fits the few picoseconds at tt and ss, whose 320 MHz points
-sit higher in vctl, although the fixture was not run there. The table below gives the vctl sweep in band 7
+sit higher in vctl, although the fixture was not run there. The table below gives the vctl
+sweep in band 7
 (exp1 and exp2).
 
 .. list-table::
@@ -885,8 +866,9 @@ point, band 7 at 0.70 V, in agreement with the fixture.
      - 68.07 µA
      - 7.38 ps
 
-The move of about 63 ps is 16 trim codes at the 3.95 ps a code of the detector bench at ff
-and 40 MHz (tables above), and it reverses for a loop that locks hot and cools. Most of it
+The move of about 63 ps is 16 trim codes at the 3.95 ps a code that the detector bench gave
+at ff and 40 MHz before the window (failure note "Ring: the pulse-width guard timed the
+injected edge"), and it reverses for a loop that locks hot and cools. Most of it
 is the pump current, not the charge. The pump's model tables give 5.83 µA in band 7 at
 0.70 V at −40 °C and 26.6 µA at 125 °C, while the ring's frequency at that point rises only
 from 294.8 to 329.3 MHz, so Icp does not follow the ring over temperature at the bottom of
@@ -904,15 +886,12 @@ down switches' charge sets a 75 ps offset at 320 MHz at ff" records the finding.
 6.3 Ring
 --------
 
-The ring bench gives the drift margin m, the band steps against their bound R − 2·m·f
-and the timing of the mux's pulse-width guard. The figures below come from one
-``signoff sim`` run of the ring bench at each corner (schematic, no mismatch). m is the
-largest frequency change over −40 to 125 °C at fixed vctl and band, at 0.7 V, mid-window
-and the top of the window, plus one count of the band search. The guard figures are the
-worst over the bench's 8 bands and 9 control voltages in free running, in ps and in
-stage delays (a tenth of the output period). The release margin runs from the guard's
-rise to the mux output's fall, and the time by which the guard's rise comes ahead of the fb rise that
-the mux passes, negative where the guard rises later and so times the mux output.
+The ring bench gives the drift margin m and the band steps against their bound
+R − 2·m·f. The ring bench has not been run on this revision, and the figures below come from
+one ``signoff sim`` run of the ring bench at each corner (schematic, no mismatch) with the
+level guard in the ring. m is the largest frequency change over −40 to 125 °C at fixed vctl
+and band, at 0.7 V, mid-window and the top of the window, plus one count of the band
+search.
 
 .. list-table::
    :header-rows: 1
@@ -930,28 +909,19 @@ the mux passes, negative where the guard rises later and so times the mux output
      - −24.72%
      - −53.08%
      - 3.366%
-   * - Guard release margin
-     - 124.3 ps, 1.01
-     - 173.3 ps, 1.12
-     - 80.38 ps, 0.884
-   * - Guard lead over fb
-     - −81.9 ps, −0.728
-     - −93.49 ps, −0.655
-     - −82.07 ps, −0.982
    * - CPU time of the bench, of it the drift runs
      - 672 s, 225 s
      - 610 s, 296 s
      - 724 s, 298 s
 
 The step rule is not met at tt and ss, as the failure note "Ring: band steps larger than
-their drift bound" explains. The guard rises after the fb edge at every corner in free
-running, so the release margin holds little more than the mux's own fall delay. The
+their drift bound" explains. The
 model bench's drift margin (section 5.2) is taken over all five of its control voltages
 and differs from m above, most at ff (16.2% against 12.82%).
 
 The tuning curves in plots/tuning_curves.png are drawn by scripts/plots.py (``make ring``)
 and were last drawn from the ring bench at tt of the two-core CI run of commit e533793,
-before the guard and divider changes of this revision.
+before the guard, divider and window changes.
 
 The bench now counts two periods a point and loads the ring with the detector's input
 gates (section 7.1). Its CPU time in one ``signoff sim`` run a corner (schematic, no
@@ -980,10 +950,132 @@ of commit 786d3b4 and with a run of the earlier bench at tt on the same day.
      - 330.7 s, 92.5 s
 
 Against that sign-off run, every frequency figure of these runs moved by at most 0.17%
-(a band step at ff) and the guard times by at most 0.1 ps. The drift figures moved by
+(a band step at ff). The drift figures moved by
 at most 0.08 points, the band-step bounds by at most 1.24 MHz (0.10% of the band's
 frequency, ff) and the least bound less step by at most 0.1 points. Each K moved by at
 most one unit in its third digit.
+
+6.3.1 Injection window
+~~~~~~~~~~~~~~~~~~~~~~
+
+The window bench runs the whole MDLL with vctl held where the ring runs at eight times the
+reference and the pump idle (``make window`` at 80 MHz, ``make window-320`` at 40 MHz).
+After three injected cycles it places references 1.9, 2.3 and 2.5 stage delays early, a
+grid of nine from 1.0 to 3.0 stage delays, five more inside the grid's bracket and a sweep
+of 13 references 1 ps apart around the sampling point, each early reference followed by one
+on time. A stage delay is a tenth of the output period. The select time runs from out's rise
+at mid-swing until sel_i is above 90% and selb_i below 10% of the supply, the lead from there
+to refb's rise, and the clear margin from the select's return to the fall of fb that follows
+the injected edge, each the worst over the injected cycles ahead of the first case. Skews
+are those seen at the mux, refb
+against the ring's own compared edge, which carries the ring's phase from the cases before
+and differs from the placed shift by up to a few tenths of a stage delay (failure note
+"Window bench: threshold bracket ordered by the placed shift").
+
+The table below gives the runs at 640 MHz, ``signoff sim signoff/presample_clock.toml window
+--corner C``, and at 320 MHz, the same with bench window_320. The runs are w640b_tt,
+w320b_ss_125C_1v71 and w320b_ff_n40C_1v89 on commit 7a1290f and w640b_ss on commit 77ba73b,
+all with the seen-skew bracket, and w640_ff_n40C_1v89 on commit 316716a, whose printed
+figures that change does not alter. The grid bracket is the latest injected and the earliest
+skipped skew that the bench prints over its grids, and the sweep bracket adds the cases of
+the 1 ps sweep from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 15 15 15 15 16
+
+   * - Figure
+     - 640 MHz, tt
+     - 640 MHz, ss
+     - 640 MHz, ff
+     - 320 MHz, ss
+     - 320 MHz, ff
+   * - Band, vctl
+     - 2, 1.132 V
+     - 0, 0.933 V
+     - 5, 1.223 V
+     - 5, 1.072 V
+     - 7, 0.746 V
+   * - Stage delay
+     - 157.9 ps
+     - 159.5 ps
+     - 157.1 ps
+     - 314.1 ps
+     - 314.5 ps
+   * - Select time
+     - 179.2 ps, 1.14
+     - 246.3 ps, 1.54
+     - 124.1 ps, 0.79
+     - 266.5 ps, 0.85
+     - 109.4 ps, 0.35
+   * - Select lead before refb
+     - 141.8 ps, 0.90
+     - 100.5 ps, 0.63
+     - 187.9 ps, 1.20
+     - 370.8 ps, 1.18
+     - 552.1 ps, 1.76
+   * - Clear margin before fb falls
+     - 186.8 ps, 1.18
+     - 138.9 ps, 0.87
+     - 249.2 ps, 1.59
+     - 649.0 ps, 2.07
+     - 774.7 ps, 2.46
+   * - Threshold, grid bracket (injected, skipped)
+     - 1.771, 1.795
+     - 1.423, 1.575
+     - 1.920, 1.956
+     - 1.847, 1.884
+     - 2.067, 2.112
+   * - Threshold, sweep bracket (injected, skipped)
+     - 1.771, 1.785
+     - 1.549, 1.565
+     - 1.951, 1.956
+     - 1.864, 1.884
+     - 2.108, 2.106
+   * - Narrowest injected n1 pulse
+     - 3.38
+     - 3.70
+     - 3.09
+     - 3.27
+     - 2.87
+   * - Lowest fb peak, share of the supply
+     - 99.2%
+     - 98.2%
+     - 97.0%
+     - 98.9%
+     - 93.8%
+   * - Output edges a cycle, fewest and most
+     - 8, 8
+     - 8, 8
+     - 8, 8
+     - 8, 8
+     - 8, 8
+   * - CPU time of the bench
+     - 636 s
+     - 581 s
+     - 908 s
+     - 726 s
+     - 906 s
+
+Times are given in ps and in stage delays, and skews and pulse widths in stage delays.
+window_320 has not been run at tt. In every case of the five runs the cycle held 8 output
+edges and fb reached at least 93.8% of the supply. A reference seen up to 1.77 stage delays
+early at tt, 1.55 at ss and 1.95 at ff is injected at 640 MHz, and up to 1.86 at ss and
+2.11 at ff at 320 MHz. The decisions ordered by the seen skew were monotonic in four runs. In
+the 320 MHz sweep at ff a case seen 2.106 stage delays early was skipped and one seen 2.108
+early was injected, so the seen skew places the decision there only to within about 0.6 ps.
+The narrowest pulse that an injected reference leaves at n1, 2.87 stage delays at 320 MHz at
+ff, still reached fb at 93.8% of the supply, where a pulse of 2.5 stage delays died at
+640 MHz in the scratch run of the design review's DR-23.
+
+The loop bench prints the same select timing at lock. The 320 MHz loop runs of section 6.10
+gave a select time of 194, 270 and 113 ps, a lead of 426, 341 and 509 ps and a clear margin
+of 720, 638 and 767 ps at tt, ss and ff (0.62, 0.86 and 0.36 stage delays of select, since
+the window's drivers are not starved). The model bench's fixture puts the skip threshold at
+1.98, 1.75 and 2.03 stage delays at 640 MHz and 2.04, 1.98 and 2.23 at 320 MHz (model bench
+at each corner, commit 6ab63e4), and the detector bench's select lead over its two samples
+is 82 to 149 ps at 80 MHz
+(section 6.2).
 
 6.4 Charge pump
 ---------------
@@ -1212,10 +1304,11 @@ taken to carry the noise found at n2.
 ---------------
 
 The results below come from ``signoff sim signoff/presample_clock.toml logic --corner
-tt_027C_1v80 --samples 0`` on commit 5524aac, that is from the model with the
-characterised typical parameters of that revision in tests/cases/model_params_tt.svh
-(section 7.1), which hold the fixture tables of the injected edge and the pump's net
-time.
+tt_027C_1v80`` on commit d93da61 (run logic_tt), that is from the model with the
+characterised typical parameters in tests/cases/model_params_tt.svh, which ``make
+logic-params`` wrote from the model bench at tt on commit 1469518 with the injection window,
+the detector extracted and every other block as its schematic (section 7.1). They hold the
+fixture tables of the injected edge and the pump's net time.
 
 .. list-table::
    :header-rows: 1
@@ -1227,28 +1320,34 @@ time.
    * - lock_40mhz, lock_60mhz, lock_80mhz
      - LOCKED with trim_done, expected band, lock within 720 cycles, error within one
        trim step of the arbiter's balance
-     - Bands 7, 3, 1 at 0.976, 0.933, 0.933 V, lock after 587, 583, 580 cycles, error
-       0.44, −4.75, −4.08 ps, trim steps 7.83, 3.46, 1.87 ps
+     - Bands 7, 3, 1 at 0.976, 0.933, 0.933 V, lock after 582, 578, 575 cycles, error
+       −0.62, −3.88, −4.59 ps, trim steps 8.16, 3.61, 1.95 ps
    * - no_band_fast, no_band_slow
      - NO_BAND, never locked, pump and injection off, for references 5% above band 0 at
        the preset and 5% below band 7 at 0.7 V
      - NO_BAND after band 0 counted 61 (116.719 MHz), and after the ACQUIRE time-out in
-       band 7
+       band 7 (27.061 MHz)
    * - trim_out_of_range
      - Pump offset of +100 ps (reference early), beyond the trim's reach, ends in
        TRIM_FAIL, never locked
-     - Missed, NO_BAND after the ACQUIRE time-out, 208 ps left at 1.255 V, never locked
+     - TRIM_FAIL at code 31, 50.9 ps left
    * - trim_out_of_range_late
      - Pump offset of −100 ps (reference late), beyond the trim's reach, ends in
        TRIM_FAIL, never locked
-     - TRIM_FAIL at code −32, −39 ps left
+     - TRIM_FAIL at code −32, −43.8 ps left
    * - phase_jump_relock, sticky_loss_of_lock
      - A 5 ns late reference step sets loss_of_lock and restarts, the loop locks again,
        the flag clears only on a written 1, no assertion failure
      - Relocked after 2 restarts, 0 assertion failures, the flag sticky as required
+   * - missing_reference_relock
+     - The reference held low for 4 cycles at 80 MHz after lock sets loss_of_lock
+       within 6 reference cycles of its return, auto_relock restarts and the loop locks
+       again, no assertion failure after the relock
+     - loss_of_lock 6 cycles after the return, relocked after 2 restarts, 7 assertion
+       failures of the locked-loop checks during the gap and 0 after
    * - acquire_phase_00 to 15, acquire_phase_cover
      - ACQUIRE entered at 16 ring phases a sixteenth apart, each locks
-     - All lock after 580 cycles, widest gap 0.063 ring cycles
+     - All lock after 575 cycles, widest gap 0.063 ring cycles
    * - count_at_threshold, count_below_threshold
      - A count equal to the threshold takes the band, one below rejects it, with each
        reference set for exactly 69 or 68 div periods of band 2 in the window
@@ -1261,24 +1360,23 @@ time.
        applied only at a restart
      - Met
    * - Logic bench
-     - failures
-     - 1
+     - failures, over 33 cases
+     - 0
    * - Reset test
      - unknown_outputs, every input unknown or random until release, 600 cycles after
      - 0
 
-trim_out_of_range misses because the guard passes under a tenth of an early skew at
-640 MHz, so a loop held early by the offset never settles and ACQUIRE times out
-(failure note "Logic bench: an early pump offset ends in NO_BAND"). It follows the
-injection share and is listed under logic_bench in signoff/pending.
+The bench took 53.4 s of CPU. trim_out_of_range now ends in TRIM_FAIL, as the case asks,
+because the window injects an early reference in full, where the level guard passed under a
+tenth of it and the loop never settled (failure note "Logic bench: an early pump offset
+ends in NO_BAND").
 
 The planted fault tests/faults/logic_band_compare.patch turns the band search's
 comparison from ≥ into >. Applied to a copy with the clear on rising fb, it made
 count_at_threshold a miss and the bench printed failures = 1 against 0 for the clean
-copy, and the sign-off run of commit a7be16f caught it (faults check passed).
-Since trim_out_of_range misses, logic_bench fails without the fault as well, so the
-faults check can no longer judge it (two-core CI run on commit 5524aac), and the fault
-is listed in signoff/pending until the case passes.
+copy, and the sign-off run of commit a7be16f caught it (faults check passed). The clean
+bench passes every case again in this run, so the faults check can judge the fault, which
+was not applied here.
 
 6.8 Dead zone and detection range
 ---------------------------------
@@ -1342,10 +1440,10 @@ moved by 0.011 ps and the dead zone stayed at 0.
 6.9 Schematic against extracted detector
 ----------------------------------------
 
-The table below gives the figures that moved when the drawn detector replaced its
-schematic. The extracted figures come from ``.ci/run`` on a clean clone of commit 5863426
-(every row, 10 mismatch samples where the row asks for them) and the schematic ones from
-the sign-off run of commit 215b6f6, except where a row names its own run. The delays are
+The table below gives the detector's own figures that moved when the drawn detector
+replaced its schematic. The extracted figures come from ``.ci/run`` on a clean clone of
+commit 5863426 and the schematic ones from the sign-off run of commit 215b6f6, except where
+a row names its own run. The delays are
 from the detector bench at tt without mismatch, schematic and extracted, on commit
 1f4172e, and the detector's power from the pfd bench at tt (its own supply, 80 MHz,
 probes within 3 ps of balance), schematic and extracted, on commit 39e2dd7, which adds that
@@ -1370,18 +1468,6 @@ figure.
    * - Blind zone and linear range, ss (detector_range)
      - 992 to 1012 ps, 3.68π (commit fafef5f)
      - 1722 to 1730 ps, 3.45π
-   * - Static phase error after trim, 30 samples
-     - 0.30 to 19.96 ps
-     - 0.14 to 19.09 ps
-   * - Lock error, tt and every corner
-     - 6.28 ps, 6.28 to 10.08 ps
-     - 9.76 ps, 9.76 to 28.97 ps
-   * - Reference spur at 640 MHz
-     - −53.9 to −38.8 dBc
-     - −46.1 to −34.0 dBc
-   * - Power of the analog blocks, tt
-     - 3.58 mW
-     - 3.69 mW
    * - Detector power at 80 MHz, tt (ss, ff)
      - 114 µW
      - 208 µW (193, 223 µW, CI run of commit ba065f6)
@@ -1390,46 +1476,171 @@ figure.
      - 5,635 µm², 603 fF
 
 The wiring slows every path of the detector by 40 to 80%, and the balance point moved
-by 10 to 15 ps, which the trim takes up. The lock error at ss and ff grew from about
-10 to 25 to 29 ps and the spur at ss rose by 4.8 dB, with 2 dB left to its limit. The
-model's response to a +10 ps step no longer settled at the step, so its bandwidth is now read
-from a ±2 ps pair, and the loop capacitor went from 2.8 to 3.2 pF for the extracted detector's
-larger gain near lock (section 6.5).
-The detector's power nearly doubled, from its wiring and the doubled input inverters,
-and is 6% of the whole.
+by 10 to 15 ps, which the trim takes up. The model's response to a +10 ps step no longer
+settled at the step, so its bandwidth is read from a ±2 ps pair, and the loop capacitor went
+from 2.8 to 3.2 pF for the extracted detector's larger gain near lock (section 6.5). The
+detector's power nearly doubled, from its wiring and the doubled input inverters. The
+detector is unchanged by the injection window, and the loop figures of the extracted
+detector with the window are in section 6.10.
 
-6.10 Closed loop at 320 MHz
----------------------------
+6.10 Closed loop
+----------------
 
-``make loop-320`` runs the loop bench with a 40 MHz reference at tt, with the same stimulus as at
-640 MHz: the ring 3% fast in its band, the hand-over, a quarter-cycle early step at cycle 52 and
-104 cycles in all. The table below gives its figures (``signoff sim signoff/presample_clock.toml
-loop_320 --corner tt_027C_1v80`` on the code of commit 42a9680, detector extracted, one core
-shared with other runs). The lock transient is in plots/lock_transient_320.png. No row of the
-specification reads this run.
+The loop bench runs the whole MDLL for 137 reference cycles from the band state with the
+ring 3% fast in its band, the hand-over on the falling edges of cycles 2 and 3, a
+quarter-output-cycle early reference step at cycle 46 and the step back at cycle 82, and
+reads the lock figures over cycles 121 to 136. Search A's trim code is applied from the
+start. The model then runs on the same reference, band, trim, start voltage and steps, and
+the agreement is taken on the late step. The table below gives the runs at 80 MHz
+(``signoff sim signoff/presample_clock.toml loop --corner C``, runs loop_tt_027C_1v80,
+loop_ss_125C_1v71 and loop_ff_n40C_1v89 on commit 6ab63e4, detector extracted). These runs
+predate the bench's print of the window's select timing, which section 6.3.1 gives.
 
 .. list-table::
    :header-rows: 1
+   :widths: 40 20 20 20
 
-   * - Figure
-     - Value
-   * - Band
-     - 7
+   * - Figure, 80 MHz reference
+     - tt 27 °C 1.8 V
+     - ss 125 °C 1.71 V
+     - ff −40 °C 1.89 V
+   * - Band, start vctl, trim code
+     - 2, 1.184 V, −12
+     - 0, 0.977 V, −12
+     - 5, 1.271 V, −10
+   * - Error at the first comparison
+     - −273.0 ps
+     - −184.4 ps
+     - −326.9 ps
+   * - Lock error, last 16 cycles (≤ 50 ps)
+     - 3.57 ps
+     - 6.18 ps
+     - 3.00 ps
+   * - Output edges a cycle from the hand-over, steps included (8)
+     - 8 to 8
+     - 8 to 8
+     - 8 to 8
+   * - Reference spur (≤ −32 dBc)
+     - −52.1 dBc
+     - −41.7 dBc
+     - −48.7 dBc
+   * - Power of the analog blocks (≤ 12 mW)
+     - 3.95 mW
+     - 3.44 mW
+     - 4.60 mW
+   * - Locked vctl
+     - 1.143 V
+     - 0.941 V
+     - 1.230 V
+   * - Skipped cycles after the early step, transistors and model
+     - 46 to 48, 46 to 48
+     - 46 to 48, 46 to 48
+     - 46 to 48, 46 to 48
+   * - Step agreement, model against transistors (≤ 20%)
+     - 17.1%
+     - 39.6%
+     - 9.05%
+   * - CPU of the characterisation, fixture, closed run and model
+     - 255, 51.5, 923, 0.2 s
+     - 198, 46.3, 847, 0.2 s
+     - 238, 57.5, 1111, 0.2 s
+   * - CPU of the bench
+     - 1243 s
+     - 1106 s
+     - 1420 s
+
+The early step skips three cycles at every corner in both the transistors and the model,
+and 8 output edges come in every cycle from the hand-over on. The step agreement is met at
+tt and ff and missed at ss, where the model's response to the late step departs from the
+transistors' by 39.6% of its peak (model_agreement, section 8).
+
+The loop at a reference other than the benches' own ran at ss with a 56 MHz reference
+(``signoff sim`` of bench loop_56, that is benches/loop.py ``--ref-mhz 56``, from a scratch
+configuration, run loop56_ss, commit 6ab63e4). It locked in band 2 from 1.006 V with trim
+code −9, with a lock error of 3.95 ps, a spur of −51.0 dBc and 2.77 mW, at 0.969 V. Every
+cycle held 8 output edges, the early step skipped cycles 46 to 48 in the transistors and the
+model, and the step agreement was 8.82%. The bench took 1232 s of CPU.
+
+``make loop-320`` runs the same bench with a 40 MHz reference (320 MHz) at each corner,
+each with its own trim code. The table below gives its figures (``signoff sim
+signoff/presample_clock.toml loop_320 --corner C``, runs l320_tt_027C_1v80,
+l320_ss_125C_1v71 and l320_ff_n40C_1v89 on commit 316716a, detector extracted), with the
+window's timing the worst over the last 16 cycles. No row of the specification reads these runs.
+The lock transient in plots/lock_transient_320.png was drawn from an earlier run at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, 40 MHz reference
+     - tt 27 °C 1.8 V
+     - ss 125 °C 1.71 V
+     - ff −40 °C 1.89 V
+   * - Band, start vctl, trim code
+     - 7, 1.003 V, 0
+     - 5, 1.126 V, −8
+     - 7, 0.763 V, 16
+   * - Error at the first comparison
+     - −708.8 ps
+     - −667.2 ps
+     - −757.6 ps
    * - Lock error, last 16 cycles
-     - 3.80 ps
-   * - Output edges in every cycle from the hand-over
-     - 8
+     - 2.64 ps
+     - 0.66 ps
+     - 7.51 ps
+   * - Output edges a cycle from the hand-over, steps included
+     - 8 to 8
+     - 8 to 8
+     - 8 to 8
    * - Reference spur
-     - −51.0 dBc
-   * - Power
-     - 2.56 mW
-   * - Step response, model against transistors
-     - 9.14%
-   * - CPU, characterisation for the model included
-     - 1078 s
+     - −52.4 dBc
+     - −55.7 dBc
+     - −47.9 dBc
+   * - Power of the analog blocks
+     - 2.55 mW
+     - 2.41 mW
+     - 2.52 mW
+   * - Locked vctl
+     - 0.975 V
+     - 1.078 V
+     - 0.749 V
+   * - Select time, select lead before refb, clear margin
+     - 194, 426, 720 ps
+     - 270, 341, 638 ps
+     - 113, 509, 767 ps
+   * - Skipped cycles after the early step, transistors and model
+     - 46 to 48, 46 to 47
+     - 46 to 48, 46 to 48
+     - 46 to 47, 46 to 47
+   * - Step agreement, model against transistors
+     - 52.8%
+     - 7.8%
+     - 22.8%
+   * - CPU of the characterisation, fixture, closed run and model
+     - 258, 61.6, 1250, 0.2 s
+     - 205, 68.2, 1122, 0.3 s
+     - 252, 95.3, 1348, 0.3 s
+   * - CPU of the bench
+     - 1591 s
+     - 1412 s
+     - 1720 s
 
-The error comes within 11 ps of its final level by cycle 25 from −741 ps at the first
-comparison, and within 5 ps about 20 cycles after the step (loop_cycles.csv of that run).
+The trim codes 0, −8 and 16 follow the detector's offset at 320 MHz, which is 75 ps late at
+ff (section 6.2.1). At tt the model skipped 2 cycles after the early step where the
+transistors skipped 3. The agreement of 52.8% on the late step at tt has not been taken
+apart, and the 320 MHz loop has no row that it would judge.
+
+``make loop-missing`` runs the loop at 80 MHz at tt with trim code 0 and without the model,
+holds the reference low for the 4 cycles from cycle 40 and runs 24 cycles after its return
+(``signoff sim`` of bench loop_missing, run lmiss_tt on commit 316716a, detector extracted).
+The ring held full levels through the gap, and no runt was found on n1, fb or clk_out. While
+the reference was missing the detector's down switch conducted, and vctl fell by 308 mV, so
+the ring slowed. The first comparison after the return saw 1927 ps of error, the cycles
+after it held 5 to 9 output edges, 10 of them were skipped, and the error over the last 8
+cycles of the run was still up to 849 ps. The loop does not recover by itself. The logic's
+wide flag sets loss_of_lock, and with auto_relock the sequencer restarts at BIAS (section
+4.3). The logic bench's case missing_reference_relock holds a 4-cycle gap on the model and
+relocks after it (section 6.7). The run took 487 s of CPU.
 
 6.11 Logic through the OpenROAD flow
 ------------------------------------
@@ -1478,9 +1689,11 @@ on two cores.
      - 1.42 mW
 
 Power is taken with the reference and div at 80 MHz and every other input at 0.1 transitions
-a reference cycle, beside 3.69 mW for the analog blocks at 640 MHz (section 6.1). The worst hold
+a reference cycle, beside 3.95 mW for the analog blocks at 640 MHz at tt (section 6.10). The
+worst hold
 slack is the removal check of the synchronised reset at the fast corner. The bench took 175 s of
-CPU in that CI run (207 s in the run at d23e080), most of it in pin access and detailed routing (failure note "Logic flow: CPU time
+CPU in that CI run (207 s in the run at d23e080), most of it in pin access and detailed
+routing (failure note "Logic flow: CPU time
 of the first cut").
 
 7. Verification
@@ -1489,7 +1702,8 @@ of the first cut").
 The benches are command benches of the sign-off configuration. Each transistor bench
 writes plain ngspice decks around the corner's header and netlist, runs few ngspice
 processes and changes points by alter, and prints its figures as name = number. The
-ring, clock_out, detector, detector_range, pfd, pump, model and loop benches also print their CPU time as cpu_s. The
+ring, clock_out, detector, detector_range, pfd, pump, model and loop benches also print
+their CPU time as cpu_s. The
 measurement code in scripts/ has its own tests in tests/. The
 benches are listed below.
 
@@ -1645,141 +1859,22 @@ cycle whenever the early step lands near an output edge. The step response is th
 of the 32 cycles after the step cycle less the mean error of the 8 cycles before it.
 Agreement is the largest difference between the model's response and the transistors'
 response as a share of the largest transistor response, and a unit test requires two
-responses whose α differs by 30% to fail. The model's step cycle is counted from its own
+responses whose α differs by 30% to fail. At 640 MHz, where the window injects 1.04 to 1.19
+of a refb shift, they do not, and those cases are listed misses (section 8). The model's
+step cycle is counted from its own
 first comparison, because its bias state runs ahead of its hand-over. The bench's cpu_s
 includes the characterisation runs.
 
 The transistor loop uses trap with a maximum step of 1/100 of the output period (15.6 ps
-at 640 MHz). The table below compares the two maximum steps at tt on the same netlists
-(`signoff sim signoff/presample_clock.toml loop --corner tt_027C_1v80`, detector extracted,
-3.2 pF loop capacitor, commit f618f94 with the step changed, both runs started together on
-the shared design machine). The smaller step changes no figure by more than 1 ps, 1 dB or 1
-point, and was kept until now only because it cost little more.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Maximum step
-     - Lock error
-     - Spur
-     - Power
-     - Step agreement
-     - Time points
-     - ngspice analysis
-   * - 1/200 of the output period
-     - 9.53 ps
-     - −45.92 dBc
-     - 3.690 mW
-     - 5.50%
-     - 172,308
-     - 1356 s
-   * - 1/100 of the output period
-     - 9.62 ps
-     - −45.74 dBc
-     - 3.692 mW
-     - 5.46%
-     - 117,601
-     - 1288 s
-
-A third fewer time points saved only 5% of the analysis time, because most of it goes to the
-steps that the ring's, divider's and detector's edges force whatever the maximum step.
-
-Those edge steps are set by the truncation error check, and the closed run sets its factor
-(trtol) to 14 in place of ngspice's 7, which lets each step near an edge be about 1.4 times
-longer. The table below compares the two at the three corners. The runs at 7 are the loop
-benches of the clean-clone CI run of commit 6a7250a on six cores, and the runs at 14 are
-`signoff sim signoff/presample_clock.toml loop -j 3` on the code of commit ae95f47, with
-other jobs on the machine. Both are on the same netlists (detector extracted), and the
-characterisation runs for the model keep ngspice's factor in both. CPU is the bench's cpu_s,
-characterisation included.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, factor
-     - Lock error
-     - Spur
-     - Step agreement
-     - Time points
-     - CPU
-   * - tt, 7
-     - 9.80 ps
-     - −45.74 dBc
-     - 5.38%
-     - 117,676
-     - 1617 s
-   * - tt, 14
-     - 10.11 ps
-     - −46.01 dBc
-     - 5.36%
-     - 90,339
-     - 867 s
-   * - ss, 7
-     - 26.26 ps
-     - −33.95 dBc
-     - 9.01%
-     - 100,243
-     - 1295 s
-   * - ss, 14
-     - 26.51 ps
-     - −34.00 dBc
-     - 8.88%
-     - 86,589
-     - 725 s
-   * - ff, 7
-     - 25.29 ps
-     - −43.51 dBc
-     - 10.99%
-     - 137,176
-     - 1817 s
-   * - ff, 14
-     - 26.06 ps
-     - −43.21 dBc
-     - 11.27%
-     - 99,846
-     - 1007 s
-
-No figure moved by more than 0.8 ps, 0.3 dB or 0.3 point, and power by under 0.004 mW. At
-14 the run writes within 9% of the 83,200 points that the maximum step alone sets, so the
-edges no longer set most of its time. The first comparison after the hand-over moved by up
-to 5 ps of its −333 to −381 ps, and the ff trajectory shows about ±1 ps from cycle to cycle
-where the run at 7 showed ±0.5 ps. The factor stays at 7 in every other bench, because the
-detector's and the model's figures moved further (section 7.2).
-
-The run's length comes from the trajectories of the same three runs at 1/100 (step at cycle
-56, loop_cycles.csv of each run). The table below gives, for each corner, the first cycle
-from which the error stays within 1 ps of its level before the step (mean of cycles 48 to
-55), and the number of cycles after the step from which it stays within 1 ps of its level
-at the end of the run (mean of cycles 96 to 103).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Settled before the step, from cycle
-     - Settled after the step, cycles
-     - Spread over the last 16 cycles
-   * - tt
-     - 33
-     - 30
-     - 0.8 ps
-   * - ss
-     - 43
-     - not within 1 ps by cycle 103 (within 2 ps after 38)
-     - 8.5 ps
-   * - ff
-     - 44
-     - 36
-     - 2.4 ps
-
-ff sets the length. Eight settled cycles ahead of the step need the step at cycle 52, and
-the lock figures then start 36 cycles after it, at cycle 88, so the run stays 104 cycles
-long with the step moved from cycle 56 to 52. At ss the loop still rings after the step,
-with a period of about 16 cycles and ±4 ps around its level in the last 16 cycles, so the
-ss lock error (29.8 ps in the run at 1/100 with the step at 56) holds up to 4 ps of the
-step's tail. Its injection share at 640 MHz is 0.22, and a weak injection takes the loop's
-damping (injection row in signoff/pending). A run long enough to settle ss within 1 ps was
-not made.
+at 640 MHz), and its closed run sets the truncation error factor (trtol) to 14 in place of
+ngspice's 7. On the level guard's loop neither changed a lock error by more than 1 ps, a spur
+by more than 1 dB or the step agreement by more than 1 point at any corner, against 1/200 of
+the period and the factor of 7 (failure note "Sign-off run: over the CI time limit on two
+cores", section 7). The factor stays at 7 in every other bench, because the detector's and
+the model's figures moved further (section 7.2). The run's 137 cycles place the early step
+at cycle 46 after 8 settled cycles at ff, the late step at cycle 82, and the lock figures 16
+cycles after the slowest settling of the late step, at ss (failure note "Loop: model
+agreement on the late reference step misses at tt", section 4).
 
 The logic bench reads tests/cases/model_params_tt.svh, a generated copy of the parameter
 file that the model bench's characterisation writes at tt_027C_1v80 from schematic block
@@ -1795,7 +1890,8 @@ depending on the ring's phase.
 The detector bench's comparisons were run with the truncation error factor at 3.5, 10 and
 14 as well as ngspice's 7, on samples 1 and 2 of each corner
 (`signoff sim` on copies of signoff/presample_clock.toml that add trtol to the options, the
-code of commit 09d9644, detector extracted). The table below gives the largest change of each
+code of commit 09d9644 with the level guard, detector extracted). The guard margin is that
+guard's release margin at 40 MHz. The table below gives the largest change of each
 kind of figure against the same samples at 7 in the clean-clone CI run of commit ae95f47 on
 six cores, whose detector bench is that of 09d9644. The factor 3.5 was run at tt and ff only.
 
@@ -1845,42 +1941,76 @@ its characterisation keeps 7 as well.
 8. Open items
 =============
 
-signoff/pending lists every row that is not met and every part not built, with its
-reason. At this revision the logic's flow, the drawn detector and three of the four
-planted faults are not built, so the rows that depend on them are open. The stretch row
-detection_range is measured and not met (section 6.8).
+signoff/pending lists every row not yet met and every part not built, each with its reason,
+and the sign-off run passes only where every failing row stands there. The items of this
+revision are listed below under their keys in signoff/pending, with the runs of section 6.
+The stretch row detection_range is measured and not met (section 6.8). bandwidth_320 was not
+read at ss in the model bench run of commit 6ab63e4, because the response settled at 0.95 of
+its step, and is not in signoff/pending.
 
-The guard from n4 through the fast taper holds a quarter-cycle early pulse at every
-corner, but it is high only 30 to 44 ps before refb at the 640 MHz lock points at tt and
-ss, so β is 0.897 and 0.881 there and the own row injection is open. A guard delay made
-of starved stages, which tracks the ring at every corner, is the next step
-(guard_window).
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
 
-The model agrees with the transistors' response to the quarter-cycle early step within
-5.75, 8.82 and 5.97% of its peak at tt, ss and ff (model_agreement, loop bench at each
-corner in the sign-off runs of commits 215b6f6 and dcc3b4b, schematic). The injected edge and the detector's net pump time come from
-fixture tables over a quarter output cycle of skew, because the guard holds an early
-reference and the pump's net time jumps beyond about 100 ps of error, which the earlier
-fits near lock missed (failure note "Model: step response far from the transistors'").
-
-The model's own rows band_search and drift_hold are missed, because the ring's drift
-over temperature at fixed band and vctl (up to 21, 31 and 15% at tt, ss and ff) exceeds
-the search's margin of 7.8% (drift_margin), and the band steps exceed their drift bound
-at tt and ss (band_step). The V-to-I's temperature coefficient must come down. Three
-converters with a native leg near its zero-TC density on high-poly and n-diffusion halved
-the drift at ss and tt but raised it at ff, and each broke the tuning range at ff or band
-0's reach at the ss preset, so they were withdrawn (failure note "Ring: temperature drift
-beyond the band search's margin").
-
-At the crossing of ss, −40 °C and 1.71 V the trim DAC nearly stops (trim_cold,
-doc/crossings.rst). Followers on its gate lines brought it up in about 1 µs, but they
-raised the trim step at the mux output by 4.6% at ss, which moved the worst static phase
-error sample there from 19.96 to 20.22 ps, so they were withdrawn (failure note "Charge
-pump: trim DAC stopped at ss and −40 °C"). The detector bench takes more CPU time a
-sample than its aim (detector_cpu).
-
-At 320 MHz at ff the detector's offset of 75 ps is the down pump switches' charge over a
-small pump current, and it moves by about 63 ps between −40 and 125 °C with the band
-held, far beyond one trim step, so a trim set once at lock does not hold the static phase
-error (section 6.2.1, failure note "Detector: the down switches' charge sets a 75 ps offset
-at 320 MHz at ff"). It is left to the detector's redesign.
+   * - Key
+     - Item
+   * - band_search, drift_hold
+     - 3 band search misses (40, 41 and 79 MHz) and 3 losses of lock in the temperature
+       ramps at ff, none at tt and ss (model bench, commit 6ab63e4). The chosen band cannot
+       hold the reference inside the control window over −40 to 125 °C (drift_margin).
+   * - static_phase_error
+     - 7.2 to 21.6 ps after search A's code at tt and 9.3 to 32.5 ps at ss over two samples
+       (section 6.2). With full injection the error left is the skew between the mux's
+       branches less the detector's locked offset, which search A cannot see. Search B, the
+       trim steering and the final code 2·c1 − c0 come with the skipped-injection trim.
+   * - model_agreement
+     - 39.6% at ss on the late step, against 17.1% at tt and 9.05% at ff (loop bench at
+       80 MHz, commit 6ab63e4, section 6.10).
+   * - pfd_operating_point
+     - The pfd bench of the drawn detector takes its band and control voltage from a table
+       of 640 MHz lock points found on the schematic, where it should find its own. Not built.
+   * - mismatch_loop
+     - The make target for the transistor loop at 80 MHz at ss with three mismatch samples.
+       Not built, it belongs with the temperature-flat ring.
+   * - drift_margin
+     - The ring's frequency at fixed band and vctl moves over −40 to 125 °C by up to 21.6,
+       31.4 and 14.0% over the window at tt, ss and ff (model bench, commit 6ab63e4),
+       against the band search's margin of 5 counts in 64 (7.8%). The V-to-I's temperature
+       coefficient must come down. Three converters tried were withdrawn (failure note
+       "Ring: temperature drift beyond the band search's margin").
+   * - band_step
+     - The ring bench's band steps exceed their bound R − 2·m·f at tt and ss (section 6.3).
+   * - crossing_reach, crossing_tuning_low
+     - At ss, −40 °C, 1.71 V band 0 reaches 653.7 MHz at the preset, under the 660 MHz that
+       the benches' margin needs, and at ff, 125 °C, 1.71 V the lowest band reaches
+       324.7 MHz (``make crossings`` on commit 5524aac, before the window).
+   * - crossing_trim_cover
+     - The crossing at ss, 125 °C, 1.71 V with low resistors and capacitors is to be rerun
+       with full injection once search B sets the error that the trim must cover.
+   * - trim_cold
+     - At ss, −40 °C, 1.71 V the trim DAC starts in about 26 µs. The pump bench now reads
+       the trim after a 38 µs staircase and passes there, and the circuit is unchanged.
+   * - blind_zone
+     - The detector is blind for 1722 to 1730 ps after each comparison at ss when
+       extracted, so detection_range reads 3.446π against 3.95π. A reset of fixed width
+       that passes D once is the next step.
+   * - lock_window
+     - The wide flag's lock window is 525, 750 and 360 ps at tt, ss and ff (model bench,
+       commit 6ab63e4), 2.4 to 5 times the plan's 150 ps, left for the fast drawn detector.
+   * - offset_drift
+     - The detector's lock point at 320 MHz at ff sits 75.0 ps late and moves about 63 ps
+       between −40 and 125 °C with the band held (section 6.2.1), left for the fast drawn
+       detector.
+   * - agreement_alpha_slip
+     - The unit test that model_agreement tells two loops whose α differs by 30% fails at
+       640 MHz at every corner, where the window injects 1.04 to 1.19 of a refb shift. It
+       passes at 320 MHz. The cases are listed misses in tests/test_model_agreement.py.
+   * - ci_time
+     - The last clean-clone run on two cores (commit 42a9680) took 74.3 minutes against
+       the 75 that CI on two cores must stay under, within the spread that the machine's
+       load gives. The window's benches have not been through a CI run.
+   * - detector_cpu, bench_cpu
+     - The detector bench takes 110 to 139 s a sample against its aim of 60 s (section 6.2),
+       and the loop 1106 to 1420 s a corner at 80 MHz against 700 s (section 6.10, machine
+       shared). The model and clock_out benches were over their budgets in the CI run of
+       commit 42a9680.
