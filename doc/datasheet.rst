@@ -603,8 +603,8 @@ on commits 6ab63e4 and 316716a, each named with its commit where it is used, wit
 detector extracted (Magic) and every other block as its schematic. The last sign-off run, of commit 42a9680 on six
 cores with the level guard, gives the README's figures for the blocks that the window did
 not change (pump, dead zone, routed logic) and the CPU table of its sign-off section. The lock
-transient in plots/lock_transient.png is drawn by scripts/plots.py from the tt loop run of
-that CI run (loop_cycles.csv), so it still shows the level guard's loop. Sections 6.4 and 6.8
+transient in plots/lock_transient.png is drawn by scripts/plots.py from the tt loop run
+on commit 6ab63e4 (loop_cycles.csv), with both reference steps. Sections 6.4 and 6.8
 give block runs on the schematic whose circuits the window did not touch, each with its commit.
 
 6.2 Detector
@@ -1566,7 +1566,7 @@ each with its own trim code. The table below gives its figures (``signoff sim
 signoff/presample_clock.toml loop_320 --corner C``, runs l320_tt_027C_1v80,
 l320_ss_125C_1v71 and l320_ff_n40C_1v89 on commit 316716a, detector extracted), with the
 window's timing the worst over the last 16 cycles. No row of the specification reads these runs.
-The lock transient in plots/lock_transient_320.png was drawn from an earlier run at tt.
+The lock transient in plots/lock_transient_320.png is drawn from the tt run of that table.
 
 .. list-table::
    :header-rows: 1
