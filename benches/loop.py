@@ -414,15 +414,16 @@ def main():
         report("cpu_s", cpu_seconds(), 4)
         return
 
-    # trim code and model tables from one fixture session
+    # trim code and model tables from one fixture session, both at the loop's band and vctl
     started = cpu_seconds()
     fixture = detfixture.Fixture(where)
+    locked = voltage_at(volts, curve, F_TARGET, preset)
     try:
-        trim = search_a(fixture, code, voltage_at(volts, curve, F_TARGET, preset), vdd)
+        trim = search_a(fixture, code, locked, vdd)
         report("trim_code", trim)
         report("cpu_fixture_s", cpu_seconds(fixture.session) - started)
         started = cpu_seconds(fixture.session)
-        modelchar.characterisation(where, references=(F_REF,), fixture=fixture)
+        modelchar.characterisation(where, references=(F_REF,), fixture=fixture, points={F_REF: (code, locked)})
         report("cpu_characterisation_s", cpu_seconds(fixture.session) - started)
     finally:
         fixture.close()

@@ -422,8 +422,9 @@ The blocks and their equations are listed below.
        output frequency that the detector times from refb, and grows as \|e'\| plus a
        constant beyond its ends. Up time D + n/2 and down time
        D − n/2 while \|n\| < 2D, the leading switch alone for n beyond.
-       e' = e − OFFSET_S − extra + D·(isnk − isrc)/(isrc + isnk), so the untrimmed lock
-       point is OFFSET_S at that frequency. early = e > ARB_OFFSET_S, random within
+       e' = e − LOCK_S − extra + D·(isnk − isrc)/(isrc + isnk), so the untrimmed lock
+       point is the detector's own, LOCK_S at that frequency. The charge is
+       delivered D/2 after the later edge. early = e > ARB_OFFSET_S, random within
        0.1 ps of it, wide = \|e\| > W_S, both captured on the reset.
    * - charge_pump
      - Q = isrc(band, vctl)·t_up − isnk(band, vctl)·t_down a comparison, trim current
@@ -494,10 +495,9 @@ model bench's corner.
      - Share of a refb shift at the mux output
      - Detector bench fixture at skews of 0, ±10 and ±20 ps, at each reference
    * - inject_skew_s, inject_shift_s
-     - Injected edge against the ring's own edge, less its value at zero skew, over
-       the injected comparisons
+     - Injected edge against the ring's own edge, over the injected comparisons
      - Same fixture, with further skews of 0.27, 0.23, 0.2, 0.155, 0.077, 0.038,
-       −0.038, −0.077 and −0.13 of an output period, at each reference
+       −0.038, −0.077, −0.13, −0.2 and −0.27 of an output period, at each reference
    * - SKIP_S, SKIP_SHIFT_S
      - Skew beyond which the window passes the ring's own edge, and that edge's
        place against the own edge
@@ -509,8 +509,8 @@ model bench's corner.
      - Net pump charge over the mean pump current, against the error from the
        charge's zero crossing
      - Same fixture, every comparison, at each reference
-   * - OFFSET_S
-     - Untrimmed error at the mux output (fb − refb)
+   * - LOCK_S
+     - Detector lock point at trim 0 (fb − refb where the net charge crosses zero)
      - Same fixture, at each reference
    * - ARB_OFFSET_S
      - Arbiter balance point (fb − refb)
@@ -1403,7 +1403,7 @@ benches are listed below.
        the ring 3% fast, hand-over on the falling edges of cycles 2 and 3, a
        quarter-output-cycle early reference step at cycle 52, figures over cycles 88 to
        103. The model then runs on the same reference, band, start voltage and step,
-       with parameters characterised by the same run
+       with parameters characterised by the same run at the loop's band and vctl
      - Edges per cycle from cycle 4 on, step_edges_min, step_edges_max, lock_error_ps,
        spur_dbc, power_mw, step_agreement_pct, CPU times
    * - loop_320

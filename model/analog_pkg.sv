@@ -145,11 +145,11 @@ package analog_pkg;
         skip_shift = (1.0 - w) * SKIP_SHIFT_S_0 + w * SKIP_SHIFT_S_1;
     endfunction
 
-    // untrimmed error at the mux output
-    function automatic real mux_offset(input real f_out);
+    // detector lock point at trim 0
+    function automatic real lock_point(input real f_out);
         real w;
         w          = table_weight(f_out);
-        mux_offset = (1.0 - w) * OFFSET_S_0 + w * OFFSET_S_1;
+        lock_point = (1.0 - w) * LOCK_S_0 + w * LOCK_S_1;
     endfunction
 
     // Net pump time against the error, centred on the detector's lock point.

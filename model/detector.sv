@@ -90,6 +90,10 @@ module mdll_detector_model (
         down_time = n > 2.0 * D_S ? 0.0 : n < -2.0 * D_S ? -n : D_S - 0.5 * n;
     endfunction
 
+    function automatic real charge_delay();
+        charge_delay = 0.5 * D_S < T_RST_S - 2 * FS ? 0.5 * D_S : T_RST_S - 2 * FS;
+    endfunction
+
     // the reset pulse lasts to the end of the blind zone, at least 1 ps
     function automatic real both_width();
         both_width = T_BZ_S - T_RST_S > 1e-12 ? T_BZ_S - T_RST_S : 1e-12;
@@ -120,13 +124,30 @@ module mdll_detector_model (
     // ------------------------------------------------------------------------------
     // Reset, arbiter, window flag and pump switches
     // ------------------------------------------------------------------------------
-    // The pump's own current mismatch moves the lock point by D (isnk - isrc) /
-    // (isrc + isnk), so the switch timing is shifted by the rest of the offset.
+    // The net time is counted from the detector's own lock point, where the
+    // fixture measured zero charge. That charge already holds the pump's current
+    // mismatch, which moves the lock by D (isnk - isrc) / (isrc + isnk). The pump
+    // model adds the mismatch again, so the switch timing takes it out here.
+    //
+    // The switches conduct from the first edge and end about D after the later
+    // one, so the charge is delivered D/2 after the later edge, not at the reset.
+    // Delivered at the reset, 1.3 ns later at ss, it reached the ring a tenth of a
+    // reference cycle late after a large step.
     always begin
         wait (up && down);
         error_s     = t_fb - t_ref;
         blind_until = now_s() + T_BZ_S;
-        #(T_RST_S / FS);
+        #(charge_delay() / FS);
+        if (up && down) begin
+            mismatch = D_S * (sink_current(band, vctl) - source_current(band, vctl))
+                           / (sink_current(band, vctl) + source_current(band, vctl));
+            shift    = lock_point(f_out) + extra_offset - mismatch;
+            up_s     = pump_en ? up_time(error_s - shift) : 0.0;
+            down_s   = pump_en ? down_time(error_s - shift) : 0.0;
+            strobe   = 1'b1;
+            #1 strobe = 1'b0;
+        end
+        #((T_RST_S - charge_delay()) / FS - 1);
         if (up && down) begin
             both  = 1'b1;
             up    = 1'b0;
@@ -136,14 +157,6 @@ module mdll_detector_model (
             else
                 early = $random(state) & 1;
             wide = error_s > W_S || error_s < -W_S;
-
-            mismatch = D_S * (sink_current(band, vctl) - source_current(band, vctl))
-                           / (sink_current(band, vctl) + source_current(band, vctl));
-            shift    = mux_offset(f_out) + extra_offset - mismatch;
-            up_s     = pump_en ? up_time(error_s - shift) : 0.0;
-            down_s   = pump_en ? down_time(error_s - shift) : 0.0;
-            strobe   = 1'b1;
-            #1 strobe = 1'b0;
             #(both_width() / FS);
             both = 1'b0;
         end

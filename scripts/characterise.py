@@ -193,7 +193,7 @@ def ring_tables(where, preset):
     freq = ring_grid(log, where["temp"])
     wave = table(where["dir"] / "ring_step.txt")
     rises = measure.crossings(wave["time"], wave[wave_name(wave)], where["vdd"] / 2)
-    tau = loopfit.pole_fit(rises, STEP_AT)
+    tau = loopfit.pole_fit(rises[rises > SETTLE], STEP_AT)
     return freq, volts, tau
 
 
@@ -414,7 +414,7 @@ def params_text(corner_name, values):
     volts (points), ring (temperatures, bands, points), source and sink (bands, points),
     and injection, two fixture tables (the lower output frequency first, or the same
     table twice), each as loopfit.injection_tables gives it with its output frequency,
-    offset, skip threshold and skip shift added."""
+    skip threshold and skip shift added."""
     fixture = values["injection"]
     if len(fixture) != 2:
         raise loopfit.FitError(f"two fixture tables expected, {len(fixture)} given")
@@ -460,7 +460,7 @@ def params_text(corner_name, values):
     # per fixture table
     columns = [
         ("TABLE_HZ", "real", "frequency", "output frequency of the fixture table, Hz"),
-        ("OFFSET_S", "real", "offset", "untrimmed error at the mux output, fb - refb, s"),
+        ("LOCK_S", "real", "lock", "detector lock point at trim 0, fb - refb where the net charge crosses zero, s"),
         ("SKIP_S", "real", "skip", "skew beyond which the window skips, s; 0 where none was seen"),
         ("SKIP_SHIFT_S", "real", "skip_shift", "skipped edge against the ring's own edge, s"),
     ]
@@ -493,7 +493,7 @@ def params_text(corner_name, values):
                    "injected fixture skew fb - refb, s; fsel 0 is the lower table")
     lines += _case("inject_shift_s", ["fsel", "point"],
                    [(fsel * 100 + point, value) for fsel in range(2) for point, value in enumerate(fixture[fsel]["shift"])],
-                   "injected edge against the ring's own edge, less its value at zero skew, s")
+                   "injected edge against the ring's own edge, s")
     lines += _case("pump_skew_s", ["fsel", "point"],
                    [(fsel * 100 + point, value) for fsel in range(2) for point, value in enumerate(fixture[fsel]["net_skew"])],
                    "error from the detector's lock point, s")

@@ -136,12 +136,13 @@ def injection_figures(skews, charges, delay_ref, delay_own, early):
 def injection_tables(skews, charges, delay_ref, delay_own, current, skipped=None, checked_to=np.inf):
     """Injected-edge shift and net pump time against skew, over the whole range of the fixture.
 
-    The shift is the mux output's move against the ring's own edge, less its value
-    at zero skew, so that the lock point stays with the offsets. It is tabulated
+    The shift is the mux output's move against the ring's own edge. It keeps its
+    value at zero skew, the faster refb path through the mux, because that jump
+    comes in every injected cycle and is missing in a skipped one. It is tabulated
     over the injected comparisons only, since a skipped one passes the ring's own
     edge. The net time is the charge over the pump current over every comparison,
-    and its skews are taken from the charge's zero crossing. All come back sorted
-    by skew.
+    and its skews are taken from the charge's zero crossing, which comes back as
+    lock. All come back sorted by skew.
 
     The edge must follow refb by a share from 0 to 1 up to checked_to. An earlier
     reference can meet a select that is still settling, which times the edge
@@ -165,7 +166,6 @@ def injection_tables(skews, charges, delay_ref, delay_own, current, skipped=None
     if injected.size < 3 or not injected[0] < 0 < injected[-1]:
         raise FitError("the injected skews must number three or more and lie on both sides of zero")
     shift = (delay_ref - delay_own - skews)[~skipped]
-    shift -= np.interp(0.0, injected, shift)
     # Between any two skews the edge must follow refb by a share from 0 to 1, with
     # room for a picosecond of noise on the close skews near lock.
     share = -np.diff(shift) / np.diff(injected)
@@ -179,7 +179,7 @@ def injection_tables(skews, charges, delay_ref, delay_own, current, skipped=None
         raise FitError("the net charge does not change sign over the skews")
     crossing = int(np.nonzero(np.diff(np.sign(net)) > 0)[0][-1])
     lock = skews[crossing] - net[crossing] * (skews[crossing + 1] - skews[crossing]) / (net[crossing + 1] - net[crossing])
-    return {"skew": injected, "shift": shift, "net_skew": skews - lock, "net": net}
+    return {"skew": injected, "shift": shift, "net_skew": skews - lock, "net": net, "lock": float(lock)}
 
 
 # ------------------------------------------------------------------------------
@@ -286,7 +286,10 @@ def pole_fit(rises, t_step, before=4, after=12):
     """Time constant of the ring frequency's response to a control step at t_step.
 
     The frequency of every period is placed at the period's middle and fitted
-    by f0 + df * (1 - exp(-(t - t_step) / tau)) after the step and f0 before it.
+    by f0 + df * (1 - exp(-(t - t_step) / tau)) after the step and f0 before it,
+    plus a decay with the same tau from the first period on. The bias lines are
+    still settling from the ring's start when the step comes, and a fit with a
+    flat f0 before the step read 9.9 ns for 13.3 ns at ss.
     """
     rises = _series("rises", rises, before + after + 1)
     if np.any(np.diff(rises) <= 0):
@@ -299,7 +302,7 @@ def pole_fit(rises, t_step, before=4, after=12):
 
     def residual(tau):
         rise = np.where(middle > t_step, 1 - np.exp(-np.clip(middle - t_step, 0, None) / tau), 0.0)
-        basis = np.column_stack([np.ones_like(middle), rise])
+        basis = np.column_stack([np.ones_like(middle), rise, np.exp(-(middle - middle[0]) / tau)])
         coef, _, _, _ = np.linalg.lstsq(basis, freq, rcond=None)
         return float(np.sum((basis @ coef - freq) ** 2)), coef
 
@@ -318,7 +321,7 @@ def pole_fit(rises, t_step, before=4, after=12):
         else:
             low = left
     tau = math.exp(0.5 * (low + high))
-    _, (f0, df) = residual(tau)
+    _, (f0, df, _) = residual(tau)
     if abs(df) < 1e-4 * abs(f0):
         raise FitError("the ring frequency did not move with the step")
     return tau

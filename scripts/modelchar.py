@@ -18,7 +18,7 @@ from spicerun import ROOT, BenchError, report
 RATIO       = 8
 STAGES      = 5
 INJECTION   = (0, -20, 20, -10, 10)                                 # ps, first one long
-FAR         = (0.27, 0.23, 0.2, 0.155, 0.077, 0.038, -0.038, -0.077, -0.13)   # output periods
+FAR         = (0.27, 0.23, 0.2, 0.155, 0.077, 0.038, -0.038, -0.077, -0.13, -0.2, -0.27)   # output periods
 REACH       = 0.3                # output periods of skew that a comparison may hold
 SWEEP_TD    = 2.6                # earliest reference that the table must cover, in stage delays
 BISECTIONS  = 2                  # further fixture runs at most, each splitting the bracket in four
@@ -143,7 +143,6 @@ def injection(where, fixture, f_ref, code, vctl, current):
     own = delay_ref - skews - delay_own[0]
     figures["tables"]["skip"] = 0.0 if bracket is None else 0.5 * (bracket[0] + bracket[1])
     figures["tables"]["skip_shift"] = float(np.mean(own[skips])) if skips.any() else 0.0
-    figures["tables"]["offset"] = figures["offset"]
     figures["tables"]["frequency"] = RATIO * f_ref
     figures["bracket"] = bracket
     figures["stage"] = stage
@@ -154,13 +153,14 @@ def injection(where, fixture, f_ref, code, vctl, current):
 
 
 def effective_share(tables, error):
-    """Share of an error that the injection removes, -shift(e) / e, or None where the window skips e."""
+    """Share of an error that the injection removes, -(shift(e) - shift(0)) / e, or None where the window
+    skips e."""
     if tables["skip"] > 0 and error > tables["skip"]:
         return None
     skews, shifts = tables["skew"], tables["shift"]
     if not skews[0] <= error <= skews[-1]:
         raise BenchError(f"{error * 1e12:.1f} ps lies outside the injection table")
-    return float(-np.interp(error, skews, shifts) / error)
+    return float(-(np.interp(error, skews, shifts) - np.interp(0.0, skews, shifts)) / error)
 
 
 def report_window(f_ref, figures):
@@ -190,12 +190,14 @@ def report_window(f_ref, figures):
 # ------------------------------------------------------------------------------
 # Characterisation
 # ------------------------------------------------------------------------------
-def characterisation(where, references=(40e6, 80e6), fixture=None):
+def characterisation(where, references=(40e6, 80e6), fixture=None, points=None):
     """Every block's figures at the corner, written as model_params.svh into where["dir"].
 
     The detector and injection tables are taken at each reference given. With one
     reference the model uses its tables at every output frequency. fixture is an
-    open detector Fixture to reuse, or None to open and close one here.
+    open detector Fixture to reuse, or None to open and close one here. points
+    maps a reference to the band and vctl at which a bench runs it, in place of
+    the band search's choice.
     """
     started = cpu_seconds()
     references = sorted({float(value) for value in references})
@@ -209,7 +211,10 @@ def characterisation(where, references=(40e6, 80e6), fixture=None):
     drift_preset = loopfit.drift_pct(freq[:, :, -1:])
 
     # operating points, with the search's own margin; pump trim and detector timing at the highest
-    points = {f_ref: loopfit.operating_point(freq[0], volts, RATIO * f_ref, search_margin) for f_ref in references}
+    chosen = {f_ref: loopfit.operating_point(freq[0], volts, RATIO * f_ref, search_margin) for f_ref in references}
+    points = chosen | {float(f_ref): point for f_ref, point in (points or {}).items()}
+    if sorted(points) != references:
+        raise BenchError(f"operating points given for {sorted(points)}, references {references}")
     band_top, vctl_top = points[references[-1]]
     source, sink, trim = characterise.pump_tables(where, volts, band_top, vctl_top)
     capacitance = characterise.loop_capacitance(where, volts)
@@ -262,6 +267,9 @@ def characterisation(where, references=(40e6, 80e6), fixture=None):
     report("arbiter_ps", arbiter * 1e12, 3)
     for f_ref in references:
         out = f"{RATIO * f_ref / 1e6:.0f}"
+        report(f"band_{out}", points[f_ref][0])
+        report(f"vctl_{out}_v", points[f_ref][1], 4)
+        report(f"lock_{out}_ps", injection_at[f_ref]["tables"]["lock"] * 1e12, 3)
         report(f"offset_{out}_ps", injection_at[f_ref]["offset"] * 1e12, 3)
         report(f"beta_{out}", injection_at[f_ref]["beta"], 3)
         report_window(f_ref, injection_at[f_ref])

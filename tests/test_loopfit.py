@@ -139,9 +139,10 @@ def test_bandwidth_refuses_garbled_errors():
 # ------------------------------------------------------------------------------
 # Bias pole
 # ------------------------------------------------------------------------------
-def ring_rises(tau, t_step=10e-9, f0=600e6, df=6e6, stop=90e-9):
+def ring_rises(tau, t_step=10e-9, f0=600e6, df=6e6, stop=90e-9, start=0.0):
+    """Rising edges of a ring that steps by df at t_step and settles from the start by start times df."""
     time = np.arange(0, stop, 1e-12)
-    freq = f0 + df * (1 - np.exp(-np.clip(time - t_step, 0, None) / tau))
+    freq = f0 + df * (1 - np.exp(-np.clip(time - t_step, 0, None) / tau)) + start * df * np.exp(-time / tau)
     phase = np.cumsum(freq) * 1e-12
     return np.interp(np.arange(1, int(phase[-1])), phase, time)
 
@@ -149,6 +150,13 @@ def ring_rises(tau, t_step=10e-9, f0=600e6, df=6e6, stop=90e-9):
 @pytest.mark.parametrize("tau", [3e-9, 6e-9, 12e-9])
 def test_pole_fit_known_answer(tau):
     assert pole_fit(ring_rises(tau), 10e-9) == pytest.approx(tau, rel=0.05)
+
+
+@pytest.mark.parametrize("start", [-2.0, 1.5])
+def test_pole_fit_sees_through_the_start_up_decay(start):
+    # still settling from its start at the step, either way, as the ring's bias lines do
+    rises = ring_rises(13e-9, start=start)
+    assert pole_fit(rises, 10e-9) == pytest.approx(13e-9, rel=0.05)
 
 
 def test_pole_fit_refuses_a_flat_ring():
@@ -286,9 +294,20 @@ def far_columns(order):
 def test_injection_tables_known_answer(order):
     tables = injection_tables(*far_columns(order), 20e-6)
     assert tables["skew"] == pytest.approx(np.array([-200, -60, -20, 0, 20, 120, 360]) * 1e-12)
-    assert tables["shift"] == pytest.approx(np.array([200, 60, 20, 0, -6, -36, -108]) * 1e-12, abs=1e-15)
+    assert tables["shift"] == pytest.approx(np.array([194, 54, 14, -6, -12, -42, -114]) * 1e-12, abs=1e-15)
     assert tables["net_skew"] == pytest.approx(tables["skew"] - 4e-12, abs=1e-15)
     assert tables["net"][-1] == pytest.approx(456e-12) and tables["net"][0] == pytest.approx(-304e-12)
+    assert tables["lock"] == pytest.approx(4e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("lock", [-21e-12, 13e-12])
+def test_injection_tables_lock_is_the_detector_zero_not_the_mux_offset(lock):
+    # the injected edge jumps by 6 ps less 0.3 of the skew at lock, which must not move the lock
+    skews, _, delay_ref, delay_own = far_columns([0, 1, 2, 3, 4, 5, 6])
+    excess = skews - lock
+    tables = injection_tables(skews, 20e-6 * 2.4 * excess, delay_ref, delay_own, 20e-6)
+    assert tables["lock"] == pytest.approx(lock, abs=1e-15)
+    assert tables["net_skew"] == pytest.approx(np.sort(skews) - lock, abs=1e-15)
 
 
 def test_injection_tables_refuse_a_swapped_edge():

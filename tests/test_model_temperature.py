@@ -36,7 +36,7 @@ def values(temp_c):
                    ARB_OFFSET_S=-5.5e-12, W_S=1.45e-10, T_BIAS_S=7e-8)
     skew = np.array([-200, -60, 0, 60, 360]) * 1e-12
     fixture = [{"skew": skew, "shift": -share * skew, "net_skew": skew, "net": 2 * skew, "frequency": frequency,
-                "offset": 7e-12, "skip": 0.0, "skip_shift": 0.0} for share, frequency in ((0.8, 320e6), (0.3, 640e6))]
+                "lock": 7e-12, "skip": 0.0, "skip_shift": 0.0} for share, frequency in ((0.8, 320e6), (0.3, 640e6))]
     return scalars | {"volts": np.linspace(0.7, 1.25, 5), "ring": ring, "source": source, "sink": source,
                       "injection": fixture}
 

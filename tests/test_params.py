@@ -17,7 +17,7 @@ module params_probe;
         $display("pump %e %e", isrc_a(3, 2), isnk_a(7, 4));
         $display("scalars %e %0d %e %e", vpoint(4), NV, BETA_640, ARB_OFFSET_S);
         $display("fixture %0d %0d %e %e %e", NI_0, NI_1, inject_skew_s(1, 3), inject_shift_s(0, 0), pump_net_s(1, 1));
-        $display("window %e %e %e %e", TABLE_HZ_1, OFFSET_S_0, SKIP_S_1, SKIP_SHIFT_S_1);
+        $display("window %e %e %e %e", TABLE_HZ_1, LOCK_S_0, SKIP_S_1, SKIP_SHIFT_S_1);
     end
 endmodule
 """
@@ -27,9 +27,9 @@ def fixture_tables():
     """The lower table injects every skew. The upper one skipped its latest, so it holds four injected skews."""
     skew = np.array([-200, -60, 0, 60, 360]) * 1e-12
     lower = {"skew": skew, "shift": -0.8 * skew, "net_skew": skew - 1e-12, "net": 2 * skew, "frequency": 320e6,
-             "offset": 3e-12, "skip": 0.0, "skip_shift": 0.0}
+             "lock": 3e-12, "skip": 0.0, "skip_shift": 0.0}
     upper = {"skew": skew[:4], "shift": -0.3 * skew[:4], "net_skew": skew - 2e-12, "net": 3 * skew,
-             "frequency": 640e6, "offset": 7e-12, "skip": 330e-12, "skip_shift": 2e-12}
+             "frequency": 640e6, "lock": 7e-12, "skip": 330e-12, "skip_shift": 2e-12}
     return [lower, upper]
 
 

@@ -155,7 +155,7 @@ def test_injection_tables_leave_out_skipped_skews(order):
     skews, charges, delay_ref, own, skipped = window_columns(order)
     tables = injection_tables(skews, charges, delay_ref, own, 20e-6, skipped)
     assert tables["skew"] == pytest.approx(np.array([-200, -20, 0, 20, 120, 300]) * 1e-12)
-    assert tables["shift"] == pytest.approx(np.array([200, 20, 0, -20, -120, -300]) * 1e-12, abs=1e-15)
+    assert tables["shift"] == pytest.approx(np.array([196, 16, -4, -24, -124, -304]) * 1e-12, abs=1e-15)
     assert tables["net"].size == 8
     assert tables["net_skew"][-1] == pytest.approx(397e-12, abs=1e-15)
 
@@ -176,6 +176,14 @@ def test_effective_share_and_skip():
     assert effective_share(tables, 350e-12) is None
     with pytest.raises(BenchError):
         effective_share(tables, -500e-12)
+
+
+def test_effective_share_leaves_out_the_jump_at_zero_skew():
+    # the refb path is 17 ps faster through the mux, which is no share of any error
+    tables = {"skew": np.array([-400, 0, 330]) * 1e-12, "shift": np.array([383, -17, -317]) * 1e-12,
+              "skip": 340e-12}
+    assert effective_share(tables, -200e-12) == pytest.approx(1.0)
+    assert effective_share(tables, 165e-12) == pytest.approx(300 / 330)
 
 
 # ------------------------------------------------------------------------------
@@ -255,7 +263,7 @@ def test_injection_bisects_to_the_threshold(threshold_td):
     assert tables["skip"] == pytest.approx(threshold_td * STAGE, abs=0.05 * STAGE)
     assert tables["skip_shift"] == pytest.approx(0.0, abs=0.1e-12)
     assert tables["skew"][-1] == pytest.approx(low, abs=0.1e-12)
-    assert tables["shift"] == pytest.approx(-tables["skew"], abs=0.1e-12)
+    assert tables["shift"] == pytest.approx(15e-12 - tables["skew"], abs=0.1e-12)
     assert tables["net"].size == sum(len(run) for run in fixture.runs)
     assert figures["beta"] == pytest.approx(1.0, abs=1e-3)
     assert figures["arbiter"] == pytest.approx(-5e-12, abs=6e-12)
@@ -270,7 +278,8 @@ def test_injection_without_skips_runs_once():
 
 
 def test_injection_refuses_a_select_low_at_a_late_reference():
-    fixture = Fixture(-0.5 * OUT)
+    # late references up to 0.05 of a period skipped; a later one would leave the mux no edge after refb
+    fixture = Fixture(-0.05 * OUT)
     with pytest.raises(FitError):
         modelchar.injection(WHERE, fixture, 80e6, 1, 1.0, 20e-6)
 

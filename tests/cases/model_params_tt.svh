@@ -29,8 +29,8 @@
     localparam real    T_BIAS_S       =  7.036152e-08;  // bias start-up time, s
     localparam real    TABLE_HZ_0     =  3.200000e+08;  // output frequency of the fixture table, Hz
     localparam real    TABLE_HZ_1     =  6.400000e+08;  // output frequency of the fixture table, Hz
-    localparam real    OFFSET_S_0     = -1.333616e-14;  // untrimmed error at the mux output, fb - refb, s
-    localparam real    OFFSET_S_1     =  3.048285e-12;  // untrimmed error at the mux output, fb - refb, s
+    localparam real    LOCK_S_0       = -1.333616e-14;  // detector lock point at trim 0, fb - refb where the net charge crosses zero, s
+    localparam real    LOCK_S_1       =  3.048285e-12;  // detector lock point at trim 0, fb - refb where the net charge crosses zero, s
     localparam real    SKIP_S_0       =  0.000000e+00;  // skew beyond which the window skips, s; 0 where none was seen
     localparam real    SKIP_S_1       =  0.000000e+00;  // skew beyond which the window skips, s; 0 where none was seen
     localparam real    SKIP_SHIFT_S_0 =  0.000000e+00;  // skipped edge against the ring's own edge, s
