@@ -22,10 +22,14 @@ pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs 
 
 def build(folder, threshold=None, patches=()):
     """The model on the typical parameters, with the 640 MHz skip threshold set where given and
-    source lines replaced as (file, old, new) in a copy of the model."""
+    source lines replaced as (file, old, new) in a copy of the model. A threshold of 0 clears the
+    320 MHz table's as well, because the model falls back on it."""
     text = PARAMS.read_text()
     if threshold is not None:
         text, count = re.subn(r"(localparam real +SKIP_S_1 += +)\S+;", rf"\g<1>{threshold:.6e};", text)
+        assert count == 1
+    if threshold == 0.0:
+        text, count = re.subn(r"(localparam real +SKIP_S_0 += +)\S+;", r"\g<1>0.0;", text)
         assert count == 1
     (folder / "model_params.svh").write_text(text)
     if not patches:
