@@ -267,8 +267,8 @@ def characterisation(where, references=(40e6, 80e6), fixture=None, points=None):
     report("arbiter_ps", arbiter * 1e12, 3)
     for f_ref in references:
         out = f"{RATIO * f_ref / 1e6:.0f}"
-        report(f"band_{out}", points[f_ref][0])
-        report(f"vctl_{out}_v", points[f_ref][1], 4)
+        report(f"fixture_band_{out}", points[f_ref][0])
+        report(f"fixture_vctl_{out}_v", points[f_ref][1], 4)
         report(f"lock_{out}_ps", injection_at[f_ref]["tables"]["lock"] * 1e12, 3)
         report(f"offset_{out}_ps", injection_at[f_ref]["offset"] * 1e12, 3)
         report(f"beta_{out}", injection_at[f_ref]["beta"], 3)

@@ -18,7 +18,7 @@ Six faults of the model and its characterisation were found. The first three set
 
 1. The model's detector took its net pump time from e − OFFSET_S, so it locked at the injected edge's offset at the mux output. Its error e is fb − refb at the detector, in the same coordinates as the fixture's skews, and the detector's own lock point is where the fixture's net charge crosses zero. At ss the two lay 14.3 ps apart (−6.0 against −20.3 ps).
 2. The loop bench took the model's tables at the band search's operating point, while the transistor loop and the model ran at the bench's own band. At tt the tables came from band 1 at 0.913 V and the loop ran in band 2 at 1.132 V, and at ff from band 4 at 1.108 V against band 5 at 1.223 V. The detector's lock moved by 14 ps at tt (−7.1 against −21.3 ps) and by 10 ps at ff (−10.4 against −20.2 ps) between those points, and the trim current per code at tt by 19% (6.66 against 7.90 nA).
-3. The net pump time was tabulated only to 0.13 of an output period on the late side (−201 ps at 640 MHz) and extended with a slope of 1. At ss that gave −590 ps of net pump time at the late step, where a fixture skew of −0.27 of a period measures −1064 ps. The model's vctl fell 4.8 mV on the late step, the transistors' 8.49 mV.
+3. The net pump time was tabulated only to 0.13 of an output period on the late side (−201 ps at 640 MHz) and extended with a slope of 1. At ss that gave −590 ps of net pump time at the late step, where a fixture skew of −0.27 of a period measures −1064 ps. The model's vctl fell 4.8 mV on the late step, the transistors' 8.49 mV. At ss the fixture's net pump time is about 2.2 times the error up to 180 ps either side of lock and |e| + 680 ps (1.7 D) beyond 280 ps on both sides, so a 400 ps error pumps for about 1080 ps.
 4. The pole between vctl and the ring's current (TAU_BIAS) was fitted with a flat frequency ahead of the vctl step, but the step comes 10 ns after the ring's start, while the bias lines still settle, and the first period is the start bubble's. The fit read 9.86 ns at ss for a response that a fit of the start-up decay with the same pole reads as 13.2 ns (7.86 against 8.84 ns at tt, 5.71 against 5.82 ns at ff).
 5. The injected edge's shift table was taken less its value at zero skew. The refb branch of the mux is faster than the ring's own edge, by 17.3 ps at ss and 6.2 ps at tt, so every injected cycle carries that jump and a skipped one does not. In the transistor loop at ss the fb period after the compared edge was 1549 ps against 1564 to 1568 ps for the others. Over the first skipped cycle of the early step the transistors' error fell by 6.5 ps, the model's by 30.7 ps, and by 13.4 ps with the jump kept.
 6. The model delivered the pump's charge at the detector's reset, T_RST after the later edge (1266 ps at ss), while the switches conduct from the first edge to about D after the later one.
