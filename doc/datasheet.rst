@@ -1670,12 +1670,16 @@ ss, so β is 0.897 and 0.881 there and the own row injection is open. A guard de
 of starved stages, which tracks the ring at every corner, is the next step
 (guard_window).
 
-The model agrees with the transistors' response to the quarter-cycle early step within
-5.75, 8.82 and 5.97% of its peak at tt, ss and ff (model_agreement, loop bench at each
-corner in the sign-off runs of commits 215b6f6 and dcc3b4b, schematic). The injected edge and the detector's net pump time come from
-fixture tables over a quarter output cycle of skew, because the guard holds an early
-reference and the pump's net time jumps beyond about 100 ps of error, which the earlier
-fits near lock missed (failure note "Model: step response far from the transistors'").
+The model agrees with the transistors' response to the late reference step within
+15.67 and 14.67% of its peak at tt and ss (model_agreement, loop bench at each corner on
+commit 5bc7b0a, schematic with the detector extracted), and within 9.05% at ff on commit
+6ab63e4. Its detector locks at the detector's own lock point, and its tables are taken at
+the loop's band and vctl, with the injected edge's jump at zero skew kept and the net pump
+time measured to a quarter output cycle on both sides (failure note "Model: late-step
+agreement missed at ss, model locked 16 ps late"). The injected edge and the detector's
+net pump time come from fixture tables because the pump's net time jumps beyond about 100
+to 280 ps of error, which the earlier fits near lock missed (failure note "Model: step
+response far from the transistors'").
 
 The model's own rows band_search and drift_hold are missed, because the ring's drift
 over temperature at fixed band and vctl (up to 21, 31 and 15% at tt, ss and ff) exceeds

@@ -31,7 +31,7 @@ The bench's timing was kept. The transistors settle within 5 ps of their final e
 
 ## 4. Runs
 
-Every agreement in the first table is the model in Icarus on the stimulus of the loop bench, against the transistor responses of the runs at commit 6ab63e4 (schematic, detector extracted). The parameters after the first row come from the characterisation repeated alone at the loop's band and vctl on the same run's header and netlist, with the later fixes applied to its parameters in turn.
+Every agreement in the first table is the model in Icarus on the stimulus of the loop bench, against the transistor responses of the runs at commit 6ab63e4 (schematic, detector extracted). The parameters after the first row come from the characterisation repeated alone at the loop's band and vctl on the same run's header and netlist, with the later fixes applied to its parameters in turn. Those runs were made outside signoff with its three ngspice settings (failure note "Benches: a run folder's .spiceinit hid signoff's ngspice settings"), and their ring frequencies at tt came out up to 1.3% above the bench's (964.9 against 952.9 MHz in band 0 at the preset), while ss matched within 0.02%.
 
 | Model | ss | tt |
 |---|---|---|
@@ -41,4 +41,17 @@ Every agreement in the first table is the model in Icarus on the stimulus of the
 | With the jump kept in the injection table | 19.3% | 16.5% |
 | With the charge D/2 after the later edge | 14.5% | 10.3% |
 
+The loop bench then ran at ss and tt on commit 5bc7b0a (`signoff sim signoff/presample_clock.toml loop --corner NAME`, schematic, detector extracted). The transistor loop's figures were unchanged from commit 6ab63e4 (trim code −12 at both corners), and the model's are listed below. ff was not rerun on the bench. The model rerun in Icarus on a characterisation repeated alone at ff's band 5 and 1.223 V with every fix gave 9.5%, against 9.05% in the run at 6ab63e4.
+
+| Corner | model_agreement | Model's error before the late step | Transistors' | Bench CPU |
+|---|---|---|---|---|
+| ss | 14.67% | −4.2 ps | −8.0 ps | 900 s |
+| tt | 15.67% | −5.0 ps | −5.2 ps | 1023 s |
+
+The model bench at tt (`make logic-params`, on commits 5bc7b0a and d6854b2 alike) gave a reference over bandwidth of 17.47 at 320 MHz and 21.87 at 640 MHz (18.04 and 21.96 before), with bandwidth_320, bandwidth_640, cold_start, band_search, drift_hold and random_jitter met.
+
 With all fixes the model's errors after the early step at ss were −196, −191, −183, −166 and −146 ps, against the transistors' −187, −191, −180, −160 and −138 ps, and before them −190, −176, −161, −141 and −122 ps. The largest remaining difference at ss lies in the second cycle after the late step (46.1 against 38.3 ps), where the transistors' error dips, and in the tail, where the model settles faster near lock.
+
+## 5. Open
+
+At tt the model's first two cycles after the late step stay 6.5 and 3.9 ps below the transistors' (31.6 and 37.6 against 38.1 and 41.5 ps), which is most of the 15.67%. The model locks at 1.134 V, just above the ring table's point at 1.1165 V, where the table's slope is that of the chord to the preset, 353 MHz/V, against 446 MHz/V below the point. The loop's gain therefore steps by a quarter across that point. In the characterisation repeated outside signoff, whose ring ran 1.3% faster, the model locked at 1.098 V, below the point, and its first cycle came 5 ps higher. A ring table with a continuous slope, or more control points, would remove that step.
