@@ -424,8 +424,9 @@ The blocks and their equations are listed below.
        output frequency that the detector times from refb, and grows as \|e'\| plus a
        constant beyond its ends. Up time D + n/2 and down time
        D − n/2 while \|n\| < 2D, the leading switch alone for n beyond.
-       e' = e − OFFSET_S − extra + D·(isnk − isrc)/(isrc + isnk), so the untrimmed lock
-       point is OFFSET_S at that frequency. early = e > ARB_OFFSET_S, random within
+       e' = e − LOCK_S − extra + D·(isnk − isrc)/(isrc + isnk), so the untrimmed lock
+       point is the detector's own, LOCK_S at that frequency. The charge is
+       delivered D/2 after the later edge. early = e > ARB_OFFSET_S, random within
        0.1 ps of it, wide = \|e\| > W_S, both captured on the reset.
    * - charge_pump
      - Q = isrc(band, vctl)·t_up − isnk(band, vctl)·t_down a comparison, trim current
@@ -496,10 +497,9 @@ model bench's corner.
      - Share of a refb shift at the mux output
      - Detector bench fixture at skews of 0, ±10 and ±20 ps, at each reference
    * - inject_skew_s, inject_shift_s
-     - Injected edge against the ring's own edge, less its value at zero skew, over
-       the injected comparisons
+     - Injected edge against the ring's own edge, over the injected comparisons
      - Same fixture, with further skews of 0.27, 0.23, 0.2, 0.155, 0.077, 0.038,
-       −0.038, −0.077 and −0.13 of an output period, at each reference
+       −0.038, −0.077, −0.13, −0.2 and −0.27 of an output period, at each reference
    * - SKIP_S, SKIP_SHIFT_S
      - Skew beyond which the window passes the ring's own edge, and that edge's
        place against the own edge
@@ -511,8 +511,8 @@ model bench's corner.
      - Net pump charge over the mean pump current, against the error from the
        charge's zero crossing
      - Same fixture, every comparison, at each reference
-   * - OFFSET_S
-     - Untrimmed error at the mux output (fb − refb)
+   * - LOCK_S
+     - Detector lock point at trim 0 (fb − refb where the net charge crosses zero)
      - Same fixture, at each reference
    * - ARB_OFFSET_S
      - Arbiter balance point (fb − refb)
@@ -1787,7 +1787,8 @@ benches are listed below.
        band state with the ring 3% fast, hand-over on the falling edges of cycles 2 and
        3, a quarter-output-cycle early reference step at cycle 46, the step back (late)
        at cycle 82, figures over cycles 121 to 136. The model then runs on the same
-       reference, band, trim, start voltage and steps. ``--ref-mhz`` sets any reference
+       reference, band, trim, start voltage and steps, with parameters characterised in
+       the same run at the loop's band and vctl. ``--ref-mhz`` sets any reference
        from 40 to 80 MHz
      - Edges per cycle from cycle 4 on, step_edges_min, step_edges_max, lock_error_ps,
        spur_dbc, power_mw, trim_code, skipped cycles of the transistors and the model,
@@ -1946,7 +1947,8 @@ and the sign-off run passes only where every failing row stands there. The items
 revision are listed below under their keys in signoff/pending, with the runs of section 6.
 The stretch row detection_range is measured and not met (section 6.8). bandwidth_320 was not
 read at ss in the model bench run of commit 6ab63e4, because the response settled at 0.95 of
-its step, and is not in signoff/pending.
+its step. A cubic through fine comparisons near lock mends it (failure note "Model: 320 MHz
+bandwidth not read at ss, a table knot beside the lock").
 
 .. list-table::
    :header-rows: 1
@@ -1965,7 +1967,9 @@ its step, and is not in signoff/pending.
        trim steering and the final code 2·c1 − c0 come with the skipped-injection trim.
    * - model_agreement
      - 39.6% at ss on the late step, against 17.1% at tt and 9.05% at ff (loop bench at
-       80 MHz, commit 6ab63e4, section 6.10).
+       80 MHz, commit 6ab63e4, section 6.10), before the model's detector locked at the
+       fixture's own lock point with its tables taken at the loop's band and vctl (failure
+       note "Model: late-step agreement missed at ss, model locked 16 ps late").
    * - pfd_operating_point
      - The pfd bench of the drawn detector takes its band and control voltage from a table
        of 640 MHz lock points found on the schematic, where it should find its own. Not built.
