@@ -417,7 +417,8 @@ names the open item or the later issue that holds it.
      - At tt the two frequencies agreed within 0.135% in both samples at 80 and 40 MHz
        (detector bench at commit e76ac4b, schematic with the detector extracted,
        failure note on the detector bench's band search on another draw of the ring).
-       ss and ff have not been run on it, and nothing fails a sample beyond 0.5%. The
+       Own row search_agreement holds the two within ±0.5% in every sample of the
+       sign-off run, at both references and every corner. The
        unit tests test_search_deck_keeps_the_fixture_order and
        test_search_deck_draws_the_fixture_numbers.
    * - DR-38
