@@ -38,7 +38,7 @@ The results are listed below.
 | ss | 247 ps | 1.55 | 102 ps | 139 ps |
 | ff | 124 ps | 0.79 | 191 ps | 250 ps |
 
-The select at ss still takes longer than the 1.4 stage delays aimed at, but it settles 102 ps ahead of refb at lock, twice the lead that full injection was seen to need. The detector bench on two mismatch samples gave an injection share of 103.4 and 104.2% at ss and 102.7 and 101.2% at tt, where the guard had given 22 to 80% (signoff sim of the detector bench with two samples, this revision).
+The select at ss still takes longer than the 1.4 stage delays aimed at, but it settles 102 ps ahead of refb at lock, twice the lead that full injection was seen to need. The detector bench on two mismatch samples gave an injection share of 103.4 and 104.2% at ss and 102.7 and 101.2% at tt, where the guard had given 22 to 80% (`signoff sim signoff/presample_clock.toml detector --samples 2`, at ss on commit ff6fa96 and at tt on commit 316716a, detector extracted).
 
 ## 3. Early references
 
