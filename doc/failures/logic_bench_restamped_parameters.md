@@ -13,7 +13,7 @@ After the model's detector was made to lock at the fixture's own lock point, wit
 
 ## 2. Cause
 
-The two lock cases end in a band one slower than the bench expects. The bench takes the floor of the nominal count at the preset, and band 2 counts 68.3 of 64 cycles at the tt preset by the ring table, 0.7 under the threshold of 69. A count that close to the threshold is decided by the phase of the count window against the ring, which the model's new start-up timing moved, so the expectation does not hold within one count of the threshold.
+The two lock cases end in a band one slower than the bench expects. The bench takes the floor of the nominal count at the preset, and band 2 counts 68.3 of 64 cycles at the tt preset by the ring table, 0.7 under the threshold of 69. A count that close to the threshold is decided by the phase of the count window against the ring, which moves with any change of the model's timing ahead of the count, so the expectation does not hold within one count of the threshold. Which of the changed parameters moved the phase was not traced.
 
 After the 5 ns reference jump the logic flagged no loss of lock, and the sticky flag case follows from that. Why the wide flag did not rise after the jump on the new detector model is not yet found.
 
