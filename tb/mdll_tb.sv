@@ -134,13 +134,16 @@ module mdll_tb;
               INSTANCE.dut.u_ctrl.state == LOCKED && INSTANCE.dut.u_ctrl.lock                      \
               && INSTANCE.dut.u_ctrl.trim_done && !INSTANCE.dut.u_ctrl.loss_of_lock                \
               && INSTANCE.first_lock - enabled <= LOCK_LIMIT                                       \
-              && INSTANCE.dut.band == INSTANCE.expected_band()                                     \
+              && INSTANCE.dut.band >= INSTANCE.expected_band(0)                                    \
+              && INSTANCE.dut.band <= INSTANCE.expected_band(1)                                    \
+              && INSTANCE.counts_consistent()                                                      \
               && $abs(INSTANCE.dut.error_s - ARB_OFFSET_S) <= INSTANCE.trim_step()                 \
               && INSTANCE.dut.assertion_failures() == 0,                                           \
-              $sformatf("%s, expected band %0d, lock after %0d cycles, trim step %.2f ps, %0d assertion failures", \
+              $sformatf("%s, expected band %0d to %0d, counts read/nominal%s, lock after %0d cycles, trim step %.2f ps, %0d assertion failures", \
                         summary(INSTANCE.dut.band, $signed(INSTANCE.dut.trim), INSTANCE.dut.u_ctrl.state, \
                                 INSTANCE.dut.u_ctrl.lock, INSTANCE.dut.error_s, INSTANCE.dut.vctl),       \
-                        INSTANCE.expected_band(), INSTANCE.first_lock - enabled,                    \
+                        INSTANCE.expected_band(0), INSTANCE.expected_band(1), INSTANCE.count_summary(),  \
+                        INSTANCE.first_lock - enabled,                                              \
                         INSTANCE.trim_step() * 1e12, INSTANCE.dut.assertion_failures()));          \
     end
 

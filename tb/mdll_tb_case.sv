@@ -190,15 +190,45 @@ module mdll_tb_case #(
     // ------------------------------------------------------------------------------
     // Expectations
     // ------------------------------------------------------------------------------
-    function automatic integer nominal_count(input integer band);
-        nominal_count = $rtoi(dut.u_ctrl.COUNT_CYCLES * ring_frequency(band, VPRESET, TEMP_C) / (8.0 * REF_MHZ * 1e6));
+    // Ring cycles in the count window at the preset, by the ring table. The count
+    // reads the whole cycles that fall in the window, so it is the floor of this
+    // or one more, as the ring's phase at the window's start decides.
+    function automatic real nominal_cycles(input integer band);
+        nominal_cycles = dut.u_ctrl.COUNT_CYCLES * ring_frequency(band, VPRESET, TEMP_C) / (8.0 * REF_MHZ * 1e6);
     endfunction
 
-    function automatic integer expected_band();
+    function automatic integer nominal_count(input integer band);
+        nominal_count = $rtoi(nominal_cycles(band));
+    endfunction
+
+    // the slowest band whose count passes, with every count read low (extra = 0)
+    // or every count read one high (extra = 1)
+    function automatic integer expected_band(input integer extra = 0);
         expected_band = -1;
         for (int band = 0; band < 8; band++)
-            if (nominal_count(band) >= dut.u_ctrl.THRESHOLD)
+            if (nominal_count(band) + extra >= dut.u_ctrl.THRESHOLD)
                 expected_band = band;
+    endfunction
+
+    // Every count the search read is the floor of its band's nominal cycles or
+    // one more, and the band kept passed its count while the next slower band,
+    // where it was counted, did not.
+    function automatic bit counts_consistent();
+        counts_consistent = 1'b1;
+        for (int band = 0; band < 8; band++)
+            if (counts[band] >= 0 && counts[band] != nominal_count(band) && counts[band] != nominal_count(band) + 1)
+                counts_consistent = 1'b0;
+        if (counts[dut.band] >= 0 && counts[dut.band] < dut.u_ctrl.THRESHOLD)
+            counts_consistent = 1'b0;
+        if (dut.band < 7 && counts[dut.band + 1] >= dut.u_ctrl.THRESHOLD)
+            counts_consistent = 1'b0;
+    endfunction
+
+    function automatic string count_summary();
+        count_summary = "";
+        for (int band = 0; band < 8; band++)
+            if (counts[band] >= 0)
+                count_summary = {count_summary, $sformatf(" %0d:%0d/%.2f", band, counts[band], nominal_cycles(band))};
     endfunction
 
     // lock point shift per trim code, s

@@ -13,10 +13,12 @@ After the model's detector was made to lock at the fixture's own lock point, wit
 
 ## 2. Cause
 
-The two lock cases end in a band one slower than the bench expects. The bench takes the floor of the nominal count at the preset, and band 2 counts 68.3 of 64 cycles at the tt preset by the ring table, 0.7 under the threshold of 69. A count that close to the threshold is decided by the phase of the count window against the ring, which moves with any change of the model's timing ahead of the count, so the expectation does not hold within one count of the threshold. Which of the changed parameters moved the phase was not traced.
+The two lock cases end in a band one slower than the bench expected. The bench took the floor of the nominal count at the preset, and band 2 runs 68.29 div cycles in the 64-cycle window at 80 MHz by the tt ring table (band 4 runs 68.30 at 60 MHz), 0.71 under the threshold of 69. A count reads the whole cycles that fall in its window, so it reads the floor of the nominal cycles or one more, as the ring's phase at the window's start decides, and that phase moves with any change of the model's timing ahead of the count. Both cases read 69 and kept the slower band, which the logic's rule asks for. The expectation was wrong within one count of the threshold; the logic was not.
 
-After the 5 ns reference jump the logic flagged no loss of lock, and the sticky flag case follows from that. Why the wide flag did not rise after the jump on the new detector model is not yet found.
+After the 5 ns reference jump the error at the detector peaked at 275 ps, three comparisons after the jump (144, 256, 275, 255, 194, 143 ps from the first comparison after it; scratch run of the bench's jump case printing each comparison, model parameters of commit ebc7e44). The wide flag's lock window in these parameters is 525 ps, the drawn detector's (the open item lock_window), so no comparison after the jump was wide and the logic never lost lock. With the window set to the plan's 150 ps in a scratch copy of the parameters and nothing else changed, four comparisons in a row were wide (256 to 194 ps), loss of lock was set, and phase_jump_relock passed with 2 restarts. On the earlier parameters the charge reached the ring at the reset, later, and the error after the jump grew past 525 ps, which is why the case passed before. sticky_loss_of_lock reads the flag that this case sets, so it misses with it.
 
 ## 3. Fix
 
-Not yet made. The row logic_bench and the planted band-compare fault stay in the open items until the bench's band expectation allows for the count's phase within one count of the threshold and the phase jump's missing loss of lock is found.
+The lock cases now accept the band that the counts give when every count reads low or every count reads one high, and in the same check require that each count the search read is the floor of its band's nominal cycles or one more, that the band kept passed its count and that the next slower band, where counted, did not. Each case prints the counts it read beside the nominal cycles. On the restamped parameters both pass (band 2 read 69 of 68.29 at 80 MHz, band 4 read 69 of 68.30 at 60 MHz; make logic).
+
+phase_jump_relock and sticky_loss_of_lock stay in as listed misses: the stimulus and the expectation are unchanged, and they wait for the lock window of the fast drawn detector. The row logic_bench and the planted band-compare fault stay in the open items until then.
