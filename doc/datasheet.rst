@@ -1304,11 +1304,12 @@ taken to carry the noise found at n2.
 ---------------
 
 The results below come from ``signoff sim signoff/presample_clock.toml logic --corner
-tt_027C_1v80`` on commit d93da61 (run logic_tt), that is from the model with the
+tt_027C_1v80`` on commit 07be492 (run logic_tt), that is from the model with the
 characterised typical parameters in tests/cases/model_params_tt.svh, which ``make
-logic-params`` wrote from the model bench at tt on commit 1469518 with the injection window,
+logic-params`` wrote from the model bench at tt on commit 65a9b7b with the injection window,
 the detector extracted and every other block as its schematic (section 7.1). They hold the
-fixture tables of the injected edge and the pump's net time.
+fixture tables of the injected edge and the pump's net time, the detector's own lock point
+and the charge delivered D/2 after the later edge.
 
 .. list-table::
    :header-rows: 1
@@ -1318,40 +1319,47 @@ fixture tables of the injected edge and the pump's net time.
      - Check
      - Result
    * - lock_40mhz, lock_60mhz, lock_80mhz
-     - LOCKED with trim_done, expected band, lock within 720 cycles, error within one
-       trim step of the arbiter's balance
-     - Bands 7, 3, 1 at 0.976, 0.933, 0.933 V, lock after 582, 578, 575 cycles, error
-       −0.62, −3.88, −4.59 ps, trim steps 8.16, 3.61, 1.95 ps
+     - LOCKED with trim_done, lock within 720 cycles, error within one trim step of the
+       arbiter's balance; each band count the search read is the floor of the band's
+       nominal cycles at the preset or one more, the band kept passed its count and the
+       next slower band did not, and the band lies between those that counts all read
+       low or all read one high would give
+     - Bands 7, 4, 2 at 0.970, 1.139, 1.133 V, lock after 586, 566, 562 cycles, error
+       −0.28, −2.04, −1.75 ps, trim steps 7.98, 3.11, 1.70 ps; band 4 read 69 of 68.30
+       cycles at 60 MHz and band 2 read 69 of 68.29 at 80 MHz, so each kept the slower
+       band
    * - no_band_fast, no_band_slow
      - NO_BAND, never locked, pump and injection off, for references 5% above band 0 at
        the preset and 5% below band 7 at 0.7 V
-     - NO_BAND after band 0 counted 61 (116.719 MHz), and after the ACQUIRE time-out in
-       band 7 (27.061 MHz)
+     - NO_BAND after band 0 counted 61 (125.071 MHz), and after band 7 counted 117
+       (26.892 MHz)
    * - trim_out_of_range
      - Pump offset of +100 ps (reference early), beyond the trim's reach, ends in
        TRIM_FAIL, never locked
-     - TRIM_FAIL at code 31, 50.9 ps left
+     - TRIM_FAIL at code 31, 47.3 ps left
    * - trim_out_of_range_late
      - Pump offset of −100 ps (reference late), beyond the trim's reach, ends in
        TRIM_FAIL, never locked
-     - TRIM_FAIL at code −32, −43.8 ps left
+     - TRIM_FAIL at code −32, −59.9 ps left
    * - phase_jump_relock, sticky_loss_of_lock
      - A 5 ns late reference step sets loss_of_lock and restarts, the loop locks again,
        the flag clears only on a written 1, no assertion failure
-     - Relocked after 2 restarts, 0 assertion failures, the flag sticky as required
+     - Missed: 1 restart, loss_of_lock never set, STATUS 59 throughout; the error after
+       the jump peaks at 275 ps, inside the wide flag's 525 ps lock window (open item
+       lock_window)
    * - missing_reference_relock
      - The reference held low for 4 cycles at 80 MHz after lock sets loss_of_lock
        within 6 reference cycles of its return, auto_relock restarts and the loop locks
        again, no assertion failure after the relock
-     - loss_of_lock 6 cycles after the return, relocked after 2 restarts, 7 assertion
+     - loss_of_lock 6 cycles after the return, relocked after 2 restarts, 3 assertion
        failures of the locked-loop checks during the gap and 0 after
    * - acquire_phase_00 to 15, acquire_phase_cover
      - ACQUIRE entered at 16 ring phases a sixteenth apart, each locks
-     - All lock after 575 cycles, widest gap 0.063 ring cycles
+     - All lock after 562 cycles, widest gap 0.063 ring cycles
    * - count_at_threshold, count_below_threshold
      - A count equal to the threshold takes the band, one below rejects it, with each
        reference set for exactly 69 or 68 div periods of band 2 in the window
-     - Band 2 at 69 (76.471 MHz), band 1 after 68 (77.595 MHz)
+     - Band 2 at 69 (79.179 MHz), band 1 after 68 (80.344 MHz)
    * - count_slip_lost, count_slip_extra
      - One lost or extra div edge during a band count, still locks
      - Band 1 after 68, band 2 after 69, both locked
@@ -1361,22 +1369,22 @@ fixture tables of the injected edge and the pump's net time.
      - Met
    * - Logic bench
      - failures, over 33 cases
-     - 0
+     - 2 (phase_jump_relock, sticky_loss_of_lock), open
    * - Reset test
      - unknown_outputs, every input unknown or random until release, 600 cycles after
      - 0
 
-The bench took 53.4 s of CPU. trim_out_of_range now ends in TRIM_FAIL, as the case asks,
-because the window injects an early reference in full, where the level guard passed under a
-tenth of it and the loop never settled (failure note "Logic bench: an early pump offset
-ends in NO_BAND").
+The bench took 89.7 s of CPU. The two misses stay in as listed misses, with their stimulus and
+expectation unchanged. With the wide flag's window set to the plan's 150 ps in a scratch copy
+of the parameters and nothing else changed, four comparisons after the jump were wide, loss of
+lock was set and both cases passed, so they wait for the lock window of the fast drawn
+detector (failure note "Logic bench: four misses on the restamped parameters").
 
 The planted fault tests/faults/logic_band_compare.patch turns the band search's
 comparison from ≥ into >. Applied to a copy with the clear on rising fb, it made
 count_at_threshold a miss and the bench printed failures = 1 against 0 for the clean
-copy, and the sign-off run of commit a7be16f caught it (faults check passed). The clean
-bench passes every case again in this run, so the faults check can judge the fault, which
-was not applied here.
+copy, and the sign-off run of commit a7be16f caught it (faults check passed). While the clean
+bench misses two cases, the faults check cannot judge it, and it stays in the open items.
 
 6.8 Dead zone and detection range
 ---------------------------------
