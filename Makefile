@@ -42,8 +42,10 @@ LOOP_320     := build/loop_320
 loop-320: $(GDS)
 	mkdir -p $(LOOP_320)
 	for corner in $(LOOP_CORNERS); do echo $$corner; done | \
-	    xargs -P 3 -n 1 sh -c '$(SIM) loop_320 --corner $$0 --out $(LOOP_320)/$$0 > $(LOOP_320)/$$0.log 2>&1; echo "$$0 exit $$?"'
-	grep -H "^trim_code\|^step_agreement_pct\|^lock_error_ps\|^spur_dbc\|^skipped_cycles\|bench error" $(LOOP_320)/*.log
+	    xargs -P 3 -n 1 sh -c '$(SIM) loop_320 --corner $$0 --out $(LOOP_320)/$$0 > $(LOOP_320)/$$0.log 2>&1; code=$$?; echo "$$0 exit $$code"; exit $$code'
+	grep -H "bench error" $(LOOP_320)/*.log; \
+	grep -H "^trim_code\|^step_agreement_pct\|^lock_error_ps\|^spur_dbc\|^skipped_cycles\|^step_edges" \
+	    $(LOOP_320)/*/spec/loop_320/*/command.log
 	python3 scripts/plots.py lock $(LOOP_320)/$(TYPICAL)/spec/loop_320/$(TYPICAL)/loop_cycles.csv \
 	    $(PLOTS)/lock_transient_320.png --title "Closed loop, 320 MHz, $(TYPICAL), detector extracted"
 

@@ -1562,19 +1562,27 @@ and 8 output edges come in every cycle from the hand-over on. The step agreement
 tt and ff and missed at ss, where the model's response to the late step departs from the
 transistors' by 39.6% of its peak (model_agreement, section 8).
 
-The loop at a reference other than the benches' own ran at ss with a 56 MHz reference
-(``signoff sim`` of bench loop_56, that is benches/loop.py ``--ref-mhz 56``, from a scratch
-configuration, run loop56_ss, commit 6ab63e4). It locked in band 2 from 1.006 V with trim
-code −9, with a lock error of 3.95 ps, a spur of −51.0 dBc and 2.77 mW, at 0.969 V. Every
-cycle held 8 output edges, the early step skipped cycles 46 to 48 in the transistors and the
-model, and the step agreement was 8.82%. The bench took 1232 s of CPU.
+The loop at references other than the benches' own ran from a scratch configuration whose
+bench runs benches/loop.py with ``--ref-mhz``. At ss with a 56 MHz reference (bench loop_56,
+run loop56_ss, commit 6ab63e4) it locked in band 2 from 1.006 V with trim code −9, with a
+lock error of 3.95 ps, a spur of −51.0 dBc and 2.77 mW, at 0.969 V. Every cycle held 8
+output edges, the early step skipped cycles 46 to 48 in the transistors and the model, and
+the step agreement was 8.82%. The bench took 1232 s of CPU. At ff with a 67 MHz reference
+(536 MHz; bench loop_67, run loop67_ff, commit 86cb93f, detector extracted) it locked in
+band 7 from 1.254 V with trim code −8, first error −409.4 ps, with a lock error of 3.04 ps, a
+spur of −50.0 dBc and 4.18 mW, at 1.214 V. Every cycle held 8 output edges, the early step
+skipped cycles 46 to 48 in the transistors and the model, and the step agreement was 10.96%.
+The bench took 1690 s of CPU (characterisation 380 s, fixture 86.6 s, closed run 1204 s) on
+a machine shared with three other loop runs and a CI run.
 
 ``make loop-320`` runs the same bench with a 40 MHz reference (320 MHz) at each corner,
 each with its own trim code. The table below gives its figures (``signoff sim
 signoff/presample_clock.toml loop_320 --corner C``, runs l320_tt_027C_1v80,
-l320_ss_125C_1v71 and l320_ff_n40C_1v89 on commit 316716a, detector extracted), with the
-window's timing the worst over the last 16 cycles. No row of the specification reads these runs.
-The lock transient in plots/lock_transient_320.png is drawn from the tt run of that table.
+l320_ss_125C_1v71 and l320_ff_n40C_1v89 on commit 86cb93f, detector extracted), with the
+window's timing the worst over the last 16 cycles. No row of the specification reads these
+runs, but the specification's limits hold at every reference from 40 to 80 MHz, and these
+runs meet the lock, edge, spur and agreement limits. The lock transient in
+plots/lock_transient_320.png is drawn from the tt run of that table.
 
 .. list-table::
    :header-rows: 1
@@ -1592,15 +1600,15 @@ The lock transient in plots/lock_transient_320.png is drawn from the tt run of t
      - −708.8 ps
      - −667.2 ps
      - −757.6 ps
-   * - Lock error, last 16 cycles
+   * - Lock error, last 16 cycles (≤ 50 ps)
      - 2.64 ps
      - 0.66 ps
      - 7.51 ps
-   * - Output edges a cycle from the hand-over, steps included
+   * - Output edges a cycle from the hand-over, steps included (8)
      - 8 to 8
      - 8 to 8
      - 8 to 8
-   * - Reference spur
+   * - Reference spur (≤ −32 dBc)
      - −52.4 dBc
      - −55.7 dBc
      - −47.9 dBc
@@ -1620,23 +1628,27 @@ The lock transient in plots/lock_transient_320.png is drawn from the tt run of t
      - 46 to 48, 46 to 47
      - 46 to 48, 46 to 48
      - 46 to 47, 46 to 47
-   * - Step agreement, model against transistors
-     - 52.8%
-     - 7.8%
-     - 22.8%
+   * - Step agreement, model against transistors (≤ 20%)
+     - 17.7%
+     - 6.35%
+     - 14.8%
    * - CPU of the characterisation, fixture, closed run and model
-     - 258, 61.6, 1250, 0.2 s
-     - 205, 68.2, 1122, 0.3 s
-     - 252, 95.3, 1348, 0.3 s
+     - 419, 67.5, 1325, 0.4 s
+     - 344, 62.9, 1138, 0.3 s
+     - 424, 96.8, 1464, 0.6 s
    * - CPU of the bench
-     - 1591 s
-     - 1412 s
-     - 1720 s
+     - 1837 s
+     - 1564 s
+     - 2013 s
 
 The trim codes 0, −8 and 16 follow the detector's offset at 320 MHz, which is 75 ps late at
-ff (section 6.2.1). At tt the model skipped 2 cycles after the early step where the
-transistors skipped 3. The agreement of 52.8% on the late step at tt has not been taken
-apart, and the 320 MHz loop has no row that it would judge.
+ff (section 6.2.1). The transistor figures are those of the same bench on commit 316716a,
+because the transistor decks did not change; the model now locks at the fixture's own lock
+point with its charge D/2 after the later edge, and its step agreement fell from 52.8, 7.8 and
+22.8% on commit 316716a to the figures above (failure note "Loop at 40 MHz: model
+agreement missed at tt and ff"). At tt the model still skips 2 cycles after the early step where the transistors
+skip 3; the agreement is judged on the late step. The CPU figures come from a machine shared
+with a CI run and another loop run, and are higher than a quiet machine gives.
 
 ``make loop-missing`` runs the loop at 80 MHz at tt with trim code 0 and without the model,
 holds the reference low for the 4 cycles from cycle 40 and runs 24 cycles after its return

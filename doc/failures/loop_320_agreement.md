@@ -10,4 +10,4 @@ At tt the model's response to the quarter-cycle late step (780 ps) is about 1.4 
 
 ## 3. Fix
 
-Not yet made. The loop at 40 MHz is to be rerun on the present model, and the large-signal detector and pump response beyond D at 320 MHz checked against the transistors' where it still misses. The item stays open as agreement_320.
+No further change was needed. `make loop-320` was rerun on commit 86cb93f, whose model locks at the fixture's own lock point, delivers the charge D/2 after the later edge and takes its tables at the loop's band and vctl. The transistor figures came out as before (the decks had not changed), and the late-step agreement was 17.7% at tt, 6.35% at ss and 14.8% at ff (runs l320_tt_027C_1v80, l320_ss_125C_1v71 and l320_ff_n40C_1v89, datasheet section 6.10), all within the 20%. At tt the model still skips 2 cycles after the early step where the transistors skip 3, which the late step's agreement does not read. The item agreement_320 left the open items. The same model at 67 MHz at ff gave 10.96% (run loop67_ff).
