@@ -596,15 +596,17 @@ alone.
 6.1 Sign-off run
 ----------------
 
-The sign-off run of this revision (``.ci/run`` on a clean clone) has not been made yet. The
-figures of this revision in sections 6.2, 6.3.1, 6.7 and 6.10 and in the README come from
-``signoff sim signoff/presample_clock.toml BENCH --corner C`` runs of single benches, mostly
-on commits 6ab63e4 and 316716a, each named with its commit where it is used, with the
-detector extracted (Magic) and every other block as its schematic. The last sign-off run, of commit 42a9680 on six
-cores with the level guard, gives the README's figures for the blocks that the window did
-not change (pump, dead zone, routed logic) and the CPU table of its sign-off section. The lock
-transient in plots/lock_transient.png is drawn by scripts/plots.py from the tt loop run
-on commit 6ab63e4 (loop_cycles.csv), with both reference steps. Sections 6.4 and 6.8
+The sign-off run of this revision is run ci2, ``.ci/run`` on a clean clone of commit 07be492
+with an empty HOME under ``taskset -c 0,1``, with the detector extracted (Magic) and every other
+block as its schematic. It took 8393 s and ended SIGNOFF PASS for the drawn detector's
+configuration and SIGNOFF OPEN for the main one, every failing row being in signoff/pending
+(section 8). The README's table of results and CPU times comes from it, and so do the 30-sample
+figures of section 6.2 and the 80 MHz loop of section 6.10. The two-sample detector table of
+section 6.2, the window bench of section 6.3.1, the logic bench of section 6.7 and the loop runs
+at 40, 56 and 67 MHz of section 6.10 are single bench runs, ``signoff sim
+signoff/presample_clock.toml BENCH --corner C``, each named with its commit. The lock transient
+in plots/lock_transient.png is drawn by scripts/plots.py from the tt loop run on commit
+6ab63e4 (loop_cycles.csv), whose transistor figures run ci2 repeats. Sections 6.4 and 6.8
 give block runs on the schematic whose circuits the window did not touch, each with its commit.
 
 6.2 Detector
@@ -613,8 +615,8 @@ give block runs on the schematic whose circuits the window did not touch, each w
 The detector bench was run with two mismatch samples at tt (run det_tt, commit 316716a)
 and at ss (run before_ss, commit ff6fa96, whose bench prints the same figures as that of
 316716a), as ``signoff sim signoff/presample_clock.toml detector --corner C --samples 2``
-with the detector extracted. ff was not run on the window. The figures of 10 samples at
-every corner will come from the sign-off run. β is one less the slope of the mux output's
+with the detector extracted, and with 10 samples at every corner in the sign-off run (the
+second table). β is one less the slope of the mux output's
 delay after refb against the skew, and the select lead is the time by which the window's
 select has settled ahead of refb at the comparison nearest lock. The margins are D − t_on
 and t_rst − 30 ps − D. The table below gives each sample's figures at the 80 MHz and
@@ -710,9 +712,46 @@ window's select settles 82 to 149 ps ahead of refb at 80 MHz.
 The error after trim is over 20 ps in sample 1 at both corners, at both references. Search A
 nulls the detector at the arbiter's balance point, so the error left at the mux output is
 the skew between the mux's refb and fb branches less the detector's locked offset, which the
-search cannot see. static_phase_error stays open until search B (section 8). The bench took
-110 to 139 s of CPU a sample against its aim of 60 s, with other runs sharing the machine
-(failure note "Detector bench: CPU time of trial lock searches", sections 15 to 17).
+search cannot see. static_phase_error stays open until search B (section 8).
+
+The sign-off run ci2 ran the bench with 10 samples a corner. The table below gives the range
+of each figure over the 20 values of each corner (10 samples at both references).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, 10 samples
+     - tt
+     - ss
+     - ff
+   * - Error after search A's trim (≤ 20 ps)
+     - 0.89 to 21.6 ps, 2 over
+     - 1.58 to 32.5 ps, 6 over
+     - 0.06 to 19.9 ps
+   * - Error before trim
+     - 1.85 to 40.9 ps
+     - 1.66 to 53.4 ps
+     - 1.32 to 104.3 ps
+   * - Skew of the mux's refb and fb branches
+     - −77.9 to 77.5 ps
+     - −33.5 to 106.0 ps
+     - −204.4 to 61.6 ps
+   * - Injection share (≥ 90%)
+     - 101.0 to 102.8%
+     - 102.9 to 104.2%
+     - 99.2 to 104.1%
+   * - Simulated ring against the searched one (±0.5%)
+     - −0.013 to 0.013%
+     - −0.023 to 0.077%
+     - 0.032 to 0.123%
+   * - CPU time of a sample
+     - 111 to 161 s
+     - 86.3 to 145 s
+     - 136 to 224 s
+
+The bench's CPU time is over its aim of 60 s a sample (failure note "Detector bench: CPU time
+of trial lock searches", sections 15 to 17).
 
 6.2.1 Offset at 320 MHz at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1499,10 +1538,8 @@ ring 3% fast in its band, the hand-over on the falling edges of cycles 2 and 3, 
 quarter-output-cycle early reference step at cycle 46 and the step back at cycle 82, and
 reads the lock figures over cycles 121 to 136. Search A's trim code is applied from the
 start. The model then runs on the same reference, band, trim, start voltage and steps, and
-the agreement is taken on the late step. The table below gives the runs at 80 MHz
-(``signoff sim signoff/presample_clock.toml loop --corner C``, runs loop_tt_027C_1v80,
-loop_ss_125C_1v71 and loop_ff_n40C_1v89 on commit 6ab63e4, detector extracted). These runs
-predate the bench's print of the window's select timing, which section 6.3.1 gives.
+the agreement is taken on the late step. The table below gives the runs at 80 MHz of the
+sign-off run ci2 (commit 07be492, detector extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1540,27 +1577,30 @@ predate the bench's print of the window's select timing, which section 6.3.1 giv
      - 1.143 V
      - 0.941 V
      - 1.230 V
+   * - Select time, select lead before refb, clear margin
+     - 181, 120, 178 ps
+     - 248, 48.7, 131 ps
+     - 126, 180, 244 ps
    * - Skipped cycles after the early step, transistors and model
      - 46 to 48, 46 to 48
      - 46 to 48, 46 to 48
      - 46 to 48, 46 to 48
    * - Step agreement, model against transistors (≤ 20%)
-     - 17.1%
-     - 39.6%
-     - 9.05%
+     - 15.8%
+     - 14.8%
+     - 9.47%
    * - CPU of the characterisation, fixture, closed run and model
-     - 255, 51.5, 923, 0.2 s
-     - 198, 46.3, 847, 0.2 s
-     - 238, 57.5, 1111, 0.2 s
+     - 312, 57.9, 987, 0.2 s
+     - 263, 47.6, 818, 0.2 s
+     - 383, 87.7, 1333, 0.3 s
    * - CPU of the bench
-     - 1243 s
-     - 1106 s
-     - 1420 s
+     - 1372 s
+     - 1148 s
+     - 1819 s
 
 The early step skips three cycles at every corner in both the transistors and the model,
 and 8 output edges come in every cycle from the hand-over on. The step agreement is met at
-tt and ff and missed at ss, where the model's response to the late step departs from the
-transistors' by 39.6% of its peak (model_agreement, section 8).
+every corner.
 
 The loop at references other than the benches' own ran from a scratch configuration whose
 bench runs benches/loop.py with ``--ref-mhz``. At ss with a 56 MHz reference (bench loop_56,
@@ -1965,10 +2005,7 @@ its characterisation keeps 7 as well.
 signoff/pending lists every row not yet met and every part not built, each with its reason,
 and the sign-off run passes only where every failing row stands there. The items of this
 revision are listed below under their keys in signoff/pending, with the runs of section 6.
-The stretch row detection_range is measured and not met (section 6.8). bandwidth_320 was not
-read at ss in the model bench run of commit 6ab63e4, because the response settled at 0.95 of
-its step. A cubic through fine comparisons near lock mends it (failure note "Model: 320 MHz
-bandwidth not read at ss, a table knot beside the lock").
+The stretch row detection_range is measured and not met (section 6.8).
 
 .. list-table::
    :header-rows: 1
@@ -1978,18 +2015,18 @@ bandwidth not read at ss, a table knot beside the lock").
      - Item
    * - band_search, drift_hold
      - 3 band search misses (40, 41 and 79 MHz) and 3 losses of lock in the temperature
-       ramps at ff, none at tt and ss (model bench, commit 6ab63e4). The chosen band cannot
-       hold the reference inside the control window over −40 to 125 °C (drift_margin).
+       ramps at ff, none at tt and ss (model bench, run ci2). The chosen band cannot hold the
+       reference inside the control window over −40 to 125 °C (drift_margin).
    * - static_phase_error
-     - 7.2 to 21.6 ps after search A's code at tt and 9.3 to 32.5 ps at ss over two samples
-       (section 6.2). With full injection the error left is the skew between the mux's
-       branches less the detector's locked offset, which search A cannot see. Search B, the
-       trim steering and the final code 2·c1 − c0 come with the skipped-injection trim.
-   * - model_agreement
-     - 39.6% at ss on the late step, against 17.1% at tt and 9.05% at ff (loop bench at
-       80 MHz, commit 6ab63e4, section 6.10), before the model's detector locked at the
-       fixture's own lock point with its tables taken at the loop's band and vctl (failure
-       note "Model: late-step agreement missed at ss, model locked 16 ps late").
+     - 0.06 to 32.5 ps after search A's code over 10 samples a corner, 8 of 60 values over
+       20 ps, 2 at tt and 6 at ss (run ci2, section 6.2). With full injection the error left
+       is the skew between the mux's branches less the detector's locked offset, which search
+       A cannot see. Search B, the trim steering and the final code 2·c1 − c0 come with the
+       skipped-injection trim.
+   * - logic_bench, logic_band_compare
+     - phase_jump_relock and sticky_loss_of_lock miss, because the error after the 5 ns
+       reference jump peaks at 275 ps, inside the wide flag's 525 ps lock window (section
+       6.7). The planted band-compare fault cannot be judged while the bench misses.
    * - pfd_operating_point
      - The pfd bench of the drawn detector takes its band and control voltage from a table
        of 640 MHz lock points found on the schematic, where it should find its own. Not built.
@@ -1998,10 +2035,10 @@ bandwidth not read at ss, a table knot beside the lock").
        Not built, it belongs with the temperature-flat ring.
    * - drift_margin
      - The ring's frequency at fixed band and vctl moves over −40 to 125 °C by up to 21.6,
-       31.4 and 14.0% over the window at tt, ss and ff (model bench, commit 6ab63e4),
-       against the band search's margin of 5 counts in 64 (7.8%). The V-to-I's temperature
-       coefficient must come down. Three converters tried were withdrawn (failure note
-       "Ring: temperature drift beyond the band search's margin").
+       31.4 and 14.0% over the window at tt, ss and ff (model bench, run ci2), against the
+       band search's margin of 5 counts in 64 (7.8%). The V-to-I's temperature coefficient
+       must come down. Three converters tried were withdrawn (failure note "Ring: temperature
+       drift beyond the band search's margin").
    * - band_step
      - The ring bench's band steps exceed their bound R − 2·m·f at tt and ss (section 6.3).
    * - crossing_reach, crossing_tuning_low
@@ -2019,8 +2056,8 @@ bandwidth not read at ss, a table knot beside the lock").
        extracted, so detection_range reads 3.446π against 3.95π. A reset of fixed width
        that passes D once is the next step.
    * - lock_window
-     - The wide flag's lock window is 525, 750 and 360 ps at tt, ss and ff (model bench,
-       commit 6ab63e4), 2.4 to 5 times the plan's 150 ps, left for the fast drawn detector.
+     - The wide flag's lock window is 525, 750 and 360 ps at tt, ss and ff (model bench),
+       2.4 to 5 times the plan's 150 ps, left for the fast drawn detector.
    * - offset_drift
      - The detector's lock point at 320 MHz at ff sits 75.0 ps late and moves about 63 ps
        between −40 and 125 °C with the band held (section 6.2.1), left for the fast drawn
@@ -2030,11 +2067,11 @@ bandwidth not read at ss, a table knot beside the lock").
        640 MHz at every corner, where the window injects 1.04 to 1.19 of a refb shift. It
        passes at 320 MHz. The cases are listed misses in tests/test_model_agreement.py.
    * - ci_time
-     - The last clean-clone run on two cores (commit 42a9680) took 74.3 minutes against
-       the 75 that CI on two cores must stay under, within the spread that the machine's
-       load gives. The window's benches have not been through a CI run.
+     - Run ci2 on two cores took 8393 s (140 minutes), over the 120 minutes that CI has and
+       the 75 of the plan. The faults check took 2005 s of it, most of that the model fault's
+       three model bench runs.
    * - detector_cpu, bench_cpu
-     - The detector bench takes 110 to 139 s a sample against its aim of 60 s (section 6.2),
-       and the loop 1106 to 1420 s a corner at 80 MHz against 700 s (section 6.10, machine
-       shared). The model and clock_out benches were over their budgets in the CI run of
-       commit 42a9680.
+     - In run ci2 the detector bench took 86 to 224 s a sample against its aim of 60 s, the
+       loop 1148 to 1819 s a corner against 700 s, the model 556 to 736 s against 250 s,
+       clock_out up to 42.5 s a sample against 25 s, and the rest 719 s against 600 s. Only
+       the ring is within its budget.

@@ -32,70 +32,68 @@ sets the ring's starving current.
 
 ## Results
 
-The sign-off run of this revision has not been made yet. The column "This revision" gives the
-figures of single bench runs, `signoff sim signoff/presample_clock.toml BENCH --corner C`, at the
-corners tt 27 °C 1.8 V, ss 125 °C 1.71 V and ff −40 °C 1.89 V: the loop at 80 MHz and the model
-bench at the three corners on commit 6ab63e4, the detector bench with 2 mismatch samples at tt
-on commit 316716a and at ss on commit ff6fa96 (the same bench), and the logic bench on commit
-d93da61. Transistor figures are on the detector extracted (Magic, capacitance only) with every
-other block as its schematic with junction areas and estimated wire loads. The model rows come
-from the real-number model on parameters characterised from the same netlists at the same
-corner, and the logic rows from the logic bench in Icarus around the model, on the parameters
-that `make logic-params` wrote from the model bench at tt on commit 1469518.
+The figures below come from the sign-off run of commit 07be492, `.ci/run` on a clean clone with an
+empty HOME under `taskset -c 0,1` (run ci2), at the corners tt 27 °C 1.8 V, ss 125 °C 1.71 V and
+ff −40 °C 1.89 V, with 10 mismatch samples a corner where a row asks for them. Transistor figures are
+on the detector extracted (Magic, capacitance only) with every other block as its schematic with
+junction areas and estimated wire loads. The model rows come from the real-number model on
+parameters characterised from the same netlists at the same corner, and the logic rows from the
+logic bench in Icarus around the model, on the parameters that `make logic-params` wrote from the
+model bench at tt on commit 65a9b7b. The slack and routing rows come from the logic_flow bench, which
+runs mdll_ctrl through the stock OpenROAD flow on sky130hd and times the routed design with OpenRCX
+parasitics at the kit's slow Liberty corner (ss, 100 °C, 1.60 V) and fast one (ff, −40 °C, 1.95 V)
+with a 5% derate.
 
-Rows whose circuit the injection window did not change (pump, dead zone, detection range, routed
-logic) give the figures of the last sign-off run, `.ci/run` on a clean clone of commit 42a9680
-on six of the design machine's cores, with 10 mismatch samples where the row asks for them.
-The slack and routing rows come from its logic_flow bench, which runs mdll_ctrl through the
-stock OpenROAD flow on sky130hd and times the routed design with OpenRCX parasitics at the kit's
-slow Liberty corner (ss, 100 °C, 1.60 V) and fast one (ff, −40 °C, 1.95 V) with a 5% derate.
-The rows marked "from the sign-off run" wait for the run of this revision. The column "Source"
-names the run of each figure.
+| Figure | Limit | This revision | Status |
+|---|---|---|---|
+| Dead zone of the drawn detector with its pump, every corner | ≤ 1.5 ps | 0 ps | met |
+| Lock error, last 16 cycles, tt | ≤ 50 ps | 3.57 ps | met |
+| Lock error, last 16 cycles, every corner | ≤ 50 ps | 3.57, 6.18, 3.00 ps at tt, ss, ff | met |
+| Output edges per reference cycle, last 16 cycles | 8 | 8 in every cycle | met |
+| Output edges in every cycle from the hand-over, step cycles included | 8 | 8 | met |
+| Reference spur at 640 MHz | ≤ −32 dBc | −52.1, −41.7, −48.7 dBc | met |
+| Power at 640 MHz, tt | ≤ 12 mW | 3.95 mW | met |
+| Step response, model against transistors | ≤ 20% | 15.8, 14.8, 9.47% | met |
+| Lowest frequency over the bands | ≤ 320 MHz | 184.2 to 293.7 MHz | met |
+| Highest frequency over the bands | ≥ 640 MHz | 743.8 to 1305 MHz | met |
+| Least overlap of adjacent bands | ≥ 10% | 54.2 to 79.3% | met |
+| Output duty cycle, 30 samples, 320 and 640 MHz | 45 to 55% | 47.3 to 50.1% | met |
+| Static phase error after search A's trim, 30 samples, 40 and 80 MHz | ≤ 20 ps | 0.06 to 32.5 ps, 8 of 60 over 20 ps (2 at tt, 6 at ss) | open |
+| Static phase error before trim, same samples | reported | 1.32 to 104.3 ps | reported |
+| Injection share, 30 samples | ≥ 90% | 99.2 to 104.2% | met |
+| Simulated ring against the searched ring at lock, 30 samples | ±0.5% | −0.023 to 0.123% | met |
+| Linear detection range at 80 MHz, ss (stretch) | ≥ 3.95π | 3.45π | not met |
+| Pump up and down match over the window | ≤ 5% | 1.97 to 2.59% | met |
+| Buffer offset over the window | ≤ 10 mV | 1.98 to 2.79 mV | met |
+| Random jitter, 10 kHz to 40 MHz, tt, estimate | ≤ 8 ps | 2.32 ps | met |
+| Reference over loop bandwidth, 320 MHz | 15 to 60 | 16.97 to 27.88 | met |
+| Reference over loop bandwidth, 640 MHz | 15 to 60 | 23.16 to 30.5 | met |
+| Cold start, slower of 40 and 80 MHz (stretch) | ≤ 20 µs | 14.38 to 14.78 µs | met |
+| Band search misses, 40 to 80 MHz and the no-band references | 0 | 0 at tt and ss, 3 at ff | open |
+| Losses of lock in the temperature ramps | 0 | 0 at tt and ss, 3 at ff | open |
+| Logic bench failures, 33 cases | 0 | 2 (phase_jump_relock, sticky_loss_of_lock) | open |
+| Unknown outputs after reset | 0 | 0 | met |
+| Worst setup slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | 0.262 ns | met |
+| Worst hold slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | 0.071 ns | met |
+| Routing and antenna violations and unrouted nets | 0 | 0 | met |
 
-| Figure | Limit | This revision | Source | Status |
-|---|---|---|---|---|
-| Dead zone of the drawn detector with its pump, every corner | ≤ 1.5 ps | 0 ps | pfd, CI run of 42a9680 | met |
-| Lock error, last 16 cycles, tt | ≤ 50 ps | 3.57 ps | loop, 6ab63e4 | met |
-| Lock error, last 16 cycles, every corner | ≤ 50 ps | 3.00 to 6.18 ps | loop, 6ab63e4 | met |
-| Output edges per reference cycle, last 16 cycles | 8 | 8 in every cycle | loop, 6ab63e4 | met |
-| Output edges in every cycle from the hand-over, step cycles included | 8 | 8 | loop, 6ab63e4 | met |
-| Reference spur at 640 MHz | ≤ −32 dBc | −52.1 to −41.7 dBc | loop, 6ab63e4 | met |
-| Power at 640 MHz, tt | ≤ 12 mW | 3.95 mW | loop, 6ab63e4 | met |
-| Step response, model against transistors | ≤ 20% | 17.1% at tt, 39.6% at ss, 9.05% at ff | loop, 6ab63e4 | open at ss |
-| Lowest frequency over the bands | ≤ 320 MHz | from the sign-off run | ring | not run |
-| Highest frequency over the bands | ≥ 640 MHz | from the sign-off run | ring | not run |
-| Least overlap of adjacent bands | ≥ 10% | from the sign-off run | ring | not run |
-| Output duty cycle, 30 samples, 320 and 640 MHz | 45 to 55% | from the sign-off run | clock_out | not run |
-| Static phase error after trim, 40 and 80 MHz | ≤ 20 ps | 7.15 to 21.6 ps at tt, 9.32 to 32.5 ps at ss, 2 samples each; 30 samples from the sign-off run | detector, 316716a and ff6fa96 | open |
-| Static phase error before trim, same runs | reported | 7.95 to 37.3 ps at tt, 4.61 to 27.1 ps at ss | detector, 316716a and ff6fa96 | reported |
-| Injection share | ≥ 90% | 101.2 to 104.2%, 2 samples at tt and ss; 30 samples from the sign-off run | detector, 316716a and ff6fa96 | met |
-| Simulated ring against the searched ring at lock | ±0.5% | −0.020 to 0.049%, same runs | detector, 316716a and ff6fa96 | met |
-| Linear detection range at 80 MHz, ss (stretch) | ≥ 3.95π | 3.45π | detector_range, CI run of 42a9680 | not met |
-| Pump up and down match over the window | ≤ 5% | 1.97 to 2.59% | pump, CI run of 42a9680 | met |
-| Buffer offset over the window | ≤ 10 mV | 1.98 to 2.79 mV | pump, CI run of 42a9680 | met |
-| Random jitter, 10 kHz to 40 MHz, tt, estimate | ≤ 8 ps | 2.59 ps | model, 6ab63e4 | met |
-| Reference over loop bandwidth, 320 MHz | 15 to 60 | 18.04 at tt, 28.59 at ff, not read at ss | model, 6ab63e4 | open at ss |
-| Reference over loop bandwidth, 640 MHz | 15 to 60 | 21.96, 29.59, 29.12 at tt, ss, ff | model, 6ab63e4 | met |
-| Cold start, slower of 40 and 80 MHz (stretch) | ≤ 20 µs | 14.38 to 14.70 µs | model, 6ab63e4 | met |
-| Band search misses, 40 to 80 MHz and the no-band references | 0 | 0 at tt and ss, 3 at ff | model, 6ab63e4 | open |
-| Losses of lock in the temperature ramps | 0 | 0 at tt and ss, 3 at ff | model, 6ab63e4 | open |
-| Logic bench failures, 33 cases | 0 | 0 | logic, d93da61 | met |
-| Unknown outputs after reset | 0 | 0 | logic, d93da61 | met |
-| Worst setup slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | 0.262 ns | logic_flow, CI run of 42a9680 | met |
-| Worst hold slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | 0.071 ns | logic_flow, CI run of 42a9680 | met |
-| Routing and antenna violations and unrouted nets | 0 | 0 | logic_flow, CI run of 42a9680 | met |
-
-The injection window injects a refb shift in full at both references, where the level guard gave
-22.3 to 80.1% in the CI run of commit 42a9680. The static phase error after trim is open until
-the trim's search B, and the 320 MHz bandwidth at ss until its fit reads the response there.
-The loop at 40 MHz, the loop with a missing reference and the window bench against early
-references have no rows of their own, and the datasheet gives their figures.
+The injection window injects a refb shift in full at both references. The static phase error
+after trim is open until the trim's search B, which nulls the skew between the mux's branches that
+search A cannot see. The band search and temperature-ramp misses at ff come from the ring's drift
+over temperature. The two logic bench misses wait for the drawn detector's lock window, which is
+525 ps at tt against the plan's 150 ps, so a 5 ns reference jump leaves errors under it and sets no
+loss of lock. The loop at 40 MHz (agreement 17.7, 6.35 and 14.8% at tt, ss and ff) and at 67 MHz
+at ff (lock error 3.04 ps, spur −50.0 dBc, agreement 11.0%), the loop with a missing reference and
+the window bench against early references have no rows of their own, and the datasheet gives their
+figures and runs.
 
 The detector, with its delay cells and pump switches, is drawn (layout/detector.py, figure in
 doc/plots/detector_layout.png) and passes DRC in both of the kit's decks and LVS. The drawn
 cell is 84.5 by 66.2 µm (5,635 µm² as signoff measures it). The routed logic has 781 standard
-cells in a die of 118 by 118 µm. In the CI run of commit 42a9680 the planted pump fault (the
-sink's cascode ten times too long) and the logic's band-compare fault were both caught.
+cells in a die of 118 by 118 µm. In the same run the planted pump fault (the sink's cascode ten
+times too long) was caught by pump_match, the model fault (the loop capacitor at 1.0 pF) by
+bandwidth_640, and the layout fault (a missing via in the detector) by LVS. The logic's
+band-compare fault could not be judged while the logic bench misses two cases.
 
 The datasheet gives the design and each bench's figures, and the crossing runs report gives
 the block benches at the crossings of the specification's ranges. Earlier revisions are
@@ -152,32 +150,34 @@ run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that eve
 stands in signoff/pending, which lists every row not yet met and every part of the specification not
 yet built, each with its reason. CI prints that list.
 
-The last sign-off run, of commit 42a9680 with the level guard, took 1751 s on six cores and
-ended SIGNOFF PASS for signoff/detector.toml and SIGNOFF OPEN with exit 0 for
-signoff/presample_clock.toml, every failing row being in signoff/pending. A second run of `.ci/run` on another clean clone of the
-same commit, with an empty HOME and limited to two cores (taskset -c 0,1), took 4458 s
-(74.3 minutes) with exit 0, the benches' own CPU adding up to 8,622 s. That is 0.7 minutes
-under the 75 that CI on two cores must stay under, which is within the spread that the
-machine's load gives, so ci_time stays open in signoff/pending. The table below gives each
-bench's own CPU seconds (cpu_s) in that two-core run, the last two-core timing, against its
-budget. This revision's window benches were not part of it.
+The sign-off run of commit 07be492, `.ci/run` on a clean clone with an empty HOME under
+`taskset -c 0,1` (run ci2), took 8393 s (140 minutes) and exited 0, with SIGNOFF PASS for
+signoff/detector.toml and SIGNOFF OPEN for signoff/presample_clock.toml, every failing row being
+in signoff/pending. The spec check took 6126 s of it and the faults check 2005 s, most of that
+the model fault's three model runs. That is over the 120 minutes that CI has on a machine of two
+cores and far over the 75 that the plan holds it under, so ci_time stays open in signoff/pending;
+cutting the model and loop benches comes before any bench grows again. The same commit's README
+command, `python3 -m pip install -r requirements.txt && make loop`, ran on another clean clone with
+an empty HOME in 1386 s and exited 0. The table below gives each bench's own CPU seconds
+(cpu_s) in run ci2 against its budget.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| loop, a corner (characterisation for the model included) | 700 s | 867 s (239 s) | 679 s (171 s) | 1089 s (239 s) |
-| detector, a sample | 60 s | 91 to 140 s | 69 to 109 s | 132 to 179 s |
-| clock_out, a sample | 25 s | 22.0 to 30.1 s | 21.1 to 30.4 s | 32.0 to 42.8 s |
-| ring, a corner | 150 s | 79.7 s | 68.1 s | 98.9 s |
-| model, a corner | 250 s | 350 s | 241 s | 248 s |
-| pump, a corner | rest, 600 s in all | 15.1 s | 14.6 s | 15.2 s |
-| pfd, a corner | rest | 64.7 s | 65.7 s | 68.6 s |
-| detector_range | rest | | 66.9 s | |
-| logic | rest | 43.8 s | | |
-| logic_flow | rest | 170.5 s | | |
+| loop, a corner (characterisation for the model) | 700 s | 1372 s (312 s) | 1148 s (263 s) | 1819 s (383 s) |
+| detector, a sample | 60 s | 111 to 161 s | 86.3 to 145 s | 136 to 224 s |
+| clock_out, a sample | 25 s | 19.9 to 27.5 s | 20.4 to 26.6 s | 28.5 to 42.5 s |
+| ring, a corner | 150 s | 107 s | 97.1 s | 142 s |
+| model, a corner | 250 s | 736 s | 556 s | 701 s |
+| pump, a corner | rest, 600 s in all | 21.7 s | 22.9 s | 27.8 s |
+| pfd, a corner | rest | 80.6 s | 86.2 s | 100.5 s |
+| detector_range | rest | | 56.1 s | |
+| logic | rest | 107.6 s | | |
+| logic_flow | rest | 216.0 s | | |
 
-The rest takes 525 s of its 600 s, and the ring is within its budget. The loop, detector,
-clock_out and model benches are over their budgets, and are listed under bench_cpu in
-signoff/pending with their reasons.
+The benches' own CPU adds up to about 12,400 s, against the plan's 6,450 s, and the faults
+rerun the pump and model benches at every corner. The rest takes 719 s of its 600 s. Only the
+ring is within its budget. The loop, detector, clock_out and model benches are listed under
+bench_cpu and detector_cpu in signoff/pending with their reasons.
 
 ## Layout of the repository
 
