@@ -124,3 +124,33 @@ The run's length comes from the trajectories of the same three runs at 1/100 (st
 | ff | 44 | 36 | 2.4 ps |
 
 ff sets the length. Eight settled cycles ahead of the step need the step at cycle 52, and the lock figures then start 36 cycles after it, at cycle 88, so the run stays 104 cycles long with the step moved from cycle 56 to 52. At ss the loop still rings after the step, with a period of about 16 cycles and ±4 ps around its level in the last 16 cycles, so the ss lock error (29.8 ps in the run at 1/100 with the step at 56) holds up to 4 ps of the step's tail. Its injection share at 640 MHz is 0.22, and a weak injection takes the loop's damping (injection row in signoff/pending). A run long enough to settle ss within 1 ps was not made.
+
+## 8. With the injection window
+
+
+`.ci/run` on a clean clone of commit 07be492 with an empty HOME under `taskset -c 0,1` (run ci2) exited 0 after 8393 s. CI has 120 minutes, and the plan holds it under 75 on two cores (architecture, section 5). The last two-core run before the injection window, of commit 42a9680, took 4458 s.
+
+| Part of run ci2 | Wall time |
+|---|---|
+| tests, layout, the drawn detector's configuration | about 260 s |
+| spec check of the main configuration | 6126 s |
+| faults check of the main configuration | 2005 s |
+
+### Cause
+
+The benches' own CPU added up to about 12,400 s against the plan's 6,450 s, and the faults check reruns the pump and model benches at every corner.
+
+| Bench | Budget | Run ci2 | Run of 42a9680 |
+|---|---|---|---|
+| loop, three corners | 2100 s | 4339 s | 2635 s |
+| detector, 30 samples | 1800 s | 4179 s | 3519 s |
+| model, three corners | 750 s | 1993 s | 839 s |
+| clock_out, 30 samples | 750 s | 786 s | about 850 s |
+| ring, three corners | 450 s | 346 s | 247 s |
+| the rest | 600 s | 719 s | 525 s |
+
+The loop grew with the late step and the model's characterisation at its own band and vctl (263 to 383 s a corner), the model bench with its characterisation at both 320 and 640 MHz (502 to 629 s a corner), and the detector bench with the search on the fixture's own draw order. The planted model fault reruns the whole model bench at three corners, which is most of the faults check's 2005 s.
+
+### Fix
+
+Not yet made. The model and loop benches come first, because the model's cost counts twice through its fault, and the detector bench after them (its own note, "Detector bench: CPU time of trial lock searches"). No row, corner, sample count or check is cut to make the time. ci_time, bench_cpu and detector_cpu stay in the open items with these figures.
