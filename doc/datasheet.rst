@@ -919,7 +919,7 @@ Halving the down pair's charge, for example with half-size dummy devices on the 
 driven in opposition, would bring the ff figure to about 35 ps at −40 °C by that scaling,
 which was not simulated. A trim that is repeated while locked would also hold the error,
 since the drift is slow. The detector's
-redesign is another issue's, and cells/ is unchanged here. The failure note "Detector: the
+redesign belongs to the fast drawn detector, and cells/ is unchanged here. The failure note "Detector: the
 down switches' charge sets a 75 ps offset at 320 MHz at ff" records the finding.
 
 6.3 Ring
@@ -1682,8 +1682,8 @@ plots/lock_transient_320.png is drawn from the tt run of that table.
      - 2013 s
 
 The trim codes 0, −8 and 16 follow the detector's offset at 320 MHz, which is 75 ps late at
-ff (section 6.2.1). The transistor figures are those of the same bench on commit 316716a,
-because the transistor decks did not change; the model now locks at the fixture's own lock
+ff (section 6.2.1). The transistor figures came out exactly as in the same bench on commit
+316716a, whose transistor decks are the same; the model now locks at the fixture's own lock
 point with its charge D/2 after the later edge, and its step agreement fell from 52.8, 7.8 and
 22.8% on commit 316716a to the figures above (failure note "Loop at 40 MHz: model
 agreement missed at tt and ff"). At tt the model still skips 2 cycles after the early step where the transistors
@@ -2056,7 +2056,7 @@ The stretch row detection_range is measured and not met (section 6.8).
        extracted, so detection_range reads 3.446π against 3.95π. A reset of fixed width
        that passes D once is the next step.
    * - lock_window
-     - The wide flag's lock window is 525, 750 and 360 ps at tt, ss and ff (model bench),
+     - The wide flag's lock window is 525, 750 and 360 ps at tt, ss and ff (model bench, run ci2),
        2.4 to 5 times the plan's 150 ps, left for the fast drawn detector.
    * - offset_drift
      - The detector's lock point at 320 MHz at ff sits 75.0 ps late and moves about 63 ps

@@ -12,11 +12,11 @@ presample-clock design review
 The plan was reviewed before design by reviewers who read only the specification, the
 locked limits and the plan. It was reviewed again after the first closed loop, after the
 plan's changes, after the logic, the model and the drawn detector had landed, after the
-flow and the CPU work, and on the refiled injection issue. Each finding was worked as a
+flow and the CPU work, and on the injection window's revised plan. Each finding was worked as a
 concrete failing case. The table below gives the case, its severity, the fix that the
 design carries or the reason for none, and the test or run that covers it. An item named
 in the last column stands in signoff/pending until it is met or built. A fix marked open
-names the open item or the later issue that holds it.
+names the open item or the later revision that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -256,10 +256,10 @@ names the open item or the later issue that holds it.
      - high
      - Open. Search B, which measures the jump through the ring on skipped injections
        and sets the code 2·c1 − c0, is not built. The window has the skip input it
-       needs, which every bench holds low. It comes with the issue of the
+       needs, which every bench holds low. It comes with the revision of the
        skipped-injection trim.
      - static_phase_error with mismatch, the detector bench printing c0, c1 and the
-       final code of every sample, and the logic bench's trim cases, after that issue.
+       final code of every sample, and the logic bench's trim cases, after that revision.
        The detector bench prints search A's trim_code today.
    * - DR-25
      - The ring's drift at fixed band and vctl comes mostly from the V-to-I at tt and
@@ -268,7 +268,7 @@ names the open item or the later issue that holds it.
      - Open. The V-to-I is unchanged since the converters of F-10 were withdrawn, and
        the ring bench does not yet print the ring's drift at a fixed current. A
        converter forced to vctl/R on a kit resistor that cancels the stage's mean
-       drift, and the stage's own drift at ff, are left to a later issue.
+       drift, and the stage's own drift at ff, are left to a later revision.
      - The ring bench's drift_margin_pct and band steps, band_search and drift_hold on
        the model, and the crossings. The finding is held by drift_margin, band_step,
        band_search, drift_hold and crossing_reach in signoff/pending.
@@ -279,7 +279,7 @@ names the open item or the later issue that holds it.
      - Open. The reset still waits one more cell D after both and is released only
        after that delayed copy falls. A reset pulse that passes D once, switch drivers
        sized for their extracted load and a cell of abutted mirrored rows are left to
-       a later issue.
+       a later revision.
      - dead_zone, the detector bench's on_margin_ps and reset_margin_ps,
        detection_range and the loop's spur at every corner. detection_range reads
        3.446π at ss with the detector extracted (blind zone 1722 to 1730 ps, CI run of
@@ -344,10 +344,10 @@ names the open item or the later issue that holds it.
      - high
      - Open. The trim current still flows into vctl in every cycle. Steering it into
        vbuf in the cycles whose comparison does not drive the pump, in the DAC and in
-       the model, comes with search B in the issue of the skipped-injection trim.
+       the model, comes with search B in the skipped-injection trim.
      - Logic bench cases at the review's sets of offset, mux skew and arbiter offset
        that must end within 3 ps, and the detector bench's final error of every
-       sample, after that issue.
+       sample, after that revision.
    * - DR-32
      - A quarter-cycle early step is always skipped, and the next cycle lands inside
        the window's threshold band, where the flip-flop decides between responses
@@ -371,9 +371,9 @@ names the open item or the later issue that holds it.
      - In part. The window fixture and its sweep in 1 ps steps across the sampling
        point have no row of their own and run as ``make window`` and ``make
        window-320``. Search B's code computed from the measured lock point, jump and
-       trim step, with its logic-faithful make target, comes with the issue of the
+       trim step, with its logic-faithful make target, comes with the revision of the
        skipped-injection trim. The ring bench's drift runs still cover every band.
-     - .ci/run on two cores at the end of each issue. The last such run was on commit
+     - .ci/run on two cores at the end of each revision. The last such run was on commit
        42a9680, before the window (ci_time pending).
    * - DR-34
      - A missing reference stalls the ring by design, because the window waits for
@@ -390,8 +390,8 @@ names the open item or the later issue that holds it.
        cycles, 23.6 µs at 40 MHz, over the stretch limit of 20 µs.
      - medium
      - Open. Search B, with its length set from the measured spread of c1 − c0, comes
-       with the issue of the skipped-injection trim. The logic runs search A alone.
-     - cold_start at 40 MHz with a search that ends on band 0, after that issue.
+       with the skipped-injection trim. The logic runs search A alone.
+     - cold_start at 40 MHz with a search that ends on band 0, after that revision.
        Without search B the model reads 14.72 to 14.80 µs (CI run of commit 42a9680,
        detector extracted).
    * - DR-36
@@ -401,7 +401,7 @@ names the open item or the later issue that holds it.
      - The loop bench runs the logic's band search at the preset and takes search A's
        code from fixture runs at that band and the lock point's vctl, at any reference
        it is given. ``make loop-320`` runs the 40 MHz loop at tt, ss and ff, each with
-       its own code. The final code of both searches comes with the issue of the
+       its own code. The final code of both searches comes with the revision of the
        skipped-injection trim (DR-42).
      - ``make loop-320``, which prints trim_code, lock_error_ps, spur_dbc,
        step_agreement_pct and the skipped cycles of every corner, no figures yet.
@@ -467,7 +467,7 @@ names the open item or the later issue that holds it.
      - The tt run on the level guard took 51.9 s for the trim search, 228 s for the
        characterisation, 1106 s for the closed run and 0.2 s for the model, 1396 s in
        all, on a shared machine (commit e574b9c, failure note on the late step's model
-       agreement). The two-core CI run at the end of the issue is open (ci_time and
+       agreement). The two-core CI run at the end of the revision is open (ci_time and
        bench_cpu pending).
    * - DR-42
      - With β near 1 the static error after search A is the mux skew less the arbiter's
@@ -476,9 +476,9 @@ names the open item or the later issue that holds it.
      - high
      - The loop bench runs at search A's code from its own fixture session, never at an
        ideal 2·c1 − c0, and the window is not weakened to keep the row. Search B, the
-       trim steering and the final code come together with the issue of the
+       trim steering and the final code come together with the revision of the
        skipped-injection trim.
-     - static_phase_error after that issue. The detector bench has not yet run its
+     - static_phase_error after that revision. The detector bench has not yet run its
        10 samples a corner on the window, so the row has no figure there.
    * - DR-43
      - With mismatch at ss, 125 °C, 1.71 V one of three samples ran band 0 at 683.5 MHz

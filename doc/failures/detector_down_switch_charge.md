@@ -14,7 +14,7 @@ Most of the temperature drift comes from the pump current. In band 7 at 0.70 V t
 
 ## 3. Fix
 
-No change is made here. The detector's redesign belongs to another issue. Because the offset is Q0 / (2·Icp), either a smaller charge from the down pair (for example half-size dummy devices on the vctl side, driven in opposition) or more pump current at the bottom of band 7 shrinks the offset and its drift in proportion. By that scaling, which was not simulated, halving the down pair's charge would bring the figure at ff to about 35 ps. A trim that is repeated while locked would also hold the error, since the drift is slow.
+No change is made here. The detector's redesign belongs to the fast drawn detector. Because the offset is Q0 / (2·Icp), either a smaller charge from the down pair (for example half-size dummy devices on the vctl side, driven in opposition) or more pump current at the bottom of band 7 shrinks the offset and its drift in proportion. By that scaling, which was not simulated, halving the down pair's charge would bring the figure at ff to about 35 ps. A trim that is repeated while locked would also hold the error, since the drift is slow.
 
 ## 4. Runs
 
