@@ -193,3 +193,37 @@ The figures move because the fitted points change. The table below gives the lar
 The balance point is the middle of the two skews where early flips, so it carries up to half their gap, 3.5 ps, of error before and after. In tt sample 1 at 40 MHz the skews bracketed it between 12.4 and 17.7 ps before and between 16.0 and 22.5 ps after, and both hold the same flip between 16.0 and 17.7 ps. The trim search decides against that point, so the trim code and the trimmed error follow it by up to two codes. The linear fit of the net charge now runs over −53 to 37 ps, where the charge bends, so its residual grew by up to 0.85 ps and the lock point moved by up to 1.07 ps. select_lead_ps and the detector timing are read at the first run's comparison nearest lock, which is now another comparison in most samples.
 
 The 60 s aim is not met. The further runs cost little more than the comparisons they hold, so placing the first skews does not cut the bench's CPU. The trial was withdrawn, because it moved the trim's figures for no gain, and the first skews stay at 0, −20, −14, −8, −3, 3 and 20 ps.
+
+## 18. inject_en's fall, withdrawn trials
+
+inject_en falls a quarter period after each compared reference edge, 3.125 ns at 80 MHz and 6.25 ns at 40 MHz. At 40 MHz the comparison's own fine steps end about 3.75 ns after the edge, so the fall opens a fine-step region of its own of about 40 time points a comparison. Two placements of the fall were run through the whole bench, gated on `short_runs` so that the loop bench and the model's characterisation keep their stimulus.
+
+| Placement of inject_en's fall | Runs |
+|---|---|
+| 3.125 ns after the reference edge at both references, which leaves 80 MHz as it was | before_tt, after_tt, before_ff, after_ff |
+| With the reference's falling edge, half a period after the rising one | before_tt, half_tt |
+
+The runs are `signoff sim signoff/presample_clock.toml detector --corner C --samples 2` with the detector extracted, on commit 7452729 before and on that commit with the placement changed after, with `-j 2` except before_ff (`-j 1`). The load average of the eight cores was 0 to 4. The table below gives each sample's fixture time points and CPU time.
+
+| Corner, sample | Before | 3.125 ns | With the reference's fall |
+|---|---|---|---|
+| tt, 1 | 13,642 (175.5 s) | 13,404 (145.1 s) | 12,953 (181.4 s) |
+| tt, 2 | 12,328 (157.7 s) | 12,096 (131.1 s) | 12,360 (173.2 s) |
+| ff, 1 | 15,708 (212.1 s) | 15,435 (190.5 s) | not run |
+| ff, 2 | 14,922 (183.3 s) | 14,692 (220.8 s) | not run |
+
+The CPU times move with the machine's load by more than the time points do. With the fall at 3.125 ns every 80 MHz figure was the same to every digit, and no trim code moved. At 40 MHz the lock point moved later in all four samples (detector_error_ps by 0.35, 0.19, 0.02 and 0.39 ps), mux_skew_ps moved the other way by up to 0.79 ps (ff sample 2), select_lead_ps by up to 0.58 ps, trim_range_ps by up to 0.53 ps and trimmed_error_ps by up to 0.32 ps. All four moved the same way, so the shift follows the fall's new time and is not the step noise. At 40 MHz the net charge rises by only 0.029 fC a picosecond (tt sample 1), so a change of 0.01 fC in what the fall leaves in the charge window moves lock by 0.34 ps.
+
+With the fall at the reference's falling edge, a replay of tt sample 1's first 80 MHz run gave every comparison after the first 0.008 to 0.025 fC more net charge. In the bench the 80 MHz trim code of tt sample 1 moved from −6 to −7 and its trimmed error from 20.18 to 21.46 ps. In tt sample 2 the 40 MHz further run placed three skews where it had placed two, which cost more than the fall saved, and mux_skew_ps moved by 1.11 ps, detector_error_ps by 0.56 ps and trim_range_ps by 2.31 ps.
+
+Two more placements were replayed on tt sample 1's first runs only, with that run's commands and signoff's `.spiceinit`, which repeated the bench's 4,414 and 5,325 time points. A fall 2.5 ns after the reference edge saved 119 and 222 points at 80 and 40 MHz and moved the lock of a fit over each run alone by 0.07 and 0.33 ps. It was not run through the bench, because in run ci2 (commit 07be492, ten samples a corner) the detector's nodes were still moving up to 2.84 ns after the reference edge at ss. A fall 0.3 ns ahead of the reference's fall saved 49 and 89 points and moved the 80 MHz lock by 0.27 ps.
+
+Both placements were withdrawn, because they save 2 to 5% of the time points and move a printed figure by more than 0.5 ps.
+
+## 19. What remains
+
+In tt sample 1 the further runs take 3,903 of the 13,642 time points, but most of those are their own comparisons. If the further skews were placed in the first run, only the idle cycle, the second cycle of ring history and the operating point would go, about 350 points a run, which is 5% of a sample. A first skew set other than the present one changes the fit's range and the balance point's bracket, and section 17 records moves of up to 5.76 ps from such a change, so that direction was not run again.
+
+The band search's trial runs for the two targets share only band 4's run at the preset, and they run it at fixed steps of 20.8 and 41.7 ps (514.433 and 514.393 MHz in tt sample 1), so neither run can stand for the other. The saving would be one run of 284 steps, about 0.5 s a sample. The preset's operating point takes 1.8 s of the preset deck's 4.1 s (section 12).
+
+No change to the stimulus, the band search or the preset was found that keeps every figure within 0.5 ps and cuts a sample's time points by more than a few percent. The cut of 30% is not met without the numerical options, and the bench is unchanged.
