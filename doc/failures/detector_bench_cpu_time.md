@@ -227,3 +227,28 @@ In tt sample 1 the further runs take 3,903 of the 13,642 time points, but most o
 The band search's trial runs for the two targets share only band 4's run at the preset, and they run it at fixed steps of 20.8 and 41.7 ps (514.433 and 514.393 MHz in tt sample 1), so neither run can stand for the other. The saving would be one run of 284 steps, about 0.5 s a sample. The preset's operating point takes 1.8 s of the preset deck's 4.1 s (section 12).
 
 No change to the stimulus, the band search or the preset was found that keeps every figure within 0.5 ps and cuts a sample's time points by more than a few percent. The cut of 30% is not met without the numerical options, and the bench is unchanged.
+
+## 20. Truncation error factor with the injection window
+
+Section 11 kept ngspice's factor of 7 because the guard's margin moved at 10 and 14. The guard is gone, so the factor was run again on the present fixture. A trial argument set `option trtol` in the fixture's session only, so the band search and the preset kept their own steps. The runs are `signoff sim signoff/presample_clock.toml detector --corner C --samples 2 -j 2` on commit 7452729 with the detector extracted (tr10_tt, tr10_ff, tr35_ff), compared with before_tt and before_ff of section 18.
+
+| Corner, sample | Time points at 7 | At 10 | At 3.5 |
+|---|---|---|---|
+| tt, 1 | 13,642 | 11,210 | not run |
+| tt, 2 | 12,328 | 10,126 | not run |
+| ff, 1 | 15,708 | 13,638 | about 40% more (303 s against 212 s) |
+| ff, 2 | 14,922 | 12,224 | about 45% more (267 s against 183 s) |
+
+A factor of 10 writes 13 to 18% fewer time points. The run at 3.5 serves as the reference, and the table below gives the largest distance from it of each figure at ff.
+
+| Figure | 7 against 3.5 | 10 against 3.5 |
+|---|---|---|
+| arbiter_balance_ps | 0.44 ps | 3.05 ps (80 MHz, sample 1) |
+| mux_skew_ps | 2.07 ps | 3.42 ps (40 MHz, sample 2) |
+| untrimmed_error_ps | 1.06 ps | 1.74 ps |
+| trim_code | none | 2 codes (80 MHz, sample 1) |
+| trimmed_error_ps | 0.70 ps | 3.52 ps |
+| select_lead_ps | 0.55 ps | 2.15 ps |
+| injection_pct | 0.3 point | 0.1 point |
+
+At 7 the figures lie within about 1 ps of the run at 3.5, except the mux skew at 40 MHz, and no trim code moves. At 10 the arbiter's balance, the trim code and the trimmed error move by up to 3.5 ps. At tt, 10 moved the 80 MHz trim code of sample 1 from −6 to −7 (trimmed error 20.18 to 21.83 ps) and the switch's turn-on by 1.17 ps. The fixture's comparisons therefore keep ngspice's factor of 7, and the detector bench's CPU stays over its aim.
