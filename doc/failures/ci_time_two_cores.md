@@ -159,7 +159,7 @@ Not yet made. The model and loop benches come first, because the model's cost co
 
 Two trials were run on branches and not merged, one bench at a time on a shared machine, whose load moved the CPU of identical runs by up to 25%.
 
-- The model bench's characterisation at tt (commit da154ba) spent 192.9 and 152.1 s on the detector fixture at 320 and 640 MHz, about 111 s on the ring tables, about 65 s on the Icarus model runs and 93.4 s on the noise budget. Putting the first bisection's three skews at the head of the fine run around the lock, and ending each fixture run at its last charge window, removed one fixture run a reference and 5.9% of the fixture's time points at tt (6.2% at ss). Lock points moved by at most 0.4 ps, bandwidth_320 by 0.6 and 1.2%, bandwidth_640 by 0.3 and 0.2%, and the band search, ramps and cold start not at all (tt and ss, branch i22-cpu-model). About 20 s a corner is too little for the 250 s budget, and ff was not run.
+- The model bench's characterisation at tt (commit da154ba) spent 192.9 and 152.1 s on the detector fixture at 320 and 640 MHz, about 111 s on the ring tables, about 65 s on the Icarus model runs and 93.4 s on the noise budget. Putting the first bisection's three skews at the head of the fine run around the lock, and ending each fixture run at its last charge window, removed one fixture run a reference and 5.9% of the fixture's time points at tt (6.2% at ss). Lock points moved by at most 0.4 ps, bandwidth_320 by 0.6 and 1.2%, bandwidth_640 by 0.3 and 0.2%, and the band search, ramps and cold start not at all (tt and ss, branch i22-cpu-model). About 20 s a corner is too little for the 250 s budget. At ff the same change moved ref_per_bw_320 from 27.88 to 29.22 and ref_per_bw_640 from 30.5 to 31.63, so it was withdrawn ("Model bench: CPU time over its budget", section 7).
 - The loop's closed run at tt wrote 121,458 time points over 137 cycles, about 111 an output cycle against the 100 that the maximum step of 1/100 of the period sets, so ngspice's options can remove at most about a tenth of them. The settling measured from the three corners' 80 MHz runs was 27 to 29 cycles after the first comparison, 26 to 36 after the early step and 25 to 27 after the late step. A 120-cycle run with the steps at cycles 41 and 77 kept every figure at tt, but at ff the transistors skipped two cycles after the early step instead of three and the agreement moved from 9.5 to 11.5%, so it was withdrawn (branch i22-cpu-loop, commit 01680d5). Device bypass changed the ring's start, and the default chgtol was not run through a whole bench.
 
 Neither trial reaches the budgets. The next steps are the ring tables and the noise budget in the model bench, the loop's characterisation, which repeats the model bench's fixture at 640 MHz, and the detector bench's comparisons.

@@ -75,3 +75,39 @@ The budget of 250 s a corner is met at ss and not at tt or ff in these runs. At 
 ## 6. Truncation error factor in the fixture
 
 The fixture's two runs were tried with ngspice's truncation error factor (trtol) at 14 in place of 7, as the loop's closed run now has it. `signoff sim signoff/presample_clock.toml model -j 3` with that one change, on the code of commit 09d9644, took 293 and 191 s at tt and ss against 374 and 259 s in the CI run of commit 6a7250a. β at 320 MHz moved from 0.892 to 0.900 at tt, and the 320 MHz bandwidth with it from Tref/21.4 to Tref/24.3 at tt and from Tref/20.1 to Tref/21.3 at ss, so the fixture keeps 7 (datasheet section 7.2).
+
+## 7. Cuts tried after the two-core run
+
+Run ci2 took 736, 556 and 701 s of CPU at tt, ss and ff against 250 s a corner, and the planted loop capacitor fault reruns the bench at all three corners. The split below is the wall time between the files of a run of commit 7452729 at tt, which printed every figure of run ci2 to the last digit and wrote the same parameter file. Every step runs one ngspice or vvp process on one thread, so the wall time is close to the CPU time.
+
+| Step | Time at tt |
+|---|---|
+| Ring tables and vctl step | 108 s |
+| Pump, loop capacitance, bias, detector timing, preset | 49 s |
+| Detector fixture at 320 and 640 MHz | 388 s |
+| Model runs in Icarus | 62 s |
+| Noise budget | 88 s |
+
+The fixture's time goes into the edges of its comparisons, about 720 time points each, with two or three points in each idle nanosecond, and every comparison feeds a table or a figure. Its cost therefore follows the number of comparisons and runs, and no cut that keeps both can reach the budget.
+
+### Bisection merged with the fine run
+
+A reference's second fixture run holds the first bisection's three skews and the fine skews around the lock, which both follow from the first run, so the first bisection has no run of its own. Two orders were run with `signoff sim signoff/presample_clock.toml model --corner C`, against commit 7452729 at tt and ff and run ci2 at ss.
+
+- Bisection skews first, in place of the dropped centre lead-in, with each run ending at its last charge window (commit 7f53007). The fixture wrote 5.9, 6.2 and 5.9% fewer time points at tt, ss and ff. At tt and ss the lock points moved by at most 0.4 ps, the bandwidths by at most 1.2% and the pump table's net time by at most 1.2 ps. At ff the net time of the first two fine comparisons moved by up to 3.5 ps, and ref_per_bw_320 went from 27.88 to 29.22 and ref_per_bw_640 from 30.5 to 31.63.
+- Centre and fine skews first, bisection skews last (commit 0df3e26). The fixture wrote 3.0 and 3.1% fewer time points at tt and ff. At tt every printed figure held but for the skip figures (thresholds and brackets within 0.1 ps, skip_shift within 0.17 ps), and the parameter file's injected edge and net pump time moved by up to 3.0 and 4.5 ps at the bisection's skews. At ff skip_shift_320_ps went from 0.191 to 1.01 and beta_640_early_2p0td from 0.636 to 0.536, because a comparison within a few picoseconds of the skip threshold now followed a fine comparison. ss was not run.
+
+A comparison near the skip threshold and one near the lock each change the comparison that comes next, so neither order holds every figure at ff, and both were withdrawn (commit df3fa50). The bench's CPU moved with the machine's load more than with either change. At tt the run before took 695.3 s and the two orders 723.5 and 736.7 s, at ss 556 s before and 537.8 s with the first order, and at ff 736.1 s before against 698.9 and 664.7 s.
+
+### Ring runs
+
+Two ways to end the ring's grid runs sooner were replayed on the ring deck of run ci2 at tt, with signoff's ngspice start-up file and one thread.
+
+- Lower bounds from the bands before (the rise of the band before from point to point, the ratio of the two bands before, the band before's drift), with the upper bounds and so the time steps unchanged. The deck wrote 59,488 time points against 62,102 (4.2% fewer) and took 108.6 s of CPU, about what the unchanged deck took in the run before. Runs whose own lines were unchanged moved as well, among them the vctl step, so a run's stop time reaches the runs after it. The frequencies moved by up to 0.016% and the bias pole from 8.844 to 8.859 ns.
+- Runs paused every five time points (`stop after` and `resume`) and ended once their five crossings were in. The deck took 113.5 s of CPU, and the frequencies moved by up to 0.028%, because a resumed run does not follow the time steps of an unbroken one.
+
+An end at each run's last crossing would remove 19% of the grid's simulated time at tt, about 17 s. Neither trial was kept.
+
+### Open
+
+The bench keeps about 700 s at tt on this machine, most of it in the fixture's comparisons, so the budget of 250 s is not met. The fixture's numerics were tried before (sections 3 and 6) and moved the figures. The loop capacitance at its middle point alone would save about 10 s a corner and move c_loop_pf by 0.05 to 0.065% at the three corners of run ci2, and it was not run. The noise budget, whose ISF runs take 66 s of its 88 s at tt, was not changed.
