@@ -32,12 +32,14 @@ STEPS       = 100                     # time steps in one output cycle
 TRTOL       = 14                      # truncation error factor of the closed run
 MODEL_LEAD  = 60                      # model cycles that must hold its first comparison
 
-# Step run. Settled means within 5 ps of the final error, which took at most 35
-# cycles from the start, 28 after the early step and 39 after the late step over
-# tt, ss and ff with the level-guarded mux; ss wanders by about 4 ps after both.
+# Step run. With the injection window the error settles 27 to 29 cycles after the
+# first comparison, 26 to 36 after the early step and 25 to 27 after the late step
+# over tt, ss and ff. The early step stays at 46, because at 41 the ff loop skipped
+# two cycles after it in place of three.
 EARLY_CYCLE = 46                      # reference a quarter output cycle early from here
 LATE_CYCLE  = 82                      # and back from here, 8 settled cycles after the early step
-CYCLES      = 137                     # last 16 settled after the late step
+CYCLES      = 125                     # last 16 from 27 cycles after the late step, at 80 MHz
+LONG_CYCLES = 137                     # other references, not measured on the shorter run
 BEFORE      = 8                       # settled cycles ahead of a step
 AFTER       = 32                      # cycles of the step response
 LAST        = 16
@@ -386,6 +388,8 @@ def main():
     if options.missing < 0:
         raise BenchError("the missing cycles must not be negative")
     F_REF = options.ref_mhz * 1e6
+    if options.ref_mhz != 80.0:
+        CYCLES = LONG_CYCLES
     T_REF = 1 / F_REF
     F_TARGET = RATIO * F_REF
     STEP = T_REF / RATIO / 4           # quarter output cycle
