@@ -91,7 +91,7 @@ In the six-core run the benches took the CPU times below, 8,611 s in all against
 
 ## 7. Loop numerics and length with the level guard
 
-The loop's maximum step, truncation error factor and length were chosen on the runs below, all with the level guard. They stood in the datasheet's bench notes until the injection window replaced the guard. The bench now runs 137 cycles with two steps (failure note on the late step's model agreement, section 4).
+The loop's maximum step, truncation error factor and length were chosen on the runs below, all with the level guard. They stood in the datasheet's bench notes until the injection window replaced the guard. The bench now runs two steps (failure note on the late step's model agreement, section 4) over 125 cycles (section 9).
 
 The transistor loop uses trap with a maximum step of 1/100 of the output period (15.6 ps at 640 MHz). The table below compares the two maximum steps at tt on the same netlists (`signoff sim signoff/presample_clock.toml loop --corner tt_027C_1v80`, detector extracted, 3.2 pF loop capacitor, commit f618f94 with the step changed, both runs started together on the shared design machine). The smaller step changes no figure by more than 1 ps, 1 dB or 1 point, and was kept until now only because it cost little more.
 
@@ -163,3 +163,44 @@ Two trials were run on branches and not merged, one bench at a time on a shared 
 - The loop's closed run at tt wrote 121,458 time points over 137 cycles, about 111 an output cycle against the 100 that the maximum step of 1/100 of the period sets, so ngspice's options can remove at most about a tenth of them. The settling measured from the three corners' 80 MHz runs was 27 to 29 cycles after the first comparison, 26 to 36 after the early step and 25 to 27 after the late step. A 120-cycle run with the steps at cycles 41 and 77 kept every figure at tt, but at ff the transistors skipped two cycles after the early step instead of three and the agreement moved from 9.5 to 11.5%, so it was withdrawn (branch i22-cpu-loop, commit 01680d5). Device bypass changed the ring's start, and the default chgtol was not run through a whole bench.
 
 Neither trial reaches the budgets. The next steps are the ring tables and the noise budget in the model bench, the loop's characterisation, which repeats the model bench's fixture at 640 MHz, and the detector bench's comparisons.
+
+## 9. Run length of the loop after run ci2
+
+The loop's closed run takes its lock figures (lock error, spur, power, locked vctl and the window's select timing) over its last 16 cycles, and the late step's response over the 32 cycles after the step at cycle 82. With the injection window the error settles 25 to 27 cycles after the late step at the three corners (section 8), so the lock cycles can start at cycle 109 and the run can end after 125 cycles in place of 137. The steps stay at cycles 46 and 82, because the early step at cycle 41 changed ff's skipped cycles (section 8). The 40 MHz loop keeps 137 cycles, since its settling was not measured on a shorter run.
+
+### Truncated waveforms
+
+The closed runs of run ci2 (commit 07be492, schematic with the detector extracted) were cut at the stop time that a shorter run sets, 0.3 reference periods after its last cycle, and the bench's own figure code was run on the cut waveforms for every length from 115 to 136 cycles. A shorter run is the same run up to its stop. The tt and ff runs below have 110,824 and 122,372 time points, and every one of them but the stop itself is at the same time as in run ci2.
+
+The late step's response does not fit in fewer than 115 cycles. The first error, the edge counts, the early and late step errors, the early step's settled error, the late step's response and its peak and the skipped cycles (46 to 48) do not depend on the length. The step agreement does not either, because the model's run ends with the late step's response. The table below gives the figures of the last 16 cycles at 137 and at 125 cycles.
+
+| Figure | tt, 137 | tt, 125 | ss, 137 | ss, 125 | ff, 137 | ff, 125 |
+|---|---|---|---|---|---|---|
+| Lock error | 3.57 ps | 3.87 ps | 6.18 ps | 6.21 ps | 3.00 ps | 2.14 ps |
+| Spur | −52.11 dBc | −51.96 dBc | −41.73 dBc | −41.63 dBc | −48.74 dBc | −48.75 dBc |
+| Power | 3.950 mW | 3.949 mW | 3.441 mW | 3.440 mW | 4.595 mW | 4.596 mW |
+| Locked vctl | 1.1427 V | 1.1428 V | 0.9411 V | 0.9414 V | 1.2299 V | 1.2299 V |
+| Select | 181.14 ps | 181.14 ps | 248.11 ps | 248.11 ps | 126.33 ps | 125.39 ps |
+| Select lead | 119.94 ps | 119.84 ps | 48.68 ps | 48.49 ps | 179.64 ps | 179.08 ps |
+| Clear margin | 177.55 ps | 177.50 ps | 131.41 ps | 131.38 ps | 244.24 ps | 244.24 ps |
+
+The largest moves are ff's lock error, 0.86 ps, and its select time, 0.94 ps, inside the ±1 ps that ff's trajectory shows from cycle to cycle at a truncation error factor of 14 (section 7). Shorter runs were not taken. At 121 cycles ss's select lead moved by 1.6 ps, at 118 cycles tt's spur moved by 1.2 dB, and from 117 to 124 cycles ff's lock error moved by 0.97 ps.
+
+### Runs
+
+The ff run and the tt run are `signoff sim signoff/presample_clock.toml loop` on branch i22-cut-loop (commit 6442ea1), one bench at a time on the shared design machine. Every figure of the two runs equals run ci2's for the band, trim, characterisation, steps and agreement, and the cut waveform's for the last 16 cycles. The table below compares their CPU with run ci2's.
+
+| Corner, cycles | Time points | Closed run CPU | Bench CPU |
+|---|---|---|---|
+| tt, 137 (run ci2) | 121,457 | 987 s | 1372 s |
+| tt, 125 | 110,824 | 995 s | 1469 s |
+| ss, 137 (run ci2) | 115,738 | 818 s | 1148 s |
+| ss, 125 (cut waveform) | 105,649 | | |
+| ff, 137 (run ci2) | 134,129 | 1333 s | 1819 s |
+| ff, 125 | 122,372 | 1130 s | 1536 s |
+
+The shorter run writes 8.7 to 8.8% fewer time points at every corner, which at run ci2's rate is 70 to 120 s of the closed run's CPU a corner, or about 6% of the bench. The measured CPU followed the machine's load more than the length. tt's closed run took 995 s against 987 s, with its first 10 cycles at 94 s against 86 s, and its characterisation, unchanged and with the same figures, at 398 s against 312 s. ff's closed run took 1130 s against 1333 s, with its first 10 cycles at 82 s against 114 s. The cut is short of the quarter that the loop must lose, so bench_cpu stays open.
+
+### Trim code from the model's fixture runs
+
+The trim search and the model's injection tables both run the detector fixture at the loop's band and vctl in one session. The trim search was computed offline from the model's first and lock runs of run ci2 in place of its own two runs, with the same fit over the skews within 40 ps. The trim codes came out at −11, −11 and −12 against −12, −12 and −10 at tt, ss and ff, and the balance point moved by 1.0, 1.1 and 2.6 ps, because the two sets of skews bracket early's flip at different places (7 ps apart in the trim search, 4 ps in the model's lock run). ff's code moves by two, so the trim search keeps its own runs (48 to 88 s a corner in run ci2).
