@@ -1533,10 +1533,11 @@ detector with the window are in section 6.10.
 6.10 Closed loop
 ----------------
 
-The loop bench runs the whole MDLL for 137 reference cycles from the band state with the
-ring 3% fast in its band, the hand-over on the falling edges of cycles 2 and 3, a
-quarter-output-cycle early reference step at cycle 46 and the step back at cycle 82, and
-reads the lock figures over cycles 121 to 136. Search A's trim code is applied from the
+The loop bench runs the whole MDLL for 125 reference cycles at 80 MHz (137 at other
+references) from the band state with the ring 3% fast in its band, the hand-over on the
+falling edges of cycles 2 and 3, a quarter-output-cycle early reference step at cycle 46 and
+the step back at cycle 82, and reads the lock figures over the last 16 cycles (109 to 124 at
+80 MHz). Search A's trim code is applied from the
 start. The model then runs on the same reference, band, trim, start voltage and steps, and
 the agreement is taken on the late step. The table below gives the runs at 80 MHz of the
 sign-off run ci2 (commit 07be492, detector extracted).
@@ -1843,10 +1844,10 @@ benches are listed below.
    * - loop
      - Band search and start voltage on the ring with its next stages' input gates,
        search A's trim code and the model's tables from one detector fixture session at
-       the loop's own reference, then the whole MDLL for 137 reference cycles from the
-       band state with the ring 3% fast, hand-over on the falling edges of cycles 2 and
-       3, a quarter-output-cycle early reference step at cycle 46, the step back (late)
-       at cycle 82, figures over cycles 121 to 136. The model then runs on the same
+       the loop's own reference, then the whole MDLL for 125 reference cycles at 80 MHz
+       (137 at other references) from the band state with the ring 3% fast, hand-over on
+       the falling edges of cycles 2 and 3, a quarter-output-cycle early reference step at
+       cycle 46, the step back (late) at cycle 82, figures over the last 16 cycles. The model then runs on the same
        reference, band, trim, start voltage and steps, with parameters characterised in
        the same run at the loop's band and vctl. ``--ref-mhz`` sets any reference
        from 40 to 80 MHz
@@ -1932,10 +1933,13 @@ ngspice's 7. On the level guard's loop neither changed a lock error by more than
 by more than 1 dB or the step agreement by more than 1 point at any corner, against 1/200 of
 the period and the factor of 7 (failure note "Sign-off run: over the CI time limit on two
 cores", section 7). The factor stays at 7 in every other bench, because the detector's and
-the model's figures moved further (section 7.2). The run's 137 cycles place the early step
-at cycle 46 after 8 settled cycles at ff, the late step at cycle 82, and the lock figures 16
-cycles after the slowest settling of the late step, at ss (failure note "Loop: model
-agreement on the late reference step misses at tt", section 4).
+the model's figures moved further (section 7.2). The run places the early step
+at cycle 46 after 8 settled cycles at ff and the late step at cycle 82 (failure note "Loop:
+model agreement on the late reference step misses at tt", section 4). At 80 MHz it ends
+after 125 cycles, so that the lock figures start 27 cycles after the late step, the slowest
+settling over the three corners with the injection window (failure note "Sign-off run: over
+the CI time limit on two cores", section 9). Other references keep 137 cycles, because their
+settling was not measured on the shorter run.
 
 The logic bench reads tests/cases/model_params_tt.svh, a generated copy of the parameter
 file that the model bench's characterisation writes at tt_027C_1v80 from schematic block

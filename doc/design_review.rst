@@ -354,7 +354,7 @@ names the open item or the later revision that holds it.
        that differ by 100%.
      - high
      - The loop bench steps the reference a quarter output cycle early at cycle 46 and
-       back at cycle 82 of 137, and judges model_agreement on the late step. The model
+       back at cycle 82 of 125 (at 80 MHz), and judges model_agreement on the late step. The model
        takes the injected edge, the skip threshold and the skipped edge's place from a
        fixture sweep of refb up to 2.6 stage delays early at the loop's reference. The
        transistor loop and the model both print their skipped cycles.
