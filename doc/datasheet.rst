@@ -1952,56 +1952,49 @@ depending on the ring's phase.
 7.2 Time-step accuracy of the detector and model benches
 ---------------------------------------------------------
 
-The detector bench's comparisons were run with the truncation error factor at 3.5, 10 and
-14 as well as ngspice's 7, on samples 1 and 2 of each corner
-(`signoff sim` on copies of signoff/presample_clock.toml that add trtol to the options, the
-code of commit 09d9644 with the level guard, detector extracted). The guard margin is that
-guard's release margin at 40 MHz. The table below gives the largest change of each
-kind of figure against the same samples at 7 in the clean-clone CI run of commit ae95f47 on
-six cores, whose detector bench is that of 09d9644. The factor 3.5 was run at tt and ff only.
+The detector bench's comparisons were run with the truncation error factor at 10 and 3.5 as
+well as ngspice's 7, set in the fixture's session only, on samples 1 and 2 at tt and ff
+(`signoff sim signoff/presample_clock.toml detector --samples 2 -j 2` on commit 7452729
+with a trial argument for the factor, detector extracted, runs tr10_tt, tr10_ff and
+tr35_ff against before_tt and before_ff). The table below gives the largest distance of
+each figure at ff from the run at 3.5.
 
 .. list-table::
    :header-rows: 1
 
-   * - Factor
-     - Fixture time points
-     - Trimmed error
-     - Untrimmed error
-     - Injection share
-     - Arbiter balance
-     - Guard margin
-   * - 3.5
-     - +36 to +46%
-     - 1.47 ps (trim code −19 to −17)
-     - 1.02 ps
-     - 0.9 points
-     - 4.2 ps
-     - 0.5 ps
-   * - 10
-     - −17 to −18%
-     - 1.43 ps (trim code −10 to −11)
-     - 0.54 ps
-     - 1.9 points
-     - 0.7 ps
-     - 4.9 ps
-   * - 14
-     - −27 to −33%
-     - 1.27 ps (trim code −10 to −11)
-     - 0.78 ps
-     - 4.2 points
-     - 2.6 ps
-     - 5.7 ps
+   * - Figure
+     - Factor 7
+     - Factor 10
+   * - Fixture time points
+     - 14,922 to 15,708
+     - 13 to 18% fewer
+   * - arbiter_balance_ps
+     - 0.44 ps
+     - 3.05 ps
+   * - mux_skew_ps
+     - 2.07 ps
+     - 3.42 ps
+   * - untrimmed_error_ps
+     - 1.06 ps
+     - 1.74 ps
+   * - trim_code
+     - none
+     - 2 codes
+   * - trimmed_error_ps
+     - 0.70 ps
+     - 3.52 ps
+   * - injection_pct
+     - 0.3 point
+     - 0.1 point
 
-The trim code and the arbiter's balance move by a code and by a few picoseconds even at 3.5,
-because the trim search's last decision lies within a fraction of a picosecond of the
-balance in those samples (section 7.1), so the trimmed error carries about one trim step of
-numerical spread at any factor. The injection share and the guard margin at 40 MHz moved
-well beyond their spread at 3.5 once the factor passed 7, so the detector bench keeps 7.
+At 7 the figures stay within about 1 ps of the run at 3.5, the mux skew at 40 MHz aside, and
+no trim code moves. At 10 the arbiter's balance, the trim code and the trimmed error move by
+up to 3.5 ps, so the detector bench keeps 7 (failure note on the detector bench's CPU time,
+section 20).
 
-The model bench's injection fixture was run at 14 in the same way at the three corners. It cut
-the bench's CPU by 20 to 26%, but the 320 MHz bandwidth moved from Tref/21.4 to Tref/24.3 at
-tt and from Tref/20.1 to Tref/21.3 at ss, because β at 320 MHz moved from 0.892 to 0.900, so
-its characterisation keeps 7 as well.
+The model bench's characterisation runs the same fixture and keeps 7 as well. On the
+revision with the level guard a factor of 14 there moved the 320 MHz bandwidth at tt from
+Tref/21.4 to Tref/24.3 (failure note on the model bench's CPU time, section 6).
 
 8. Open items
 =============
