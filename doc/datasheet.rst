@@ -603,7 +603,7 @@ configuration and SIGNOFF OPEN for the main one, every failing row being in sign
 (section 8). The README's table of results and CPU times comes from it, and so do the 30-sample
 figures of section 6.2 and the 80 MHz loop of section 6.10. The two-sample detector table of
 section 6.2, the window bench of section 6.3.1, the logic bench of section 6.7 and the loop runs
-at 40, 56 and 67 MHz of section 6.10 are single bench runs, ``signoff sim
+at 40, 56, 67 and 72 MHz of section 6.10 are single bench runs, ``signoff sim
 signoff/presample_clock.toml BENCH --corner C``, each named with its commit. The lock transient
 in plots/lock_transient.png is drawn by scripts/plots.py from the tt loop run on commit
 6ab63e4 (loop_cycles.csv), whose transistor figures run ci2 repeats. Sections 6.4 and 6.8
@@ -1614,7 +1614,15 @@ band 7 from 1.254 V with trim code −8, first error −409.4 ps, with a lock er
 spur of −50.0 dBc and 4.18 mW, at 1.214 V. Every cycle held 8 output edges, the early step
 skipped cycles 46 to 48 in the transistors and the model, and the step agreement was 10.96%.
 The bench took 1690 s of CPU (characterisation 380 s, fixture 86.6 s, closed run 1204 s) on
-a machine shared with three other loop runs and a CI run.
+a machine shared with three other loop runs and a CI run. At ss with a 72 MHz reference
+(576 MHz; bench loop_72, run loop72_ss_b, commit 556100d, detector extracted) it locked in
+band 1 from 1.135 V with trim code −14, with a lock error of 3.94 ps, a spur of −45.8 dBc and
+3.34 mW. Every cycle held 8 output edges, the early step skipped three cycles in the
+transistors and the model, and the step agreement was 14.5%. The bench took 1274 s of CPU.
+Its first run, on commit 0a34f56, stopped in the model's characterisation on an injected
+edge that a late select held 4.5 ps past the ring's own edge, which the injection table took
+for a swapped edge (failure note "Loop at 72 MHz: injection table stopped on an edge held by
+a late select").
 
 ``make loop-320`` runs the same bench with a 40 MHz reference (320 MHz) at each corner,
 each with its own trim code. The table below gives its figures (``signoff sim

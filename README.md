@@ -83,8 +83,9 @@ search A cannot see. The band search and temperature-ramp misses at ff come from
 over temperature. The two logic bench misses wait for the drawn detector's lock window, which is
 525 ps at tt (model bench, run ci2) against the plan's 150 ps, so a 5 ns reference jump leaves errors under it and sets no
 loss of lock. The loop at 40 MHz (`make loop-320` on commit 86cb93f: agreement 17.7, 6.35 and
-14.8% at tt, ss and ff) and at 67 MHz at ff (run loop67_ff on commit 86cb93f: lock error 3.04 ps,
-spur −50.0 dBc, agreement 11.0%), the loop with a missing reference and
+14.8% at tt, ss and ff) at 67 MHz at ff (run loop67_ff on commit 86cb93f: lock error 3.04 ps,
+spur −50.0 dBc, agreement 11.0%) and at 72 MHz at ss (run loop72_ss_b on commit 556100d: lock
+error 3.94 ps, spur −45.8 dBc, agreement 14.5%), the loop with a missing reference and
 the window bench against early references have no rows of their own, and the datasheet gives their
 figures and runs.
 
