@@ -252,3 +252,103 @@ A factor of 10 writes 13 to 18% fewer time points. The run at 3.5 serves as the 
 | injection_pct | 0.3 point | 0.1 point |
 
 At 7 the figures lie within about 1 ps of the run at 3.5, except the mux skew at 40 MHz, and no trim code moves. At 10 the arbiter's balance, the trim code and the trimmed error move by up to 3.5 ps. At tt, 10 moved the 80 MHz trim code of sample 1 from −6 to −7 (trimmed error 20.18 to 21.83 ps) and the switch's turn-on by 1.17 ps. The fixture's comparisons therefore keep ngspice's factor of 7, and the detector bench's CPU stays over its aim.
+
+## 21. The divider's select path in the fixture
+
+In the fixture the divider never counts to a select. The bench raises inject_en just ahead of a burst's last falling fb edge, and the divider raises sel there from its start flag, not from its count. A replay of tt sample 1 of run before_tt (section 18, detector extracted, divider schematic) ran that sample's four fixture runs with their own commands and signoff's ngspice start-up file, with every divider net saved (run full_tt1). It repeated the bench's 13,642 time points. The table below gives what drives the nets that reach sel in those runs.
+
+| Net | Driven by | In the fixture |
+|---|---|---|
+| fbn, sckb | xfb from fb, xsk1 | every fb edge, 15 of each a run at 80 MHz |
+| selrstn | xsr from both and enb | low while both is high or inject_en is low |
+| startn | xstartn from both and bd5 (xbd1 to xbd5) | a pulse of about 0.2 ns at every rise of both |
+| flag, flagb | xfl1, xfl2 from inject_en and startn | flagb rises 0.1 ns after both and falls 0.1 ns after inject_en falls |
+| alln | xall from qb0, q1 and qb2 | high from the first counted fb edge of a run to its end |
+| dsel | xdsel from alln and flagb | the inverse of flagb once alln is high |
+
+The count is held at zero by holdn from inject_en's rise until both, counts to seven on the falling fb edge after the comparison, and is cleared by the pulse on the next burst's first rising fb edge. It never passes state 2 after the first clear, so alln stays high and the counter never reaches sel. At the operating point the counter of tt sample 1 settled in state 2, and its first counted edge raised alln while flagb was still low, which kept dsel high. In ff sample 1 alln was high from the operating point on. sp1, between the two pfets of the sel stage, stays between 1.40 and 2.0 V.
+
+### 21.1 Design
+
+benches/divider_select.spice holds divider_select, the divider's own lines in the divider's order with the elements below left out. Every gate with an input on fb, both or inject_en is kept, so each port sees the divider's load, and so are the select flip-flop, the sel stage and csel. The start flag, the one-shot on both and xall keep dsel and selrstn as they are. The table below lists the left-out elements.
+
+| Elements | Transistors | Reason |
+|---|---|---|
+| xfd3 to xfd5, xclrn | 12 | the count clear pulse, which reaches only the count |
+| xclr, xclrb | 6 | the count clear, which reaches only the count |
+| xc1, xc2 | 52 | counter stages 1 and 2, which reach sel only through alln |
+| xdv1, xdv2 | 4 | the divided output, which the fixture leaves open |
+
+Four inputs are tied to a rail. xall takes q1 at vss and qb2 at vdd, the cleared count that the divider holds at every select, so alln is still held high by xall. The first counter stage xc0 takes its clear at vss and clearn at vdd and divides fb by two throughout, because it is kept only as a load on fbn. The pending latch (xpd1, xpd2, xfr, xhp1, xhl1, xhl2, xhp2, xfd1, xfd2 and xrel) is kept whole as the load on bd1, fbn and fbr. The cell keeps 121 of the divider's 195 transistors, and the fixture 692 of its 766.
+
+fbn's load cannot be cut. fbn drives the select flip-flop's pass gates from one inverter (0.65 and 1 µm), so every gate on it sets the time of sel's rise. Two smaller cuts were replayed on tt sample 1 against run full_tt1 (runs lean_tt1 and mid_tt1), and the table below gives the largest move of a rising sel edge.
+
+| Cut | Transistors kept | Accepted time points | fbn edges | sel's rising edges |
+|---|---|---|---|---|
+| Select path, port gates and start flag only | 69 | 12,833 | up to 45 ps early | up to 56 ps early |
+| The same with fbr and the pending latch | 95 | 13,082 | up to 16 ps early | up to 20 ps early |
+| The same with xc0 (kept) | 121 | 13,174 | within 0.60 ps | within 0.50 ps |
+
+ngspice draws the kit's mismatch numbers device by device in netlist order, so each left-out element keeps its place with a cell that takes its draws. A kit transistor whose instance line holds an expression in braces takes 145 draws, and one with plain numbers takes 4, as counted on a probe transistor behind each gate in a mismatch sample. With the headers of tt and ff sample 1 the kept divider transistors and the pump and bias transistors behind the divider drew the same delvto as in the whole fixture. At its start the fixture checks the cell against the netlist's divider, line by line and draw count by draw count, and stops on any other difference than a net tied to a rail. The unit tests check the draw counts in ngspice.
+
+### 21.2 Replays
+
+The kept cut was replayed against the whole divider on every fixture run of tt sample 1 (runs full_tt1, final_tt1) and ff sample 1 of run before_ff (runs full_ff1, final_ff1). The table below gives the largest difference over every compared edge and comparison.
+
+| Quantity | tt sample 1 | ff sample 1 |
+|---|---|---|
+| sel edges | 0.50 ps | 1.26 ps |
+| fbn edges | 0.60 ps | 1.35 ps |
+| fb edges | 0.53 ps | 1.27 ps |
+| refb edges | 0.28 ps | 0.67 ps |
+| n1 edges | 0.36 ps | 1.13 ps |
+| Skew of a comparison | 0.39 ps | 0.62 ps |
+| Net charge of a comparison | 0.010 fC | 0.022 fC |
+| Mux delay after refb | 0.10 ps | 0.10 ps |
+| Captured early | identical | identical |
+
+fb, whose gates the cut keeps, moves as far as sel does, and refb by up to 0.67 ps, because the two decks take other time steps. dsel's first fall in each tt run comes 0.5 to 1.5 ps later. The whole divider starts those runs with alln low, which leaves xdsel's inner node at another level. The select flip-flop is held in reset at that moment and takes dsel at least 250 ps later.
+
+A copy with xc0's own clear and the count clear pulse kept as well (139 transistors, run full0_tt1) moved the comparisons' skews by up to 0.31 ps and the net charge by up to 0.011 fC at tt sample 1, so the step noise is the same with every transistor on fbn and fbr in place.
+
+## 22. Runs
+
+The runs are `signoff sim signoff/presample_clock.toml detector --corner C --samples 2 -j 2` with the detector extracted, after on the select path of commit a0789d6 (after_tt, after_ff) against before_tt and before_ff of section 18. Those were made at commit 7452729, whose detector bench code is the same but for the fixture's divider. The table below gives the fixture's time points and the bench's CPU.
+
+| Corner, sample | Time points before | After | cpu_s before | After |
+|---|---|---|---|---|
+| tt, 1 | 13,642 | 13,163 | 175.5 s | 113.6 s |
+| tt, 2 | 12,328 | 11,982 | 157.7 s | 109.5 s |
+| ff, 1 | 15,708 | 14,881 | 212.1 s | 161.3 s |
+| ff, 2 | 14,922 | 14,327 | 183.3 s | 142.5 s |
+
+The before and after runs were made at other times under other loads, so cpu_s does not show the change alone. The fixture runs of tt sample 1 and ff sample 1 were therefore replayed one ngspice process at a time, alternating between the whole divider and the select path (runs time_full_1 to time_final_2, perf_full_tt1, perf_final_tt1, timeff_full_1 to timeff_final_2, perf_full_ff1 and perf_final_ff1). The table below gives ngspice's analysis time of each replay in run order.
+
+| Sample | Whole divider | Select path | Newton iterations, whole and select | Accepted time points, whole and select |
+|---|---|---|---|---|
+| tt, 1 | 126.9, 116.4, 116.7 s | 112.4, 108.5, 108.7 s | 65,055 and 62,877 | 13,642 and 13,174 |
+| ff, 1 | 163.6, 133.7, 181.0 s | 113.4, 131.3, 118.9 s | 76,162 and 72,018 | 15,708 and 14,893 |
+
+The same deck took up to 35% longer in one replay than in another, so the saving is known only roughly. Pair by pair the select path took 6.8 to 11.4% less at tt and 1.8 to 34% less at ff. Its time points and Newton iterations are 3.3 to 3.4% fewer at tt and 5.2 to 5.4% fewer at ff in every replay, and the rest of the saving is device load, which the machine's load hides here. The bench itself was also run at tt at commit 0a34f56 (run base_tt) and then on the select path (run after2_tt), one after the other. Every figure but cpu_s repeated those of before_tt and after_tt, and cpu_s was 178.6 and 167.5 s before against 146.6 and 139.2 s after, 17 to 18% less.
+
+No trim code moved, and beta moved by at most 0.002. The figures below moved by more than 0.5 ps, all at 40 MHz.
+
+| Corner, sample | Figure | Before | After |
+|---|---|---|---|
+| tt, 1 | select_lead_ps | 428.49 | 429.39 |
+| ff, 1 | detector_error_ps | 61.063 | 61.619 |
+| ff, 1 | mux_skew_ps | −125.38 | −126.57 |
+| ff, 1 | untrimmed_error_ps | 64.32 | 64.954 |
+| ff, 1 | trim_range_ps | 125.12 | 125.9 |
+| ff, 1 | on_margin_ps | 38.954 | 38.308 |
+| ff, 2 | mux_skew_ps | −140.83 | −140.28 |
+| ff, 2 | trim_range_ps | 131.63 | 130.88 |
+| ff, 2 | trim_cover_ps | 60.009 | 59.498 |
+
+Every other figure moved by at most 0.48 ps. In the run at a truncation error factor of 3.5 (section 20), detector_error_ps, mux_skew_ps, untrimmed_error_ps and trim_range_ps of ff sample 1 at 40 MHz lay 1.0 to 2.1 ps from the run at 7, and mux_skew_ps of sample 2 1.04 ps, while on_margin_ps and trim_cover_ps lay within 0.42 ps. A copy that keeps 139 transistors (run full0_ff, ff only) moved select_lead_ps of ff sample 2 at 40 MHz by 0.74 ps and every other figure by at most 0.41 ps. The moves are therefore of the size of the step noise at a factor of 7, but nine of them are over the 0.5 ps that the fixture's earlier changes were held to (sections 18 and 20).
+
+The model bench was run at tt by `make logic-params` on commit 2b766ed (`signoff sim signoff/presample_clock.toml model --corner tt_027C_1v80`, detector extracted) and compared with run base_tt of "Model bench: CPU time over its budget", section 7 (commit 7452729, whose model bench code is the same but for the fixture's divider). skip_shift_640_ps moved from −5.73 to −4.81 ps and skip_bracket_320_ps from 10.6 to 10.1 ps, and every other printed figure by at most 0.22 ps (ref_per_bw_320 from 19.78 to 19.71). In the parameter file the injected edge (inject_shift_s) moved by at most 0.40 ps but at the skews nearest each skip threshold, by 1.80 ps at 632 ps in the lower table and by 0.99 and 3.49 ps at 303 and 308 ps in the upper one. Between the upper table's last two skews the injected edge moves by about 9 ps a picosecond of skew. The net pump time (pump_net_s) moved by up to 1.68 ps, β by up to 0.0008 and the arbiter's balance by 0.12 ps. cpu_s was 614.8 s against 695.3 s, and the fixture took 172.0 and 152.7 s at 320 and 640 MHz against 231.2 and 153.8 s, under other loads. The typical logic parameters were regenerated from this run. The loop bench, which also runs the fixture, was not run.
+
+### 22.1 Status
+
+The select path stays on branch i22-fixture-sel (commit 23134cb) and is not in the product's benches. It saves about a sixth of the detector bench's CPU and about the same share of every other fixture run, which is not enough alone to bring CI on two cores under its 120 minutes, and it moves nine figures by more than the 0.5 ps that earlier fixture changes were held to. The loop bench, the ss corner and the logic bench on its parameter file were not run with it. The placeholder cells that keep the left-out gates' mismatch draws in place tie the fixture to the kit's draw count per device line, which a change of the kit or of ngspice could break without notice; the check against the netlist's divider covers the gates, not the draw counts.
