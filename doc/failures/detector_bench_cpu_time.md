@@ -351,4 +351,4 @@ The model bench was run at tt by `make logic-params` on commit 2b766ed (`signoff
 
 ### 22.1 Status
 
-The select path stays on branch i22-fixture-sel (commit 23134cb) and is not in the product's benches. It saves about a sixth of the detector bench's CPU and about the same share of every other fixture run, which is not enough alone to bring CI on two cores under its 120 minutes, and it moves nine figures by more than the 0.5 ps that earlier fixture changes were held to. The loop bench, the ss corner and the logic bench on its parameter file were not run with it. The placeholder cells that keep the left-out gates' mismatch draws in place tie the fixture to the kit's draw count per device line, which a change of the kit or of ngspice could break without notice; the check against the netlist's divider covers the gates, not the draw counts.
+The select path stays on branch i22-fixture-sel (commit 23134cb) and is not in the product's benches. It saves about a sixth of the detector bench's CPU and about the same share of every other fixture run, which is not enough alone to bring CI on two cores under its 120 minutes, and it moves nine figures by more than the 0.5 ps that earlier fixture changes were held to. The loop bench, the ss corner and the logic bench on its parameter file were not run with it. The placeholder cells that keep the left-out gates' mismatch draws in place tie the fixture to the kit's draw count per device line. The branch's tests check those counts on this machine's ngspice and kit, and a change of either would fail them.
