@@ -204,3 +204,53 @@ The shorter run writes 8.7 to 8.8% fewer time points at every corner, which at r
 ### Trim code from the model's fixture runs
 
 The trim search and the model's injection tables both run the detector fixture at the loop's band and vctl in one session. The trim search was computed offline from the model's first and lock runs of run ci2 in place of its own two runs, with the same fit over the skews within 40 ps. The trim codes came out at −11, −11 and −12 against −12, −12 and −10 at tt, ss and ff, and the balance point moved by 1.0, 1.1 and 2.6 ps, because the two sets of skews bracket early's flip at different places (7 ps apart in the trim search, 4 ps in the model's lock run). ff's code moves by two, so the trim search keeps its own runs (48 to 88 s a corner in run ci2).
+
+## 10. Run ci3, with the 125-cycle loop
+
+`.ci/run` on a clean clone of commit 0a34f56 with an empty HOME under `taskset -c 0,1` (run ci3) exited 0 after 8262 s (138 minutes), with SIGNOFF PASS for the drawn detector and SIGNOFF OPEN for the main configuration. Every printed figure equals run ci2's, but for the 80 MHz loop's last 16 cycles, which equal the cut waveforms of section 9. The other six cores carried two helpers' runs and two single bench runs for its first 80 minutes, pinned off cores 0 and 1, and the CPU of identical jobs differs between runs ci2 and ci3 by up to 30% either way (detector tt sample 5 took 144.6 s in run ci2 and 101.8 s in run ci3).
+
+| Part of run ci3 | Wall time |
+|---|---|
+| tests, layout, the drawn detector's configuration | 223 s |
+| spec check of the main configuration | 6052 s |
+| faults check of the main configuration | 1987 s |
+
+The table below gives the benches' own CPU (cpu_s) in run ci3 against their budgets.
+
+| Bench | Budget | Run ci3 |
+|---|---|---|
+| loop, three corners | 2100 s | 4117 s (closed runs 957, 846 and 1130 s) |
+| detector, 30 samples | 1800 s | 4426 s (86 to 223 s a sample) |
+| model, three corners | 750 s | 1797 s (692, 505 and 600 s) |
+| clock_out, 30 samples | 750 s | 905 s |
+| ring, three corners | 450 s | 321 s |
+| the rest (pump, pfd, detector_range, logic, logic_flow) | 600 s | 616 s |
+
+### The faults check runs on one core
+
+The faults check runs each fault as its own sign-off run (`signoff run signoff/presample_clock.toml --only =spec ... -j 1`). The model fault's three model benches took 667, 494 and 767 s of CPU and 1930 s of wall time between them, so they had one core's worth of the two. The pump and logic faults ran ahead of them and beside them for their first 40 s. The model bench's CPU therefore counts whole in the faults check and half in the spec check, and a second of the model bench costs about three times as much wall time as a second of any other bench.
+
+### What has been tried
+
+Three rounds of cuts are recorded, none of which changes a row, corner, sample count or numerical option.
+
+| Round | Bench | Cut | Result |
+|---|---|---|---|
+| after run ci2 (section 8) | model | first bisection merged into the fine run | 6% of the fixture's points, withdrawn at ff (bandwidths moved 3.7 to 4.8%) |
+| after run ci2 (section 8) | loop | 120 cycles, steps at 41 and 77 | withdrawn, ff skipped two cycles after the early step where it skipped three |
+| this run (section 9) | loop | 125 cycles at 80 MHz | kept, 8.7% of the closed run's points |
+| this run | detector | inject_en's fall placed earlier (detector note, section 18) | 2 to 5% of the points, figures moved by more than 0.5 ps, withdrawn |
+| this run | detector | truncation error factor 10 (detector note, section 20) | 13 to 18% of the points, trim codes and errors moved by up to 3.5 ps against a run at 3.5, withdrawn |
+| this run | model | bisection order, ring runs stopped at their edges (model note, section 7) | at most 3% and 17 s a corner, figures moved at ff, withdrawn |
+| this run | detector, model, loop | the divider's select path in place of the whole divider in the fixture (detector note, sections 21 and 22) | about 17% of the detector bench, nine figures moved by 0.5 to 1.2 ps, kept on branch i22-fixture-sel |
+
+### Where the time can still go
+
+Every fixture comparison and every closed-loop time point is paid in device load, which grows with the transistors in the deck. Removing the divider from a replay of one 80 MHz fixture run (tt sample 1) cut the device load of a Newton iteration from 1.14 ms to 0.81 ms, although the divider is a quarter of the fixture's 766 transistors. The next steps, largest first:
+
+- Fewer transistors in every deck that holds the divider: a divider with fewer devices for the same function helps the fixture, the closed loop, the ring and clock_out alike.
+- The model bench, whose CPU counts three times: its two fixture sweeps take 388 s at tt.
+- The thirteen static control bits of every deck (band, trim, enable, preset, skip, pump_en) each have a bench driver of four transistors, about 7% of the fixture's devices; a source of the same impedance with fewer devices was not tried.
+- The model fault is now listed first among the faults, so that the pump and logic faults run beside it. It should save about 56 s, the time that the model fault waited for them in run ci3; no CI run has timed it yet.
+
+ci_time, bench_cpu and detector_cpu stay in the open items with the figures of run ci3.
