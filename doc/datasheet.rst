@@ -596,18 +596,19 @@ alone.
 6.1 Sign-off run
 ----------------
 
-The sign-off run of this revision is run ci2, ``.ci/run`` on a clean clone of commit 07be492
+The sign-off run of this revision is run ci3, ``.ci/run`` on a clean clone of commit 0a34f56
 with an empty HOME under ``taskset -c 0,1``, with the detector extracted (Magic) and every other
-block as its schematic. It took 8393 s and ended SIGNOFF PASS for the drawn detector's
+block as its schematic. It took 8262 s and ended SIGNOFF PASS for the drawn detector's
 configuration and SIGNOFF OPEN for the main one, every failing row being in signoff/pending
-(section 8). The README's table of results and CPU times comes from it, and so do the 30-sample
+(section 8). Later commits change the documents and the injection table's check, which passes
+every table that it passed before. The README's table of results and CPU times comes from it, and so do the 30-sample
 figures of section 6.2 and the 80 MHz loop of section 6.10. The two-sample detector table of
 section 6.2, the window bench of section 6.3.1, the logic bench of section 6.7 and the loop runs
 at 40, 56, 67 and 72 MHz of section 6.10 are single bench runs, ``signoff sim
 signoff/presample_clock.toml BENCH --corner C``, each named with its commit. The lock transient
 in plots/lock_transient.png is drawn by scripts/plots.py from the tt loop run on commit
-6ab63e4 (loop_cycles.csv), whose transistor figures run ci2 repeats. Sections 6.4 and 6.8
-give block runs on the schematic whose circuits the window did not touch, each with its commit.
+6ab63e4 (loop_cycles.csv), whose transistor figures run ci3 repeats but for the 80 MHz
+loop's last 16 cycles. Sections 6.4 and 6.8 give block runs on the schematic whose circuits the window did not touch, each with its commit.
 
 6.2 Detector
 ------------
@@ -714,7 +715,7 @@ nulls the detector at the arbiter's balance point, so the error left at the mux 
 the skew between the mux's refb and fb branches less the detector's locked offset, which the
 search cannot see. static_phase_error stays open until search B (section 8).
 
-The sign-off run ci2 ran the bench with 10 samples a corner. The table below gives the range
+The sign-off run ci3 ran the bench with 10 samples a corner. The table below gives the range
 of each figure over the 20 values of each corner (10 samples at both references).
 
 .. list-table::
@@ -1540,7 +1541,7 @@ the step back at cycle 82, and reads the lock figures over the last 16 cycles (1
 80 MHz). Search A's trim code is applied from the
 start. The model then runs on the same reference, band, trim, start voltage and steps, and
 the agreement is taken on the late step. The table below gives the runs at 80 MHz of the
-sign-off run ci2 (commit 07be492, detector extracted).
+sign-off run ci3 (commit 0a34f56, detector extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1559,17 +1560,17 @@ sign-off run ci2 (commit 07be492, detector extracted).
      - −184.4 ps
      - −326.9 ps
    * - Lock error, last 16 cycles (≤ 50 ps)
-     - 3.57 ps
-     - 6.18 ps
-     - 3.00 ps
+     - 3.87 ps
+     - 6.21 ps
+     - 2.14 ps
    * - Output edges a cycle from the hand-over, steps included (8)
      - 8 to 8
      - 8 to 8
      - 8 to 8
    * - Reference spur (≤ −32 dBc)
-     - −52.1 dBc
-     - −41.7 dBc
-     - −48.7 dBc
+     - −52.0 dBc
+     - −41.6 dBc
+     - −48.8 dBc
    * - Power of the analog blocks (≤ 12 mW)
      - 3.95 mW
      - 3.44 mW
@@ -1580,8 +1581,8 @@ sign-off run ci2 (commit 07be492, detector extracted).
      - 1.230 V
    * - Select time, select lead before refb, clear margin
      - 181, 120, 178 ps
-     - 248, 48.7, 131 ps
-     - 126, 180, 244 ps
+     - 248, 48.5, 131 ps
+     - 125, 179, 244 ps
    * - Skipped cycles after the early step, transistors and model
      - 46 to 48, 46 to 48
      - 46 to 48, 46 to 48
@@ -1591,13 +1592,13 @@ sign-off run ci2 (commit 07be492, detector extracted).
      - 14.8%
      - 9.47%
    * - CPU of the characterisation, fixture, closed run and model
-     - 312, 57.9, 987, 0.2 s
-     - 263, 47.6, 818, 0.2 s
-     - 383, 87.7, 1333, 0.3 s
+     - 354, 54.3, 957, 0.2 s
+     - 275, 47.3, 846, 0.3 s
+     - 340, 64.5, 1130, 0.3 s
    * - CPU of the bench
-     - 1372 s
-     - 1148 s
-     - 1819 s
+     - 1382 s
+     - 1183 s
+     - 1552 s
 
 The early step skips three cycles at every corner in both the transistors and the model,
 and 8 output edges come in every cycle from the hand-over on. The step agreement is met at
@@ -2020,11 +2021,11 @@ The stretch row detection_range is measured and not met (section 6.8).
      - Item
    * - band_search, drift_hold
      - 3 band search misses (40, 41 and 79 MHz) and 3 losses of lock in the temperature
-       ramps at ff, none at tt and ss (model bench, run ci2). The chosen band cannot hold the
+       ramps at ff, none at tt and ss (model bench, run ci3). The chosen band cannot hold the
        reference inside the control window over −40 to 125 °C (drift_margin).
    * - static_phase_error
      - 0.06 to 32.5 ps after search A's code over 10 samples a corner, 8 of 60 values over
-       20 ps, 2 at tt and 6 at ss (run ci2, section 6.2). With full injection the error left
+       20 ps, 2 at tt and 6 at ss (run ci3, section 6.2). With full injection the error left
        is the skew between the mux's branches less the detector's locked offset, which search
        A cannot see. Search B, the trim steering and the final code 2·c1 − c0 come with the
        skipped-injection trim.
@@ -2040,7 +2041,7 @@ The stretch row detection_range is measured and not met (section 6.8).
        Not built, it belongs with the temperature-flat ring.
    * - drift_margin
      - The ring's frequency at fixed band and vctl moves over −40 to 125 °C by up to 21.6,
-       31.4 and 14.0% over the window at tt, ss and ff (model bench, run ci2), against the
+       31.4 and 14.0% over the window at tt, ss and ff (model bench, run ci3), against the
        band search's margin of 5 counts in 64 (7.8%). The V-to-I's temperature coefficient
        must come down. Three converters tried were withdrawn (failure note "Ring: temperature
        drift beyond the band search's margin").
@@ -2061,7 +2062,7 @@ The stretch row detection_range is measured and not met (section 6.8).
        extracted, so detection_range reads 3.446π against 3.95π. A reset of fixed width
        that passes D once is the next step.
    * - lock_window
-     - The wide flag's lock window is 525, 750 and 360 ps at tt, ss and ff (model bench, run ci2),
+     - The wide flag's lock window is 525, 750 and 360 ps at tt, ss and ff (model bench, run ci3),
        2.4 to 5 times the plan's 150 ps, left for the fast drawn detector.
    * - offset_drift
      - The detector's lock point at 320 MHz at ff sits 75.0 ps late and moves about 63 ps
@@ -2072,11 +2073,11 @@ The stretch row detection_range is measured and not met (section 6.8).
        640 MHz at every corner, where the window injects 1.04 to 1.19 of a refb shift. It
        passes at 320 MHz. The cases are listed misses in tests/test_model_agreement.py.
    * - ci_time
-     - Run ci2 on two cores took 8393 s (140 minutes), over the 120 minutes that CI has and
-       the 75 of the plan. The faults check took 2005 s of it, most of that the model fault's
-       three model bench runs.
+     - Run ci3 on two cores took 8262 s (138 minutes), over the 120 minutes that CI has and
+       the 75 of the plan. The faults check took 1987 s of it, most of that the model fault's
+       three model bench runs, which shared one core's worth in the fault's own sign-off run.
    * - detector_cpu, bench_cpu
-     - In run ci2 the detector bench took 86 to 224 s a sample against its aim of 60 s, the
-       loop 1148 to 1819 s a corner against 700 s, the model 556 to 736 s against 250 s,
-       clock_out up to 42.5 s a sample against 25 s, and the rest 719 s against 600 s. Only
+     - In run ci3 the detector bench took 86 to 223 s a sample against its aim of 60 s, the
+       loop 1183 to 1552 s a corner against 700 s, the model 505 to 692 s against 250 s,
+       clock_out up to 49.0 s a sample against 25 s, and the rest 616 s against 600 s. Only
        the ring is within its budget.
