@@ -600,15 +600,15 @@ The sign-off run of this revision is run ci3, ``.ci/run`` on a clean clone of co
 with an empty HOME under ``taskset -c 0,1``, with the detector extracted (Magic) and every other
 block as its schematic. It took 8262 s and ended SIGNOFF PASS for the drawn detector's
 configuration and SIGNOFF OPEN for the main one, every failing row being in signoff/pending
-(section 8). Later commits change the documents and the injection table's check, which passes
-every table that it passed before. The README's table of results and CPU times comes from it, and so do the 30-sample
+(section 8). Later commits change the documents, the order of the faults and the injection
+table's check, which passes every table that it passed before. The README's table of results and CPU times comes from it, and so do the 30-sample
 figures of section 6.2 and the 80 MHz loop of section 6.10. The two-sample detector table of
 section 6.2, the window bench of section 6.3.1, the logic bench of section 6.7 and the loop runs
 at 40, 56, 67 and 72 MHz of section 6.10 are single bench runs, ``signoff sim
 signoff/presample_clock.toml BENCH --corner C``, each named with its commit. The lock transient
-in plots/lock_transient.png is drawn by scripts/plots.py from the tt loop run on commit
-6ab63e4 (loop_cycles.csv), whose transistor figures run ci3 repeats but for the 80 MHz
-loop's last 16 cycles. Sections 6.4 and 6.8 give block runs on the schematic whose circuits the window did not touch, each with its commit.
+in plots/lock_transient.png is drawn by scripts/plots.py from the tt loop run of the
+README's command on a clean clone of commit 441ced6 (loop_cycles.csv), whose figures equal
+run ci3's at tt. Sections 6.4 and 6.8 give block runs on the schematic whose circuits the window did not touch, each with its commit.
 
 6.2 Detector
 ------------

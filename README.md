@@ -32,8 +32,8 @@ sets the ring's starving current.
 
 ## Results
 
-The figures below come from the sign-off run of commit 07be492, `.ci/run` on a clean clone with an
-empty HOME under `taskset -c 0,1` (run ci2), at the corners tt 27 °C 1.8 V, ss 125 °C 1.71 V and
+The figures below come from the sign-off run of commit 0a34f56, `.ci/run` on a clean clone with an
+empty HOME under `taskset -c 0,1` (run ci3), at the corners tt 27 °C 1.8 V, ss 125 °C 1.71 V and
 ff −40 °C 1.89 V, with 10 mismatch samples a corner where a row asks for them. Transistor figures are
 on the detector extracted (Magic, capacitance only) with every other block as its schematic with
 junction areas and estimated wire loads. The model rows come from the real-number model on
@@ -47,11 +47,11 @@ with a 5% derate.
 | Figure | Limit | This revision | Status |
 |---|---|---|---|
 | Dead zone of the drawn detector with its pump, every corner | ≤ 1.5 ps | 0 ps | met |
-| Lock error, last 16 cycles, tt | ≤ 50 ps | 3.57 ps | met |
-| Lock error, last 16 cycles, every corner | ≤ 50 ps | 3.57, 6.18, 3.00 ps at tt, ss, ff | met |
+| Lock error, last 16 cycles, tt | ≤ 50 ps | 3.87 ps | met |
+| Lock error, last 16 cycles, every corner | ≤ 50 ps | 3.87, 6.21, 2.14 ps at tt, ss, ff | met |
 | Output edges per reference cycle, last 16 cycles | 8 | 8 in every cycle | met |
 | Output edges in every cycle from the hand-over, step cycles included | 8 | 8 | met |
-| Reference spur at 640 MHz | ≤ −32 dBc | −52.1, −41.7, −48.7 dBc | met |
+| Reference spur at 640 MHz | ≤ −32 dBc | −52.0, −41.6, −48.8 dBc | met |
 | Power at 640 MHz, tt | ≤ 12 mW | 3.95 mW | met |
 | Step response, model against transistors | ≤ 20% | 15.8, 14.8, 9.47% | met |
 | Lowest frequency over the bands | ≤ 320 MHz | 184.2 to 293.7 MHz | met |
@@ -81,7 +81,7 @@ The injection window injects a refb shift in full at both references. The static
 after trim is open until the trim's search B, which nulls the skew between the mux's branches that
 search A cannot see. The band search and temperature-ramp misses at ff come from the ring's drift
 over temperature. The two logic bench misses wait for the drawn detector's lock window, which is
-525 ps at tt (model bench, run ci2) against the plan's 150 ps, so a 5 ns reference jump leaves errors under it and sets no
+525 ps at tt (model bench, run ci3) against the plan's 150 ps, so a 5 ns reference jump leaves errors under it and sets no
 loss of lock. The loop at 40 MHz (`make loop-320` on commit 86cb93f: agreement 17.7, 6.35 and
 14.8% at tt, ss and ff) at 67 MHz at ff (run loop67_ff on commit 86cb93f: lock error 3.04 ps,
 spur −50.0 dBc, agreement 11.0%) and at 72 MHz at ss (run loop72_ss_b on commit 556100d: lock
@@ -152,34 +152,38 @@ run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that eve
 stands in signoff/pending, which lists every row not yet met and every part of the specification not
 yet built, each with its reason. CI prints that list.
 
-The sign-off run of commit 07be492, `.ci/run` on a clean clone with an empty HOME under
-`taskset -c 0,1` (run ci2), took 8393 s (140 minutes) and exited 0, with SIGNOFF PASS for
-signoff/detector.toml and SIGNOFF OPEN for signoff/presample_clock.toml, every failing row being
-in signoff/pending. The spec check took 6126 s of it and the faults check 2005 s, most of that
-the model fault's three model runs. That is over the 120 minutes that CI has on a machine of two
-cores and far over the 75 that the plan holds it under, so ci_time stays open in signoff/pending;
-cutting the model and loop benches comes before any bench grows again. The same commit's README
-command, `python3 -m pip install -r requirements.txt && make loop`, ran on another clean clone with
-an empty HOME in 1386 s and exited 0. The table below gives each bench's own CPU seconds
-(cpu_s) in run ci2 against its budget.
+The sign-off run of commit 0a34f56, `.ci/run` on a clean clone with an empty HOME under
+`taskset -c 0,1` (run ci3), took 8262 s (138 minutes) and exited 0, with SIGNOFF PASS for signoff/detector.toml
+and SIGNOFF OPEN for signoff/presample_clock.toml, every failing row being in signoff/pending. The
+spec check took 6052 s of it and the faults check 1987 s. Each fault runs as its own sign-off run
+with one job, so the model fault's three model benches ran on one core's worth for 1930 s. That is
+over the 120 minutes that CI has on a machine of two cores and far over the 75 that the plan holds
+it under, so ci_time stays open in signoff/pending with the cuts tried so far (failure note on CI
+time, sections 8 to 10). Later commits change the documents, the order of the faults and the
+injection table's check, which now carries an edge that a late select holds just short of the skip
+threshold and passes every table that it passed before. The README's command,
+`python3 -m pip install -r requirements.txt && make loop`, ran on another clean clone of commit 441ced6 with an
+empty HOME under `taskset -c 2,3` in 1499 s and exited 0, with every loop row met at tt (lock error
+3.87 ps, spur −52.0 dBc, agreement 15.8%). The table below gives each bench's own CPU seconds
+(cpu_s) in run ci3 against its budget.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| loop, a corner (characterisation for the model) | 700 s | 1372 s (312 s) | 1148 s (263 s) | 1819 s (383 s) |
-| detector, a sample | 60 s | 111 to 161 s | 86.3 to 145 s | 136 to 224 s |
-| clock_out, a sample | 25 s | 19.9 to 27.5 s | 20.4 to 26.6 s | 28.5 to 42.5 s |
-| ring, a corner | 150 s | 107 s | 97.1 s | 142 s |
-| model, a corner | 250 s | 736 s | 556 s | 701 s |
-| pump, a corner | rest, 600 s in all | 21.7 s | 22.9 s | 27.8 s |
-| pfd, a corner | rest | 80.6 s | 86.2 s | 100.5 s |
-| detector_range | rest | | 56.1 s | |
-| logic | rest | 107.6 s | | |
-| logic_flow | rest | 216.0 s | | |
+| loop, a corner (characterisation for the model) | 700 s | 1382 s (354 s) | 1183 s (275 s) | 1552 s (340 s) |
+| detector, a sample | 60 s | 102 to 157 s | 85.9 to 150 s | 165 to 223 s |
+| clock_out, a sample | 25 s | 24.0 to 34.3 s | 21.2 to 27.8 s | 31.6 to 49.0 s |
+| ring, a corner | 150 s | 99.7 s | 98.8 s | 123 s |
+| model, a corner | 250 s | 692 s | 505 s | 600 s |
+| pump, a corner | rest, 600 s in all | 15.9 s | 15.8 s | 20.0 s |
+| pfd, a corner | rest | 70.2 s | 71.6 s | 73.5 s |
+| detector_range | rest | | 57.7 s | |
+| logic | rest | 88.7 s | | |
+| logic_flow | rest | 202 s | | |
 
-The benches' own CPU adds up to about 12,400 s, against the plan's 6,450 s, and the faults
-rerun the pump and model benches at every corner. The rest takes 719 s of its 600 s. Only the
-ring is within its budget. The loop, detector, clock_out and model benches are listed under
-bench_cpu and detector_cpu in signoff/pending with their reasons.
+The benches' own CPU adds up to about 12,200 s, against the plan's 6,450 s, and the faults
+rerun the pump, logic and model benches. The rest takes 616 s of its 600 s. Only the ring is
+within its budget. The loop, detector, clock_out and model benches are listed under bench_cpu
+and detector_cpu in signoff/pending with their reasons.
 
 ## Layout of the repository
 
