@@ -600,11 +600,10 @@ The sign-off run of this revision is run ci3, ``.ci/run`` on a clean clone of co
 with an empty HOME under ``taskset -c 0,1``, with the detector extracted (Magic) and every other
 block as its schematic. It took 8262 s and ended SIGNOFF PASS for the drawn detector's
 configuration and SIGNOFF OPEN for the main one, every failing row being in signoff/pending
-(section 8). Later commits change the documents, the order of the faults and the injection
-table's check, which passes every table that it passed before. The README's table of results and CPU times comes from it, and so do the 30-sample
+(section 8). Later commits change the documents and the order of the faults. The README's table of results and CPU times comes from it, and so do the 30-sample
 figures of section 6.2 and the 80 MHz loop of section 6.10. The two-sample detector table of
 section 6.2, the window bench of section 6.3.1, the logic bench of section 6.7 and the loop runs
-at 40, 56, 67 and 72 MHz of section 6.10 are single bench runs, ``signoff sim
+at 40, 52, 56, 67 and 72 MHz of section 6.10 are single bench runs, ``signoff sim
 signoff/presample_clock.toml BENCH --corner C``, each named with its commit. The lock transient
 in plots/lock_transient.png is drawn by scripts/plots.py from the tt loop run of the
 README's command on a clean clone of commit 441ced6 (loop_cycles.csv), whose figures equal
@@ -1616,14 +1615,16 @@ spur of −50.0 dBc and 4.18 mW, at 1.214 V. Every cycle held 8 output edges, th
 skipped cycles 46 to 48 in the transistors and the model, and the step agreement was 10.96%.
 The bench took 1690 s of CPU (characterisation 380 s, fixture 86.6 s, closed run 1204 s) on
 a machine shared with three other loop runs and a CI run. At ss with a 72 MHz reference
-(576 MHz; bench loop_72, run loop72_ss_b, commit 556100d, detector extracted) it locked in
-band 1 from 1.135 V with trim code −14, with a lock error of 3.94 ps, a spur of −45.8 dBc and
-3.34 mW. Every cycle held 8 output edges, the early step skipped three cycles in the
-transistors and the model, and the step agreement was 14.5%. The bench took 1274 s of CPU.
-Its first run, on commit 0a34f56, stopped in the model's characterisation on an injected
-edge that a late select held 4.5 ps past the ring's own edge, which the injection table took
-for a swapped edge (failure note "Loop at 72 MHz: injection table stopped on an edge held by
-a late select").
+(576 MHz; bench loop_72, run loop72_ss, commit 0a34f56, detector extracted) the bench stopped
+in the model's characterisation, because a reference 2.6 ps short of the window's skip
+threshold gave an injected edge 4.5 ps after the ring's own, which the injection table
+rejects (failure note "Loop at 72 MHz: injection table stops on an edge held by a late
+select", loop_72mhz in section 8). At ff with a 52 MHz reference (416 MHz; bench loop_52, run
+loop52_ff, commit 974a9ed, detector extracted) it locked in band 7 from 0.953 V with trim
+code 9, first error −549.8 ps, with a lock error of 3.83 ps, a spur of −48.2 dBc and
+3.24 mW, at 0.932 V. Every cycle held 8 output edges, the early step skipped two cycles in
+the transistors and the model, and the step agreement was 5.97%. The bench took 1918 s of
+CPU (characterisation 338 s, closed run 1513 s of 137 cycles).
 
 ``make loop-320`` runs the same bench with a 40 MHz reference (320 MHz) at each corner,
 each with its own trim code. The table below gives its figures (``signoff sim
@@ -2072,6 +2073,10 @@ The stretch row detection_range is measured and not met (section 6.8).
      - The unit test that model_agreement tells two loops whose α differs by 30% fails at
        640 MHz at every corner, where the window injects 1.04 to 1.19 of a refb shift. It
        passes at 320 MHz. The cases are listed misses in tests/test_model_agreement.py.
+   * - loop_72mhz
+     - The loop bench at 72 MHz at ss stops in the model's characterisation. A reference
+       2.6 ps short of the window's skip threshold gave an injected edge 4.5 ps after the
+       ring's own, which the injection table rejects. The window is to remove that late edge.
    * - ci_time
      - Run ci3 on two cores took 8262 s (138 minutes), over the 120 minutes that CI has and
        the 75 of the plan. The faults check took 1987 s of it, most of that the model fault's

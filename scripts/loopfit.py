@@ -133,7 +133,7 @@ def injection_figures(skews, charges, delay_ref, delay_own, early):
     return figures
 
 
-def injection_tables(skews, charges, delay_ref, delay_own, current, skipped=None, checked_to=np.inf, late_by=0.0):
+def injection_tables(skews, charges, delay_ref, delay_own, current, skipped=None, checked_to=np.inf):
     """Injected-edge shift and net pump time against skew, over the whole range of the fixture.
 
     The shift is the mux output's move against the ring's own edge. It keeps its
@@ -146,10 +146,7 @@ def injection_tables(skews, charges, delay_ref, delay_own, current, skipped=None
 
     The edge must follow refb by a share from 0 to 1 up to checked_to. An earlier
     reference can meet a select that is still settling, which times the edge
-    instead, so beyond it the edge need only come no later than late_by after the
-    ring's own edge. Just short of the skip threshold the window's flip-flop
-    resolves late, and its select can then hold the edge a few picoseconds past
-    the ring's own.
+    instead, so beyond it the shift need only stay below its value at zero skew.
     """
     skews = _series("skews", skews, 4)
     charges, delay_ref = (_series(name, values, skews.size) for name, values in
@@ -173,10 +170,8 @@ def injection_tables(skews, charges, delay_ref, delay_own, current, skipped=None
     # room for a picosecond of noise on the close skews near lock.
     share = -np.diff(shift) / np.diff(injected)
     checked = injected[1:] <= checked_to
-    settled = shift[injected <= checked_to]
-    if not (settled.size >= 2 and settled[0] > 0 > settled[-1]
-            and np.all((share[checked] > -0.3) & (share[checked] < 1.3))
-            and np.all(shift[injected > checked_to] < late_by)):
+    if not (shift[0] > 0 > shift[-1] and np.all((share[checked] > -0.3) & (share[checked] < 1.3))
+            and np.all(shift[injected > checked_to] < 0)):
         raise FitError("the injected edge does not follow the reference by a share from 0 to 1, "
                        "so an edge or a sign is swapped")
     return {"skew": injected, "shift": shift, **pump_table(skews, charges, current)}

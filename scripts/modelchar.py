@@ -26,7 +26,6 @@ SPLITS      = 3
 FINE_S      = 1e-12              # bracket width at which the bisection stops
 BETA_AT_TD  = (-1.0, 0.5, 1.0, 1.5, 2.0, 2.5)
 CHECKED_TD  = 0.5                # earliest reference that a settled select must pass in full or in part
-LATE_TD     = 0.25               # latest injected edge after the ring's own, beyond CHECKED_TD
 LOCK_SPAN   = 16e-12             # fine comparisons either side of the trimmed lock
 LOCK_STEP   = 4e-12             # a cubic through them smooths the charge's noise
 
@@ -156,7 +155,7 @@ def injection(where, fixture, f_ref, code, vctl, current):
     skews, charges, delay_ref, _, _ = (np.concatenate(column) for column in zip(*[run[0] for run in runs]))
     skips = np.concatenate([run[1] for run in runs])
     figures["tables"] = loopfit.injection_tables(skews, charges, delay_ref, columns[3][0], current, skips,
-                                                 checked_to=CHECKED_TD * stage, late_by=LATE_TD * stage)
+                                                 checked_to=CHECKED_TD * stage)
 
     # The fine comparisons go into the pump table only, as a cubic through their
     # charges. Between skews 2 to 4 ps apart the charge's noise moves the slope by up

@@ -328,20 +328,3 @@ def test_injection_tables_let_a_settling_select_time_early_edges():
     with pytest.raises(FitError):
         injection_tables(skews, charges, delay_ref + np.where(skews > 100e-12, 200e-12, 0.0), own, 20e-6,
                          checked_to=100e-12)
-
-
-def test_injection_tables_let_a_late_select_hold_the_edge_near_the_threshold():
-    # 72 MHz at ss: a reference 308.5 ps early, 2.6 ps short of the skip threshold, came out 4.5 ps
-    # after the ring's own edge
-    skews = np.array([-200, -20, 0, 20, 100, 200, 290, 308.5]) * 1e-12
-    shift = np.array([200, 20, 0, -20, -100, -170, -238, 4.5]) * 1e-12
-    own = 250e-12
-    delay_ref = shift + own + skews
-    charges = 20e-6 * 2 * skews
-    tables = injection_tables(skews, charges, delay_ref, own, 20e-6, checked_to=87e-12, late_by=43e-12)
-    assert tables["shift"][-1] == pytest.approx(4.5e-12)
-    with pytest.raises(FitError):
-        injection_tables(skews, charges, delay_ref, own, 20e-6, checked_to=87e-12)
-    with pytest.raises(FitError):
-        late = delay_ref + np.where(skews > 300e-12, 40e-12, 0.0)
-        injection_tables(skews, charges, late, own, 20e-6, checked_to=87e-12, late_by=43e-12)

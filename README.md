@@ -83,11 +83,13 @@ search A cannot see. The band search and temperature-ramp misses at ff come from
 over temperature. The two logic bench misses wait for the drawn detector's lock window, which is
 525 ps at tt (model bench, run ci3) against the plan's 150 ps, so a 5 ns reference jump leaves errors under it and sets no
 loss of lock. The loop at 40 MHz (`make loop-320` on commit 86cb93f: agreement 17.7, 6.35 and
-14.8% at tt, ss and ff) at 67 MHz at ff (run loop67_ff on commit 86cb93f: lock error 3.04 ps,
-spur −50.0 dBc, agreement 11.0%) and at 72 MHz at ss (run loop72_ss_b on commit 556100d: lock
-error 3.94 ps, spur −45.8 dBc, agreement 14.5%), the loop with a missing reference and
+14.8% at tt, ss and ff), at 67 MHz at ff (run loop67_ff on commit 86cb93f: lock error 3.04 ps,
+spur −50.0 dBc, agreement 11.0%), at 52 MHz at ff (run loop52_ff on commit 974a9ed: lock error
+3.83 ps, spur −48.2 dBc, agreement 5.97%), the loop with a missing reference and
 the window bench against early references have no rows of their own, and the datasheet gives their
-figures and runs.
+figures and runs. At 72 MHz at ss the loop bench stops in the model's characterisation on an
+injected edge that the window holds 4.5 ps past the ring's own edge near its skip threshold
+(loop_72mhz in signoff/pending).
 
 The detector, with its delay cells and pump switches, is drawn (layout/detector.py, figure in
 doc/plots/detector_layout.png) and passes DRC in both of the kit's decks and LVS. The drawn
@@ -153,19 +155,17 @@ stands in signoff/pending, which lists every row not yet met and every part of t
 yet built, each with its reason. CI prints that list.
 
 The sign-off run of commit 0a34f56, `.ci/run` on a clean clone with an empty HOME under
-`taskset -c 0,1` (run ci3), took 8262 s (138 minutes) and exited 0, with SIGNOFF PASS for signoff/detector.toml
-and SIGNOFF OPEN for signoff/presample_clock.toml, every failing row being in signoff/pending. The
-spec check took 6052 s of it and the faults check 1987 s. Each fault runs as its own sign-off run
-with one job, so the model fault's three model benches ran on one core's worth for 1930 s. That is
-over the 120 minutes that CI has on a machine of two cores and far over the 75 that the plan holds
-it under, so ci_time stays open in signoff/pending with the cuts tried so far (failure note on CI
-time, sections 8 to 10). Later commits change the documents, the order of the faults and the
-injection table's check, which now carries an edge that a late select holds just short of the skip
-threshold and passes every table that it passed before. The README's command,
-`python3 -m pip install -r requirements.txt && make loop`, ran on another clean clone of commit 441ced6 with an
-empty HOME under `taskset -c 2,3` in 1499 s and exited 0, with every loop row met at tt (lock error
-3.87 ps, spur −52.0 dBc, agreement 15.8%). The table below gives each bench's own CPU seconds
-(cpu_s) in run ci3 against its budget.
+`taskset -c 0,1` (run ci3), took 8262 s (138 minutes) and exited 0, with SIGNOFF PASS for
+signoff/detector.toml and SIGNOFF OPEN for signoff/presample_clock.toml, every failing row being in
+signoff/pending. The spec check took 6052 s of it and the faults check 1987 s. Each fault runs as
+its own sign-off run with one job, so the model fault's three model benches ran on one core's worth
+for 1930 s. That is over the 120 minutes that CI has on a machine of two cores and far over the 75
+that the plan holds it under, so ci_time stays open in signoff/pending with the cuts tried so far
+(failure note on CI time, sections 8 to 10). Later commits change the documents and the order of the
+faults. The README's command, `python3 -m pip install -r requirements.txt && make loop`, ran on
+another clean clone of commit 974a9ed with an empty HOME under `taskset -c 6` in 1587 s and exited
+0, with every loop row met at tt (lock error 3.87 ps, spur −52.0 dBc, agreement 15.8%). The table
+below gives each bench's own CPU seconds (cpu_s) in run ci3 against its budget.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|

@@ -1,4 +1,4 @@
-# Loop at 72 MHz: injection table stopped on an edge held by a late select
+# Loop at 72 MHz: injection table stops on an edge held by a late select
 
 ## 1. Failure
 
@@ -6,7 +6,7 @@ The loop bench at a 72 MHz reference at ss (`signoff sim` with `python3 benches/
 
 ## 2. Cause
 
-The injection table checks the share of a reference shift that the injected edge follows up to half a stage delay early, and beyond that only asked the edge to come before the ring's own. The 576 MHz fixture run at ss placed a reference 308.5 ps early, 2.6 ps short of the skip threshold (310.8 ps, 1.79 stage delays). The window's flip-flop resolved late there, and its select held the edge 4.5 ps after the ring's own. The table below gives the last injected comparisons of that run.
+Beyond half a stage delay early, the injection table requires the injected edge to come before the ring's own edge. The 576 MHz fixture run at ss placed a reference 308.5 ps early, 2.6 ps short of the skip threshold (310.8 ps, 1.79 stage delays). The window's flip-flop resolved late there, and its select held the edge 4.5 ps after the ring's own. The table below gives the last injected comparisons of that run.
 
 | Reference early | Edge against the ring's own edge |
 |---|---|
@@ -15,17 +15,13 @@ The injection table checks the share of a reference shift that the injected edge
 | 290.0 ps | −237.7 ps |
 | 308.5 ps | +4.5 ps |
 
-The cycle held its edges, and such an edge is what the metastability case of the window bench allows. The check, which guards against a swapped edge or sign, took it for one.
+The cycle held its edges. An injection that comes later than the ring's own edge is still a delay that the window adds near its threshold, which neither a full injection nor a skip gives.
 
-## 3. Fix
+## 3. Trial, withdrawn
 
-Beyond half a stage delay early the injected edge may now come up to a quarter stage delay (43 ps here) after the ring's own edge, and the sign check reads the comparisons up to half a stage delay only. A swapped edge, which moves the edge by the reference's whole shift, still fails, and the unit tests hold a case of each (tests/test_window.py). A table that the old check passed is unchanged. The rerun is in section 4.
+Commit 556100d let the check pass an edge up to a quarter stage delay late beyond half a stage delay early. With it the same bench (run loop72_ss_b) characterised the model with an injection share of 1.14 and a skip bracket of 4.6 ps, and the loop met every row. The table below gives its figures.
 
-## 4. Runs
-
-The same bench on commit 556100d (run loop72_ss_b) characterised the model at 576 MHz with a skip threshold of 1.79 stage delays (310.8 ps, bracket 4.6 ps) and an injection share of 1.14, and the loop met every row there. The table below gives its figures.
-
-| Figure | 72 MHz, ss |
+| Figure | 72 MHz, ss, trial check |
 |---|---|
 | Band, trim code | 1, −14 |
 | Lock error | 3.94 ps |
@@ -36,4 +32,4 @@ The same bench on commit 556100d (run loop72_ss_b) characterised the model at 57
 | Late-step agreement | 14.5% |
 | Bench CPU | 1274 s (closed run 944 s) |
 
-The model bench at tt on the same commit (`make logic-params`) wrote the same parameter file as before, value for value.
+The allowance loosened a check, so it was withdrawn, and the check is as it was before commit 556100d. The late edge is left to the window itself: a window whose flip-flop decides well ahead of the select's use, or a select that cannot move the edge past the ring's own, would meet the check as it stands. Until then the 72 MHz loop at ss stops, and loop_72mhz stands in signoff/pending.
