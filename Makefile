@@ -132,6 +132,22 @@ crossings: $(GDS)
 	        --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	grep -H "^row\|error" build/crossings/*.log
 
+# The loop gain bench at every crossing of supply and temperature with tt, ss
+# and ff; CI runs only the two crossings that bound the loop gain.
+BANDWIDTH_RUNS := build/bandwidth_crossings
+
+.PHONY: bandwidth-crossings
+bandwidth-crossings: $(GDS)
+	mkdir -p $(BANDWIDTH_RUNS)
+	for corner in $(LOOP_CORNERS); do for temp in -40 125; do for vdd in 1.71 1.89; do \
+	    echo $$corner $$temp $$vdd; done; done; done | \
+	    xargs -P $(JOBS) -n 3 sh -c '$(SIM) loop_gain --corner $$0 --at temp=$$1 --at vdd=$$2 --samples 0 \
+	        --out $(BANDWIDTH_RUNS)/$$0_$$1_$$2 > $(BANDWIDTH_RUNS)/$$0_$$1_$$2.log 2>&1; echo "$$0 $$1 $$2 exit $$?"'
+	status=0; for log in $(BANDWIDTH_RUNS)/*/spec/loop_gain/*/command.log; do \
+	    grep -H "^band_\|^vctl_\|^gain_\|^alpha_\|^ref_per_bw_" $$log; \
+	    grep -q "^ref_per_bw_320 = " $$log && grep -q "^ref_per_bw_640 = " $$log || { echo "$$log: no bandwidth"; status=1; }; \
+	done; exit $$status
+
 # ------------------------------------------------------------------------------
 # Logic through the OpenROAD flow
 # ------------------------------------------------------------------------------

@@ -155,11 +155,9 @@ def ring_deck(vdd, temp, preset):
     return "\n".join(lines), volts
 
 
-def ring_grid(log, temp):
-    """Frequencies in Hz as (temperatures, bands, points) from the grid lines of the log.
-    A drift temperature equal to the corner's takes the corner's own table."""
-    freq = np.full((len(TEMPS), BANDS, POINTS), np.nan)
-    seen = 0
+def grid_values(log, temp):
+    """Frequencies in Hz by (temperature index, band, point) from the grid lines of the log."""
+    found = {}
     for line in log.split("\n"):
         words = line.split()
         if len(words) != 7 or words[0] != "grid":
@@ -169,14 +167,28 @@ def ring_grid(log, temp):
             first, last, step = (float(word) for word in words[4:7])
         except ValueError:
             raise BenchError(f"grid line '{line.strip()}' does not hold six numbers")
+        if not (0 <= tsel < len(TEMPS) and 0 <= band < BANDS and 0 <= point < POINTS):
+            raise BenchError(f"grid line '{line.strip()}' names a point outside the table")
         celsius = temp if TEMPS[tsel] is None else TEMPS[tsel]
         if not last > first > SETTLE:
             raise BenchError(f"band {band}, point {point} at {celsius:g} C gave no {PERIODS} clean periods")
         period = (last - first) / PERIODS
         if period / step < STEPS * (1 - 1e-6):
             raise BenchError(f"band {band}, point {point} at {celsius:g} C ran {period / step:.1f} steps a period")
-        freq[tsel, band, point] = 1 / period
-        seen += 1
+        if (tsel, band, point) in found:
+            raise BenchError(f"band {band}, point {point} at {celsius:g} C was printed twice")
+        found[tsel, band, point] = 1 / period
+    return found
+
+
+def ring_grid(log, temp):
+    """Frequencies in Hz as (temperatures, bands, points) from the grid lines of the log.
+    A drift temperature equal to the corner's takes the corner's own table."""
+    freq = np.full((len(TEMPS), BANDS, POINTS), np.nan)
+    found = grid_values(log, temp)
+    for key, value in found.items():
+        freq[key] = value
+    seen = len(found)
     own = [tsel for tsel in range(len(TEMPS)) if own_temperature(temp, tsel)]
     expected = freq[0].size * (len(TEMPS) - len(own))
     if seen != expected or not np.all(np.isfinite(np.delete(freq, own, axis=0))):
@@ -202,6 +214,55 @@ def wave_name(wave):
     if len(names) != 1:
         raise BenchError(f"one waveform expected, {len(names)} found")
     return names[0]
+
+
+# ------------------------------------------------------------------------------
+# Ring at the band search's choice
+# ------------------------------------------------------------------------------
+def ring_points_deck(vdd, volts, runs):
+    """Ring runs at the corner's temperature for (band, point, seed) in order.
+
+    A run takes the bounds of the run before it, from 0.7 of its frequency to
+    just above it, so runs go from fast to slow. seed starts a new chain at a
+    known frequency, and the first run of all spans F_FIRST.
+    """
+    probe, body = ring_free(vdd)
+    half = vdd / 2
+    lines = [*body, f".save v({probe})", ".control", "set noaskquit", "option numdgt=12"]
+    for index, (band, point, seed) in enumerate(runs):
+        lines += [f"alter vband{bit}_source dc = {((band >> bit) & 1) * vdd}" for bit in range(3)]
+        lines.append(f"alter vhold dc = {volts[point]:.5f}")
+        if seed is not None:
+            lines.append(f'set f_last = "{seed:.6e}"')
+        bounds = F_FIRST if index == 0 and seed is None else ("0.7 * $f_last", "1.02 * $f_last")
+        lines += _grid_point(probe, half, f"grid 0 {band} {point}", bounds)
+        lines.append('set f_last = "$f_now"')
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def ring_choice(where, preset, targets, margin):
+    """Band and vctl that the band search and the loop reach for every target output frequency, and the
+    ring's frequencies as (bands, points): every band at the preset, and the chosen bands at every point."""
+    volts = control_points(preset)
+    top = POINTS - 1
+    freq = np.full((BANDS, POINTS), np.nan)
+    for name, runs in (("ring_preset", [(band, top, None) for band in range(BANDS)]), ("ring_curves", None)):
+        if runs is None:
+            bands = sorted({loopfit.search_band(freq[:, top], target, margin) for target in targets})
+            runs = [(band, point, freq[band, top] if point == top - 1 else None)
+                    for band in bands for point in range(top - 1, -1, -1)]
+        log = simulate(name, ring_points_deck(where["vdd"], volts, runs), where, title="ring at the search's bands")
+        found = grid_values(log, where["temp"])
+        if sorted(found) != sorted((0, band, point) for band, point, _ in runs):
+            raise BenchError(f"{name} printed {len(found)} of its {len(runs)} ring frequencies; see {name}.log")
+        for (_, band, point), value in found.items():
+            freq[band, point] = value
+    chosen = {}
+    for target in targets:
+        band = loopfit.search_band(freq[:, top], target, margin)
+        chosen[target] = band, loopfit.lock_vctl(freq[band], volts, target)
+    return chosen, freq, volts
 
 
 # ------------------------------------------------------------------------------
@@ -269,10 +330,10 @@ def pump_tables(where, volts, trim_band, trim_volts):
 CAPACITANCE_POINTS = (0, POINTS // 2, POINTS - 1)
 
 
-def loop_capacitance(where, volts):
-    """Capacitance on vctl of the whole MDLL, idle and with the preset off, at the ends and the middle
-    of the window. It moves by 0.1 to 0.15% over the window, and every point costs an operating point
-    of the whole MDLL."""
+def loop_capacitance(where, volts, points=CAPACITANCE_POINTS):
+    """Capacitance on vctl of the whole MDLL, idle and with the preset off, at the given points of the
+    window, by default its ends and middle. It moves by 0.1 to 0.15% over the window, and every point
+    costs an operating point of the whole MDLL."""
     vdd = where["vdd"]
     bits = band_bits(0) | trim_bits(0) | {"en": 1, "inject_en": 0, "pump_en": 0, "preset": 0}
     lines = [
@@ -282,7 +343,7 @@ def loop_capacitance(where, volts):
         ".control",
         "set noaskquit",
     ]
-    for point in CAPACITANCE_POINTS:
+    for point in points:
         lines += [f"alter vhold dc = {volts[point]:.5f}", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
                   f"let farad = abs(imag(i(vhold))) / (2 * pi * {AC_HZ:g})",
                   f"echo capacitance {point} $&farad", "destroy all"]
@@ -293,9 +354,9 @@ def loop_capacitance(where, volts):
         words = line.split()
         if len(words) == 3 and words[0] == "capacitance":
             found[int(words[1])] = float(words[2])
-    if sorted(found) != list(CAPACITANCE_POINTS) or not all(0 < value < 1e-9 for value in found.values()):
+    if sorted(found) != sorted(points) or not all(0 < value < 1e-9 for value in found.values()):
         raise BenchError(f"the capacitance deck printed {found}; see model_capacitance.log")
-    return np.array([found[point] for point in CAPACITANCE_POINTS])
+    return np.array([found[point] for point in points])
 
 
 # ------------------------------------------------------------------------------

@@ -297,6 +297,28 @@ def band_holds(freq, volts, target):
 # ------------------------------------------------------------------------------
 # Operating point
 # ------------------------------------------------------------------------------
+def search_band(preset_freq, target, margin):
+    """Slowest band whose frequency at the preset is margin above target, as the band search picks it."""
+    preset_freq = _series("preset frequencies", preset_freq, 1)
+    fits = [band for band in range(preset_freq.size) if preset_freq[band] >= target * (1 + margin)]
+    if not fits:
+        raise FitError(f"no band reaches {target / 1e6:.1f} MHz with the margin at the preset")
+    return max(fits)
+
+
+def lock_vctl(curve, volts, target):
+    """vctl where a band's curve meets target, or the window's bottom where the band is faster there."""
+    volts = _series("volts", volts, 2)
+    curve = _series("curve", curve, volts.size)
+    if curve.size != volts.size:
+        raise FitError("the curve and volts differ in length")
+    if np.any(np.diff(curve) <= 0):
+        raise FitError("the band does not rise with vctl")
+    if target < curve[0]:
+        return float(volts[0])
+    return float(np.interp(target, curve, volts))
+
+
 def operating_point(freq, volts, target, margin):
     """Slowest band whose frequency at the preset is margin above target, and the vctl where it meets target.
 
@@ -306,16 +328,11 @@ def operating_point(freq, volts, target, margin):
     volts = _series("volts", volts, 2)
     if freq.ndim != 2 or freq.shape[1] != volts.size or not np.all(np.isfinite(freq)):
         raise FitError(f"freq must be (bands, {volts.size}) and finite")
-    fits = [band for band in range(freq.shape[0]) if freq[band, -1] >= target * (1 + margin)]
-    if not fits:
-        raise FitError(f"no band reaches {target / 1e6:.1f} MHz with the margin at the preset")
-    band = max(fits)
-    curve = freq[band]
-    if np.any(np.diff(curve) <= 0):
-        raise FitError(f"band {band} does not rise with vctl")
-    if target < curve[0]:
-        return band, float(volts[0])
-    return band, float(np.interp(target, curve, volts))
+    band = search_band(freq[:, -1], target, margin)
+    try:
+        return band, lock_vctl(freq[band], volts, target)
+    except FitError as error:
+        raise FitError(f"band {band}: {error}")
 
 
 # ------------------------------------------------------------------------------
@@ -443,6 +460,21 @@ def ref_per_bw(errors, step_cycle, step, beta=1.0, before=8, least=60, table=Non
     corner = w0 + (1 / math.sqrt(2) - g0) * (w1 - w0) / (g1 - g0)
     return 2 * math.pi / corner
 
+
+
+def alpha_ref_per_bw(alpha):
+    """Reference frequency over the -3 dB bandwidth of the first-order loop e[k+1] = (1 - alpha) e[k].
+
+    Its transfer alpha z^-1 / (1 - (1 - alpha) z^-1) is 3 dB down where
+    cos(w) = 1 - alpha^2 / (2 (1 - alpha)).
+    """
+    alpha = float(alpha)
+    if not 0 < alpha < 1:
+        raise FitError(f"alpha must lie between 0 and 1, not {alpha}")
+    cosine = 1 - alpha ** 2 / (2 * (1 - alpha))
+    if cosine <= -1:
+        raise FitError(f"at alpha {alpha:.3f} the transfer does not fall 3 dB below Nyquist")
+    return 2 * math.pi / math.acos(cosine)
 
 
 # ------------------------------------------------------------------------------

@@ -62,14 +62,19 @@ def process_cpu(pid):
 # ------------------------------------------------------------------------------
 # Loop gain
 # ------------------------------------------------------------------------------
-def loop_gain(values, band, vctl, f_ref):
-    """The loop equation's alpha at a lock point, from the characterised tables."""
+def relative_gain(values, band, vctl):
+    """The ring's relative gain (df/dvctl)/f at vctl in a band, from the characterised table."""
     volts = values["volts"]
     freq = values["ring"][0, band]
     slope = np.gradient(freq, volts)
-    gain = np.interp(vctl, volts, slope) / np.interp(vctl, volts, freq)
+    return np.interp(vctl, volts, slope) / np.interp(vctl, volts, freq)
+
+
+def loop_gain(values, band, vctl, f_ref, detector=2.0):
+    """The loop equation's alpha at a lock point, from the characterised tables and the detector's gain."""
+    volts = values["volts"]
     current = 0.5 * (np.interp(vctl, volts, values["source"][band]) + np.interp(vctl, volts, values["sink"][band]))
-    return 2 * gain * current / (f_ref * values["C_LOOP"])
+    return detector * relative_gain(values, band, vctl) * current / (f_ref * values["C_LOOP"])
 
 
 # ------------------------------------------------------------------------------

@@ -100,9 +100,9 @@ def lock_point(where):
 class Fixture:
     """The fixture in one ngspice process, one transient for every train of comparisons."""
 
-    def __init__(self, where, max_step, options, name):
+    def __init__(self, where, max_step, options, name, lock=None):
         self.where, self.max_step, self.count, self.name = where, max_step, 0, name
-        self.band, self.vctl = lock_point(where)
+        self.band, self.vctl = lock_point(where) if lock is None else lock
         circuit = fixture_circuit(where["vdd"], self.band, self.vctl, bench_loads(where["netlist"]))
         self.session = Session(name, circuit, where, title="detector and pump")
         self.session.run(["set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames",

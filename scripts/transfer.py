@@ -90,6 +90,22 @@ def origin_slope(offsets, charges, low, high):
     return float(slope)
 
 
+def gain_at_balance(train, current, near, low, high):
+    """Detector gain, net charge over the pump current and the error, around the balance point.
+
+    train(offsets) returns the net charge of comparisons at those offsets. A
+    line through comparisons at near gives the balance point, and the line
+    through comparisons at the balance point plus near gives the gain there and
+    a closer balance point. Returns both.
+    """
+    current = _positive("current", current)
+    near = np.asarray(near, dtype=float)
+    slope, intercept = charge_line(near, train(near), low, high)
+    balance = -intercept / slope
+    slope, intercept = charge_line(near, train(balance + near), low, high)
+    return slope / current, float(balance - intercept / slope)
+
+
 def failing(offsets, charges, slope, intercept):
     """True where the net charge has the line's wrong sign or is under half the line."""
     offsets, charges = _pairs(offsets, charges)
