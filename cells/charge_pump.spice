@@ -41,18 +41,22 @@ xrep_lres4  rep_l3   vss      vss               sky130_fd_pr__res_high_po    w=1
 * Band-coded mirror input
 * ------------------------------------------------------------------------------
 * The diode widens with the ring's stage capacitance, so Icp follows the ring
-* frequency. Each leg is 42 um times its band capacitor over the 54 fF stage
+* frequency. Each leg is 30 um times its band capacitor over the 54 fF stage
 * load, and must be changed together with the ring's band capacitors.
 *
 *   leg      capacitor   weight   width
-*   base     54 fF       1        42
-*   band0    11 fF       0.204    8.6
-*   band1    24 fF       0.444    18.7
-*   band2    52 fF       0.963    40.4
-xdiode_base vgp      vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58      $ low density for headroom
-xdiode_b0   leg0     vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8.6 l=0.35 ad=2.494 as=2.494 pd=17.78 ps=17.78     $ band0 weight
-xdiode_b1   leg1     vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=18.7 l=0.35 ad=5.423 as=5.423 pd=37.98 ps=37.98    $ band1 weight
-xdiode_b2   leg2     vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=40.4 l=0.35 ad=11.716 as=11.716 pd=81.38 ps=81.38  $ band2 weight
+*   base     54 fF       1        30
+*   band0    11 fF       0.204    6.14
+*   band1    24 fF       0.444    13.35
+*   band2    52 fF       0.963    28.86
+*
+* Every device on vgp is 1 um long. At 0.35 um the mirror sat in weak inversion
+* at ff and 125 C, where the outputs, at a larger drain voltage than the diode,
+* carried twice the ratio of their widths, and the loop gain doubled.
+xdiode_base vgp      vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58                $ long, so the ratio holds hot at ff
+xdiode_b0   leg0     vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=6.14 l=1 ad=1.781 as=1.781 pd=12.86 ps=12.86          $ band0 weight
+xdiode_b1   leg1     vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=13.35 l=1 ad=3.871 as=3.871 pd=27.28 ps=27.28         $ band1 weight
+xdiode_b2   leg2     vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=28.86 l=1 ad=8.369 as=8.369 pd=58.3 ps=58.3           $ band2 weight
 xswitch_b0  vgp      band0_b  leg0     vdd      sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ drop under 20 mV
 xswitch_b1  vgp      band1_b  leg1     vdd      sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ scaled with its leg
 xswitch_b2  vgp      band2_b  leg2     vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ scaled with its leg
@@ -64,9 +68,9 @@ xswitch_b2  vgp      band2_b  leg2     vdd      sky130_fd_pr__pfet_01v8_lvt  w=8
 * density, which leaves about 0.25 V across the bottom device. The bias
 * branches take no current from the cascoded branches, so nothing can latch
 * at zero current.
-xvcn_src    vcn      vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ Icp / 10
+xvcn_src    vcn      vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=5.71 l=1 ad=1.656 as=1.656 pd=12 ps=12                $ Icp / 10
 xvcn_diode  vcn      vcn      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ dense, Vgs plus Vdsat
-xnref_src   nref     vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ Icp / 10
+xnref_src   nref     vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=5.71 l=1 ad=1.656 as=1.656 pd=12 ps=12                $ Icp / 10
 xnref_diode nref     nref     vss      vss      sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ sink density
 xvcp_sink   vcp      nref     vss      vss      sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ Icp / 10
 xvcp_diode  vcp      vcp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ dense, Vsg plus Vdsat
@@ -74,7 +78,7 @@ xvcp_diode  vcp      vcp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1
 * ------------------------------------------------------------------------------
 * Up source
 * ------------------------------------------------------------------------------
-xsrc_out    src_mid  vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58      $ 20 uA at 640 MHz
+xsrc_out    src_mid  vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=57.14 l=1 ad=16.571 as=16.571 pd=114.86 ps=114.86     $ 20 uA at 640 MHz
 xsrc_cas    isrc     vcp      src_mid  vdd      sky130_fd_pr__pfet_01v8_lvt  w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58        $ long against DIBL, wide for 1.71 V
 
 * ------------------------------------------------------------------------------
@@ -82,7 +86,7 @@ xsrc_cas    isrc     vcp      src_mid  vdd      sky130_fd_pr__pfet_01v8_lvt  w=1
 * ------------------------------------------------------------------------------
 * The copy branch repeats the up source device for device, and its NMOS
 * diode is cascoded like the sink output, so the sink matches the source.
-xcopy_out   copy_mid vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58      $ as xsrc_out
+xcopy_out   copy_mid vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=57.14 l=1 ad=16.571 as=16.571 pd=114.86 ps=114.86     $ as xsrc_out
 xcopy_cas   ngate    vcp      copy_mid vdd      sky130_fd_pr__pfet_01v8_lvt  w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58        $ as xsrc_cas
 xnd_cas     ngate    vcn      nd_mid   vss      sky130_fd_pr__nfet_01v8      w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ as xsnk_cas
 xnd_diode   nd_mid   ngate    vss      vss      sky130_fd_pr__nfet_01v8      w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ as xsnk_out
@@ -120,7 +124,7 @@ xbuf_cc     comp     vbuf                       sky130_fd_pr__cap_mim_m3_1   w=1
 * passes it to the mismatch term and not to the device. l=1.1 keeps a finger's
 * gate area near the 8 um2 of the former w=2 l=4 unit, so the gate lines come
 * up no slower.
-xtrim_p1    trim_c1  vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ Icp / 20
+xtrim_p1    trim_c1  vgp      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2.86 l=1 ad=0.829 as=0.829 pd=6.3 ps=6.3              $ Icp / 20
 xtrim_c1    trim_n1  vcp      trim_c1  vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ as xsrc_cas
 xtrim_n1    trim_n1  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=160 l=2 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6        $ first mirror, 20 units
 xtrim_n2    trim_p2  trim_n1  vss      vss      sky130_fd_pr__nfet_01v8      w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ Icp / 400
