@@ -144,7 +144,7 @@ def injection_tables(skews, charges, delay_ref, delay_own, current, skipped=None
     and its skews are taken from the charge's zero crossing, which comes back as
     lock. All come back sorted by skew.
 
-    The edge must follow refb by a share from 0 to 1 up to checked_to. An earlier
+    The edge must follow refb by a share from 0 to about 1 up to checked_to. An earlier
     reference can meet a select that is still settling, which times the edge
     instead, so beyond it the shift need only stay below its value at zero skew.
     """
@@ -166,11 +166,14 @@ def injection_tables(skews, charges, delay_ref, delay_own, current, skipped=None
     if injected.size < 3 or not injected[0] < 0 < injected[-1]:
         raise FitError("the injected skews must number three or more and lie on both sides of zero")
     shift = (delay_ref - delay_own - skews)[~skipped]
-    # Between any two skews the edge must follow refb by a share from 0 to 1, with
-    # room for a picosecond of noise on the close skews near lock.
+    # Between any two skews the edge must follow refb by a share from 0 to about 1.
+    # The window injects up to 1.27 of a refb shift near lock at ss and 640 MHz, and
+    # comparisons 10 ps apart carry about a picosecond of timing noise each, so the
+    # bounds leave room for both. A swapped edge adds 2 to the share, a swapped sign
+    # turns it negative.
     share = -np.diff(shift) / np.diff(injected)
     checked = injected[1:] <= checked_to
-    if not (shift[0] > 0 > shift[-1] and np.all((share[checked] > -0.3) & (share[checked] < 1.3))
+    if not (shift[0] > 0 > shift[-1] and np.all((share[checked] > -0.3) & (share[checked] < 1.5))
             and np.all(shift[injected > checked_to] < 0)):
         raise FitError("the injected edge does not follow the reference by a share from 0 to 1, "
                        "so an edge or a sign is swapped")

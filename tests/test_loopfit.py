@@ -402,6 +402,24 @@ def test_injection_tables_refuse_a_swapped_edge():
         injection_tables(skews, -charges, delay_ref, delay_own, 20e-6)
 
 
+def test_injection_tables_carry_an_over_injection_near_lock():
+    # the model bench's 640 MHz table at ss: shares of 1.08 to 1.31 between comparisons 10 ps apart
+    skews = np.array([-423.4, -312.1, -201.4, -117.6, -57.6, -19.3, -9.6, 1.2, 10.6, 20.6, 58.9, 121.1, 242.1]) * 1e-12
+    shift = np.array([426.13, 313.21, 199.63, 111.96, 47.61, 4.59, -6.94, -18.49, -30.78, -42.86, -91.29, -166.39,
+                      -232.72]) * 1e-12
+    own = 197e-12
+    charges = 20e-6 * 2 * (skews - 3e-12)
+    tables = injection_tables(skews, charges, shift + own + skews, own, 20e-6, checked_to=78e-12)
+    assert tables["shift"] == pytest.approx(shift)
+    # the same table with the edge swapped near lock, or moving 1.6 times the skew there, fails
+    with pytest.raises(FitError):
+        injection_tables(skews, charges, own + skews + np.where(abs(skews) < 30e-12, shift - 2 * skews, shift), own,
+                         20e-6, checked_to=78e-12)
+    with pytest.raises(FitError):
+        injection_tables(skews, charges, own + skews + np.where(abs(skews) < 30e-12, 1.6 * shift, shift), own,
+                         20e-6, checked_to=78e-12)
+
+
 def test_injection_tables_refuse_garbled_columns():
     skews, charges, delay_ref, delay_own = far_columns([0, 1, 2, 3, 4, 5, 6])
     with pytest.raises(FitError):
