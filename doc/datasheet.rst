@@ -60,8 +60,9 @@ cells/mdll.spice.
        vbuf, arbiter captured by the reset pulse, window flag. Drawn (section 2.1).
    * - charge_pump
      - vctl band0 band1 band2 trim0 … trim5 ibias isrc isnk vbuf vdd vss
-     - Quarter-size replica of the ring's V-to-I, band-scaled mirror, cascoded source
-       and sink, unity-gain buffer to vbuf, 6-bit signed trim DAC bleeding into vctl.
+     - Quarter-size replica of the ring's V-to-I, band-scaled mirror of 1 µm devices,
+       cascoded source and sink, unity-gain buffer to vbuf, 6-bit signed trim DAC
+       bleeding into vctl.
    * - loop_filter
      - vctl preset vdd vss
      - 3.2 pF of cap_mim_m3_1, preset switch to a kit-resistor divider at 0.697·vdd.
@@ -147,8 +148,10 @@ The injection restores the reference phase every cycle, so the detector error is
 frequency error and the loop is first order, e[k+1] = (1 − α)·e[k] with
 α = 2·K·Tref·Icp/C, where K is the ring's relative gain. The pump current is mirrored
 from a replica of the ring's V-to-I with a band-coded ratio, so Tref·Icp stays nearly
-constant over the range. The loop capacitor is sized for α = 0.18 from the gain that
-the ring bench measures.
+constant over the range. The mirror's devices are 1 µm long and run in moderate
+inversion, so the ratio holds over temperature as well as process, and α stays between
+0.128 and 0.229 at every crossing of supply and temperature (section 6.5). The loop
+capacitor is sized for α = 0.18 from the gain that the ring bench measures.
 
 This holds only while the injected edge follows refb. The share β of a refb shift that
 reaches the mux output must be at least 0.9 at 320 and 640 MHz (own row injection).

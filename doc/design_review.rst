@@ -83,9 +83,9 @@ names the open item or the later revision that holds it.
      - medium
      - Icp is mirrored from a replica of the ring's V-to-I at vctl, with a band-coded
        ratio inverse to the band's stage capacitance.
-     - bandwidth_320 and bandwidth_640 on the model. The model bench prints α at its
-       320 and 640 MHz lock points at every corner, 0.133 to 0.211 where it locks.
-       bandwidth_640 is pending.
+     - bandwidth_320 and bandwidth_640 on the model at the three corners, and the
+       loop_gain bench's rows at ss, −40 °C and ff, 125 °C. Over every crossing of
+       supply and temperature α on the blocks is 0.128 to 0.229 (F-12).
    * - DR-7
      - The phase-step comparison cannot tell a model without a loop from a good one.
      - high
@@ -627,3 +627,9 @@ form as the table above.
      - static_phase_error on the detector bench with the detector extracted (0.56 to
        19.09 ps at ss over 10 samples, commit 10b199e), and the failure note on the
        detector layout's wiring.
+   * - F-12
+     - At ff and 125 °C the pump's band mirror sat in weak inversion and carried twice
+       its ratio, so α reached 0.705 (Tref/bw 4.45).
+     - high
+     - Every device on vgp 1 µm long.
+     - loop_gain rows, ``make bandwidth-crossings``.
