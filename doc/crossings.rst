@@ -159,16 +159,17 @@ Four crossings miss or stop, and each is listed in signoff/pending.
   for 640 MHz and the logic would end in NO_BAND at an 80 MHz reference. At ss the ring
   is 5% slower cold than hot at the preset, which is the drift of the failure note on
   the ring's temperature drift (crossing_reach).
-- At ff_125C_1v71 the lowest band reaches 324.7 MHz, 4.7 MHz above the 320 MHz that
-  tuning_low asks for, where the first round on the faster guard gave 319.7 MHz
-  (crossing_tuning_low).
+- At ff, 125 °C, at 1.71 V and at 1.89 V, the lowest band stays above 320 MHz. At
+  ff_125C_1v71 it reaches 324.7 MHz, 4.7 MHz above the 320 MHz that tuning_low asks
+  for, where the first round on the faster guard gave 319.7 MHz (crossing_tuning_low).
 - At ss_125C_1v71_rclow the injection share at 640 MHz is 0.20, so the trim moves the
   compared edge by only 11.3 ps over its range against 13.8 ps of error before trim,
   and 13.4 ps stays after trim. It is within the static phase error's 20 ps, but the
   trim does not cover it (crossing_trim_cover), which follows the injection share.
 
-- With this revision's trim DAC the pump bench stops at ss_n40C_1v71 (trim_cold), as
-  the last paragraph describes.
+- The trim DAC starts on its own reference currents at every corner, in about 26 µs at
+  ss_n40C_1v71, the slowest (trim_cold). The pump bench reads the trim after a 38 µs
+  staircase and passes there.
 
 The duty cycle, the divider's clear and every other figure above are met at every
 crossing that ran.

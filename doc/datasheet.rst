@@ -323,6 +323,11 @@ addresses 5 to 7 read 0.
      - 4
      - Last band-search count, held at 255 where it is larger
 
+Write enable no sooner than 30 µs after vdd is within its range. The trim DAC's
+reference lines start on nanoampere currents, and a trim that runs before they settle
+ends in TRIM_FAIL or at a wrong code. The wait covers the DAC's start-up of about
+26 µs at ss, −40 °C, 1.71 V, the slowest crossing run (section 8, trim_cold).
+
 4.3 States
 ----------
 
@@ -339,7 +344,8 @@ their codes in STATUS are listed below, with their length in reference cycles.
      - Cycles
    * - IDLE
      - 0
-     - Everything off, preset on
+     - Bias, pump and injection off, preset on. The ring and the clock buffer keep
+       running at the preset
      - 
    * - BIAS
      - 1
@@ -378,6 +384,10 @@ their codes in STATUS are listed below, with their length in reference cycles.
      - The trim search ends at either end of the code range, where balance may lie
        beyond it. The loop stays closed at that code with lock and trim_done low
      - 
+
+clk_out is a valid clock only while lock is asserted. Before lock, and in IDLE and
+NO_BAND, it carries the ring's free-running frequency, which in band 0 at the preset is
+above 640 MHz.
 
 A higher trim code bleeds more current into vctl, which moves the lock point earlier,
 so a bit is kept while early reports a late ring. This follows the sign of the trim DAC
@@ -1251,7 +1261,8 @@ figures of the model on parameters characterised with the detector extracted.
      - 3.30 pF
      - 3.69 pF
      - 2.92 pF
-   * - Cold start at 40 and 80 MHz (≤ 20 µs for the slower)
+   * - Cold start from an enable written after that wait, at 40 and 80 MHz (≤ 20 µs
+       for the slower)
      - 14.72, 7.28 µs
      - 14.80, 8.18 µs
      - 14.75, 7.20 µs
@@ -2053,14 +2064,16 @@ The stretch row detection_range is measured and not met (section 6.8).
      - The ring bench's band steps exceed their bound R − 2·m·f at tt and ss (section 6.3).
    * - crossing_reach, crossing_tuning_low
      - At ss, −40 °C, 1.71 V band 0 reaches 653.7 MHz at the preset, under the 660 MHz that
-       the benches' margin needs, and at ff, 125 °C, 1.71 V the lowest band reaches
-       324.7 MHz (``make crossings`` on commit 5524aac, before the window).
+       the benches' margin needs. At ff, 125 °C, at 1.71 V and at 1.89 V, the lowest band
+       stays above 320 MHz, at 324.7 MHz at 1.71 V (``make crossings`` on commit 5524aac,
+       before the window).
    * - crossing_trim_cover
      - The crossing at ss, 125 °C, 1.71 V with low resistors and capacitors is to be rerun
        with full injection once search B sets the error that the trim must cover.
    * - trim_cold
-     - At ss, −40 °C, 1.71 V the trim DAC starts in about 26 µs. The pump bench now reads
-       the trim after a 38 µs staircase and passes there, and the circuit is unchanged.
+     - The DAC starts on its own reference currents at every corner, in about 26 µs at
+       ss, −40 °C, 1.71 V. Enable waits 30 µs for it (section 4.2). The pump bench reads
+       the trim after a 38 µs staircase and passes there.
    * - blind_zone
      - The detector is blind for 1722 to 1730 ps after each comparison at ss when
        extracted, so detection_range reads 3.446π against 3.95π. A reset of fixed width

@@ -30,6 +30,11 @@ sets the ring's starving current.
  bias (beta multiplier with start-up) ─► charge_pump
 ```
 
+Write CTRL.enable no sooner than 30 µs after vdd is within its range. The trim DAC's
+reference lines start on nanoampere currents, and a trim that runs before they settle
+ends in TRIM_FAIL or at a wrong code (datasheet section 4.2). clk_out is a valid clock
+only while lock is asserted, and before lock it carries the ring's free-running frequency.
+
 ## Results
 
 The figures below come from the sign-off run of commit 0a34f56, `.ci/run` on a clean clone with an
@@ -68,7 +73,7 @@ with a 5% derate.
 | Random jitter, 10 kHz to 40 MHz, tt, estimate | ≤ 8 ps | 2.32 ps | met |
 | Reference over loop bandwidth, 320 MHz | 15 to 60 | 16.97 to 27.88 | met |
 | Reference over loop bandwidth, 640 MHz | 15 to 60 | 23.16 to 30.5 | met |
-| Cold start, slower of 40 and 80 MHz (stretch) | ≤ 20 µs | 14.38 to 14.78 µs | met |
+| Cold start from an enable written 30 µs after power-up, slower of 40 and 80 MHz (stretch) | ≤ 20 µs | 14.38 to 14.78 µs | met |
 | Band search misses, 40 to 80 MHz and the no-band references | 0 | 0 at tt and ss, 3 at ff | open |
 | Losses of lock in the temperature ramps | 0 | 0 at tt and ss, 3 at ff | open |
 | Logic bench failures, 33 cases | 0 | 2 (phase_jump_relock, sticky_loss_of_lock) | open |
