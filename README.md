@@ -144,6 +144,7 @@ The make targets are listed below. Those that run one bench run it at the typica
 | `make noise` | the random jitter estimate, and doc/plots/phase_noise.png |
 | `make signoff` | the whole check, `signoff run signoff/presample_clock.toml` |
 | `make crossings` | each block's short bench at the crossings of the specification's ranges (benches/crossings.toml) |
+| `make bandwidth-crossings` | the loop gain bench at every crossing of supply and temperature with tt, ss and ff |
 | `make behavioural` | the loop with behavioural stand-ins (a design aid, never a sign-off row) |
 
 The divider_clear bench has no make target, and runs with
@@ -196,7 +197,7 @@ and detector_cpu in signoff/pending with their reasons.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and mdll.spice, the top level |
 | layout/ | the detector's drawing script and its figure script |
-| benches/ | the sign-off benches (ring, clock_out, detector, divider_clear, pump, model, loop, logic, logic_flow, pfd, detector_range), the clock driver, the crossing corners and the behavioural stand-ins |
+| benches/ | the sign-off benches (ring, clock_out, detector, divider_clear, pump, model, loop, loop_gain, logic, logic_flow, pfd, detector_range), the clock driver, the crossing corners and the behavioural stand-ins |
 | flow/ | the logic's ORFS configuration, constraints and run script |
 | rtl/ | mdll_ctrl, its Gray counter of div edges and its synchroniser |
 | model/ | the real-number block models, the run harness and the noise budget |
