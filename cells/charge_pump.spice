@@ -97,7 +97,7 @@ xsnk_out    snk_mid  ngate    vss      vss      sky130_fd_pr__nfet_01v8      w=8
 * vbuf follower
 * ------------------------------------------------------------------------------
 * Two-stage amplifier in unity gain. The output stage is class A, so its sink
-* current must stay above the largest Icp (49 uA at ff, band 0, 1.32 V).
+* current must stay above the largest Icp (53 uA in band 0 at 1.32 V, ff and 125 C).
 xbuf_tail   tail     ibias    vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 10 uA, copy of the bias diode
 xbuf_inp    stage1   vctl     tail     vss      sky130_fd_pr__nfet_01v8_lvt  w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ lvt for tail headroom at 0.7 V
 xbuf_inn    load     vbuf     tail     vss      sky130_fd_pr__nfet_01v8_lvt  w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ as xbuf_inp
@@ -111,7 +111,7 @@ xbuf_cc     comp     vbuf                       sky130_fd_pr__cap_mim_m3_1   w=1
 * ------------------------------------------------------------------------------
 * Trim reference
 * ------------------------------------------------------------------------------
-* Mirrors of 1/20, 1/20 and 1/11 give a unit of about Icp / 3300, since the
+* Mirrors of 1/20, 1/20 and 1/11 give a unit of about Icp / 3500, since the
 * weak-inversion stages do not divide exactly by width. The first mirror is
 * cascoded like the up source so that the ratio holds over vctl.
 *
