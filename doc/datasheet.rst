@@ -1301,6 +1301,124 @@ losses come from the ring's temperature drift, which exceeds the band search's m
 counts in 64, as the failure note "Ring: temperature drift beyond the band search's margin"
 describes.
 
+6.5.1 Loop gain at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench runs at the three corners, which pair slow devices with 125 °C and fast
+devices with −40 °C. The loop_gain bench takes α = G·K·Tref·Icp/C on the blocks at every
+crossing of supply and temperature with tt, ss and ff, at the band and vctl where the band
+search and the loop put the 40 and 80 MHz references: K from the ring over the chosen
+band's control points, Icp from the pump, C from the whole MDLL on vctl, and G from the
+extracted detector with its pump at 10 and 20 ps either side of its balance point.
+Tref/bw follows from α by the first-order loop equation, which puts 15 to 60 at α from
+0.099 to 0.338. The sign-off run holds the crossings of ss with −40 °C and of ff with
+125 °C at both supplies (rows bandwidth_320_ss_cold, bandwidth_320_ff_hot,
+bandwidth_640_ss_cold and bandwidth_640_ff_hot), and ``make bandwidth-crossings`` runs all
+twelve. The table below gives the latter on commit fe7beba, detector extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 10 10 14 10 10
+
+   * - Crossing
+     - 320 MHz band, vctl
+     - α
+     - Tref/bw
+     - 640 MHz band, vctl
+     - α
+     - Tref/bw
+   * - tt, −40 °C, 1.71 V
+     - 6, 0.999 V
+     - 0.192
+     - 29.3
+     - 1, 1.017 V
+     - 0.175
+     - 32.6
+   * - tt, −40 °C, 1.89 V
+     - 7, 0.980 V
+     - 0.164
+     - 35.0
+     - 2, 1.092 V
+     - 0.167
+     - 34.4
+   * - tt, 125 °C, 1.71 V
+     - 7, 0.971 V
+     - 0.169
+     - 33.9
+     - 1, 0.932 V
+     - 0.158
+     - 36.5
+   * - tt, 125 °C, 1.89 V
+     - 7, 0.912 V
+     - 0.190
+     - 29.7
+     - 2, 1.081 V
+     - 0.151
+     - 38.3
+   * - ss, −40 °C, 1.71 V
+     - 4, 1.068 V
+     - 0.168
+     - 34.0
+     - 0, 1.041 V
+     - 0.156
+     - 37.0
+   * - ss, −40 °C, 1.89 V
+     - 6, 1.186 V
+     - 0.153
+     - 37.7
+     - 1, 1.141 V
+     - 0.146
+     - 39.8
+   * - ss, 125 °C, 1.71 V
+     - 4, 0.926 V
+     - 0.173
+     - 33.0
+     - 0, 0.934 V
+     - 0.137
+     - 42.5
+   * - ss, 125 °C, 1.89 V
+     - 6, 1.117 V
+     - 0.149
+     - 38.9
+     - 1, 1.106 V
+     - 0.128
+     - 45.7
+   * - ff, −40 °C, 1.71 V
+     - 7, 0.785 V
+     - 0.202
+     - 27.8
+     - 3, 1.027 V
+     - 0.162
+     - 35.4
+   * - ff, −40 °C, 1.89 V
+     - 7, 0.746 V
+     - 0.229
+     - 24.1
+     - 4, 1.108 V
+     - 0.164
+     - 35.0
+   * - ff, 125 °C, 1.71 V
+     - 7, 0.700 V
+     - 0.188
+     - 30.1
+     - 2, 0.866 V
+     - 0.181
+     - 31.3
+   * - ff, 125 °C, 1.89 V
+     - 7, 0.700 V
+     - 0.202
+     - 27.8
+     - 3, 0.939 V
+     - 0.191
+     - 29.5
+
+The detector's gain G is 1.89 to 2.71 over these points, and Icp 7.1 to 13.3 µA at
+320 MHz and 18.9 to 26.4 µA at 640 MHz. At ff and 125 °C the 320 MHz point sits at the
+bottom of the window, because band 7 runs above 320 MHz there (crossing_tuning_low). The
+bench takes 66 to 97 s of CPU a crossing. The model bench itself at ff, 125 °C, 1.89 V
+(commit 501cb23) gave Tref/bw 21.84 at 640 MHz and found no band for 40 MHz. At ss,
+−40 °C, 1.89 V it stops in its characterisation (loop_72mhz in section 8).
+
 6.6 Random jitter estimate
 --------------------------
 
@@ -1628,7 +1746,13 @@ and 8 output edges come in every cycle from the hand-over on. The step agreement
 every corner.
 
 The loop at references other than the benches' own ran from a scratch configuration whose
-bench runs benches/loop.py with ``--ref-mhz``. At ss with a 56 MHz reference (bench loop_56,
+bench runs benches/loop.py with ``--ref-mhz``. On this revision's pump, at ss with a 47 MHz
+reference (376 MHz; bench loop_47, run loop47_ss, commit 501cb23, detector extracted) it
+locked in band 3 from 0.953 V with trim code −5, first error −509.7 ps, with a lock error of
+3.23 ps, a spur of −52.2 dBc and 2.45 mW. Every cycle held 8 output edges, the early step
+skipped cycles 46 to 48 in the transistors and the model, and the step agreement was 7.72%.
+The bench took 1565 s of CPU (closed run 1144 s). The runs at 56, 67, 72 and 52 MHz below
+are on the pump before its mirror was lengthened. At ss with a 56 MHz reference (bench loop_56,
 run loop56_ss, commit 6ab63e4) it locked in band 2 from 1.006 V with trim code −9, with a
 lock error of 3.95 ps, a spur of −51.0 dBc and 2.77 mW, at 0.969 V. Every cycle held 8
 output edges, the early step skipped cycles 46 to 48 in the transistors and the model, and
