@@ -98,13 +98,15 @@ xsnk_out    snk_mid  ngate    vss      vss      sky130_fd_pr__nfet_01v8      w=8
 * ------------------------------------------------------------------------------
 * Two-stage amplifier in unity gain. The output stage is class A, so its sink
 * current must stay above the largest Icp (53 uA in band 0 at 1.32 V, ff and 125 C).
+* The bias runs about 20% low with high resistors, and 60 uA then left the pull
+* device 7 uA at the top of the window at ff and -40 C, too little to settle.
 xbuf_tail   tail     ibias    vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 10 uA, copy of the bias diode
 xbuf_inp    stage1   vctl     tail     vss      sky130_fd_pr__nfet_01v8_lvt  w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ lvt for tail headroom at 0.7 V
 xbuf_inn    load     vbuf     tail     vss      sky130_fd_pr__nfet_01v8_lvt  w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ as xbuf_inp
 xbuf_ld     load     load     vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ sets the output stage density
 xbuf_lp     stage1   load     vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ as xbuf_ld
-xbuf_pull   vbuf     stage1   vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58         $ 60 uA at the load density
-xbuf_sink   vbuf     ibias    vss      vss      sky130_fd_pr__nfet_01v8      w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58           $ 60 uA
+xbuf_pull   vbuf     stage1   vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58       $ 80 uA at the load density
+xbuf_sink   vbuf     ibias    vss      vss      sky130_fd_pr__nfet_01v8      w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58           $ 80 uA
 xbuf_rz     stage1   comp     vss               sky130_fd_pr__res_high_po    w=1 l=6                                              $ 2 kohm nulling resistor
 xbuf_cc     comp     vbuf                       sky130_fd_pr__cap_mim_m3_1   w=15 l=15                                            $ 0.45 pF Miller
 

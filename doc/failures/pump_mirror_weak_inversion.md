@@ -23,6 +23,8 @@ Every device on vgp is now 1 µm long, at 5/7 of its former width, which keeps t
 
 The length was chosen in scratch runs of the model's pump tables at the twelve crossings of supply and temperature, combined with the unchanged ring's tables and a detector gain of 2.2 at −40 °C, 2.7 at 27 °C and 2.8 at 125 °C. A longer mirror (1.5 and 2 µm) narrowed the spread of α from 2.24 to 2.06 times, but raised the largest up and down mismatch in those tables from 3.6 to 4.6%, against the 5% of pump_match, so 1 µm was kept. Widths of 0.5 to 1.0 times the former at 1 µm gave the same spread within 1%.
 
+The lengthened mirror carries about 7% more than before at ff and −40 °C. At ff, −40 °C, 1.89 V with high resistors and capacitors, where the bias runs about 20% low, the vbuf follower's class-A sink of 60 µA then left its pull device 7 µA at 1.38 V in band 0, with 40 µA of up current into vbuf, and the pump bench stopped there because vbuf still moved 113 µV in the last 0.5 µs of a level (at most 100 µV). The sink is now 80 µA (16/1 µm) and the pull device 64/1 µm, which keeps it at the load's current density, so the follower settles at every corner and crossing and its offset falls to 1.63 to 2.71 mV.
+
 ## 4. Runs
 
 Every run is `signoff sim` on the configuration's own netlists with the detector extracted and the other blocks as schematics, without mismatch. The crossings below are `make bandwidth-crossings` on the fixed pump (loop_gain bench, G from the extracted detector and pump at 10 and 20 ps either side of the balance point).
@@ -42,4 +44,17 @@ Every run is `signoff sim` on the configuration's own netlists with the detector
 | ff, 125 °C, 1.71 V | 0.188 | 30.1 | 0.181 | 31.3 |
 | ff, 125 °C, 1.89 V | 0.202 | 27.8 | 0.191 | 29.5 |
 
-The pump bench met pump_match and buffer_offset at the three corners (3.03, 2.45 and 3.78%, and 2.2, 2.61 and 2.13 mV at tt, ss and ff) and at ff, 125 °C, 1.89 V (2.90%, 2.97 mV).
+With the 80 µA follower the pump bench gave the figures below (`signoff sim signoff/presample_clock.toml pump` at the corners and at ff, 125 °C, 1.89 V, and `signoff sim benches/crossings.toml pump` at the crossings, no mismatch).
+
+| Corner | pump_match (≤ 5%) | buffer_offset (≤ 10 mV) | Icp, band 0 at the preset |
+|---|---|---|---|
+| tt, 27 °C, 1.8 V | 3.03% | 1.86 mV | 41.7 µA |
+| ss, 125 °C, 1.71 V | 2.45% | 2.24 mV | 35.0 µA |
+| ff, −40 °C, 1.89 V | 3.78% | 1.67 mV | 50.8 µA |
+| ff, 125 °C, 1.89 V | 2.90% | 2.49 mV | 52.6 µA |
+| ss, −40 °C, 1.71 V, high R and C | 3.66% | 1.69 mV | 29.0 µA |
+| ff, 125 °C, 1.71 V, low R and C | 2.80% | 2.46 mV | 44.7 µA |
+| ss, 125 °C, 1.71 V, low R and C | 2.06% | 2.71 mV | 45.3 µA |
+| ff, −40 °C, 1.89 V, high R and C | 4.47% | 1.63 mV | 38.4 µA |
+
+The mismatch is largest in band 7 at every point. Before the mirror change the same bench gave 1.71 to 3.48% and 1.61 to 7.73 mV at these points (commit 5d168da).
