@@ -148,6 +148,66 @@ the detector's figures are the range over its 80 and 40 MHz references.
 The pump's rows come from the pump bench on commit 5d168da, with the followers. This
 revision's pump, on plain diodes, stops at ss_n40C_1v71 as the first round found.
 
+The pump's band mirror was then lengthened to 1 µm and its vbuf follower's sink raised to
+80 µA, and the pump and detector benches ran again at the four crossings, the pump on
+commit 947fd5f and the detector on commit 0111d00, which has the lengthened mirror and the
+60 µA follower. The table below gives them. The detector's figures are the 80 and 40 MHz
+references in that order, each with its band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss_n40C_1v71
+     - ff_125C_1v71
+     - ss_125C_1v71_rclow
+     - ff_n40C_1v89_rchigh
+   * - Pump up and down match (≤ 5%)
+     - 3.66%
+     - 2.80%
+     - 2.06%
+     - 4.47%
+   * - vbuf − vctl (≤ 10 mV)
+     - 1.69 mV
+     - 2.46 mV
+     - 2.71 mV
+     - 1.63 mV
+   * - Trim unit, band 0 at the preset
+     - 7.21 nA
+     - 13.3 nA
+     - 12.5 nA
+     - 11.1 nA
+   * - Bands searched by the detector bench
+     - 0, 4
+     - 3, 7
+     - 1, 7
+     - 2, 7
+   * - Error after search A's trim (≤ 20 ps)
+     - 11.66, 4.47 ps
+     - 3.62, 4.88 ps
+     - 12.08, 4.87 ps
+     - 1.29, 0.49 ps
+   * - Error before trim
+     - 4.58, 9.33 ps
+     - 7.67, 37.83 ps
+     - 8.07, 1.92 ps
+     - 8.28, 9.69 ps
+   * - Injection share (≥ 90%)
+     - 103.8%
+     - 101.2%
+     - 103.1%
+     - 100.8%
+   * - Simulated against searched ring at lock (±0.5%)
+     - 0.026, 0.074%
+     - −0.004, −0.947%
+     - 0.057, 0.060%
+     - 0.007, 0.000%
+
+The detector bench now finds a band at ss_n40C_1v71, and the injection window injects in
+full at every crossing. At ff_125C_1v71 the 40 MHz point in band 7 sits at the bottom of
+the window, where the searched and simulated rings differ by 0.947%.
+
 3. Findings
 ===========
 

@@ -1134,8 +1134,9 @@ is 82 to 149 ps at 80 MHz
 
 The charge pump was characterised on its own by the pump bench, in one run of
 ``signoff sim signoff/presample_clock.toml pump`` at each corner on the schematic, outside
-the CI run, on commit fe7beba, and once more at ff, 125 °C, 1.89 V. The table below gives its worst figures over every band from 0.6 V to 50 mV above the
-simulated preset, with band 0's pump current and trim current at the preset.
+the CI run, on commit 947fd5f, and once more at ff, 125 °C, 1.89 V. The table below gives
+its worst figures over every band from 0.6 V to 50 mV above the simulated preset, with
+band 0's pump current and trim current at the preset.
 
 .. list-table::
    :header-rows: 1
@@ -1150,32 +1151,33 @@ simulated preset, with band 0's pump current and trim current at the preset.
    * - tt, 27 °C, 1.8 V
      - 1.255 V
      - 3.03%
-     - 2.20 mV
+     - 1.86 mV
      - 41.7 µA
      - −381 and +361 nA
    * - ss, 125 °C, 1.71 V
      - 1.193 V
      - 2.45%
-     - 2.61 mV
+     - 2.24 mV
      - 35.0 µA
      - −316 and +301 nA
    * - ff, −40 °C, 1.89 V
      - 1.319 V
      - 3.78%
-     - 2.13 mV
+     - 1.67 mV
      - 50.8 µA
      - −467 and +434 nA
    * - ff, 125 °C, 1.89 V (crossing)
      - 1.317 V
      - 2.90%
-     - 2.97 mV
+     - 2.49 mV
      - 52.6 µA
      - −526 and +487 nA
 
 Every device on the mirror's gate line vgp is 1 µm long, in moderate inversion, so the
 outputs keep the ratio of their widths to the diode within 0.80 to 0.92 of it at tt,
 ff −40 °C and ff 125 °C (operating points at the 640 MHz lock points). The band-0 current at
-the preset is the largest Icp, under the 60 µA sink of the vbuf follower at every corner.
+the preset is the largest Icp, under the 80 µA sink of the vbuf follower at every corner
+and crossing.
 
 The mismatch is largest in band 7 and the buffer offset in band 0 at every corner. In
 band 0 at the preset the sinks' unit is 2 to 4% larger than the sources' unit, so code
