@@ -211,21 +211,23 @@ the window, where the searched and simulated rings differ by 0.947%.
 3. Findings
 ===========
 
-Four crossings miss or stop, and each is listed in signoff/pending.
+The crossings below miss or stop in some bench, and each is listed in signoff/pending.
 
-- At ss_n40C_1v71 band 0 runs at 653.7 MHz at the preset, under 640 MHz plus the
-  benches' one count of margin (660 MHz) and far under the 690 MHz that the band
-  search's margin asks for, so the detector and divider_clear benches stop with no band
-  for 640 MHz and the logic would end in NO_BAND at an 80 MHz reference. At ss the ring
-  is 5% slower cold than hot at the preset, which is the drift of the failure note on
-  the ring's temperature drift (crossing_reach).
+- At ss_n40C_1v71 band 0 ran at 653.7 MHz at the preset in this round, under the
+  690 MHz that the band search's margin asks for. On the ring with the injection window
+  the ring bench gives 701.7 MHz there (commit 314e5d8, tuning 140.3 to 719.5 MHz, least
+  overlap 68.9%), and the detector bench finds band 0. The divider_clear bench there
+  finds band 0 but gives no ring edge in its free-running run of the whole MDLL
+  (crossing_divider_clear).
 - At ff, 125 °C, at 1.71 V and at 1.89 V, the lowest band stays above 320 MHz. At
   ff_125C_1v71 it reaches 324.7 MHz, 4.7 MHz above the 320 MHz that tuning_low asks
   for, where the first round on the faster guard gave 319.7 MHz (crossing_tuning_low).
 - At ss_125C_1v71_rclow the injection share at 640 MHz is 0.20, so the trim moves the
   compared edge by only 11.3 ps over its range against 13.8 ps of error before trim,
   and 13.4 ps stays after trim. It is within the static phase error's 20 ps, but the
-  trim does not cover it (crossing_trim_cover), which follows the injection share.
+  trim does not cover it (crossing_trim_cover), which follows the injection share. With
+  the injection window the share there is 103.1% and the error after search A's trim
+  12.08 and 4.87 ps (detector bench on commit 0111d00); the crossing waits for search B.
 
 - The trim DAC starts on its own reference currents at every corner, in about 26 µs at
   ss_n40C_1v71, the slowest (trim_cold). The pump bench reads the trim after a 38 µs

@@ -2198,11 +2198,13 @@ The stretch row detection_range is measured and not met (section 6.8).
        drift beyond the band search's margin").
    * - band_step
      - The ring bench's band steps exceed their bound R − 2·m·f at tt and ss (section 6.3).
-   * - crossing_reach, crossing_tuning_low
-     - At ss, −40 °C, 1.71 V band 0 reaches 653.7 MHz at the preset, under the 660 MHz that
-       the benches' margin needs. At ff, 125 °C, at 1.71 V and at 1.89 V, the lowest band
-       stays above 320 MHz, at 324.7 MHz at 1.71 V (``make crossings`` on commit 5524aac,
-       before the window).
+   * - crossing_tuning_low
+     - At ff, 125 °C, at 1.71 V and at 1.89 V, the lowest band stays above 320 MHz, at
+       324.7 MHz at 1.71 V (``make crossings`` on commit 5524aac, before the window).
+   * - crossing_divider_clear
+     - At ss, −40 °C, 1.71 V the divider_clear bench's free-running run of the whole MDLL
+       gives no ring edge after 3 ns, with the pump before and after its mirror change
+       (commits b48cb78 and 314e5d8). The ring bench there runs every band.
    * - crossing_trim_cover
      - The crossing at ss, 125 °C, 1.71 V with low resistors and capacitors is to be rerun
        with full injection once search B sets the error that the trim must cover.

@@ -271,7 +271,7 @@ names the open item or the later revision that holds it.
        drift, and the stage's own drift at ff, are left to a later revision.
      - The ring bench's drift_margin_pct and band steps, band_search and drift_hold on
        the model, and the crossings. The finding is held by drift_margin, band_step,
-       band_search, drift_hold and crossing_reach in signoff/pending.
+       band_search and drift_hold in signoff/pending.
    * - DR-26
      - The drawn detector's reset passes D on its way in and again on its way out, and
        the blind zone at ss reaches 1.72 ns.
@@ -612,8 +612,8 @@ form as the table above.
      - Withdrawn. The converter must track the process against the stages, or the
        stages must be starved harder, or band 0 must reach further at the ss preset.
      - The ring and model benches (failure note on the ring's temperature drift).
-       F-2 stays open, and band 0 at ss, −40 °C, 1.71 V runs at 653.7 MHz at the
-       preset (crossing_reach).
+       F-2 stays open. Band 0 at ss, −40 °C, 1.71 V runs at 701.7 MHz at the preset
+       on the ring with the injection window (ring bench, commit 314e5d8).
    * - F-11
      - The first drawing of the detector, one pair of rows 205 µm long, put 10 to
        56 fF of wiring on its nets and doubled D, the reset and the switch turn-on.
