@@ -150,7 +150,7 @@ frequency error and the loop is first order, e[k+1] = (1 − α)·e[k] with
 from a replica of the ring's V-to-I with a band-coded ratio, so Tref·Icp stays nearly
 constant over the range. The mirror's devices are 1 µm long and run in moderate
 inversion, so the ratio holds over temperature as well as process, and α stays between
-0.128 and 0.229 at every crossing of supply and temperature (section 6.5). The loop
+0.129 and 0.229 at every crossing of supply and temperature (section 6.5). The loop
 capacitor is sized for α = 0.18 from the gain that the ring bench measures.
 
 This holds only while the injected edge follows refb. The share β of a refb shift that
@@ -1316,7 +1316,7 @@ Tref/bw follows from α by the first-order loop equation, which puts 15 to 60 at
 0.099 to 0.338. The sign-off run holds the crossings of ss with −40 °C and of ff with
 125 °C at both supplies (rows bandwidth_320_ss_cold, bandwidth_320_ff_hot,
 bandwidth_640_ss_cold and bandwidth_640_ff_hot), and ``make bandwidth-crossings`` runs all
-twelve. The table below gives the latter on commit fe7beba, detector extracted.
+twelve. The table below gives the latter on commit 09c94ae, detector extracted.
 
 .. list-table::
    :header-rows: 1
@@ -1331,93 +1331,93 @@ twelve. The table below gives the latter on commit fe7beba, detector extracted.
      - Tref/bw
    * - tt, −40 °C, 1.71 V
      - 6, 0.999 V
-     - 0.192
-     - 29.3
+     - 0.193
+     - 29.2
      - 1, 1.017 V
-     - 0.175
-     - 32.6
+     - 0.174
+     - 32.7
    * - tt, −40 °C, 1.89 V
      - 7, 0.980 V
      - 0.164
-     - 35.0
+     - 34.9
      - 2, 1.092 V
      - 0.167
-     - 34.4
+     - 34.3
    * - tt, 125 °C, 1.71 V
      - 7, 0.971 V
-     - 0.169
-     - 33.9
+     - 0.168
+     - 34.1
      - 1, 0.932 V
      - 0.158
-     - 36.5
+     - 36.4
    * - tt, 125 °C, 1.89 V
      - 7, 0.912 V
-     - 0.190
-     - 29.7
+     - 0.188
+     - 30.1
      - 2, 1.081 V
      - 0.151
      - 38.3
    * - ss, −40 °C, 1.71 V
      - 4, 1.068 V
-     - 0.168
-     - 34.0
+     - 0.170
+     - 33.6
      - 0, 1.041 V
-     - 0.156
-     - 37.0
+     - 0.157
+     - 36.8
    * - ss, −40 °C, 1.89 V
      - 6, 1.186 V
      - 0.153
-     - 37.7
+     - 37.8
      - 1, 1.141 V
      - 0.146
-     - 39.8
+     - 39.6
    * - ss, 125 °C, 1.71 V
      - 4, 0.926 V
-     - 0.173
-     - 33.0
+     - 0.172
+     - 33.2
      - 0, 0.934 V
-     - 0.137
-     - 42.5
+     - 0.138
+     - 42.4
    * - ss, 125 °C, 1.89 V
      - 6, 1.117 V
      - 0.149
      - 38.9
      - 1, 1.106 V
-     - 0.128
-     - 45.7
+     - 0.129
+     - 45.5
    * - ff, −40 °C, 1.71 V
      - 7, 0.785 V
-     - 0.202
-     - 27.8
+     - 0.203
+     - 27.6
      - 3, 1.027 V
-     - 0.162
-     - 35.4
+     - 0.163
+     - 35.3
    * - ff, −40 °C, 1.89 V
      - 7, 0.746 V
      - 0.229
-     - 24.1
+     - 24.0
      - 4, 1.108 V
      - 0.164
      - 35.0
    * - ff, 125 °C, 1.71 V
      - 7, 0.700 V
-     - 0.188
-     - 30.1
+     - 0.189
+     - 29.9
      - 2, 0.866 V
-     - 0.181
-     - 31.3
+     - 0.180
+     - 31.5
    * - ff, 125 °C, 1.89 V
      - 7, 0.700 V
-     - 0.202
-     - 27.8
+     - 0.208
+     - 26.8
      - 3, 0.939 V
-     - 0.191
-     - 29.5
+     - 0.190
+     - 29.8
 
-The detector's gain G is 1.89 to 2.71 over these points, and Icp 7.1 to 13.3 µA at
+The detector's gain G is 1.94 to 2.71 over these points, and Icp 7.1 to 13.3 µA at
 320 MHz and 18.9 to 26.4 µA at 640 MHz. At ff and 125 °C the 320 MHz point sits at the
 bottom of the window, because band 7 runs above 320 MHz there (crossing_tuning_low). The
-bench takes 66 to 97 s of CPU a crossing. The model bench itself at ff, 125 °C, 1.89 V
+bench takes 52 to 69 s of CPU a crossing on a core of its own. The model bench itself at ff, 125 °C, 1.89 V
 (commit 501cb23) gave Tref/bw 21.84 at 640 MHz and found no band for 40 MHz. At ss,
 −40 °C, 1.89 V it stops in its characterisation (loop_72mhz in section 8).
 

@@ -85,7 +85,7 @@ names the open item or the later revision that holds it.
        ratio inverse to the band's stage capacitance.
      - bandwidth_320 and bandwidth_640 on the model at the three corners, and the
        loop_gain bench's rows at ss, −40 °C and ff, 125 °C. Over every crossing of
-       supply and temperature α on the blocks is 0.128 to 0.229 (F-12).
+       supply and temperature α on the blocks is 0.129 to 0.229 (F-12).
    * - DR-7
      - The phase-step comparison cannot tell a model without a loop from a good one.
      - high

@@ -27,22 +27,22 @@ The lengthened mirror carries about 7% more than before at ff and −40 °C. At 
 
 ## 4. Runs
 
-Every run is `signoff sim` on the configuration's own netlists with the detector extracted and the other blocks as schematics, without mismatch. The crossings below are `make bandwidth-crossings` on the fixed pump (loop_gain bench, G from the extracted detector and pump at 10 and 20 ps either side of the balance point).
+Every run is `signoff sim` on the configuration's own netlists with the detector extracted and the other blocks as schematics, without mismatch. The crossings below are `make bandwidth-crossings` on commit 09c94ae (loop_gain bench, G from the extracted detector and pump at 10 and 20 ps either side of the balance point).
 
 | Crossing | α at 320 MHz | Tref/bw | α at 640 MHz | Tref/bw |
 |---|---|---|---|---|
-| tt, −40 °C, 1.71 V | 0.192 | 29.3 | 0.175 | 32.6 |
-| tt, −40 °C, 1.89 V | 0.164 | 35.0 | 0.167 | 34.4 |
-| tt, 125 °C, 1.71 V | 0.169 | 33.9 | 0.158 | 36.5 |
-| tt, 125 °C, 1.89 V | 0.190 | 29.7 | 0.151 | 38.3 |
-| ss, −40 °C, 1.71 V | 0.168 | 34.0 | 0.156 | 37.0 |
-| ss, −40 °C, 1.89 V | 0.153 | 37.7 | 0.146 | 39.8 |
-| ss, 125 °C, 1.71 V | 0.173 | 33.0 | 0.137 | 42.5 |
-| ss, 125 °C, 1.89 V | 0.149 | 38.9 | 0.128 | 45.7 |
-| ff, −40 °C, 1.71 V | 0.202 | 27.8 | 0.162 | 35.4 |
-| ff, −40 °C, 1.89 V | 0.229 | 24.1 | 0.164 | 35.0 |
-| ff, 125 °C, 1.71 V | 0.188 | 30.1 | 0.181 | 31.3 |
-| ff, 125 °C, 1.89 V | 0.202 | 27.8 | 0.191 | 29.5 |
+| tt, −40 °C, 1.71 V | 0.193 | 29.2 | 0.174 | 32.7 |
+| tt, −40 °C, 1.89 V | 0.164 | 34.9 | 0.167 | 34.3 |
+| tt, 125 °C, 1.71 V | 0.168 | 34.1 | 0.158 | 36.4 |
+| tt, 125 °C, 1.89 V | 0.188 | 30.1 | 0.151 | 38.3 |
+| ss, −40 °C, 1.71 V | 0.170 | 33.6 | 0.157 | 36.8 |
+| ss, −40 °C, 1.89 V | 0.153 | 37.8 | 0.146 | 39.6 |
+| ss, 125 °C, 1.71 V | 0.172 | 33.2 | 0.138 | 42.4 |
+| ss, 125 °C, 1.89 V | 0.149 | 38.9 | 0.129 | 45.5 |
+| ff, −40 °C, 1.71 V | 0.203 | 27.6 | 0.163 | 35.3 |
+| ff, −40 °C, 1.89 V | 0.229 | 24.0 | 0.164 | 35.0 |
+| ff, 125 °C, 1.71 V | 0.189 | 29.9 | 0.180 | 31.5 |
+| ff, 125 °C, 1.89 V | 0.208 | 26.8 | 0.190 | 29.8 |
 
 With the 80 µA follower the pump bench gave the figures below (`signoff sim signoff/presample_clock.toml pump` at the corners and at ff, 125 °C, 1.89 V, and `signoff sim benches/crossings.toml pump` at the crossings, no mismatch).
 
