@@ -1751,8 +1751,9 @@ The loop at references other than the benches' own ran from a scratch configurat
 bench runs benches/loop.py with ``--ref-mhz``. On this revision, at ss with a 47 MHz
 reference (376 MHz; bench loop_47, run loop47_ss, commit 09c94ae, detector extracted) it
 locked in band 3 from 0.953 V with trim code −5, first error −509.7 ps, with a lock error of
-3.04 ps, a spur of −52.8 dBc and 2.49 mW. Every cycle held 8 output edges, the early step
-skipped cycles 46 to 48 in the transistors and the model, and the step agreement was 8.16%.
+3.04 ps, a spur of −52.8 dBc and 2.49 mW, at 0.922 V. Every cycle held 8 output edges, the
+early step skipped cycles 46 to 48 in the transistors and 46 and 47 in the model, and the
+step agreement was 8.16%.
 The bench took 1138 s of CPU on a core of its own (closed run 815 s). The runs at 56, 67, 72
 and 52 MHz below are on the pump before its mirror was lengthened. At ss with a 56 MHz reference (bench loop_56,
 run loop56_ss, commit 6ab63e4) it locked in band 2 from 1.006 V with trim code −9, with a
