@@ -609,18 +609,19 @@ alone.
 6.1 Sign-off run
 ----------------
 
-The sign-off run of this revision is run ci3, ``.ci/run`` on a clean clone of commit 0a34f56
+The sign-off run of this revision is run ci4, ``.ci/run`` on a clean clone of commit 09c94ae
 with an empty HOME under ``taskset -c 0,1``, with the detector extracted (Magic) and every other
-block as its schematic. It took 8262 s and ended SIGNOFF PASS for the drawn detector's
+block as its schematic. It took 6470 s and ended SIGNOFF PASS for the drawn detector's
 configuration and SIGNOFF OPEN for the main one, every failing row being in signoff/pending
-(section 8). Later commits change the documents and the order of the faults. The README's table of results and CPU times comes from it, and so do the 30-sample
-figures of section 6.2 and the 80 MHz loop of section 6.10. The two-sample detector table of
-section 6.2, the window bench of section 6.3.1, the logic bench of section 6.7 and the loop runs
-at 40, 52, 56, 67 and 72 MHz of section 6.10 are single bench runs, ``signoff sim
+(section 8). Later commits change only documents and the lock-transient plot. The README's
+table of results and CPU times comes from it, and so do the 30-sample figures of section 6.2,
+the model figures of section 6.5, the logic bench of section 6.7 and the 80 MHz loop of section
+6.10. The two-sample detector table of section 6.2, the window bench of section 6.3.1 and the
+loop runs at 40, 47, 52, 56, 67 and 72 MHz of section 6.10 are single bench runs, ``signoff sim
 signoff/presample_clock.toml BENCH --corner C``, each named with its commit. The lock transient
-in plots/lock_transient.png is drawn by scripts/plots.py from the tt loop run of the
-README's command on a clean clone of commit 441ced6 (loop_cycles.csv), whose figures equal
-run ci3's at tt. Sections 6.4 and 6.8 give block runs on the schematic whose circuits the window did not touch, each with its commit.
+in plots/lock_transient.png is drawn by scripts/plots.py from the tt loop run of the README's
+command on a clean clone of commit 09c94ae (loop_cycles.csv), whose figures equal run ci4's at
+tt. Sections 6.4 and 6.8 give block runs on the schematic, each with its commit.
 
 6.2 Detector
 ------------
@@ -727,7 +728,7 @@ nulls the detector at the arbiter's balance point, so the error left at the mux 
 the skew between the mux's refb and fb branches less the detector's locked offset, which the
 search cannot see. static_phase_error stays open until search B (section 8).
 
-The sign-off run ci3 ran the bench with 10 samples a corner. The table below gives the range
+The sign-off run ci4 ran the bench with 10 samples a corner. The table below gives the range
 of each figure over the 20 values of each corner (10 samples at both references).
 
 .. list-table::
@@ -739,29 +740,29 @@ of each figure over the 20 values of each corner (10 samples at both references)
      - ss
      - ff
    * - Error after search A's trim (≤ 20 ps)
-     - 0.89 to 21.6 ps, 2 over
-     - 1.58 to 32.5 ps, 6 over
-     - 0.06 to 19.9 ps
+     - 1.03 to 23.6 ps, 2 over
+     - 0.76 to 32.2 ps, 7 over
+     - 0.27 to 20.5 ps, 1 over
    * - Error before trim
-     - 1.85 to 40.9 ps
-     - 1.66 to 53.4 ps
-     - 1.32 to 104.3 ps
+     - 1.69 to 48.7 ps
+     - 2.46 to 58.8 ps
+     - 0.89 to 102.5 ps
    * - Skew of the mux's refb and fb branches
-     - −77.9 to 77.5 ps
-     - −33.5 to 106.0 ps
-     - −204.4 to 61.6 ps
+     - −93.2 to 87.6 ps
+     - −37.8 to 116.8 ps
+     - −200.8 to 62.4 ps
    * - Injection share (≥ 90%)
-     - 101.0 to 102.8%
-     - 102.9 to 104.2%
-     - 99.2 to 104.1%
+     - 101.0 to 102.9%
+     - 102.9 to 104.3%
+     - 99.2 to 104.0%
    * - Simulated ring against the searched one (±0.5%)
      - −0.013 to 0.013%
-     - −0.023 to 0.077%
+     - −0.023 to 0.078%
      - 0.032 to 0.123%
    * - CPU time of a sample
-     - 111 to 161 s
-     - 86.3 to 145 s
-     - 136 to 224 s
+     - 87.0 to 119 s
+     - 86.0 to 116 s
+     - 113 to 159 s
 
 The bench's CPU time is over its aim of 60 s a sample (failure note "Detector bench: CPU time
 of trial lock searches", sections 15 to 17).
@@ -1242,7 +1243,7 @@ reaches it at every temperature from −40 to 125 °C inside the control window.
 temperature ramps run over 2000 reference cycles each way, at 40 and 80 MHz and at the
 references that locked highest and lowest in their bands.
 
-The figures below come from the model bench of the sign-off run of commit 0ab45cb, and are
+The figures below come from the model bench of the sign-off run ci4 (commit 09c94ae), and are
 figures of the model on parameters characterised with the detector extracted.
 
 .. list-table::
@@ -1254,54 +1255,53 @@ figures of the model on parameters characterised with the detector extracted.
      - ss 125 °C 1.71 V
      - ff −40 °C 1.89 V
    * - Tref/bw at 320 MHz (15 to 60)
-     - 21.87
-     - 20.71
-     - 17.33
+     - 20.27
+     - 21.12
+     - 19.85
    * - Tref/bw at 640 MHz (15 to 60)
-     - 9.74
-     - not read
-     - 13.0
-   * - α at 320 and 640 MHz
-     - 0.141, 0.136
-     - 0.150, 0.104
-     - 0.185, 0.111
+     - 23.32
+     - 27.61
+     - 29.59
+   * - α at 320 and 640 MHz, with a detector gain of 2
+     - 0.146, 0.155
+     - 0.137, 0.117
+     - 0.205, 0.130
    * - β at 320 and 640 MHz
-     - 0.893, 0.312
-     - 0.814, 0.222
-     - 0.884, 0.442
+     - 1.02, 1.08
+     - 1.03, 1.19
+     - 1.01, 1.04
    * - Capacitance on vctl
      - 3.30 pF
      - 3.69 pF
      - 2.92 pF
-   * - Cold start from an enable written after that wait, at 40 and 80 MHz (≤ 20 µs
-       for the slower)
-     - 14.72, 7.28 µs
-     - 14.80, 8.18 µs
-     - 14.75, 7.20 µs
+   * - Cold start from an enable written after the wait of section 4.2, at 40 and
+       80 MHz (≤ 20 µs for the slower)
+     - 14.67, 7.20 µs
+     - 14.45, 8.01 µs
+     - 14.70, 7.20 µs
    * - Band search misses (0)
      - 0
-     - 2
-     - 5
+     - 0
+     - 3
    * - Losses of lock in the ramps (0)
      - 0
-     - 2
+     - 0
      - 3
    * - Random jitter estimate (≤ 8 ps)
-     - 2.37 ps
+     - 2.33 ps
      - not run
      - not run
    * - CPU time of the bench
-     - 460 s
-     - 362 s
-     - 445 s
+     - 579 s
+     - 434 s
+     - 479 s
 
-At 640 MHz the injection share is 0.22 to 0.44, so the loop is nearly second order and its
-bandwidth is wider than Tref/15 (bandwidth_640 is open and follows the injection share).
-At ss the locked model rings by several picoseconds at 640 MHz, so the mirrored step cycle
-shows −0.91 of its step and no bandwidth is read there. The band search misses and the
-losses come from the ring's temperature drift, which exceeds the band search's margin of 5
-counts in 64, as the failure note "Ring: temperature drift beyond the band search's margin"
-describes.
+The injection share is 1.01 to 1.19, so the loop is first order and its bandwidth follows α.
+The α above takes the detector's gain as 2, where the model's tables carry the extracted
+detector's own net pump time, whose slope near lock is 1.9 to 2.7 times the error (section
+6.5.1). The band search misses and the losses at ff come from the ring's temperature drift,
+which exceeds the band search's margin of 5 counts in 64, as the failure note "Ring:
+temperature drift beyond the band search's margin" describes.
 
 6.5.1 Loop gain at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1486,11 +1486,11 @@ taken to carry the noise found at n2.
 6.7 Logic bench
 ---------------
 
-The results below come from ``signoff sim signoff/presample_clock.toml logic --corner
-tt_027C_1v80`` on commit 07be492 (run logic_tt), that is from the model with the
-characterised typical parameters in tests/cases/model_params_tt.svh, which ``make
-logic-params`` wrote from the model bench at tt on commit 65a9b7b with the injection window,
-the detector extracted and every other block as its schematic (section 7.1). They hold the
+The results below come from the logic bench of the sign-off run ci4 (commit 09c94ae), that is
+from the model with the characterised typical parameters in tests/cases/model_params_tt.svh,
+which ``make logic-params`` wrote from the model bench at tt on commit 314e5d8 with the
+injection window and the lengthened pump mirror, the detector extracted and every other block
+as its schematic (section 7.1). They hold the
 fixture tables of the injected edge and the pump's net time, the detector's own lock point
 and the charge delivered D/2 after the later edge.
 
@@ -1507,8 +1507,8 @@ and the charge delivered D/2 after the later edge.
        nominal cycles at the preset or one more, the band kept passed its count and the
        next slower band did not, and the band lies between those that counts all read
        low or all read one high would give
-     - Bands 7, 4, 2 at 0.970, 1.139, 1.133 V, lock after 586, 566, 562 cycles, error
-       −0.28, −2.04, −1.75 ps, trim steps 7.98, 3.11, 1.70 ps; band 4 read 69 of 68.30
+     - Bands 7, 4, 2 at 0.970, 1.138, 1.133 V, lock after 586, 566, 562 cycles, error
+       1.40, −0.89, −2.45 ps, trim steps 7.57, 2.93, 1.60 ps; band 4 read 69 of 68.30
        cycles at 60 MHz and band 2 read 69 of 68.29 at 80 MHz, so each kept the slower
        band
    * - no_band_fast, no_band_slow
@@ -1519,11 +1519,11 @@ and the charge delivered D/2 after the later edge.
    * - trim_out_of_range
      - Pump offset of +100 ps (reference early), beyond the trim's reach, ends in
        TRIM_FAIL, never locked
-     - TRIM_FAIL at code 31, 47.3 ps left
+     - TRIM_FAIL at code 31, 50.7 ps left
    * - trim_out_of_range_late
      - Pump offset of −100 ps (reference late), beyond the trim's reach, ends in
        TRIM_FAIL, never locked
-     - TRIM_FAIL at code −32, −59.9 ps left
+     - TRIM_FAIL at code −32, −61.9 ps left
    * - phase_jump_relock, sticky_loss_of_lock
      - A 5 ns late reference step sets loss_of_lock and restarts, the loop locks again,
        the flag clears only on a written 1, no assertion failure
@@ -1557,7 +1557,7 @@ and the charge delivered D/2 after the later edge.
      - unknown_outputs, every input unknown or random until release, 600 cycles after
      - 0
 
-The bench took 89.7 s of CPU. The two misses stay in as listed misses, with their stimulus and
+The bench took 73.8 s of CPU. The two misses stay in as listed misses, with their stimulus and
 expectation unchanged. With the wide flag's window set to the plan's 150 ps in a scratch copy
 of the parameters and nothing else changed, four comparisons after the jump were wide, loss of
 lock was set and both cases passed, so they wait for the lock window of the fast drawn
@@ -1684,7 +1684,7 @@ the step back at cycle 82, and reads the lock figures over the last 16 cycles (1
 80 MHz). Search A's trim code is applied from the
 start. The model then runs on the same reference, band, trim, start voltage and steps, and
 the agreement is taken on the late step. The table below gives the runs at 80 MHz of the
-sign-off run ci3 (commit 0a34f56, detector extracted).
+sign-off run ci4 (commit 09c94ae, detector extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1696,52 +1696,52 @@ sign-off run ci3 (commit 0a34f56, detector extracted).
      - ff −40 °C 1.89 V
    * - Band, start vctl, trim code
      - 2, 1.184 V, −12
-     - 0, 0.977 V, −12
-     - 5, 1.271 V, −10
+     - 0, 0.977 V, −11
+     - 5, 1.271 V, −11
    * - Error at the first comparison
-     - −273.0 ps
-     - −184.4 ps
-     - −326.9 ps
+     - −273.5 ps
+     - −186.2 ps
+     - −328.9 ps
    * - Lock error, last 16 cycles (≤ 50 ps)
-     - 3.87 ps
-     - 6.21 ps
-     - 2.14 ps
+     - 3.74 ps
+     - 6.72 ps
+     - 1.46 ps
    * - Output edges a cycle from the hand-over, steps included (8)
      - 8 to 8
      - 8 to 8
      - 8 to 8
    * - Reference spur (≤ −32 dBc)
-     - −52.0 dBc
-     - −41.6 dBc
-     - −48.8 dBc
+     - −51.9 dBc
+     - −42.0 dBc
+     - −50.7 dBc
    * - Power of the analog blocks (≤ 12 mW)
-     - 3.95 mW
-     - 3.44 mW
-     - 4.60 mW
+     - 3.98 mW
+     - 3.46 mW
+     - 4.62 mW
    * - Locked vctl
      - 1.143 V
      - 0.941 V
      - 1.230 V
    * - Select time, select lead before refb, clear margin
-     - 181, 120, 178 ps
+     - 181, 120, 177 ps
      - 248, 48.5, 131 ps
-     - 125, 179, 244 ps
+     - 126, 179, 244 ps
    * - Skipped cycles after the early step, transistors and model
      - 46 to 48, 46 to 48
      - 46 to 48, 46 to 48
      - 46 to 48, 46 to 48
    * - Step agreement, model against transistors (≤ 20%)
+     - 16.5%
      - 15.8%
-     - 14.8%
-     - 9.47%
+     - 9.34%
    * - CPU of the characterisation, fixture, closed run and model
-     - 354, 54.3, 957, 0.2 s
-     - 275, 47.3, 846, 0.3 s
-     - 340, 64.5, 1130, 0.3 s
+     - 129, 42.2, 682, 0.2 s
+     - 92.1, 38.1, 609, 0.2 s
+     - 109, 44.0, 822, 0.3 s
    * - CPU of the bench
-     - 1382 s
-     - 1183 s
-     - 1552 s
+     - 1004 s
+     - 871 s
+     - 1137 s
 
 The early step skips three cycles at every corner in both the transistors and the model,
 and 8 output edges come in every cycle from the hand-over on. The step agreement is met at
@@ -2173,11 +2173,11 @@ The stretch row detection_range is measured and not met (section 6.8).
      - Item
    * - band_search, drift_hold
      - 3 band search misses (40, 41 and 79 MHz) and 3 losses of lock in the temperature
-       ramps at ff, none at tt and ss (model bench, run ci3). The chosen band cannot hold the
+       ramps at ff, none at tt and ss (model bench, run ci4). The chosen band cannot hold the
        reference inside the control window over −40 to 125 °C (drift_margin).
    * - static_phase_error
-     - 0.06 to 32.5 ps after search A's code over 10 samples a corner, 8 of 60 values over
-       20 ps, 2 at tt and 6 at ss (run ci3, section 6.2). With full injection the error left
+     - 0.27 to 32.2 ps after search A's code over 10 samples a corner, 10 of 60 values over
+       20 ps, 2 at tt, 7 at ss and 1 at ff (run ci4, section 6.2). With full injection the error left
        is the skew between the mux's branches less the detector's locked offset, which search
        A cannot see. Search B, the trim steering and the final code 2·c1 − c0 come with the
        skipped-injection trim.
@@ -2193,7 +2193,7 @@ The stretch row detection_range is measured and not met (section 6.8).
        Not built, it belongs with the temperature-flat ring.
    * - drift_margin
      - The ring's frequency at fixed band and vctl moves over −40 to 125 °C by up to 21.6,
-       31.4 and 14.0% over the window at tt, ss and ff (model bench, run ci3), against the
+       31.4 and 14.0% over the window at tt, ss and ff (model bench, run ci4), against the
        band search's margin of 5 counts in 64 (7.8%). The V-to-I's temperature coefficient
        must come down. Three converters tried were withdrawn (failure note "Ring: temperature
        drift beyond the band search's margin").
@@ -2218,7 +2218,7 @@ The stretch row detection_range is measured and not met (section 6.8).
        extracted, so detection_range reads 3.446π against 3.95π. A reset of fixed width
        that passes D once is the next step.
    * - lock_window
-     - The wide flag's lock window is 525, 750 and 360 ps at tt, ss and ff (model bench, run ci3),
+     - The wide flag's lock window is 525, 750 and 360 ps at tt, ss and ff (model bench, run ci4),
        2.4 to 5 times the plan's 150 ps, left for the fast drawn detector.
    * - offset_drift
      - The detector's lock point at 320 MHz at ff sits 75.0 ps late and moves about 63 ps
@@ -2231,13 +2231,16 @@ The stretch row detection_range is measured and not met (section 6.8).
    * - loop_72mhz
      - The loop bench at 72 MHz at ss stops in the model's characterisation. A reference
        2.6 ps short of the window's skip threshold gave an injected edge 4.5 ps after the
-       ring's own, which the injection table rejects. The window is to remove that late edge.
+       ring's own, which the injection table rejects. The model bench at ss, −40 °C, 1.89 V
+       stops the same way, on an edge 7.8 ps after the ring's own at a reference 289.2 ps
+       early (commit 4c6d2d3). The window is to remove that late edge.
    * - ci_time
-     - Run ci3 on two cores took 8262 s (138 minutes), over the 120 minutes that CI has and
-       the 75 of the plan. The faults check took 1987 s of it, most of that the model fault's
-       three model bench runs, which shared one core's worth in the fault's own sign-off run.
+     - Run ci4 on two cores took 6470 s (108 minutes), inside the 120 minutes that CI has
+       and over the 75 of the plan. The faults check took 1555 s of it, most of that the
+       model fault's three model bench runs, which share one core's worth in the fault's own
+       sign-off run.
    * - detector_cpu, bench_cpu
-     - In run ci3 the detector bench took 86 to 223 s a sample against its aim of 60 s, the
-       loop 1183 to 1552 s a corner against 700 s, the model 505 to 692 s against 250 s,
-       clock_out up to 49.0 s a sample against 25 s, and the rest 616 s against 600 s. Only
-       the ring is within its budget.
+     - In run ci4 the detector bench took 86 to 159 s a sample against its aim of 60 s, the
+       loop 871 to 1137 s a corner against 700 s, the model 434 to 579 s against 250 s,
+       clock_out up to 31.1 s a sample against 25 s, and the rest 773 s against 600 s, 213 s
+       of it the loop gain bench. Only the ring is within its budget at every corner.

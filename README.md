@@ -37,43 +37,46 @@ only while lock is asserted, and before lock it carries the ring's free-running 
 
 ## Results
 
-The figures below come from the sign-off run of commit 0a34f56, `.ci/run` on a clean clone with an
-empty HOME under `taskset -c 0,1` (run ci3), at the corners tt 27 °C 1.8 V, ss 125 °C 1.71 V and
+The figures below come from the sign-off run of commit 09c94ae, `.ci/run` on a clean clone with an
+empty HOME under `taskset -c 0,1` (run ci4), at the corners tt 27 °C 1.8 V, ss 125 °C 1.71 V and
 ff −40 °C 1.89 V, with 10 mismatch samples a corner where a row asks for them. Transistor figures are
 on the detector extracted (Magic, capacitance only) with every other block as its schematic with
 junction areas and estimated wire loads. The model rows come from the real-number model on
 parameters characterised from the same netlists at the same corner, and the logic rows from the
 logic bench in Icarus around the model, on the parameters that `make logic-params` wrote from the
-model bench at tt on commit 65a9b7b. The slack and routing rows come from the logic_flow bench, which
-runs mdll_ctrl through the stock OpenROAD flow on sky130hd and times the routed design with OpenRCX
-parasitics at the kit's slow Liberty corner (ss, 100 °C, 1.60 V) and fast one (ff, −40 °C, 1.95 V)
-with a 5% derate.
+model bench at tt on commit 314e5d8. The loop gain rows come from the loop_gain bench, which takes
+α on the blocks at the crossings of ss with −40 °C and ff with 125 °C at 1.71 and 1.89 V. The slack
+and routing rows come from the logic_flow bench, which runs mdll_ctrl through the stock OpenROAD flow
+on sky130hd and times the routed design with OpenRCX parasitics at the kit's slow Liberty corner
+(ss, 100 °C, 1.60 V) and fast one (ff, −40 °C, 1.95 V) with a 5% derate.
 
 | Figure | Limit | This revision | Status |
 |---|---|---|---|
 | Dead zone of the drawn detector with its pump, every corner | ≤ 1.5 ps | 0 ps | met |
-| Lock error, last 16 cycles, tt | ≤ 50 ps | 3.87 ps | met |
-| Lock error, last 16 cycles, every corner | ≤ 50 ps | 3.87, 6.21, 2.14 ps at tt, ss, ff | met |
+| Lock error, last 16 cycles, tt | ≤ 50 ps | 3.74 ps | met |
+| Lock error, last 16 cycles, every corner | ≤ 50 ps | 3.74, 6.72, 1.46 ps at tt, ss, ff | met |
 | Output edges per reference cycle, last 16 cycles | 8 | 8 in every cycle | met |
 | Output edges in every cycle from the hand-over, step cycles included | 8 | 8 | met |
-| Reference spur at 640 MHz | ≤ −32 dBc | −52.0, −41.6, −48.8 dBc | met |
-| Power at 640 MHz, tt | ≤ 12 mW | 3.95 mW | met |
-| Step response, model against transistors | ≤ 20% | 15.8, 14.8, 9.47% | met |
+| Reference spur at 640 MHz | ≤ −32 dBc | −51.9, −42.0, −50.7 dBc | met |
+| Power at 640 MHz, tt | ≤ 12 mW | 3.98 mW | met |
+| Step response, model against transistors | ≤ 20% | 16.5, 15.8, 9.34% | met |
 | Lowest frequency over the bands | ≤ 320 MHz | 184.2 to 293.7 MHz | met |
 | Highest frequency over the bands | ≥ 640 MHz | 743.8 to 1305 MHz | met |
 | Least overlap of adjacent bands | ≥ 10% | 54.2 to 79.3% | met |
 | Output duty cycle, 30 samples, 320 and 640 MHz | 45 to 55% | 47.3 to 50.1% | met |
-| Static phase error after search A's trim, 30 samples, 40 and 80 MHz | ≤ 20 ps | 0.06 to 32.5 ps, 8 of 60 over 20 ps (2 at tt, 6 at ss) | open |
-| Static phase error before trim, same samples | reported | 1.32 to 104.3 ps | reported |
-| Injection share, 30 samples | ≥ 90% | 99.2 to 104.2% | met |
+| Static phase error after search A's trim, 30 samples, 40 and 80 MHz | ≤ 20 ps | 0.27 to 32.2 ps, 10 of 60 over 20 ps (2 at tt, 7 at ss, 1 at ff) | open |
+| Static phase error before trim, same samples | reported | 0.89 to 102.5 ps | reported |
+| Injection share, 30 samples | ≥ 90% | 99.2 to 104.3% | met |
 | Simulated ring against the searched ring at lock, 30 samples | ±0.5% | −0.023 to 0.123% | met |
 | Linear detection range at 80 MHz, ss (stretch) | ≥ 3.95π | 3.45π | not met |
-| Pump up and down match over the window | ≤ 5% | 1.97 to 2.59% | met |
-| Buffer offset over the window | ≤ 10 mV | 1.98 to 2.79 mV | met |
-| Random jitter, 10 kHz to 40 MHz, tt, estimate | ≤ 8 ps | 2.32 ps | met |
-| Reference over loop bandwidth, 320 MHz | 15 to 60 | 16.97 to 27.88 | met |
-| Reference over loop bandwidth, 640 MHz | 15 to 60 | 23.16 to 30.5 | met |
-| Cold start from an enable written 30 µs after power-up, slower of 40 and 80 MHz (stretch) | ≤ 20 µs | 14.38 to 14.78 µs | met |
+| Pump up and down match over the window | ≤ 5% | 2.45 to 3.78% | met |
+| Buffer offset over the window | ≤ 10 mV | 1.67 to 2.24 mV | met |
+| Random jitter, 10 kHz to 40 MHz, tt, estimate | ≤ 8 ps | 2.33 ps | met |
+| Reference over loop bandwidth, 320 MHz | 15 to 60 | 19.85 to 21.12 | met |
+| Reference over loop bandwidth, 640 MHz | 15 to 60 | 23.32 to 29.59 | met |
+| Reference over loop bandwidth from α on the blocks, 320 MHz, ss at −40 °C and ff at 125 °C | 15 to 60 | 26.8 to 37.8 | met |
+| Reference over loop bandwidth from α on the blocks, 640 MHz, ss at −40 °C and ff at 125 °C | 15 to 60 | 29.8 to 39.7 | met |
+| Cold start from an enable written 30 µs after power-up, slower of 40 and 80 MHz (stretch) | ≤ 20 µs | 14.45 to 14.70 µs | met |
 | Band search misses, 40 to 80 MHz and the no-band references | 0 | 0 at tt and ss, 3 at ff | open |
 | Losses of lock in the temperature ramps | 0 | 0 at tt and ss, 3 at ff | open |
 | Logic bench failures, 33 cases | 0 | 2 (phase_jump_relock, sticky_loss_of_lock) | open |
@@ -86,15 +89,19 @@ The injection window injects a refb shift in full at both references. The static
 after trim is open until the trim's search B, which nulls the skew between the mux's branches that
 search A cannot see. The band search and temperature-ramp misses at ff come from the ring's drift
 over temperature. The two logic bench misses wait for the drawn detector's lock window, which is
-525 ps at tt (model bench, run ci3) against the plan's 150 ps, so a 5 ns reference jump leaves errors under it and sets no
-loss of lock. The loop at 40 MHz (`make loop-320` on commit 86cb93f: agreement 17.7, 6.35 and
-14.8% at tt, ss and ff), at 67 MHz at ff (run loop67_ff on commit 86cb93f: lock error 3.04 ps,
-spur −50.0 dBc, agreement 11.0%), at 52 MHz at ff (run loop52_ff on commit 974a9ed: lock error
-3.83 ps, spur −48.2 dBc, agreement 5.97%), the loop with a missing reference and
-the window bench against early references have no rows of their own, and the datasheet gives their
-figures and runs. At 72 MHz at ss the loop bench stops in the model's characterisation on an
-injected edge that the window holds 4.5 ps past the ring's own edge near its skip threshold
-(loop_72mhz in signoff/pending).
+525 ps at tt (model bench, run ci4) against the plan's 150 ps, so a 5 ns reference jump leaves
+errors under it and sets no loss of lock. The pump's band mirror is 1 µm long, so the loop gain
+holds over temperature: `make bandwidth-crossings` on commit 09c94ae gives α from 0.129 to 0.229
+(Tref/bw 24.0 to 45.5) at every crossing of supply and temperature with tt, ss and ff. The loop at
+47 MHz at ss (run loop47_ss on commit 09c94ae: lock error 3.04 ps, spur −52.8 dBc, agreement
+8.16%), the loop at 40 MHz (`make loop-320` on commit 86cb93f: agreement 17.7, 6.35 and 14.8% at
+tt, ss and ff), at 67 MHz at ff (run loop67_ff on commit 86cb93f: lock error 3.04 ps, spur
+−50.0 dBc, agreement 11.0%) and at 52 MHz at ff (run loop52_ff on commit 974a9ed: lock error
+3.83 ps, spur −48.2 dBc, agreement 5.97%), the last three on the pump before its mirror was
+lengthened, the loop with a missing reference and the window bench against early references have
+no rows of their own, and the datasheet gives their figures and runs. At 72 MHz at ss the loop
+bench stops in the model's characterisation on an injected edge that the window holds 4.5 ps past
+the ring's own edge near its skip threshold (loop_72mhz in signoff/pending).
 
 The detector, with its delay cells and pump switches, is drawn (layout/detector.py, figure in
 doc/plots/detector_layout.png) and passes DRC in both of the kit's decks and LVS. The drawn
@@ -160,36 +167,38 @@ run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that eve
 stands in signoff/pending, which lists every row not yet met and every part of the specification not
 yet built, each with its reason. CI prints that list.
 
-The sign-off run of commit 0a34f56, `.ci/run` on a clean clone with an empty HOME under
-`taskset -c 0,1` (run ci3), took 8262 s (138 minutes) and exited 0, with SIGNOFF PASS for
+The sign-off run of commit 09c94ae, `.ci/run` on a clean clone with an empty HOME under
+`taskset -c 0,1` (run ci4), took 6470 s (108 minutes) and exited 0, with SIGNOFF PASS for
 signoff/detector.toml and SIGNOFF OPEN for signoff/presample_clock.toml, every failing row being in
-signoff/pending. The spec check took 6052 s of it and the faults check 1987 s. Each fault runs as
-its own sign-off run with one job, so the model fault's three model benches ran on one core's worth
-for 1930 s. That is over the 120 minutes that CI has on a machine of two cores and far over the 75
-that the plan holds it under, so ci_time stays open in signoff/pending with the cuts tried so far
-(failure note on CI time, sections 8 to 10). Later commits change the documents and the order of the
-faults. The README's command, `python3 -m pip install -r requirements.txt && make loop`, ran on
-another clean clone of commit 974a9ed with an empty HOME under `taskset -c 6` in 1587 s and exited
-0, with every loop row met at tt (lock error 3.87 ps, spur −52.0 dBc, agreement 15.8%). The table
-below gives each bench's own CPU seconds (cpu_s) in run ci3 against its budget.
+signoff/pending. The spec check took 4685 s of it and the faults check 1555 s. The other six cores
+carried a loop bench, the README's command and the loop gain bench's twelve crossings for about its first 20 minutes. That is
+within the 120 minutes that CI has on a machine of two cores but over the 75 that the plan holds
+it under, so ci_time stays open in signoff/pending (failure note on CI time, section 11). Later
+commits change only documents and the lock-transient plot. The README's command,
+`python3 -m pip install -r requirements.txt && make loop`, ran on another clean clone of commit
+09c94ae with an empty HOME under `taskset -c 6` in 1058 s and exited 0, with every loop row met at
+tt (lock error 3.74 ps, spur −51.9 dBc, agreement 16.5%). The table below gives each bench's own
+CPU seconds (cpu_s) in run ci4 against its budget.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| loop, a corner (characterisation for the model) | 700 s | 1382 s (354 s) | 1183 s (275 s) | 1552 s (340 s) |
-| detector, a sample | 60 s | 102 to 157 s | 85.9 to 150 s | 165 to 223 s |
-| clock_out, a sample | 25 s | 24.0 to 34.3 s | 21.2 to 27.8 s | 31.6 to 49.0 s |
-| ring, a corner | 150 s | 99.7 s | 98.8 s | 123 s |
-| model, a corner | 250 s | 692 s | 505 s | 600 s |
-| pump, a corner | rest, 600 s in all | 15.9 s | 15.8 s | 20.0 s |
-| pfd, a corner | rest | 70.2 s | 71.6 s | 73.5 s |
-| detector_range | rest | | 57.7 s | |
-| logic | rest | 88.7 s | | |
-| logic_flow | rest | 202 s | | |
+| loop, a corner (characterisation for the model) | 700 s | 1004 s (129 s) | 871 s (92.1 s) | 1137 s (109 s) |
+| detector, a sample | 60 s | 87.0 to 119 s | 86.0 to 116 s | 113 to 159 s |
+| clock_out, a sample | 25 s | 19.9 to 25.2 s | 18.3 to 21.3 s | 27.9 to 31.1 s |
+| ring, a corner | 150 s | 85.3 s | 80.8 s | 107 s |
+| model, a corner | 250 s | 579 s | 434 s | 479 s |
+| pump, a corner | rest, 600 s in all | 15.4 s | 15.1 s | 15.6 s |
+| pfd, a corner | rest | 69.8 s | 70.6 s | 74.3 s |
+| detector_range | rest | | 58.7 s | |
+| loop_gain, a crossing | rest | | 54.4, 57.0 s | 49.4, 52.5 s |
+| logic | rest | 73.8 s | | |
+| logic_flow | rest | 167 s | | |
 
-The benches' own CPU adds up to about 12,200 s, against the plan's 6,450 s, and the faults
-rerun the pump, logic and model benches. The rest takes 616 s of its 600 s. Only the ring is
-within its budget. The loop, detector, clock_out and model benches are listed under bench_cpu
-and detector_cpu in signoff/pending with their reasons.
+The benches' own CPU adds up to about 9,500 s, against the plan's 6,450 s, and the faults rerun
+the pump, logic and model benches. The rest takes 773 s of its 600 s, 213 s of it the loop gain
+bench's four crossings. The ring is within its budget, and so is clock_out at ss. The loop,
+detector, clock_out and model benches and the rest are listed under bench_cpu and detector_cpu in
+signoff/pending with their reasons.
 
 ## Layout of the repository
 

@@ -254,3 +254,27 @@ Every fixture comparison and every closed-loop time point is paid in device load
 - The model fault is now listed first among the faults, so that the pump and logic faults run beside it. It should save about 56 s, the time that the model fault waited for them in run ci3; no CI run has timed it yet.
 
 ci_time, bench_cpu and detector_cpu stay in the open items with the figures of run ci3.
+
+## 11. Run ci4, with the lengthened pump mirror and the loop gain bench
+
+`.ci/run` on a clean clone of commit 09c94ae with an empty HOME under `taskset -c 0,1` (run ci4) exited 0 after 6470 s (108 minutes), with SIGNOFF PASS for the drawn detector and SIGNOFF OPEN for the main configuration. The commit adds the loop_gain bench at four crossings and changes the pump's mirror and vbuf follower, and no bench's own settings. The other six cores carried a loop bench, the README's command and twelve loop gain runs for about the first 20 minutes, each pinned off cores 0 and 1, and were idle after that, where in run ci3 they carried helpers' runs for 80 minutes.
+
+| Part of run ci4 | Wall time |
+|---|---|
+| tests, layout, the drawn detector's configuration | 230 s |
+| spec check of the main configuration | 4685 s |
+| faults check of the main configuration | 1555 s |
+
+The table below gives the benches' own CPU (cpu_s) in run ci4 against their budgets.
+
+| Bench | Budget | Run ci4 |
+|---|---|---|
+| loop, three corners | 2100 s | 3012 s (closed runs 682, 609 and 822 s) |
+| detector, 30 samples | 1800 s | 3263 s (86 to 159 s a sample) |
+| model, three corners | 750 s | 1492 s (579, 434 and 479 s) |
+| clock_out, 30 samples | 750 s | 704 s |
+| ring, three corners | 450 s | 273 s |
+| the rest (pump, pfd, detector_range, logic, logic_flow, loop_gain) | 600 s | 773 s, 213 s of it the loop gain bench |
+
+Every bench took 15 to 27% less CPU in run ci4 than in run ci3, the ring bench too (273 against 321 s), whose circuit and settings did not change, so most of the drop is the quieter machine and not a cut. The run is inside the 120 minutes that CI has on two cores and over the 75 of the plan, and no bench but the ring and clock_out is inside its budget. ci_time, bench_cpu and detector_cpu stay in the open items with the figures of run ci4.
+
