@@ -610,18 +610,19 @@ alone.
 ----------------
 
 The sign-off run of this revision is run ci4, ``.ci/run`` on a clean clone of commit 09c94ae
-with an empty HOME under ``taskset -c 0,1``, with the detector extracted (Magic) and every other
-block as its schematic. It took 6470 s and ended SIGNOFF PASS for the drawn detector's
+with an empty HOME under ``taskset -c 0,1``, with the detector extracted (Magic) and every
+other block as its schematic. It took 6470 s and ended SIGNOFF PASS for the drawn detector's
 configuration and SIGNOFF OPEN for the main one, every failing row being in signoff/pending
-(section 8). Later commits change only documents and the lock-transient plot. The README's
-table of results and CPU times comes from it, and so do the 30-sample figures of section 6.2,
-the model figures of section 6.5, the logic bench of section 6.7 and the 80 MHz loop of section
-6.10. The two-sample detector table of section 6.2, the window bench of section 6.3.1 and the
-loop runs at 40, 47, 52, 56, 67 and 72 MHz of section 6.10 are single bench runs, ``signoff sim
-signoff/presample_clock.toml BENCH --corner C``, each named with its commit. The lock transient
-in plots/lock_transient.png is drawn by scripts/plots.py from the tt loop run of the README's
-command on a clean clone of commit 09c94ae (loop_cycles.csv), whose figures equal run ci4's at
-tt. Sections 6.4 and 6.8 give block runs on the schematic, each with its commit.
+(section 8). Later commits change only documents, the planted faults' header lines and the
+lock-transient plot. The README's table of results and CPU times comes from it, and so do the
+30-sample figures of section 6.2, the model figures of section 6.5, the logic bench of section
+6.7 and the 80 MHz loop of section 6.10. The two-sample detector table of section 6.2, the
+window bench of section 6.3.1 and the loop runs at 40, 47, 52, 56, 67 and 72 MHz of section
+6.10 are single bench runs, ``signoff sim signoff/presample_clock.toml BENCH --corner C``, each
+named with its commit. The lock transient in plots/lock_transient.png is drawn by
+scripts/plots.py from the tt loop run of the README's command on a clean clone of commit
+09c94ae (loop_cycles.csv), whose figures equal run ci4's at tt. Sections 6.4 and 6.8 give block
+runs on the schematic, each with its commit.
 
 6.2 Detector
 ------------

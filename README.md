@@ -168,17 +168,17 @@ stands in signoff/pending, which lists every row not yet met and every part of t
 yet built, each with its reason. CI prints that list.
 
 The sign-off run of commit 09c94ae, `.ci/run` on a clean clone with an empty HOME under
-`taskset -c 0,1` (run ci4), took 6470 s (108 minutes) and exited 0, with SIGNOFF PASS for
-signoff/detector.toml and SIGNOFF OPEN for signoff/presample_clock.toml, every failing row being in
-signoff/pending. The spec check took 4685 s of it and the faults check 1555 s. The other six cores
-carried a loop bench, the README's command and the loop gain bench's twelve crossings for about its first 20 minutes. That is
-within the 120 minutes that CI has on a machine of two cores but over the 75 that the plan holds
+`taskset -c 0,1` (run ci4), took 6470 s (108 minutes) and exited 0, with SIGNOFF PASS for signoff/detector.toml
+and SIGNOFF OPEN for signoff/presample_clock.toml, every failing row being in signoff/pending. The
+spec check took 4685 s of it and the faults check 1555 s. The other six cores carried a loop bench,
+the README's command and the loop gain bench's twelve crossings for about its first 20 minutes. That
+is within the 120 minutes that CI has on a machine of two cores but over the 75 that the plan holds
 it under, so ci_time stays open in signoff/pending (failure note on CI time, section 11). Later
-commits change only documents and the lock-transient plot. The README's command,
-`python3 -m pip install -r requirements.txt && make loop`, ran on another clean clone of commit
-09c94ae with an empty HOME under `taskset -c 6` in 1058 s and exited 0, with every loop row met at
-tt (lock error 3.74 ps, spur −51.9 dBc, agreement 16.5%). The table below gives each bench's own
-CPU seconds (cpu_s) in run ci4 against its budget.
+commits change only documents, the planted faults' header lines and the lock-transient plot. The
+README's command, `python3 -m pip install -r requirements.txt && make loop`, ran on another clean
+clone of commit 09c94ae with an empty HOME under `taskset -c 6` in 1058 s and exited 0, with every
+loop row met at tt (lock error 3.74 ps, spur −51.9 dBc, agreement 16.5%). The table below gives each
+bench's own CPU seconds (cpu_s) in run ci4 against its budget.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
